@@ -17,10 +17,13 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-.PHONY: all tool cells lef signoff signoff-pairs func macro macro-signoff equiv xor reports test unit clean
+.PHONY: all tool cells lef signoff signoff-pairs func liberty validate vs-hd macro macro-signoff equiv \
+        macro-func macro-liberty xor block macro-use compare reports test unit clean
 .SECONDEXPANSION:
 
-all: tool cells lef signoff func macro macro-signoff equiv xor reports
+# Everything, in dependency order (each step uses all cores where it can).
+all: tool cells lef signoff func liberty macro macro-signoff equiv macro-func macro-liberty xor \
+     block macro-use validate vs-hd compare reports
 
 tool: $(ROTLAY)
 $(ROTLAY): $(SOURCES)
@@ -52,6 +55,16 @@ signoff-pairs: cells
 func: cells
 	@flow/func/check_all --jobs $(NPROC)
 
+# Liberty of every cell at tt and ss from ngspice on the extracted cells (committed in lib/).
+liberty: cells
+	@$(MAKE) -s -C char lib JOBS=$(NPROC)
+
+# Our benches on kit cells against the kit's own Liberty; each leaf beside its nearest hd cell.
+validate: tool
+	@$(MAKE) -s -C char validate JOBS=$(NPROC)
+vs-hd: cells liberty
+	@$(MAKE) -s -C char vs_hd JOBS=$(NPROC)
+
 # The macro: GDS and .mag in build/macro; LEF and structural netlist committed.
 macro: $(BUILD)/macro/$(MACRO).gds
 $(BUILD)/macro/$(MACRO).gds: macro/slice.txt $(STICKS) $(ROTLAY) $(TECH)
@@ -70,10 +83,27 @@ equiv: macro
 	@vvp -n $(BUILD)/equiv/tb | grep 'checks' | sed 's/^/equiv: /'
 	@vvp -n $(BUILD)/equiv/tb | grep -q ', 0 mismatches'
 
+# The extracted macro in ngspice (function at tt and ss), and its timing model.
+macro-func: macro
+	@mkdir -p $(BUILD)/macro_func
+	@set -o pipefail; macro/func/check --corner both | tee $(BUILD)/macro_func/check.log
+	@grep -E '^(PASS|FAIL)' $(BUILD)/macro_func/check.log > $(BUILD)/macro_func/summary.txt
+macro-liberty: macro
+	@$(MAKE) -s -C macro/char lib JOBS=$(NPROC)
+
+# A routed block of every row cell (reports/block.md); the macro placed as a hard macro
+# in an ORFS block (reports/macro-use.md); the comparison with Yosys + ORFS on hd.
+block: cells liberty
+	@block/run --jobs $(NPROC)
+macro-use: macro macro-liberty
+	@macro/use/run
+compare: tool
+	@$(MAKE) -s -C compare report NUM_CORES=$(NPROC)
+
 xor: cells
 	@/usr/bin/python3 flow/klayout/xor_kit.py $(BUILD)/cells $(KIT_GDS) $(HDLL_GDS) --report reports/xor.md | tail -1
 
-reports: cells macro
+reports: cells macro signoff func macro-signoff macro-func
 	@/usr/bin/python3 flow/report_cuts.py reports/cuts > reports/cuts.md
 	@python3 flow/report_leaves.py $(BUILD) > reports/leaves.md
 	@mkdir -p reports/img

@@ -12,7 +12,7 @@ block:
 	@./run --jobs $(NPROC)
 
 selftest:
-	@./selftest --out ../build/block
+	@./selftest
 
 clean:
 	rm -rf ../build/block ../build/block_exp

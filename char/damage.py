@@ -2,8 +2,8 @@
 """Show that the checks can fail (make -C char damage).
 
 1. In a copy of lib/rotlay_sc__tt_025C_1v80.lib, halve the cell_rise entry that
-   check_resim.py compares for one cell (index [3][3] of its first combinational
-   arc); check_resim on the copy must FAIL.
+   check_resim.py compares (index [3][3] of the cell's first combinational arc), for
+   each of several cells (and one cell in the ss file); check_resim on each copy must FAIL.
 2. In a copy, break one attribute (a misspelt timing_sense); sta_check.sh must FAIL.
 3. In a copy, change one number in the last digit; lib_diff (file comparison) must FAIL.
 Exit 0 only if every damage is caught.
@@ -28,21 +28,21 @@ def cell_span(text, name):
     return m.start(), liberty._match_brace(text, m.start())
 
 
-def main():
-    ap = argparse.ArgumentParser()
-    ap.add_argument('--lib', default=os.path.join(ROOT, 'lib', 'rotlay_sc__tt_025C_1v80.lib'))
-    ap.add_argument('--cell', default='rotlay_sc__inv_1')
-    ap.add_argument('--work', default=os.path.join(ROOT, 'build', 'char', 'damage'))
-    args = ap.parse_args()
-    os.makedirs(args.work, exist_ok=True)
-    text = open(args.lib).read()
-    ok = True
+def damage1_cases(args):
+    cases = [(args.lib, c) for c in args.cells.split(',') if c]
+    ss = args.lib.replace('tt_025C_1v80', 'ss_100C_1v60')
+    if args.ss_cell and ss != args.lib and os.path.exists(ss):
+        cases.append((ss, args.ss_cell))
+    return cases
 
-    # 1. halve the checked delay
-    lib = liberty.Library(args.lib)
-    cell = lib.cell(args.cell)
+
+def halve_and_check(lib_path, cell_name, work):
+    """Halve the cell_rise entry that check_resim compares; check_resim must fail."""
+    text = open(lib_path).read()
+    lib = liberty.Library(lib_path)
+    cell = lib.cell(cell_name)
     arc = check_resim.pick_arc(cell)
-    a, b = cell_span(text, args.cell)
+    a, b = cell_span(text, cell_name)
     ctext = text[a:b]
     # locate the timing group of that arc inside the output pin, then its cell_rise values
     pm = re.search(r'pin \("%s"\) \{' % re.escape(arc['out']), ctext)
@@ -60,16 +60,34 @@ def main():
         newvals = newvals.replace('"%s"' % r_old, '"%s"' % r_new, 1)
     seg2 = seg[:cm.start(1)] + newvals + seg[cm.end(1):]
     damaged = text[:a] + ctext[:seg_start] + seg2 + ctext[seg_start + len(seg):] + text[b:]
-    p1 = os.path.join(args.work, 'halved_' + os.path.basename(args.lib))
+    p1 = os.path.join(work, 'halved_%s_%s' % (cell_name, os.path.basename(lib_path)))
     open(p1, 'w').write(damaged)
     print('damage 1: %s %s->%s cell_rise[%d][%d] %s -> %.7f in %s' % (
-        args.cell, arc['rel'], arc['out'], check_resim.POINT, check_resim.POINT, old,
+        cell_name, arc['rel'], arc['out'], check_resim.POINT, check_resim.POINT, old,
         float(old) / 2, os.path.relpath(p1, ROOT)))
-    r = check_resim.main([p1, '--cells', args.cell, '--work', os.path.join(args.work, 'check')])
+    r = check_resim.main([p1, '--cells', cell_name, '--work', os.path.join(work, 'check_' + cell_name)])
     caught = r != 0
-    print('%s damage 1 (halved delay) %s by check_resim' % ('PASS' if caught else 'FAIL',
-                                                          'caught' if caught else 'NOT caught'))
-    ok &= caught
+    print('%s damage 1 (halved delay, %s) %s by check_resim' % (
+        'PASS' if caught else 'FAIL', cell_name, 'caught' if caught else 'NOT caught'))
+    return caught
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument('--lib', default=os.path.join(ROOT, 'lib', 'rotlay_sc__tt_025C_1v80.lib'))
+    ap.add_argument('--cells', default='rotlay_sc__inv_1,rotlay_sc__mux4s_1,rotlay_sc__ebufn_1',
+                    help='cells whose checked delay is halved (in the --lib file)')
+    ap.add_argument('--ss-cell', default='rotlay_sc__nand2_1',
+                    help='one more cell, halved in the ss Liberty beside --lib')
+    ap.add_argument('--work', default=os.path.join(ROOT, 'build', 'char', 'damage'))
+    args = ap.parse_args()
+    os.makedirs(args.work, exist_ok=True)
+    text = open(args.lib).read()
+    ok = True
+
+    # 1. halve the checked delay, on several cells and both corners
+    for lib_path, cell_name in damage1_cases(args):
+        ok &= halve_and_check(lib_path, cell_name, args.work)
 
     # 2. broken attribute -> OpenSTA warning
     p2 = os.path.join(args.work, 'badattr_' + os.path.basename(args.lib))

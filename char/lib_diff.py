@@ -5,6 +5,10 @@
   lib_diff.py --mode fast [--cells]  regenerate a few cells (default rotlay_sc__inv_1,
                                      rotlay_sc__tap_1); compare the library header and
                                      those cells' groups with the committed files
+  lib_diff.py --mode fast --sample N [--seed S]
+                                     the --cells plus N more cells drawn from the library
+                                     with the seed S (default: the git HEAD commit), so
+                                     that successive commits cover every cell in turn
   lib_diff.py --compare A B          compare two files
 Prints a unified diff (first lines) when they differ; exit 0 only when equal.
 """
@@ -48,11 +52,45 @@ def parts(text, cells):
     return res
 
 
+def fets_of(cell):
+    """Transistor count of a cell from its hand CDL (the cost of characterising it)."""
+    import glob
+    for p in glob.glob(os.path.join(ROOT, 'cells', '*', cell + '.cdl')):
+        return sum(1 for l in open(p) if l[:1].upper() in ('M', 'X'))
+    return 0
+
+
+def draw_cells(fixed, n, seed, budget=30):
+    """fixed + up to n cells of the library (sticks in cells/) drawn with the seed, the
+    drawn cells holding at most `budget` transistors together (a time bound for CI:
+    characterising is roughly linear in the transistor count)."""
+    import glob
+    import random
+    import subprocess
+    if seed is None:
+        r = subprocess.run(['git', '-C', ROOT, 'rev-parse', 'HEAD'], capture_output=True, text=True)
+        seed = r.stdout.strip() or '0'
+    names = sorted(os.path.basename(p)[:-len('.stick')] for p in glob.glob(os.path.join(ROOT, 'cells', '*', '*.stick')))
+    rest = [c for c in names if c not in fixed]
+    random.Random(seed).shuffle(rest)
+    pick, cost = [], 0
+    for c in rest:
+        if len(pick) == n:
+            break
+        if cost + fets_of(c) <= budget:
+            pick.append(c)
+            cost += fets_of(c)
+    print('lib_diff: seed %s draws %s (%d transistors)' % (seed[:12], ', '.join(sorted(pick)), cost))
+    return fixed + sorted(pick)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument('--mode', choices=['full', 'fast'], default='fast')
     ap.add_argument('--cells', default='rotlay_sc__inv_1,rotlay_sc__tap_1')
     ap.add_argument('--compare', nargs=2)
+    ap.add_argument('--sample', type=int, default=0, help='N more cells drawn with --seed (fast mode)')
+    ap.add_argument('--seed', help='seed of the draw (default: git HEAD)')
     ap.add_argument('--jobs', type=int, default=os.cpu_count())
     args = ap.parse_args()
     if args.compare:
@@ -66,7 +104,10 @@ def main():
             return 1
     out = os.path.join(ROOT, 'build', 'char', 'regen_' + args.mode)
     argv = ['--outdir', out, '--work', os.path.join(out, 'work'), '--jobs', str(args.jobs)]
+    if args.mode == 'fast' and args.sample:
+        args.cells = ','.join(draw_cells(args.cells.split(','), args.sample, args.seed))
     if args.mode == 'fast':
+        print('lib_diff: regenerating %s' % args.cells)
         argv += ['--cells', args.cells]
     if charlib.main(argv) != 0:
         print('FAIL lib_diff: regeneration failed')

@@ -204,6 +204,8 @@ def main():
     ap.add_argument('--corners', default=','.join(ORDER))
     ap.add_argument('--cells', default=','.join(CELLS))
     ap.add_argument('--work', default=os.path.join(ROOT, 'build', 'char', 'validate'))
+    ap.add_argument('--report', default=os.path.join(ROOT, 'reports', 'validate.md'),
+                    help='a copy of validate.md for the reader (the generated report)')
     ap.add_argument('--no-rc', dest='rc', action='store_false',
                     help='skip the kit cells extracted from the kit GDS (flow/extract_rc)')
     args = ap.parse_args()
@@ -252,6 +254,9 @@ def main():
     os.makedirs(args.work, exist_ok=True)
     with open(os.path.join(args.work, 'validate.md'), 'w') as f:
         f.write(text)
+    if args.report:
+        with open(args.report, 'w') as f:
+            f.write(text)
     print(text)
     missing = [r for rows in summary for r in rows if r.get('missing')]
     if missing:

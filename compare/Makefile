@@ -76,7 +76,7 @@ define SIDE_RULES
 # $(1)=width $(2)=side dir
 $(B)/w$(1)/$(2)/audit.json: $(B)/w$(1)/$(2)/layout.gds $(ROTLAY)
 	$$(call LOG,$$@,$(PY) $(HERE)/scripts/audit.py $(ROTLAY) $$< rotlay_dp$(1) $$@)
-$(B)/w$(1)/$(2)/rc.spice: $(B)/w$(1)/$(2)/layout.gds
+$(B)/w$(1)/$(2)/rc.spice: $(B)/w$(1)/$(2)/layout.gds $(HERE)/scripts/extract.sh $(HERE)/scripts/extract.tcl
 	$$(call LOG,$$@,$(HERE)/scripts/extract.sh $$< rotlay_dp$(1) $$@ $(B)/w$(1)/$(2)/ext $(1))
 $(B)/w$(1)/$(2)/geom.json: $(B)/w$(1)/$(2)/layout.gds $(HERE)/scripts/geom.py
 	$$(call LOG,$$@,cd $(ROOT) && $(PY) $(HERE)/scripts/geom.py $$< rotlay_dp$(1) $$@ --lef $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef)

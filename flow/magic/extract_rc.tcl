@@ -1,5 +1,5 @@
 # Flat RC extraction for simulation (flow/extract_rc).  Run in a clean work dir.
-# Env: RC_GDS (abs), RC_CELL, RC_OUT (abs .spice), RC_WORK (abs dir for .ext files)
+# Env: RC_GDS, RC_CELL, RC_OUT (.spice), RC_WORK (dir for .ext files); paths may be relative to cwd
 proc now {} { return [::tcl::clock::milliseconds] }
 set t0 [now]
 crashbackups stop

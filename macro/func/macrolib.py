@@ -65,22 +65,45 @@ def build_macro(width, outdir):
 
 def extract_rc(gds, cell, out, work, mode='rc'):
     """Magic RC extraction (hierarchical extract + extresist, flat netlist).
-    Returns dict(seconds, R, C, X, ports, magic_ms)."""
+    Returns dict(seconds, R, C, X, ports).
+
+    Reproducible: Magic's output order and its hierarchical coupling terms depend on
+    heap addresses (pointer hashing); two runs on the same GDS gave different netlists
+    (and Liberty values differing in the 7th digit). Magic therefore runs with ASLR off
+    (setarch -R), a fixed environment (env -i), in a fresh /tmp/rotlay-mx-XXXXXXXX
+    directory (same path length every time) on a copy named in.gds; then the same GDS
+    gives a byte-identical netlist from any work dir.  The files are copied to `work`."""
+    import tempfile
     if os.path.isdir(work):
         shutil.rmtree(work)
     os.makedirs(work)
     if os.path.exists(out):
         os.remove(out)
-    env = dict(os.environ, RC_GDS=os.path.abspath(gds), RC_CELL=cell, RC_OUT=os.path.abspath(out),
-               RC_WORK=os.path.abspath(work), RC_MODE=mode)
-    t0 = time.time()
-    with open(os.path.join(work, 'magic.log'), 'w') as lf:
-        subprocess.run(['magic', '-dnull', '-noconsole', '-rcfile', MAGICRC,
-                        os.path.join(HERE, 'extract_rc.tcl')], cwd=work, env=env,
-                       stdin=subprocess.DEVNULL, stdout=lf, stderr=subprocess.STDOUT)
-    dt = time.time() - t0
-    if not os.path.exists(out) or os.path.getsize(out) == 0:
+    tmp = tempfile.mkdtemp(prefix='rotlay-mx-', dir='/tmp')
+    try:
+        shutil.copyfile(gds, os.path.join(tmp, 'in.gds'))
+        magic = shutil.which('magic')
+        env = ['env', '-i', 'PATH=%s:/usr/bin:/bin' % os.path.dirname(magic), 'PDK_ROOT=%s' % PDK,
+               'HOME=/nonexistent', 'RC_GDS=in.gds', 'RC_CELL=%s' % cell, 'RC_OUT=out.spice',
+               'RC_WORK=.', 'RC_MODE=%s' % mode]
+        cmd = ['magic', '-dnull', '-noconsole', '-rcfile', MAGICRC, os.path.join(HERE, 'extract_rc.tcl')]
+        if subprocess.run(['setarch', '-R', 'true'], capture_output=True).returncode == 0:
+            cmd = ['setarch', '-R'] + cmd
+        else:
+            log('extract_rc: setarch -R unavailable: the netlist may differ between runs')
+        t0 = time.time()
+        with open(os.path.join(tmp, 'magic.log'), 'w') as lf:
+            subprocess.run(env + cmd, cwd=tmp, stdin=subprocess.DEVNULL, stdout=lf, stderr=subprocess.STDOUT)
+        dt = time.time() - t0
+        for f in os.listdir(tmp):
+            if f != 'in.gds':
+                shutil.copyfile(os.path.join(tmp, f), os.path.join(work, f))
+    finally:
+        shutil.rmtree(tmp, ignore_errors=True)
+    res = os.path.join(work, 'out.spice')
+    if not os.path.exists(res) or os.path.getsize(res) == 0:
         raise RuntimeError('no netlist from Magic (see %s/magic.log)' % work)
+    shutil.copyfile(res, out)
     ports, body = read_subckt(out, cell)
     lines = body.splitlines()
     return dict(seconds=dt, ports=ports,

@@ -1,0 +1,24 @@
+# ORFS design config of rotlay_use (macro/use/Makefile passes ROTLAY_ROOT, ROTLAY_MACRO_LEF,
+# ROTLAY_MACRO_GDS).  Platform sky130hd from $(FLOW_HOME) as it is, with its own pdn.tcl
+# (the stock macro grid connects the macro's met4 straps to the met5 stripes).
+export DESIGN_NAME = rotlay_use
+export DESIGN_NICKNAME = rotlay_use
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(ROTLAY_ROOT)/macro/use/rtl/rotlay_use.v
+export SDC_FILE = $(ROTLAY_ROOT)/macro/use/orfs/constraint.sdc
+
+# The hard macro: abstract (committed LEF), timing (committed Liberty, tt) and layout.
+export ADDITIONAL_LEFS = $(ROTLAY_MACRO_LEF)
+export ADDITIONAL_LIBS = $(ROTLAY_ROOT)/lib/rotlay_dp8__tt_025C_1v80.lib
+export ADDITIONAL_GDS  = $(ROTLAY_MACRO_GDS)
+
+# Floorplan: fixed die, the macro at a fixed place (macro_place.tcl) with a 5 um halo.
+export DIE_AREA  = 0 0 150 120
+export CORE_AREA = 5.52 5.44 144.44 114.24
+export MACRO_PLACEMENT_TCL = $(ROTLAY_ROOT)/macro/use/orfs/macro_place.tcl
+export MACRO_PLACE_HALO = 5 5
+export PLACE_DENSITY ?= 0.45
+export OR_SEED ?= 1
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =

@@ -18,7 +18,19 @@ make test           # the sign-off gate (what CI runs through .ci/run)
 
 `make` uses every core (`make NPROC=2` to limit it). `make test` starts from an empty
 `build/`, rebuilds the tool and every cell from source, and ends with one line per
-stage, its time, and `N passed, N failed`.
+stage, its time, and `N passed, N failed` (the times of a 2-core run are in
+`reports/ci-times.md`).
+
+`make` runs, in order: the tool; every cell (`cells`), its DRC/LVS sign-off between taps
+and in the abutment arrays (`signoff`), its function on the extracted netlist at tt and ss
+(`func`); the LEF (`lef`) and Liberty (`liberty`, ngspice on the extracted cells, the long
+step); the macro (`macro`, `macro-signoff`, `equiv`, `macro-func`, `macro-liberty`); the
+XOR against the kit (`xor`); the routed block of every row cell (`block`,
+`reports/block.md`); the macro used as a hard macro in an ORFS block (`macro-use`,
+`reports/macro-use.md`); our benches on kit cells (`validate`, `reports/validate.md`) and
+each leaf beside its nearest hd cell (`vs-hd`, `reports/vs_hd.md`); the comparison with
+Yosys + ORFS on sky130_fd_sc_hd (`compare`, `reports/compare.md`); the other reports.
+Each of these is also a target of its own.
 
 ## What is where
 
@@ -28,7 +40,10 @@ stage, its time, and `N passed, N failed`.
 | `tech/sky130/` | `rules.txt` (min and relaxed value per rule, two-cut landings), `layers.txt` (kit layer names and GDS numbers, Magic types), `stdcell.txt` (the track grid) |
 | `cells/<function>/` | per cell: the stick file (the source of the layout), the hand-written CDL, the Verilog model |
 | `flow/` | sign-off glue: Magic Tcl, netgen, KLayout Python, the gate (`flow/gate`) and the damage checks |
-| `char/` | characterisation: ngspice benches and Liberty writer |
+| `char/` | characterisation: ngspice benches and Liberty writer (`char/README.md`) |
+| `macro/` | the slice description, the macro's netlists and behavioural model; `func/` (ngspice on the extracted macro), `char/` (its Liberty), `use/` (the macro placed as a hard macro by ORFS) |
+| `block/` | a block of every row cell, synthesised onto our Liberty and routed by OpenROAD (`block/README.md`) |
+| `compare/` | the baseline: the same function by Yosys + ORFS on sky130_fd_sc_hd, and the measurements of both sides (`compare/README.md`) |
 | `lib/` | committed Liberty and LEF |
 | `reports/` | generated reports (never typed by hand) |
 | `docs/` | the stick format, the bit pitch, the leaf set, the router, the Euler solver |
