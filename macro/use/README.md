@@ -1,0 +1,23 @@
+# macro/use/ — rotlay_dp8 used as a hard macro
+
+`run` (`make -C macro/use`, `make macro-use` at the top) proves that the macro's abstract
+(`lib/rotlay_dp8.lef`), its timing model (`lib/rotlay_dp8__*.lib`) and its GDS are usable by
+a stock flow: ORFS (sky130hd, `$FLOW_HOME`) places `rotlay_dp8` in a block of hd cells
+(`rtl/rotlay_use.v`: a flip-flop on every macro input and output, a registered parity of Y),
+routes it, merges the GDS and signs it off.
+
+| step | what | tool |
+|---|---|---|
+| macro | assembles the macro from the tree; the committed LEF and structural netlist must equal the fresh ones | rotlay |
+| abstract | `scripts/abstract_check.py`: every drawn shape of the macro (li1, met1..met5) inside a LEF PIN/OBS rectangle, every LEF pin on drawn metal, SIZE = prBoundary, signal pins on the sky130hd tracks | KLayout (Python) |
+| orfs | synthesis (the macro a black box), floorplan with the macro fixed on the track grid (`orfs/macro_place.tcl`), PDN, placement, CTS, routing, GDS merge | ORFS |
+| route | detailed-router violations, DRC report and antenna check all zero | OpenROAD logs |
+| pdn | the block's met4 straps reach the macro's straps (`scripts/pdn_check.tcl`) | OpenROAD |
+| magic, klayout | `drc(full)` (hierarchical and flattened) and the kit's `sky130A_mr.drc` on the merged GDS | Magic, KLayout |
+| sim | the synthesised and routed netlists against the specification (`tb/tb_use.v`) with the macro's behavioural model | Icarus |
+| sta | setup and hold at tt and ss with the macro's Liberty | OpenSTA |
+| overmacro | which block shapes ORFS put over the macro (reported) | KLayout |
+| render, report | `reports/macro-use.md`, `reports/img/macro-use.png` | KLayout |
+
+`run --lef FILE --gds FILE` takes another abstract or layout (a damaged copy must fail);
+`--out DIR` keeps everything, report included, under DIR.
