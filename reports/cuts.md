@@ -23,17 +23,19 @@ mcons) with its number of cuts, and the reason where only one fits.
 | rotlay_sc__mux2s_1 | 33 | 10 |
 | rotlay_sc__mux4_1 | 65 | 24 |
 | rotlay_sc__mux4s_1 | 81 | 30 |
+| rotlay_sc__nand2_1 | 11 | 2 |
+| rotlay_sc__nor2_1 | 11 | 3 |
 | rotlay_sc__seldrv_1 | 30 | 5 |
 | rotlay_sc__spacer_1 | 2 | 2 |
 | rotlay_sc__spacer_2 | 2 | 0 |
 | rotlay_sc__spacer_4 | 2 | 0 |
 | rotlay_sc__tap_1 | 4 | 0 |
-| **library** | **461** | **123** |
+| **library** | **483** | **128** |
 
 | node kind | nodes | single-cut |
 |---|---:|---:|
-| licon1 diff | 198 | 2 |
-| licon1 poly | 90 | 77 |
+| licon1 diff | 208 | 2 |
+| licon1 poly | 94 | 81 |
 | licon1 tap | 2 | 0 |
-| mcon | 127 | 42 |
-| mcon rail | 44 | 2 |
+| mcon | 131 | 43 |
+| mcon rail | 48 | 2 |

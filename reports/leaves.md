@@ -24,10 +24,12 @@ extracted netlist with parasitics in ngspice (`flow/func/check`, truth table fro
 | rotlay_sc__mux2s_1 | 5.06 | 4.08 | 20.64 | 12 | 33 | 10 | PASS | PASS | PASS | PASS | PASS |
 | rotlay_sc__mux4_1 | 10.12 | 4.08 | 41.29 | 22 | 65 | 24 | PASS | PASS | PASS | PASS | PASS |
 | rotlay_sc__mux4s_1 | 11.50 | 4.08 | 46.92 | 26 | 81 | 30 | PASS | PASS | PASS | PASS | PASS |
+| rotlay_sc__nand2_1 | 1.84 | 4.08 | 7.51 | 4 | 11 | 2 | PASS | PASS | PASS | PASS | PASS |
+| rotlay_sc__nor2_1 | 1.84 | 4.08 | 7.51 | 4 | 11 | 3 | PASS | PASS | PASS | PASS | PASS |
 | rotlay_sc__seldrv_1 | 4.14 | 4.08 | 16.89 | 14 | 30 | 5 | PASS | PASS | PASS | PASS | PASS |
 | rotlay_sc__spacer_1 | 0.46 | 4.08 | 1.88 | 0 | 2 | 2 | PASS | PASS | PASS | PASS | PASS |
 | rotlay_sc__spacer_2 | 0.92 | 4.08 | 3.75 | 0 | 2 | 0 | PASS | PASS | PASS | PASS | PASS |
 | rotlay_sc__spacer_4 | 1.84 | 4.08 | 7.51 | 0 | 2 | 0 | PASS | PASS | PASS | PASS | PASS |
 | rotlay_sc__tap_1 | 0.92 | 4.08 | 3.75 | 0 | 4 | 0 | PASS | PASS | PASS | PASS | PASS |
 
-22 cells; 164 transistors; 123 single-cut contact nodes over 461 nodes.
+24 cells; 172 transistors; 128 single-cut contact nodes over 483 nodes.

@@ -17,9 +17,9 @@ One bit (row 3 from the bottom; the driver row is row 0):
 | slice row width | 36.8 um |
 | leaf instances | 106 |
 | nets routed between leaves | 89 |
-| routed wire length met1 | 165.0 um |
-| routed wire length met2 | 889.6 um |
-| routed wire length met3 | 305.9 um |
+| routed wire length met1 | 157.6 um |
+| routed wire length met2 | 890.5 um |
+| routed wire length met3 | 303.6 um |
 
 ## Sign-off
 
@@ -27,7 +27,8 @@ One bit (row 3 from the bottom; the driver row is row 0):
 - `PASS magic-drc(full) rotlay_dp8:flat: 0 errors`
 - `PASS lvs rotlay_dp8: match`
 - `PASS klayout-drc rotlay_dp8: 0`
-- `(functional check not run in this build)`
+- `PASS macro-func rotlay_dp8 tt: 36 vectors (34 driven, 2 released 1 MOhm-pulled); levels: driven 1 >= 1.785 V, 0 <= 0.006 V; held 1 >= 1.741 V, 0 <= 0.022 V; ngspice 35 s`
+- `PASS macro-func rotlay_dp8 ss: 36 vectors (34 driven, 2 released 1 MOhm-pulled); levels: driven 1 >= 1.582 V, 0 <= 0.008 V; held 1 >= 1.522 V, 0 <= 0.032 V; ngspice 32 s`
 
 ## Cuts (read back from the GDS by `rotlay audit`)
 
@@ -35,8 +36,9 @@ One bit (row 3 from the bottom; the driver row is row 0):
 |---|---:|---:|---:|
 | licon1 | 2379 | 1150 | 335 |
 | mcon | 1722 | 608 | 274 |
-| via | 453 | 229 | 19 |
+| via | 473 | 239 | 19 |
 | via2 | 191 | 96 | 1 |
+| via3 | 20 | 10 | 0 |
 
 Vias the router placed between leaves (two cuts wherever a neighbouring track was free):
 
@@ -44,7 +46,7 @@ Vias the router placed between leaves (two cuts wherever a neighbouring track wa
 |---|---:|---:|
 | mcon | 154 | 132 |
 | via | 236 | 19 |
-| via2 | 96 | 1 |
+| via2 | 86 | 1 |
 
 Every single-cut node, with its position (um), is listed in `reports/rotlay_dp8-single-cuts.txt`.
 
