@@ -258,7 +258,9 @@ def run(args, steps, period):
     cir = os.path.join(work, f'{args.mode}_{args.corner}.cir')
     open(cir, 'w').write(deck)
     t0 = time.time()
-    r = subprocess.run(['ngspice', '-b', cir], cwd=work, capture_output=True, text=True)
+    # one thread: make runs several of these at once, and OpenMP threads busy-wait
+    r = subprocess.run(['ngspice', '-b', cir], cwd=work, capture_output=True, text=True,
+                       env=dict(os.environ, OMP_NUM_THREADS='1', OMP_WAIT_POLICY='PASSIVE'))
     open(cir[:-4] + '.log', 'w').write(r.stdout + r.stderr)
     if r.returncode != 0 or not os.path.exists(raw):
         raise SystemExit(f'FAIL sim: ngspice failed, see {cir[:-4]}.log')

@@ -433,9 +433,10 @@ void LeafBuilder::drawTemplate(bool hasGateContacts) {
     report_.cutNodes.push_back({net, "mcon rail", {W / 2, yc}, n, n == 1 ? "one site wide" : ""});
   }
   cell_.add("nwell", Box(0, tpl_.nwellBottom, W, H));
-  cell_.add("hvtp", Box(0, tpl_.hvtpBottom, W, H));
-  cell_.add("nsdm", Box(0, 0, W, tpl_.nsdmTop));
-  cell_.add("psdm", Box(0, tpl_.psdmBottom, W, H));
+  const Coord band = tpl_.implantEdgeBand;
+  cell_.add("hvtp", Box(0, tpl_.hvtpBottom, W, H + band));
+  cell_.add("nsdm", Box(0, -band, W, tpl_.nsdmTop));
+  cell_.add("psdm", Box(0, tpl_.psdmBottom, W, H + band));
   if (hasGateContacts) cell_.add("npc", Box(0, tpl_.npcBottom, W, tpl_.npcTop));
 }
 

@@ -49,9 +49,9 @@ CellLayout generatePhysical(const StickCell& stick, const Tech& tech, LeafReport
     Coord halfX = std::max<Coord>(cut / 2 + R("tap.enclosure.licon.end"), R("tap.width") / 2);
     // keep the taps clear of the neighbour's diffusion: half a diff spacing from the edge
     if (xc - halfX < R("diff.spacing") / 2) throw LayoutError(stick.name + ": too narrow for a tap (width in sites)");
-    // The swapped implants stop half an implant spacing short of the row edges, so a
-    // tap in the mirrored row never meets them at a corner (nsdm.1/psdm.1).
-    Coord margin = std::max(R("nsdm.spacing"), R("psdm.spacing")) / 2;
+    // The swapped implants stop half a band short of the row edges: the band across each
+    // edge carries the row's own implant (below), as in every other cell.
+    Coord margin = tpl.implantEdgeBand;
     Coord enc = std::max(R("nsdm.enclosure.diff"), R("psdm.enclosure.diff"));
     struct Tap { Coord y0, y1; std::string net; const char* implant; };
     Tap taps[2] = {{std::max(tpl.nDiffBottom, margin + enc), tpl.nDiffTopMax, "VGND", "psdm"},
@@ -74,11 +74,18 @@ CellLayout generatePhysical(const StickCell& stick, const Tech& tech, LeafReport
     }
     cell.add("psdm", Box(0, margin, W, tpl.nsdmTop));
     cell.add("nsdm", Box(0, tpl.psdmBottom, W, H - margin));
+    // Every other cell has nsdm across its VGND edge and psdm with hvtp across its VPWR
+    // edge; so has the tap, so diagonal neighbours in mirrored rows never meet the tap's
+    // margin at a corner (nsdm.1, psdm.1, hvtp.1).
+    cell.add("nsdm", Box(0, -margin, W, margin));
+    cell.add("psdm", Box(0, H - margin, W, H + margin));
+    cell.add("hvtp", Box(0, H - margin, W, H + margin));
   } else {
     // End caps and spacers carry the row's wells and implants to keep them continuous.
-    cell.add("hvtp", Box(0, tpl.hvtpBottom, W, H));
-    cell.add("nsdm", Box(0, 0, W, tpl.nsdmTop));
-    cell.add("psdm", Box(0, tpl.psdmBottom, W, H));
+    const Coord band = tpl.implantEdgeBand;
+    cell.add("hvtp", Box(0, tpl.hvtpBottom, W, H + band));
+    cell.add("nsdm", Box(0, -band, W, tpl.nsdmTop));
+    cell.add("psdm", Box(0, tpl.psdmBottom, W, H + band));
   }
   addSupplyPins(cell, tpl, P, stick.cls != CellClass::WellTap);
   std::string cls = stick.cls == CellClass::WellTap ? "welltap" : stick.cls == CellClass::EndCap ? "endcap" : "spacer";

@@ -46,6 +46,12 @@ RowTemplate RowTemplate::compute(const Tech& tech) {
   note("psdm bottom", t.psdmBottom, "p diffusion bottom min - psdm.enclosure.diff");
   t.hvtpBottom = t.psdmBottom;
   note("hvtp bottom", t.hvtpBottom, "= psdm bottom (covers every pfet)");
+  // Every cell, the tap included, carries nsdm across its VGND edge and psdm with hvtp
+  // across its VPWR edge, half a band beyond it: the mirrored rows then share one band of
+  // one implant at every row edge, whatever the cells at a corner are.
+  t.implantEdgeBand = std::max({R("nsdm.width"), R("psdm.width"), R("hvtp.width"),
+                                R("nsdm.spacing"), R("psdm.spacing")}) / 2;
+  note("implant edge band", t.implantEdgeBand, "max(nsdm/psdm/hvtp width, nsdm/psdm spacing) / 2");
   t.npcBottom = gateLow - t.liconHalf - R("npc.enclosure.licon");
   t.npcTop = gateHigh + t.liconHalf + R("npc.enclosure.licon");
   note("npc band", t.npcTop - t.npcBottom, "gate rows +- (licon/2 + npc.enclosure.licon)");

@@ -20,6 +20,7 @@ struct RowTemplate {
   Coord nsdmTop = 0;             // nsdm from the bottom edge to here
   Coord psdmBottom = 0;          // psdm from here to the top edge
   Coord hvtpBottom = 0;
+  Coord implantEdgeBand = 0;     // implants reach this far past the row edges (half a band)
   Coord npcBottom = 0, npcTop = 0;
   Coord firstContactX = 0;       // leftmost diffusion-contact column
   // Derived sizes used everywhere
