@@ -13,6 +13,8 @@ SOURCES := $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt
 MACRO := rotlay_dp8
 KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 HDLL_GDS := $(firstword $(wildcard $(PDK_ROOT)/sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds))
+# ngspice's OpenMP threads must not busy-wait when several runs share the cores (see flow/gate)
+export OMP_WAIT_POLICY := PASSIVE
 comma := ,
 empty :=
 space := $(empty) $(empty)

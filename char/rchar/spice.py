@@ -112,7 +112,10 @@ def run_one(job):
             os.remove(os.path.join(job.workdir, f))
     with open(os.path.join(job.workdir, 'deck.cir'), 'w') as f:
         f.write(job.deck)
-    env = dict(os.environ, OMP_NUM_THREADS='1')
+    # ngspice keeps a second (OpenMP) thread even at OMP_NUM_THREADS=1; with the default
+    # active wait, two runs on two cores took 433 s instead of 10 s (the waiting threads
+    # spin against each other).  PASSIVE makes them sleep.
+    env = dict(os.environ, OMP_NUM_THREADS='1', OMP_WAIT_POLICY='PASSIVE')
     t0 = time.time()
     r = subprocess.run(['ngspice', '-b', 'deck.cir'], cwd=job.workdir,
                        capture_output=True, text=True, env=env)
