@@ -66,9 +66,34 @@ module rotlay_dp8 (A0, A1, A2, A3, S, SH, OE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__mux2_1 b0_sh0 (.A0(op[0]), .A1(op[7]), .S(sh0), .S_B(sh0_b), .Y(r1[0])
+  rotlay_sc__mux2i_1 b0_sh0 (.A0(op[0]), .A1(op[7]), .S(sh0), .S_B(sh0_b), .Y(r1[0])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b0_pad0 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__mux2i_1 b0_sh1 (.A0(r1[0]), .A1(r1[6]), .S(sh1), .S_B(sh1_b), .Y(r2[0])
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b0_pad1 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__mux2i_1 b0_sh2 (.A0(r2[0]), .A1(r2[4]), .S(sh2), .S_B(sh2_b), .Y(r3[0])
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b0_pad2 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__tap_1 b0_tap1 (
@@ -76,17 +101,7 @@ module rotlay_dp8 (A0, A1, A2, A3, S, SH, OE_N, Y
     .VGND(VGND), .VPWR(VPWR)
 `endif
   );
-  rotlay_sc__mux2_1 b0_sh1 (.A0(r1[0]), .A1(r1[6]), .S(sh1), .S_B(sh1_b), .Y(r2[0])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__mux2_1 b0_sh2 (.A0(r2[0]), .A1(r2[4]), .S(sh2), .S_B(sh2_b), .Y(r3[0])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__ebufn_1 b0_drv (.A(r3[0]), .TE_B(oe_buf), .Z(Y_0_io)
+  rotlay_sc__einvn_1 b0_drv (.A(r3[0]), .TE_B(oe_buf), .Z(Y_0_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -121,9 +136,34 @@ module rotlay_dp8 (A0, A1, A2, A3, S, SH, OE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__mux2_1 b1_sh0 (.A0(op[1]), .A1(op[0]), .S(sh0), .S_B(sh0_b), .Y(r1[1])
+  rotlay_sc__mux2i_1 b1_sh0 (.A0(op[1]), .A1(op[0]), .S(sh0), .S_B(sh0_b), .Y(r1[1])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b1_pad0 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__mux2i_1 b1_sh1 (.A0(r1[1]), .A1(r1[7]), .S(sh1), .S_B(sh1_b), .Y(r2[1])
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b1_pad1 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__mux2i_1 b1_sh2 (.A0(r2[1]), .A1(r2[5]), .S(sh2), .S_B(sh2_b), .Y(r3[1])
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b1_pad2 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__tap_1 b1_tap1 (
@@ -131,17 +171,7 @@ module rotlay_dp8 (A0, A1, A2, A3, S, SH, OE_N, Y
     .VGND(VGND), .VPWR(VPWR)
 `endif
   );
-  rotlay_sc__mux2_1 b1_sh1 (.A0(r1[1]), .A1(r1[7]), .S(sh1), .S_B(sh1_b), .Y(r2[1])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__mux2_1 b1_sh2 (.A0(r2[1]), .A1(r2[5]), .S(sh2), .S_B(sh2_b), .Y(r3[1])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__ebufn_1 b1_drv (.A(r3[1]), .TE_B(oe_buf), .Z(Y_1_io)
+  rotlay_sc__einvn_1 b1_drv (.A(r3[1]), .TE_B(oe_buf), .Z(Y_1_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -176,9 +206,34 @@ module rotlay_dp8 (A0, A1, A2, A3, S, SH, OE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__mux2_1 b2_sh0 (.A0(op[2]), .A1(op[1]), .S(sh0), .S_B(sh0_b), .Y(r1[2])
+  rotlay_sc__mux2i_1 b2_sh0 (.A0(op[2]), .A1(op[1]), .S(sh0), .S_B(sh0_b), .Y(r1[2])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b2_pad0 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__mux2i_1 b2_sh1 (.A0(r1[2]), .A1(r1[0]), .S(sh1), .S_B(sh1_b), .Y(r2[2])
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b2_pad1 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__mux2i_1 b2_sh2 (.A0(r2[2]), .A1(r2[6]), .S(sh2), .S_B(sh2_b), .Y(r3[2])
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b2_pad2 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__tap_1 b2_tap1 (
@@ -186,17 +241,7 @@ module rotlay_dp8 (A0, A1, A2, A3, S, SH, OE_N, Y
     .VGND(VGND), .VPWR(VPWR)
 `endif
   );
-  rotlay_sc__mux2_1 b2_sh1 (.A0(r1[2]), .A1(r1[0]), .S(sh1), .S_B(sh1_b), .Y(r2[2])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__mux2_1 b2_sh2 (.A0(r2[2]), .A1(r2[6]), .S(sh2), .S_B(sh2_b), .Y(r3[2])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__ebufn_1 b2_drv (.A(r3[2]), .TE_B(oe_buf), .Z(Y_2_io)
+  rotlay_sc__einvn_1 b2_drv (.A(r3[2]), .TE_B(oe_buf), .Z(Y_2_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -231,9 +276,34 @@ module rotlay_dp8 (A0, A1, A2, A3, S, SH, OE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__mux2_1 b3_sh0 (.A0(op[3]), .A1(op[2]), .S(sh0), .S_B(sh0_b), .Y(r1[3])
+  rotlay_sc__mux2i_1 b3_sh0 (.A0(op[3]), .A1(op[2]), .S(sh0), .S_B(sh0_b), .Y(r1[3])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b3_pad0 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__mux2i_1 b3_sh1 (.A0(r1[3]), .A1(r1[1]), .S(sh1), .S_B(sh1_b), .Y(r2[3])
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b3_pad1 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__mux2i_1 b3_sh2 (.A0(r2[3]), .A1(r2[7]), .S(sh2), .S_B(sh2_b), .Y(r3[3])
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b3_pad2 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__tap_1 b3_tap1 (
@@ -241,17 +311,7 @@ module rotlay_dp8 (A0, A1, A2, A3, S, SH, OE_N, Y
     .VGND(VGND), .VPWR(VPWR)
 `endif
   );
-  rotlay_sc__mux2_1 b3_sh1 (.A0(r1[3]), .A1(r1[1]), .S(sh1), .S_B(sh1_b), .Y(r2[3])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__mux2_1 b3_sh2 (.A0(r2[3]), .A1(r2[7]), .S(sh2), .S_B(sh2_b), .Y(r3[3])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__ebufn_1 b3_drv (.A(r3[3]), .TE_B(oe_buf), .Z(Y_3_io)
+  rotlay_sc__einvn_1 b3_drv (.A(r3[3]), .TE_B(oe_buf), .Z(Y_3_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -286,9 +346,34 @@ module rotlay_dp8 (A0, A1, A2, A3, S, SH, OE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__mux2_1 b4_sh0 (.A0(op[4]), .A1(op[3]), .S(sh0), .S_B(sh0_b), .Y(r1[4])
+  rotlay_sc__mux2i_1 b4_sh0 (.A0(op[4]), .A1(op[3]), .S(sh0), .S_B(sh0_b), .Y(r1[4])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b4_pad0 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__mux2i_1 b4_sh1 (.A0(r1[4]), .A1(r1[2]), .S(sh1), .S_B(sh1_b), .Y(r2[4])
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b4_pad1 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__mux2i_1 b4_sh2 (.A0(r2[4]), .A1(r2[0]), .S(sh2), .S_B(sh2_b), .Y(r3[4])
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b4_pad2 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__tap_1 b4_tap1 (
@@ -296,17 +381,7 @@ module rotlay_dp8 (A0, A1, A2, A3, S, SH, OE_N, Y
     .VGND(VGND), .VPWR(VPWR)
 `endif
   );
-  rotlay_sc__mux2_1 b4_sh1 (.A0(r1[4]), .A1(r1[2]), .S(sh1), .S_B(sh1_b), .Y(r2[4])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__mux2_1 b4_sh2 (.A0(r2[4]), .A1(r2[0]), .S(sh2), .S_B(sh2_b), .Y(r3[4])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__ebufn_1 b4_drv (.A(r3[4]), .TE_B(oe_buf), .Z(Y_4_io)
+  rotlay_sc__einvn_1 b4_drv (.A(r3[4]), .TE_B(oe_buf), .Z(Y_4_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -341,9 +416,34 @@ module rotlay_dp8 (A0, A1, A2, A3, S, SH, OE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__mux2_1 b5_sh0 (.A0(op[5]), .A1(op[4]), .S(sh0), .S_B(sh0_b), .Y(r1[5])
+  rotlay_sc__mux2i_1 b5_sh0 (.A0(op[5]), .A1(op[4]), .S(sh0), .S_B(sh0_b), .Y(r1[5])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b5_pad0 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__mux2i_1 b5_sh1 (.A0(r1[5]), .A1(r1[3]), .S(sh1), .S_B(sh1_b), .Y(r2[5])
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b5_pad1 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__mux2i_1 b5_sh2 (.A0(r2[5]), .A1(r2[1]), .S(sh2), .S_B(sh2_b), .Y(r3[5])
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b5_pad2 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__tap_1 b5_tap1 (
@@ -351,17 +451,7 @@ module rotlay_dp8 (A0, A1, A2, A3, S, SH, OE_N, Y
     .VGND(VGND), .VPWR(VPWR)
 `endif
   );
-  rotlay_sc__mux2_1 b5_sh1 (.A0(r1[5]), .A1(r1[3]), .S(sh1), .S_B(sh1_b), .Y(r2[5])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__mux2_1 b5_sh2 (.A0(r2[5]), .A1(r2[1]), .S(sh2), .S_B(sh2_b), .Y(r3[5])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__ebufn_1 b5_drv (.A(r3[5]), .TE_B(oe_buf), .Z(Y_5_io)
+  rotlay_sc__einvn_1 b5_drv (.A(r3[5]), .TE_B(oe_buf), .Z(Y_5_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -396,9 +486,34 @@ module rotlay_dp8 (A0, A1, A2, A3, S, SH, OE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__mux2_1 b6_sh0 (.A0(op[6]), .A1(op[5]), .S(sh0), .S_B(sh0_b), .Y(r1[6])
+  rotlay_sc__mux2i_1 b6_sh0 (.A0(op[6]), .A1(op[5]), .S(sh0), .S_B(sh0_b), .Y(r1[6])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b6_pad0 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__mux2i_1 b6_sh1 (.A0(r1[6]), .A1(r1[4]), .S(sh1), .S_B(sh1_b), .Y(r2[6])
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b6_pad1 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__mux2i_1 b6_sh2 (.A0(r2[6]), .A1(r2[2]), .S(sh2), .S_B(sh2_b), .Y(r3[6])
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b6_pad2 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__tap_1 b6_tap1 (
@@ -406,17 +521,7 @@ module rotlay_dp8 (A0, A1, A2, A3, S, SH, OE_N, Y
     .VGND(VGND), .VPWR(VPWR)
 `endif
   );
-  rotlay_sc__mux2_1 b6_sh1 (.A0(r1[6]), .A1(r1[4]), .S(sh1), .S_B(sh1_b), .Y(r2[6])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__mux2_1 b6_sh2 (.A0(r2[6]), .A1(r2[2]), .S(sh2), .S_B(sh2_b), .Y(r3[6])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__ebufn_1 b6_drv (.A(r3[6]), .TE_B(oe_buf), .Z(Y_6_io)
+  rotlay_sc__einvn_1 b6_drv (.A(r3[6]), .TE_B(oe_buf), .Z(Y_6_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -451,9 +556,34 @@ module rotlay_dp8 (A0, A1, A2, A3, S, SH, OE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__mux2_1 b7_sh0 (.A0(op[7]), .A1(op[6]), .S(sh0), .S_B(sh0_b), .Y(r1[7])
+  rotlay_sc__mux2i_1 b7_sh0 (.A0(op[7]), .A1(op[6]), .S(sh0), .S_B(sh0_b), .Y(r1[7])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b7_pad0 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__mux2i_1 b7_sh1 (.A0(r1[7]), .A1(r1[5]), .S(sh1), .S_B(sh1_b), .Y(r2[7])
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b7_pad1 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__mux2i_1 b7_sh2 (.A0(r2[7]), .A1(r2[3]), .S(sh2), .S_B(sh2_b), .Y(r3[7])
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b7_pad2 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__tap_1 b7_tap1 (
@@ -461,17 +591,7 @@ module rotlay_dp8 (A0, A1, A2, A3, S, SH, OE_N, Y
     .VGND(VGND), .VPWR(VPWR)
 `endif
   );
-  rotlay_sc__mux2_1 b7_sh1 (.A0(r1[7]), .A1(r1[5]), .S(sh1), .S_B(sh1_b), .Y(r2[7])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__mux2_1 b7_sh2 (.A0(r2[7]), .A1(r2[3]), .S(sh2), .S_B(sh2_b), .Y(r3[7])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__ebufn_1 b7_drv (.A(r3[7]), .TE_B(oe_buf), .Z(Y_7_io)
+  rotlay_sc__einvn_1 b7_drv (.A(r3[7]), .TE_B(oe_buf), .Z(Y_7_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -551,32 +671,17 @@ module rotlay_dp8 (A0, A1, A2, A3, S, SH, OE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_1 d_fill1 (
+  rotlay_sc__spacer_4 d_fill1 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_1 d_fill2 (
+  rotlay_sc__spacer_2 d_fill2 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__spacer_1 d_fill3 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 d_fill4 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 d_fill5 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 d_fill6 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif

@@ -59,13 +59,27 @@ def kit_thresholds(lcorner):
     return th
 
 
+def y_driver():
+    """(cell, pin) of the leaf that drives Y[i], from the slice description."""
+    for line in open(os.path.join(ROOT, 'macro', 'slice.txt')):
+        w = line.split('#')[0].split()
+        if len(w) > 3 and w[0] == 'leaf':
+            for conn in w[3:]:
+                pin, _, net = conn.partition('=')
+                if net == 'Y[i]':
+                    return w[2], pin
+    raise RuntimeError('no leaf drives Y[i] in macro/slice.txt')
+
+
 def ebufn_cmax(lcorner):
-    """max_capacitance of rotlay_sc__ebufn_1 Z (the driver of every Y) in our cell Liberty."""
+    """max_capacitance of the pin that drives every Y (the slice's tri-state driver) in
+    our cell Liberty."""
+    cell, pin = y_driver()
     txt = open(CELL_LIB % lcorner).read()
-    m = re.search(r'cell \("rotlay_sc__ebufn_1"\)(.*?)\n    \}\n', txt, re.S)
-    c = re.search(r'pin \("Z"\).*?max_capacitance : ([0-9.]+);', m.group(1), re.S) if m else None
+    m = re.search(r'cell \("%s"\)(.*?)\n    \}\n' % re.escape(cell), txt, re.S)
+    c = re.search(r'pin \("%s"\).*?max_capacitance : ([0-9.]+);' % re.escape(pin), m.group(1), re.S) if m else None
     if not c:
-        raise RuntimeError('no ebufn_1 Z max_capacitance in %s' % (CELL_LIB % lcorner))
+        raise RuntimeError('no %s %s max_capacitance in %s' % (cell, pin, CELL_LIB % lcorner))
     return float(c.group(1))
 
 

@@ -4,7 +4,7 @@
 # Needs the undamaged run first (build/mfunc/rotlay_dp<W>/: its GDS and RC netlist).
 # Cases:
 #   swap-sh   GDS: the labels SH[0] and SH[1] of the top cell exchanged (flow/damage.py)
-#   cut-drv   netlist: the ebufn_1 output of bit 3 cut from Y[3] (netcut.py cut-leaf)
+#   cut-drv   netlist: the tri-state driver's output of bit 3 cut from Y[3] (netcut.py cut-leaf)
 #   no-keeper netlist: the keeper feedback devices of every bushold_1 deleted (netcut.py)
 # Prints one line per case, "CAUGHT <case>: <the FAIL line>" or "MISSED <case>: ...";
 # exit 0 only when every case is caught.
@@ -21,7 +21,8 @@ GDS=$BASE/macro/$CELL.gds; NET=$BASE/${CELL}_rc.spice
 rm -rf "$D"; mkdir -p "$D"
 T0=$(date +%s)
 /usr/bin/python3 "$ROOT/flow/damage.py" swap-labels "$GDS" "$D/swap-sh.gds" --cell "$CELL" 'SH[0]' 'SH[1]' > "$D/swap-sh.what" || exit 1
-"$HERE/netcut.py" "$NET" "$D/cut-drv.spice" cut-leaf 'Y[3]' ebufn_1 > "$D/cut-drv.what" || exit 1
+DRV=$(awk '$1 == "leaf" && / Z=Y\[i\]/ {sub(/^rotlay_sc__/, "", $3); print $3}' "$ROOT/macro/slice.txt")   # the leaf that drives Y
+"$HERE/netcut.py" "$NET" "$D/cut-drv.spice" cut-leaf 'Y[3]' "$DRV" > "$D/cut-drv.what" || exit 1
 "$HERE/netcut.py" "$NET" "$D/no-keeper.spice" drop-keepers > "$D/no-keeper.what" || exit 1
 run() {  # case, args...
   local c=$1; shift

@@ -154,14 +154,15 @@ void MacroBuilder::placeRows() {
       x += c.boundary.width();
     }
   }
-  // Driver row: the slice's physical cells (end caps, taps) at the same places, so
-  // the row is tapped like every bit; the drivers go into the gaps.
+  // Driver row: the slice's end caps and taps at the same places, so the row is tapped
+  // like every bit; the drivers go into the gaps (a spacer of the slice is a gap too).
   std::vector<std::pair<Coord, Coord>> used;
   {
     Coord x = x0_;
     for (const auto& l : spec_.leaves) {
       Coord w = leaf(l.cell).boundary.width();
-      if (leaf(l.cell).properties.at("LEFclass") != "CORE") {
+      const std::string& cls = leaf(l.cell).properties.at("LEFclass");
+      if (cls != "CORE" && cls != "CORE SPACER") {
         placed_.push_back({"d_" + l.inst, l.cell, x, 0, false, 0, {}});
         used.push_back({x, x + w});
       }
