@@ -20,9 +20,12 @@ pin <net> west|east|south|north met2|met3
 * `leaf` lines place the leaves of every bit left to right, abutted. Every signal pin of
   the cell must be connected. Rows alternate mirrored (bit 0's row is mirrored against the
   driver row under it), so neighbouring bits share a rail.
-* `driver` lines fill the row under bit 0: the slice's physical cells (end caps, taps)
-  keep their places; each driver goes under the first bit-0 leaf that one of its outputs
-  (X or X_B) feeds, so its select lines go straight up the stack; spacers fill the rest.
+* `driver` lines fill the row under bit 0: the slice's end caps and taps keep their
+  places (a spacer of the slice is free room there); each driver goes under the first
+  bit-0 leaf that one of its outputs (X or X_B) feeds, so its select lines go straight up
+  the stack; spacers fill the rest. A slice whose leaves are narrower than the drivers
+  under them needs spacers beside those leaves (`macro/slice.txt` puts a spacer_1 after
+  each 3.68 um mux2i_1, under which a 4.14 um seldrv_1 sits).
 * `pin`: operand and result pins on the west/east edges on met3 (horizontal), at most five
   a bit per edge, on the platform's met3 tracks (y = 0.34 + 0.68 k); control pins on the
   south/north edge on met2 (vertical) at x = 0.23 + 0.46 k, under the driver that takes
