@@ -12,14 +12,14 @@ One bit (row 3 from the bottom; the driver row is row 0):
 | quantity | value |
 |---|---|
 | width (bits) | 8 |
-| bounding box | 38.64 x 37.74 um = 1458.3 um2 |
+| bounding box | 35.88 x 37.74 um = 1354.1 um2 |
 | bit pitch (row height) | 4.08 um |
-| slice row width | 36.8 um |
-| leaf instances | 106 |
+| slice row width | 34.04 um |
+| leaf instances | 127 |
 | nets routed between leaves | 89 |
-| routed wire length met1 | 157.6 um |
-| routed wire length met2 | 890.5 um |
-| routed wire length met3 | 303.6 um |
+| routed wire length met1 | 192.9 um |
+| routed wire length met2 | 794.4 um |
+| routed wire length met3 | 272.6 um |
 
 ## Sign-off
 
@@ -27,26 +27,26 @@ One bit (row 3 from the bottom; the driver row is row 0):
 - `PASS magic-drc(full) rotlay_dp8:flat: 0 errors`
 - `PASS lvs rotlay_dp8: match`
 - `PASS klayout-drc rotlay_dp8: 0`
-- `PASS macro-func rotlay_dp8 tt: 36 vectors (34 driven, 2 released 1 MOhm-pulled); levels: driven 1 >= 1.785 V, 0 <= 0.006 V; held 1 >= 1.741 V, 0 <= 0.022 V; ngspice 35 s`
-- `PASS macro-func rotlay_dp8 ss: 36 vectors (34 driven, 2 released 1 MOhm-pulled); levels: driven 1 >= 1.582 V, 0 <= 0.008 V; held 1 >= 1.522 V, 0 <= 0.032 V; ngspice 32 s`
+- `PASS macro-func rotlay_dp8 tt: 36 vectors (34 driven, 2 released 1 MOhm-pulled); levels: driven 1 >= 1.785 V, 0 <= 0.006 V; held 1 >= 1.741 V, 0 <= 0.022 V; ngspice 32 s`
+- `PASS macro-func rotlay_dp8 ss: 36 vectors (34 driven, 2 released 1 MOhm-pulled); levels: driven 1 >= 1.582 V, 0 <= 0.009 V; held 1 >= 1.522 V, 0 <= 0.033 V; ngspice 30 s`
 
 ## Cuts (read back from the GDS by `rotlay audit`)
 
 | cut layer | cuts | nodes | single-cut nodes |
 |---|---:|---:|---:|
-| licon1 | 2379 | 1150 | 335 |
-| mcon | 1722 | 608 | 274 |
-| via | 473 | 239 | 19 |
-| via2 | 191 | 96 | 1 |
+| licon1 | 2123 | 1014 | 279 |
+| mcon | 1629 | 598 | 287 |
+| via | 444 | 240 | 38 |
+| via2 | 160 | 80 | 0 |
 | via3 | 20 | 10 | 0 |
 
 Vias the router placed between leaves (two cuts wherever a neighbouring track was free):
 
 | via | placed | single cut |
 |---|---:|---:|
-| mcon | 154 | 132 |
-| via | 236 | 19 |
-| via2 | 86 | 1 |
+| mcon | 160 | 121 |
+| via | 232 | 40 |
+| via2 | 70 | 0 |
 
 Every single-cut node, with its position (um), is listed in `reports/rotlay_dp8-single-cuts.txt`.
 
@@ -54,7 +54,7 @@ Every single-cut node, with its position (um), is listed in `reports/rotlay_dp8-
 
 | group | nets | total vertical length um | longest um |
 |---|---:|---:|---:|
-| shift stage 1 (op, rotate by 1) | 8 | 83.6 | 54.4 |
-| shift stage 2 (r1, rotate by 2) | 8 | 96.2 | 23.8 |
-| shift stage 3 (r2, rotate by 4) | 8 | 163.2 | 31.6 |
-| selects and enables | 11 | 500.5 | 62.2 |
+| shift stage 1 (op, rotate by 1) | 8 | 44.9 | 29.9 |
+| shift stage 2 (r1, rotate by 2) | 8 | 84.0 | 26.2 |
+| shift stage 3 (r2, rotate by 4) | 8 | 117.6 | 18.0 |
+| selects and enables | 11 | 489.3 | 59.5 |
