@@ -1,5 +1,9 @@
-# Flat RC extraction for simulation (flow/extract_rc).  Run in a clean work dir.
-# Env: RC_GDS, RC_CELL, RC_OUT (.spice), RC_WORK (dir for .ext files); paths may be relative to cwd
+# Flat RC extraction for ngspice (flow/extract_rc, for cells and for the macro).
+# Run in a clean work dir. Env: RC_GDS, RC_CELL (top), RC_OUT (.spice), RC_WORK (dir for
+# .ext files), paths may be relative to cwd; RC_MODE = rc (extresist + C, the default) | c.
+# Hierarchical extraction (no flatten): Magic extracts and extresists every cell and
+# the top routing; ext2spice writes it flat. (A flattened copy lost the VGND port name and
+# gave 10 % more C, 60 % fewer R: see macro/func/README.md.)
 proc now {} { return [::tcl::clock::milliseconds] }
 set t0 [now]
 crashbackups stop
@@ -10,15 +14,21 @@ select top cell
 extract path $::env(RC_WORK)
 extract do all
 extract all
-extresist tolerance 10
-extresist all
+puts "RC EXTRACT [expr {[now]-$t0}]"
 ext2spice format ngspice
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice scale off
 ext2spice cthresh 0
 ext2spice rthresh 0
-ext2spice extresist on
+if {![info exists ::env(RC_MODE)] || $::env(RC_MODE) eq "rc"} {
+    extresist tolerance 10
+    extresist all
+    puts "RC EXTRESIST [expr {[now]-$t0}]"
+    ext2spice extresist on
+} else {
+    ext2spice extresist off
+}
 ext2spice -p $::env(RC_WORK) -o $::env(RC_OUT)
 puts "RC TIME [expr {[now]-$t0}]"
 quit -noprompt

@@ -1,5 +1,5 @@
 """Shared helpers of macro/func and macro/char: build rotlay_dp<W>, extract it with
-parasitics (Magic, macro/func/extract_rc.tcl), run ngspice, and the behavioural model
+parasitics (Magic, flow/extract_rc), run ngspice, and the behavioural model
 in Icarus.  Standard library + numpy; char/rchar is imported read-only for raw files.
 """
 import os
@@ -17,7 +17,6 @@ from rchar.spice import read_raw, read_subckt  # noqa: E402,F401
 PDK = os.environ.get('PDK_ROOT', '/opt/pdk')
 MODELS = os.path.join(PDK, 'sky130A/libs.tech/combined/sky130.lib.spice')
 SPINIT = os.path.join(PDK, 'sky130A/libs.tech/combined/spinit')
-MAGICRC = os.path.join(PDK, 'sky130A/libs.tech/magic/sky130A.magicrc')
 ROTLAY = os.path.join(ROOT, 'build', 'cmake', 'rotlay')
 BEHAV = os.path.join(ROOT, 'macro', 'rotlay_dp_behav.v')
 
@@ -64,46 +63,16 @@ def build_macro(width, outdir):
 
 
 def extract_rc(gds, cell, out, work, mode='rc'):
-    """Magic RC extraction (hierarchical extract + extresist, flat netlist).
-    Returns dict(seconds, R, C, X, ports).
-
-    Reproducible: Magic's output order and its hierarchical coupling terms depend on
-    heap addresses (pointer hashing); two runs on the same GDS gave different netlists
-    (and Liberty values differing in the 7th digit). Magic therefore runs with ASLR off
-    (setarch -R), a fixed environment (env -i), in a fresh /tmp/rotlay-mx-XXXXXXXX
-    directory (same path length every time) on a copy named in.gds; then the same GDS
-    gives a byte-identical netlist from any work dir.  The files are copied to `work`."""
-    import tempfile
+    """Magic RC extraction by flow/extract_rc (hierarchical extract + extresist, flat
+    netlist, reproducible: see there).  Returns dict(seconds, R, C, X, ports)."""
     if os.path.isdir(work):
         shutil.rmtree(work)
-    os.makedirs(work)
-    if os.path.exists(out):
-        os.remove(out)
-    tmp = tempfile.mkdtemp(prefix='rotlay-mx-', dir='/tmp')
-    try:
-        shutil.copyfile(gds, os.path.join(tmp, 'in.gds'))
-        magic = shutil.which('magic')
-        env = ['env', '-i', 'PATH=%s:/usr/bin:/bin' % os.path.dirname(magic), 'PDK_ROOT=%s' % PDK,
-               'HOME=/nonexistent', 'RC_GDS=in.gds', 'RC_CELL=%s' % cell, 'RC_OUT=out.spice',
-               'RC_WORK=.', 'RC_MODE=%s' % mode]
-        cmd = ['magic', '-dnull', '-noconsole', '-rcfile', MAGICRC, os.path.join(HERE, 'extract_rc.tcl')]
-        if subprocess.run(['setarch', '-R', 'true'], capture_output=True).returncode == 0:
-            cmd = ['setarch', '-R'] + cmd
-        else:
-            log('extract_rc: setarch -R unavailable: the netlist may differ between runs')
-        t0 = time.time()
-        with open(os.path.join(tmp, 'magic.log'), 'w') as lf:
-            subprocess.run(env + cmd, cwd=tmp, stdin=subprocess.DEVNULL, stdout=lf, stderr=subprocess.STDOUT)
-        dt = time.time() - t0
-        for f in os.listdir(tmp):
-            if f != 'in.gds':
-                shutil.copyfile(os.path.join(tmp, f), os.path.join(work, f))
-    finally:
-        shutil.rmtree(tmp, ignore_errors=True)
-    res = os.path.join(work, 'out.spice')
-    if not os.path.exists(res) or os.path.getsize(res) == 0:
-        raise RuntimeError('no netlist from Magic (see %s/magic.log)' % work)
-    shutil.copyfile(res, out)
+    t0 = time.time()
+    r = subprocess.run([os.path.join(ROOT, 'flow', 'extract_rc'), cell, gds, out, '--work', work,
+                        '--mode', mode], stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    dt = time.time() - t0
+    if r.returncode != 0 or not os.path.exists(out) or os.path.getsize(out) == 0:
+        raise RuntimeError('no netlist from Magic (see %s/magic.log): %s' % (work, (r.stdout + r.stderr).strip()))
     ports, body = read_subckt(out, cell)
     lines = body.splitlines()
     return dict(seconds=dt, ports=ports,
