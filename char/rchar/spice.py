@@ -35,9 +35,9 @@ def dut_netlist(src, name, newname):
 
     Returns (ports, text)."""
     ports, body = read_subckt(src, name)
-    # Magic writes the R/C lines in a varying order; sorted, the same layout gives the
-    # same netlist text, hence bit-identical ngspice results (deterministic Liberty).
-    lines = sorted(l.strip() for l in body.splitlines() if l.strip() and not l.startswith('*'))
+    # The order is kept: flow/extract_rc already writes its elements in a canonical order
+    # (flow/canon_spice.py), which makes the Liberty bit-identical from run to run.
+    lines = [l.strip() for l in body.splitlines() if l.strip() and not l.startswith('*')]
     text = '.subckt %s %s\n%s\n.ends %s\n' % (newname, ' '.join(ports), '\n'.join(lines), newname)
     return ports, text
 

@@ -84,9 +84,9 @@ generated file goes to `build/char/`; the Liberty files go to `lib/`.
 * `sta_check.sh`: `read_liberty` must print no warning/error line and load > 0 cells.
 * `lib_diff.py`: `--mode fast` (default cells inv_1, tap_1) or `--mode full`;
   `--compare A B` for two files. Output is deterministic (no dates, sorted cells,
-  fixed number formats, no absolute paths; the extracted netlist lines are sorted
-  before simulation because Magic writes R/C in a varying order; leakage has 5
-  significant digits). Two regenerations of inv_1 + tap gave byte-identical files.
+  fixed number formats, no absolute paths; `flow/extract_rc` writes the extracted
+  elements in a canonical order (`flow/canon_spice.py`) because Magic's order varies;
+  leakage has 5 significant digits). Full regenerations give byte-identical files.
 * **The committed `lib/*.lib` must be regenerated whenever a cell layout or this code
   changes** (`make -C char lib`); `diff-fast` / `diff-full` tell when it is stale.
 * `damage.py`: the three damages above; exit 0 only if all are caught.
