@@ -71,7 +71,7 @@ def kit_model_rc(name, workdir):
     gds = os.path.join(PDK, 'sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds')
     out = os.path.join(workdir, 'kitrc', name + '.spice')
     os.makedirs(os.path.dirname(out), exist_ok=True)
-    if not os.path.exists(out):
+    if not fresh(out, [gds] + EXTRACTOR):
         r = subprocess.run([os.path.join(ROOT, 'flow', 'extract_rc'), name, gds, out, '--work',
                             os.path.join(workdir, 'kitrc', 'work_' + name)],
                            capture_output=True, text=True, cwd=ROOT)
@@ -141,11 +141,19 @@ def available_cells():
     return [c for c in stick_cells() if gds_of(c)]
 
 
+# the extractor: a netlist older than any of these (or than its GDS) is made again
+EXTRACTOR = [os.path.join(ROOT, 'flow', f) for f in ('extract_rc', 'canon_spice.py', 'magic/extract_rc.tcl')]
+
+
+def fresh(out, sources):
+    return os.path.exists(out) and all(os.path.getmtime(out) > os.path.getmtime(s) for s in sources)
+
+
 def extract(cell, outdir):
     gds = gds_of(cell)
     out = os.path.join(outdir, cell + '.spice')
     os.makedirs(outdir, exist_ok=True)
-    if os.path.exists(out) and os.path.getmtime(out) > os.path.getmtime(gds):
+    if fresh(out, [gds] + EXTRACTOR):
         return out
     r = subprocess.run([os.path.join(ROOT, 'flow', 'extract_rc'), cell, gds, out],
                        capture_output=True, text=True, cwd=ROOT)
