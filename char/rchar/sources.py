@@ -142,7 +142,8 @@ def available_cells():
 
 
 # the extractor: a netlist older than any of these (or than its GDS) is made again
-EXTRACTOR = [os.path.join(ROOT, 'flow', f) for f in ('extract_rc', 'canon_spice.py', 'magic/extract_rc.tcl')]
+EXTRACTOR = [os.path.join(ROOT, 'flow', f) for f in ('extract_rc', 'canon_spice.py', 'magic/extract_rc.tcl',
+                                                  'rc_conserve.py', 'rc_nets.py', 'cap_check.py')]
 
 
 def fresh(out, sources):

@@ -43,7 +43,7 @@ Each output file `X` has `X.cmd` beside it with the command that made it; the re
 | `orfs/pdn.tcl` | met1 follow-pin rails as pins, no met4/met5 straps: the macro has none either (deviation from the stock sky130hd pdn.tcl, see caveats) |
 | `scripts/check_tribuf.py` | fails unless every Y bit has exactly one driver, the Z of an `sky130_fd_sc_hd__ebufn_*`, with a non-constant TE_B. Run on `1_2_yosys.v` and `6_final.v`; `make fast` shows it failing on the stock synthesis |
 | `scripts/normalize_gds.py` | rewrites ORFS's GDS so `rotlay audit` can read it (see caveats) |
-| `scripts/extract.sh`, `scripts/extract.tcl` | Magic: `extract do all; extract all; extresist all; ext2spice` flat, R and C, cthresh/rthresh 0; checks every port is on the .subckt line |
+| `scripts/extract.sh`, `scripts/extract.tcl` | Magic: `extract do all; extract all; extresist all; ext2spice` flat, R and C, cthresh/rthresh 0; the capacitors replaced by the C-only extraction's, spread over the resistor network (`flow/rc_conserve.py`: extresist counts coupling twice, see flow/README.md), every net's total checked against the C-only one (`flow/cap_check.py`); checks every port is on the .subckt line |
 | `scripts/sim.py` | ngspice benches: `delay` (event sequence, worst per family) and `energy` (random vectors), tt and ss |
 | `scripts/sta.tcl` | OpenSTA on `6_final.v` + `6_final.spef` (OpenRCX) with the kit Liberty at tt and ss: worst path per family |
 | `scripts/geom.py` | bounding box, leaf areas, routing length per layer, rule-margin shares, critical areas |

@@ -14,6 +14,10 @@ Python: scripts that `import klayout.db` must run with **`/usr/bin/python3`**. T
 | `signoff` | the sign-off of one cell (bash). Arrays, Magic DRC, KLayout DRC, LVS |
 | `signoff_lib` | `signoff` over many cells, N in parallel |
 | `extract_rc` | flat RC netlist for ngspice, with a port check |
+| `rc_conserve.py` | puts the C-only extraction's capacitance on extresist's resistor network, once (called by `extract_rc` and `compare/scripts/extract.sh`) |
+| `cap_check.py` | per net, the RC netlist's total capacitance against the C-only extraction's |
+| `cap_check_all` | `cap_check.py` for every cell and the macro, each against an independent `extract_rc --mode c` run (gate stage `rc-caps`) |
+| `rc_nets.py` | reads flat netlists; which net each resistor subnode belongs to |
 | `cdl2spice.py` | our CDL (M cards, SI units) → the X-instance / µm form that netgen needs |
 | `lvs_check.py` | the verdict on a netgen run (netgen always exits 0) |
 | `klayout/arrays.py` | builds `<cell>__taprow`, `<cell>__array` and `<cell>__pairs` (KLayout Python) |
@@ -123,22 +127,93 @@ N at a time (default 4). It prints the summary lines grouped by cell, then
 
 ## flow/extract_rc
 ```
-flow/extract_rc <cell> <cell.gds> <out.spice> [--cdl FILE] [--work DIR]
+flow/extract_rc <cell> <cell.gds> <out.spice> [--cdl FILE] [--work DIR] [--mode rc|c]
 ```
 Example: `flow/extract_rc rotlay_sc__inv_1 build/cells/rotlay_sc__inv_1.gds build/sim/rotlay_sc__inv_1_rc.spice`
 
-Magic runs `extract do all; extract all; extresist tolerance 10; extresist all`, then
-`ext2spice` in ngspice format with hierarchy off, subcircuit top on, scale off,
-cthresh 0, rthresh 0 and extresist on. Work files go to `build/extract_rc/<cell>/`.
+Magic runs `extract do all; extract all`, then `ext2spice` in ngspice format with
+hierarchy off, subcircuit top on, scale off, cthresh 0 and rthresh 0. With `--mode c`
+that is all (capacitance only). With `--mode rc` (the default) Magic first writes the
+C-only netlist (`conly.spice`) and its node aliases (`ext2sim alias on`, `<cell>.al`)
+from the same `.ext` files, then runs `extresist tolerance 10; extresist all` and
+`ext2spice extresist on` (`raw.spice`). `rc_conserve.py` then writes `out.spice`:
+Magic's devices and resistors with the C-only capacitors (next section), and
+`cap_check.py` must find every net's total equal to the C-only one. Work files go to
+`build/extract_rc/<cell>/`.
 
 The check: the `.subckt <cell>` line must carry every port of the CDL (default
 `cells/<function>/<cell>.cdl`). Without a CDL it must carry VPWR, VGND, VPB, VNB and
 every text on a pin or label layer of the cell. The output is
-`PASS extract_rc <cell>: ports …; n devices, n R, n C` or
+`PASS extract_rc <cell>: ports …; n devices, n R, n C; C per net = C-only` or
 `FAIL extract_rc <cell>: ports missing: VNB …`.
 
-Port order is not controlled: connect the ports by name. The test inverter's netlist
-simulates in ngspice (tt, 5 fF load: tphl 33 ps, tplh 68 ps).
+Port order is not controlled: connect the ports by name.
+
+## Capacitance in the RC netlist (rc_conserve.py, cap_check.py)
+
+**What Magic 8.3.629 does.** `extresist` reads each net's coupling capacitors into the
+net's own node capacitance (`resis/ResReadExt.c`, `ResReadCapacitor` under
+`ResOpt_Signal`, which `extresist all` always sets; upstream issue #550), and writes that
+sum, split over the net's resistor subnodes by area, as capacitors to the substrate.
+`ext2spice` then also keeps the original coupling capacitors and the net's own substrate
+capacitance for every net whose original node survives, and drops both (and the other
+nets' coupling to it) for a net that extresist replaced (`killnode`). No `extresist`
+option turns this off. Measured here (`flow/cap_check_all`, Magic's `raw.spice` against
+an independent C-only run; a C counts for both of its nets):
+
+| layout | all C, RC / C-only | per net, RC / C-only |
+|---|---|---|
+| inv_1, inv_2, inv_4 | 1.59, 1.81, 1.99 | 1.36 … 2.87 |
+| mux2_1, mux4_1, ebufn_1, seldrv_1 | 1.64, 1.85, 1.58, 1.77 | 0.73 … 4.22 |
+| spacers, endcap (no devices) | 1.21 … 1.27 | 1.12 … 1.35 |
+| rotlay_dp8 (ours) | 1.64 | 0.44 … 3.59 |
+| rotlay_dp8 (ORFS baseline, default run) | 1.52 | 0.54 … 3.89 |
+
+Nets that keep their name carry their coupling two or three times; replaced internal
+nets lose their substrate capacitance and turn their coupling into ground capacitance
+(down to 0.61x in the cells and 0.44x in the macro).
+
+**What we do.** The physically right netlist has each net's capacitance once, coupling
+as coupling, and spread along the resistor network where the metal is. The C-only
+netlist has the first two exactly (the same `.ext` files, the same rules); Magic's
+resistor network has the third (its subnode capacitances are the net's area split). So
+`rc_conserve.py` keeps Magic's devices and resistors, deletes Magic's capacitors and
+writes each C-only capacitor between nets A and B:
+* to the substrate (the node Magic writes subnode capacitance to: VNB in a cell, VGND
+  in the macro): spread over A's nodes in proportion to Magic's subnode capacitances
+  (for the node that keeps A's name: its substrate capacitance minus the C-only one,
+  what Magic added there), each piece to the substrate node;
+* otherwise: between A's and B's anchor nodes (the node carrying the net's name, or its
+  heaviest subnode for a replaced net), where Magic itself puts the coupling of every net
+  it keeps. Spreading coupling over both networks would need one capacitor per pair of
+  subnodes; the coupling stays lumped, as it was.
+
+Removing only the duplicated capacitors from Magic's netlist was not possible: for
+replaced nets the original capacitors are already gone, and a subnode's capacitance is
+a sum of coupling that cannot be split back. Which resistor subnode belongs to which net
+comes from the resistor graph: each connected group must hold exactly one C-only net,
+by name, by base name (`A0.t1` → `A0`, `a_337_55.n3` → `a_337_55#`) or through Magic's
+aliases (in the macro the C-only netlist names a net after a routing shape,
+`m1_4890_6378#`, whose pieces in the RC netlist carry a subcell's names).
+
+**The check** (`cap_check.py RC CONLY [--aliases FILE]`): per net, the total of every C
+touching it (subnodes summed back to the net) must equal the C-only total. Both describe
+one geometry under one set of rules, and resistors only move capacitance along a net,
+so the totals are equal in physics; the tolerance is what the printing can hide, per C
+element of that net in both files: Magic prints 5 decimals of fF (±0.005 aF) and a bare
+`0` below 1 aF. It runs inside every `extract_rc` (against the same session's C-only
+netlist) and in `compare/scripts/extract.sh`, and as gate stage `rc-caps`
+(`flow/cap_check_all`: every cell and the macro against a separate `--mode c` run).
+`flow/damages` shows it failing on Magic's own RC netlist of mux2_1 (today's extraction)
+and on the conserved netlist with the one S–S_B coupling capacitor deleted.
+
+**Effect on delay** (tt, input slew 0.05 ns, 2 and 20 fF, inv_1, nand2_1, mux2_1, buf_4,
+mux4_1, einvp_1): the conserved RC netlist is 4-9 % slower than the C-only one; with
+every resistor set to 1 mΩ it gives the C-only delays to 0.01 ps, so that remainder is
+the resistance (contacts and li1 in series with sources and drains, 150-400 Ω in inv_1).
+Magic's double-counted netlist was 2-13 % slower than C-only: conserving capacitance
+makes the inverting single-stage cells up to 6 % faster, and cells whose internal nets
+Magic had replaced (mux2_1, buf_4) up to 5 % slower, their coupling being back.
 
 ## Pin and label conventions
 
@@ -242,7 +317,7 @@ in /tmp only, never committed):
 | `signoff` 10×10 array | 4.0 s (Magic 1.6 s, KLayout 3.7 s) |
 | `signoff` kit mux2_1 stand-in with `--pairs` 4×5 | 3.8 s |
 | `signoff_lib`, 3 cells, `--jobs 4` | 4.0 s |
-| `extract_rc` | 0.4–0.6 s |
+| `extract_rc` (a cell, with the C-only pass, conservation and check) | 0.6–1.0 s |
 | ngspice transient on the RC netlist | 4.4 s (about 3.9 s of that is loading the model library) |
 | `selftest/port_experiment.sh` (16 variants) | 8 s |
 | `selftest/damage_matrix.sh` (16 cases) | 55–61 s |
