@@ -11,6 +11,9 @@ import re
 import sys
 from collections import Counter
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "flow"))
+import machine_paths  # noqa: E402  (what a machine path is, and its portable form)
+
 
 def read(path, default=None):
     try:
@@ -200,7 +203,8 @@ def main():
         w("![rotlay_blk routed (KLayout, flow/klayout/render.py)](%s)" % pngname)
         w("")
     os.makedirs(os.path.dirname(os.path.abspath(rep)), exist_ok=True)
-    open(rep, "w").write("\n".join(L) + "\n")
+    # log lines quote the tools' absolute paths: the report names them portably
+    open(rep, "w").write(machine_paths.portable("\n".join(L) + "\n", root))
     return 0
 
 

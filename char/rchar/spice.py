@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-PDK = os.environ.get('PDK_ROOT', '/opt/pdk')
+PDK = os.environ.get('PDK_ROOT') or sys.exit('PDK_ROOT is not set: the kit is read from $PDK_ROOT/sky130A')
 MODELS = os.path.join(PDK, 'sky130A/libs.tech/combined/sky130.lib.spice')
 SPINIT = os.path.join(PDK, 'sky130A/libs.tech/combined/spinit')
 KIT_SPICE = os.path.join(PDK, 'sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice')

@@ -21,6 +21,8 @@ P_CUT = [1e-8, 1e-7, 1e-6]   # failure probability of one single-cut contact/via
 P_CUT_MAIN = 1e-7
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), '..', '..'))
+sys.path.insert(0, os.path.join(ROOT, 'flow'))
+import machine_paths  # noqa: E402  (what a machine path is, and its portable form)
 
 
 def load(path):
@@ -287,7 +289,8 @@ def main():
     for f, c in cmds:
         L.append(f'* `{f}`: `{c}`')
     L.append('')
-    open(a.out, 'w').write('\n'.join(L))
+    # the .cmd files and tool lines hold absolute paths: the report names them portably
+    open(a.out, 'w').write(machine_paths.portable('\n'.join(L), ROOT))
     print(f'wrote {a.out}')
 
 

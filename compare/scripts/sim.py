@@ -42,7 +42,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import rcnet  # noqa: E402
 
-PDK = os.environ.get('PDK_ROOT', '/opt/pdk')
+PDK = os.environ.get('PDK_ROOT') or sys.exit('PDK_ROOT is not set: the kit is read from $PDK_ROOT/sky130A')
 MODELS = os.path.join(PDK, 'sky130A/libs.tech/combined/sky130.lib.spice')
 KIT_SPICE = os.path.join(PDK, 'sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice')
 CORNERS = {'tt': dict(section='tt', vdd=1.8, temp=25.0, period=3.0, tmax_ps=20),

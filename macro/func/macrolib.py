@@ -14,7 +14,7 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, 'char'))
 from rchar.spice import read_raw, read_subckt  # noqa: E402,F401
 
-PDK = os.environ.get('PDK_ROOT', '/opt/pdk')
+PDK = os.environ.get('PDK_ROOT') or sys.exit('PDK_ROOT is not set: the kit is read from $PDK_ROOT/sky130A')
 MODELS = os.path.join(PDK, 'sky130A/libs.tech/combined/sky130.lib.spice')
 SPINIT = os.path.join(PDK, 'sky130A/libs.tech/combined/spinit')
 ROTLAY = os.path.join(ROOT, 'build', 'cmake', 'rotlay')

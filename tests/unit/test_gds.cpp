@@ -40,7 +40,7 @@ static Point place(Point p, const Instance& in) {
 
 int main(int argc, char** argv) {
   std::string dir = argc > 1 ? argv[1] : ".";
-  std::string out = argc > 2 ? argv[2] : "/tmp/rotlay_test_gds.gds";
+  std::string out = argc > 2 ? argv[2] : "rotlay_test_gds.gds";  // ctest passes build/cmake/test_gds.gds
   LayerMap layers = LayerMap::load(dir + "/tech/sky130/layers.txt");
   Library lib = sample();
   writeGds(lib, layers, out);

@@ -3,7 +3,7 @@
 Writes SPICE benches, runs ngspice in batch (many runs in parallel, one progress line
 per run on stderr) and writes Liberty. Python: `/usr/bin/python3` (numpy, standard
 library). Tools from PATH: `ngspice`, `iverilog`/`vvp`, `sta`; the kit from
-`$PDK_ROOT/sky130A` (default `/opt/pdk`), read at run time, never copied. Every
+`$PDK_ROOT/sky130A` (`PDK_ROOT` must be set), read at run time, never copied. Every
 generated file goes to `build/char/`; the Liberty files go to `lib/`.
 
 | target (`make -C char …`) | what | wall time here (8 cores, shared) |

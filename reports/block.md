@@ -5,29 +5,29 @@ run's output files in `build/block`.
 
 | run | |
 |---|---|
-| date (UTC) | 2026-12-16T08:17:27Z |
-| git HEAD | 57a3cbc (plus the working tree) |
+| date (UTC) | 2026-12-16T13:27:29Z |
+| git HEAD | 6b7fc45 (plus the working tree) |
 | cell LEF | `lib/rotlay_sc.lef` (sha1 d4dc657a2e76) |
-| jobs / cores visible / CPU affinity | 4 / 8 / 0-7 |
-| total wall time | 33.5 s |
+| jobs / cores visible / CPU affinity | 2 / 8 / 0-7 |
+| total wall time | 109.1 s |
 
 ## Steps
 
 | result | step | wall time | detail |
 |---|---|---|---|
 | PASS | cells | 0.0 s |  |
-| PASS | liberty | 0.1 s | tt and ss read by OpenSTA: 24 cells, every LEF macro present, dont_use exactly on rotlay_sc__mux2_1 rotlay_sc__mux2i_1 rotlay_sc__mux4_1 |
+| PASS | liberty | 0.2 s | tt and ss read by OpenSTA: 24 cells, every LEF macro present, dont_use exactly on rotlay_sc__mux2_1 rotlay_sc__mux2i_1 rotlay_sc__mux4_1 |
 | PASS | synth | 0.5 s | mapper abc -liberty, 101 instances: buf_1 x1, buf_2 x8, buf_4 x1, bushold_1 x8, ebufn_1 x8, einvn_1 x4, einvp_1 x4, inv_1 x2, inv_2 x1, inv_4 x1, mux2_1 x16, mux2i_1 x4, mux2is_1 x4, mux2s_1 x8, mux4_1 x8, mux4s_1 x16, nand2_1 x1, nor2_1 x1, seldrv_1 x5 |
-| PASS | sim-synth | 0.1 s | PASS tb_blk: 3000 vectors (764 with the bus held by the keeper) |
-| PASS | pnr | 14.9 s | route DRC 0, unrouted nets 0, wire 3501.3 um |
-| PASS | sim-routed | 0.1 s | PASS tb_blk: 3000 vectors (764 with the bus held by the keeper) |
-| PASS | merge | 2.1 s | merge_gds: /work/main/build/block/rotlay_blk.gds: 24 cell types, 1617 instances |
-| PASS | magic | 3.4 s | drc(full): 0 error boxes |
-| PASS | klayout-drc | 5.4 s | sky130A_mr.drc: 0 items, deck exit 0, 236 rule categories ran |
-| PASS | lvs | 3.7 s | PASS lvs: circuits match uniquely; 101 cell instances, 136 nets, 55 ports (with VPWR, VGND); 22 circuit pairs compared |
-| PASS | sta | 0.2 s | tt max slack 2.748 ns (arrival 2.252); tt min slack 0.377 ns (arrival 0.377); ss max slack 1.569 ns (arrival 3.431); ss min slack 0.544 ns (arrival 0.544); max_slew_violations 0; max_cap_violations 0; unannotated signal drivers 0 |
-| PASS | coverage | 0.1 s | PASS coverage: 24 of 24 library cells used, 548 instances; 36 dual-rail select pairs each from one seldrv_1 |
-| PASS | render | 2.2 s |  |
+| PASS | sim-synth | 0.3 s | PASS tb_blk: 3000 vectors (764 with the bus held by the keeper) |
+| PASS | pnr | 58.6 s | route DRC 0, unrouted nets 0, wire 3501.3 um |
+| PASS | sim-routed | 0.5 s | PASS tb_blk: 3000 vectors (764 with the bus held by the keeper) |
+| PASS | merge | 4.1 s | merge_gds: build/block/rotlay_blk.gds: 24 cell types, 1617 instances |
+| PASS | magic | 7.7 s | drc(full): 0 error boxes |
+| PASS | klayout-drc | 17.3 s | sky130A_mr.drc: 0 items, deck exit 0, 236 rule categories ran |
+| PASS | lvs | 10.1 s | PASS lvs: circuits match uniquely; 101 cell instances, 136 nets, 55 ports (with VPWR, VGND); 22 circuit pairs compared |
+| PASS | sta | 0.6 s | tt max slack 2.748 ns (arrival 2.252); tt min slack 0.377 ns (arrival 0.377); ss max slack 1.569 ns (arrival 3.431); ss min slack 0.544 ns (arrival 0.544); max_slew_violations 0; max_cap_violations 0; unannotated signal drivers 0 |
+| PASS | coverage | 1.4 s | PASS coverage: 24 of 24 library cells used, 548 instances; 36 dual-rail select pairs each from one seldrv_1 |
+| PASS | render | 7.2 s |  |
 
 ## Block
 
@@ -161,7 +161,7 @@ Corner: tt
 ## DRC and LVS of the merged GDS
 
 The routed DEF merged with `build/cells/<cell>.gds` by KLayout (`block/scripts/merge_gds.py`):
-merge_gds: /work/main/build/block/rotlay_blk.gds: 24 cell types, 1617 instances
+merge_gds: build/block/rotlay_blk.gds: 24 cell types, 1617 instances
 
 | check | result |
 |---|---|
@@ -169,7 +169,7 @@ merge_gds: /work/main/build/block/rotlay_blk.gds: 24 cell types, 1617 instances
 | KLayout, kit deck (feol, beol, offgrid) | sky130A_mr.drc: 0 items, deck exit 0, 236 rule categories ran |
 | netgen LVS (Magic extraction vs routed Verilog + hand CDL) | PASS lvs: circuits match uniquely; 101 cell instances, 136 nets, 55 ports (with VPWR, VGND); 22 circuit pairs compared |
 
-OpenROAD sub-steps (s): read 0.0, floorplan 0.0, tapcell 0.0, pdn 0.0, global_place_skip_io 0.0, place_pins 0.0, global_place 0.0, detailed_place 0.0, global_route 0.1, detailed_route 14.2, fill 0.0, write 0.0, rcx 0.0
+OpenROAD sub-steps (s): read 0.1, floorplan 0.0, tapcell 0.0, pdn 0.0, global_place_skip_io 0.1, place_pins 0.0, global_place 0.1, detailed_place 0.0, global_route 0.2, detailed_route 57.8, fill 0.0, write 0.0, rcx 0.1
 
 ## Layout
 

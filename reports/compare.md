@@ -127,8 +127,8 @@ Each figure comes from the file named on the left, written by the command on the
 
 * `build/compare/w8/default/audit.json`: `/usr/bin/python3 compare/scripts/audit.py build/cmake/rotlay build/compare/w8/default/layout.gds rotlay_dp8 build/compare/w8/default/audit.json`
 * `build/compare/w8/default/audit_logic.json`: `/usr/bin/python3 compare/scripts/strip_cells.py build/compare/w8/default/layout.gds rotlay_dp8 build/compare/w8/default/logic.gds && /usr/bin/python3 compare/scripts/audit.py build/cmake/rotlay build/compare/w8/default/logic.gds rotlay_dp8 build/compare/w8/default/audit_logic.json`
-* `build/compare/w8/default/gate_equiv.txt`: `iverilog -g2012 -DWIDTH=8 -DGATE=rotlay_dp8 -DFUNCTIONAL -DUNIT_DELAY=#0 -o build/compare/w8/default/gate.vvp compare/tb/tb_equiv_cmp.v build/compare/w8/default/results/sky130hd/rotlay_dp8/base/6_final.v macro/rotlay_dp_behav.v /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v && vvp -n build/compare/w8/default/gate.vvp | tee build/compare/w8/default/gate_equiv.txt.tmp && grep -q ^PASS build/compare/w8/default/gate_equiv.txt.tmp && mv build/compare/w8/default/gate_equiv.txt.tmp build/compare/w8/default/gate_equiv.txt`
-* `build/compare/w8/default/geom.json`: `cd /work/main && /usr/bin/python3 compare/scripts/geom.py build/compare/w8/default/layout.gds rotlay_dp8 build/compare/w8/default/geom.json --lef /opt/orfs/flow/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef`
+* `build/compare/w8/default/gate_equiv.txt`: `iverilog -g2012 -DWIDTH=8 -DGATE=rotlay_dp8 -DFUNCTIONAL -DUNIT_DELAY=#0 -o build/compare/w8/default/gate.vvp compare/tb/tb_equiv_cmp.v build/compare/w8/default/results/sky130hd/rotlay_dp8/base/6_final.v macro/rotlay_dp_behav.v $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v && vvp -n build/compare/w8/default/gate.vvp | tee build/compare/w8/default/gate_equiv.txt.tmp && grep -q ^PASS build/compare/w8/default/gate_equiv.txt.tmp && mv build/compare/w8/default/gate_equiv.txt.tmp build/compare/w8/default/gate_equiv.txt`
+* `build/compare/w8/default/geom.json`: `/usr/bin/python3 compare/scripts/geom.py build/compare/w8/default/layout.gds rotlay_dp8 build/compare/w8/default/geom.json --lef $FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef`
 * `build/compare/w8/default/layout.gds`: `/usr/bin/python3 compare/scripts/normalize_gds.py build/compare/w8/default/results/sky130hd/rotlay_dp8/base/6_final.gds build/compare/w8/default/layout.gds`
 * `build/compare/w8/default/layout.png`: `/usr/bin/python3 compare/scripts/render.py build/compare/w8 default rotlay_dp8 build/compare/w8/default/layout.png`
 * `build/compare/w8/default/orfs.json`: `/usr/bin/python3 compare/scripts/orfs_facts.py build/compare/w8/default rotlay_dp8 build/compare/w8/default/orfs.json`
@@ -136,13 +136,13 @@ Each figure comes from the file named on the left, written by the command on the
 * `build/compare/w8/default/sim/delay_ss.json`: `/usr/bin/python3 compare/scripts/sim.py delay build/compare/w8/default/rc.spice ss build/compare/w8/default/sim/delay_ss.json --width 8 || [ $? = 3 ]`
 * `build/compare/w8/default/sim/delay_tt.json`: `/usr/bin/python3 compare/scripts/sim.py delay build/compare/w8/default/rc.spice tt build/compare/w8/default/sim/delay_tt.json --width 8 || [ $? = 3 ]`
 * `build/compare/w8/default/sim/energy_tt.json`: `/usr/bin/python3 compare/scripts/sim.py energy build/compare/w8/default/rc.spice tt build/compare/w8/default/sim/energy_tt.json --width 8 || [ $? = 3 ]`
-* `build/compare/w8/default/sta_ss.txt`: `STA_V=build/compare/w8/default/results/sky130hd/rotlay_dp8/base/6_final.v STA_TOP=rotlay_dp8 STA_SPEF=build/compare/w8/default/results/sky130hd/rotlay_dp8/base/6_final.spef STA_SDC=build/compare/w8/default/results/sky130hd/rotlay_dp8/base/6_final.sdc STA_LIB=/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib STA_OUT=build/compare/w8/default/sta_ss.txt sta -no_init -exit compare/scripts/sta.tcl > build/compare/w8/default/sta_ss.txt.log`
-* `build/compare/w8/default/sta_tt.txt`: `STA_V=build/compare/w8/default/results/sky130hd/rotlay_dp8/base/6_final.v STA_TOP=rotlay_dp8 STA_SPEF=build/compare/w8/default/results/sky130hd/rotlay_dp8/base/6_final.spef STA_SDC=build/compare/w8/default/results/sky130hd/rotlay_dp8/base/6_final.sdc STA_LIB=/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib STA_OUT=build/compare/w8/default/sta_tt.txt sta -no_init -exit compare/scripts/sta.tcl > build/compare/w8/default/sta_tt.txt.log`
-* `build/compare/w8/default/tribuf.txt`: `for f in 1_2_yosys.v 6_final.v; do /usr/bin/python3 compare/scripts/check_tribuf.py build/compare/w8/default/results/sky130hd/rotlay_dp8/base/$f rotlay_dp8 8 /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; done | tee build/compare/w8/default/tribuf.txt`
+* `build/compare/w8/default/sta_ss.txt`: `STA_V=build/compare/w8/default/results/sky130hd/rotlay_dp8/base/6_final.v STA_TOP=rotlay_dp8 STA_SPEF=build/compare/w8/default/results/sky130hd/rotlay_dp8/base/6_final.spef STA_SDC=build/compare/w8/default/results/sky130hd/rotlay_dp8/base/6_final.sdc STA_LIB=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib STA_OUT=build/compare/w8/default/sta_ss.txt sta -no_init -exit compare/scripts/sta.tcl > build/compare/w8/default/sta_ss.txt.log`
+* `build/compare/w8/default/sta_tt.txt`: `STA_V=build/compare/w8/default/results/sky130hd/rotlay_dp8/base/6_final.v STA_TOP=rotlay_dp8 STA_SPEF=build/compare/w8/default/results/sky130hd/rotlay_dp8/base/6_final.spef STA_SDC=build/compare/w8/default/results/sky130hd/rotlay_dp8/base/6_final.sdc STA_LIB=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib STA_OUT=build/compare/w8/default/sta_tt.txt sta -no_init -exit compare/scripts/sta.tcl > build/compare/w8/default/sta_tt.txt.log`
+* `build/compare/w8/default/tribuf.txt`: `for f in 1_2_yosys.v 6_final.v; do /usr/bin/python3 compare/scripts/check_tribuf.py build/compare/w8/default/results/sky130hd/rotlay_dp8/base/$f rotlay_dp8 8 $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; done | tee build/compare/w8/default/tribuf.txt`
 * `build/compare/w8/nobuf/audit.json`: `/usr/bin/python3 compare/scripts/audit.py build/cmake/rotlay build/compare/w8/nobuf/layout.gds rotlay_dp8 build/compare/w8/nobuf/audit.json`
 * `build/compare/w8/nobuf/audit_logic.json`: `/usr/bin/python3 compare/scripts/strip_cells.py build/compare/w8/nobuf/layout.gds rotlay_dp8 build/compare/w8/nobuf/logic.gds && /usr/bin/python3 compare/scripts/audit.py build/cmake/rotlay build/compare/w8/nobuf/logic.gds rotlay_dp8 build/compare/w8/nobuf/audit_logic.json`
-* `build/compare/w8/nobuf/gate_equiv.txt`: `iverilog -g2012 -DWIDTH=8 -DGATE=rotlay_dp8 -DFUNCTIONAL -DUNIT_DELAY=#0 -o build/compare/w8/nobuf/gate.vvp compare/tb/tb_equiv_cmp.v build/compare/w8/nobuf/results/sky130hd/rotlay_dp8/base/6_final.v macro/rotlay_dp_behav.v /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v && vvp -n build/compare/w8/nobuf/gate.vvp | tee build/compare/w8/nobuf/gate_equiv.txt.tmp && grep -q ^PASS build/compare/w8/nobuf/gate_equiv.txt.tmp && mv build/compare/w8/nobuf/gate_equiv.txt.tmp build/compare/w8/nobuf/gate_equiv.txt`
-* `build/compare/w8/nobuf/geom.json`: `cd /work/main && /usr/bin/python3 compare/scripts/geom.py build/compare/w8/nobuf/layout.gds rotlay_dp8 build/compare/w8/nobuf/geom.json --lef /opt/orfs/flow/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef`
+* `build/compare/w8/nobuf/gate_equiv.txt`: `iverilog -g2012 -DWIDTH=8 -DGATE=rotlay_dp8 -DFUNCTIONAL -DUNIT_DELAY=#0 -o build/compare/w8/nobuf/gate.vvp compare/tb/tb_equiv_cmp.v build/compare/w8/nobuf/results/sky130hd/rotlay_dp8/base/6_final.v macro/rotlay_dp_behav.v $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/primitives.v $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v && vvp -n build/compare/w8/nobuf/gate.vvp | tee build/compare/w8/nobuf/gate_equiv.txt.tmp && grep -q ^PASS build/compare/w8/nobuf/gate_equiv.txt.tmp && mv build/compare/w8/nobuf/gate_equiv.txt.tmp build/compare/w8/nobuf/gate_equiv.txt`
+* `build/compare/w8/nobuf/geom.json`: `/usr/bin/python3 compare/scripts/geom.py build/compare/w8/nobuf/layout.gds rotlay_dp8 build/compare/w8/nobuf/geom.json --lef $FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef`
 * `build/compare/w8/nobuf/layout.gds`: `/usr/bin/python3 compare/scripts/normalize_gds.py build/compare/w8/nobuf/results/sky130hd/rotlay_dp8/base/6_final.gds build/compare/w8/nobuf/layout.gds`
 * `build/compare/w8/nobuf/layout.png`: `/usr/bin/python3 compare/scripts/render.py build/compare/w8 nobuf rotlay_dp8 build/compare/w8/nobuf/layout.png`
 * `build/compare/w8/nobuf/orfs.json`: `/usr/bin/python3 compare/scripts/orfs_facts.py build/compare/w8/nobuf rotlay_dp8 build/compare/w8/nobuf/orfs.json`
@@ -150,12 +150,12 @@ Each figure comes from the file named on the left, written by the command on the
 * `build/compare/w8/nobuf/sim/delay_ss.json`: `/usr/bin/python3 compare/scripts/sim.py delay build/compare/w8/nobuf/rc.spice ss build/compare/w8/nobuf/sim/delay_ss.json --width 8 || [ $? = 3 ]`
 * `build/compare/w8/nobuf/sim/delay_tt.json`: `/usr/bin/python3 compare/scripts/sim.py delay build/compare/w8/nobuf/rc.spice tt build/compare/w8/nobuf/sim/delay_tt.json --width 8 || [ $? = 3 ]`
 * `build/compare/w8/nobuf/sim/energy_tt.json`: `/usr/bin/python3 compare/scripts/sim.py energy build/compare/w8/nobuf/rc.spice tt build/compare/w8/nobuf/sim/energy_tt.json --width 8 || [ $? = 3 ]`
-* `build/compare/w8/nobuf/sta_ss.txt`: `STA_V=build/compare/w8/nobuf/results/sky130hd/rotlay_dp8/base/6_final.v STA_TOP=rotlay_dp8 STA_SPEF=build/compare/w8/nobuf/results/sky130hd/rotlay_dp8/base/6_final.spef STA_SDC=build/compare/w8/nobuf/results/sky130hd/rotlay_dp8/base/6_final.sdc STA_LIB=/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib STA_OUT=build/compare/w8/nobuf/sta_ss.txt sta -no_init -exit compare/scripts/sta.tcl > build/compare/w8/nobuf/sta_ss.txt.log`
-* `build/compare/w8/nobuf/sta_tt.txt`: `STA_V=build/compare/w8/nobuf/results/sky130hd/rotlay_dp8/base/6_final.v STA_TOP=rotlay_dp8 STA_SPEF=build/compare/w8/nobuf/results/sky130hd/rotlay_dp8/base/6_final.spef STA_SDC=build/compare/w8/nobuf/results/sky130hd/rotlay_dp8/base/6_final.sdc STA_LIB=/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib STA_OUT=build/compare/w8/nobuf/sta_tt.txt sta -no_init -exit compare/scripts/sta.tcl > build/compare/w8/nobuf/sta_tt.txt.log`
-* `build/compare/w8/nobuf/tribuf.txt`: `for f in 1_2_yosys.v 6_final.v; do /usr/bin/python3 compare/scripts/check_tribuf.py build/compare/w8/nobuf/results/sky130hd/rotlay_dp8/base/$f rotlay_dp8 8 /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; done | tee build/compare/w8/nobuf/tribuf.txt`
+* `build/compare/w8/nobuf/sta_ss.txt`: `STA_V=build/compare/w8/nobuf/results/sky130hd/rotlay_dp8/base/6_final.v STA_TOP=rotlay_dp8 STA_SPEF=build/compare/w8/nobuf/results/sky130hd/rotlay_dp8/base/6_final.spef STA_SDC=build/compare/w8/nobuf/results/sky130hd/rotlay_dp8/base/6_final.sdc STA_LIB=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib STA_OUT=build/compare/w8/nobuf/sta_ss.txt sta -no_init -exit compare/scripts/sta.tcl > build/compare/w8/nobuf/sta_ss.txt.log`
+* `build/compare/w8/nobuf/sta_tt.txt`: `STA_V=build/compare/w8/nobuf/results/sky130hd/rotlay_dp8/base/6_final.v STA_TOP=rotlay_dp8 STA_SPEF=build/compare/w8/nobuf/results/sky130hd/rotlay_dp8/base/6_final.spef STA_SDC=build/compare/w8/nobuf/results/sky130hd/rotlay_dp8/base/6_final.sdc STA_LIB=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib STA_OUT=build/compare/w8/nobuf/sta_tt.txt sta -no_init -exit compare/scripts/sta.tcl > build/compare/w8/nobuf/sta_tt.txt.log`
+* `build/compare/w8/nobuf/tribuf.txt`: `for f in 1_2_yosys.v 6_final.v; do /usr/bin/python3 compare/scripts/check_tribuf.py build/compare/w8/nobuf/results/sky130hd/rotlay_dp8/base/$f rotlay_dp8 8 $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib; done | tee build/compare/w8/nobuf/tribuf.txt`
 * `build/compare/w8/ours/audit.json`: `/usr/bin/python3 compare/scripts/audit.py build/cmake/rotlay build/compare/w8/ours/layout.gds rotlay_dp8 build/compare/w8/ours/audit.json`
-* `build/compare/w8/ours/geom.json`: `cd /work/main && /usr/bin/python3 compare/scripts/geom.py build/compare/w8/ours/layout.gds rotlay_dp8 build/compare/w8/ours/geom.json --lef /opt/orfs/flow/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef`
-* `build/compare/w8/ours/layout.gds`: `cd /work/main && build/cmake/rotlay assemble macro/slice.txt --width 8 --out build/compare/w8/ours --stats build/compare/w8/ours/rotlay_dp8.stats && cp build/compare/w8/ours/rotlay_dp8.gds build/compare/w8/ours/layout.gds`
+* `build/compare/w8/ours/geom.json`: `/usr/bin/python3 compare/scripts/geom.py build/compare/w8/ours/layout.gds rotlay_dp8 build/compare/w8/ours/geom.json --lef $FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef`
+* `build/compare/w8/ours/layout.gds`: `build/cmake/rotlay assemble macro/slice.txt --width 8 --out build/compare/w8/ours --stats build/compare/w8/ours/rotlay_dp8.stats && cp build/compare/w8/ours/rotlay_dp8.gds build/compare/w8/ours/layout.gds`
 * `build/compare/w8/ours/layout.png`: `/usr/bin/python3 compare/scripts/render.py build/compare/w8 ours rotlay_dp8 build/compare/w8/ours/layout.png`
 * `build/compare/w8/ours/rc.spice`: `compare/scripts/extract.sh build/compare/w8/ours/layout.gds rotlay_dp8 build/compare/w8/ours/rc.spice build/compare/w8/ours/ext 8`
 * `build/compare/w8/ours/sim/delay_ss.json`: `/usr/bin/python3 compare/scripts/sim.py delay build/compare/w8/ours/rc.spice ss build/compare/w8/ours/sim/delay_ss.json --width 8 || [ $? = 3 ]`
