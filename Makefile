@@ -20,7 +20,7 @@ empty :=
 space := $(empty) $(empty)
 
 .PHONY: all tool cells lef signoff signoff-pairs func liberty validate vs-hd macro macro-signoff equiv \
-        macro-func macro-liberty xor block macro-use compare reports test unit clean
+        macro-func macro-liberty xor block macro-use compare reports test unit targets paths release clean
 .SECONDEXPANSION:
 
 # Everything, in dependency order (each step uses all cores where it can).
@@ -119,6 +119,22 @@ unit: tool
 
 test: tool
 	@flow/gate --jobs $(NPROC)
+
+# The unmet list: every promised figure of targets.txt read from the reports (flow/targets.py);
+# unmet rows are printed, not an error.  `make release VERSION=x.y` tags only when none is left.
+targets:
+	@/usr/bin/python3 flow/targets.py
+
+# No machine path (the build machine's absolute paths) in any committed text file.
+paths:
+	@/usr/bin/python3 flow/check_paths.py
+
+release:
+	@/usr/bin/python3 flow/targets.py --require-met || { echo "release: refused while targets are unmet (make targets)"; exit 1; }
+	@[ -n "$(VERSION)" ] || { echo "release: give VERSION=x.y"; exit 2; }
+	@git diff --quiet HEAD || { echo "release: uncommitted changes"; exit 1; }
+	@git tag -a "v$(VERSION)" -m "rotlay $(VERSION): every target of targets.txt met"
+	@echo "release: tagged v$(VERSION)"
 
 clean:
 	rm -rf $(BUILD)

@@ -1,8 +1,8 @@
 #!/bin/bash
 # Shows that flow/func/check fails on damaged cells.  Every case writes its damaged copy
 # under build/func/damage/<case>/ (never in cells/ or build/cells/), runs check on it and
-# expects exit status 1; the clean cell must pass.  Cases whose GDS is not built yet are
-# skipped (and listed).  Exit 0 only if every case that ran behaved as expected.
+# expects exit status 1; the clean cell must pass.  A case whose GDS is not built fails
+# (nothing is skipped).  Exit 0 only if every case behaved as expected.
 #
 #   flow/func/damage_demo.sh [CASE ...]
 set -u -o pipefail
@@ -29,7 +29,8 @@ run_case() {  # name expect(pass|fail) corner description -- check args...
 }
 sel() { [ ${#want[@]} = 0 ] || [[ " ${want[*]} " == *" $1 "* ]]; }
 prep() { sel "$1" || return 1; rm -rf "$D/$1"; mkdir -p "$D/$1"; }
-have() { [ -f "$G/$1.gds" ] || { echo "skip $2 (no $G/$1.gds yet)"; return 1; }; }
+# a case whose cell is not built is a failure, not a skip: the gate builds every cell first
+have() { [ -f "$G/$1.gds" ] || { echo "BAD  $2: no build/cells/$1.gds (make cells first)"; bad=1; return 1; }; }
 rc_net() {  # extracted RC netlist of a clean cell, made once per cell under build/func/damage/_rc
   local c=$1; mkdir -p "$D/_rc"
   [ -s "$D/_rc/$c.spice" ] || "$REPO/flow/extract_rc" "$c" "$G/$c.gds" "$D/_rc/$c.spice" --work "$D/_rc/ex_$c" > /dev/null

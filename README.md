@@ -32,6 +32,27 @@ each leaf beside its nearest hd cell (`vs-hd`, `reports/vs_hd.md`); the comparis
 Yosys + ORFS on sky130_fd_sc_hd (`compare`, `reports/compare.md`); the other reports.
 Each of these is also a target of its own.
 
+## What we promise, and what is still unmet
+
+`targets.txt` (at the repository root) lists every figure Rotlay promises, one a line:
+an id, what is measured, the report and the row/column it is read from, the comparison
+(`<=`, `>=`, `==`) and the goal (the customer's requirements and issues 14-20: the macro
+against the best synthesised baseline at every width, the dense library against the kit,
+rotlay_dprf8, gcd, three corners, gate and build times, sign-off results).
+`make targets` (`flow/targets.py`) reads every figure from the generated reports, never a
+typed number, prints each unmet row with its measured value and goal, and ends with
+`N unmet`; a missing report, section, row or column is unmet and says so. The gate prints
+the list at its end (unmet rows do not fail it; a malformed `targets.txt` gives
+`targets.txt:LINE: message` and does). `make release VERSION=x.y` tags only when `N` is 0.
+A report that holds a promised figure keeps the row label and column header the target
+names (`flow/targets_read.py` says how a row is found); a goal is never loosened to leave
+the list.
+
+Reports, LEF, Liberty and docs carry no machine paths: report generators write paths
+relative to the repository, or as `$PDK_ROOT` / `$FLOW_HOME` (`flow/machine_paths.py`), and
+the gate stage `machine-paths` (`make paths`, `flow/check_paths.py`) fails on an absolute
+path of the build machine in any committed text file.
+
 ## What is where
 
 | path | what |
@@ -46,6 +67,7 @@ Each of these is also a target of its own.
 | `compare/` | the baseline: the same function by Yosys + ORFS on sky130_fd_sc_hd, and the measurements of both sides (`compare/README.md`) |
 | `lib/` | committed Liberty and LEF |
 | `reports/` | generated reports (never typed by hand) |
+| `targets.txt` | every promised figure and where it is read (`make targets`) |
 | `docs/` | the stick format, the bit pitch, the leaf set, the router, the Euler solver |
 | `tests/` | unit tests (ctest) on cases we write in `tests/cases/`; files from elsewhere in `tests/fixtures/` |
 
