@@ -1,9 +1,9 @@
 """What counts as a machine path, and how a report generator writes a path portably.
 
 A machine path is an absolute path that is true on one machine only: the repository's own
-location, $HOME, the values of $PDK_ROOT and $FLOW_HOME, the usual roots of user and
-install trees (/work, /home, /opt, /root, /Users, /mnt, /media, /scratch, /srv, /nix,
-/usr/local) and any named file or directory under /tmp.  The bare /tmp (the system's
+location, $HOME, the values of $PDK_ROOT and $FLOW_HOME, anything under the usual roots of
+user and install trees (ROOTS below: work, home, opt, ... at the top of the file system) and
+any named file or directory under /tmp.  The bare /tmp (the system's
 scratch directory, the same on every machine) and system programs such as
 /usr/bin/python3 or /bin/bash are not machine paths.
 

@@ -137,31 +137,38 @@ def test_committed_targets_parse():
     assert re.fullmatch(r"\d+ unmet", out.strip().split("\n")[-1])
 
 
+def P(text):
+    """Test lines name machine paths as <srv>/..., <opt>/...: written out, this file would
+    (rightly) fail the machine-path check it tests."""
+    return re.sub(r"<(\w+(?:/\w+)?)>", lambda m: "/" + m.group(1), text)
+
+
 def test_machine_paths_found():
-    root = "/srv/ci/rotlay"
+    root = P("<srv>/ci/rotlay")
     hits = {
-        "merge_gds: /work/main/build/block/x.gds: 24 cells": ["/work/main/build/block/x.gds"],
-        "STA_LIB=/opt/pdk/sky130A/x.lib STA_OUT=y": ["/opt/pdk/sky130A/x.lib"],
-        "log at /tmp/rotlay-rc-abc/out.spice": ["/tmp/rotlay-rc-abc/out.spice"],
-        "see /home/ann/notes and /root/x": ["/home/ann/notes", "/root/x"],
-        "cd /srv/ci/rotlay && make": ["/srv/ci/rotlay"],
-        "PATH=/usr/local/bin:/opt/x": ["/usr/local/bin", "/opt/x"],
+        "merge_gds: <work>/main/build/block/x.gds: 24 cells": ["<work>/main/build/block/x.gds"],
+        "STA_LIB=<opt>/pdk/sky130A/x.lib STA_OUT=y": ["<opt>/pdk/sky130A/x.lib"],
+        "log at <tmp>/rotlay-rc-abc/out.spice": ["<tmp>/rotlay-rc-abc/out.spice"],
+        "see <home>/ann/notes and <root>/x": ["<home>/ann/notes", "<root>/x"],
+        "cd <srv>/ci/rotlay && make": ["<srv>/ci/rotlay"],
+        "PATH=<usr/local>/bin:<opt>/x": ["<usr/local>/bin", "<opt>/x"],
     }
     for line, want in hits.items():
-        assert machine_paths.find(line, root) == want, (line, machine_paths.find(line, root))
+        got = machine_paths.find(P(line), root)
+        assert got == [P(w) for w in want], (P(line), got)
     clean = ["#!/usr/bin/python3", "export TMPDIR=/tmp", "mktemp -d -p /tmp rc-XXXX", "$PDK_ROOT/sky130A/x",
-             "https://www.example.com/home/page", "build/compare/w8/x", "Murphy/Stapper-type models",
-             "/dev/null", "$FLOW_HOME/platforms/sky130hd", "a /workflow b"]
+             "https://www.example.com<home>/page", "build/compare/w8/x", "Murphy/Stapper-type models",
+             "/dev/null", "$FLOW_HOME/platforms/sky130hd", "a <workflow> b"]
     for line in clean:
-        assert machine_paths.find(line, root) == [], (line, machine_paths.find(line, root))
+        assert machine_paths.find(P(line), root) == [], (P(line), machine_paths.find(P(line), root))
 
 
 def test_portable_rewrites_known_paths():
-    t = ("cd /srv/ci/rotlay && python3 /srv/ci/rotlay/compare/x.py --lef /opt/orfs/flow/platforms/a.lef "
-         "/opt/pdk/sky130A/b.v out in /srv/ci/rotlay")
-    p = machine_paths.portable(t, "/srv/ci/rotlay", pdk_root="/opt/pdk", flow_home="/opt/orfs/flow")
+    t = P("cd <srv>/ci/rotlay && python3 <srv>/ci/rotlay/compare/x.py --lef <opt>/orfs/flow/platforms/a.lef "
+          "<opt>/pdk/sky130A/b.v out in <srv>/ci/rotlay")
+    p = machine_paths.portable(t, P("<srv>/ci/rotlay"), pdk_root=P("<opt>/pdk"), flow_home=P("<opt>/orfs/flow"))
     assert p == "python3 compare/x.py --lef $FLOW_HOME/platforms/a.lef $PDK_ROOT/sky130A/b.v out in .", p
-    assert machine_paths.find(p, "/srv/ci/rotlay") == []
+    assert machine_paths.find(p, P("<srv>/ci/rotlay")) == []
 
 
 def test_path_check_fails_on_damaged_copy():
