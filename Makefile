@@ -4,7 +4,8 @@ SHELL := /bin/bash
 NPROC ?= $(shell nproc)
 BUILD := build
 ROTLAY := $(BUILD)/cmake/rotlay
-TECH := $(wildcard tech/sky130/*.txt)
+# what rotlay reads (the corner table is not layout: a corner edit rebuilds no cell)
+TECH := $(filter-out tech/sky130/corners.txt,$(wildcard tech/sky130/*.txt))
 STICKS := $(sort $(wildcard cells/*/*.stick))
 CELLS := $(basename $(notdir $(STICKS)))
 TAP := cells/tap/rotlay_sc__tap_1.stick
@@ -57,7 +58,7 @@ signoff-pairs: cells
 func: cells
 	@flow/func/check_all --jobs $(NPROC)
 
-# Liberty of every cell at tt and ss from ngspice on the extracted cells (committed in lib/).
+# Liberty of every cell at every Liberty corner of tech/sky130/corners.txt (committed in lib/).
 liberty: cells
 	@$(MAKE) -s -C char lib JOBS=$(NPROC)
 
@@ -85,10 +86,10 @@ equiv: macro
 	@vvp -n $(BUILD)/equiv/tb | grep 'checks' | sed 's/^/equiv: /'
 	@vvp -n $(BUILD)/equiv/tb | grep -q ', 0 mismatches'
 
-# The extracted macro in ngspice (function at tt and ss), and its timing model.
+# The extracted macro in ngspice (function at its corners, tech/sky130/corners.txt), and its timing model.
 macro-func: macro
 	@mkdir -p $(BUILD)/macro_func
-	@set -o pipefail; macro/func/check --corner both | tee $(BUILD)/macro_func/check.log
+	@set -o pipefail; macro/func/check --corner all | tee $(BUILD)/macro_func/check.log
 	@grep -E '^(PASS|FAIL)' $(BUILD)/macro_func/check.log > $(BUILD)/macro_func/summary.txt
 macro-liberty: macro
 	@$(MAKE) -s -C macro/char lib JOBS=$(NPROC)

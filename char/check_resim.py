@@ -8,7 +8,6 @@ by ngspice's own .meas, not by rchar's raw-file code.  PASS when cell_rise and
 cell_fall are both within --tol (10 %) of the table entry.
 """
 import argparse
-import glob
 import itertools
 import os
 import re
@@ -21,7 +20,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 from rchar import liberty, sources, spice  # noqa: E402
 from rchar.boolexpr import evaluate  # noqa: E402
-from rchar.corners import CORNERS  # noqa: E402
+from rchar.corners import CORNERS, ORDER  # noqa: E402
 
 ROOT = os.path.dirname(HERE)
 POINT = 3
@@ -142,16 +141,17 @@ def make_deck(lib, corner, names, rcdir, args, serial):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument('libs', nargs='*', help='Liberty files (default lib/rotlay_sc__*.lib)')
+    ap.add_argument('libs', nargs='*', help='Liberty files (default lib/rotlay_sc__<corner>.lib of every Liberty corner)')
     ap.add_argument('--cells', help='comma list (default: every cell with a timing arc)')
     ap.add_argument('--tol', type=float, default=0.10)
     ap.add_argument('--work', default=os.path.join(ROOT, 'build', 'char', 'check'))
     ap.add_argument('--jobs', type=int, default=os.cpu_count())
     ap.add_argument('--group', type=int, default=5, help='cells per ngspice deck')
     args = ap.parse_args(argv)
-    libs = args.libs or sorted(glob.glob(os.path.join(ROOT, 'lib', 'rotlay_sc__*.lib')))
-    if not libs:
-        print('FAIL check: no Liberty file')
+    libs = args.libs or [os.path.join(ROOT, 'lib', 'rotlay_sc__%s.lib' % c) for c in ORDER]
+    missing = [p for p in libs if not os.path.exists(p)]
+    if not libs or missing:
+        print('FAIL check: no Liberty file %s' % ' '.join(os.path.relpath(p, ROOT) for p in missing))
         return 1
     t0 = time.time()
     rcdir = os.path.join(args.work, 'rc')

@@ -1,9 +1,10 @@
 #!/usr/bin/python3
 """Show that the checks can fail (make -C char damage).
 
-1. In a copy of lib/rotlay_sc__tt_025C_1v80.lib, halve the cell_rise entry that
-   check_resim.py compares (index [3][3] of the cell's first combinational arc), for
-   each of several cells (and one cell in the ss file); check_resim on each copy must FAIL.
+1. In a copy of the impl corner's lib/rotlay_sc__<corner>.lib (tech/sky130/corners.txt),
+   halve the cell_rise entry that check_resim.py compares (index [3][3] of the cell's first
+   combinational arc), for each of several cells (and one cell in the file of every other
+   Liberty corner); check_resim on each copy must FAIL.
 2. In a copy, break one attribute (a misspelt timing_sense); sta_check.sh must FAIL.
 3. In a copy, change one number in the last digit; lib_diff (file comparison) must FAIL.
 Exit 0 only if every damage is caught.
@@ -18,6 +19,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 from rchar import liberty  # noqa: E402
+from rchar.corners import ORDER, _table  # noqa: E402
 import check_resim  # noqa: E402
 
 ROOT = os.path.dirname(HERE)
@@ -30,9 +32,11 @@ def cell_span(text, name):
 
 def damage1_cases(args):
     cases = [(args.lib, c) for c in args.cells.split(',') if c]
-    ss = args.lib.replace('tt_025C_1v80', 'ss_100C_1v60')
-    if args.ss_cell and ss != args.lib and os.path.exists(ss):
-        cases.append((ss, args.ss_cell))
+    if args.other_cell:
+        for corner in ORDER:
+            other = os.path.join(os.path.dirname(args.lib), 'rotlay_sc__%s.lib' % corner)
+            if other != args.lib:
+                cases.append((other, args.other_cell))
     return cases
 
 
@@ -74,18 +78,18 @@ def halve_and_check(lib_path, cell_name, work):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument('--lib', default=os.path.join(ROOT, 'lib', 'rotlay_sc__tt_025C_1v80.lib'))
+    ap.add_argument('--lib', default=os.path.join(ROOT, 'lib', 'rotlay_sc__%s.lib' % _table.impl().name))
     ap.add_argument('--cells', default='rotlay_sc__inv_1,rotlay_sc__mux4s_1,rotlay_sc__ebufn_1',
                     help='cells whose checked delay is halved (in the --lib file)')
-    ap.add_argument('--ss-cell', default='rotlay_sc__nand2_1',
-                    help='one more cell, halved in the ss Liberty beside --lib')
+    ap.add_argument('--other-cell', default='rotlay_sc__nand2_1',
+                    help='one more cell, halved in the Liberty of every other corner beside --lib')
     ap.add_argument('--work', default=os.path.join(ROOT, 'build', 'char', 'damage'))
     args = ap.parse_args()
     os.makedirs(args.work, exist_ok=True)
     text = open(args.lib).read()
     ok = True
 
-    # 1. halve the checked delay, on several cells and both corners
+    # 1. halve the checked delay, on several cells and at every corner
     for lib_path, cell_name in damage1_cases(args):
         ok &= halve_and_check(lib_path, cell_name, args.work)
 

@@ -1,6 +1,7 @@
 #!/bin/bash
 # Each Liberty file must pass OpenSTA's read_liberty with no warning and no error.
-# Usage: char/sta_check.sh [LIB...]   (default: lib/rotlay_sc__*.lib)
+# Usage: char/sta_check.sh [LIB...]   (default: lib/rotlay_sc__<corner>.lib of every Liberty corner
+#        of tech/sky130/corners.txt; a missing one fails)
 # Prints PASS/FAIL per file; exit 0 only if all pass.
 set -u
 here=$(cd "$(dirname "$0")" && pwd)
@@ -8,7 +9,10 @@ root=$(dirname "$here")
 work=${STA_CHECK_WORK:-$root/build/char/sta}
 mkdir -p "$work"
 libs=("$@")
-[ ${#libs[@]} -eq 0 ] && libs=("$root"/lib/rotlay_sc__*.lib)
+if [ ${#libs[@]} -eq 0 ]; then
+  names=$(/usr/bin/python3 "$root/flow/corners.py" list --use liberty) || exit 2
+  for c in $names; do libs+=("$root/lib/rotlay_sc__$c.lib"); done
+fi
 rc=0
 for lib in "${libs[@]}"; do
   if [ ! -f "$lib" ]; then echo "FAIL sta read_liberty $lib: no such file"; rc=1; continue; fi

@@ -64,9 +64,18 @@ orfs: $(foreach w,$(WIDTHS),$(foreach v,$(VARIANTS),$(call ORFS_RES,$(w),$(v))/6
 # ---- measurements, per width and side (ours, default, nobuf) -------------------------
 # Every output X gets X.cmd: the command that made it (the report lists them).
 LOG = @mkdir -p $(dir $(1)); echo '$(2)' > $(1).cmd; echo "== $(notdir $(1))"; $(2)
-KITLIB_tt := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-KITLIB_ss := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
-SIMS := sim/delay_tt.json sim/delay_ss.json sim/energy_tt.json
+# Corners from tech/sky130/corners.txt (flow/corners.py): delay rows (ngspice both sides, OpenSTA
+# on the baseline with the kit's hd Liberty) at every `delay` corner, energy at every `energy`
+# corner; the tri-state check reads the impl corner's kit Liberty.  C_PAIRS: short:name words.
+C_PAIRS   := $(shell $(PY) $(ROOT)/flow/corners.py list --field short,name --sep : || echo __bad__)
+C_DELAY   := $(shell $(PY) $(ROOT)/flow/corners.py list --use delay --field short || echo __bad__)
+C_ENERGY  := $(shell $(PY) $(ROOT)/flow/corners.py list --use energy --field short || echo __bad__)
+C_IMPL    := $(shell $(PY) $(ROOT)/flow/corners.py one impl --field short || echo __bad__)
+ifneq ($(filter __bad__,$(C_PAIRS) $(C_DELAY) $(C_ENERGY) $(C_IMPL)),)
+$(error tech/sky130/corners.txt is bad, see the message above)
+endif
+KITLIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(patsubst $(1):%,%,$(filter $(1):%,$(C_PAIRS))).lib
+SIMS := $(C_DELAY:%=sim/delay_%.json) $(C_ENERGY:%=sim/energy_%.json)
 MEAS := layout.gds audit.json rc.spice geom.json $(SIMS)
 
 $(ROTLAY):
@@ -100,11 +109,11 @@ $(B)/w$(1)/$(2)/layout.gds: $(call ORFS_RES,$(1),$(2))/6_final.gds
 $(B)/w$(1)/$(2)/audit_logic.json: $(B)/w$(1)/$(2)/layout.gds $(ROTLAY)
 	$$(call LOG,$$@,$(PY) $(HERE)/scripts/strip_cells.py $$< rotlay_dp$(1) $(B)/w$(1)/$(2)/logic.gds && $(PY) $(HERE)/scripts/audit.py $(ROTLAY) $(B)/w$(1)/$(2)/logic.gds rotlay_dp$(1) $$@)
 $(B)/w$(1)/$(2)/tribuf.txt: $(call ORFS_RES,$(1),$(2))/6_final.gds
-	$$(call LOG,$$@,for f in 1_2_yosys.v 6_final.v; do $(PY) $(HERE)/scripts/check_tribuf.py $(call ORFS_RES,$(1),$(2))/$$$$f rotlay_dp$(1) $(1) $(KITLIB_tt); done | tee $$@)
+	$$(call LOG,$$@,for f in 1_2_yosys.v 6_final.v; do $(PY) $(HERE)/scripts/check_tribuf.py $(call ORFS_RES,$(1),$(2))/$$$$f rotlay_dp$(1) $(1) $(call KITLIB,$(C_IMPL)); done | tee $$@)
 $(B)/w$(1)/$(2)/gate_equiv.txt: $(call ORFS_RES,$(1),$(2))/6_final.gds $(HERE)/tb/tb_equiv_cmp.v
 	$$(call LOG,$$@,$(call GATESIM,$(1),$(call ORFS_RES,$(1),$(2))/6_final.v,$(B)/w$(1)/$(2)) | tee $$@.tmp && grep -q ^PASS $$@.tmp && mv $$@.tmp $$@)
 $(B)/w$(1)/$(2)/sta_%.txt: $(call ORFS_RES,$(1),$(2))/6_final.gds $(HERE)/scripts/sta.tcl
-	$$(call LOG,$$@,STA_V=$(call ORFS_RES,$(1),$(2))/6_final.v STA_TOP=rotlay_dp$(1) STA_SPEF=$(call ORFS_RES,$(1),$(2))/6_final.spef STA_SDC=$(call ORFS_RES,$(1),$(2))/6_final.sdc STA_LIB=$$(KITLIB_$$*) STA_OUT=$$@ sta -no_init -exit $(HERE)/scripts/sta.tcl > $$@.log)
+	$$(call LOG,$$@,STA_V=$(call ORFS_RES,$(1),$(2))/6_final.v STA_TOP=rotlay_dp$(1) STA_SPEF=$(call ORFS_RES,$(1),$(2))/6_final.spef STA_SDC=$(call ORFS_RES,$(1),$(2))/6_final.sdc STA_LIB=$$(call KITLIB,$$*) STA_OUT=$$@ sta -no_init -exit $(HERE)/scripts/sta.tcl > $$@.log)
 $(B)/w$(1)/$(2)/orfs.json: $(call ORFS_RES,$(1),$(2))/6_final.gds $(HERE)/scripts/orfs_facts.py
 	$$(call LOG,$$@,$(PY) $(HERE)/scripts/orfs_facts.py $(call ORFS_DIR,$(1),$(2)) rotlay_dp$(1) $$@)
 endef
@@ -118,7 +127,7 @@ $(foreach w,$(WIDTHS),$(foreach s,ours $(VARIANTS),$(eval $(call SIDE_RULES,$(w)
 $(foreach w,$(WIDTHS),$(foreach v,$(VARIANTS),$(eval $(call BASE_RULES,$(w),$(v)))))
 
 SIDE_OUT = $(foreach f,$(MEAS) layout.png,$(B)/w$(1)/$(2)/$(f))
-BASE_OUT = $(foreach f,audit_logic.json tribuf.txt gate_equiv.txt sta_tt.txt sta_ss.txt orfs.json,$(B)/w$(1)/$(2)/$(f))
+BASE_OUT = $(foreach f,audit_logic.json tribuf.txt gate_equiv.txt $(C_DELAY:%=sta_%.txt) orfs.json,$(B)/w$(1)/$(2)/$(f))
 WIDTH_OUT = $(B)/w$(1)/equiv.txt $(call SIDE_OUT,$(1),ours) \
   $(foreach v,$(VARIANTS),$(call SIDE_OUT,$(1),$(v)) $(call BASE_OUT,$(1),$(v)))
 
@@ -147,9 +156,9 @@ fast: $(B)/w8/equiv.txt $(B)/w8/top8.v
 	@for v in hook stock; do rm -rf $(F)/$$v; mkdir -p $(F)/$$v; \
 	  ( cd $(F)/$$v && $(MAKE) $(call ORFS_ARGS,8,default) $$( [ $$v = stock ] && echo SYNTH_CANONICALIZE_TCL= ) synth > synth.log 2>&1 ) \
 	    || { tail -20 $(F)/$$v/synth.log; exit 1; }; done
-	@$(PY) $(HERE)/scripts/check_tribuf.py $(F)/hook/results/sky130hd/rotlay_dp8/base/1_2_yosys.v rotlay_dp8 8 $(KITLIB_tt)
+	@$(PY) $(HERE)/scripts/check_tribuf.py $(F)/hook/results/sky130hd/rotlay_dp8/base/1_2_yosys.v rotlay_dp8 8 $(call KITLIB,$(C_IMPL))
 	@$(call GATESIM,8,$(F)/hook/results/sky130hd/rotlay_dp8/base/1_2_yosys.v,$(F)/hook) | grep -E '^(PASS|FAIL)'
-	@if $(PY) $(HERE)/scripts/check_tribuf.py $(F)/stock/results/sky130hd/rotlay_dp8/base/1_2_yosys.v rotlay_dp8 8 $(KITLIB_tt) > $(F)/stock/tribuf.txt; \
+	@if $(PY) $(HERE)/scripts/check_tribuf.py $(F)/stock/results/sky130hd/rotlay_dp8/base/1_2_yosys.v rotlay_dp8 8 $(call KITLIB,$(C_IMPL)) > $(F)/stock/tribuf.txt; \
 	  then echo "FAIL fast: stock synthesis passed the tri-state check"; exit 1; \
 	  else echo "PASS fast: stock synthesis fails the tri-state check ($$(cut -c1-110 $(F)/stock/tribuf.txt)...)"; fi
 	@if $(call GATESIM,8,$(F)/stock/results/sky130hd/rotlay_dp8/base/1_2_yosys.v,$(F)/stock) > $(F)/stock/gate.txt 2>&1; \

@@ -1,11 +1,17 @@
 #!/usr/bin/env python3
 """reports/leaves.md from this run's data: per cell the generator's stats
 (build/cells/<cell>.stats), the sign-off summary (build/signoff/<cell>/summary.txt) and
-the functional check at tt and ss (build/func/<cell>/<corner>/summary.txt)."""
+the functional check at every func corner of tech/sky130/corners.txt
+(build/func/<cell>/<corner>/summary.txt)."""
 import glob
 import os
 import re
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import corners as cornertab  # noqa: E402
+
+FUNC = [c.short for c in cornertab.or_exit(cornertab.corners, "func")]
 
 build = sys.argv[1] if len(sys.argv) > 1 else "build"
 rows = []
@@ -25,12 +31,12 @@ for path in sorted(glob.glob(os.path.join(build, "cells", "rotlay_sc__*.stats"))
         return "PASS" if all(l.startswith("PASS") for l in hits) else "FAIL"
 
     func = {}
-    for corner in ("tt", "ss"):
+    for corner in FUNC:
         f = os.path.join(build, "func", cell, corner, "summary.txt")
         func[corner] = open(f).read().split()[0] if os.path.exists(f) else "not run"
     w, h = float(st["width_um"]), float(st["height_um"])
     rows.append((cell, w, h, w * h, st["transistors"], st["contact_nodes"], st["single_cut_nodes"],
-                 verdict("magic-drc"), verdict("klayout-drc"), verdict(r"^\w+ lvs "), func["tt"], func["ss"]))
+                 verdict("magic-drc"), verdict("klayout-drc"), verdict(r"^\w+ lvs ")) + tuple(func[c] for c in FUNC))
 
 print("# The rotlay_sc leaves")
 print()
@@ -39,10 +45,11 @@ print("sign-off (`flow/signoff`: Magic `drc(full)` and the kit's KLayout deck on
 print("and in a 3x3 mirrored array, netgen LVS against the hand CDL) and the functional check of the")
 print("extracted netlist with parasitics in ngspice (`flow/func/check`, truth table from the Verilog model).")
 print()
-print("| cell | width um | height um | area um2 | fets | contact nodes | single-cut | Magic DRC | KLayout DRC | LVS | func tt | func ss |")
-print("|---|---:|---:|---:|---:|---:|---:|---|---|---|---|---|")
+print("| cell | width um | height um | area um2 | fets | contact nodes | single-cut | Magic DRC | KLayout DRC | LVS | %s |"
+      % " | ".join("func " + c for c in FUNC))
+print("|---|---:|---:|---:|---:|---:|---:|---|---|---|%s" % ("---|" * len(FUNC)))
 for r in rows:
-    print("| %s | %.2f | %.2f | %.2f | %s | %s | %s | %s | %s | %s | %s | %s |" % r)
+    print(("| %s | %.2f | %.2f | %.2f | %s | %s | %s | %s | %s | %s |" + " %s |" * len(FUNC)) % r)
 print()
 print("%d cells; %d transistors; %d single-cut contact nodes over %d nodes." % (
     len(rows), sum(int(r[4]) for r in rows), sum(int(r[6]) for r in rows), sum(int(r[5]) for r in rows)))

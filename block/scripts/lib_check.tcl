@@ -1,5 +1,6 @@
-# OpenSTA reads our Liberty (tt and ss) and checks it against the cell LEF:  sta -no_init -exit lib_check.tcl
-# Environment: LIB_TT, LIB_SS, LEF (lib/rotlay_sc.lef), DUAL (cells that must be dont_use)
+# OpenSTA reads our Liberty (every corner of tech/sky130/corners.txt with the use liberty, passed
+# by block/run) and checks it against the cell LEF:  sta -no_init -exit lib_check.tcl
+# Environment: LIBS ("short=liberty ..."), LEF (lib/rotlay_sc.lef), DUAL (cells that must be dont_use)
 # Checks, per corner: the Liberty loads; every LEF MACRO is a Liberty cell and every Liberty
 # cell a LEF MACRO; each cell of DUAL carries dont_use and no other cell does; every output
 # pin of a cell with outputs has a function or is tri-state.
@@ -14,9 +15,11 @@ close $f
 set dual $::env(DUAL)
 set nbad 0
 proc bad {t} { global nbad; incr nbad; puts "LIB-FAIL $t" }
-foreach {corner var} {tt LIB_TT ss LIB_SS} {
+if {[llength $::env(LIBS)] == 0} { bad "no Liberty given (LIBS empty)" }
+foreach kv $::env(LIBS) {
+    lassign [split $kv =] corner path
     set before [lmap l [get_libs *] {get_name $l}]
-    if {[catch {read_liberty $::env($var)} err]} { bad "$corner: read_liberty: $err"; continue }
+    if {[catch {read_liberty $path} err]} { bad "$corner: read_liberty: $err"; continue }
     set new [lmap l [get_libs *] {expr {[get_name $l] in $before ? [continue] : [get_name $l]}}]
     if {[llength $new] != 1} { bad "$corner: read_liberty made libraries {$new}"; continue }
     set lname [lindex $new 0]

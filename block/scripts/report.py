@@ -158,7 +158,7 @@ def main():
         w("")
         w("| corner | check | worst slack (ns) | arrival (ns) | from | to |")
         w("|---|---|---|---|---|---|")
-        for m in re.finditer(r"^STA (tt|ss) (max|min) worst_slack_ns (\S+) path (\S+) (\S+) arrival_ns (\S+)", sta, re.M):
+        for m in re.finditer(r"^STA (\S+) (max|min) worst_slack_ns (\S+) path (\S+) (\S+) arrival_ns (\S+)", sta, re.M):
             w("| %s | %s | %s | %s | %s | %s |" % (m.group(1), m.group(2), m.group(3), m.group(6), m.group(4), m.group(5)))
         w("")
         for key, label in [("max_slew_violations", "max slew violations (all corners)"),
@@ -167,12 +167,12 @@ def main():
             m = re.search(r"^STA %s (\S+)" % key, sta, re.M)
             w("* %s: %s" % (label, m.group(1) if m else "(not run)"))
         w("")
-        m = re.search(r"==== tt max\n(.*?)\n\n\n", sta, re.S)
+        m = re.search(r"==== (\S+) max\n(.*?)\n\n\n", sta, re.S)   # the first setup corner in the table
         if m:
-            w("Worst tt path:")
+            w("Worst %s path:" % m.group(1))
             w("")
             w("```")
-            w(m.group(1).strip())
+            w(m.group(2).strip())
             w("```")
             w("")
 

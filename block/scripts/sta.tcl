@@ -1,10 +1,22 @@
-# OpenSTA on the routed block with OpenRCX parasitics, corners tt and ss:  sta -no_init -exit sta.tcl
-# Environment: LIB_TT, LIB_SS, NETLIST (routed Verilog), SDC, SPEF
+# OpenSTA on the routed block with OpenRCX parasitics, at the corners of tech/sky130/corners.txt
+# (block/run passes them):  sta -no_init -exit sta.tcl
+# Environment: LIBS ("short=liberty ..." for the corners below), SETUP (shorts checked for
+#   max delay), HOLD (shorts checked for min delay), NETLIST (routed Verilog), SDC, SPEF
 # Result lines: "STA <corner> <max|min> worst_slack_ns <x> path <from> <to> arrival_ns <x>"
 #               "STA spef_nets <n annotated> of <n>" and the full reports on stdout.
-define_corners tt ss
-read_liberty -corner tt $::env(LIB_TT)
-read_liberty -corner ss $::env(LIB_SS)
+set checks [dict create]
+foreach c $::env(SETUP) { dict lappend checks $c max }
+foreach c $::env(HOLD) { dict lappend checks $c min }
+# the corners with a check, in the order of LIBS (the table's)
+set libs [dict create]
+set corners {}
+foreach kv $::env(LIBS) {
+    lassign [split $kv =] c path
+    if {[dict exists $checks $c]} { dict set libs $c $path; lappend corners $c }
+}
+foreach c [dict keys $checks] { if {$c ni $corners} { puts "STA-FAIL no Liberty for corner $c"; exit 1 } }
+define_corners {*}$corners
+foreach c $corners { read_liberty -corner $c [dict get $libs $c] }
 read_verilog $::env(NETLIST)
 link_design rotlay_blk
 read_sdc $::env(SDC)
@@ -21,8 +33,8 @@ foreach l [split $ann "\n"] {
     if {$inlist && $n ne "" && $n ni {VPWR VGND}} { incr nun; puts "STA unannotated_driver $n" }
 }
 puts "STA spef_unannotated_signal_drivers $nun"
-foreach corner {tt ss} {
-    foreach kind {max min} {
+foreach corner $corners {
+    foreach kind [lsort [dict get $checks $corner]] {
         puts "\n==== $corner $kind"
         report_checks -corner $corner -path_delay $kind -fields {slew cap input_pins} -digits 3 -format full_clock_expanded
         set paths [find_timing_paths -corner $corner -path_delay $kind -group_path_count 1]

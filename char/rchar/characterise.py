@@ -24,7 +24,7 @@ def _drive(model, c, tstate, pin=None, start=0, edges=()):
 
 
 def _tstep(corner):
-    return 0.005 if corner.startswith('tt') else 0.01  # ns
+    return 0.005 * CORNERS[corner]['tscale']  # ns: tt 0.005, scaled by the corner's time scale
 
 
 def _when_partial(model, state):

@@ -2,7 +2,10 @@
 from . import characterise as ch
 from .corners import CORNERS, slew_index
 
-MAX_TRAN_DEFAULT = 1.5   # ns, the kit's default_max_transition (both corners)
+
+def max_tran_limit(corner):
+    """ns, the kit's default_max_transition at this corner (tech/sky130/corners.txt)."""
+    return CORNERS[corner]['default_max_tran']
 
 
 def f7(x):
@@ -65,7 +68,7 @@ def header(libname, corner):
          '    default_fanout_load : 1.0000000000;',
          '    default_inout_pin_cap : 0.0000000000;',
          '    default_input_pin_cap : 0.0000000000;',
-         '    default_max_transition : %s;' % f7(MAX_TRAN_DEFAULT),
+         '    default_max_transition : %s;' % f7(max_tran_limit(corner)),
          '    default_output_pin_cap : 0.0000000000;',
          '    default_leakage_power_density : 0.0000000000;',
          '    default_operating_conditions : "%s";' % corner,
@@ -127,10 +130,11 @@ def _pg_pins(m, L):
 
 
 def max_capacitance(r, out):
-    """Load at which the output transition reaches default_max_transition (1.5 ns) with the
+    """Load at which the output transition reaches default_max_transition (max_tran_limit) with the
     fastest input slew (the kit's rule), from our own tables; capped at the grid."""
     import math
     best = None
+    lim = max_tran_limit(r['corner'])
     for g in r['tables']:
         if g['out'] != out or g['type'] == 'three_state_disable' or 'rise_transition' not in g:
             continue
@@ -138,8 +142,8 @@ def max_capacitance(r, out):
         tr = [max(a, b) for a, b in zip(g['rise_transition'][0], g['fall_transition'][0])]
         c = loads[-1]
         for j in range(1, len(loads)):
-            if tr[j] >= MAX_TRAN_DEFAULT > tr[j - 1]:
-                x = (math.log(MAX_TRAN_DEFAULT) - math.log(tr[j - 1])) / (math.log(tr[j]) - math.log(tr[j - 1]))
+            if tr[j] >= lim > tr[j - 1]:
+                x = (math.log(lim) - math.log(tr[j - 1])) / (math.log(tr[j]) - math.log(tr[j - 1]))
                 c = math.exp(math.log(loads[j - 1]) + x * (math.log(loads[j]) - math.log(loads[j - 1])))
                 break
         best = c if best is None else min(best, c)
@@ -197,7 +201,7 @@ def cell_text(m, r, corner):
                     L.append('                /* includes the energy of %s, which toggles with it */'
                              % m.complement_of(p))
                 L.append('            }')
-            L.append('            max_transition : %s;' % f7(MAX_TRAN_DEFAULT))  # as hd, both corners
+            L.append('            max_transition : %s;' % f7(max_tran_limit(corner)))  # as hd
             L.append('            related_ground_pin : "VGND";')
             L.append('            related_power_pin : "VPWR";')
             if caps:
@@ -222,7 +226,7 @@ def cell_text(m, r, corner):
             mc = max_capacitance(r, p)
             if mc is not None:
                 L.append('            max_capacitance : %s;' % f7(mc))
-            L.append('            max_transition : %s;' % f7(MAX_TRAN_DEFAULT))
+            L.append('            max_transition : %s;' % f7(max_tran_limit(corner)))
             L.append('            power_down_function : "(!VPWR + VGND)";')
             L.append('            related_ground_pin : "VGND";')
             L.append('            related_power_pin : "VPWR";')

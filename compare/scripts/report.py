@@ -21,6 +21,13 @@ P_CUT = [1e-8, 1e-7, 1e-6]   # failure probability of one single-cut contact/via
 P_CUT_MAIN = 1e-7
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), '..', '..'))
+sys.path.insert(0, os.path.join(ROOT, 'flow'))
+import corners as cornertab  # noqa: E402  (tech/sky130/corners.txt)
+
+# delay rows at every `delay` corner, energy at the `energy` one, baseline chosen at impl
+DELAY = cornertab.or_exit(cornertab.corners, 'delay')
+ENERGY = cornertab.or_exit(cornertab.corners, 'energy')
+IMPL = cornertab.or_exit(cornertab.impl).short
 
 
 def load(path):
@@ -68,10 +75,10 @@ def side_data(d):
     s['geom'] = load(os.path.join(d, 'geom.json'))
     s['audit'] = load(os.path.join(d, 'audit.json'))
     s['audit_logic'] = load(os.path.join(d, 'audit_logic.json'))
-    for k in ('delay_tt', 'delay_ss', 'energy_tt'):
+    for k in ['delay_' + c.short for c in DELAY] + ['energy_' + c.short for c in ENERGY]:
         s[k] = load(os.path.join(d, 'sim', k + '.json'))
-    s['sta_tt'] = sta_read(os.path.join(d, 'sta_tt.txt'))
-    s['sta_ss'] = sta_read(os.path.join(d, 'sta_ss.txt'))
+    for c in DELAY:
+        s['sta_' + c.short] = sta_read(os.path.join(d, 'sta_%s.txt' % c.short))
     s['orfs'] = load(os.path.join(d, 'orfs.json'))
     s['png'] = os.path.join(d, 'layout.png')
     st = glob.glob(os.path.join(d, 'rotlay_dp*.stats'))
@@ -129,14 +136,14 @@ def main():
 
         fails = []
         for k in ('ours', 'default', 'nobuf'):
-            for t in ('delay_tt', 'delay_ss', 'energy_tt'):
+            for t in ['delay_' + c.short for c in DELAY] + ['energy_' + c.short for c in ENERGY]:
                 d = S[k].get(t)
                 if d and d.get('failed'):
                     fails.append(f'{k} {t}: ngspice run FAILED its functional check ({len(d["failed"])} wrong values, '
                                  f'e.g. {"; ".join(d["failed"][:2])}); its figures are not reported')
                     S[k][t] = None
 
-        def worst(s, c='tt'):
+        def worst(s, c=IMPL):
             d = s.get(f'delay_{c}')
             return d['worst']['all']['delay_ps'] if d else None
         cands = [k for k in ('default', 'nobuf') if worst(S[k]) is not None]
@@ -160,7 +167,7 @@ def main():
             L.append(f'- **{f_}**')
         L += ['',
               f'Baseline compared against: **{best}** (`DONT_BUFFER_PORTS={1 if best == "nobuf" else 0}`), '
-              f'the one with the smaller worst ngspice delay at tt; the {other} run is in the last column.', '']
+              f'the one with the smaller worst ngspice delay at {IMPL}; the {other} run is in the last column.', '']
         hdr = f'| metric | ours (rotlay_dp{w}) | baseline {best} | ours / baseline | baseline {other} |'
         L += [hdr, '|---|---|---|---|---|']
 
@@ -185,8 +192,8 @@ def main():
                      f"{ratio(g(O, 'geom', 'cells', kind, 'area_um2'), g(B, 'geom', 'cells', kind, 'area_um2'))} | {c[2]} |")
         # timing
         L.append('| **delay** (buf_2 drive, %s fF per Y, ngspice on Magic RC) | | | | |'
-                 % fmt((O.get('delay_tt') or B.get('delay_tt') or {}).get('cload_f', 0) * 1e15, 0))
-        for c, lab in (('tt', 'tt 1.8 V 25 C'), ('ss', 'ss 1.6 V 100 C')):
+                 % fmt((O.get('delay_' + IMPL) or B.get('delay_' + IMPL) or {}).get('cload_f', 0) * 1e15, 0))
+        for c, lab in [(c.short, c.label()) for c in DELAY]:
             for fam, fl in (('all', 'worst'), ('S', 'S -> Y'), ('SH', 'SH -> Y'), ('A', 'A -> Y'), ('OE', 'OE_N -> Y (enable)')):
                 vals = [g(s, f'delay_{c}', 'worst', fam, 'delay_ps') for s in (O, B, X)]
                 row(f'ngspice {lab}, {fl}, ps', *vals, nd=0)
@@ -200,10 +207,12 @@ def main():
                 vb = [None if not s.get(f'sta_{c}') or fam not in s[f'sta_{c}'] else s[f'sta_{c}'][fam]['ns'] * 1000 for s in (B, X)]
                 row(f'OpenSTA {c} (OpenRCX SPEF), {fl}, ps', 'n/a', vb[0], vb[1], nd=0, rat=False)
         # energy
-        L.append('| **energy** (tt, %s random vectors, seed 1) | | | | |' % fmt(g(O, 'energy_tt', 'vectors') or g(B, 'energy_tt', 'vectors')))
-        row('DUT supply energy per vector, fJ (mean)', g(O, 'energy_tt', 'e_dut_fj_mean'), g(B, 'energy_tt', 'e_dut_fj_mean'), g(X, 'energy_tt', 'e_dut_fj_mean'), nd=1)
-        row('  min .. max, fJ', *[(f"{s['energy_tt']['e_dut_fj_min']:.1f} .. {s['energy_tt']['e_dut_fj_max']:.1f}" if s.get('energy_tt') else None) for s in (O, B, X)], rat=False)
-        row('input drivers\' energy per vector, fJ (DUT input load)', g(O, 'energy_tt', 'e_drv_fj_mean'), g(B, 'energy_tt', 'e_drv_fj_mean'), g(X, 'energy_tt', 'e_drv_fj_mean'))
+        for c in ENERGY:
+            e = 'energy_' + c.short
+            L.append('| **energy** (%s, %s random vectors, seed 1) | | | | |' % (c.label(), fmt(g(O, e, 'vectors') or g(B, e, 'vectors'))))
+            row('DUT supply energy per vector, fJ (mean)', g(O, e, 'e_dut_fj_mean'), g(B, e, 'e_dut_fj_mean'), g(X, e, 'e_dut_fj_mean'), nd=1)
+            row('  min .. max, fJ', *[(f"{s[e]['e_dut_fj_min']:.1f} .. {s[e]['e_dut_fj_max']:.1f}" if s.get(e) else None) for s in (O, B, X)], rat=False)
+            row('input drivers\' energy per vector, fJ (DUT input load)', g(O, e, 'e_drv_fj_mean'), g(B, e, 'e_drv_fj_mean'), g(X, e, 'e_drv_fj_mean'))
         # wires
         L.append('| **routing wire length** (GDS: area / min width, outside leaf cells) | | | | |')
         for k in ('met1', 'met2', 'met3', 'met4'):
@@ -249,8 +258,9 @@ def main():
         # runtime
         L.append('| **run time** | | | | |')
         row('ORFS wall time, s (this run)', 'n/a', g(B, 'orfs', 'wall_s'), g(X, 'orfs', 'wall_s'), nd=0, rat=False)
-        row('ngspice tt delay run, s', g(O, 'delay_tt', 'ngspice_s'), g(B, 'delay_tt', 'ngspice_s'), g(X, 'delay_tt', 'ngspice_s'), nd=0, rat=False)
-        row('rail ties added for simulation (split met1 rails)', g(O, 'delay_tt', 'rail_ties'), g(B, 'delay_tt', 'rail_ties'), g(X, 'delay_tt', 'rail_ties'), nd=0, rat=False)
+        dl = 'delay_' + IMPL
+        row(f'ngspice {IMPL} delay run, s', g(O, dl, 'ngspice_s'), g(B, dl, 'ngspice_s'), g(X, dl, 'ngspice_s'), nd=0, rat=False)
+        row('rail ties added for simulation (split met1 rails)', g(O, dl, 'rail_ties'), g(B, dl, 'rail_ties'), g(X, dl, 'rail_ties'), nd=0, rat=False)
         L.append('')
         # pictures
         pics = []

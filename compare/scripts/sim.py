@@ -10,7 +10,9 @@ Test bench (identical for both sides):
   ideal ramp of EDGE_PS (10 ps, 0-100 %); the drivers have their own supply (VDRV), so
   the DUT supply current is the macro's alone;
 * every Y bit carries CLOAD (ROTLAY_CLOAD_PF, default 10 fF) to ground;
-* corner tt: .lib tt, 1.8 V, 25 C; ss: .lib ss, 1.6 V, 100 C (sky130A combined models);
+* corner: a short name of tech/sky130/corners.txt (tt, ss, ff): its model section of the
+  sky130A combined models, supply and temperature; a vector lasts twice the corner's
+  largest slew (tt, ff 3 ns; ss 10 ns), the largest time step is 20 ps x its time scale;
 * supply rails: the DUT's VPWR / VGND ports at the supply.  A flat netlist in which a
   rail is split (the ORFS baseline's met1 follow-pin rails are separate pins that a
   parent would strap) gets each separate power component tied to the port by 1 mOhm;
@@ -40,13 +42,15 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(HERE)), 'flow'))
 import rcnet  # noqa: E402
+import corners as cornertab  # noqa: E402  (tech/sky130/corners.txt)
 
 PDK = os.environ.get('PDK_ROOT', '/opt/pdk')
 MODELS = os.path.join(PDK, 'sky130A/libs.tech/combined/sky130.lib.spice')
 KIT_SPICE = os.path.join(PDK, 'sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice')
-CORNERS = {'tt': dict(section='tt', vdd=1.8, temp=25.0, period=3.0, tmax_ps=20),
-           'ss': dict(section='ss', vdd=1.6, temp=100.0, period=10.0, tmax_ps=40)}
+CORNERS = {c.short: dict(section=c.section, vdd=c.vdd, temp=c.temp, period=2 * c.slew, tmax_ps=20 * c.tscale)
+           for c in cornertab.or_exit(cornertab.load)}
 EDGE_PS = 10.0
 TSTEP_PS = 5          # print step; the largest internal step is the corner's tmax_ps
 SOLVER = os.environ.get('ROTLAY_SPICE_SOLVER', 'klu')
@@ -223,7 +227,7 @@ def build_deck(rc, corner, w, steps, period, raw):
     tstop = len(steps) * period
     saves = ' '.join([f'v({node(f"Y[{i}]")})' for i in range(w)] + ['i(Vdut)', 'i(Vdrv)'])
     L += [f'.save {saves}',
-          f'.tran {TSTEP_PS}p {tstop:.6g} 0 {cn["tmax_ps"]}p',
+          f'.tran {TSTEP_PS}p {tstop:.6g} 0 {cn["tmax_ps"]:g}p',
           '.control', 'set filetype=binary', 'run', f'write {raw} {saves}', 'quit', '.endc', '.end']
     return '\n'.join(L) + '\n', ties
 

@@ -13,6 +13,8 @@ CK=$HERE/check
 D=$REPO/build/func/damage
 G=$REPO/build/cells
 mkdir -p "$D"
+# single-corner cases run at the impl corner of tech/sky130/corners.txt (tt)
+IMPL=$($PY "$REPO/flow/corners.py" one impl --field short) || exit 2
 bad=0
 want=("$@")
 run_case() {  # name expect(pass|fail) corner description -- check args...
@@ -41,22 +43,22 @@ net() { $PY "$HERE/netdamage.py" "$@" > /dev/null; }
 # --- GDS damage (flow/damage.py), extracted by check itself ---------------------------------
 if have rotlay_sc__mux2_1 mux2-swap-A0-S; then
   if prep mux2-clean; then
-    run_case mux2-clean pass both "clean mux2_1" -- rotlay_sc__mux2_1 --gds "$G/rotlay_sc__mux2_1.gds"
+    run_case mux2-clean pass all "clean mux2_1" -- rotlay_sc__mux2_1 --gds "$G/rotlay_sc__mux2_1.gds"
   fi
   if prep mux2-swap-A0-S; then
     dmg swap-labels "$G/rotlay_sc__mux2_1.gds" "$D/mux2-swap-A0-S/x.gds" --cell rotlay_sc__mux2_1 A0 S
-    run_case mux2-swap-A0-S fail both "labels A0 and S exchanged" -- rotlay_sc__mux2_1 --gds "$D/mux2-swap-A0-S/x.gds"
+    run_case mux2-swap-A0-S fail all "labels A0 and S exchanged" -- rotlay_sc__mux2_1 --gds "$D/mux2-swap-A0-S/x.gds"
   fi
 fi
 if have rotlay_sc__inv_1 inv-swap-A-Y; then
   if prep inv-swap-A-Y; then
     dmg swap-labels "$G/rotlay_sc__inv_1.gds" "$D/inv-swap-A-Y/x.gds" --cell rotlay_sc__inv_1 A Y
-    run_case inv-swap-A-Y fail tt "labels A and Y exchanged" -- rotlay_sc__inv_1 --gds "$D/inv-swap-A-Y/x.gds"
+    run_case inv-swap-A-Y fail "$IMPL" "labels A and Y exchanged" -- rotlay_sc__inv_1 --gds "$D/inv-swap-A-Y/x.gds"
   fi
 fi
 if have rotlay_sc__tap_1 tap-no-ntap; then
   if prep tap-clean; then
-    run_case tap-clean pass tt "clean tap_1" -- rotlay_sc__tap_1
+    run_case tap-clean pass "$IMPL" "clean tap_1" -- rotlay_sc__tap_1
   fi
   for nm in no-ntap no-ptap; do
     prep tap-$nm || continue
@@ -73,11 +75,11 @@ PY
 )
     cp "$G/rotlay_sc__tap_1.gds" "$D/tap-$nm/x.gds"
     for p in $pts; do dmg remove-contact "$D/tap-$nm/x.gds" "$D/tap-$nm/y.gds" --cell rotlay_sc__tap_1 --at "$p" && mv "$D/tap-$nm/y.gds" "$D/tap-$nm/x.gds"; done
-    run_case tap-$nm fail tt "all licons of the ${nm#no-} removed ($(echo $pts | wc -w) cuts)" -- rotlay_sc__tap_1 --gds "$D/tap-$nm/x.gds"
+    run_case tap-$nm fail "$IMPL" "all licons of the ${nm#no-} removed ($(echo $pts | wc -w) cuts)" -- rotlay_sc__tap_1 --gds "$D/tap-$nm/x.gds"
   done
   if prep tap-short; then
     net "$(rc_net rotlay_sc__tap_1)" "$D/tap-short/x.spice" add-r VPWR VGND 1e8
-    run_case tap-short fail tt "100 Mohm VPWR-VGND added to the netlist" -- rotlay_sc__tap_1 --netlist "$D/tap-short/x.spice"
+    run_case tap-short fail "$IMPL" "100 Mohm VPWR-VGND added to the netlist" -- rotlay_sc__tap_1 --netlist "$D/tap-short/x.spice"
   fi
 fi
 
@@ -85,37 +87,37 @@ fi
 if have rotlay_sc__inv_1 inv-ports; then
   if prep inv-ports; then
     net "$(rc_net rotlay_sc__inv_1)" "$D/inv-ports/x.spice" swap-nets VPWR VGND
-    run_case inv-ports fail tt "nets VPWR and VGND exchanged inside the netlist" -- rotlay_sc__inv_1 --netlist "$D/inv-ports/x.spice"
+    run_case inv-ports fail "$IMPL" "nets VPWR and VGND exchanged inside the netlist" -- rotlay_sc__inv_1 --netlist "$D/inv-ports/x.spice"
   fi
 fi
 if have rotlay_sc__einvp_1 einvp-always-on; then
   if prep einvp-always-on; then
     net "$(rc_net rotlay_sc__einvp_1)" "$D/einvp-always-on/x.spice" tie-gate TE --to VPWR --model nfet
-    run_case einvp-always-on fail tt "nfets gated by TE tied on: pulls Z low when disabled" -- rotlay_sc__einvp_1 --netlist "$D/einvp-always-on/x.spice"
+    run_case einvp-always-on fail "$IMPL" "nfets gated by TE tied on: pulls Z low when disabled" -- rotlay_sc__einvp_1 --netlist "$D/einvp-always-on/x.spice"
   fi
 fi
 if have rotlay_sc__ebufn_1 ebufn-pfet-on; then
   if prep ebufn-pfet-on; then
     net "$(rc_net rotlay_sc__ebufn_1)" "$D/ebufn-pfet-on/x.spice" tie-gate TE_B --to VGND --model pfet
-    run_case ebufn-pfet-on fail tt "pfet gated by TE_B tied on" -- rotlay_sc__ebufn_1 --netlist "$D/ebufn-pfet-on/x.spice"
+    run_case ebufn-pfet-on fail "$IMPL" "pfet gated by TE_B tied on" -- rotlay_sc__ebufn_1 --netlist "$D/ebufn-pfet-on/x.spice"
   fi
 fi
 if have rotlay_sc__bushold_1 bushold-no-keeper; then
   if prep bushold-no-keeper; then
     net "$(rc_net rotlay_sc__bushold_1)" "$D/bushold-no-keeper/x.spice" drop-devices --w 0.42
-    run_case bushold-no-keeper fail ss "keeper stacks (w=0.42) deleted: A only keeps its charge" -- rotlay_sc__bushold_1 --netlist "$D/bushold-no-keeper/x.spice"
+    run_case bushold-no-keeper fail all "keeper stacks (w=0.42) deleted: A only keeps its charge" -- rotlay_sc__bushold_1 --netlist "$D/bushold-no-keeper/x.spice"
   fi
 fi
 if have rotlay_sc__spacer_1 spacer-short; then
   if prep spacer-short; then
     net "$(rc_net rotlay_sc__spacer_1)" "$D/spacer-short/x.spice" add-r VPB VNB 1e8
-    run_case spacer-short fail tt "100 Mohm VPB-VNB added to the netlist" -- rotlay_sc__spacer_1 --netlist "$D/spacer-short/x.spice"
+    run_case spacer-short fail "$IMPL" "100 Mohm VPB-VNB added to the netlist" -- rotlay_sc__spacer_1 --netlist "$D/spacer-short/x.spice"
   fi
 fi
 if have rotlay_sc__seldrv_1 seldrv-xb; then
   if prep seldrv-xb; then
     net "$(rc_net rotlay_sc__seldrv_1)" "$D/seldrv-xb/x.spice" swap-nets X X_B
-    run_case seldrv-xb fail tt "nets X and X_B exchanged inside the netlist" -- rotlay_sc__seldrv_1 --netlist "$D/seldrv-xb/x.spice"
+    run_case seldrv-xb fail "$IMPL" "nets X and X_B exchanged inside the netlist" -- rotlay_sc__seldrv_1 --netlist "$D/seldrv-xb/x.spice"
   fi
 fi
 exit $bad

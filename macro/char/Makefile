@@ -1,5 +1,6 @@
 # Macro timing model of rotlay_dp8 (see README.md).  Work files under build/mchar*/.
-#   make -C macro/char lib         characterise both corners -> lib/rotlay_dp8__{tt_025C_1v80,ss_100C_1v60}.lib
+#   make -C macro/char lib         characterise every macro-liberty corner of tech/sky130/corners.txt
+#                                  -> lib/rotlay_dp8__<corner>.lib
 #   make -C macro/char check       one A arc per corner re-simulated by its own bench (<= 10 %),
 #                                  plus the halved-delay Liberty that must be caught
 #   make -C macro/char sta         OpenSTA: read_liberty without warnings, link and time sta_top.v
@@ -11,6 +12,12 @@ JOBS  ?= $(shell nproc)
 HERE  := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 ROOT  := $(abspath $(HERE)../..)
 STA_W := $(ROOT)/build/mchar_sta
+# the impl corner's Liberty (tech/sky130/corners.txt) is the one damaged for sta-damage
+IMPL   := $(shell $(PY) $(ROOT)/flow/corners.py one impl || echo __bad_corner_table__)
+ifneq ($(filter __bad_corner_table__,$(IMPL)),)
+$(error tech/sky130/corners.txt is bad, see the message above)
+endif
+IMPL_LIB := $(ROOT)/lib/rotlay_dp8__$(IMPL).lib
 TIME   = t0=$$(date +%s); $(1); rc=$$?; echo "[macro/char $(2): $$(( $$(date +%s) - t0 )) s]"; exit $$rc
 
 .PHONY: lib check sta sta-damage test
@@ -26,9 +33,9 @@ sta:
 
 sta-damage:
 	@mkdir -p $(STA_W)/damaged
-	@sed '0,/related_pin : "A0\[0\] /s//related_pin : "A9[0] /' $(ROOT)/lib/rotlay_dp8__tt_025C_1v80.lib > $(STA_W)/damaged/rotlay_dp8__tt_bad_related_pin.lib
-	@cmp -s $(ROOT)/lib/rotlay_dp8__tt_025C_1v80.lib $(STA_W)/damaged/rotlay_dp8__tt_bad_related_pin.lib && { echo "FAIL sta-damage: sed changed nothing"; exit 1; } || true
-	@if $(HERE)sta_check.sh $(STA_W)/damaged/rotlay_dp8__tt_bad_related_pin.lib; then echo "MISSED sta-damage: a bad related_pin passed"; exit 1; \
+	@sed '0,/related_pin : "A0\[0\] /s//related_pin : "A9[0] /' $(IMPL_LIB) > $(STA_W)/damaged/rotlay_dp8__bad_related_pin.lib
+	@cmp -s $(IMPL_LIB) $(STA_W)/damaged/rotlay_dp8__bad_related_pin.lib && { echo "FAIL sta-damage: sed changed nothing"; exit 1; } || true
+	@if $(HERE)sta_check.sh $(STA_W)/damaged/rotlay_dp8__bad_related_pin.lib; then echo "MISSED sta-damage: a bad related_pin passed"; exit 1; \
 	 else echo "CAUGHT sta-damage: related_pin A0[0] -> A9[0] fails sta_check.sh"; fi
 
 test: check sta sta-damage

@@ -1,8 +1,9 @@
 #!/usr/bin/python3
 """Timing characterisation of the extracted rotlay_dp<W> macro -> lib/rotlay_dp<W>__<corner>.lib.
 
-  macro/char/mchar.py lib   [--width 8] [--corners tt,ss] [--jobs N] [--work DIR] [--outdir DIR]
-  macro/char/mchar.py check [--width 8] [--corners tt,ss] [--lib FILE ...] [--damage-demo]
+  macro/char/mchar.py lib   [--width 8] [--corners all|SHORT[,SHORT]] [--jobs N] [--work DIR] [--outdir DIR]
+
+Corners: every corner with the use macro-liberty in tech/sky130/corners.txt (default `all`).
 
 See macro/char/README.md for the method.  Outputs under build/mchar/ (work) and lib/.
 """
@@ -30,7 +31,6 @@ PIN_CAP_LOAD = 0.005  # pF on every Y while measuring input capacitance (as char
 PULL_R = 10e3         # ohm, three_state_disable bench (as char/)
 DIS_FRACTION = 0.10   # disable delay ends when the pin current falls to 10 % (as char/)
 SETTLE_TOL = 0.02     # of VDD at the end of every measured window
-SLOWF = {'tt': 1.0, 'ss': 2.0}
 
 
 def log(m):
@@ -101,7 +101,7 @@ class Cond:
         self.slews = geom(0.01, self.max_tran, NPTS)
         self.loads = geom(LOAD_MIN, self.cmax, NPTS)
         self.width = width
-        self.f = SLOWF[corner]
+        self.f = ml.cornertab.by_short(corner).tscale   # bench time scale (tt = 1)
 
     def ramp(self, slew):
         """0-100 % time of a linear ramp whose lower-upper threshold time is `slew`."""
@@ -806,7 +806,7 @@ def cmd_lib(args):
     w = args.width
     work = os.path.abspath(args.work or os.path.join(ROOT, 'build', 'mchar', ml.name_of(w)))
     os.makedirs(work, exist_ok=True)
-    corners = args.corners.split(',')
+    corners = args.corners
     if args.netlist or args.from_results:
         net, area = args.netlist, lef_area(w)[0] * lef_area(w)[1]
     else:
@@ -840,7 +840,7 @@ def main():
     sub = ap.add_subparsers(dest='cmd', required=True)
     p = sub.add_parser('lib')
     p.add_argument('--width', type=int, default=8)
-    p.add_argument('--corners', default='tt,ss')
+    p.add_argument('--corners', default='all')
     p.add_argument('--jobs', type=int, default=os.cpu_count())
     p.add_argument('--work')
     p.add_argument('--netlist')
@@ -848,6 +848,10 @@ def main():
                    help='write the Liberty from <work>/results.json of the last run (no simulation)')
     p.add_argument('--outdir', default=os.path.join(ROOT, 'lib'))
     args = ap.parse_args()
+    try:
+        args.corners = [c.short for c in ml.cornertab.select(args.corners, 'macro-liberty')]
+    except KeyError as e:
+        ap.error(e.args[0])
     try:
         return cmd_lib(args)
     except RuntimeError as e:

@@ -1,6 +1,7 @@
 #!/bin/bash
 # OpenSTA check of the macro Liberty files (macro/char/README.md).
-#   macro/char/sta_check.sh [LIB ...]     default: lib/rotlay_dp8__tt_025C_1v80.lib and __ss_100C_1v60.lib
+#   macro/char/sta_check.sh [LIB ...]     default: lib/rotlay_dp8__<corner>.lib of every corner with the
+#                                         use macro-liberty in tech/sky130/corners.txt (a missing one fails)
 # Per file: read_liberty must print no warning or error; the tiny design macro/char/sta_top.v
 # (one rotlay_dp8 between ports) must link; with a virtual clock, input/output delays and a
 # 10 fF load, report_checks must give a path through u_dp (A*, S/SH and OE_N startpoints are
@@ -11,9 +12,13 @@ HERE=$(cd "$(dirname "$(readlink -f "$0")")" && pwd)
 ROOT=$(dirname "$(dirname "$HERE")")
 W=$ROOT/build/mchar_sta
 mkdir -p "$W"
-[ $# -gt 0 ] || set -- "$ROOT/lib/rotlay_dp8__tt_025C_1v80.lib" "$ROOT/lib/rotlay_dp8__ss_100C_1v60.lib"
+if [ $# = 0 ]; then
+  names=$(/usr/bin/python3 "$ROOT/flow/corners.py" list --use macro-liberty) || exit 2
+  for c in $names; do set -- "$@" "$ROOT/lib/rotlay_dp8__$c.lib"; done
+fi
 rc=0
 for lib in "$@"; do
+  if [ ! -f "$lib" ]; then echo "FAIL sta $(basename "$lib" .lib): no such file"; rc=1; continue; fi
   lib=$(realpath "$lib"); b=$(basename "$lib" .lib)
   t0=$(date +%s%3N)
   cat > "$W/$b.tcl" <<TCL

@@ -1,5 +1,6 @@
 #!/bin/bash
-# Damaged inputs -> macro/func/check must FAIL (tt corner only, to save time).
+# Damaged inputs -> macro/func/check must FAIL (the impl corner of tech/sky130/corners.txt
+# only, to save time).
 #   macro/func/damage_demo.sh [--width 8] [--jobs N]
 # Needs the undamaged run first (build/mfunc/rotlay_dp<W>/: its GDS and RC netlist).
 # Cases:
@@ -18,6 +19,7 @@ BASE=$ROOT/build/mfunc/$CELL
 D=$ROOT/build/mfunc/damage/$CELL
 GDS=$BASE/macro/$CELL.gds; NET=$BASE/${CELL}_rc.spice
 [ -f "$GDS" ] && [ -f "$NET" ] || { echo "run macro/func/check --width $W first (no $GDS / $NET)" >&2; exit 2; }
+IMPL=$(/usr/bin/python3 "$ROOT/flow/corners.py" one impl --field short) || exit 2
 rm -rf "$D"; mkdir -p "$D"
 T0=$(date +%s)
 /usr/bin/python3 "$ROOT/flow/damage.py" swap-labels "$GDS" "$D/swap-sh.gds" --cell "$CELL" 'SH[0]' 'SH[1]' > "$D/swap-sh.what" || exit 1
@@ -27,7 +29,7 @@ DRV=$(awk '$1 == "leaf" && / Z=Y\[i\]/ {sub(/^rotlay_sc__/, "", $3); print $3}' 
 run() {  # case, args...
   local c=$1; shift
   local t=$(date +%s)
-  "$HERE/check" --width "$W" --corner tt --work "$D/$c" "$@" > "$D/$c.out" 2> "$D/$c.err"
+  "$HERE/check" --width "$W" --corner "$IMPL" --work "$D/$c" "$@" > "$D/$c.out" 2> "$D/$c.err"
   echo $? > "$D/$c.rc"; echo $(( $(date +%s) - t )) > "$D/$c.sec"
 }
 run swap-sh --gds "$D/swap-sh.gds" &

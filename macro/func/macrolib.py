@@ -20,10 +20,11 @@ SPINIT = os.path.join(PDK, 'sky130A/libs.tech/combined/spinit')
 ROTLAY = os.path.join(ROOT, 'build', 'cmake', 'rotlay')
 BEHAV = os.path.join(ROOT, 'macro', 'rotlay_dp_behav.v')
 
-CORNERS = {  # name: (model section, VDD, temperature C, Liberty corner name)
-    'tt': ('tt', 1.8, 25.0, 'tt_025C_1v80'),
-    'ss': ('ss', 1.6, 100.0, 'ss_100C_1v60'),
-}
+sys.path.insert(0, os.path.join(ROOT, 'flow'))
+import corners as cornertab  # noqa: E402  (tech/sky130/corners.txt)
+
+# short name: (model section, VDD, temperature C, Liberty corner name), every corner of the table
+CORNERS = {c.short: (c.section, c.vdd, c.temp, c.name) for c in cornertab.or_exit(cornertab.load)}
 
 
 def log(msg):

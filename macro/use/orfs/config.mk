@@ -8,9 +8,14 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(ROTLAY_ROOT)/macro/use/rtl/rotlay_use.v
 export SDC_FILE = $(ROTLAY_ROOT)/macro/use/orfs/constraint.sdc
 
-# The hard macro: abstract (committed LEF), timing (committed Liberty, tt) and layout.
+# The hard macro: abstract (committed LEF), timing (committed Liberty of the impl corner of
+# tech/sky130/corners.txt, the corner of the platform's hd Liberty) and layout.
+ROTLAY_IMPL := $(shell /usr/bin/python3 $(ROTLAY_ROOT)/flow/corners.py one impl)
+ifeq ($(ROTLAY_IMPL),)
+$(error tech/sky130/corners.txt: no impl corner, see the message above)
+endif
 export ADDITIONAL_LEFS = $(ROTLAY_MACRO_LEF)
-export ADDITIONAL_LIBS = $(ROTLAY_ROOT)/lib/rotlay_dp8__tt_025C_1v80.lib
+export ADDITIONAL_LIBS = $(ROTLAY_ROOT)/lib/rotlay_dp8__$(ROTLAY_IMPL).lib
 export ADDITIONAL_GDS  = $(ROTLAY_MACRO_GDS)
 
 # Floorplan: fixed die, the macro at a fixed place (macro_place.tcl) with a 5 um halo.

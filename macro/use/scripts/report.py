@@ -8,6 +8,14 @@ import argparse
 import json
 import os
 import re
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "..", "flow"))
+import corners as cornertab  # noqa: E402  (tech/sky130/corners.txt)
+
+# the corners macro/use/run times: setup and/or hold checked (both need the macro Liberty)
+STA = [c for c in cornertab.or_exit(cornertab.load) if c.has("setup") or c.has("hold")]
+IMPL = cornertab.or_exit(cornertab.impl).name
 
 
 def read(path, default=None):
@@ -66,9 +74,10 @@ def main():
     w("")
     mac = facts(os.path.join(O, "macro.facts"))
     w("Macro inputs: LEF `%s` (sha1 %s; equal to a freshly assembled one: %s), GDS `%s` (assembled from the tree at run time; "
-      "structural netlist equal to macro/rotlay_dp8.v: %s), Liberty lib/rotlay_dp8__{tt_025C_1v80,ss_100C_1v60}.lib."
+      "structural netlist equal to macro/rotlay_dp8.v: %s), Liberty lib/rotlay_dp8__{%s}.lib."
       % (os.path.relpath(info.get("lef", "?"), a.root), info.get("lef_sha1", "?"), mac.get("lef_fresh_equals_committed", "?"),
-         os.path.relpath(mac.get("gds", "?"), a.root), mac.get("netlist_fresh_equals_committed", "?")))
+         os.path.relpath(mac.get("gds", "?"), a.root), mac.get("netlist_fresh_equals_committed", "?"),
+         ",".join(c.name for c in cornertab.corners("macro-liberty"))))
     w("")
     fp = read(os.path.join(logs, "2_2_floorplan_macro.log"), "") or ""
     m = re.search(r"Macro u_dp placed\. Bounding box \(([^)]*)\), \(([^)]*)\)\. Orientation (\S+)", fp)
@@ -198,21 +207,26 @@ def main():
     w("## Timing (OpenSTA, routed netlist, OpenRCX SPEF, kit hd Liberty + the macro's Liberty)")
     w("")
     w("Clock `clk` %s ns (`orfs/constraint.sdc`), propagated. The macro path is register -> macro -> register."
-      % (facts(os.path.join(O, "sta_tt_025C_1v80.txt")).get("period", "?")))
+      % (facts(os.path.join(O, "sta_%s.txt" % IMPL)).get("period", "?")))
+    w("")
+    w("Checked (tech/sky130/corners.txt): setup at %s; hold at %s. A figure in brackets is reported, not checked."
+      % (", ".join(c.name for c in STA if c.has("setup")), ", ".join(c.name for c in STA if c.has("hold"))))
     w("")
     w("| corner | setup WNS (ns) | hold WNS (ns) | worst macro path: start -> end | macro arc | arc delay (ns) | arrival (ns) | slack (ns) | all macro pins timed |")
     w("|---|---|---|---|---|---|---|---|---|")
-    for c in ("tt_025C_1v80", "ss_100C_1v60"):
+    for cn in STA:
+        c = cn.name
         s = facts(os.path.join(O, "sta_%s.txt" % c))
         if not s:
             w("| %s | missing | | | | | | | |" % c)
             continue
+        chk = lambda v, use: v if cn.has(use) else "(%s)" % v  # noqa: E731
         w("| %s | %s | %s | %s -> %s | %s | %s | %s | %s | %s |" % (
-            c, s.get("wns_setup"), s.get("wns_hold"), s.get("macro_path_start"), s.get("macro_path_end"),
+            c, chk(s.get("wns_setup"), "setup"), chk(s.get("wns_hold"), "hold"), s.get("macro_path_start"), s.get("macro_path_end"),
             s.get("macro_arc", "").replace(" ", " -> "), s.get("macro_arc_delay"), s.get("macro_path_arrival"),
             s.get("macro_path_slack"), "yes" if s.get("macro_pins_timed") == "1" else "NO"))
     w("")
-    for c in ("tt_025C_1v80", "ss_100C_1v60"):
+    for c in [cn.name for cn in STA]:
         s = read(os.path.join(O, "sta_%s.txt" % c), "") or ""
         un = [l for l in s.splitlines() if l.startswith("untimed")]
         if un:

@@ -22,7 +22,7 @@ stage, its time, and `N passed, N failed` (the times of a 2-core run are in
 `reports/ci-times.md`).
 
 `make` runs, in order: the tool; every cell (`cells`), its DRC/LVS sign-off between taps
-and in the abutment arrays (`signoff`), its function on the extracted netlist at tt and ss
+and in the abutment arrays (`signoff`), its function on the extracted netlist at every corner
 (`func`); the LEF (`lef`) and Liberty (`liberty`, ngspice on the extracted cells, the long
 step); the macro (`macro`, `macro-signoff`, `equiv`, `macro-func`, `macro-liberty`); the
 XOR against the kit (`xor`); the routed block of every row cell (`block`,

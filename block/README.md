@@ -30,15 +30,15 @@ step) and are also passed to abc and OpenROAD as dont_use with `seldrv_1` and `b
 | step | what | tool |
 |---|---|---|
 | cells | `make cells` (build/cells/<cell>.gds) | rotlay |
-| liberty | `scripts/lib_check.tcl`: OpenSTA reads the tt and ss Liberty; every LEF macro is a Liberty cell and back; `dont_use` on exactly mux2_1, mux2i_1, mux4_1 | sta |
-| synth | `abc -liberty` onto the tt Liberty; `tribuf` then `$_TBUF_` -> `ebufn_1` (`scripts/tbuf_map.v`); constants fail the step (no tie cells in rotlay_sc) | yosys |
+| liberty | `scripts/lib_check.tcl`: OpenSTA reads the Liberty of every corner of `tech/sky130/corners.txt`; every LEF macro is a Liberty cell and back; `dont_use` on exactly mux2_1, mux2i_1, mux4_1 | sta |
+| synth | `abc -liberty` onto the impl corner's (tt) Liberty; `tribuf` then `$_TBUF_` -> `ebufn_1` (`scripts/tbuf_map.v`); constants fail the step (no tie cells in rotlay_sc) | yosys |
 | sim-synth, sim-routed | `tb/tb_blk.v`: 3000 random vectors against the specification, bus released first on a quarter of them to test the keepers; cell models `cells/*/*.v` | iverilog |
 | pnr | `scripts/pnr.tcl`: rows of `rotlay_site`, sky130hd `make_tracks.tcl` (sourced where it lies), `tapcell` (our tap every 14 um, our end cap), PDN (our met1 rails as followpins, met4/met5 straps as sky130hd), placement, global and detailed routing (met1-met5), spacers (`filler_placement`), OpenRCX with the sky130hd rules | openroad |
 | merge | `scripts/merge_gds.py`: DEF + kit LEF/DEF layer map + our cells' GDS | klayout |
 | magic | `scripts/magic_block.tcl`: `drc(full)` on the block, LVS extraction | magic |
 | klayout-drc | the kit's `sky130A_mr.drc` (feol, beol, offgrid) | klayout |
 | lvs | `scripts/lvs.tcl`: extraction vs routed Verilog (`write_verilog -include_pwr_gnd`, cells without devices left out) + our CDL via `flow/cdl2spice.py`; `scripts/lvs_verdict.py` | netgen |
-| sta | `scripts/sta.tcl`: tt and ss Liberty, SPEF from OpenRCX, `rotlay_blk.sdc` | sta |
+| sta | `scripts/sta.tcl`: max delay at the setup corners (tt, ss), min delay (hold) at the hold corners (tt, ss, ff), SPEF from OpenRCX, `rotlay_blk.sdc` | sta |
 | coverage | `scripts/coverage.py`: every LEF macro (24) placed; taps/end caps from `tapcell`, spacers from `filler_placement`; dual-rail selects from one `seldrv_1` | python |
 | render, report | `flow/klayout/render.py`, `scripts/report.py` | klayout, python |
 

@@ -9,7 +9,7 @@ generated file goes to `build/char/`; the Liberty files go to `lib/`.
 | target (`make -C char …`) | what | wall time here (8 cores, shared) |
 |---|---|---|
 | `validate` | kit `inv_1`, `mux2_1`, `ebufn_1` with our benches, on the kit SPICE netlist **and** on the kit layout extracted by `flow/extract_rc`, vs the kit's own Liberty, table by table (`build/char/validate/validate.md`) | ~1 min idle machine, 10+ min when loaded |
-| `lib` | every cell with a stick file and a GDS, both corners → `lib/rotlay_sc__tt_025C_1v80.lib`, `lib/rotlay_sc__ss_100C_1v60.lib`; prints a per-cell, per-corner time table | see the report |
+| `lib` | every cell with a stick file and a GDS, every `liberty` corner of `tech/sky130/corners.txt` → `lib/rotlay_sc__<corner>.lib` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95); prints a per-cell, per-corner time table | see the report |
 | `check` | one arc per cell re-simulated by a separate bench, within 10 % of its table entry | ~25 s |
 | `sta` | `sta` `read_liberty` of both files; any warning/error line fails | 1 s |
 | `diff-fast` | regenerate `inv_1` + `tap_1`, compare the header and those cells with the committed files | ~30 s |
@@ -66,7 +66,8 @@ generated file goes to `build/char/`; the Liberty files go to `lib/`.
 
 ## Index values (taken from the kit Liberty of inv_1 / mux2_1 / ebufn_1)
 * input slew, 7 points, geometric from 0.01 ns to the corner's largest slew: tt
-  0.01 … 1.5 ns, ss 0.01 … 5.0 ns (identical to the kit's index_1 at both corners);
+  0.01 … 1.5 ns, ss 0.01 … 5.0 ns, ff 0.01 … 1.5 ns (the table's `slew_ns`, identical to
+  the kit's index_1 at each corner, which `flow/corners_check.py` verifies);
 * load, 7 points, geometric from 0.0005 pF to C_grid, the load at which the output
   transition at the largest input slew equals that largest slew (hd: inv_1 tt
   0.1812840 pF, ss 0.409708 pF). C_grid comes from a probe in the static run

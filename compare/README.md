@@ -3,7 +3,7 @@
 The baseline is the same function (`compare/rtl/rotlay_dp_cmp.v`, parameter WIDTH) synthesised
 by Yosys onto sky130_fd_sc_hd and placed and routed by OpenROAD-flow-scripts from
 `$FLOW_HOME` (platform sky130hd, its Makefile, our config `compare/orfs/config.mk`). Both sides
-are then measured by the same scripts: Magic RC extraction, ngspice at tt and ss with the
+are then measured by the same scripts: Magic RC extraction, ngspice at the `delay` corners of `tech/sky130/corners.txt` (tt, ss, ff) with the
 same drive and load, `rotlay audit` for cuts, KLayout for geometry. Everything is written
 under `build/compare/` (never committed) except `reports/compare.md` and its PNGs.
 
@@ -44,8 +44,8 @@ Each output file `X` has `X.cmd` beside it with the command that made it; the re
 | `scripts/check_tribuf.py` | fails unless every Y bit has exactly one driver, the Z of an `sky130_fd_sc_hd__ebufn_*`, with a non-constant TE_B. Run on `1_2_yosys.v` and `6_final.v`; `make fast` shows it failing on the stock synthesis |
 | `scripts/normalize_gds.py` | rewrites ORFS's GDS so `rotlay audit` can read it (see caveats) |
 | `scripts/extract.sh`, `scripts/extract.tcl` | Magic: `extract do all; extract all; extresist all; ext2spice` flat, R and C, cthresh/rthresh 0; checks every port is on the .subckt line |
-| `scripts/sim.py` | ngspice benches: `delay` (event sequence, worst per family) and `energy` (random vectors), tt and ss |
-| `scripts/sta.tcl` | OpenSTA on `6_final.v` + `6_final.spef` (OpenRCX) with the kit Liberty at tt and ss: worst path per family |
+| `scripts/sim.py` | ngspice benches: `delay` (event sequence, worst per family) and `energy` (random vectors), at a corner of `tech/sky130/corners.txt` |
+| `scripts/sta.tcl` | OpenSTA on `6_final.v` + `6_final.spef` (OpenRCX) with the kit Liberty of each `delay` corner: worst path per family |
 | `scripts/geom.py` | bounding box, leaf areas, routing length per layer, rule-margin shares, critical areas |
 | `scripts/selftest_geom.py` | geom.py on a layout with closed-form answers |
 | `scripts/audit.py`, `scripts/strip_cells.py` | `rotlay audit` to JSON; baseline copy without filler/decap cells |
@@ -60,9 +60,12 @@ Each output file `X` has `X.cmd` beside it with the command that made it; the re
   models. Every ngspice run also checks Y against a model of the function after every step.
 * **Same drive, load, corners.** Every input pin of either extracted netlist is driven by a kit
   `sky130_fd_sc_hd__buf_2` (its subckt read from the kit at run time) fed by a 10 ps ramp; the
-  drivers have their own supply. Each Y carries 10 fF (`ROTLAY_CLOAD_PF`). tt = `.lib tt`,
-  1.8 V, 25 C; ss = `.lib ss`, 1.6 V, 100 C (sky130A combined models). OpenSTA uses the same
-  buf_2 driving cell and 10 fF load.
+  drivers have their own supply. Each Y carries 10 fF (`ROTLAY_CLOAD_PF`). Corners from
+  `tech/sky130/corners.txt`: model section, supply and temperature of the line (tt = `.lib tt`,
+  1.8 V, 25 C; ss = `.lib ss`, 1.6 V, 100 C; ff = `.lib ff`, 1.95 V, -40 C; sky130A combined
+  models); a vector lasts twice the corner's largest slew (3 ns at tt and ff, 10 ns at ss).
+  OpenSTA uses the same buf_2 driving cell and 10 fF load, with the kit's hd Liberty of the
+  same corner name.
 * **Delay.** One transient per side and corner runs a sequence of events: S[0], S[1], SH[0..2]
   each up and down with operands that make every Y bit toggle, a whole operand A0 or A3
   flipping (S = 0 / 3, SH = 7), and OE_N enabling the bus after the data changed while it was

@@ -1,7 +1,8 @@
 # flow/func/ — functional check of the extracted cells in ngspice
 
 This check takes the Magic RC extraction of each cell (flow/extract_rc: extresist and C,
-flat). It simulates the netlist in ngspice at tt and ss and compares every output level
+flat). It simulates the netlist in ngspice at every corner of
+`tech/sky130/corners.txt` with the use `func` (tt, ss, ff) and compares every output level
 with the cell's Verilog model. Nothing from the kit is copied here, and every output goes
 to `build/func/`. Scripts that import `klayout.db` use `/usr/bin/python3`.
 
@@ -14,10 +15,11 @@ to `build/func/`. Scripts that import `klayout.db` use `/usr/bin/python3`.
 
 ## flow/func/check
 ```
-flow/func/check <cell> [--corner tt|ss|both] [--gds FILE] [--netlist FILE | --schematic]
+flow/func/check <cell> [--corner all|SHORT[,SHORT]] [--gds FILE] [--netlist FILE | --schematic]
                 [--work DIR] [--period NS] [--quiet]
 ```
-Example: `flow/func/check rotlay_sc__mux2_1` (both corners, in parallel).
+Example: `flow/func/check rotlay_sc__mux2_1` (every func corner, in parallel; `--corner ff`
+for one).
 
 * The netlist comes from `flow/extract_rc <cell> build/cells/<cell>.gds build/func/<cell>/<cell>_rc.spice`
   (its work dir is `build/func/<cell>/extract_rc/`). `--gds` takes another GDS.
@@ -39,10 +41,9 @@ Example: `flow/func/check rotlay_sc__mux2_1` (both corners, in parallel).
   only if all corners pass. Progress goes to stderr.
 
 ### Conditions and thresholds
-| | tt | ss |
-|---|---|---|
-| models | `.lib combined/sky130.lib.spice tt` | `… ss` |
-| VDD (VPWR = VPB), °C | 1.8 V, 25 °C | 1.6 V, 100 °C |
+Per corner from `tech/sky130/corners.txt` (docs/corners.md): models `.lib
+combined/sky130.lib.spice <section>`, VDD (VPWR = VPB) and temperature of that line
+(tt 1.8 V 25 °C, ss 1.6 V 100 °C, ff 1.95 V −40 °C today).
 
 VGND = VNB = 0. Inputs are PWL with 50 ps edges (0–100 %). Every output has a 5 fF load.
 `.tran 10p` (= maximum step; a 2 ps step gives the same levels within 12 µV on mux4s).
@@ -104,15 +105,15 @@ shows that it holds.
   with VPWR and VNB with VGND (`equiv` lines, which means connected through tap
   diffusion, licon, li, mcon and met1) and VPWR ≠ VGND. This is connectivity, not a
   resistance value. The well/substrate resistance is not extracted by Magic.
-* For tap, endcap and spacer the same check runs at both corners (VDD 1.8/1.6 V),
+* For tap, endcap and spacer the same check runs at every func corner (at its VDD),
   without the model library.
 
 ## flow/func/check_all
 ```
-flow/func/check_all [--jobs N] [--corner tt|ss|both] [--schematic] [CELL ...]
+flow/func/check_all [--jobs N] [--corner all|SHORT[,SHORT]] [--schematic] [CELL ...]
 ```
 Runs every `build/cells/rotlay_sc__*.gds` (or, with `--schematic`, every CDL), N cells at
-a time (default 3). Each cell uses 2 ngspice processes. Output: each cell's lines, then
+a time (default 3). Each cell uses one ngspice process per corner. Output: each cell's lines, then
 `PASS|FAIL func_all: n/m cells pass`. Logs are in `build/func/_all/`.
 
 ## Results (2026-12-16, GDS of the lead's build at that time, extracted RC)

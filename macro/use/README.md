@@ -15,7 +15,7 @@ routes it, merges the GDS and signs it off.
 | pdn | the block's met4 straps reach the macro's straps (`scripts/pdn_check.tcl`) | OpenROAD |
 | magic, klayout | `drc(full)` (hierarchical and flattened) and the kit's `sky130A_mr.drc` on the merged GDS | Magic, KLayout |
 | sim | the synthesised and routed netlists against the specification (`tb/tb_use.v`) with the macro's behavioural model | Icarus |
-| sta | setup and hold at tt and ss with the macro's Liberty | OpenSTA |
+| sta | setup at the setup corners, hold at the hold corners of `tech/sky130/corners.txt` (tt, ss setup; tt, ss, ff hold) with the macro's Liberty | OpenSTA |
 | overmacro | which block shapes ORFS put over the macro (reported) | KLayout |
 | render, report | `reports/macro-use.md`, `reports/img/macro-use.png` | KLayout |
 
