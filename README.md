@@ -37,7 +37,7 @@ Each of these is also a target of its own.
 | path | what |
 |---|---|
 | `src/` | the tool: `rules` (rule table, layers, row template data), `stick` (the stick format), `euler` (gate order), `route` (Lee maze router), `expand` (sticks to rectangles), `io` (GDS and .mag writers, GDS reader), `audit` (self-check, single-cut audit), `assemble` (slice and macro) |
-| `tech/sky130/` | `rules.txt` (min and relaxed value per rule, two-cut landings), `layers.txt` (kit layer names and GDS numbers, Magic types), `stdcell.txt` (the track grid) |
+| `tech/sky130/` | `rules.txt` (min and relaxed value per rule, two-cut landings), `layers.txt` (kit layer names and GDS numbers, Magic types), `stdcell.txt` (the track grid), `corners.txt` (the corners and what each check uses them for, `docs/corners.md`) |
 | `cells/<function>/` | per cell: the stick file (the source of the layout), the hand-written CDL, the Verilog model |
 | `flow/` | sign-off glue: Magic Tcl, netgen, KLayout Python, the gate (`flow/gate`) and the damage checks |
 | `char/` | characterisation: ngspice benches and Liberty writer (`char/README.md`) |
