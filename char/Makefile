@@ -1,6 +1,7 @@
 # rchar: the rotlay_sc characteriser.  All outputs under build/char/, Liberty in lib/.
 #   make -C char validate   kit inv_1/mux2_1/ebufn_1 with our benches vs the kit Liberty
-#   make -C char lib        all our cells with a GDS, both corners -> lib/rotlay_sc__*.lib
+#   make -C char lib        all our cells with a GDS, every Liberty corner of tech/sky130/corners.txt
+#                           -> lib/rotlay_sc__<corner>.lib
 #   make -C char check      one arc per cell re-simulated by a separate bench (<= 10 %)
 #   make -C char sta        OpenSTA read_liberty of both files, no warnings allowed
 #   make -C char diff-fast  regenerate inv_1 + tap, compare with the committed Liberty

@@ -1,7 +1,7 @@
 #!/usr/bin/python3
 """Check (1): the committed Liberty equals a regenerated one.
 
-  lib_diff.py --mode full            regenerate every cell, both corners; compare whole files
+  lib_diff.py --mode full            regenerate every cell at every Liberty corner; compare whole files
   lib_diff.py --mode fast [--cells]  regenerate a few cells (default rotlay_sc__inv_1,
                                      rotlay_sc__tap_1); compare the library header and
                                      those cells' groups with the committed files
