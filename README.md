@@ -22,7 +22,7 @@ stage, its time, and `N passed, N failed` (the times of a 2-core run are in
 `reports/ci-times.md`).
 
 `make` runs, in order: the tool; every cell (`cells`), its DRC/LVS sign-off between taps
-and in the abutment arrays (`signoff`), its function on the extracted netlist at tt and ss
+and in the abutment arrays (`signoff`), its function on the extracted netlist at every corner
 (`func`); the LEF (`lef`) and Liberty (`liberty`, ngspice on the extracted cells, the long
 step); the macro (`macro`, `macro-signoff`, `equiv`, `macro-func`, `macro-liberty`); the
 XOR against the kit (`xor`); the routed block of every row cell (`block`,
@@ -58,7 +58,7 @@ path of the build machine in any committed text file.
 | path | what |
 |---|---|
 | `src/` | the tool: `rules` (rule table, layers, row template data), `stick` (the stick format), `euler` (gate order), `route` (Lee maze router), `expand` (sticks to rectangles), `io` (GDS and .mag writers, GDS reader), `audit` (self-check, single-cut audit), `assemble` (slice and macro) |
-| `tech/sky130/` | `rules.txt` (min and relaxed value per rule, two-cut landings), `layers.txt` (kit layer names and GDS numbers, Magic types), `stdcell.txt` (the track grid) |
+| `tech/sky130/` | `rules.txt` (min and relaxed value per rule, two-cut landings), `layers.txt` (kit layer names and GDS numbers, Magic types), `stdcell.txt` (the track grid), `corners.txt` (the corners and what each check uses them for, `docs/corners.md`) |
 | `cells/<function>/` | per cell: the stick file (the source of the layout), the hand-written CDL, the Verilog model |
 | `flow/` | sign-off glue: Magic Tcl, netgen, KLayout Python, the gate (`flow/gate`) and the damage checks |
 | `char/` | characterisation: ngspice benches and Liberty writer (`char/README.md`) |
