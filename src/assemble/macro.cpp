@@ -13,7 +13,9 @@
 
 #include "assemble/slice.hpp"
 #include "audit/selfcheck.hpp"
+#include "common/args.hpp"
 #include "common/diag.hpp"
+#include "common/output.hpp"
 #include "common/spatial.hpp"
 #include "expand/finish.hpp"
 #include "expand/gridrules.hpp"
@@ -59,8 +61,9 @@ class MacroBuilder {
   }
 
   void build();
-  void write(const std::string& outDir, const std::string& lefPath, const std::string& verilogPath,
-             const std::string& statsPath);
+  // Adds every output to `batch` (nothing is written here).
+  void write(OutputBatch& batch, const std::string& outDir, const std::string& lefPath,
+             const std::string& verilogPath, const std::string& statsPath);
 
  private:
   const SliceSpec& spec_;
@@ -98,6 +101,7 @@ class MacroBuilder {
     Coord yb = p.mirror ? rowY(p.row) + H_ - b.y0 : rowY(p.row) + b.y1;
     return Box(p.x + b.x0, ya, p.x + b.x1, yb);
   }
+  void resolveLeaves();
   void placeRows();
   void addPowerStraps();
   void flatten();
@@ -652,7 +656,23 @@ void MacroBuilder::finish() {
   }
 }
 
+// Every leaf and driver of the slice generated up front, so that a cell without a
+// stick file (or one that gives no layout) is reported at the slice line naming it.
+void MacroBuilder::resolveLeaves() {
+  for (const auto* list : {&spec_.leaves, &spec_.drivers})
+    for (const auto& l : *list) {
+      try {
+        leaf(l.cell);
+      } catch (const LayoutError& e) {
+        throw InputError(spec_.file, l.line, e.what());
+      }
+      if (!fs::is_regular_file(leafCdl_.at(l.cell)))
+        throw InputError(spec_.file, l.line, "no CDL netlist " + leafCdl_.at(l.cell) + " for leaf " + l.cell);
+    }
+}
+
 void MacroBuilder::build() {
+  resolveLeaves();
   placeRows();
   addPowerStraps();
   addPins();
@@ -787,28 +807,17 @@ std::string MacroBuilder::spiceNetlist() const {
   return s.str();
 }
 
-void writeText(const std::string& path, const std::string& text) {
-  std::string tmp = path + ".tmp";
-  {
-    std::ofstream f(tmp);
-    if (!f) throw LayoutError("cannot write " + tmp);
-    f << text;
-  }
-  fs::rename(tmp, path);
-}
-
-void MacroBuilder::write(const std::string& outDir, const std::string& lefPath, const std::string& verilogPath,
-                         const std::string& statsPath) {
-  fs::create_directories(outDir);
+void MacroBuilder::write(OutputBatch& batch, const std::string& outDir, const std::string& lefPath,
+                         const std::string& verilogPath, const std::string& statsPath) {
   Library lib;
   lib.name = name_;
   for (const auto& [name, c] : leaves_) lib.cells.push_back(c);
   lib.cells.push_back(top_);
-  writeGds(lib, tech_.layers, outDir + "/" + name_ + ".gds");
-  for (const auto& [name, c] : leaves_) writeMag(c, tech_.layers, outDir);
-  writeMag(top_, tech_.layers, outDir);
-  writeText(outDir + "/" + name_ + ".spice", spiceNetlist());
-  if (!verilogPath.empty()) writeText(verilogPath, structuralVerilog());
+  batch.add(outDir + "/" + name_ + ".gds", gdsBytes(lib, tech_.layers));
+  for (const auto& [name, c] : leaves_) batch.add(outDir + "/" + c.name + ".mag", magText(c, tech_.layers));
+  batch.add(outDir + "/" + top_.name + ".mag", magText(top_, tech_.layers));
+  batch.add(outDir + "/" + name_ + ".spice", spiceNetlist());
+  if (!verilogPath.empty()) batch.add(verilogPath, structuralVerilog());
   if (!lefPath.empty()) {
     // The abstract: pins, li1 and met1 obstructed over the rows (the leaves' own
     // layers), met2 and met3 obstructed where the routes run.
@@ -824,7 +833,7 @@ void MacroBuilder::write(const std::string& outDir, const std::string& lefPath, 
       if (r.layer == "met2" || r.layer == "met3") abs.rects.push_back(r);
     LefOptions opt;
     opt.writeSite = false;
-    writeLef({abs}, opt, lefPath);
+    batch.add(lefPath, lefText({abs}, opt));
   }
   // Statistics for reports/macro.md.
   std::ostringstream st;
@@ -852,7 +861,7 @@ void MacroBuilder::write(const std::string& outDir, const std::string& lefPath, 
     for (const auto& [a, b] : spans) total += b - a;
     st << "vertical_um " << net << " " << formatMicrons(total) << "\n";
   }
-  if (!statsPath.empty()) writeText(statsPath, st.str());
+  if (!statsPath.empty()) batch.add(statsPath, st.str());
 }
 
 }  // namespace
@@ -861,31 +870,35 @@ int assembleCommand(const std::vector<std::string>& args) {
   std::string slice, out = "build/macro", lef, verilog, stats, techDir = "tech/sky130", cellsDir = "cells";
   int width = 0;
   RuleMode mode = RuleMode::Relaxed;
-  for (size_t i = 0; i < args.size(); ++i) {
-    const std::string& a = args[i];
-    auto value = [&]() -> std::string {
-      if (i + 1 >= args.size()) throw std::invalid_argument(a + " needs a value");
-      return args[++i];
-    };
-    if (a == "--width") width = std::stoi(value());
-    else if (a == "--out") out = value();
-    else if (a == "--lef") lef = value();
-    else if (a == "--verilog") verilog = value();
-    else if (a == "--stats") stats = value();
-    else if (a == "--tech") techDir = value();
-    else if (a == "--cells") cellsDir = value();
-    else if (a == "--rules") mode = value() == "min" ? RuleMode::Min : RuleMode::Relaxed;
-    else if (!a.empty() && a[0] == '-') throw std::invalid_argument("unknown option " + a);
-    else slice = a;
+  Args a(args);
+  while (!a.done()) {
+    const std::string& w = a.next();
+    if (w == "--width") width = a.integer(2, 64);
+    else if (w == "--out") checkFolderOption(a, out = a.value());
+    else if (w == "--lef") checkFileOption(a, lef = a.value());
+    else if (w == "--verilog") checkFileOption(a, verilog = a.value());
+    else if (w == "--stats") checkFileOption(a, stats = a.value());
+    else if (w == "--tech") techDir = a.value();
+    else if (w == "--cells") cellsDir = a.value();
+    else if (w == "--rules") mode = a.choice({"min", "relaxed"}) == "min" ? RuleMode::Min : RuleMode::Relaxed;
+    else if (!w.empty() && w[0] != '-' && slice.empty()) slice = w;
+    else a.unknown();
   }
-  if (slice.empty()) throw std::invalid_argument("rotlay assemble SLICE [--width N] [--out DIR] [--lef F] [--verilog F] [--stats F]");
+  if (slice.empty())
+    throw InputError(kCommandLine, 1, "rotlay assemble SLICE [--width N] [--out DIR] [--lef F] [--verilog F] [--stats F]");
   Tech tech = Tech::load(techDir, mode);
   SliceSpec spec = parseSlice(slice);
   if (width == 0) width = spec.width;
-  if (width < 2 || width > 64) throw std::invalid_argument("--width must be 2..64");
   MacroBuilder b(spec, width, tech, cellsDir);
-  b.build();
-  b.write(out, lef, verilog, stats);
+  OutputBatch batch;
+  try {
+    b.build();
+    b.write(batch, out, lef, verilog, stats);
+  } catch (const LayoutError& e) {
+    // A well-formed slice that gives no legal macro: reported at its macro line.
+    throw InputError(spec.file, spec.macroLine, e.what());
+  }
+  batch.commit();
   std::cout << "assembled " << macroName(spec, width) << " into " << out << "\n";
   return 0;
 }

@@ -1,19 +1,24 @@
 #include "assemble/slice.hpp"
 
+#include <algorithm>
 #include <cctype>
+#include <map>
 #include <set>
 
 #include "common/diag.hpp"
+#include "common/parse.hpp"
 
 namespace rotlay {
 
 namespace {
 
-bool identifier(const std::string& s) {
-  if (s.empty() || !(std::isalpha(static_cast<unsigned char>(s[0])) || s[0] == '_')) return false;
-  for (char c : s)
-    if (!(std::isalnum(static_cast<unsigned char>(c)) || c == '_')) return false;
-  return true;
+bool identifier(const std::string& s) { return isIdentifier(s); }
+
+std::string baseOf(const std::string& expr) { return expr.substr(0, expr.find('[')); }
+
+std::string lower(std::string s) {
+  for (char& c : s) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return s;
 }
 
 }  // namespace
@@ -27,28 +32,26 @@ std::string expandNet(const std::string& expr, int bit, int width, const std::st
   if (expr.back() != ']') throw InputError(file, line, "bad net '" + expr + "': missing ']'");
   std::string base = expr.substr(0, open), index = expr.substr(open + 1, expr.size() - open - 2);
   if (!identifier(base)) throw InputError(file, line, "bad net name '" + base + "'");
+  auto number = [&](const std::string& w) {
+    if (w.empty() || w.size() > 4 || w.find_first_not_of("0123456789") != std::string::npos)
+      throw InputError(file, line, "bad index '" + index + "' in '" + expr + "' (i, i+K, i-K or a number 0.." +
+                                       std::to_string(kMaxNetIndex) + ")");
+    int v = std::stoi(w);
+    if (v > kMaxNetIndex) throw InputError(file, line, "index out of range in '" + expr + "'");
+    return v;
+  };
   int value = 0;
-  try {
-    if (!index.empty() && index[0] == 'i') {
-      if (index.size() == 1) value = bit;
-      else if (index[1] == '+' || index[1] == '-') {
-        size_t used = 0;
-        int k = std::stoi(index.substr(2), &used);
-        if (used != index.size() - 2 || k < 0) throw std::invalid_argument("offset");
-        value = index[1] == '+' ? bit + k : bit - k;
-      } else {
-        throw std::invalid_argument("index");
-      }
-      value = ((value % width) + width) % width;   // bits wrap around: a rotator
+  if (!index.empty() && index[0] == 'i') {
+    if (index.size() == 1) value = bit;
+    else if (index[1] == '+' || index[1] == '-') {
+      int k = number(index.substr(2));
+      value = index[1] == '+' ? bit + k : bit - k;
     } else {
-      size_t used = 0;
-      value = std::stoi(index, &used);
-      if (used != index.size() || value < 0) throw std::invalid_argument("index");
+      number("x");   // reports the bad index
     }
-  } catch (const std::invalid_argument&) {
-    throw InputError(file, line, "bad index '" + index + "' in '" + expr + "' (i, i+K, i-K or a number)");
-  } catch (const std::out_of_range&) {
-    throw InputError(file, line, "index out of range in '" + expr + "'");
+    value = ((value % width) + width) % width;   // bits wrap around: a rotator
+  } else {
+    value = number(index);
   }
   return base + "[" + std::to_string(value) + "]";
 }
@@ -64,38 +67,74 @@ SliceSpec parseSlice(const std::string& path) {
   SliceSpec s;
   s.file = path;
   std::set<std::string> insts;
+  std::map<std::string, int> keyLine;
+  std::set<std::string> usedBases;                       // nets the leaves connect
+  std::map<std::string, std::string> folded;             // lower case -> net base (SPICE folds case)
+  std::map<std::pair<std::string, std::string>, int> pinAt;
+  int portsLine = 0;
+  auto noCaseTwin = [&](const std::string& base, int line) {
+    auto [it, fresh] = folded.emplace(lower(base), base);
+    if (!fresh && it->second != base)
+      throw InputError(path, line, "nets " + it->second + " and " + base + " differ only in case (SPICE folds case)");
+  };
   for (const auto& l : readTextLines(path)) {
     const auto& w = l.words;
     if (w.empty()) continue;
+    if (w[0] == "macro" || w[0] == "width" || w[0] == "ports") {
+      auto [it, fresh] = keyLine.emplace(w[0], l.number);
+      if (!fresh)
+        throw InputError(path, l.number, "second " + w[0] + " line (first at line " + std::to_string(it->second) + ")");
+    }
     if (w[0] == "macro") {
       if (w.size() != 2) throw InputError(path, l.number, "expected: macro <name pattern>");
       s.macro = w[1];
+      s.macroLine = l.number;
+      // The name is a GDS structure, a LEF macro, a Verilog module and file names.
+      checkName(macroName(s, 8), "macro name (with {width} as a number)", path, l.number);
+      if (s.macro.find("{width}") != s.macro.rfind("{width}"))
+        throw InputError(path, l.number, "{width} more than once in the macro name");
     } else if (w[0] == "width") {
       if (w.size() != 2) throw InputError(path, l.number, "expected: width <bits>");
-      try {
-        s.width = std::stoi(w[1]);
-      } catch (...) {
-        throw InputError(path, l.number, "bad width '" + w[1] + "'");
-      }
-      if (s.width < 2 || s.width > 64) throw InputError(path, l.number, "width must be 2..64");
+      s.width = parseInt(w[1], 2, 64, "width", path, l.number);
     } else if (w[0] == "ports") {
-      for (size_t i = 1; i < w.size(); ++i) s.ports.push_back(w[i]);
+      if (w.size() < 2) throw InputError(path, l.number, "expected: ports <bus> ...");
+      for (size_t i = 1; i < w.size(); ++i) {
+        checkName(w[i], "port", path, l.number);
+        for (const auto& p : s.ports)
+          if (p == w[i]) throw InputError(path, l.number, "port " + w[i] + " listed twice");
+        s.ports.push_back(w[i]);
+      }
+      portsLine = l.number;
     } else if (w[0] == "leaf" || w[0] == "driver") {
       if (w.size() < 3) throw InputError(path, l.number, "expected: " + w[0] + " <instance> <cell> [pin=net]...");
+      if (static_cast<int>(s.leaves.size() + s.drivers.size()) >= kMaxSliceLeaves)
+        throw InputError(path, l.number, "more than " + std::to_string(kMaxSliceLeaves) + " leaf and driver lines");
       SliceLeaf leaf{w[1], w[2], {}, l.number};
       if (!identifier(leaf.inst)) throw InputError(path, l.number, "bad instance name '" + leaf.inst + "'");
       if (!insts.insert(leaf.inst).second) throw InputError(path, l.number, "instance " + leaf.inst + " given twice");
-      if (leaf.cell.rfind("rotlay_sc__", 0) != 0) throw InputError(path, l.number, "leaves are rotlay_sc__ cells");
+      const std::string rest = leaf.cell.rfind("rotlay_sc__", 0) == 0 ? leaf.cell.substr(11) : "";
+      auto drive = rest.rfind('_');
+      if (rest.empty() || drive == std::string::npos || drive == 0 || drive + 1 == rest.size())
+        throw InputError(path, l.number, "leaves are rotlay_sc__<function>_<drive> cells, not '" + leaf.cell + "'");
+      checkName(leaf.cell, "cell name", path, l.number);
+      std::set<std::string> pins;
       for (size_t i = 3; i < w.size(); ++i) {
         auto eq = w[i].find('=');
         if (eq == std::string::npos || eq == 0 || eq + 1 == w[i].size())
           throw InputError(path, l.number, "expected pin=net, found '" + w[i] + "'");
-        leaf.conns.emplace_back(w[i].substr(0, eq), w[i].substr(eq + 1));
-        expandNet(leaf.conns.back().second, 0, 8, path, l.number);   // syntax check now
+        std::string pin = w[i].substr(0, eq), net = w[i].substr(eq + 1);
+        checkName(pin, "pin name", path, l.number, "[]");
+        if (!pins.insert(pin).second) throw InputError(path, l.number, "pin " + pin + " connected twice");
+        expandNet(net, 0, 8, path, l.number);   // syntax check now
+        noCaseTwin(baseOf(net), l.number);
+        usedBases.insert(baseOf(net));
+        leaf.conns.emplace_back(pin, net);
       }
       (w[0] == "leaf" ? s.leaves : s.drivers).push_back(leaf);
     } else if (w[0] == "pin") {
       if (w.size() != 4) throw InputError(path, l.number, "expected: pin <net> west|east|south|north met2|met3");
+      if (static_cast<int>(s.pins.size()) >= kMaxSlicePins)
+        throw InputError(path, l.number, "more than " + std::to_string(kMaxSlicePins) + " pin lines");
       SlicePin p{w[1], w[2], w[3], l.number};
       if (p.edge != "west" && p.edge != "east" && p.edge != "south" && p.edge != "north")
         throw InputError(path, l.number, "unknown edge '" + p.edge + "'");
@@ -104,6 +143,9 @@ SliceSpec parseSlice(const std::string& path) {
       if (horizontal != (p.layer == "met3"))
         throw InputError(path, l.number, "west/east pins are on met3 (horizontal), south/north on met2 (vertical)");
       expandNet(p.net, 0, 8, path, l.number);
+      auto [it, fresh] = pinAt.emplace(std::make_pair(p.net, p.edge), l.number);
+      if (!fresh)
+        throw InputError(path, l.number, "pin " + p.net + " " + p.edge + " repeats line " + std::to_string(it->second));
       s.pins.push_back(p);
     } else {
       throw InputError(path, l.number, "unknown keyword '" + w[0] + "'");
@@ -112,6 +154,19 @@ SliceSpec parseSlice(const std::string& path) {
   if (s.macro.empty()) throw InputError(path, 1, "no macro line");
   if (s.width == 0) throw InputError(path, 1, "no width line");
   if (s.leaves.empty()) throw InputError(path, 1, "no leaf lines");
+  // Pins and ports name nets of the leaves, and every port is a pin.
+  std::set<std::string> pinBases;
+  for (const auto& p : s.pins) {
+    if (!usedBases.count(baseOf(p.net)))
+      throw InputError(path, p.line, "pin " + p.net + ": no leaf or driver connects net " + baseOf(p.net));
+    pinBases.insert(baseOf(p.net));
+  }
+  for (const auto& port : s.ports)
+    if (!pinBases.count(port)) throw InputError(path, portsLine, "port " + port + " has no pin line");
+  if (!s.ports.empty())
+    for (const auto& p : s.pins)
+      if (std::find(s.ports.begin(), s.ports.end(), baseOf(p.net)) == s.ports.end())
+        throw InputError(path, p.line, "pin " + p.net + " is not in the ports line");
   return s;
 }
 

@@ -29,8 +29,14 @@ struct SliceSpec {
   std::vector<SliceLeaf> drivers;   // the driver row under bit 0
   std::vector<SlicePin> pins;
   std::vector<std::string> ports;   // port buses in order: "A0", "S", ...
+  int macroLine = 1;                // where a macro that cannot be built is reported
 };
 
+// Bounds: at most kMaxSliceLeaves leaf and driver lines, kMaxSlicePins pin lines,
+// net indices and offsets 0..kMaxNetIndex.
+constexpr int kMaxSliceLeaves = 256;
+constexpr int kMaxSlicePins = 256;
+constexpr int kMaxNetIndex = 1023;
 SliceSpec parseSlice(const std::string& path);
 
 // "op[i-1]" at bit 0 of 8 -> "op[7]"; "S[1]" -> "S[1]"; "OE_N" -> "OE_N".

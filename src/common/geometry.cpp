@@ -40,6 +40,8 @@ Coord parseMicrons(const std::string& text) {
 
 Coord parseSquareMicrons(const std::string& text) {
   // one um^2 is 1e6 nm^2: scale the decimal by six places instead of three
+  if (text.find_first_of("0123456789") == std::string::npos || text.find('.') != text.rfind('.'))
+    throw std::invalid_argument("not a number in um^2: '" + text + "'");
   auto dot = text.find('.');
   std::string whole = dot == std::string::npos ? text : text.substr(0, dot);
   std::string frac = dot == std::string::npos ? "" : text.substr(dot + 1);

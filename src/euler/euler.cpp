@@ -6,10 +6,17 @@
 #include <stdexcept>
 
 #include "common/diag.hpp"
+#include "common/parse.hpp"
 
 namespace rotlay::euler {
 
 namespace {
+
+// Labels of a .graph case: names as in a stick file, but a net may also be a number.
+void checkLabel(const std::string& w, const std::string& what, const std::string& path, int line) {
+  if (!w.empty() && w[0] >= '0' && w[0] <= '9') checkName("n" + w, what, path, line, "[]");
+  else checkName(w, what, path, line, "[]");
+}
 
 Transistor parseTransistor(const std::string& path, const TextLine& line) {
   const auto& w = line.words;
@@ -17,6 +24,7 @@ Transistor parseTransistor(const std::string& path, const TextLine& line) {
     throw InputError(path, line.number,
                      "expected '" + w[0] + " <gate> <net> <net>', got " +
                          std::to_string(w.size() - 1) + " argument(s)");
+  for (size_t i = 1; i < 4; ++i) checkLabel(w[i], i == 1 ? "gate name" : "net name", path, line.number);
   if (w[2] == w[3])
     throw InputError(path, line.number,
                      "transistor '" + w[1] + "' has both terminals on net '" + w[2] + "'");
@@ -45,13 +53,16 @@ Problem parseGraph(const std::string& path) {
   for (const auto& line : lines) {
     if (line.words.empty()) continue;   // comment-only line
     const std::string& key = line.words[0];
-    if (key == "n") {
-      pr.n.push_back(parseTransistor(path, line));
-    } else if (key == "p") {
-      pr.p.push_back(parseTransistor(path, line));
+    if (key == "n" || key == "p") {
+      auto& side = key == "n" ? pr.n : pr.p;
+      if (side.size() >= static_cast<size_t>(kMaxTransistorsPerSide))
+        throw InputError(path, line.number, "more than " + std::to_string(kMaxTransistorsPerSide) + " " + key +
+                                                " transistors (the solver's limit)");
+      side.push_back(parseTransistor(path, line));
     } else if (key == "pair") {
       if (line.words.size() != 3)
         throw InputError(path, line.number, "expected 'pair <ngate> <pgate>'");
+      for (size_t i = 1; i < 3; ++i) checkLabel(line.words[i], "gate name", path, line.number);
       pairLines.push_back({line.words[1], line.words[2], line.number});
     } else {
       throw InputError(path, line.number, "unknown keyword '" + key + "' (expected n, p or pair)");
@@ -100,10 +111,10 @@ int eulerCommand(const std::string& path) {
     pr = parseGraph(path);
     s = solve(pr);
   } catch (const InputError& e) {
-    std::cerr << "error: " << e.what() << "\n";
+    std::cerr << e.what() << "\n";
     return 2;
-  } catch (const std::invalid_argument& e) {
-    std::cerr << "error: " << path << ": " << e.what() << "\n";
+  } catch (const std::invalid_argument& e) {   // the parser's checks should have caught it
+    std::cerr << path << ":1: " << e.what() << "\n";
     return 2;
   }
   auto side = [&](bool nSide, const Placed& pl, bool brk) {

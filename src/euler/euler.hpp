@@ -50,17 +50,24 @@ struct Solution {
 };
 
 // Parses the .graph format (see tests/cases/euler/README); throws InputError.
+// At most kMaxTransistorsPerSide transistors a side (the solver's bit masks).
+constexpr int kMaxTransistorsPerSide = 64;
 Problem parseGraph(const std::string& path);
 // Solves; throws std::invalid_argument for a pair naming a gate with no device.
 Solution solve(const Problem& problem);
 // Search-node budget of the exact search; beyond it solve() falls back to a
 // greedy order (Solution::method says so, Solution::optimal may be false).
 constexpr long kDefaultNodeLimit = 2000000;
+// A second budget: the columns the search considers, summed over its nodes (a node of
+// a cell with many devices and pairs lists thousands). Keeps a large cell to seconds.
+constexpr long kSearchWorkLimit = 2000000000L;
 Solution solve(const Problem& problem, long nodeLimit);
 // The column assignment of a given order ("A0 S_B/S | m", as formatOrder writes it):
 // devices and orientations with the fewest breaks and then the fewest crossing
 // columns; '|' must stand exactly where a strip breaks. Throws std::invalid_argument
 // when the order covers the devices in no way.
+// Gives up (std::invalid_argument) after kFixedOrderStepLimit placements.
+constexpr long kFixedOrderStepLimit = 2000000;
 Solution solveFixedOrder(const Problem& problem, const std::string& order);
 // "E D A B C" with " |" where either side breaks
 std::string formatOrder(const Solution& s);

@@ -1,5 +1,7 @@
 // A designer's column order (the `order` line of a stick file) turned into a column
 // assignment: which device of each side sits in each column, and which way round.
+#include <cstdio>
+#include <cstdlib>
 #include <functional>
 #include <limits>
 #include <map>
@@ -51,10 +53,14 @@ Solution solveFixedOrder(const Problem& pr, const std::string& order) {
   std::vector<bool> nUsed(pr.n.size()), pUsed(pr.p.size());
   std::vector<Column> cur(N), best;
   long bestCost = std::numeric_limits<long>::max();
+  long steps = 0;   // placements tried: the search is exponential in the worst case
   // cost: breaks first, then columns whose n and p nets differ
   std::function<void(size_t, std::string, std::string, long)> dfs = [&](size_t i, std::string nEnd, std::string pEnd,
                                                                        long cost) {
     if (cost >= bestCost) return;
+    if (++steps > kFixedOrderStepLimit)
+      throw std::invalid_argument("order '" + order + "': gave up after " + std::to_string(kFixedOrderStepLimit) +
+                                  " placements (too many ways to read it; name the columns more precisely)");
     if (i == N) {
       for (bool u : nUsed)
         if (!u) return;
@@ -124,6 +130,7 @@ Solution solveFixedOrder(const Problem& pr, const std::string& order) {
     s.pBreaks += c.breakBeforeP;
   }
   s.method = "fixed order";
+  if (std::getenv("ROTLAY_EULER_STATS")) std::fprintf(stderr, "fixed order: %ld steps\n", steps);
   return s;
 }
 

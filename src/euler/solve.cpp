@@ -2,6 +2,8 @@
 // the search picks the order and which n and p devices share a column together.
 // See docs/euler.md for the method, its complexity and the heuristic fallback.
 #include <algorithm>
+#include <cstdio>
+#include <cstdlib>
 #include <cstdint>
 #include <functional>
 #include <limits>
@@ -159,8 +161,7 @@ class Solver {
       try {
         order = deepen(phase1 * wide + std::max(nLowerBound_, pLowerBound_));
       } catch (const SearchAborted&) {
-        s.method = "exact breaks and columns (boundary tie-break stopped after " +
-                   std::to_string(nodeLimit_) + " nodes)";
+        s.method = "exact breaks and columns (boundary tie-break stopped at " + limitHit() + ")";
       }
       // Phase 3 prefers aligned columns (an n and a p device on the same two nets,
       // e.g. the two halves of a transmission gate) to crossing ones, whose nets the
@@ -169,21 +170,23 @@ class Solver {
       if (s.method == "exact") {
         const Cost phase2 = cost(order);
         std::vector<Choice> phase2Order = order;
-        long spent = nodes_;
+        long spent = nodes_, spentWork = work_;
         nodes_ = 0;
+        work_ = 0;
         setWeights(wide * wide * wide, wide * wide, wide, 1);
         try {
           order = deepen(phase2 * wide);
         } catch (const SearchAborted&) {
           order = phase2Order;
-          s.notes.push_back("aligned-column tie-break stopped after " + std::to_string(nodeLimit_) + " nodes");
+          s.notes.push_back("aligned-column tie-break stopped at " + limitHit());
         }
         nodes_ += spent;
+        work_ += spentWork;
       }
     } catch (const SearchAborted&) {
       setWeights(wide * wide * wide, wide * wide, wide, 1);
       order = greedy();
-      s.method = "greedy (exact search stopped after " + std::to_string(nodeLimit_) + " nodes)";
+      s.method = "greedy (exact search stopped at " + limitHit() + ")";
     }
     build(order, s);
     if (!s.optimal && s.nBreaks + s.pBreaks == nLowerBound_ + pLowerBound_ &&
@@ -194,6 +197,14 @@ class Solver {
   }
 
  private:
+  // Which budget stopped the search, for Solution::method.
+  std::string limitHit() {
+    std::string which = workHit_ ? "its work limit of " + std::to_string(workLimit_) + " column evaluations"
+                                 : "its limit of " + std::to_string(nodeLimit_) + " nodes";
+    workHit_ = false;
+    return which;
+  }
+
   void setWeights(Cost perBreak, Cost perColumn, Cost perBoundary, Cost perCrossing = 0) {
     breakWeight_ = perBreak;
     columnWeight_ = perColumn;
@@ -373,6 +384,11 @@ class Solver {
   bool search(const State& s, Cost spent, Cost threshold) {
     if (s.nUsed == nAll_ && s.pUsed == pAll_) return true;
     if (++nodes_ > nodeLimit_) throw SearchAborted{};
+    work_ += static_cast<long>(all_.size() + 16 * (problem_.n.size() + problem_.p.size()));
+    if (work_ > workLimit_) {
+      workHit_ = true;
+      throw SearchAborted{};
+    }
     const Cost allowance = threshold - spent;
     auto known = failed_.find(s);
     if (known != failed_.end() && known->second >= allowance) {
@@ -455,6 +471,7 @@ class Solver {
         oneSided += " " + c.label + (c.n.device < 0 ? "(p only)" : "(n only)");
     if (!oneSided.empty()) s.notes.push_back("one-sided column(s):" + oneSided);
     if (s.method == "exact") s.notes.push_back("search nodes: " + std::to_string(nodes_));
+    if (std::getenv("ROTLAY_EULER_STATS")) std::fprintf(stderr, "euler: nodes %ld work %ld\n", nodes_, work_);
   }
 
   const Problem& problem_;
@@ -470,6 +487,11 @@ class Solver {
   Mask nAll_ = 0, pAll_ = 0;
   int nLowerBound_ = 0, pLowerBound_ = 0, columnLowerBound_ = 0;
   long nodes_ = 0;
+  // Work of the search: columns considered, summed over the nodes. A node of a big
+  // cell costs far more than one of a small cell (every device pair is a column), so
+  // the node cap alone does not bound the time; this does.
+  long work_ = 0, workLimit_ = kSearchWorkLimit;
+  bool workHit_ = false;
   Cost nextThreshold_ = 0;
   std::vector<Choice> path_;
   std::unordered_map<State, Cost, StateHash> failed_;

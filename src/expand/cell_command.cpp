@@ -2,9 +2,12 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <map>
 #include <sstream>
 
+#include "common/args.hpp"
 #include "common/diag.hpp"
+#include "common/output.hpp"
 #include "expand/leaf.hpp"
 #include "expand/physical.hpp"
 #include "io/gds.hpp"
@@ -26,22 +29,17 @@ struct Generated {
 Generated generate(const std::string& path, const Tech& tech) {
   Generated g;
   g.stick = parseStick(path, tech.cell.deviceWidthMin);
-  if (g.stick.cls == CellClass::Core) g.cell = generateLeaf(g.stick, tech, g.report);
-  else g.cell = generatePhysical(g.stick, tech, g.report);
+  try {
+    if (g.stick.cls == CellClass::Core) g.cell = generateLeaf(g.stick, tech, g.report);
+    else g.cell = generatePhysical(g.stick, tech, g.report);
+  } catch (const LayoutError& e) {
+    // A well-formed stick file that gives no legal layout: the cell is at fault.
+    throw InputError(path, g.stick.cellLine, e.what());
+  }
   const char* cls[] = {"CORE", "CORE WELLTAP", "ENDCAP PRE", "CORE SPACER"};
   g.cell.properties["LEFclass"] = cls[static_cast<int>(g.stick.cls)];
   g.cell.properties["LEFsite"] = "rotlay_site";
   return g;
-}
-
-void writeText(const std::string& path, const std::string& text) {
-  std::string tmp = path + ".tmp";
-  {
-    std::ofstream f(tmp);
-    if (!f) throw LayoutError("cannot write " + tmp);
-    f << text;
-  }
-  fs::rename(tmp, path);
 }
 
 std::string cutReport(const Generated& g) {
@@ -58,37 +56,45 @@ std::string cutReport(const Generated& g) {
 
 }  // namespace
 
+
 int cellCommand(const std::vector<std::string>& args) {
   std::vector<std::string> sticks, withs;
+  std::vector<int> stickArg;
   std::string techDir = "tech/sky130", out = "build/cells", reports = "reports/cuts", lef;
   RuleMode mode = RuleMode::Relaxed;
-  for (size_t i = 0; i < args.size(); ++i) {
-    const std::string& a = args[i];
-    auto value = [&]() -> std::string {
-      if (i + 1 >= args.size()) throw std::invalid_argument(a + " needs a value");
-      return args[++i];
-    };
-    if (a == "--rules") {
-      std::string m = value();
-      if (m == "min") mode = RuleMode::Min;
-      else if (m == "relaxed") mode = RuleMode::Relaxed;
-      else throw std::invalid_argument("--rules takes min or relaxed");
-    } else if (a == "--tech") techDir = value();
-    else if (a == "--out") out = value();
-    else if (a == "--reports") reports = value();
-    else if (a == "--with") withs.push_back(value());
-    else if (a == "--lef") lef = value();
-    else if (!a.empty() && a[0] == '-') throw std::invalid_argument("unknown option " + a);
-    else sticks.push_back(a);
+  Args a(args);
+  while (!a.done()) {
+    const std::string& w = a.next();
+    if (w == "--rules") mode = a.choice({"min", "relaxed"}) == "min" ? RuleMode::Min : RuleMode::Relaxed;
+    else if (w == "--tech") techDir = a.value();
+    else if (w == "--out") checkFolderOption(a, out = a.value());
+    else if (w == "--reports") {
+      reports = a.value();
+      if (!reports.empty()) checkFolderOption(a, reports);
+    }
+    else if (w == "--with") withs.push_back(a.value());
+    else if (w == "--lef") checkFileOption(a, lef = a.value());
+    else if (!w.empty() && w[0] == '-') a.unknown();
+    else {
+      sticks.push_back(w);
+      stickArg.push_back(a.position());
+    }
   }
-  if (sticks.empty()) throw std::invalid_argument("rotlay cell: no stick files given");
+  if (sticks.empty()) throw InputError(kCommandLine, 1, "rotlay cell: no stick files given");
   Tech tech = Tech::load(techDir, mode);
 
   // Generate everything before writing anything: a failure leaves no output behind.
   std::vector<Generated> cells, support;
-  for (const auto& s : sticks) cells.push_back(generate(s, tech));
+  std::map<std::string, std::string> fileOf;   // cell name -> stick file
+  for (size_t i = 0; i < sticks.size(); ++i) {
+    cells.push_back(generate(sticks[i], tech));
+    auto [it, fresh] = fileOf.emplace(cells.back().cell.name, sticks[i]);
+    if (!fresh)
+      throw InputError(kCommandLine, stickArg[i], sticks[i] + " makes cell " + it->first + " again (as " + it->second + ")");
+  }
   for (const auto& s : withs) support.push_back(generate(s, tech));
 
+  OutputBatch batch;
   if (!lef.empty()) {
     // The library abstract: every cell given, in the order given; nothing else written.
     std::vector<CellLayout> all;
@@ -96,48 +102,51 @@ int cellCommand(const std::vector<std::string>& args) {
     LefOptions opt;
     opt.siteWidth = tech.cell.siteWidth;
     opt.siteHeight = tech.cell.rowHeight();
-    writeLef(all, opt, lef);
+    batch.add(lef, lefText(all, opt));
+    batch.commit();
     std::cout << "wrote " << lef << " (" << all.size() << " cells)\n";
     return 0;
   }
-  fs::create_directories(out);
-  if (!reports.empty()) fs::create_directories(reports);
+  std::ostringstream log;
   for (const auto& g : cells) {
     Library lib;
     lib.name = "rotlay_sc";
     for (const auto& s : support)
       if (s.cell.name != g.cell.name) lib.cells.push_back(s.cell);
     lib.cells.push_back(g.cell);
-    writeGds(lib, tech.layers, out + "/" + g.cell.name + ".gds");
-    writeMag(g.cell, tech.layers, out);
+    batch.add(out + "/" + g.cell.name + ".gds", gdsBytes(lib, tech.layers));
+    batch.add(out + "/" + g.cell.name + ".mag", magText(g.cell, tech.layers));
     std::ostringstream st;
     st << "# stick diagram of " << g.cell.name << ": order " << g.report.order << "\n";
     for (const auto& l : g.report.sticks) st << l << "\n";
-    writeText(out + "/" + g.cell.name + ".sticks.txt", st.str());
-    if (!reports.empty()) writeText(reports + "/" + g.cell.name + ".txt", cutReport(g));
+    batch.add(out + "/" + g.cell.name + ".sticks.txt", st.str());
+    if (!reports.empty()) batch.add(reports + "/" + g.cell.name + ".txt", cutReport(g));
     std::ostringstream stats;   // for reports/leaves.md
     stats << "cell " << g.cell.name << "\nwidth_um " << formatMicrons(g.cell.boundary.width()) << "\nheight_um "
           << formatMicrons(g.cell.boundary.height()) << "\ntransistors " << g.report.transistors << "\norder "
           << g.report.order << "\nbreaks " << g.report.nBreaks << " " << g.report.pBreaks << "\ncontact_nodes "
           << g.report.cutNodes.size() << "\nsingle_cut_nodes " << g.report.singleCutNodes() << "\n";
-    writeText(out + "/" + g.cell.name + ".stats", stats.str());
-    std::cout << g.cell.name << ": " << formatMicrons(g.cell.boundary.width()) << " x "
-              << formatMicrons(g.cell.boundary.height()) << " um, " << g.report.transistors << " fets";
+    batch.add(out + "/" + g.cell.name + ".stats", stats.str());
+    log << g.cell.name << ": " << formatMicrons(g.cell.boundary.width()) << " x "
+        << formatMicrons(g.cell.boundary.height()) << " um, " << g.report.transistors << " fets";
     if (!g.report.order.empty())
-      std::cout << ", order " << g.report.order << " (breaks n=" << g.report.nBreaks << " p=" << g.report.pBreaks << ")";
-    std::cout << ", " << g.report.cutNodes.size() << " contact nodes, " << g.report.singleCutNodes()
-              << " single-cut\n";
+      log << ", order " << g.report.order << " (breaks n=" << g.report.nBreaks << " p=" << g.report.pBreaks << ")";
+    log << ", " << g.report.cutNodes.size() << " contact nodes, " << g.report.singleCutNodes() << " single-cut\n";
   }
+  batch.commit();
+  std::cout << log.str();
   return 0;
 }
 
 int rulesCommand(const std::vector<std::string>& args) {
   std::string techDir = "tech/sky130";
   RuleMode mode = RuleMode::Relaxed;
-  for (size_t i = 0; i < args.size(); ++i) {
-    if (args[i] == "--tech" && i + 1 < args.size()) techDir = args[++i];
-    else if (args[i] == "--rules" && i + 1 < args.size()) mode = args[++i] == "min" ? RuleMode::Min : RuleMode::Relaxed;
-    else throw std::invalid_argument("rotlay rules: unknown argument " + args[i]);
+  Args a(args);
+  while (!a.done()) {
+    const std::string& w = a.next();
+    if (w == "--tech") techDir = a.value();
+    else if (w == "--rules") mode = a.choice({"min", "relaxed"}) == "min" ? RuleMode::Min : RuleMode::Relaxed;
+    else a.unknown();
   }
   Tech tech = Tech::load(techDir, mode);
   RowTemplate t = RowTemplate::compute(tech);

@@ -144,7 +144,7 @@ void LeafBuilder::order() {
   std::string best = euler::formatOrder(optimum);
   if (stick_.order.empty()) {
     if (optimum.columns.size() > 1)
-      throw InputError(stick_.file, 1, "no order line: the Euler solver gives 'order " + best + "' (" +
+      throw InputError(stick_.file, stick_.cellLine, "no order line: the Euler solver gives 'order " + best + "' (" +
                                            std::to_string(optimum.nBreaks) + " n and " +
                                            std::to_string(optimum.pBreaks) + " p breaks); record it in the stick file");
     order_ = optimum;
@@ -474,7 +474,7 @@ bool LeafBuilder::route(std::string& failure) {
       for (int r = 0; r < rows; ++r)
         if (c == 0 || c == cols - 1 || r == 0 || r == rows - 1) grid.block({l, c, r});
   for (int r : stick_.reservedMet1Rows) {
-    if (r <= 0 || r >= rows - 1) throw InputError(stick_.file, 1, "reserved met1 row " + std::to_string(r) + " outside the row");
+    if (r <= 0 || r >= rows - 1) throw InputError(stick_.file, stick_.reserveLine, "reserved met1 row " + std::to_string(r) + " outside the row");
     for (int c = 0; c < cols; ++c) grid.block({1, c, r});
   }
 

@@ -19,7 +19,8 @@ RowTemplate RowTemplate::compute(const Tech& tech) {
   t.liconHalf = t.licon / 2;
   t.gateRows = P.gateRows;
   for (int r : P.gateRows) t.gateRowY.push_back(P.rowY(r));
-  if (t.gateRows.size() != 2) throw LayoutError("stdcell.txt: gate.rows must name two rows (staggered pads)");
+  if (t.gateRows.size() != 2 || t.gateRows[0] == t.gateRows[1])
+    throw InputError(P.path, P.lineOf("gate.rows"), "gate.rows must name two different rows (staggered pads)");
 
   // Poly of this row and of the mirrored row meet across the rail: keep half a poly
   // spacing to the edge, then the endcap extension below the diffusion.
@@ -37,7 +38,8 @@ RowTemplate RowTemplate::compute(const Tech& tech) {
   // nwell edge between the strips: far enough from n diffusion, enclosing p diffusion.
   Coord wellLow = t.nDiffTopMax + R("nwell.spacing.ndiff");
   Coord wellHigh = t.pDiffBottomMin - R("nwell.enclosure.pdiff");
-  if (wellLow > wellHigh) throw LayoutError("row template: no room for the nwell edge between the strips");
+  if (wellLow > wellHigh)
+    throw InputError(P.path, P.lineOf("gate.rows"), "row template: no room for the nwell edge between the strips");
   t.nwellBottom = snapDown((wellLow + wellHigh) / 2, kManufacturingGrid);
   note("nwell bottom", t.nwellBottom, "midway between n top + nwell.spacing.ndiff and p bottom - nwell.enclosure.pdiff");
   t.nsdmTop = t.nDiffTopMax + R("nsdm.enclosure.diff");
@@ -69,7 +71,7 @@ RowTemplate RowTemplate::compute(const Tech& tech) {
 
   // Checks the template must meet, with the rule each protects.
   auto require = [&](bool ok, const std::string& what) {
-    if (!ok) throw LayoutError("row template violates " + what + " (see tech/sky130/stdcell.txt)");
+    if (!ok) throw InputError(P.path, P.lineOf("row.tracks"), "row template violates " + what);
   };
   require(t.nsdmTop <= t.psdmBottom, "nsdm/psdm overlap");
   require(t.psdmBottom - t.nsdmTop >= 0, "implant order");

@@ -7,6 +7,7 @@
 #include <stdexcept>
 
 #include "common/diag.hpp"
+#include "common/output.hpp"
 
 namespace rotlay {
 
@@ -95,7 +96,7 @@ void text(Stream& out, GdsLayer l, Point p, const std::string& s) {
 
 }  // namespace
 
-void writeGds(const Library& lib, const LayerMap& layers, const std::string& path) {
+std::string gdsBytes(const Library& lib, const LayerMap& layers) {
   Stream out;
   // Fixed date (1 Jan 2000) so identical layouts give identical bytes.
   std::string date = Stream::i16({2000, 1, 1, 0, 0, 0, 2000, 1, 1, 0, 0, 0});
@@ -133,15 +134,11 @@ void writeGds(const Library& lib, const LayerMap& layers, const std::string& pat
     out.record(ENDSTR);
   }
   out.record(ENDLIB);
+  return out.bytes;
+}
 
-  std::string tmp = path + ".tmp";
-  {
-    std::ofstream f(tmp, std::ios::binary);
-    if (!f) throw LayoutError("cannot write " + tmp);
-    f.write(out.bytes.data(), static_cast<std::streamsize>(out.bytes.size()));
-    if (!f) throw LayoutError("write failed: " + tmp);
-  }
-  if (std::rename(tmp.c_str(), path.c_str()) != 0) throw LayoutError("cannot rename " + tmp + " to " + path);
+void writeGds(const Library& lib, const LayerMap& layers, const std::string& path) {
+  writeFileAtomically(path, gdsBytes(lib, layers));
 }
 
 }  // namespace rotlay

@@ -12,5 +12,7 @@ namespace rotlay {
 // prBoundary. Written to a temporary file first, then renamed, so a failure leaves
 // no half-written output. Bytes are reproducible (fixed timestamps).
 void writeGds(const Library& lib, const LayerMap& layers, const std::string& path);
+// The bytes of that file.
+std::string gdsBytes(const Library& lib, const LayerMap& layers);
 
 }  // namespace rotlay

@@ -7,6 +7,7 @@
 #include <sstream>
 
 #include "common/diag.hpp"
+#include "common/output.hpp"
 
 namespace rotlay {
 
@@ -45,7 +46,7 @@ std::vector<Box> rectangles(const PolySet& ps) {
 
 }  // namespace
 
-void writeLef(const std::vector<CellLayout>& cells, const LefOptions& opt, const std::string& path) {
+std::string lefText(const std::vector<CellLayout>& cells, const LefOptions& opt) {
   std::ostringstream out;
   out << "VERSION 5.7 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n";
   if (opt.writeSite) {
@@ -105,13 +106,11 @@ void writeLef(const std::vector<CellLayout>& cells, const LefOptions& opt, const
     out << "END " << c.name << "\n\n";
   }
   out << "END LIBRARY\n";
-  std::string tmp = path + ".tmp";
-  {
-    std::ofstream f(tmp);
-    if (!f) throw LayoutError("cannot write " + tmp);
-    f << out.str();
-  }
-  if (std::rename(tmp.c_str(), path.c_str()) != 0) throw LayoutError("cannot rename " + tmp);
+  return out.str();
+}
+
+void writeLef(const std::vector<CellLayout>& cells, const LefOptions& opt, const std::string& path) {
+  writeFileAtomically(path, lefText(cells, opt));
 }
 
 }  // namespace rotlay

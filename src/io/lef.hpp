@@ -16,6 +16,7 @@ struct LefOptions {
 };
 
 // LEF class of a cell from its "LEFclass" property (CORE, CORE WELLTAP, ENDCAP PRE, ...).
+std::string lefText(const std::vector<CellLayout>& cells, const LefOptions& opt);
 void writeLef(const std::vector<CellLayout>& cells, const LefOptions& opt, const std::string& path);
 
 }  // namespace rotlay

@@ -7,6 +7,7 @@
 #include <sstream>
 
 #include "common/diag.hpp"
+#include "common/output.hpp"
 
 namespace rotlay {
 
@@ -44,7 +45,7 @@ const char* portClass(PinDirection d) {
 
 }  // namespace
 
-void writeMag(const CellLayout& cell, const LayerMap& layers, const std::string& dir) {
+std::string magText(const CellLayout& cell, const LayerMap& layers) {
   std::map<std::string, PolySet> byLayer;
   for (const auto& r : cell.rects) {
     layers.gds(r.layer);  // unknown layers are an error, not silently dropped
@@ -110,16 +111,11 @@ void writeMag(const CellLayout& cell, const LayerMap& layers, const std::string&
         << " " << magUnits(cell.boundary.x1, "bbox") << " " << magUnits(cell.boundary.y1, "bbox") << "\n";
   for (const auto& [k, v] : cell.properties) out << "string " << k << " " << v << "\n";
   out << "<< end >>\n";
+  return out.str();
+}
 
-  std::string path = dir + "/" + cell.name + ".mag";
-  std::string tmp = path + ".tmp";
-  {
-    std::ofstream f(tmp);
-    if (!f) throw LayoutError("cannot write " + tmp);
-    f << out.str();
-    if (!f) throw LayoutError("write failed: " + tmp);
-  }
-  if (std::rename(tmp.c_str(), path.c_str()) != 0) throw LayoutError("cannot rename " + tmp);
+void writeMag(const CellLayout& cell, const LayerMap& layers, const std::string& dir) {
+  writeFileAtomically(dir + "/" + cell.name + ".mag", magText(cell, layers));
 }
 
 }  // namespace rotlay

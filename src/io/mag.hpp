@@ -11,5 +11,7 @@ namespace rotlay {
 // expressions in layers.txt (contacts cut out of the layers they join, since Magic
 // keeps one type per tile on a plane).
 void writeMag(const CellLayout& cell, const LayerMap& layers, const std::string& dir);
+// The text of that file.
+std::string magText(const CellLayout& cell, const LayerMap& layers);
 
 }  // namespace rotlay

@@ -5,6 +5,7 @@
 #include <optional>
 
 #include "common/diag.hpp"
+#include "common/parse.hpp"
 #include "route/route.hpp"
 
 namespace rotlay::route {
@@ -36,13 +37,29 @@ class CaseParser {
   Options options_;
   std::vector<Rect> blocks_, reserves_, viaBlocks_, terminals_;
 
+  mutable long cellsCovered_ = 0;   // cells named by block/reserve/blockvia/terminal lines so far
+  long terminalCells_ = 0;
+  std::map<std::string, int> netLine_;   // first line of each net
+  std::map<std::string, int> onceAt_;    // dir <layer>, option <name>: given once
+
   [[noreturn]] void fail(const std::string& msg) const { throw InputError(path_, line_, msg); }
-  int integer(const std::string& w) const {
-    size_t used = 0;
-    int v = 0;
-    try { v = std::stoi(w, &used); } catch (const std::exception&) { used = 0; }
-    if (used != w.size() || w.empty()) fail("expected an integer, got '" + w + "'");
-    return v;
+  int integer(const std::string& w, int lo = -kMaxGridSide, int hi = kMaxGridSide) const {
+    size_t digits = w.size() > 1 && w[0] == '-' ? 1 : 0;
+    if (w.size() == digits || w.find_first_not_of("0123456789", digits) != std::string::npos)
+      fail("expected an integer, got '" + w + "'");
+    return parseInt(w, lo, hi, "value", path_, line_);
+  }
+  void once(const std::string& key) {
+    auto [it, fresh] = onceAt_.emplace(key, line_);
+    if (!fresh) fail("'" + key + "' given twice (first at line " + std::to_string(it->second) + ")");
+  }
+  void netName(const std::string& net) {
+    checkName(net, "net name", path_, line_, "[]");
+    if (!netLine_.count(net)) {
+      if (static_cast<int>(netLine_.size()) >= kMaxGridNets)
+        fail("more than " + std::to_string(kMaxGridNets) + " nets");
+      netLine_[net] = line_;
+    }
   }
   int layer(const std::string& name) const {
     for (size_t i = 0; i < layers_.size(); ++i)
@@ -67,6 +84,9 @@ class CaseParser {
              "x" + std::to_string(rows_) + " grid");
     if (r.c0 > r.c1) std::swap(r.c0, r.c1);
     if (r.r0 > r.r1) std::swap(r.r0, r.r1);
+    long area = static_cast<long>(r.c1 - r.c0 + 1) * (r.r1 - r.r0 + 1);
+    if ((cellsCovered_ += area) > kMaxGridCoveredCells)
+      fail("the statements so far cover more than " + std::to_string(kMaxGridCoveredCells) + " cells in all");
     return r;
   }
   static void addMirrored(std::vector<Offset>& list, Offset o) {
@@ -80,11 +100,14 @@ class CaseParser {
 void CaseParser::gridLine(const std::vector<std::string>& w) {
   if (!layers_.empty()) fail("second grid line");
   if (w.size() < 5 || w[3] != "layers") fail("usage: grid <cols> <rows> layers <layer> [<layer>...]");
-  cols_ = integer(w[1]);
-  rows_ = integer(w[2]);
-  if (cols_ <= 0 || rows_ <= 0) fail("grid size must be positive");
-  if (static_cast<long long>(cols_) * rows_ * (w.size() - 4) > 20'000'000LL) fail("grid too large");
+  cols_ = integer(w[1], 1, kMaxGridSide);
+  rows_ = integer(w[2], 1, kMaxGridSide);
+  if (w.size() - 4 > static_cast<size_t>(kMaxGridLayers)) fail("more than " + std::to_string(kMaxGridLayers) + " layers");
+  if (static_cast<long long>(cols_) * rows_ * (w.size() - 4) > kMaxGridCells)
+    fail("grid too large: " + std::to_string(static_cast<long long>(cols_) * rows_ * (w.size() - 4)) +
+         " cells, at most " + std::to_string(kMaxGridCells));
   for (size_t i = 4; i < w.size(); ++i) {
+    checkName(w[i], "layer name", path_, line_);
     for (const auto& l : layers_)
       if (l.name == w[i]) fail("layer '" + w[i] + "' listed twice");
     LayerSpec spec;
@@ -115,17 +138,22 @@ void CaseParser::line(const std::vector<std::string>& w) {
     blocks_.push_back(rect(w, 2, layer(w[1])));
   } else if (key == "pin") {
     arity(w, 5, 5, "pin <net> <layer> <col> <row>");
+    netName(w[1]);
     Rect r = rect(w, 3, layer(w[2]));
     r.net = w[1];
     terminals_.push_back(r);
+    ++terminalCells_;
   } else if (key == "terminal") {
     arity(w, 7, 7, "terminal <net> <layer> <col> <row> <col2> <row2>");
+    netName(w[1]);
     Rect r = rect(w, 3, layer(w[2]));
     r.net = w[1];
     terminals_.push_back(r);
+    terminalCells_ += static_cast<long>(r.c1 - r.c0 + 1) * (r.r1 - r.r0 + 1);
   } else if (key == "reserve") {
     arity(w, 5, 7, "reserve <net> <layer> <col> <row> [<col2> <row2>]");
     if (w.size() == 6) fail("usage: reserve <net> <layer> <col> <row> [<col2> <row2>]");
+    checkName(w[1], "net name", path_, line_, "[]");
     Rect r = rect(w, 3, layer(w[2]));
     r.net = w[1];
     reserves_.push_back(r);
@@ -136,8 +164,8 @@ void CaseParser::line(const std::vector<std::string>& w) {
   } else if (key == "cost") {
     if (w.size() < 3 || w.size() % 2 == 0) fail("usage: cost <name> <n> [<name> <n>...]");
     for (size_t i = 1; i < w.size(); i += 2) {
-      int v = integer(w[i + 1]);
-      if (v < 0) fail("costs must not be negative");
+      once("cost " + w[i]);
+      int v = parseInt(w[i + 1], 0, kMaxCost, "cost", path_, line_);
       if (w[i] == "step") {
         if (v < 1) fail("step cost must be at least 1");
         costs_.step = v;
@@ -149,13 +177,14 @@ void CaseParser::line(const std::vector<std::string>& w) {
   } else if (key == "dir") {
     arity(w, 3, 3, "dir <layer> h|v|any");
     int l = layer(w[1]);
+    once("dir " + w[1]);
     if (w[2] == "h") layers_[l].preferred = Direction::Horizontal;
     else if (w[2] == "v") layers_[l].preferred = Direction::Vertical;
     else if (w[2] == "any") layers_[l].preferred = Direction::Any;
     else fail("direction must be h, v or any");
   } else if (key == "conflict") {
     arity(w, 5, 5, "conflict wire|pad|padpad <layer> <dc> <dr>  or  conflict cut <lower-layer> <dc> <dr>");
-    Offset o{integer(w[3]), integer(w[4])};
+    Offset o{integer(w[3], -kMaxOffset, kMaxOffset), integer(w[4], -kMaxOffset, kMaxOffset)};
     if (o.dc == 0 && o.dr == 0) fail("conflict offset 0 0 is implied");
     if (w[1] == "wire") addMirrored(layers_[layer(w[2])].wireConflicts, o);
     else if (w[1] == "pad") addMirrored(layers_[layer(w[2])].padConflicts, o);
@@ -165,16 +194,18 @@ void CaseParser::line(const std::vector<std::string>& w) {
   } else if (key == "secondcut") {
     arity(w, 4, 4, "secondcut <lower-layer> <dc> <dr>");
     int l = viaLayer(w[1]);
-    Offset o{integer(w[2]), integer(w[3])};
+    Offset o{integer(w[2], -kMaxOffset, kMaxOffset), integer(w[3], -kMaxOffset, kMaxOffset)};
     int n = std::max(std::abs(o.dc), std::abs(o.dr));
     if (n == 0 || o.dc % n != 0 || o.dr % n != 0) fail("second cut offset must be straight or diagonal, not 0 0");
+    if (std::find(vias_[l].secondCut.begin(), vias_[l].secondCut.end(), o) != vias_[l].secondCut.end())
+      fail("second cut offset given twice");
     secondCutGiven_[l] = true;
     vias_[l].secondCut.push_back(o);
   } else if (key == "option") {
     arity(w, 3, 3, "option ripup <n>  or  option twocut on|off");
+    once("option " + w[1]);
     if (w[1] == "ripup") {
-      options_.maxRipupRounds = integer(w[2]);
-      if (options_.maxRipupRounds < 0) fail("rip-up rounds must not be negative");
+      options_.maxRipupRounds = parseInt(w[2], 0, kMaxRipupRounds, "rip-up rounds", path_, line_);
     } else if (w[1] == "twocut") {
       if (w[2] != "on" && w[2] != "off") fail("option twocut takes on or off");
       options_.twoCutVias = w[2] == "on";
@@ -190,6 +221,8 @@ GridCase CaseParser::parse() {
     if (tl.words.empty()) continue;
     line_ = tl.number;
     line(tl.words);
+    if (terminalCells_ > kMaxTerminalCells)
+      fail("pins and terminals cover more than " + std::to_string(kMaxTerminalCells) + " cells in all");
   }
   if (layers_.empty()) {
     line_ = lines.empty() ? 1 : lines.front().number;

@@ -149,6 +149,10 @@ class Grid {
 struct Options {
   int maxRipupRounds = 20;     // rip-up and reroute passes before giving up
   bool twoCutVias = true;      // add second cuts where the grid allows
+  // Work limit of one routeNets call: wave states closed, summed over every wave of
+  // the first pass and of rip-up. When it is spent, the nets not yet routed fail
+  // with a message naming this limit (an overfull grid otherwise floods for hours).
+  long maxWaveSteps = 400000000;
 };
 
 // Routes all nets. Deterministic for the same input.
@@ -160,6 +164,16 @@ struct GridCase {
   std::vector<NetRequest> nets;
   Options options = {};        // from `option` lines
 };
+// Bounds of a case, checked as it is read (each stops with file:line):
+constexpr int kMaxGridSide = 100000;           // columns or rows
+constexpr long kMaxGridCells = 2000000;        // columns x rows x layers
+constexpr int kMaxGridLayers = 16;
+constexpr int kMaxGridNets = 5000;
+constexpr long kMaxGridCoveredCells = 20000000; // cells named by all rectangle statements together
+constexpr long kMaxTerminalCells = 1000000;    // cells of all pins and terminals together
+constexpr int kMaxCost = 1000;                 // each of step, wrongway, bend, via
+constexpr int kMaxOffset = 32;                 // |dc|, |dr| of conflict and second-cut offsets
+constexpr int kMaxRipupRounds = 1000;
 GridCase parseGridCase(const std::string& path);
 
 // Checks a result against the grid and the requests: cells inside the grid, not

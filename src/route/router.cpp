@@ -3,6 +3,7 @@
 // rip-up and reroute, then a second-cut pass for vias. See docs/router.md.
 #include <algorithm>
 #include <cstdint>
+#include <cstdio>
 #include <cstdlib>
 #include <stdexcept>
 
@@ -61,7 +62,7 @@ class Router {
   // Wave arrays, sized once; validity by stamp so nothing is cleared per wave.
   // Fields used together sit together: the wave is bound by memory traffic.
   struct Label {
-    int g;
+    int64_t g;   // path cost; 64 bits, so no cost range can overflow it
     int parent;
     uint32_t mark;   // 2*wave_: reached in this wave; 2*wave_+1: also closed
   };
@@ -77,7 +78,13 @@ class Router {
   std::vector<int> targetCells_;  // the current targets
   std::vector<uint32_t> treeStamp_, floodStamp_;
   std::vector<int> flood_;
-  std::vector<std::vector<std::pair<int, int>>> buckets_;   // (state, g)
+  std::vector<std::vector<std::pair<int, int64_t>>> buckets_;   // (state, g)
+  long steps_ = 0;           // wave states closed so far, against Options::maxWaveSteps
+  bool exhausted_ = false;   // the work limit stopped a wave
+  std::string limitMessage() const {
+    return "stopped: the router's work limit of " + std::to_string(options_.maxWaveSteps) +
+           " wave steps is spent (Options::maxWaveSteps)";
+  }
   int minC_, maxC_, minR_, maxR_, minL_, maxL_;             // target bounding box
   int windowC0_, windowC1_, windowR0_, windowR1_;           // rip-up search stays inside
 
@@ -369,6 +376,7 @@ int Router::wave(int net, const std::vector<int>& tree, bool penalty) {
   ++wave_;
   if (!penalty && targetsSealedOff(net, tree)) return -1;
   const Costs& k = grid_.costs();
+  if (exhausted_) return -1;
   int maxPenalty = penalty ? ripPenalty_ + kHistoryCap * (k.step + k.bend) : 0;
   int maxEdge = std::max(k.step + k.wrongway + k.bend, k.via) + 2 * maxPenalty;
   int span = maxEdge + std::max(k.step, k.via) + 1;   // f grows by at most this per edge
@@ -376,14 +384,14 @@ int Router::wave(int net, const std::vector<int>& tree, bool penalty) {
   for (auto& b : buckets_) b.clear();
   const int bucketCount = static_cast<int>(buckets_.size());
   long pending = 0;
-  int current = 1 << 30;
+  int64_t current = INT64_MAX;
   const uint32_t open = 2 * wave_, closed = 2 * wave_ + 1;
 
-  auto relax = [&](int state, int g, int from) {
+  auto relax = [&](int state, int64_t g, int from) {
     Label& label = labels_[state];
     if (label.mark == closed || (label.mark == open && label.g <= g)) return;
     label = {g, from, open};
-    int f = g + heuristic(state / kAxes);
+    int64_t f = g + heuristic(state / kAxes);
     buckets_[f % bucketCount].push_back({state, g});
     ++pending;
     current = std::min(current, f);
@@ -404,6 +412,11 @@ int Router::wave(int net, const std::vector<int>& tree, bool penalty) {
     Label& label = labels_[state];
     if (label.mark != open || label.g != g) continue;
     label.mark = closed;
+    if (++steps_ > options_.maxWaveSteps) {
+      exhausted_ = true;
+      for (auto& b : buckets_) b.clear();
+      return -1;
+    }
     int cell = state / kAxes, axis = state % kAxes;
     if (targetStamp_[cell] == targetMark_) {
       for (auto& b : buckets_) b.clear();
@@ -544,8 +557,9 @@ bool Router::routeNet(int net) {
     if (found < 0) {
       size_t t = 0;
       while (connected[t]) ++t;
-      ns.failure = "no free path from the connected part to terminal " + std::to_string(t) + " (" +
-                   describe(grid_, toCell(ns.terminals[t][0])) + ")";
+      ns.failure = exhausted_ ? limitMessage()
+                              : "no free path from the connected part to terminal " + std::to_string(t) + " (" +
+                                    describe(grid_, toCell(ns.terminals[t][0])) + ")";
       ripUp(net);
       return false;
     }
@@ -684,6 +698,11 @@ Result Router::run() {
   std::vector<int> failed;
   for (int n : order) {
     if (nets_[n].terminals.size() == 1) { nets_[n].routed = true; continue; }
+    if (exhausted_) {
+      nets_[n].failure = limitMessage() + " before its turn";
+      failed.push_back(n);
+      continue;
+    }
     if (!routeNet(n)) failed.push_back(n);
   }
   // Rip-up and reroute. A move (rip the nets in a failed net's way, route it,
@@ -692,12 +711,20 @@ Result Router::run() {
   // limit or when a whole round kept no move.
   std::vector<char> hopeless(count, 0);
   int round = 0;
-  for (; round < options_.maxRipupRounds && !failed.empty(); ++round) {
+  for (; round < options_.maxRipupRounds && !failed.empty() && !exhausted_; ++round) {
     bool improved = false;
     std::vector<int> stillFailed;
     for (int f : failed) {
+      if (exhausted_) {   // the rest of this round is not tried
+        stillFailed.push_back(f);
+        continue;
+      }
       std::vector<int> victims;
       if (!contestedRoute(f, victims)) {
+        if (exhausted_) {
+          stillFailed.push_back(f);
+          continue;
+        }
         nets_[f].failure += "; none even through other nets' wires (blockages, reservations or other "
                             "nets' pins cut it off)";
         hopeless[f] = 1;
@@ -728,10 +755,14 @@ Result Router::run() {
       break;
     }
   }
-  for (int f : failed)
-    if (!hopeless[f] && round > 0)
+  for (int f : failed) {
+    if (exhausted_ && nets_[f].failure.find("work limit") == std::string::npos)
+      nets_[f].failure += "; rip-up " + limitMessage();
+    else if (!hopeless[f] && round > 0)
       nets_[f].failure += "; rip-up and reroute found no room (" + std::to_string(round) + " round" +
                           (round > 1 ? "s" : "") + ")";
+  }
+  if (std::getenv("ROTLAY_ROUTE_STATS")) std::fprintf(stderr, "route: %ld wave steps\n", steps_);
 
   if (options_.twoCutVias)
     for (int n = 0; n < count; ++n)

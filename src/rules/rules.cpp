@@ -4,29 +4,24 @@
 #include <stdexcept>
 
 #include "common/diag.hpp"
+#include "common/parse.hpp"
 
 namespace rotlay {
 
 namespace {
 
-Coord microns(const std::string& file, int line, const std::string& word) {
-  try {
-    return parseMicrons(word);
-  } catch (const std::invalid_argument& e) {
-    throw InputError(file, line, e.what());
-  }
+// Every length in the tech files lies in 0..100 um: far beyond any rule, and small
+// enough that no product or sum of them can overflow.
+constexpr Coord kMaxTechLength = 100 * kDbuPerMicron;
+
+bool endsWith(const std::string& s, const std::string& tail) {
+  return s.size() >= tail.size() && s.compare(s.size() - tail.size(), tail.size(), tail) == 0;
 }
 
-int integer(const std::string& file, int line, const std::string& word) {
-  size_t used = 0;
-  int v = 0;
-  try {
-    v = std::stoi(word, &used);
-  } catch (...) {
-    used = 0;
-  }
-  if (used != word.size() || word.empty()) throw InputError(file, line, "not an integer: '" + word + "'");
-  return v;
+// Enclosures and extensions may be 0 (the kit has li.5 = 0); every other rule
+// (widths, spacings, areas) must be positive to mean anything.
+bool mayBeZero(const std::string& rule) {
+  return rule.find(".enclosure") != std::string::npos || rule.find(".extension") != std::string::npos;
 }
 
 }  // namespace
@@ -49,20 +44,27 @@ RuleTable RuleTable::load(const std::string& path, RuleMode mode) {
         throw InputError(path, l.number, "expected: rule <name> <min> <relaxed> <kit rule id>");
       Rule r;
       r.name = w[1];
-      bool area = r.name.size() > 5 && r.name.compare(r.name.size() - 5, 5, ".area") == 0;
-      auto value = [&](const std::string& word) {
-        if (!area) return microns(path, l.number, word);
+      checkName(r.name, "rule name", path, l.number, ".");
+      bool area = endsWith(r.name, ".area");
+      auto value = [&](const std::string& word, const char* which) {
+        std::string what = r.name + " " + which;
+        if (!area) return parseLength(word, 0, kMaxTechLength, what, path, l.number);
+        Coord v = 0;
         try {
-          return parseSquareMicrons(word);   // areas are kept in nm^2
+          v = parseSquareMicrons(word);   // areas are kept in nm^2
         } catch (const std::invalid_argument& e) {
-          throw InputError(path, l.number, e.what());
+          throw InputError(path, l.number, what + ": " + e.what());
         }
+        if (v > kMaxTechLength * kMaxTechLength)
+          throw InputError(path, l.number, what + " must be at most 10000 um^2, not " + word);
+        return v;
       };
-      r.min = value(w[2]);
-      r.relaxed = value(w[3]);
+      r.min = value(w[2], "min");
+      r.relaxed = value(w[3], "relaxed");
       for (size_t i = 4; i < w.size(); ++i) r.source += (i > 4 ? " " : "") + w[i];
       r.line = l.number;
-      if (r.min < 0 || r.relaxed < 0) throw InputError(path, l.number, "negative rule value");
+      if (r.min <= 0 && !mayBeZero(r.name))
+        throw InputError(path, l.number, r.name + " must be greater than 0 (only enclosures and extensions may be 0)");
       if (r.relaxed < r.min)
         throw InputError(path, l.number, "relaxed value of " + r.name + " is below the kit's minimum");
       if (!area && (r.min % kManufacturingGrid || r.relaxed % kManufacturingGrid))
@@ -74,12 +76,18 @@ RuleTable RuleTable::load(const std::string& path, RuleMode mode) {
     } else if (w[0] == "twocut") {
       if (w.size() != 6)
         throw InputError(path, l.number, "expected: twocut <name> <cut> <enclosure rule> <min> <relaxed>");
-      TwoCutLanding c{w[1], w[2], w[3], microns(path, l.number, w[4]), microns(path, l.number, w[5]), l.number};
+      for (size_t i = 1; i <= 3; ++i) checkName(w[i], "twocut name", path, l.number, ".");
+      TwoCutLanding c{w[1], w[2], w[3], parseLength(w[4], 1, kMaxTechLength, "twocut min", path, l.number),
+                      parseLength(w[5], 1, kMaxTechLength, "twocut relaxed", path, l.number), l.number};
+      if (t.twoCuts_.count(c.name))
+        throw InputError(path, l.number, "twocut " + c.name + " defined twice (first at line " +
+                                             std::to_string(t.twoCuts_[c.name].line) + ")");
       t.twoCuts_[c.name] = c;
     } else {
       throw InputError(path, l.number, "unknown keyword '" + w[0] + "' (expected rule or twocut)");
     }
   }
+  t.lastLine_ = lastLineOf(path);
   if (t.rules_.empty()) throw InputError(path, 1, "no rules in file");
   // The recorded two-cut landings must agree with the rules they come from.
   for (auto& [name, c] : t.twoCuts_) {
@@ -100,7 +108,7 @@ RuleTable RuleTable::load(const std::string& path, RuleMode mode) {
 
 const Rule& RuleTable::rule(const std::string& name) const {
   auto it = rules_.find(name);
-  if (it == rules_.end()) throw LayoutError("rule table " + path_ + " has no rule '" + name + "'");
+  if (it == rules_.end()) throw InputError(path_, lastLine_, "no rule '" + name + "' (the generator needs it)");
   return it->second;
 }
 Coord RuleTable::operator()(const std::string& name) const {
@@ -111,25 +119,39 @@ Coord RuleTable::min(const std::string& name) const { return rule(name).min; }
 Coord RuleTable::relaxed(const std::string& name) const { return rule(name).relaxed; }
 Coord RuleTable::twoCutLanding(const std::string& name) const {
   auto it = twoCuts_.find(name);
-  if (it == twoCuts_.end()) throw LayoutError("rule table " + path_ + " has no twocut '" + name + "'");
+  if (it == twoCuts_.end()) throw InputError(path_, lastLine_, "no twocut '" + name + "' (the generator needs it)");
   return mode_ == RuleMode::Min ? it->second.min : it->second.relaxed;
 }
 
 LayerMap LayerMap::load(const std::string& path) {
   LayerMap m;
+  m.path_ = path;
+  std::map<std::pair<int, int>, std::pair<std::string, int>> byNumber;   // GDS pair -> (layer, line)
+  std::map<std::string, int> magicAt, cutAt, labelAt;
+  auto once = [&](std::map<std::string, int>& seen, const std::string& key, const std::string& what, int line) {
+    auto [it, fresh] = seen.emplace(key, line);
+    if (!fresh)
+      throw InputError(path, line, what + " " + key + " given twice (first at line " + std::to_string(it->second) + ")");
+  };
   for (const auto& l : readTextLines(path)) {
     if (l.words.empty()) continue;
     const auto& w = l.words;
     if (w[0] == "layer") {
       if (w.size() != 4) throw InputError(path, l.number, "expected: layer <name> <gds layer> <datatype>");
-      GdsLayer g{integer(path, l.number, w[2]), integer(path, l.number, w[3])};
-      if (g.layer < 0 || g.layer > 255 || g.datatype < 0 || g.datatype > 255)
-        throw InputError(path, l.number, "GDS layer/datatype out of range 0..255");
+      checkName(w[1], "layer name", path, l.number, ".");
+      GdsLayer g{parseInt(w[2], 0, 255, "GDS layer", path, l.number),
+                 parseInt(w[3], 0, 255, "GDS datatype", path, l.number)};
       if (m.layers_.count(w[1])) throw InputError(path, l.number, "layer " + w[1] + " defined twice");
+      auto [it, fresh] = byNumber.emplace(std::make_pair(g.layer, g.datatype), std::make_pair(w[1], l.number));
+      if (!fresh)
+        throw InputError(path, l.number, "GDS " + w[2] + "/" + w[3] + " of layer " + w[1] + " is already layer " +
+                                             it->second.first + " (line " + std::to_string(it->second.second) + ")");
       m.layers_[w[1]] = g;
     } else if (w[0] == "magic") {
       if (w.size() < 4 || w[2] != "=" || w.size() % 2 != 0)
         throw InputError(path, l.number, "expected: magic <type> = <layer> [&|- <layer>]...");
+      checkName(w[1], "Magic type", path, l.number);
+      once(magicAt, w[1], "magic type", l.number);
       MagicType t{w[1], {}};
       for (size_t i = 3; i < w.size(); ++i) {
         bool op = (i - 3) % 2 == 1;
@@ -143,6 +165,7 @@ LayerMap LayerMap::load(const std::string& path) {
     } else if (w[0] == "cut") {
       if (w.size() != 4) throw InputError(path, l.number, "expected: cut <cut layer> <lower,...> <upper>");
       CutSpec c{w[1], {}, w[3]};
+      once(cutAt, w[1], "cut layer", l.number);
       std::string lower = w[2];
       size_t start = 0;
       while (start <= lower.size()) {
@@ -156,21 +179,28 @@ LayerMap LayerMap::load(const std::string& path) {
         if (!m.layers_.count(n)) throw InputError(path, l.number, "unknown layer '" + n + "'");
       for (const auto& n : {c.cut, c.upper})
         if (!m.layers_.count(n)) throw InputError(path, l.number, "unknown layer '" + n + "'");
+      for (const auto& n : c.lower)
+        if (n == c.cut || n == c.upper) throw InputError(path, l.number, "cut " + c.cut + " joins layer " + n + " to itself");
+      if (c.cut == c.upper) throw InputError(path, l.number, "cut " + c.cut + " is its own upper layer");
       m.cuts_.push_back(c);
     } else if (w[0] == "magiclabel") {
       if (w.size() != 3) throw InputError(path, l.number, "expected: magiclabel <layer> <magic type>");
+      checkName(w[1], "layer name", path, l.number, ".");
+      checkName(w[2], "Magic type", path, l.number);
+      once(labelAt, w[1], "magiclabel for layer", l.number);
       m.magicLabel_[w[1]] = w[2];
     } else {
       throw InputError(path, l.number, "unknown keyword '" + w[0] + "' (expected layer, magic, magiclabel or cut)");
     }
   }
+  m.lastLine_ = lastLineOf(path);
   if (m.layers_.empty()) throw InputError(path, 1, "no layers in file");
   return m;
 }
 
 GdsLayer LayerMap::gds(const std::string& name) const {
   auto it = layers_.find(name);
-  if (it == layers_.end()) throw LayoutError("unknown layer '" + name + "' (not in layers.txt)");
+  if (it == layers_.end()) throw InputError(path_, lastLine_, "no layer '" + name + "' (the generator needs it)");
   return it->second;
 }
 
@@ -182,13 +212,15 @@ std::string LayerMap::nameOf(int layer, int datatype) const {
 
 std::string LayerMap::magicLabelType(const std::string& layer) const {
   auto it = magicLabel_.find(layer);
-  if (it == magicLabel_.end()) throw LayoutError("no magiclabel type for layer '" + layer + "' in layers.txt");
+  if (it == magicLabel_.end())
+    throw InputError(path_, lastLine_, "no magiclabel for layer '" + layer + "' (the .mag writer needs it)");
   return it->second;
 }
 
 StdCellParams StdCellParams::load(const std::string& path) {
   StdCellParams p;
-  std::map<std::string, int> seen;
+  p.path = path;
+  std::map<std::string, int>& seen = p.lines;
   for (const auto& l : readTextLines(path)) {
     if (l.words.empty()) continue;
     const auto& w = l.words;
@@ -196,38 +228,73 @@ StdCellParams StdCellParams::load(const std::string& path) {
       if (w.size() != 2) throw InputError(path, l.number, w[0] + " takes one value");
       return w[1];
     };
-    if (seen.count(w[0])) throw InputError(path, l.number, w[0] + " given twice");
-    seen[w[0]] = l.number;
-    if (w[0] == "site.width") p.siteWidth = microns(path, l.number, one());
-    else if (w[0] == "track.pitch") p.trackPitch = microns(path, l.number, one());
-    else if (w[0] == "track.offset") p.trackOffset = microns(path, l.number, one());
-    else if (w[0] == "row.tracks") p.rowTracks = integer(path, l.number, one());
-    else if (w[0] == "column.pitch") p.columnPitch = microns(path, l.number, one());
-    else if (w[0] == "rail.met1.width") p.railMet1Width = microns(path, l.number, one());
-    else if (w[0] == "rail.li1.width") p.railLi1Width = microns(path, l.number, one());
-    else if (w[0] == "device.width.min") p.deviceWidthMin = microns(path, l.number, one());
-    else if (w[0] == "device.length") p.deviceLength = microns(path, l.number, one());
+    // A length on the manufacturing grid, > 0 unless `zero` (0..100 um).
+    auto length = [&](bool zero = false) {
+      Coord v = parseLength(one(), zero ? 0 : kManufacturingGrid, kMaxTechLength, w[0], path, l.number);
+      if (v % kManufacturingGrid) throw InputError(path, l.number, w[0] + " is off the 5 nm manufacturing grid");
+      return v;
+    };
+    if (seen.count(w[0]))
+      throw InputError(path, l.number, w[0] + " given twice (first at line " + std::to_string(seen[w[0]]) + ")");
+    if (w[0] == "site.width") p.siteWidth = length();
+    else if (w[0] == "track.pitch") p.trackPitch = length();
+    else if (w[0] == "track.offset") p.trackOffset = length(true);
+    else if (w[0] == "row.tracks") p.rowTracks = parseInt(one(), 4, 100, "row.tracks", path, l.number);
+    else if (w[0] == "column.pitch") p.columnPitch = length();
+    else if (w[0] == "rail.met1.width") p.railMet1Width = length();
+    else if (w[0] == "rail.li1.width") p.railLi1Width = length();
+    else if (w[0] == "device.width.min") p.deviceWidthMin = length();
+    else if (w[0] == "device.length") p.deviceLength = length();
     else if (w[0] == "gate.rows") {
       if (w.size() < 2) throw InputError(path, l.number, "gate.rows needs at least one row");
-      for (size_t i = 1; i < w.size(); ++i) p.gateRows.push_back(integer(path, l.number, w[i]));
+      if (w.size() > 101) throw InputError(path, l.number, "gate.rows: more rows than a row has tracks");
+      for (size_t i = 1; i < w.size(); ++i) p.gateRows.push_back(parseInt(w[i], 0, 100, "gate row", path, l.number));
     } else {
       throw InputError(path, l.number, "unknown parameter '" + w[0] + "'");
     }
+    seen[w[0]] = l.number;
   }
   for (const char* need : {"site.width", "track.pitch", "track.offset", "row.tracks", "column.pitch",
                            "gate.rows", "rail.met1.width", "rail.li1.width", "device.width.min",
                            "device.length"})
-    if (!seen.count(need)) throw InputError(path, 0, std::string("missing parameter ") + need);
+    if (!seen.count(need)) throw InputError(path, lastLineOf(path), std::string("missing parameter ") + need);
   if (p.siteWidth != 2 * p.columnPitch)
     throw InputError(path, seen["column.pitch"], "column.pitch must be half of site.width");
+  if (p.trackOffset >= p.trackPitch)
+    throw InputError(path, seen["track.offset"], "track.offset must be below track.pitch");
+  if (p.rowHeight() > kMaxTechLength) throw InputError(path, seen["row.tracks"], "row taller than 100 um");
   for (int r : p.gateRows)
     if (r <= 0 || r >= p.rowTracks - 1) throw InputError(path, seen["gate.rows"], "gate row outside the row");
+  if (p.railMet1Width >= p.rowHeight() || p.railLi1Width >= p.rowHeight())
+    throw InputError(path, seen[p.railMet1Width >= p.rowHeight() ? "rail.met1.width" : "rail.li1.width"],
+                     "rail as wide as the row");
   return p;
 }
 
 Tech Tech::load(const std::string& dir, RuleMode mode) {
   Tech t{RuleTable::load(dir + "/rules.txt", mode), LayerMap::load(dir + "/layers.txt"),
          StdCellParams::load(dir + "/stdcell.txt"), dir};
+  // The row template's numbers against the rules they must meet (the kit's minimum
+  // where a dimension is a width, the drawn value where we draw exactly that).
+  const StdCellParams& p = t.cell;
+  const RuleTable& r = t.rules;
+  auto at = [&](const char* name, const std::string& msg) { return InputError(p.path, p.lineOf(name), msg); };
+  auto um = [](Coord v) { return formatMicrons(v) + " um"; };
+  if (p.deviceLength != r("poly.width"))
+    throw at("device.length", "device.length " + um(p.deviceLength) + " is not the drawn gate length poly.width " +
+                                  um(r("poly.width")) + " (" + r.path() + ")");
+  if (p.deviceWidthMin < r.min("diff.width"))
+    throw at("device.width.min", "device.width.min " + um(p.deviceWidthMin) + " is below diff.width " +
+                                     um(r.min("diff.width")));
+  if (p.railMet1Width < r.min("met1.width"))
+    throw at("rail.met1.width", "rail.met1.width " + um(p.railMet1Width) + " is below met1.width " + um(r.min("met1.width")));
+  if (p.railLi1Width < r.min("li1.width"))
+    throw at("rail.li1.width", "rail.li1.width " + um(p.railLi1Width) + " is below li1.width " + um(r.min("li1.width")));
+  for (const char* layer : {"li1", "met1"}) {
+    std::string l = layer;
+    if (p.trackPitch < r.min(l + ".width") + r.min(l + ".spacing"))
+      throw at("track.pitch", "track.pitch " + um(p.trackPitch) + " is below " + l + ".width + " + l + ".spacing");
+  }
   return t;
 }
 

@@ -49,6 +49,7 @@ class RuleTable {
   std::map<std::string, Rule> rules_;
   std::map<std::string, TwoCutLanding> twoCuts_;
   std::string path_;
+  int lastLine_ = 1;   // where a rule the generator needs but the file lacks is reported
 };
 
 struct GdsLayer {
@@ -59,7 +60,7 @@ class LayerMap {
  public:
   static LayerMap load(const std::string& path);
   bool has(const std::string& name) const { return layers_.count(name) > 0; }
-  GdsLayer gds(const std::string& name) const;   // throws LayoutError for an unknown layer
+  GdsLayer gds(const std::string& name) const;   // throws InputError (end of the file) for an unknown layer
   const std::map<std::string, GdsLayer>& all() const { return layers_; }
   // Magic types in file order: (type, expression tokens)
   struct MagicType {
@@ -84,6 +85,8 @@ class LayerMap {
   std::vector<MagicType> magic_;
   std::map<std::string, std::string> magicLabel_;
   std::vector<CutSpec> cuts_;
+  std::string path_;
+  int lastLine_ = 1;
 };
 
 struct StdCellParams {
@@ -96,6 +99,13 @@ struct StdCellParams {
   Coord rowY(int row) const { return trackOffset + trackPitch * row; }
   Coord colX(int col) const { return columnPitch * col; }
   static StdCellParams load(const std::string& path);
+  // Where each parameter was given, for errors found later (the row template).
+  std::string path;
+  std::map<std::string, int> lines;
+  int lineOf(const std::string& name) const {
+    auto it = lines.find(name);
+    return it == lines.end() ? 1 : it->second;
+  }
 };
 
 // Everything a generator needs, loaded from one tech directory.

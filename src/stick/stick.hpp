@@ -33,11 +33,14 @@ struct StickCell {
   CellClass cls = CellClass::Core;
   std::vector<StickDevice> devices;
   std::vector<std::pair<std::string, std::string>> pairs;   // (n gate, p gate) sharing a poly column
+  std::vector<int> pairLines;                               // source line of each pair
   std::vector<StickPin> pins;
   std::string order;          // the expected column order ("" = not stated)
   int orderLine = 0;
   int widthSites = 0;         // cells without devices: width in sites; others: minimum width
   std::vector<int> reservedMet1Rows;   // met1 tracks kept free for routing over the cell
+  int reserveLine = 0;
+  int cellLine = 0;                    // the `cell` line (generator failures are reported there)
   std::vector<std::string> headerComments;
 
   const StickPin* pin(const std::string& net) const {
@@ -53,6 +56,11 @@ inline bool isSupply(const std::string& net) {
 }
 
 // Parses and validates a stick file; throws InputError with file and line.
+// Bounds: at most kMaxTransistorsPerSide transistors (fingers counted) on each side,
+// the Euler solver's limit; at most kMaxStickPins pins and kMaxStickPairs pairs.
+constexpr int kMaxTransistorsPerSide = 64;
+constexpr int kMaxStickPins = 128;
+constexpr int kMaxStickPairs = 256;
 StickCell parseStick(const std::string& path, Coord minWidth);
 
 }  // namespace rotlay

@@ -56,8 +56,15 @@ static void rules() {
   RuleTable tm = RuleTable::load(dir + "/tests/cases/rules/good.txt", RuleMode::Min);
   CHECK_EQ(tm("diff.enclosure.licon"), 40);
   CHECK_EQ(tm.twoCutLanding("licon1.diff"), 590);
+  // A rule the generator asks for but the table lacks: reported at the table's end.
   bool threw = false;
-  try { t("no.such.rule"); } catch (const LayoutError&) { threw = true; }
+  try {
+    t("no.such.rule");
+  } catch (const InputError& e) {
+    threw = true;
+    CHECK(std::string(e.what()).find("good.txt:" + std::to_string(lastLineOf(dir + "/tests/cases/rules/good.txt")) +
+                                     ": no rule 'no.such.rule'") != std::string::npos);
+  }
   CHECK(threw);
   // cutsThatFit: the two-cut landing is exactly where the second cut appears
   CHECK_EQ(RuleTable::cutsThatFit(630, 170, 170, 60), 2);
