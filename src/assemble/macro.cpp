@@ -897,6 +897,12 @@ int assembleCommand(const std::vector<std::string>& args) {
   } catch (const LayoutError& e) {
     // A well-formed slice that gives no legal macro: reported at its macro line.
     throw InputError(spec.file, spec.macroLine, e.what());
+  } catch (const InputError&) {
+    throw;
+  } catch (const std::bad_alloc&) {
+    throw;
+  } catch (const std::exception& e) {   // a check inside the assembler: still this slice's
+    throw InputError(spec.file, spec.macroLine, std::string("the assembler stopped: ") + e.what());
   }
   batch.commit();
   std::cout << "assembled " << macroName(spec, width) << " into " << out << "\n";

@@ -5,6 +5,7 @@
 #include <numeric>
 #include <unordered_map>
 
+#include "common/args.hpp"
 #include "common/diag.hpp"
 
 namespace rotlay {
@@ -23,7 +24,11 @@ constexpr Coord kBucket = 4000;   // 4 um spatial buckets
 
 struct Buckets {
   std::unordered_map<int64_t, std::vector<int>> cells;
-  static int64_t key(Coord bx, Coord by) { return (bx << 32) ^ (by & 0xffffffff); }
+  // The same bits as (bx << 32) ^ (by & 0xffffffff), shifted as unsigned: a negative
+  // bucket index shifted left is undefined behaviour in C++17.
+  static int64_t key(Coord bx, Coord by) {
+    return static_cast<int64_t>((static_cast<uint64_t>(bx) << 32) ^ (static_cast<uint64_t>(by) & 0xffffffffu));
+  }
   template <typename F>
   void forRange(const Box& b, F f) const {
     for (Coord bx = floorDiv(b.x0); bx <= floorDiv(b.x1); ++bx)
@@ -156,23 +161,30 @@ CutAudit auditCuts(const std::vector<GdsShape>& flat, const LayerMap& layers) {
 
 int auditCommand(const std::vector<std::string>& args) {
   std::string gds, top, techDir = "tech/sky130";
-  int expect = -1;
+  int expect = -1, topArg = 0;
   bool list = false;
-  for (size_t i = 0; i < args.size(); ++i) {
-    if (args[i] == "--top" && i + 1 < args.size()) top = args[++i];
-    else if (args[i] == "--tech" && i + 1 < args.size()) techDir = args[++i];
-    else if (args[i] == "--expect-singles" && i + 1 < args.size()) expect = std::stoi(args[++i]);
-    else if (args[i] == "--list") list = true;
-    else if (!args[i].empty() && args[i][0] != '-' && gds.empty()) gds = args[i];
-    else throw std::invalid_argument("rotlay audit: unknown argument " + args[i]);
+  Args arg(args);
+  while (!arg.done()) {
+    const std::string& w = arg.next();
+    if (w == "--top") {
+      top = arg.value();
+      topArg = arg.position();
+    } else if (w == "--tech") techDir = arg.value();
+    else if (w == "--expect-singles") expect = arg.integer(0, 1000000000);
+    else if (w == "--list") list = true;
+    else if (!w.empty() && w[0] != '-' && gds.empty()) gds = w;
+    else arg.unknown();
   }
-  if (gds.empty()) throw std::invalid_argument("rotlay audit GDS [--top CELL] [--expect-singles N] [--list]");
+  if (gds.empty()) throw InputError(kCommandLine, 1, "rotlay audit GDS [--top CELL] [--expect-singles N] [--list]");
   LayerMap layers = LayerMap::load(techDir + "/layers.txt");
   GdsLibrary lib = readGds(gds);
   if (top.empty()) {
     auto tops = lib.topCells();
-    if (tops.size() != 1) throw std::invalid_argument(gds + " has " + std::to_string(tops.size()) + " top cells: give --top");
+    if (tops.size() != 1)
+      throw InputError(kCommandLine, 1, gds + " has " + std::to_string(tops.size()) + " top cells: give --top");
     top = tops[0];
+  } else if (!lib.cells.count(top)) {
+    throw InputError(kCommandLine, topArg, "no cell " + top + " in " + gds);
   }
   CutAudit a = auditCuts(flatten(lib, top), layers);
   for (const auto& [layer, n] : a.cutsByLayer)

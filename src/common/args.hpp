@@ -16,8 +16,12 @@ class Args {
   // `args` are the words after the command, which stands at position 1.
   explicit Args(const std::vector<std::string>& args) : args_(args) {}
   bool done() const { return next_ >= args_.size(); }
-  // The next word (an option or an operand).
-  const std::string& next() { return args_[last_ = next_++]; }
+  // The next word (an option or an operand); an empty word is an error.
+  const std::string& next() {
+    last_ = next_++;
+    if (args_[last_].empty()) fail("empty argument");
+    return args_[last_];
+  }
   // The value of the option just read.
   std::string value() {
     const std::string option = args_[last_];

@@ -31,7 +31,11 @@ class BoxIndex {
   Coord bucket_;
   std::unordered_map<int64_t, std::vector<int>> cells_;
   Coord cell(Coord v) const { return v >= 0 ? v / bucket_ : -((-v + bucket_ - 1) / bucket_); }
-  static int64_t key(Coord bx, Coord by) { return (bx << 32) ^ (by & 0xffffffff); }
+  // The same bits as (bx << 32) ^ (by & 0xffffffff), shifted as unsigned: a negative
+  // bucket index shifted left is undefined behaviour in C++17.
+  static int64_t key(Coord bx, Coord by) {
+    return static_cast<int64_t>((static_cast<uint64_t>(bx) << 32) ^ (static_cast<uint64_t>(by) & 0xffffffffu));
+  }
 };
 
 }  // namespace rotlay

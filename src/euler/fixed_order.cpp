@@ -1,7 +1,5 @@
 // A designer's column order (the `order` line of a stick file) turned into a column
 // assignment: which device of each side sits in each column, and which way round.
-#include <cstdio>
-#include <cstdlib>
 #include <functional>
 #include <limits>
 #include <map>
@@ -130,7 +128,6 @@ Solution solveFixedOrder(const Problem& pr, const std::string& order) {
     s.pBreaks += c.breakBeforeP;
   }
   s.method = "fixed order";
-  if (std::getenv("ROTLAY_EULER_STATS")) std::fprintf(stderr, "fixed order: %ld steps\n", steps);
   return s;
 }
 

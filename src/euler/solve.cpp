@@ -2,8 +2,6 @@
 // the search picks the order and which n and p devices share a column together.
 // See docs/euler.md for the method, its complexity and the heuristic fallback.
 #include <algorithm>
-#include <cstdio>
-#include <cstdlib>
 #include <cstdint>
 #include <functional>
 #include <limits>
@@ -471,7 +469,6 @@ class Solver {
         oneSided += " " + c.label + (c.n.device < 0 ? "(p only)" : "(n only)");
     if (!oneSided.empty()) s.notes.push_back("one-sided column(s):" + oneSided);
     if (s.method == "exact") s.notes.push_back("search nodes: " + std::to_string(nodes_));
-    if (std::getenv("ROTLAY_EULER_STATS")) std::fprintf(stderr, "euler: nodes %ld work %ld\n", nodes_, work_);
   }
 
   const Problem& problem_;

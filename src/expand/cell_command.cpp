@@ -35,6 +35,12 @@ Generated generate(const std::string& path, const Tech& tech) {
   } catch (const LayoutError& e) {
     // A well-formed stick file that gives no legal layout: the cell is at fault.
     throw InputError(path, g.stick.cellLine, e.what());
+  } catch (const InputError&) {
+    throw;
+  } catch (const std::bad_alloc&) {
+    throw;
+  } catch (const std::exception& e) {   // a check inside the generator: still this cell's
+    throw InputError(path, g.stick.cellLine, std::string("the generator stopped: ") + e.what());
   }
   const char* cls[] = {"CORE", "CORE WELLTAP", "ENDCAP PRE", "CORE SPACER"};
   g.cell.properties["LEFclass"] = cls[static_cast<int>(g.stick.cls)];

@@ -152,7 +152,7 @@ struct Options {
   // Work limit of one routeNets call: wave states closed, summed over every wave of
   // the first pass and of rip-up. When it is spent, the nets not yet routed fail
   // with a message naming this limit (an overfull grid otherwise floods for hours).
-  long maxWaveSteps = 400000000;
+  long maxWaveSteps = 50000000;
 };
 
 // Routes all nets. Deterministic for the same input.

@@ -3,7 +3,6 @@
 // rip-up and reroute, then a second-cut pass for vias. See docs/router.md.
 #include <algorithm>
 #include <cstdint>
-#include <cstdio>
 #include <cstdlib>
 #include <stdexcept>
 
@@ -762,7 +761,6 @@ Result Router::run() {
       nets_[f].failure += "; rip-up and reroute found no room (" + std::to_string(round) + " round" +
                           (round > 1 ? "s" : "") + ")";
   }
-  if (std::getenv("ROTLAY_ROUTE_STATS")) std::fprintf(stderr, "route: %ld wave steps\n", steps_);
 
   if (options_.twoCutVias)
     for (int n = 0; n < count; ++n)

@@ -483,7 +483,11 @@ void testPerformance() {
   double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
   std::cout << "performance: 300x100x3, 300 random two-pin nets: " << r.routedCount() << "/300 routed, wirelength "
             << r.wirelength() << ", vias " << r.viaCount() << ", " << seconds << " s\n";
+#if defined(__SANITIZE_ADDRESS__)
+  std::cout << "performance: not timed under the sanitizers (they slow everything down)\n";
+#else
   CHECK(seconds < 2.0);
+#endif
   CHECK(r.routedCount() >= 290);
   CHECK(verify(grid, nets, r).empty());
 }

@@ -52,15 +52,55 @@ Each of these is also a target of its own.
 ## The tool
 
 ```
-rotlay cell STICK... [--with STICK] [--rules min|relaxed] [--out DIR] [--reports DIR]
+rotlay cell STICK... [--with STICK] [--rules min|relaxed] [--tech DIR] [--out DIR] [--reports DIR]
+rotlay cell STICK... --lef FILE                # the LEF abstract of the cells
 rotlay euler tests/cases/euler/nand2.graph     # gate order of a pull-down/pull-up graph pair
 rotlay route tests/cases/route/detour.grid     # Lee router on a hand-written grid
 rotlay rules                                   # checks the rule table, prints the row template's derivation
+rotlay assemble macro/slice.txt [--width N]    # the macro from the slice description
 rotlay audit build/cells/rotlay_sc__inv_1.gds  # cuts per contact/via node, read back from any GDS
 ```
 
-Bad input (a malformed stick file, rule table, graph or grid case) stops with the file
-and line and a non-zero exit, and writes nothing.
+### Bad input
+
+Bad input stops with one line `FILE:LINE: message` on stderr (`FILE: byte N: message`
+for a GDS file, `<command line>:N: message` for the N-th word after `rotlay`), exit
+status 2, and nothing written: every output of a run is written to a temporary name
+beside its target and renamed into place only when the whole run has succeeded, and
+folders are made only then. What every reader checks:
+
+* Numbers: the whole word, in its range (`m=2abc`, `width 3abc`, `w=8bits` and
+  `cost 2147483648` are errors, not 2, 3, 8 or a wrapped value); lengths in um exact to
+  1 nm, on the 5 nm grid where they are drawn.
+* Keys: unknown keywords, and statements that may appear once (`cell`, `class`,
+  `order`, `width`, `reserve`; `macro`, `width`, `ports`; a rule, a layer, a stdcell
+  parameter, a `dir` or `option` of a grid) given twice.
+* Physical sense against the tech data: widths, spacings and areas in `rules.txt` > 0
+  (only enclosures and extensions may be 0), relaxed >= min; GDS layer numbers unique
+  in `layers.txt`; `stdcell.txt` lengths > 0 and on the grid, `device.length` equal to
+  the drawn `poly.width`, rails at least the metal's minimum width, the track pitch at
+  least width + spacing; stick devices at least `device.width.min` and at most the
+  row's strip; supplies never pins of another direction (VPWR power, VGND ground, the
+  bulks implied), no gate on a supply, VGND only on n and VPWR only on p diffusion.
+* Names: cells, nets, pins, instances, layers and the macro are ASCII letters, digits
+  and `_` (nets also `[]`), a letter first, at most 80 characters: no path separator
+  can make `--out` write elsewhere. Names that differ only in case are refused where
+  SPICE would merge them. Statements are printable ASCII (comments may be anything).
+* Sizes and work, each with the limit named in its message: 64 transistors a side in
+  a cell or graph (the Euler solver's bit masks); the exact Euler search stops at 2·10^6
+  nodes or 2·10^9 column evaluations and a greedy order takes over (`method:` says
+  which limit stopped it); a stick's `order` is checked in at most 2·10^6 placements;
+  grid cases at most 2·10^6 cells, 5000 nets, costs 0..1000, offsets within ±32; the
+  router stops after 5·10^7 wave steps (the failed nets say so); GDS files at most
+  64 levels deep, no reference loop, AREFs of at most 2^22 instances, at most 2·10^7
+  shapes once flattened, database units from 1 pm to 1 um; text inputs at most 4 MB.
+
+A generator failure on well-formed input (a cell that does not route, a macro whose
+drivers do not fit) is reported at the stick file's `cell` line or the slice's `macro`
+line. `tests/cases/bad/` holds one small case per failure class, with the message it
+must produce; `tests/bad/run_cases.py` runs them (ctest `bad_inputs`), and
+`flow/sanitize` runs the unit tests and these cases under AddressSanitizer and
+UndefinedBehaviorSanitizer (a gate stage).
 
 ## Packages
 

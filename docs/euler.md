@@ -69,14 +69,24 @@ cap is near there. Unrelated random graphs with 16 devices a side are the hard c
 
 ## Where a heuristic takes over
 
-The search is capped at `kDefaultNodeLimit` (2·10^6 nodes, a few seconds).
+The search is capped at `kDefaultNodeLimit` (2·10^6 nodes, a few seconds) and at
+`kSearchWorkLimit` (2·10^9 column evaluations: each node adds the number of possible
+columns plus 16 per device, so a node of a 64-device cell counts for thousands). The
+second cap keeps large cells with many allowed pairs to seconds; no cell of cells/
+comes near it (mux4s uses 7·10^8 over its three phases). Which cap stopped the search
+is named in `Solution::method` (or in a note, for the third phase).
 - Cap hit in phase 2: the phase-1 order is kept (breaks and columns still
   optimal, boundary tie-break not proven); `Solution::method` says so.
 - Cap hit in phase 1: greedy, one column at a time minimising its cost plus
   the lower bound of the rest. As the per-side break bound is exact and the
   sides decouple, the greedy order still has the fewest breaks; its columns may
   exceed the optimum. `optimal` is then true only if the columns meet the
-  matching bound. More than 64 devices a side is rejected (bit masks).
+  matching bound. More than 64 devices a side is rejected (bit masks) by the readers,
+  at the line of the 65th.
+
+A designer's `order` line is checked by a depth-first search over the ways to read it
+(`solveFixedOrder`); it gives up after `kFixedOrderStepLimit` (2·10^6) placements with
+an error at the order line.
 
 ## Aligned columns (third phase)
 Among orders of equal breaks, columns and break boundaries, the solver prefers columns

@@ -37,3 +37,12 @@ shapes or at the met1 straps of its net; the leaves' own li1 and met1 are obstac
 the spacing rules around them. Outputs: `build/macro/<macro>.gds` and `.mag` (leaves and
 top), `.spice` (the LVS netlist from the hand CDL), and, when asked, the LEF abstract
 (`--lef`), the structural Verilog (`--verilog`) and statistics (`--stats`).
+
+Errors name the file and line: an unknown keyword, `macro`, `width` or `ports` twice,
+a width that is not an integer 2..64, a macro name that is not a plain name once
+`{width}` is filled in, a leaf that is not `rotlay_sc__<function>_<drive>` or has no
+stick file under `--cells` (at its `leaf` line), a pin connected twice or not at all, a
+bad net expression (indices 0..1023), a `pin` whose net no leaf connects or that is not
+in `ports`, a port with no pin, two nets that differ only in case. A macro that cannot be
+built from a well-formed slice (drivers that do not fit, nets that do not route) is
+reported at the `macro` line.

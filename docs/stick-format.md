@@ -54,6 +54,14 @@ What the generator derives, so the file need not say it:
 * Pins: the li1 shapes of each pin net; VPWR/VGND on the met1 rails; VPB on the
   nwell; VNB on the substrate.
 
-Errors name the file and line: an unknown keyword, a wrong number of fields, a bad
-width or finger count, a net with no pin and one connection, a gate net with no
-driver and no pin, a pin on no device, an order that disagrees with the solver.
+Errors name the file and line: an unknown keyword, a statement that may appear once
+given twice (`cell`, `class`, `order`, `width`, `reserve`), a wrong number of fields, a
+number that is not all number or out of range (`w=`, `m=` 1..16, `width` 1..200,
+`reserve` rows), a name that is not ASCII letters, digits and `_` (nets also `[]`), a
+net with no pin and one connection, a gate net with no driver and no pin, a pin on no
+device, a gate on a supply, VGND on p or VPWR on n diffusion, a bulk net on diffusion,
+a supply pin of another direction (VPWR is power, VGND ground; VPB/VNB are implied),
+two nets that differ only in case, a `pair` naming a gate no device of that side has
+or repeating an earlier pair, more than 64 transistors (fingers counted) on one side,
+a reserved row outside the row, an order that disagrees with the solver. A cell that
+is well formed but gives no routable layout is reported at its `cell` line.

@@ -14,6 +14,7 @@ Python: scripts that `import klayout.db` must run with **`/usr/bin/python3`**. T
 | `signoff` | the sign-off of one cell (bash). Arrays, Magic DRC, KLayout DRC, LVS |
 | `signoff_lib` | `signoff` over many cells, N in parallel |
 | `extract_rc` | flat RC netlist for ngspice, with a port check |
+| `sanitize` | the gate's `sanitizers` stage: unit tests and `tests/cases/bad/` under ASan + UBSan (build/asan), after two deliberate faults show a report is caught |
 | `cdl2spice.py` | our CDL (M cards, SI units) → the X-instance / µm form that netgen needs |
 | `lvs_check.py` | the verdict on a netgen run (netgen always exits 0) |
 | `klayout/arrays.py` | builds `<cell>__taprow`, `<cell>__array` and `<cell>__pairs` (KLayout Python) |

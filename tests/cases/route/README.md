@@ -45,10 +45,18 @@ via layer replaces the defaults; offsets must be straight or diagonal.
 
 ## Errors (exit 2, `file:line: message` on stderr)
 
-Unknown keyword, wrong number of words, a non-integer, coordinates outside the
-grid, unknown layer, a via statement on the top layer, a pin on a blocked cell
-or on a cell reserved for another net (reported at the pin line, whatever the
-order), two nets' pins on one cell, a missing or second `grid` line.
+Unknown keyword, wrong number of words, a non-integer or an integer out of range,
+coordinates outside the grid, unknown layer, a via statement on the top layer, a pin on
+a blocked cell or on a cell reserved for another net (reported at the pin line, whatever
+the order), two nets' pins on one cell, a missing or second `grid` line, a `dir`,
+`option` or cost name given twice, a net or layer name that is not a plain name.
+
+Bounds (route.hpp): at most 100000 columns or rows and 2·10^6 cells (columns × rows ×
+layers), 16 layers, 5000 nets; all rectangle statements together name at most 2·10^7
+cells, pins and terminals at most 10^6; costs 0..1000 (step at least 1); conflict and
+second-cut offsets within ±32; `option ripup` 0..1000. The router itself stops after
+`Options::maxWaveSteps` (5·10^7, about ten seconds) wave steps: the nets left unrouted then fail with a
+message naming that limit (exit 1, as for any unrouted net).
 
 ## Output
 
