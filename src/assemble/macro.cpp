@@ -120,6 +120,8 @@ const CellLayout& MacroBuilder::leaf(const std::string& cell) {
   std::string stickPath = cellsDir_ + "/" + function + "/" + cell + ".stick";
   if (!fs::exists(stickPath)) throw LayoutError("no stick file " + stickPath + " for leaf " + cell);
   StickCell stick = parseStick(stickPath, P_.deviceWidthMin);
+  if (stick.name != cell)
+    throw LayoutError("stick file " + stickPath + " describes cell " + stick.name + ", not " + cell);
   LeafReport rep;
   CellLayout c = stick.cls == CellClass::Core ? generateLeaf(stick, tech_, rep) : generatePhysical(stick, tech_, rep);
   const char* cls[] = {"CORE", "CORE WELLTAP", "ENDCAP PRE", "CORE SPACER"};
@@ -904,7 +906,7 @@ int assembleCommand(const std::vector<std::string>& args) {
   } catch (const std::exception& e) {   // a check inside the assembler: still this slice's
     throw InputError(spec.file, spec.macroLine, std::string("the assembler stopped: ") + e.what());
   }
-  batch.commit();
+  commitOutputs(batch);
   std::cout << "assembled " << macroName(spec, width) << " into " << out << "\n";
   return 0;
 }

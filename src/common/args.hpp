@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "common/diag.hpp"
+#include "common/output.hpp"
 #include "common/parse.hpp"
 
 namespace rotlay {
@@ -68,6 +69,15 @@ inline void checkFileOption(const Args& a, const std::string& file) {
   std::error_code ec;
   if (file.empty()) a.fail("empty file name");
   if (std::filesystem::is_directory(file, ec)) a.fail(file + " is a folder");
+}
+
+// Writes a run's outputs; a path that cannot be written is the command line's fault.
+inline void commitOutputs(OutputBatch& batch) {
+  try {
+    batch.commit();
+  } catch (const std::runtime_error& e) {
+    throw InputError(kCommandLine, 1, std::string("cannot write the outputs: ") + e.what());
+  }
 }
 
 }  // namespace rotlay

@@ -62,6 +62,7 @@ constexpr long kDefaultNodeLimit = 2000000;
 // a cell with many devices and pairs lists thousands). Keeps a large cell to seconds.
 constexpr long kSearchWorkLimit = 2000000000L;
 Solution solve(const Problem& problem, long nodeLimit);
+Solution solve(const Problem& problem, long nodeLimit, long workLimit);
 // The column assignment of a given order ("A0 S_B/S | m", as formatOrder writes it):
 // devices and orientations with the fewest breaks and then the fewest crossing
 // columns; '|' must stand exactly where a strip breaks. Throws std::invalid_argument

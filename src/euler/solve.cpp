@@ -113,8 +113,8 @@ struct SearchAborted {};
 
 class Solver {
  public:
-  Solver(const Problem& pr, long nodeLimit)
-      : problem_(pr), nGraph_(pr.n), pGraph_(pr.p), nodeLimit_(nodeLimit) {
+  Solver(const Problem& pr, long nodeLimit, long workLimit)
+      : problem_(pr), nGraph_(pr.n), pGraph_(pr.p), nodeLimit_(nodeLimit), workLimit_(workLimit) {
     if (pr.n.size() > kMaxDevicesPerSide || pr.p.size() > kMaxDevicesPerSide)
       throw std::invalid_argument("more than " + std::to_string(kMaxDevicesPerSide) +
                                   " transistors on one side; split the cell");
@@ -487,7 +487,7 @@ class Solver {
   // Work of the search: columns considered, summed over the nodes. A node of a big
   // cell costs far more than one of a small cell (every device pair is a column), so
   // the node cap alone does not bound the time; this does.
-  long work_ = 0, workLimit_ = kSearchWorkLimit;
+  long work_ = 0, workLimit_;
   bool workHit_ = false;
   Cost nextThreshold_ = 0;
   std::vector<Choice> path_;
@@ -496,10 +496,12 @@ class Solver {
 
 }  // namespace
 
-Solution solve(const Problem& problem, long nodeLimit) {
+Solution solve(const Problem& problem, long nodeLimit, long workLimit) {
   if (problem.n.empty() && problem.p.empty()) return Solution{{}, 0, 0, true, "exact", {}};
-  return Solver(problem, nodeLimit).run();
+  return Solver(problem, nodeLimit, workLimit).run();
 }
+
+Solution solve(const Problem& problem, long nodeLimit) { return solve(problem, nodeLimit, kSearchWorkLimit); }
 
 Solution solve(const Problem& problem) { return solve(problem, kDefaultNodeLimit); }
 

@@ -109,7 +109,7 @@ int cellCommand(const std::vector<std::string>& args) {
     opt.siteWidth = tech.cell.siteWidth;
     opt.siteHeight = tech.cell.rowHeight();
     batch.add(lef, lefText(all, opt));
-    batch.commit();
+    commitOutputs(batch);
     std::cout << "wrote " << lef << " (" << all.size() << " cells)\n";
     return 0;
   }
@@ -139,7 +139,7 @@ int cellCommand(const std::vector<std::string>& args) {
       log << ", order " << g.report.order << " (breaks n=" << g.report.nBreaks << " p=" << g.report.pBreaks << ")";
     log << ", " << g.report.cutNodes.size() << " contact nodes, " << g.report.singleCutNodes() << " single-cut\n";
   }
-  batch.commit();
+  commitOutputs(batch);
   std::cout << log.str();
   return 0;
 }

@@ -49,7 +49,7 @@ struct GdsLibrary {
 constexpr long kMaxGdsBytes = 1L << 30;           // file size
 constexpr int kMaxGdsDepth = 64;                  // levels of references
 constexpr long kMaxGdsArraySize = 1L << 22;       // columns x rows of one AREF
-constexpr long kMaxGdsFlatShapes = 20000000;      // shapes of a flattened top cell
+constexpr long kMaxGdsFlatShapes = 10000000;      // shapes of a flattened top cell
 constexpr double kMinGdsDbu = 1e-12, kMaxGdsDbu = 1e-6;   // database unit in metres
 
 // Throws InputError::atByte on a malformed stream (records out of place, a reference

@@ -90,7 +90,9 @@ RuleTable RuleTable::load(const std::string& path, RuleMode mode) {
   t.lastLine_ = lastLineOf(path);
   if (t.rules_.empty()) throw InputError(path, 1, "no rules in file");
   // The recorded two-cut landings must agree with the rules they come from.
-  for (auto& [name, c] : t.twoCuts_) {
+  for (auto& entry : t.twoCuts_) {   // not a structured binding: lambdas capture `c` (clang)
+    const std::string& name = entry.first;
+    const TwoCutLanding& c = entry.second;
     for (const std::string& need : {c.cut + ".width", c.cut + ".spacing", c.enclosure})
       if (!t.rules_.count(need))
         throw InputError(path, c.line, "twocut " + name + " needs missing rule " + need);

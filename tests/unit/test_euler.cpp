@@ -396,6 +396,12 @@ void testFallback(const fs::path& dir) {
   CHECK_EQ(quick.nBreaks, exact.nBreaks);
   CHECK_EQ(quick.pBreaks, exact.pBreaks);
   CHECK(quick.columns.size() >= exact.columns.size());
+  // The second budget (column evaluations) stops the search too, and says so.
+  Solution worked = solve(pr, kDefaultNodeLimit, 1000);
+  checkValid(pr, worked, "mirror_adder (work limit)");
+  CHECK(worked.method.find("greedy (exact search stopped at its work limit of 1000") == 0);
+  CHECK(quick.method.find("its limit of 1 nodes") != std::string::npos);
+  CHECK_EQ(worked.nBreaks, exact.nBreaks);
 }
 
 void testBadCases(const fs::path& dir) {

@@ -92,7 +92,7 @@ folders are made only then. What every reader checks:
   which limit stopped it); a stick's `order` is checked in at most 2·10^6 placements;
   grid cases at most 2·10^6 cells, 5000 nets, costs 0..1000, offsets within ±32; the
   router stops after 5·10^7 wave steps (the failed nets say so); GDS files at most
-  64 levels deep, no reference loop, AREFs of at most 2^22 instances, at most 2·10^7
+  64 levels deep, no reference loop, AREFs of at most 2^22 instances, at most 10^7
   shapes once flattened, database units from 1 pm to 1 um; text inputs at most 4 MB.
 
 A generator failure on well-formed input (a cell that does not route, a macro whose
