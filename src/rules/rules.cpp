@@ -292,6 +292,11 @@ Tech Tech::load(const std::string& dir, RuleMode mode) {
     throw at("rail.met1.width", "rail.met1.width " + um(p.railMet1Width) + " is below met1.width " + um(r.min("met1.width")));
   if (p.railLi1Width < r.min("li1.width"))
     throw at("rail.li1.width", "rail.li1.width " + um(p.railLi1Width) + " is below li1.width " + um(r.min("li1.width")));
+  // Gates and diffusion contacts alternate every column pitch: a contact must clear the gate.
+  Coord contactToGate = r("licon.width") / 2 + r("licon.spacing.gate") + r("poly.width") / 2;
+  if (p.columnPitch < contactToGate)
+    throw at("column.pitch", "column.pitch " + um(p.columnPitch) + " is below licon.width/2 + licon.spacing.gate + "
+                             "poly.width/2 = " + um(contactToGate));
   for (const char* layer : {"li1", "met1"}) {
     std::string l = layer;
     if (p.trackPitch < r.min(l + ".width") + r.min(l + ".spacing"))

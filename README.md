@@ -79,8 +79,8 @@ folders are made only then. What every reader checks:
   (only enclosures and extensions may be 0), relaxed >= min; GDS layer numbers unique
   in `layers.txt`; `stdcell.txt` lengths > 0 and on the grid, `device.length` equal to
   the drawn `poly.width`, rails at least the metal's minimum width, the track pitch at
-  least width + spacing; stick devices at least `device.width.min` and at most the
-  row's strip; supplies never pins of another direction (VPWR power, VGND ground, the
+  least width + spacing, the column pitch at least a contact's clearance to a gate;
+  stick devices at least `device.width.min` and at most the row's strip; supplies never pins of another direction (VPWR power, VGND ground, the
   bulks implied), no gate on a supply, VGND only on n and VPWR only on p diffusion.
 * Names: cells, nets, pins, instances, layers and the macro are ASCII letters, digits
   and `_` (nets also `[]`), a letter first, at most 80 characters: no path separator
