@@ -19,7 +19,7 @@ start of the error line up to its message, then text the message must contain.
 Nothing may appear in the working folder (where {out} and every default output path
 lie), nor in the input folder.
 
-    run_cases.py ROTLAY ROOT [--selftest]
+    run_cases.py ROTLAY ROOT [--selftest] [--cases DIR] [NAME...]
 
 --selftest runs each case with its expected line and its message damaged, and a valid
 input posing as a bad one, and passes only if the checker rejects every damaged case.
@@ -146,17 +146,21 @@ def run_case(rotlay, root, case, damage=None):
         shutil.rmtree(work, ignore_errors=True)
 
 
-def cases(root):
-    folder = os.path.join(root, 'tests', 'cases', 'bad')
+def cases(folder):
     return sorted(os.path.join(folder, n) for n in os.listdir(folder) if not n.endswith('.md'))
 
 
 def main():
     rotlay, root = os.path.abspath(sys.argv[1]), os.path.abspath(sys.argv[2])
-    selftest = '--selftest' in sys.argv[3:]
-    only = [a for a in sys.argv[3:] if not a.startswith('--')]
+    rest = sys.argv[3:]
+    selftest = '--selftest' in rest
+    folder = os.path.join(root, 'tests', 'cases', 'bad')
+    if '--cases' in rest:   # another folder of cases (flow/damages runs a damaged copy)
+        folder = os.path.abspath(rest[rest.index('--cases') + 1])
+        del rest[rest.index('--cases'):rest.index('--cases') + 2]
+    only = [a for a in rest if not a.startswith('--')]
     failed = 0
-    todo = [c for c in cases(root) if not only or any(o in c for o in only)]
+    todo = [c for c in cases(folder) if not only or any(o in c for o in only)]
     for case in todo:
         name = os.path.relpath(case, root)
         if not selftest:
