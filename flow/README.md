@@ -18,6 +18,7 @@ Python: scripts that `import klayout.db` must run with **`/usr/bin/python3`**. T
 | `cap_check.py` | per net, the RC netlist's total capacitance against the C-only extraction's |
 | `cap_check_all` | `cap_check.py` for every cell and the macro, each against an independent `extract_rc --mode c` run (gate stage `rc-caps`) |
 | `rc_nets.py` | reads flat netlists; which net each resistor subnode belongs to |
+| `sanitize` | the gate's `sanitizers` stage: unit tests and `tests/cases/bad/` under ASan + UBSan (build/asan), after two deliberate faults show a report is caught |
 | `cdl2spice.py` | our CDL (M cards, SI units) → the X-instance / µm form that netgen needs |
 | `lvs_check.py` | the verdict on a netgen run (netgen always exits 0) |
 | `klayout/arrays.py` | builds `<cell>__taprow`, `<cell>__array` and `<cell>__pairs` (KLayout Python) |
