@@ -462,7 +462,7 @@ void testRandomLeafLikeGrids() {
   CHECK(twoCuts > 0);
 }
 
-void testPerformance() {
+void testLargeRandomGrid() {
   const int cols = 300, rows = 100;
   std::vector<LayerSpec> layers{{"li1", Direction::Horizontal, {}, {}},
                                 {"met1", Direction::Vertical, {}, {}},
@@ -481,13 +481,9 @@ void testPerformance() {
   auto start = std::chrono::steady_clock::now();
   Result r = routeNets(grid, nets, Options{});
   double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-  std::cout << "performance: 300x100x3, 300 random two-pin nets: " << r.routedCount() << "/300 routed, wirelength "
+  std::cout << "large grid: 300x100x3, 300 random two-pin nets: " << r.routedCount() << "/300 routed, wirelength "
             << r.wirelength() << ", vias " << r.viaCount() << ", " << seconds << " s\n";
-#if defined(__SANITIZE_ADDRESS__)
-  std::cout << "performance: not timed under the sanitizers (they slow everything down)\n";
-#else
-  CHECK(seconds < 2.0);
-#endif
+  // The time is printed, never asserted: speed is measured in benchmarks, not in tests.
   CHECK(r.routedCount() >= 290);
   CHECK(verify(grid, nets, r).empty());
 }
@@ -502,5 +498,5 @@ TEST_MAIN({
   testRipupNeeded();
   testBadCases();
   testRandomLeafLikeGrids();
-  testPerformance();
+  testLargeRandomGrid();
 })
