@@ -2,6 +2,7 @@
 // the search picks the order and which n and p devices share a column together.
 // See docs/euler.md for the method, its complexity and the heuristic fallback.
 #include <algorithm>
+#include <array>
 #include <cstdint>
 #include <functional>
 #include <limits>
@@ -12,8 +13,7 @@
 #include <unordered_map>
 
 #include <boost/graph/adjacency_list.hpp>
-#include <boost/graph/connected_components.hpp>
-#include <boost/graph/filtered_graph.hpp>
+#include <boost/pending/disjoint_sets.hpp>
 
 #include "euler/euler.hpp"
 
@@ -23,6 +23,8 @@ namespace {
 
 using Mask = std::uint64_t;
 constexpr int kMaxDevicesPerSide = 64;   // one bit per device in a Mask
+constexpr size_t kBoundCacheLimit = 1u << 22;   // remembered side bounds (~100 MB at most)
+constexpr int kMaxNets = 2 * kMaxDevicesPerSide;   // two diffusion nets per device at most
 using Cost = std::int64_t;
 
 // One diffusion side as a Boost multigraph: vertices are nets, each edge carries
@@ -33,6 +35,13 @@ struct SideGraph {
   using Edge = Graph::edge_descriptor;
   Graph graph;
   std::vector<int> netA, netB;   // per device
+  Mask allDevices = 0;
+  struct KeyHash {
+    size_t operator()(const std::pair<Mask, int>& k) const {
+      return std::hash<Mask>()(k.first) * 31u + static_cast<size_t>(k.second + 1);
+    }
+  };
+  mutable std::unordered_map<std::pair<Mask, int>, int, KeyHash> boundCache;
 
   explicit SideGraph(const std::vector<Transistor>& devices) {
     std::map<std::string, int> ids;
@@ -48,14 +57,9 @@ struct SideGraph {
       netB.push_back(id(devices[d].b));
       boost::add_edge(netA.back(), netB.back(), static_cast<int>(d), graph);
     }
+    allDevices = devices.size() >= 64 ? ~Mask{0} : (Mask{1} << devices.size()) - 1;
   }
 
-  // Edges of devices not yet placed.
-  struct Unplaced {
-    const Graph* g = nullptr;
-    Mask used = 0;
-    bool operator()(const Edge& e) const { return !((used >> (*g)[e]) & 1); }
-  };
 
   // Lower bound on the breaks still to come on this side, when the devices in
   // `used` are placed and the diffusion currently ends at `endNet` (-1: nothing
@@ -64,22 +68,47 @@ struct SideGraph {
   // with a break. Continuing is free only if endNet can start a trail of a
   // minimum cover: it is odd, or its component is Eulerian (k = 0).
   int lowerBound(Mask used, int endNet) const {
-    boost::filtered_graph<Graph, Unplaced> rest(graph, Unplaced{&graph, used});
-    const size_t nv = boost::num_vertices(graph);
-    std::vector<int> component(nv);
-    int components = boost::connected_components(rest, component.data());
-    std::vector<int> odd(components, 0), degreeSum(components, 0), degree(nv, 0);
-    for (size_t v = 0; v < nv; ++v) {
-      degree[v] = static_cast<int>(boost::out_degree(v, rest));
-      degreeSum[component[v]] += degree[v];
-      odd[component[v]] += degree[v] % 2;
+    // One side's state recurs under many states of the other side: remember it.
+    const auto key = std::make_pair(used, endNet);
+    auto hit = boundCache.find(key);
+    if (hit != boundCache.end()) return hit->second;
+    if (boundCache.size() > kBoundCacheLimit) boundCache.clear();   // bounded memory
+    return boundCache[key] = computeLowerBound(used, endNet);
+  }
+
+  int computeLowerBound(Mask used, int endNet) const {
+    // Hot path of the search (called for every node): the components of the
+    // unplaced edges come from a union-find over fixed arrays, with no allocation
+    // (Boost's connected_components on a filtered graph spent most of mux4s_1's time
+    // allocating its colour map and stack).
+    const int nv = static_cast<int>(boost::num_vertices(graph));
+    std::array<int, kMaxNets> parent, rank, degree, odd;
+    boost::disjoint_sets<int*, int*> sets(rank.data(), parent.data());
+    for (int v = 0; v < nv; ++v) {
+      sets.make_set(v);
+      degree[v] = 0;
+    }
+    for (Mask rest = ~used & allDevices; rest; rest &= rest - 1) {
+      const int d = __builtin_ctzll(rest);
+      ++degree[netA[d]];
+      ++degree[netB[d]];
+      sets.union_set(netA[d], netB[d]);
+    }
+    // Per component root: odd-degree nets, and whether it has an edge at all.
+    for (int v = 0; v < nv; ++v) odd[v] = -1;
+    for (int v = 0; v < nv; ++v) {
+      if (degree[v] == 0) continue;
+      const int root = sets.find_set(v);
+      if (odd[root] < 0) odd[root] = 0;
+      odd[root] += degree[v] % 2;
     }
     int trails = 0;
-    for (int c = 0; c < components; ++c)
-      if (degreeSum[c] > 0) trails += std::max(1, odd[c] / 2);
+    for (int v = 0; v < nv; ++v)
+      if (odd[v] >= 0) trails += std::max(1, odd[v] / 2);
     if (trails == 0) return 0;
     bool continues = endNet < 0 ||
-                     (degree[endNet] > 0 && (degree[endNet] % 2 == 1 || odd[component[endNet]] == 0));
+                     (degree[endNet] > 0 &&
+                      (degree[endNet] % 2 == 1 || odd[sets.find_set(endNet)] == 0));
     return trails - (continues ? 1 : 0);
   }
 };
