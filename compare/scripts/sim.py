@@ -45,9 +45,9 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(HERE)), 'flow'))
 import rcnet  # noqa: E402
 import corners as cornertab  # noqa: E402  (tech/sky130/corners.txt)
+import spice_models  # noqa: E402  (the kit models, one flattened file per section)
 
 PDK = os.environ.get('PDK_ROOT') or sys.exit('PDK_ROOT is not set: the kit is read from $PDK_ROOT/sky130A')
-MODELS = os.path.join(PDK, 'sky130A/libs.tech/combined/sky130.lib.spice')
 KIT_SPICE = os.path.join(PDK, 'sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice')
 CORNERS = {c.short: dict(section=c.section, vdd=c.vdd, temp=c.temp, period=2 * c.slew, tmax_ps=20 * c.tscale)
            for c in cornertab.or_exit(cornertab.load)}
@@ -194,7 +194,7 @@ def build_deck(rc, corner, w, steps, period, raw):
         rc = raw[:-4] + '_tied.spice'      # one per run: runs share the folder
         open(rc, 'w').write(text)
     L = [f'* compare/scripts/sim.py: {os.path.basename(rc)} corner {corner}',
-         f'.lib "{MODELS}" {cn["section"]}',
+         spice_models.model_line(cn['section']),
          f'.include "{rc}"',
          kit_subckt('sky130_fd_sc_hd__buf_2'),
          f'.temp {cn["temp"]}',

@@ -15,13 +15,18 @@ sys.path.insert(0, os.path.join(ROOT, 'char'))
 from rchar.spice import read_raw, read_subckt  # noqa: E402,F401
 
 PDK = os.environ.get('PDK_ROOT') or sys.exit('PDK_ROOT is not set: the kit is read from $PDK_ROOT/sky130A')
-MODELS = os.path.join(PDK, 'sky130A/libs.tech/combined/sky130.lib.spice')
 SPINIT = os.path.join(PDK, 'sky130A/libs.tech/combined/spinit')
 ROTLAY = os.path.join(ROOT, 'build', 'cmake', 'rotlay')
 BEHAV = os.path.join(ROOT, 'macro', 'rotlay_dp_behav.v')
 
 sys.path.insert(0, os.path.join(ROOT, 'flow'))
 import corners as cornertab  # noqa: E402  (tech/sky130/corners.txt)
+import spice_models  # noqa: E402  (the kit models, one flattened file per section)
+
+
+def models_line(section):
+    """The netlist line of the kit models of a corner section (flow/spice_models.py)."""
+    return spice_models.model_line(section)
 
 # short name: (model section, VDD, temperature C, Liberty corner name), every corner of the table
 CORNERS = {c.short: (c.section, c.vdd, c.temp, c.name) for c in cornertab.or_exit(cornertab.load)}

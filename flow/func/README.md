@@ -41,8 +41,9 @@ for one).
   only if all corners pass. Progress goes to stderr.
 
 ### Conditions and thresholds
-Per corner from `tech/sky130/corners.txt` (docs/corners.md): models `.lib
-combined/sky130.lib.spice <section>`, VDD (VPWR = VPB) and temperature of that line
+Per corner from `tech/sky130/corners.txt` (docs/corners.md): models of the kit's
+`combined/sky130.lib.spice <section>`, read as one flattened file (`flow/spice_models.py`:
+the same text, 0.2 s to load instead of 5.6 s), VDD (VPWR = VPB) and temperature of that line
 (tt 1.8 V 25 °C, ss 1.6 V 100 °C, ff 1.95 V −40 °C today).
 
 VGND = VNB = 0. Inputs are PWL with 50 ps edges (0–100 %). Every output has a 5 fF load.
