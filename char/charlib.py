@@ -1,9 +1,11 @@
 #!/usr/bin/python3
-"""make -C char lib: characterise our cells and write lib/rotlay_sc__<corner>.lib.
+"""make -C char lib: characterise our cells and write lib/<library>__<corner>.lib.
 
-Cells: every cells/*/rotlay_sc__*.stick whose GDS exists (build/cells/<cell>.gds,
+Cells: every cells/*/rotlay_<lib>__*.stick whose GDS exists (build/cells/<cell>.gds,
 or inside another cell's GDS as the tap is).  A logic cell without its Verilog
 model (cells/<f>/<cell>.v) is skipped with a message, unless --verilog-dir has one.
+The library of a cell is its name's prefix (rotlay_sc__inv_1: rotlay_sc); one Liberty
+file per library and corner.
 """
 import argparse
 import json
@@ -15,7 +17,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 from rchar import sources, characterise as ch, libwrite  # noqa: E402
 from rchar.corners import ORDER  # noqa: E402
-from rchar.cellmodel import function_of, cellcfg  # noqa: E402
+from rchar.cellmodel import library_of  # noqa: E402
+from rchar import method as methods  # noqa: E402
 
 ROOT = os.path.dirname(HERE)
 
@@ -33,6 +36,21 @@ def load_models(cells, work, verilog_dir=None, quiet=False):
     return models, skipped
 
 
+def write_libs(models, res, corners, outdir):
+    """lib/<library>__<corner>.lib of every library the models belong to; returns the paths."""
+    os.makedirs(outdir, exist_ok=True)
+    paths = []
+    for lib in sorted({library_of(m.name) for m in models}):
+        mine = [m for m in models if library_of(m.name) == lib]
+        for corner in corners:
+            p = sources.lib_file(lib, corner, outdir)
+            with open(p, 'w') as f:
+                f.write(libwrite.library_text('%s__%s' % (lib, corner), corner, mine, res))
+            print('wrote %s (%d cells)' % (os.path.relpath(p, ROOT), len(mine)))
+            paths.append(p)
+    return paths
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument('--cells', help='comma list (default: all available)')
@@ -41,6 +59,9 @@ def main(argv=None):
     ap.add_argument('--outdir', default=os.path.join(ROOT, 'lib'))
     ap.add_argument('--work', default=os.path.join(ROOT, 'build', 'char', 'lib'))
     ap.add_argument('--verilog-dir', help='extra place for <cell>.v models (development stand-ins)')
+    ap.add_argument('--method', default='fast', choices=sorted(methods.METHODS),
+                    help='fast (default) or reference: the slow method kept to check the fast one '
+                         '(rchar/method.py)')
     args = ap.parse_args(argv)
     t0 = time.time()
     cells = args.cells.split(',') if args.cells else sources.available_cells()
@@ -49,17 +70,13 @@ def main(argv=None):
     if not models:
         print('FAIL charlib: no cell to characterise')
         return 1
-    print('charlib: %d cells (%s), corners %s, %d jobs in parallel' % (
-        len(models), ' '.join(m.name for m in models), ' '.join(corners), args.jobs), file=sys.stderr)
-    res = ch.characterise(models, corners, args.work, args.jobs)
-    os.makedirs(args.outdir, exist_ok=True)
+    print('charlib: %d cells (%s), corners %s, method %s, %d jobs in parallel' % (
+        len(models), ' '.join(m.name for m in models), ' '.join(corners), args.method, args.jobs),
+          file=sys.stderr)
+    res = ch.characterise(models, corners, os.path.abspath(args.work), args.jobs,
+                          method=methods.by_name(args.method))
+    write_libs(models, res, corners, args.outdir)
     times = {}
-    for corner in corners:
-        text = libwrite.library_text('rotlay_sc__%s' % corner, corner, models, res)
-        p = os.path.join(args.outdir, 'rotlay_sc__%s.lib' % corner)
-        with open(p, 'w') as f:
-            f.write(text)
-        print('wrote %s (%d cells)' % (os.path.relpath(p, ROOT), len(models)))
     print('\n| cell | corner | devices | arcs | static (s) | arcs (s, sum of runs) |')
     print('|---|---|---|---|---|---|')
     for m in models:

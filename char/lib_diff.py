@@ -20,7 +20,7 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from rchar import liberty  # noqa: E402
+from rchar import liberty, sources  # noqa: E402
 from rchar.corners import ORDER  # noqa: E402
 
 ROOT = os.path.dirname(HERE)
@@ -97,7 +97,7 @@ def main():
         a, b = args.compare
         return 0 if compare_text(open(a).read(), open(b).read(), a, b) else 1
     import charlib
-    committed = {c: os.path.join(ROOT, 'lib', 'rotlay_sc__%s.lib' % c) for c in ORDER}
+    committed = {(lib, c): sources.lib_file(lib, c) for lib in sources.libraries() for c in ORDER}
     for c, p in committed.items():
         if not os.path.exists(p):
             print('FAIL lib_diff: %s missing' % p)
@@ -114,7 +114,7 @@ def main():
         return 1
     ok = True
     for c, p in committed.items():
-        new = os.path.join(out, 'rotlay_sc__%s.lib' % c)
+        new = sources.lib_file(c[0], c[1], out)
         a, b = open(p).read(), open(new).read()
         if args.mode == 'full':
             ok &= compare_text(a, b, os.path.relpath(p, ROOT), os.path.relpath(new, ROOT))

@@ -55,10 +55,15 @@ class Copy:
 
 
 class Point:
-    def __init__(self, copies, tstop, tmax):
+    """One transient: copies driven by the same two input edges, at T0 and T0 + W, each a
+    ramp of `ramp` ns (W and ramp let the fast method split it into one run per edge)."""
+
+    def __init__(self, copies, tstop, tmax, W=None, ramp=None):
         self.copies = copies
         self.tstop = tstop
         self.tmax = tmax
+        self.W = W
+        self.ramp = ramp
 
 
 def edges_wave(start_level, edges):
@@ -106,14 +111,14 @@ class Deck:
     def add(self, point):
         self.points.append(point)
 
-    def text(self, dutfile):
+    def text(self, dutfile, models_line):
         m = self.model
         cn = CORNERS[self.corner]
         vdd = cn['vdd']
         p0 = self.points[0]
         L = ['* rchar bench: %s %s, %d copies, %d points' % (m.name, self.corner,
                                                              len(p0.copies), len(self.points)),
-             '.lib "%s" %s' % (MODELS(), cn['section']),
+             models_line,
              '.include "%s"' % dutfile,
              '.temp %g' % cn['temp'],
              '.option nomod nopage']
@@ -185,11 +190,6 @@ class Deck:
         return '\n'.join(L) + '\n'
 
 
-def MODELS():
-    from .spice import MODELS as M
-    return M
-
-
 def _pwl_text(pts):
     return ' '.join('%.6gn %.6g' % (t, v) for t, v in pts)
 
@@ -223,9 +223,14 @@ def _integ(t, y, ta, tb):
     return float(np.sum((ys[1:] + ys[:-1]) * 0.5 * np.diff(ts)))
 
 
-def _before(t, y, ta, tb):
-    """The settled value just before tb (the next edge may start exactly at tb)."""
-    return float(np.interp(tb - 0.01 * (tb - ta), t, y))
+def _settled(t, y, ta, tb):
+    """The settled value of y at the end of [ta, tb]: its mean over the last 20 %% of the
+    window.  (One sample just before tb was used until the fall_power tables were found
+    rough: with trapezoidal integration at the reference's step the supply current rings
+    from sample to sample around its settled value, by up to +-1.4 uA at 0.13 pF, and one
+    sample times the window moved fall_power by up to 7.7 %% from slew to slew.)"""
+    a = tb - 0.2 * (tb - ta)
+    return _integ(t, y, a, tb) / (tb - a)
 
 
 def evaluate(k, copy, raw, corner):
@@ -250,7 +255,7 @@ def evaluate(k, copy, raw, corner):
             settled = abs(vend - (vdd if r_out else 0.0)) < SETTLE_TOL * vdd
             e = None
             if m.get('energy', True):
-                iend = _before(t, ivp, ta, tb)
+                iend = _settled(t, ivp, ta, tb)
                 e = -vdd * (_integ(t, ivp, ta, tb) - iend * (tb - ta)) * 1e-9  # J
                 e = e * 1e12 - 0.5 * m['load'] * vdd * vdd                    # pJ
             if None in (tin, t50, t20, t80) or not settled:
@@ -260,12 +265,12 @@ def evaluate(k, copy, raw, corner):
                 res[m['name']] = dict(ok=True, delay=t50 - tin,
                                       tran=(t80 - t20) if r_out else (t20 - t80), energy=e)
         elif typ == 'energy':
-            iend = _before(t, ivp, ta, tb)
+            iend = _settled(t, ivp, ta, tb)
             e = -vdd * (_integ(t, ivp, ta, tb) - iend * (tb - ta)) * 1e-9 * 1e12
             res[m['name']] = e
         elif typ == 'charge':
             i = raw['i(vi%d_%s)' % (k, m['pin'].lower())]
-            iend = _before(t, i, ta, tb)
+            iend = _settled(t, i, ta, tb)
             q = -(_integ(t, i, ta, tb) - iend * (tb - ta)) * 1e-9  # C
             res[m['name']] = abs(q) / vdd * 1e12                  # pF
         elif typ == 'leak':
@@ -276,7 +281,7 @@ def evaluate(k, copy, raw, corner):
             isn = np.abs(raw['i(vs%d_%s)' % (k, m['out'].lower())])
             tin = _cross(t, vin, 0.5 * vdd, m['in_rise'], ta, tb, last=False)
             i0 = float(np.interp(ta, t, isn))
-            tdis = _cross(t, isn, DIS_FRACTION * i0, False, ta, tb, last=False)
+            tdis = _cross(t, isn, DIS_FRACTION * i0, False, ta, tb, last=True)
             ok = tin is not None and tdis is not None and i0 > 1e-6
             res[m['name']] = dict(ok=ok, delay=(tdis - tin) if ok else None, i0=i0)
     return res

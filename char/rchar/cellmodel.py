@@ -19,6 +19,16 @@ def function_of(cell):
     return base.rsplit('_', 1)[0]
 
 
+def library_of(cell):
+    """rotlay_sc__mux2i_1 -> rotlay_sc: the library a cell belongs to is its name's prefix."""
+    return cell.split('__', 1)[0]
+
+
+def is_ours(cell):
+    """A cell of one of our libraries (rotlay_sc, rotlay_sd, ...), not a kit cell."""
+    return cell.startswith('rotlay_')
+
+
 class CombArc:
     """Output o switches when pin changes, with the other true inputs at `state`."""
     kind = 'comb'

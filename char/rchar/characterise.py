@@ -5,6 +5,8 @@ from . import bench
 from .bench import Copy, Deck, Point, edges_wave, ramp_time, T0
 from .cellmodel import CombArc, TriArc
 from .corners import CORNERS, slew_index, load_index, round_sig
+from . import edgebench
+from .method import FAST
 from .spice import Job, run_jobs, read_raw
 
 
@@ -31,6 +33,19 @@ def _when_partial(model, state):
     fs = model.full_state(state) if all(t in state for t in model.comps.values()) else dict(state)
     names = [p for p in model.inputs if p in fs]
     return '&'.join(p if fs[p] else '!' + p for p in names)
+
+
+def others_switching(model, arc, pin_rises):
+    """[(out, rises)] of the outputs other than the arc's own that switch with its edge."""
+    res = []
+    for o in model.outputs:
+        if o == arc.out:
+            continue
+        before = model.f(dict(arc.state, **{arc.pin: 0 if pin_rises else 1}), o)
+        after = model.f(dict(arc.state, **{arc.pin: 1 if pin_rises else 0}), o)
+        if before in '01' and after in '01' and before != after:
+            res.append((o, after == '1'))
+    return res
 
 
 def _cap_state(model, p):
@@ -88,7 +103,7 @@ def static_deck(model, corner):
         if comp:
             c.meas.append(dict(type='charge', name=('cap', comp, 'fall'), pin=comp, t0=T0, t1=T0 + W))
             c.meas.append(dict(type='charge', name=('cap', comp, 'rise'), pin=comp, t0=T0 + W, t1=tstop))
-        d.add(Point([c], tstop, 0.001))
+        d.add(Point([c], tstop, 0.001, W, r))
     # hidden (input) internal energy
     for p in model.true_inputs:
         hs = model.hidden_state(p)
@@ -100,7 +115,7 @@ def static_deck(model, corner):
             c = _copy(model, hs, p, 0, [(T0, rr), (T0 + W, rr)])
             c.meas.append(dict(type='energy', name=('hid', p, 'rise', i), t0=T0, t1=T0 + W))
             c.meas.append(dict(type='energy', name=('hid', p, 'fall', i), t0=T0 + W, t1=T0 + 2 * W))
-            d.add(Point([c], T0 + 2 * W, min(max(rr / 50, 0.0005), 0.01)))
+            d.add(Point([c], T0 + 2 * W, min(max(rr / 50, 0.0005), 0.01), W, rr))
     # grid probe: output transition at the largest slew vs load, one arc per output
     # (at large loads the output stage alone sets the transition)
     rmax = ramp_time(si[-1])
@@ -114,11 +129,14 @@ def static_deck(model, corner):
             c = _copy(model, a.state, a.pin, 0, [(T0, rmax), (T0 + W, rmax)])
             c.loads[a.out] = ld
             c.meas.append(dict(type='edge', name=('probe', a.tag, j, 1), pin=a.pin, out=a.out,
-                               in_rise=True, out_rise=a.positive, t0=T0, t1=T0 + W, energy=False))
+                               in_rise=True, out_rise=a.positive, t0=T0, t1=T0 + W, energy=False,
+                               others=others_switching(model, a, True)))
             c.meas.append(dict(type='edge', name=('probe', a.tag, j, 2), pin=a.pin, out=a.out,
                                in_rise=False, out_rise=not a.positive, t0=T0 + W, t1=T0 + 2 * W,
-                               energy=False))
-            d.add(Point([c], T0 + 2 * W, mt / 150))
+                               energy=False, others=others_switching(model, a, False)))
+            pt = Point([c], T0 + 2 * W, mt / 150, W, rmax)
+            pt.limit = 1.0   # as the reference: the largest probe loads are meant not to settle
+            d.add(pt)
     return d
 
 
@@ -141,7 +159,7 @@ def ocap_deck(model, corner):
         c.meas.append(dict(type='charge', name=('ocap', a.out, 'rise'), pin=a.out, t0=T0, t1=T0 + W))
         c.meas.append(dict(type='charge', name=('ocap', a.out, 'fall'), pin=a.out, t0=T0 + W,
                            t1=T0 + 2 * W))
-        d.add(Point([c], T0 + 2 * W, 0.001))
+        d.add(Point([c], T0 + 2 * W, 0.001, W, r))
     return d
 
 
@@ -156,9 +174,11 @@ def arc_points(model, corner, arc, i, j, slew, load, cmax, stretch=1.0):
         c = _copy(model, arc.state, arc.pin, 0, [(T0, r), (T0 + W, r)])
         c.loads[arc.out] = load
         c.meas.append(dict(type='edge', name=(i, j, 1), pin=arc.pin, out=arc.out, load=load,
-                           in_rise=True, out_rise=arc.positive, t0=T0, t1=T0 + W))
+                           in_rise=True, out_rise=arc.positive, t0=T0, t1=T0 + W,
+                           others=others_switching(model, arc, True)))
         c.meas.append(dict(type='edge', name=(i, j, 2), pin=arc.pin, out=arc.out, load=load,
-                           in_rise=False, out_rise=not arc.positive, t0=T0 + W, t1=tstop))
+                           in_rise=False, out_rise=not arc.positive, t0=T0 + W, t1=tstop,
+                           others=others_switching(model, arc, False)))
         copies.append(c)
     else:
         en = arc.en
@@ -177,7 +197,7 @@ def arc_points(model, corner, arc, i, j, slew, load, cmax, stretch=1.0):
             c.meas.append(dict(type='disable', name=('dis', v, i, j), pin=arc.pin, out=arc.out,
                                in_rise=(en == 0), t0=T0, t1=T0 + W))
             copies.append(c)
-    return Point(copies, tstop, tmax)
+    return Point(copies, tstop, tmax, W, r)
 
 
 def arc_deck(model, corner, arc, slews, loads, only=None, stretch=1.0, cmax=None):
@@ -190,22 +210,55 @@ def arc_deck(model, corner, arc, slews, loads, only=None, stretch=1.0, cmax=None
 
 
 # ------------------------------------------------------------------ running
-def make_job(model, corner, deck, name, workroot, dutfile):
+def make_job(model, corner, decks, name, workroot, dutfile, method, leak_nw=0.0):
+    """One ngspice run.  decks: [(group, Deck)]; the results come back per group (an arc's
+    tag, or None).  The reference writes the Deck as it is; the fast method splits its
+    points into one run per edge (edgebench)."""
     wd = os.path.join(workroot, corner, model.name, name)
-    text = deck.text(dutfile)
-    j = Job('%s %s %s (%d pts)' % (corner[:2], model.name, name, len(deck.points)), wd, text,
-            meta=dict(deck=deck, corner=corner))
-    return j
+    models_line = method.models_line(CORNERS[corner]['section'])
+    npts = sum(len(d.points) for _, d in decks)
+    for _, d in decks:
+        for pt in d.points:
+            pt.tmax /= method.step_divisor
+    if method.per_edge:
+        runs = []
+        for group, d in decks:
+            for pt in d.points:
+                base = len(runs)
+                i_quiet = edgebench.QUIET_CURRENT + leak_nw * 1e-9 / CORNERS[corner]['vdd']
+                for r in edgebench.split(pt, model, corner, i_quiet, method.lte):
+                    if r.partner is not None:
+                        r.partner += base
+                    r.group = group
+                    runs.append(r)
+        text = edgebench.deck_text(model, corner, runs, models_line, dutfile, method.lte)
+        label = '%d pts, %d runs' % (npts, len(runs))
+        meta = dict(runs=runs, corner=corner)
+    else:
+        if len(decks) != 1:
+            raise ValueError('the reference method runs one deck per ngspice process')
+        text = decks[0][1].text(dutfile, models_line)
+        label = '%d pts' % npts
+        meta = dict(deck=decks[0][1], group=decks[0][0], corner=corner)
+    return Job('%s %s %s (%s)' % (corner[:2], model.name, name, label), wd, text, meta=meta)
 
 
 def _post(job):
-    deck = job.meta['deck']
+    """{group: {measurement: value}} of a finished job."""
     out = {}
+    if 'runs' in job.meta:
+        runs = job.meta.pop('runs')
+        raws = [read_raw(os.path.join(job.workdir, 'p%04d.raw' % n)) for n in range(len(runs))]
+        for n, run in enumerate(runs):
+            partner = raws[run.partner] if run.partner is not None else None
+            out.setdefault(run.group, {}).update(edgebench.evaluate(run, raws[n], job.meta['corner'], partner))
+        return out
+    deck = job.meta.pop('deck')
+    res = out.setdefault(job.meta['group'], {})
     for n, pt in enumerate(deck.points):
         raw = read_raw(os.path.join(job.workdir, 'p%04d.raw' % n))
         for k, c in enumerate(pt.copies):
-            out.update(bench.evaluate(k, c, raw, job.meta['corner']))
-    job.meta.pop('deck')
+            res.update(bench.evaluate(k, c, raw, job.meta['corner']))
     return out
 
 
@@ -260,8 +313,9 @@ def _failed_points(res):
 
 
 def characterise(models, corners, workroot, ncpu=None, grids=None, only_static=False,
-                 arc_filter=None):
+                 arc_filter=None, method=FAST):
     """models: list of CellModel.  grids: {(cell, corner): {out: (slews, loads)}} overrides.
+    method: method.FAST (default) or method.REFERENCE.
 
     Returns {(cell, corner): result dict}."""
     grids = grids or {}
@@ -272,14 +326,14 @@ def characterise(models, corners, workroot, ncpu=None, grids=None, only_static=F
             duts[(m.name, corner)] = write_dut(m, workroot, corner)
             if m.ndev == 0:
                 continue
-            j = make_job(m, corner, static_deck(m, corner), 'static', workroot,
-                         duts[(m.name, corner)])
+            j = make_job(m, corner, [(None, static_deck(m, corner))], 'static', workroot,
+                         duts[(m.name, corner)], method)
             j.meta.update(cell=m.name)
             jobs.append(j)
             if m.kind == 'logic':
                 dk = ocap_deck(m, corner)
                 if dk:
-                    j = make_job(m, corner, dk, 'ocap', workroot, duts[(m.name, corner)])
+                    j = make_job(m, corner, [(None, dk)], 'ocap', workroot, duts[(m.name, corner)], method)
                     j.meta.update(cell=m.name)
                     jobs.append(j)
     run_jobs(jobs, ncpu, 'static ', _post)
@@ -288,18 +342,21 @@ def characterise(models, corners, workroot, ncpu=None, grids=None, only_static=F
     merged = {}
     for j in jobs:
         key = (j.meta['cell'], j.meta['corner'])
-        merged.setdefault(key, {}).update(j.result)
-        results.setdefault(key, dict(cell=key[0], corner=key[1], static_seconds=0.0))
+        merged.setdefault(key, {}).update(j.result[None])
+        results.setdefault(key, dict(cell=key[0], corner=key[1], static_seconds=0.0, static_cpu=0.0))
         results[key]['static_seconds'] += j.seconds
+        results[key]['static_cpu'] += j.cpu
     for m in models:
         for corner in corners:
             if m.ndev == 0:
                 merged[(m.name, corner)] = {('leak', ''): 0.0}
-                results[(m.name, corner)] = dict(cell=m.name, corner=corner, static_seconds=0.0)
+                results[(m.name, corner)] = dict(cell=m.name, corner=corner, static_seconds=0.0,
+                                                 static_cpu=0.0)
     for key, res in merged.items():
         m = byname[key[0]]
         corner = key[1]
         r = results[key]
+        r['method'] = method.name
         r['leak'] = [(k[1], v) for k, v in res.items() if isinstance(k, tuple) and k[0] == 'leak']
         r['caps'] = {}
         for k, v in res.items():
@@ -320,39 +377,52 @@ def characterise(models, corners, workroot, ncpu=None, grids=None, only_static=F
                 r['grid'][o] = (slew_index(corner), load_index(r['cmax'][o]))
     if only_static:
         return results
-    todo = []
+    todo = []   # (model, corner, [(arc, only, stretch)])
     for corner in corners:
         for m in models:
             if m.kind != 'logic':
                 continue
-            r = results[(m.name, corner)]
-            for a in m.arcs():
-                if arc_filter and not arc_filter(m, a):
-                    continue
-                todo.append((m, corner, a, None, 1.0))
+            arcs = [(a, None, 1.0) for a in m.arcs() if not arc_filter or arc_filter(m, a)]
+            if not arcs:
+                continue
+            if method.one_process:
+                todo.append((m, corner, arcs))
+            else:
+                todo += [(m, corner, [x]) for x in arcs]
     arcres = {}
     for rnd in range(3):
         jobs = []
-        for m, corner, a, only, stretch in todo:
-            slews, loads = results[(m.name, corner)]['grid'][a.out]
-            cm = results[(m.name, corner)]['cmax'].get(a.out) or loads[-1]
-            dk = arc_deck(m, corner, a, slews, loads, only, stretch, cm)
-            name = a.tag + ('' if rnd == 0 else '.retry%d' % rnd)
-            j = make_job(m, corner, dk, name, workroot, duts[(m.name, corner)])
-            j.meta.update(cell=m.name, arc=a, model=m)
+        for m, corner, arcs in todo:
+            r = results[(m.name, corner)]
+            decks = []
+            for a, only, stretch in arcs:
+                slews, loads = r['grid'][a.out]
+                cm = r['cmax'].get(a.out) or loads[-1]
+                decks.append((a.tag, arc_deck(m, corner, a, slews, loads, only, stretch, cm)))
+            name = (arcs[0][0].tag if len(arcs) == 1 and not method.one_process else 'arcs')
+            name += '' if rnd == 0 else '.retry%d' % rnd
+            j = make_job(m, corner, decks, name, workroot, duts[(m.name, corner)], method,
+                         max([v for _, v in r['leak']] + [0.0]))
+            j.meta.update(cell=m.name, arcs={a.tag: a for a, _, _ in arcs}, model=m)
             jobs.append(j)
         if not jobs:
             break
         run_jobs(jobs, ncpu, 'arcs ' if rnd == 0 else 'retry%d ' % rnd, _post)
         todo = []
         for j in jobs:
-            key = (j.meta['cell'], j.meta['corner'], j.meta['arc'].tag)
-            arcres.setdefault(key, [j.meta['arc'], {}])[1].update(j.result)
             r = results[(j.meta['cell'], j.meta['corner'])]
             r['arc_seconds'] = r.get('arc_seconds', 0.0) + j.seconds
-            bad = _failed_points(j.result)
-            if bad and rnd < 2:
-                todo.append((j.meta['model'], j.meta['corner'], j.meta['arc'], bad, 4.0 ** (rnd + 1)))
+            r['arc_cpu'] = r.get('arc_cpu', 0.0) + j.cpu
+            r['arc_jobs'] = r.get('arc_jobs', 0) + 1
+            again = []
+            for tag, res in j.result.items():
+                a = j.meta['arcs'][tag]
+                arcres.setdefault((j.meta['cell'], j.meta['corner'], tag), [a, {}])[1].update(res)
+                bad = _failed_points(res)
+                if bad and rnd < 2:
+                    again.append((a, bad, 4.0 ** (rnd + 1)))
+            if again:
+                todo.append((j.meta['model'], j.meta['corner'], again))
     for (cell, corner, tag), (a, res) in arcres.items():
         results[(cell, corner)].setdefault('arcs', []).append((a, res))
     for r in results.values():

@@ -5,7 +5,7 @@ import re
 import subprocess
 
 from . import logic
-from .cellmodel import CellModel, function_of, cellcfg
+from .cellmodel import CellModel, function_of, cellcfg, is_ours, library_of
 from . import spice
 
 PDK = spice.PDK
@@ -17,7 +17,7 @@ ROW_H = 2.72  # placeholder, replaced by prBoundary
 def _model_from_verilog(name, vtext, vfiles, workdir, defines, ports, netlist, dutname,
                         area, source):
     func = function_of(name)
-    ours = name.startswith('rotlay_sc__')
+    ours = is_ours(name)
     if ours and func in cellcfg.NOLOGIC:
         return CellModel(name, 'nologic', ports, [], [], netlist=netlist, dutname=dutname,
                          area=area, source=source)
@@ -30,7 +30,7 @@ def _model_from_verilog(name, vtext, vfiles, workdir, defines, ports, netlist, d
         return CellModel(name, 'bushold', ports, inputs, outputs, inouts, netlist=netlist,
                          dutname=dutname, area=area, source=source)
     # cellcfg describes our library only (the kit's mux2 has no S_B)
-    comps = cellcfg.COMPLEMENT.get(func, {}) if name.startswith('rotlay_sc__') else {}
+    comps = cellcfg.COMPLEMENT.get(func, {}) if ours else {}
     for c, t in comps.items():
         if c not in inputs or t not in inputs:
             raise ValueError('%s: cellcfg complement pair %s/%s not in the model pins %s'
@@ -97,10 +97,21 @@ def kit_area(name):
 
 # ------------------------------------------------------------------ our cells
 def stick_cells():
+    """{cell: stick file} of every cell of our libraries (cells/<f>/rotlay_<lib>__<cell>.stick)."""
     res = {}
-    for p in sorted(glob.glob(os.path.join(ROOT, 'cells', '*', 'rotlay_sc__*.stick'))):
+    for p in sorted(glob.glob(os.path.join(ROOT, 'cells', '*', 'rotlay_*__*.stick'))):
         res[os.path.basename(p)[:-6]] = p
     return res
+
+
+def libraries():
+    """Our cell libraries (rotlay_sc, ...): the prefixes of the stick files' names."""
+    return sorted({library_of(c) for c in stick_cells()})
+
+
+def lib_file(library, corner, libdir=None):
+    """lib/<library>__<corner>.lib"""
+    return os.path.join(libdir or os.path.join(ROOT, 'lib'), '%s__%s.lib' % (library, corner))
 
 
 def gds_of(cell):

@@ -11,9 +11,17 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 PDK = os.environ.get('PDK_ROOT') or sys.exit('PDK_ROOT is not set: the kit is read from $PDK_ROOT/sky130A')
-MODELS = os.path.join(PDK, 'sky130A/libs.tech/combined/sky130.lib.spice')
 SPINIT = os.path.join(PDK, 'sky130A/libs.tech/combined/spinit')
 KIT_SPICE = os.path.join(PDK, 'sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice')
+
+
+def models_line(section):
+    """The netlist line of the kit models of a corner section: the flattened file of
+    flow/spice_models.py (the same text as `.lib`, loaded in 0.2 s instead of 5.6 s)."""
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(
+        os.path.abspath(__file__)))), 'flow'))
+    import spice_models
+    return spice_models.model_line(section)
 
 
 def read_subckt(path, name):
@@ -101,7 +109,9 @@ class Job:
         self.raw = raw
         self.meta = meta or {}
         self.seconds = None
+        self.cpu = None
         self.result = None
+        self.allow = None         # regex of log lines that are no failure (a `meas` that found nothing)
 
 
 def run_one(job):
@@ -117,16 +127,24 @@ def run_one(job):
     # spin against each other).  PASSIVE makes them sleep.
     env = dict(os.environ, OMP_NUM_THREADS='1', OMP_WAIT_POLICY='PASSIVE')
     t0 = time.time()
-    r = subprocess.run(['ngspice', '-b', 'deck.cir'], cwd=job.workdir,
-                       capture_output=True, text=True, env=env)
-    job.seconds = time.time() - t0
-    log = r.stdout + r.stderr
+    with open(os.path.join(job.workdir, 'ngspice.raw.log'), 'w+') as out:
+        p = subprocess.Popen(['ngspice', '-b', 'deck.cir'], cwd=job.workdir, stdout=out,
+                             stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env)
+        _, status, usage = os.wait4(p.pid, 0)
+        p.returncode = os.waitstatus_to_exitcode(status)
+        job.seconds = time.time() - t0
+        job.cpu = usage.ru_utime + usage.ru_stime   # this run's own CPU time (the bench)
+        out.seek(0)
+        log = out.read()
+    os.remove(os.path.join(job.workdir, 'ngspice.raw.log'))
+    r = p
     log = '\n'.join(l for l in log.splitlines() if not l.startswith(' Reference value'))
     with open(os.path.join(job.workdir, 'ngspice.out'), 'w') as f:
         f.write(log)
     bad = [l for l in log.splitlines()
            if re.search(r'error|timestep too small|singular matrix|no such|unknown|redefinition|'
-                        r'could not|aborted|not found', l, re.I)]
+                        r'could not|aborted|not found', l, re.I)
+           and not (job.allow and re.search(job.allow, l))]
     if r.returncode or bad:
         raise RuntimeError('ngspice failed in %s (rc %d):\n%s' % (job.workdir, r.returncode,
                                                                   '\n'.join((bad or log.splitlines())[-20:])))
