@@ -1,0 +1,1 @@
+.param leaf = 3

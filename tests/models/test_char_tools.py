@@ -1,0 +1,109 @@
+#!/usr/bin/python3
+"""Tests of the characteriser's helpers on cases we wrote (tests/cases/models/, tests/cases/char/):
+
+* flow/spice_models.py: the flattener on a hand-written stand-in of the kit's library
+  (nested includes, relative paths, `.lib` calls, an include loop, an unclosed section);
+* char/power_smooth.py: the zigzag measure on smooth and noisy columns;
+* char/lib_compare.py: the per-quantity comparison on two small Liberty files.
+
+pytest collects the test_* functions; without pytest, `python3 tests/models/test_char_tools.py`
+runs them all and exits non-zero on the first failure (the gate's `char-tools-tests` stage).
+Scratch files go to build/tests/models/.
+"""
+import os
+import sys
+
+REPO = os.path.abspath(os.path.join(os.path.dirname(__file__), '..', '..'))
+CASES = os.path.join(REPO, 'tests', 'cases')
+SCRATCH = os.path.join(REPO, 'build', 'tests', 'models')
+sys.path.insert(0, os.path.join(REPO, 'flow'))
+sys.path.insert(0, os.path.join(REPO, 'char'))
+import spice_models  # noqa: E402
+import power_smooth  # noqa: E402
+import lib_compare  # noqa: E402
+
+KIT = os.path.join(CASES, 'models', 'kit', 'top.lib.spice')
+
+
+def _flat(section):
+    os.makedirs(SCRATCH, exist_ok=True)
+    out = os.path.join(SCRATCH, section + '.spice')
+    deps = spice_models.flatten(section, out, top=KIT)
+    body = [l for l in open(out).read().splitlines() if not l.startswith('*')]
+    return body, deps
+
+
+def _error(section):
+    try:
+        _flat(section)
+    except spice_models.ModelError as e:
+        return str(e)
+    return None
+
+
+def test_flatten_resolves_every_include_in_order():
+    body, deps = _flat('one')
+    want = [l for l in open(os.path.join(CASES, 'models', 'one.expected')).read().splitlines()
+            if not l.startswith('*')]
+    assert body == want, body
+    names = [os.path.relpath(d, os.path.dirname(KIT)) for d in deps]
+    assert names == ['top.lib.spice', 'sub/params.spice', 'deeper/models.spice', 'sub/leaf.spice',
+                     'sub/extra.lib.spice'], names
+
+
+def test_flatten_takes_only_its_section():
+    body, _ = _flat('two')
+    assert body[0] == '.param corner_two=2' and not any('corner_one' in l for l in body), body
+
+
+def test_flatten_refuses_a_loop_an_unclosed_and_a_missing_section():
+    assert 'include loop' in (_error('loop') or ''), _error('loop')
+    assert 'has no .endl' in (_error('open') or ''), _error('open')
+    e = _error('three') or ''
+    assert 'no section three' in e, e
+
+
+def test_damage_changes_the_nfet_threshold_only():
+    os.makedirs(SCRATCH, exist_ok=True)
+    src = os.path.join(SCRATCH, 'models.spice')
+    with open(src, 'w') as f:
+        f.write('.model nshort_model.1 nmos\n+ level = 54 vth0 = 0.5190093 k1 = 0.54\n'
+                '.model pshort_model.1 pmos\n+ vth0 = -0.4 k1 = 0.5\n')
+    out = os.path.join(SCRATCH, 'damaged.spice')
+    assert spice_models._damage(src, out) == 1
+    text = open(out).read()
+    assert 'vth0 = 0.5290093' in text and 'vth0 = -0.4 ' in text, text
+
+
+def test_zigzag_smooth_and_noisy():
+    smooth = [[0.00741], [0.00722], [0.00689], [0.00655], [0.00641], [0.00671], [0.00809]]
+    r, _, _ = power_smooth.roughness(smooth)
+    assert r < 0.01, r
+    noisy = [[-0.07445], [-0.06570], [-0.07114], [-0.06876], [-0.06880], [-0.06851], [-0.06722]]
+    r, i, _ = power_smooth.roughness(noisy)
+    assert r > 0.05 and i == 1, (r, i)
+    monotone = [[1.0], [2.0], [4.0], [8.0], [16.0]]
+    assert power_smooth.roughness(monotone)[0] == 0.0
+
+
+def test_lib_compare_quantities():
+    a = os.path.join(CASES, 'char', 'small_a.lib')
+    b = os.path.join(CASES, 'char', 'small_b.lib')
+    w = lib_compare.compare(a, b)
+    assert abs(w.rel['delay'] - 0.1) < 1e-9, w.rel        # 0.20 against 0.18: 10 %
+    assert w.rel['transition'] == 0.0, w.rel
+    assert abs(w.rel['leakage'] - 0.5) < 1e-9, w.rel      # 2 nW against 1 nW
+    assert abs(w.rel['capacitance'] - 0.25) < 1e-9, w.rel  # 0.004 against 0.003 pF
+    assert 'cell_rise[1][1]' in w.where['delay'], w.where
+    assert lib_compare.main([a, b, '--tol', '0.05', '--quantities', 'transition']) == 0
+    assert lib_compare.main([a, b, '--tol', '0.05']) == 1
+
+
+if __name__ == '__main__':
+    n = 0
+    for name, fn in sorted(globals().items()):
+        if name.startswith('test_') and callable(fn):
+            fn()
+            n += 1
+            print('PASS %s' % name)
+    print('PASS char tools: %d tests' % n)
