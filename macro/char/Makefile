@@ -1,8 +1,10 @@
 # Macro timing model of rotlay_dp8 (see README.md).  Work files under build/mchar*/.
 #   make -C macro/char lib         characterise every macro-liberty corner of tech/sky130/corners.txt
 #                                  -> lib/rotlay_dp8__<corner>.lib
-#   make -C macro/char check       one A arc per corner re-simulated by its own bench (<= 10 %),
-#                                  plus the halved-delay Liberty that must be caught
+#   make -C macro/char check       every A arc (rise and fall source of every shift distance) at a
+#                                  random point re-simulated by its own bench (<= 5 %, seed
+#                                  printed; SEED=... repeats one), plus the halved-delay Liberty
+#                                  that must be caught
 #   make -C macro/char sta         OpenSTA: read_liberty without warnings, link and time sta_top.v
 #   make -C macro/char sta-damage  a Liberty with a bad related_pin must FAIL sta_check.sh
 #   make -C macro/char test        check + sta + sta-damage (what CI should run; ~2-3 min on 2 cores)
@@ -25,8 +27,9 @@ TIME   = t0=$$(date +%s); $(1); rc=$$?; echo "[macro/char $(2): $$(( $$(date +%s
 lib:
 	@$(call TIME,$(PY) $(HERE)mchar.py lib --jobs $(JOBS),lib)
 
+SEED ?=
 check:
-	@$(call TIME,$(HERE)check --damage-demo,check)
+	@$(call TIME,$(HERE)check --damage-demo $(if $(SEED),--seed $(SEED)),check)
 
 sta:
 	@$(call TIME,$(HERE)sta_check.sh,sta)

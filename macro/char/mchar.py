@@ -199,7 +199,7 @@ def job_deck(job, ports, cell, stretch_note=''):
     c = job.c
     ins, outs = ml.signal_ports(c.width)
     L = ['* macro/char: %s %s %s' % (cell, c.corner, job.name),
-         '.lib "%s" %s' % (ml.MODELS, c.sec),
+         ml.models_line(c.sec),
          '.include "../dut.spice"',
          '.temp %g' % c.temp,
          '.option nomod nopage klu',

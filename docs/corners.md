@@ -80,7 +80,8 @@ table (the top Makefile leaves it out of the layout inputs).
 ## Bench time scale
 
 Benches are sized for tt and multiply by `tscale` (ss 2; ff, faster than tt, keeps 1): the
-characteriser's time step (5 ps x tscale), the macro characteriser's windows, the macro
-re-simulation's gap between events (5 ns x tscale), the compare bench's largest time step
+characteriser's time step (5 ps x tscale), the macro characteriser's windows, the
+re-simulation checks' smallest step (char: 1 ps x tscale; macro: 20 ps x tscale), the compare
+bench's largest time step
 (20 ps x tscale). The compare bench's vector period is twice the corner's largest slew
 (3 ns at tt and ff, 10 ns at ss).
