@@ -318,6 +318,7 @@ def characterise(models, corners, workroot, ncpu=None, grids=None, only_static=F
     method: method.FAST (default) or method.REFERENCE.
 
     Returns {(cell, corner): result dict}."""
+    workroot = os.path.abspath(workroot)   # the decks include files by absolute path
     grids = grids or {}
     duts = {}
     jobs = []
