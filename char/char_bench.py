@@ -16,8 +16,8 @@ flattened models; edge: the fast method with the reference's fixed step).
 Accuracy: every table of both Liberty files (of the last run) is compared
 (char/lib_compare.py: worst relative difference per quantity), and both against the fine
 judge (--no-fine skips it: the edge runs at a 10x finer fixed step, several times slower
-than the reference).  PASS when the fast method is within 5 % of the fine judge in every
-quantity (of the reference without --no-fine).  The measured data go to
+than the reference).  PASS when the fast method is within 5 % (or 1 ps / 0.5 fJ) of the
+fine judge in every quantity (of the reference without --no-fine).  The measured data go to
 build/char/bench/results.json; --report-only writes the report again from them.
 """
 import argparse
@@ -236,17 +236,23 @@ def report(data, path):
         for pa, pb in zip(la, lb):
             w = lib_compare.compare(pa, pb, cl)
             for q in lib_compare.QUANTITIES:
+                beyond = max(w.beyond[q], worst[q][3] if q in worst else 0.0)
                 if q not in worst or w.rel[q] > worst[q][0]:
-                    worst[q] = (w.rel[q], w.where[q], os.path.basename(pa))
+                    worst[q] = (w.rel[q], w.where[q], os.path.basename(pa), beyond)
+                else:
+                    worst[q] = worst[q][:3] + (beyond,)
         verdict[label] = worst
         L += ['', 'Worst entries, %s (all corners):' % label, '']
         for q in lib_compare.QUANTITIES:
             L.append('* %s: %.2f %% (%s: %s)' % (q, 100 * worst[q][0], worst[q][2], worst[q][1]))
-    within = {label: [q for q in lib_compare.QUANTITIES if w[q][0] > 0.05] for label, w in verdict.items()}
-    L += ['']
-    for label in verdict:
-        L.append('%s: %s.' % (label[0].upper() + label[1:], 'within 5 %% in every quantity' if not within[label]
-                              else 'beyond 5 %% in %s' % ', '.join(within[label])))
+    within = {label: [q for q in lib_compare.QUANTITIES if w[q][3] > 0.05] for label, w in verdict.items()}
+    L += ['', 'Within the re-simulation tolerance (5 %, or 1 ps / 0.5 fJ for entries near zero:',
+          'lib_compare.ABS_TOL), worst ratio among the entries beyond the absolute tolerance:', '',
+          '| compared | %s | verdict |' % ' | '.join(lib_compare.QUANTITIES),
+          '|---|%s---|' % ('---|' * len(lib_compare.QUANTITIES))]
+    for label, w in verdict.items():
+        L.append('| %s | %s | %s |' % (label, ' | '.join('%.2f %%' % (100 * w[q][3]) for q in lib_compare.QUANTITIES),
+                                       'within' if not within[label] else 'beyond in ' + ', '.join(within[label])))
     judged = 'fast against fine' if fine else 'fast against reference'
     ok = not within[judged]
     if fine:
@@ -257,7 +263,7 @@ def report(data, path):
     with open(path, 'w') as f:
         f.write(text)
     print(text)
-    print('%s char_bench: median speed-up per arc %.2f; %s within 5 %% in every quantity: %s' % (
+    print('%s char_bench: median speed-up per arc %.2f; %s within the tolerance in every quantity: %s' % (
         'PASS' if ok else 'FAIL', statistics.median(sp_arc), judged, 'yes' if ok else 'no'))
     return 0 if ok else 1
 

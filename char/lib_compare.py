@@ -18,7 +18,7 @@ cell, so that a hidden-power entry of 0.1 fJ is judged against the cell's switch
 energies): energies cross zero inside a table and a ratio of two values near zero says
 nothing.  Prints the worst entry per quantity (cell,
 pin, group, table, index) and exits 1 when a quantity named by --quantities (default all)
-is worse than --tol.
+is worse than --tol in an entry that differs by more than ABS_TOL (1 ps, 0.5 fJ).
 """
 import argparse
 import os
@@ -63,11 +63,20 @@ def _groups(cell):
     return out
 
 
+# Differences this small pass whatever their ratio (a value near zero): 1 ps for times, as the
+# re-simulation checks (char/check_resim.py); 0.5 fJ for energies (a few of the smallest
+# hidden-power entries are below 1 fJ).  `beyond` is the worst ratio among the entries that
+# differ by more.
+ABS_TOL = {'delay': 0.001, 'disable': 0.001, 'transition': 0.001, 'power': 0.0005,
+           'capacitance': 0.0, 'leakage': 0.0}
+
+
 class Worst:
     def __init__(self):
         self.rel = {q: 0.0 for q in QUANTITIES}
         self.where = {q: '' for q in QUANTITIES}
         self.count = {q: 0 for q in QUANTITIES}
+        self.beyond = {q: 0.0 for q in QUANTITIES}
 
     def add(self, q, a, b, floor, where):
         d = abs(a - b) / max(abs(a), abs(b), floor, 1e-30)
@@ -75,6 +84,8 @@ class Worst:
         if d > self.rel[q]:
             self.rel[q] = d
             self.where[q] = '%s: %.7g against %.7g' % (where, a, b)
+        if abs(a - b) > ABS_TOL[q]:
+            self.beyond[q] = max(self.beyond[q], d)
 
 
 def compare(pa, pb, cells=None):
@@ -146,10 +157,11 @@ def main(argv=None):
         return 1
     ok = True
     for q in QUANTITIES:
-        bad = q in judged and w.rel[q] > args.tol
+        bad = q in judged and w.beyond[q] > args.tol
         ok &= not bad
-        print('%s %-11s worst %6.2f %% of %d entries (%s)' % (
-            'FAIL' if bad else ('PASS' if q in judged else 'INFO'), q, 100 * w.rel[q], w.count[q], w.where[q]))
+        print('%s %-11s worst %6.2f %% of %d entries (%s); beyond %g: %.2f %%' % (
+            'FAIL' if bad else ('PASS' if q in judged else 'INFO'), q, 100 * w.rel[q], w.count[q], w.where[q],
+            ABS_TOL[q], 100 * w.beyond[q]))
     return 0 if ok else 1
 
 

@@ -53,6 +53,7 @@ QUIET_TAU = 3
 # expected output edge all through.
 LTE_OPTIONS = '.option newtrunc trtol=0.03 klu'   # KLU: 15-20 % less factoring than Sparse 1.3
 LTE_STEPS = 20
+DIS_TRTOL = 0.005      # disable runs: 0.03 moved the crossing by up to 8 ps (ss, slow slew), 0.005 by 0.1 ps
 EPS = 1e-9
 
 
@@ -165,6 +166,7 @@ def split(point, model, corner, i_quiet=QUIET_CURRENT, lte=True):
                              vdd * (1 - INPUT_DONE) if lvl else vdd * INPUT_DONE))
             run = Run(n, limit, W / LTE_STEPS if lte else point.tmax, sorted(set(stop)), t0 + r,
                       preset=dict(c.ic) if e == 0 else None, step=point.tmax)
+            run.disable = any(m['type'] == 'disable' for m in meas)
             run.mid = t0 + 0.5 * r
             mine.append(len(runs))
             runs.append(run)
@@ -265,7 +267,13 @@ def deck_text(model, corner, runs, models_line, dutfile, lte=True):
             if run.stop:
                 L.append('alter @vlim0[pwl] = [ 0 0 %.6ge-9 0 %.6ge-9 1 ]' % (LIMIT_GUARD * run.tstop, run.tstop))
                 L.append('stop %s' % ' '.join('when %s %s %.9g' % s for s in run.stop + [('v(lim0)', '<', 0.5)]))
+            if lte and run.disable:
+                # the disable delay ends where a slowly falling pin current crosses 10 %:
+                # a small error of the current moves that crossing; a stricter step there
+                L.append('option trtol=%g' % DIS_TRTOL)
             L.append('tran %.6gn %.6gn 0 %.6gn' % (run.step, run.tstop, run.tmax))
+            if lte and run.disable:
+                L.append('option trtol=%s' % LTE_OPTIONS.split('trtol=')[1].split()[0])
             L.append('write p%04d.raw %s' % (n, ' '.join(saves)))
         L.append('destroy all')
         L.append('delete all')
