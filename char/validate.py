@@ -1,15 +1,20 @@
 #!/usr/bin/python3
-"""make -C char validate: our benches on kit cells vs the kit's own Liberty.
+"""make -C char validate: our benches on kit cells vs the kit's own Liberty (reports/validate.md).
 
-Characterises sky130_fd_sc_hd__inv_1, __mux2_1, __ebufn_1 from the kit SPICE
-netlist with the same benches as our cells, on the kit's own index grid, and
-prints the deviation table by table (mean |rel err|, max |rel err|, mean signed
-error, and the value at the mid-table point index_1[3], index_2[3]).
+Characterises sky130_fd_sc_hd__inv_1, __mux2_1, __ebufn_1 from the kit SPICE netlist
+and from the kit's layout extracted by flow/extract_rc (Magic RC), with the same benches
+as our cells, on the kit's own index grid, at every Liberty corner of
+tech/sky130/corners.txt, and prints the deviation table by table (mean |rel err|, max
+|rel err|, mean signed error, and the value at the mid-table point index_1[3],
+index_2[3]); then per corner and quantity what the errors come from (netlist against
+layout: the parasitics' share), and the leakage as the kit ships it beside ours (with
+the kit's own files at the same temperatures).
 Relative errors use max(|kit|, 5 % of the table's largest |kit| value) as the
 denominator, so that entries crossing zero (delays at slow slew / tiny load,
 energies changing sign) do not produce meaningless ratios.
 """
 import argparse
+import glob
 import json
 import os
 import sys
@@ -18,7 +23,7 @@ import time
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 from rchar import liberty, sources, characterise as ch, libwrite  # noqa: E402
-from rchar.corners import ORDER  # noqa: E402
+from rchar.corners import ORDER, CORNERS  # noqa: E402
 
 ROOT = os.path.dirname(HERE)
 KITLIB = os.path.join(sources.PDK, 'sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__%s.lib')
@@ -198,6 +203,95 @@ def fmt2(rows, rows_rc, cell, corner, r, rr):
     return out
 
 
+def _kind(what):
+    """The quantity a validate row measures."""
+    if 'cell_rise' in what or 'cell_fall' in what:
+        return 'delay'
+    if 'transition' in what and 'max' not in what:
+        return 'transition'
+    if 'power' in what and 'leakage' not in what:
+        return 'power'
+    if 'capacitance' in what and 'max' not in what and 'grid' not in what:
+        return 'capacitance'
+    if what == 'cell_leakage_power':
+        return 'leakage'
+    return None
+
+
+def _signed(r):
+    if r.get('missing'):
+        return None
+    if r.get('scalar'):
+        return (r['ours'] - r['kit']) / r['kit'] if r['kit'] else None
+    return r['bias']
+
+
+def explain(summary, corners, cells):
+    """Per corner and quantity: mean signed error of our benches on the kit netlist and on the
+    kit layout (Magic RC), and their difference (what the layout's parasitics add)."""
+    kinds = ('delay', 'transition', 'power', 'capacitance', 'leakage')
+    L = ['', '## What the errors come from (per corner, mean signed error over the three cells)', '',
+         'Our benches on the kit\'s own transistor netlist (no parasitics) and on the kit\'s layout',
+         'extracted by our flow (flow/extract_rc), each against the kit\'s Liberty.  The difference',
+         'of the two is what the layout\'s parasitics add; what remains on the netlist is between',
+         'our benches with these models and the kit\'s own characterisation (its extraction, its',
+         'benches and the model version it was made with), not parasitics.', '',
+         '| corner | quantity | kit netlist | layout RC | parasitics (RC - netlist) |',
+         '|---|---|---|---|---|']
+    for corner in corners:
+        for k in kinds:
+            a = [_signed(r) for c in cells for r in summary[(c, corner)][0] if _kind(r['what']) == k]
+            b = [_signed(r) for c in cells for r in (summary[(c, corner)][1] or []) if _kind(r['what']) == k]
+            a = [x for x in a if x is not None]
+            b = [x for x in b if x is not None]
+            if not a:
+                continue
+            ma = sum(a) / len(a)
+            mb = sum(b) / len(b) if b else None
+            L.append('| %s | %s | %+.1f %% | %s | %s |' % (
+                corner, k, 100 * ma, '%+.1f %%' % (100 * mb) if mb is not None else '—',
+                '%+.1f %%' % (100 * (mb - ma)) if mb is not None else '—'))
+    return L
+
+
+def kit_leakage(cells, corners, kit, res):
+    """cell_leakage_power as the kit ships it beside ours, every Liberty corner; and the kit's
+    files at the same temperature as each corner (other process sections)."""
+    # the slowest corner (largest bench time scale) against the first (the impl corner)
+    rc = max(corners, key=lambda k: CORNERS[k]['tscale'])
+    L = ['', '## Leakage as the kit ships it, beside ours', '',
+         'cell_leakage_power (nW).  Ours: the average over the input states of the power drawn',
+         'from VPWR in DC (char/README.md); the kit\'s: its Liberty as shipped.', '',
+         '| cell | %s | kit %s / %s | ours %s / %s |' % (
+             ' | '.join('kit %s | ours %s' % (k, k) for k in corners), rc, corners[0], rc, corners[0]),
+         '|---|%s---|---|' % ('---|---|' * len(corners))]
+    for c in cells:
+        kv = {k: float(kit[k].cell(c).attrs['cell_leakage_power']) for k in corners}
+        ov = {}
+        for k in corners:
+            lk = res[(c, k)]['leak']
+            ov[k] = sum(v for _, v in lk) / len(lk)
+        L.append('| %s | %s | %.0fx | %.0fx |' % (
+            c, ' | '.join('%.5g | %.5g' % (kv[k], ov[k]) for k in corners),
+            kv[rc] / kv[corners[0]], ov[rc] / ov[corners[0]]))
+    # the kit's other files at the temperature of each corner
+    kdir = os.path.dirname(KITLIB % corners[0])
+    for k in corners:
+        temp = k.split('_')[1]
+        same = sorted(os.path.basename(p)[len('sky130_fd_sc_hd__'):-4]
+                      for p in glob.glob(os.path.join(kdir, 'sky130_fd_sc_hd__*_%s_*.lib' % temp)))
+        same = [x for x in same if x != k and 'ccsnoise' not in x]
+        if not same:
+            continue
+        L += ['', 'The kit\'s own files at the temperature of %s (%s): cell_leakage_power (nW)' % (k, temp), '',
+              '| cell | %s | %s |' % (k, ' | '.join(same)), '|---|---|%s' % ('---|' * len(same))]
+        others = {x: liberty.Library(os.path.join(kdir, 'sky130_fd_sc_hd__%s.lib' % x)) for x in same}
+        for c in cells:
+            L.append('| %s | %.5g | %s |' % (c, float(kit[k].cell(c).attrs['cell_leakage_power']), ' | '.join(
+                '%.5g' % float(others[x].cell(c).attrs['cell_leakage_power']) for x in same)))
+    return L
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument('--jobs', type=int, default=os.cpu_count())
@@ -237,6 +331,7 @@ def main():
                                  ' (the pin\'s own capacitance); we simulate the power-table loads and'
                                  ' compare entry by entry.' % (m.name, corner, o, s))
     summary = []
+    per = {}
     byname = {m.name: m for m in models}
     for c in cells:
         for corner in corners:
@@ -249,6 +344,9 @@ def main():
                 rows_rc = compare(mr, res[(c + '__rc', corner)], kit[corner].cell(c), shifts[(c, corner)])
             lines += fmt2(rows, rows_rc, c, corner, r, res.get((c + '__rc', corner)))
             summary.append(rows)
+            per[(c, corner)] = (rows, rows_rc)
+    lines += explain(per, corners, cells)
+    lines += kit_leakage(cells, corners, kit, res)
     lines.append('')
     lines.append('total wall time %.0f s' % (time.time() - t0))
     text = '\n'.join(lines) + '\n'

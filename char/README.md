@@ -1,24 +1,86 @@
-# char/ — rchar, the rotlay_sc characteriser
+# char/ — rchar, the characteriser of our cell libraries
 
 Writes SPICE benches, runs ngspice in batch (many runs in parallel, one progress line
 per run on stderr) and writes Liberty. Python: `/usr/bin/python3` (numpy, standard
 library). Tools from PATH: `ngspice`, `iverilog`/`vvp`, `sta`; the kit from
 `$PDK_ROOT/sky130A` (`PDK_ROOT` must be set), read at run time, never copied. Every
-generated file goes to `build/char/`; the Liberty files go to `lib/`.
+generated file goes to `build/char/`; the Liberty files go to `lib/`. A cell's library is
+its name's prefix (`rotlay_sc__inv_1`: `rotlay_sc`); one Liberty file per library and
+corner, `lib/<library>__<corner>.lib`.
 
-| target (`make -C char …`) | what | wall time here (8 cores, shared) |
-|---|---|---|
-| `validate` | kit `inv_1`, `mux2_1`, `ebufn_1` with our benches, on the kit SPICE netlist **and** on the kit layout extracted by `flow/extract_rc`, vs the kit's own Liberty, table by table (`build/char/validate/validate.md`) | ~1 min idle machine, 10+ min when loaded |
-| `lib` | every cell with a stick file and a GDS, every `liberty` corner of `tech/sky130/corners.txt` → `lib/rotlay_sc__<corner>.lib` (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95); prints a per-cell, per-corner time table | see the report |
-| `check` | one arc per cell re-simulated by a separate bench, within 10 % of its table entry | ~25 s |
-| `sta` | `sta` `read_liberty` of both files; any warning/error line fails | 1 s |
-| `diff-fast` | regenerate `inv_1` + `tap_1`, compare the header and those cells with the committed files | ~30 s |
-| `diff-full` | regenerate everything, compare whole files | as `lib` |
-| `damage` | halved delay → `check` fails; misspelt attribute → `sta` fails; one digit → `lib_diff` fails | ~15 s |
-| `vs_hd` | `reports/vs_hd.md` (our leaves beside their nearest hd cells) | a few min |
-| `test` | `check sta diff-fast damage` | ~1.5 min |
+| target (`make -C char …`) | what |
+|---|---|
+| `lib` | every cell with a stick file and a GDS, every `liberty` corner of `tech/sky130/corners.txt` → `lib/<library>__<corner>.lib`; prints a per-cell, per-corner time table |
+| `check` | every timing arc of every cell (both edges, combinational of both senses, three-state enable and disable), every Liberty corner, re-simulated at a random table point by a separate bench, delay and transition within 5 % (`check_resim.py`; the seed is printed, `SEED=…` repeats a run); and every power table smooth (`power_smooth.py`) |
+| `bench` | the fast method against the slow reference: speed (several interleaved runs) and every table compared, `reports/char-bench.md` (`char_bench.py`) |
+| `sta` | `sta` `read_liberty` of every file; any warning/error line fails |
+| `diff-fast` | regenerate `inv_1` + `tap_1`, compare the header and those cells with the committed files |
+| `diff-full` | regenerate everything, compare whole files |
+| `damage` | halved delay → `check` fails; misspelt attribute → `sta` fails; one digit → `lib_diff` fails; a noisy power table → `power_smooth` fails |
+| `validate` | kit `inv_1`, `mux2_1`, `ebufn_1` with our benches, on the kit SPICE netlist **and** on the kit layout extracted by `flow/extract_rc`, vs the kit's own Liberty, every Liberty corner, `reports/validate.md` |
+| `vs_hd` | `reports/vs_hd.md` (our leaves beside their nearest hd cells) |
+| `test` | `check sta diff-fast damage` |
 
-`JOBS=N` limits the parallel ngspice runs (default `nproc`).
+`JOBS=N` limits the parallel ngspice runs (default `nproc`). Times: see "Timings" below
+and `reports/char-bench.md`.
+
+## Methods (`rchar/method.py`)
+Two ways of running the same benches, with the same thresholds, index values and step
+rule (`bench.estimate`: 1/12 of the expected output edge), selected by
+`charlib.py --method`:
+
+* **fast** (the default, what `make -C char lib` uses):
+  * the kit models come from `flow/spice_models.py`: the `.lib` section of the kit's
+    combined library written out as one plain file (every `.include` resolved in order),
+    made at run time under `build/models/` and made again when a kit file changes.
+    ngspice loads it in 0.2 s instead of 5.6 s for `.lib`; results are bit-identical (the
+    gate stage `spice-models` shows it for every corner section, and that a damaged
+    flattened file is caught). Every ngspice user of the repository includes it
+    (`char/`, `flow/func/check`, `macro/func`, `macro/char`, `compare/scripts/sim.py`).
+  * one ngspice run per cell and corner for all its arcs (plus one for the static
+    quantities and, for three-state cells, one for the output capacitance);
+  * one transient per input edge (`rchar/edgebench.py`), started from the DC operating
+    point before the edge, stopped (`stop when`) once every output that switches is
+    within 0.1 % of its rail, the supply current (low-pass filtered, so that the
+    trapezoidal rule's ringing does not count) is below 50 nA plus the cell's leakage,
+    and, for a three-state disable, the pin current is below 0.5 % of VDD/10 kΩ; a limit
+    of 4 reference windows guards a run that never settles;
+  * time steps by ngspice's own truncation-error control (`.option newtrunc
+    trtol=0.03`, 0.005 for a three-state disable run; the maximum step only a guard of
+    1/20 of the reference window), output
+    crossings refined by the cubic through four points; the KLU solver (15-20 % less
+    factoring time than Sparse 1.3 on the extracted cells);
+  * one OpenMP thread (`set num_threads=1`: ngspice starts a second one whatever
+    `OMP_NUM_THREADS` says, and the two only wait on each other), only the measured
+    vectors kept (`.save`), leakage from the DC operating point.
+* **reference**: the characteriser as it was — `.lib` of the combined library, one
+  ngspice run per arc, one transient per table point holding both input edges in
+  windows sized in advance, stepped at the fixed step all through. Kept runnable as the
+  slow reference that the fast method is measured against (`make -C char bench`). Its
+  power and three-state-disable measurements have the same two fixes as the fast
+  method (see "Accuracy fixes").
+* **flat**, **edge**: the levers one by one, for the bench (the reference with the
+  flattened models; the fast method with the reference's fixed step). **fine**: the
+  fast method's edge runs with the reference's fixed step divided by 10 and no
+  truncation-error control: the judge of both in the bench.
+
+## Accuracy fixes (both methods)
+* Internal-power tables were rough (fall_power of buf_1 near 0.05 pF: 0.0745, 0.0657,
+  0.0711, 0.0688 pJ from slew to slew). Cause: the leakage subtracted from an edge's
+  energy was one sample of the supply current just before the window's end, times the
+  window; at the reference's step the trapezoidal rule leaves that current ringing from
+  sample to sample (±1.4 µA at 0.13 pF), and one ringing sample times a 3-7 ns window
+  moved the energy by up to 7.7 % (shown against a 10x finer step). The reference now
+  takes the mean over the last 20 % of the window; the fast method subtracts the DC
+  leakage of the states before and after the edge (the supply current at t = 0 of its
+  run and of the opposite edge's run) and waits for the supply to settle, which also
+  catches internal nodes that settle after the output (mux2: 0.26 fC after Y is within
+  0.1 %, 4 % of a small-load fall_power that the reference's windows cut off).
+  `power_smooth.py` (in `make -C char check`) bounds the roughness of every power table.
+* three_state_disable: the pin current can change sign while the enable ramps (the
+  gate capacitance couples the ramp in); "the current has fallen to 10 %" is now the
+  last time it falls below 10 % of its value before the edge (the first crossing was
+  that sign change at a fine step and something else at a coarse one).
 
 ## Inputs
 * **Netlist**: `flow/extract_rc <cell> <gds> build/char/<target>/rc/<cell>.spice` (Magic, R and C).
@@ -34,27 +96,32 @@ generated file goes to `build/char/`; the Liberty files go to `lib/`.
 * **`cellcfg.py`**, only what the models cannot say: the dual-rail pairs
   (`S_B` = !`S`, `S0_B`, `S1_B`), the bus keeper, the cells without logic.
 
-## Benches (`rchar/bench.py`, `rchar/characterise.py`)
-* One ngspice process loads the models once (~4 s) and runs many transients: the
-  points of a table differ only by `alter` of the PWL sources and the load, each with
-  its own stop time and maximum step (`bench.estimate`: the step is 1/12 of the
-  expected output edge; the window is checked — output within 2 % of the rail at the
-  end of each edge's window — and failing points are re-run with 4× then 16× windows).
+## Benches (`rchar/bench.py`, `rchar/edgebench.py`, `rchar/characterise.py`)
 * Kit thresholds: delay 50 %/50 %, slew 20–80 %, `slew_derate_from_library 1.0`;
   an input slew s is a linear ramp of 0–100 % duration s/0.6 (the kit's "ramp").
-* Internal energy = energy from VPWR (VPWR+VPB of the copy) during the edge window
-  − leakage × window − C_load·VDD²/2 (the kit's convention: its rise tables carry
-  +CV²/2 and its fall tables −CV²/2).
+* Internal energy = energy from VPWR (VPWR+VPB of the copy) over the edge − the leakage
+  − C_load·VDD²/2 (the kit's convention: its rise tables carry +CV²/2 and its fall
+  tables −CV²/2). Fast: the edge's run from its DC state until outputs and supply have
+  settled, the leakage that of the DC states before and after the edge. Reference: the
+  edge's window, the leakage the mean supply current over the window's last 20 %.
 * Input capacitance: charge from the input source / VDD, slew index_1[3], 5 fF on
   the outputs, in the arc's sensitising state. Three-state outputs also get their
   disabled pin capacitance.
-* Leakage: VPWR power in every valid input state, with `gmin` lowered to 1e-15
-  for those runs (the default 1e-12 S across every junction was half the
-  leakage).
-* three_state_enable: the output is preset (`.ic`) to the opposite rail while
-  disabled. three_state_disable: 10 kΩ to the opposite rail; the delay ends when
-  the output-pin current has fallen to 10 % (load independent, as hd's tables are);
-  transitions are scalar 0 as in hd.
+* **Leakage** (the convention, also in every Liberty header): `leakage_power` per input
+  state (`when` = the state; for the bus keeper the level of its inout) is the power
+  delivered by the VPWR supply (VPWR and VPB, one source) in the DC operating point,
+  VGND = VNB = 0 V, inputs held at the rails by ideal sources whose currents are not
+  counted, outputs unloaded (a three-state output in Z floats at its DC level);
+  positive = drawn from VPWR; `gmin` lowered to 1e-15 for these runs (the default
+  1e-12 S across every junction was half the leakage). `cell_leakage_power` is the
+  plain average over those states (every state equally likely). The reference takes
+  the mean over the last 0.4 ns of a 2 ns transient instead of the operating point
+  (the same to 0.1 %).
+* three_state_enable: the output is preset to the opposite rail while disabled
+  (reference: `.ic`; fast: a conductance to the preset level released in the first
+  0.1 ps). three_state_disable: 10 kΩ to the opposite rail; the delay ends when the
+  output-pin current has last fallen below 10 % of its value before the edge (load
+  independent, as hd's tables are); transitions are scalar 0 as in hd.
 * Dual rail: arcs from `S` and from `S_B` come from the same bench, `S_B` driven by
   the exact opposite ramp (coincident 50 % points); stated in the Liberty
   (`rotlay_complement_of` pin attribute and comments).
@@ -77,17 +144,38 @@ generated file goes to `build/char/`; the Liberty files go to `lib/`.
   the same as C_grid at tt, smaller at ss).
 
 ## Checks
-* `check_resim.py`: the arc, the side inputs and the point (index [3][3]) come from
-  the Liberty file itself (function, timing_sense); the bench is a plain transient
-  with a fixed 1 ps step, all cells of a few per deck, measured by ngspice `.meas`.
-  It re-extracts the cells, so a stale Liberty (a layout changed after `make lib`)
-  shows up here.
+* `check_resim.py` (`make -C char check`): every timing group of every cell in every
+  Liberty file, both output edges, at a random (slew, load) index per group drawn with
+  a seed that the output prints (default the date; `--seed` repeats a run). The arc,
+  the side inputs, the enable level and the point come from the Liberty file itself
+  (function, three_state, timing_type, timing_sense, index_1/index_2); the bench is a
+  plain transient with a fixed 1 ps step (times the corner's time scale), a copy per
+  group and edge, the outputs an arc does not measure loaded with their smallest table
+  load, measured by ngspice `meas` (three_state_enable: `.ic` preset;
+  three_state_disable: 10 kΩ and the pin current's last fall below 10 %). Delay and
+  transition within 5 % (or 1 ps: a disable delay can be a few ps). It re-extracts the
+  cells, so a stale Liberty (a layout changed after `make lib`) shows up here.
+* `power_smooth.py` (`make -C char check`): every internal-power table, every load's
+  column along the slew; a smooth energy turns at most once (a minimum where the
+  short-circuit energy starts to grow), a column that turns twice or more is noisy and
+  its zigzag (the smaller step at a turn, over the table's largest value) must stay
+  below 1 %.
 * `sta_check.sh`: `read_liberty` must print no warning/error line and load > 0 cells.
 * `lib_diff.py`: `--mode fast` (default cells inv_1, tap_1) or `--mode full`;
   `--compare A B` for two files. Output is deterministic (no dates, sorted cells,
   fixed number formats, no absolute paths; `flow/extract_rc` writes the extracted
   elements in a canonical order (`flow/canon_spice.py`) because Magic's order varies;
   leakage has 5 significant digits). Full regenerations give byte-identical files.
+* `lib_compare.py A B`: every number of two Liberty files of the same cells, worst
+  relative difference per quantity (delay, disable delay, transition, power,
+  capacitance, leakage); the bench uses it.
 * **The committed `lib/*.lib` must be regenerated whenever a cell layout or this code
   changes** (`make -C char lib`); `diff-fast` / `diff-full` tell when it is stale.
-* `damage.py`: the three damages above; exit 0 only if all are caught.
+* `damage.py`: the four damages above (the halved delay at the point the seed picks,
+  in several cells and at every corner); exit 0 only if all are caught.
+* `tests/models/test_char_tools.py` (gate stage `char-tools-tests`): the model
+  flattener, the roughness measure and the Liberty comparison on cases in
+  `tests/cases/models/` and `tests/cases/char/`.
+
+## Timings
+TIMINGS
