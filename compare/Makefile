@@ -29,6 +29,8 @@ ORFS_ARGS   = -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(HERE)/orfs/config.mk \
 
 .PHONY: all report fast equiv orfs measure clean-baseline
 .DELETE_ON_ERROR:
+# every output is kept (the sim parts too): a second run redoes nothing that is up to date
+.NOTINTERMEDIATE:
 
 all: report
 
@@ -63,7 +65,7 @@ orfs: $(foreach w,$(WIDTHS),$(foreach v,$(VARIANTS),$(call ORFS_RES,$(w),$(v))/6
 
 # ---- measurements, per width and side (ours, default, nobuf) -------------------------
 # Every output X gets X.cmd: the command that made it (the report lists them).
-LOG = @mkdir -p $(dir $(1)); echo '$(2)' > $(1).cmd; echo "== $(notdir $(1))"; $(2)
+LOG = @mkdir -p $(dir $(1)); echo '$(2)' > $(1).cmd; echo "== $(patsubst $(B)/%,%,$(1))"; $(2)
 # Corners from tech/sky130/corners.txt (flow/corners.py): delay rows (ngspice both sides, OpenSTA
 # on the baseline with the kit's hd Liberty) at every `delay` corner, energy at every `energy`
 # corner; the tri-state check reads the impl corner's kit Liberty.  C_PAIRS: short:name words.
@@ -76,6 +78,16 @@ $(error tech/sky130/corners.txt is bad, see the message above)
 endif
 KITLIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(patsubst $(1):%,%,$(filter $(1):%,$(C_PAIRS))).lib
 SIMS := $(C_DELAY:%=sim/delay_%.json) $(C_ENERGY:%=sim/energy_%.json)
+# Each delay and energy run is split into parts that run in parallel (scripts/sim.py: a part
+# per stimulus group / group of vectors, started from a state its inputs determine) and are
+# merged into the run's JSON: sim/parts/<kind>_<corner>.<part>.json -> sim/<kind>_<corner>.json.
+DELAY_PARTS  := $(shell $(PY) $(HERE)/scripts/sim.py parts delay || echo __bad__)
+ENERGY_PARTS := $(shell $(PY) $(HERE)/scripts/sim.py parts energy || echo __bad__)
+ifneq ($(filter __bad__,$(DELAY_PARTS) $(ENERGY_PARTS)),)
+$(error compare/scripts/sim.py parts failed, see the message above)
+endif
+PCORNER = $(basename $(1))
+PNUM    = $(patsubst .%,%,$(suffix $(1)))
 MEAS := layout.gds audit.json rc.spice geom.json $(SIMS)
 
 $(ROTLAY):
@@ -89,10 +101,14 @@ $(B)/w$(1)/$(2)/rc.spice: $(B)/w$(1)/$(2)/layout.gds $(HERE)/scripts/extract.sh 
 	$$(call LOG,$$@,$(HERE)/scripts/extract.sh $$< rotlay_dp$(1) $$@ $(B)/w$(1)/$(2)/ext $(1))
 $(B)/w$(1)/$(2)/geom.json: $(B)/w$(1)/$(2)/layout.gds $(HERE)/scripts/geom.py
 	$$(call LOG,$$@,cd $(ROOT) && $(PY) $(HERE)/scripts/geom.py $$< rotlay_dp$(1) $$@ --lef $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef)
-$(B)/w$(1)/$(2)/sim/delay_%.json: $(B)/w$(1)/$(2)/rc.spice $(HERE)/scripts/sim.py
-	$$(call LOG,$$@,$(PY) $(HERE)/scripts/sim.py delay $$< $$* $$@ --width $(1) || [ $$$$? = 3 ])
-$(B)/w$(1)/$(2)/sim/energy_%.json: $(B)/w$(1)/$(2)/rc.spice $(HERE)/scripts/sim.py
-	$$(call LOG,$$@,$(PY) $(HERE)/scripts/sim.py energy $$< $$* $$@ --width $(1) || [ $$$$? = 3 ])
+$(B)/w$(1)/$(2)/sim/parts/delay_%.json: $(B)/w$(1)/$(2)/rc.spice $(HERE)/scripts/sim.py
+	$$(call LOG,$$@,$(PY) $(HERE)/scripts/sim.py delay $$< $$(call PCORNER,$$*) $$@ --part $$(call PNUM,$$*) --width $(1) || [ $$$$? = 3 ])
+$(B)/w$(1)/$(2)/sim/parts/energy_%.json: $(B)/w$(1)/$(2)/rc.spice $(HERE)/scripts/sim.py
+	$$(call LOG,$$@,$(PY) $(HERE)/scripts/sim.py energy $$< $$(call PCORNER,$$*) $$@ --part $$(call PNUM,$$*) --width $(1) || [ $$$$? = 3 ])
+$(B)/w$(1)/$(2)/sim/delay_%.json: $(foreach k,$(DELAY_PARTS),$(B)/w$(1)/$(2)/sim/parts/delay_%.$(k).json)
+	$$(call LOG,$$@,$(PY) $(HERE)/scripts/sim.py merge delay $$@ $$^ || [ $$$$? = 3 ])
+$(B)/w$(1)/$(2)/sim/energy_%.json: $(foreach k,$(ENERGY_PARTS),$(B)/w$(1)/$(2)/sim/parts/energy_%.$(k).json)
+	$$(call LOG,$$@,$(PY) $(HERE)/scripts/sim.py merge energy $$@ $$^ || [ $$$$? = 3 ])
 $(B)/w$(1)/$(2)/layout.png: $(B)/w$(1)/$(2)/layout.gds $(B)/w$(1)/ours/geom.json $(B)/w$(1)/default/geom.json $(B)/w$(1)/nobuf/geom.json
 	$$(call LOG,$$@,$(PY) $(HERE)/scripts/render.py $(B)/w$(1) $(2) rotlay_dp$(1) $$@)
 endef
@@ -133,8 +149,10 @@ WIDTH_OUT = $(B)/w$(1)/equiv.txt $(call SIDE_OUT,$(1),ours) \
 
 measure: $(foreach w,$(WIDTHS),$(call WIDTH_OUT,$(w)))
 
-report: measure
-	$(PY) $(HERE)/scripts/report.py --build $(B) --widths "$(WIDTHS)" --out $(ROOT)/reports/compare.md
+# the report is remade when a measurement or the report script is newer (not on every run)
+report: $(ROOT)/reports/compare.md
+$(ROOT)/reports/compare.md: $(foreach w,$(WIDTHS),$(call WIDTH_OUT,$(w))) $(HERE)/scripts/report.py
+	$(PY) $(HERE)/scripts/report.py --build $(B) --widths "$(WIDTHS)" --out $@
 
 clean-baseline:
 	rm -rf $(B)

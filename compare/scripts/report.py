@@ -260,7 +260,8 @@ def main():
         L.append('| **run time** | | | | |')
         row('ORFS wall time, s (this run)', 'n/a', g(B, 'orfs', 'wall_s'), g(X, 'orfs', 'wall_s'), nd=0, rat=False)
         dl = 'delay_' + IMPL
-        row(f'ngspice {IMPL} delay run, s', g(O, dl, 'ngspice_s'), g(B, dl, 'ngspice_s'), g(X, dl, 'ngspice_s'), nd=0, rat=False)
+        row(f'ngspice {IMPL} delay runs (parts in parallel), s in all', g(O, dl, 'ngspice_s'), g(B, dl, 'ngspice_s'), g(X, dl, 'ngspice_s'), nd=0, rat=False)
+        row(f'ngspice {IMPL} delay runs, longest part, s', g(O, dl, 'ngspice_s_longest'), g(B, dl, 'ngspice_s_longest'), g(X, dl, 'ngspice_s_longest'), nd=0, rat=False)
         row('rail ties added for simulation (split met1 rails)', g(O, dl, 'rail_ties'), g(B, dl, 'rail_ties'), g(X, dl, 'rail_ties'), nd=0, rat=False)
         L.append('')
         # pictures
@@ -279,7 +280,16 @@ def main():
             L.append(f"Baseline cells ({best}, logic only): " + ', '.join(f'{v} {k}' for k, v in sorted(B['orfs'].get('cell_usage', {}).items())))
             L.append('')
         for p in sorted(glob.glob(os.path.join(wd, '**', '*.cmd'), recursive=True)):
-            cmds.append((rel(p[:-4]), open(p).read().strip().replace(ROOT + '/', '')))
+            f, c = rel(p[:-4]), open(p).read().strip().replace(ROOT + '/', '')
+            # the parts of one run differ only in their number: listed once, as part K
+            m = re.match(r'(.*/sim/parts/\w+_\w+)\.(\d+)\.json$', f)
+            if m:
+                if m.group(2) != '1':
+                    continue
+                n = len(glob.glob(p.replace('.1.json.cmd', '.*.json.cmd')))
+                f = f'{m.group(1)}.K.json (K = 1..{n})'
+                c = c.replace('.1.json', '.K.json').replace('--part 1 ', '--part K ')
+            cmds.append((f, c))
     L += ['## Yield assumptions', '',
           f'* Killer-defect density D0 = {D0_PER_CM2} per cm^2 for each of li1, met1, met2 (shorts and opens of one '
           'layer share it). This is an assumed round value for a mature process, not a SkyWater figure (none is '

@@ -28,8 +28,25 @@ energy: N random vectors (fixed seed 1, the same on both sides: A0..A3, S, SH ra
   OE_N = 0), one every PERIOD; energy per vector = VDD * integral of the DUT supply
   current over the period (mean, min, max); the drivers' energy (which grows with the
   DUT's input capacitance) is reported separately.
+
+Parts (one long run split into independent runs, merged exactly):
+       sim.py parts  delay|energy [--width W] [--vectors N]     prints the part numbers
+       sim.py delay  RC CORNER OUT.json --part K ...            runs part K only
+       sim.py merge  delay|energy OUT.json PART.json...         the whole run's JSON
+  The sequence is cut only before a step whose previous vector drives the bus (OE_N = 0):
+  the state there is set by the inputs alone (the bus keeper follows the driven bus).  A
+  part starts from an operating point with every input set: its first step when that is an
+  'init' with OE_N = 0, otherwise the vector just before it, settled for one period.  Every
+  timed event and every energy vector belongs to exactly one part and follows the same
+  previous vector as in the whole sequence; the merge concatenates the parts in order
+  (events, per-vector energies, functional failures) and takes the worst per family and
+  the mean/min/max over all vectors from them.  A delay run is cut into DELAY_PARTS runs, an
+  energy run into ENERGY_PARTS, the longest as short as possible; each part pays ngspice's
+  start-up again (on the macro's RC netlist about as long as 8 tt delay vectors), so a
+  few parts, not one per stimulus group.
 """
 import argparse
+import itertools
 import json
 import os
 import random
@@ -146,6 +163,53 @@ def delay_events(w):
     return steps
 
 
+def cut_points(steps):
+    """Where the sequence may be cut: before any step whose previous vector drives the bus
+    (OE_N = 0), so that the state there is set by the inputs alone.  Step indices."""
+    return [k for k in range(1, len(steps)) if steps[k - 1][2]['OE_N'] == 0]
+
+
+def piece(steps, a, b):
+    """steps[a:b] as a run of its own: it starts at step a when that is an 'init' with
+    OE_N = 0 (its operating point), otherwise from the vector just before it."""
+    fam, _, v = steps[a]
+    if a == 0 or (fam == 'init' and v['OE_N'] == 0):
+        return steps[a:b]
+    prev = steps[a - 1]
+    return [('init', 'state before: ' + prev[1], dict(prev[2]))] + steps[a:b]
+
+
+def split_parts(steps, nparts):
+    """The sequence in nparts runs cut at cut points, the longest as short as it can be
+    (every run also pays ngspice's start-up: parse and expand the netlist, the operating
+    point; for the macro that is about as long as 8 delay vectors, so a few parts, not
+    one per group)."""
+    best = None
+    for pick in itertools.combinations(cut_points(steps), nparts - 1):
+        bounds = [0] + list(pick) + [len(steps)]
+        parts = [piece(steps, a, b) for a, b in zip(bounds, bounds[1:])]
+        if any(all(f == 'init' for f, _, _ in p) for p in parts):
+            continue                      # a part must time an event or a vector
+        # the longest part first; then the fewest added periods (cuts at an operating point)
+        key = (max(len(p) for p in parts), sum(len(p) for p in parts))
+        if best is None or key < best[0]:
+            best = (key, parts)
+    if best is None:
+        raise SystemExit(f'FAIL sim: the sequence cannot be cut into {nparts} parts')
+    return best[1]
+
+
+# how many runs a delay / energy run is split into (compare/Makefile runs them in parallel)
+DELAY_PARTS = 3
+ENERGY_PARTS = 2
+
+
+def parts_of(mode, w, vectors):
+    if mode == 'delay':
+        return split_parts(delay_events(w), DELAY_PARTS)
+    return split_parts(energy_events(w, vectors), ENERGY_PARTS)
+
+
 def energy_events(w, n):
     rnd = random.Random(1)
     m = (1 << w) - 1
@@ -257,9 +321,10 @@ def crossings(t, y, level):
 def run(args, steps, period):
     work = os.path.abspath(args.work)
     os.makedirs(work, exist_ok=True)
-    raw = os.path.join(work, f'{args.mode}_{args.corner}.raw')
+    tag = f'{args.mode}_{args.corner}' + (f'.part{args.part}' if args.part else '')
+    raw = os.path.join(work, tag + '.raw')
     deck, ties = build_deck(os.path.abspath(args.rc), args.corner, args.width, steps, period, raw)
-    cir = os.path.join(work, f'{args.mode}_{args.corner}.cir')
+    cir = os.path.join(work, tag + '.cir')
     open(cir, 'w').write(deck)
     t0 = time.time()
     # one thread: make runs several of these at once, and OpenMP threads busy-wait
@@ -271,7 +336,130 @@ def run(args, steps, period):
     return read_raw(raw), ties, time.time() - t0, cir
 
 
+def check_values(steps, t, ys, period, vdd, w):
+    """Functional check at the end of every driven period: Y must equal the model."""
+    errors = []
+    for k, (fam, label, v) in enumerate(steps):
+        tend = (k + 1) * period - 0.02 * period
+        j = min(np.searchsorted(t, tend), len(t) - 1)
+        want = model(v, w)
+        if v['OE_N']:
+            continue
+        for i in range(w):
+            if abs(ys[i][j] - (want >> i & 1) * vdd) > 0.1 * vdd:
+                errors.append(f'{label}: Y[{i}]={ys[i][j]:.3f} V, want {want >> i & 1}')
+                break
+    return errors
+
+
+def delay_of_events(steps, t, ys, period, vdd, w):
+    """(events, errors): per timed event the last 50 % crossing of a changing Y bit."""
+    events, errors = [], []
+    for k, (fam, label, v) in enumerate(steps):
+        if fam == 'init' or k == 0:
+            continue
+        t0 = k * period + EDGE_PS * 1e-12 / 2
+        lo, hi = np.searchsorted(t, k * period), np.searchsorted(t, (k + 1) * period)
+        prev = steps[k - 1][2]
+        before, after = model(prev, w), model(v, w)
+        if prev['OE_N'] == 1:
+            before = None
+        worst = None
+        for i in range(w):
+            if before is not None and (before >> i & 1) == (after >> i & 1):
+                continue
+            c = crossings(t[lo:hi], ys[i][lo:hi], vdd / 2)
+            if len(c) == 0:
+                errors.append(f'{label}: Y[{i}] does not cross')
+                continue
+            dl = c[-1] - t0
+            if worst is None or dl > worst[0]:
+                worst = (dl, i)
+        if worst:
+            events.append(dict(family=fam, event=label, delay_ps=round(worst[0] * 1e12, 1),
+                               bit=f'Y[{worst[1]}]'))
+    return events, errors
+
+
+def energy_of_vectors(steps, t, d, period, vdd):
+    """Per vector (every step after the first): DUT and driver supply energy, fJ."""
+    idut = -d['i(vdut)']   # current out of the supply's + terminal
+    idrv = -d['i(vdrv)']
+    e_dut, e_drv = [], []
+    for k in range(1, len(steps)):
+        lo, hi = np.searchsorted(t, k * period), np.searchsorted(t, (k + 1) * period)
+        e_dut.append(vdd * np.trapezoid(idut[lo:hi + 1], t[lo:hi + 1]) * 1e15)
+        e_drv.append(vdd * np.trapezoid(idrv[lo:hi + 1], t[lo:hi + 1]) * 1e15)
+    return e_dut, e_drv
+
+
+def summarize(mode, res):
+    """The whole run's figures from its events or per-vector energies (also after a merge);
+    returns the message of the PASS line."""
+    if mode == 'delay':
+        events = res['events']
+        res['worst'] = {}
+        for fam in ('S', 'SH', 'A', 'OE'):
+            es = [e for e in events if e['family'] == fam]
+            res['worst'][fam] = max(es, key=lambda e: e['delay_ps'])
+        res['worst']['all'] = max(events, key=lambda e: e['delay_ps'])
+        return ', '.join(f"{f} {res['worst'][f]['delay_ps']} ps" for f in ('S', 'SH', 'A', 'OE'))
+    e_dut, e_drv = np.array(res['e_dut_fj_each']), np.array(res['e_drv_fj_each'])
+    res.update(vectors=len(e_dut), e_dut_fj_mean=round(e_dut.mean(), 2), e_dut_fj_min=round(e_dut.min(), 2),
+               e_dut_fj_max=round(e_dut.max(), 2), e_drv_fj_mean=round(e_drv.mean(), 2))
+    return f"DUT {res['e_dut_fj_mean']} fJ/vector (drivers {res['e_drv_fj_mean']} fJ)"
+
+
+def merge(mode, out, paths):
+    """The parts' JSON files (in part order) -> the whole run's JSON; exit 3 when a part
+    recorded wrong values (as a whole run would)."""
+    parts = [json.load(open(p)) for p in paths]
+    res = {k: parts[0][k] for k in ('rc', 'corner', 'vdd', 'temp', 'cload_f', 'edge_ps', 'rail_ties')}
+    for k in ('seed', 'period_ns'):
+        if k in parts[0]:
+            res[k] = parts[0][k]
+    for p, path in zip(parts, paths):
+        if p.get('mode', mode) != mode or any(p.get(k) != res[k] for k in ('rc', 'corner')):
+            raise SystemExit(f'FAIL sim merge: {path} is not a {mode} part of {res["rc"]} at {res["corner"]}')
+    got = sorted(p.get('part') for p in parts)
+    if got != list(range(1, parts[0]['parts'] + 1)):
+        raise SystemExit(f'FAIL sim merge: parts {got}, expected 1..{parts[0]["parts"]}')
+    res.update(parts=len(parts), ngspice_s=round(sum(p['ngspice_s'] for p in parts), 1),
+               ngspice_s_longest=max(p['ngspice_s'] for p in parts), deck=[p['deck'] for p in parts])
+    failed = [f for p in parts for f in p.get('failed', [])]
+    if failed:
+        res['failed'] = failed
+        json.dump(res, open(out, 'w'), indent=1)
+        print(f'FAIL sim {mode} {res["corner"]} {res["rc"]}: {len(failed)} wrong values, e.g. {failed[:3]}')
+        sys.exit(3)
+    if mode == 'delay':
+        res['events'] = [e for p in parts for e in p['events']]
+    else:
+        res['e_dut_fj_each'] = [e for p in parts for e in p['e_dut_fj_each']]
+        res['e_drv_fj_each'] = [e for p in parts for e in p['e_drv_fj_each']]
+    msg = summarize(mode, res)
+    json.dump(res, open(out, 'w'), indent=1)
+    print(f'PASS sim {mode} {res["corner"]} {os.path.basename(os.path.dirname(res["rc"]))}: {msg}; '
+          f'{len(parts)} parts merged; ngspice {res["ngspice_s"]:.0f} s in all, longest part {res["ngspice_s_longest"]:.0f} s')
+
+
 def main():
+    if sys.argv[1:2] == ['parts']:
+        ap = argparse.ArgumentParser(prog='sim.py parts')
+        ap.add_argument('mode', choices=['delay', 'energy'])
+        ap.add_argument('--width', type=int, default=8)
+        ap.add_argument('--vectors', type=int, default=40)
+        a = ap.parse_args(sys.argv[2:])
+        print(' '.join(str(k) for k in range(1, len(parts_of(a.mode, a.width, a.vectors)) + 1)))
+        return
+    if sys.argv[1:2] == ['merge']:
+        ap = argparse.ArgumentParser(prog='sim.py merge')
+        ap.add_argument('mode', choices=['delay', 'energy'])
+        ap.add_argument('out')
+        ap.add_argument('parts', nargs='+')
+        a = ap.parse_args(sys.argv[2:])
+        merge(a.mode, a.out, a.parts)
+        return
     ap = argparse.ArgumentParser()
     ap.add_argument('mode', choices=['delay', 'energy'])
     ap.add_argument('rc')
@@ -280,6 +468,7 @@ def main():
     ap.add_argument('--width', type=int, default=8)
     ap.add_argument('--work', default=None)
     ap.add_argument('--vectors', type=int, default=40)
+    ap.add_argument('--part', type=int, default=0, help='run this part only (sim.py parts MODE lists them)')
     args = ap.parse_args()
     args.work = args.work or os.path.dirname(os.path.abspath(args.out))
     w = args.width
@@ -287,25 +476,19 @@ def main():
     vdd = cn['vdd']
     period = cn['period'] * 1e-9
     steps = delay_events(w) if args.mode == 'delay' else energy_events(w, args.vectors)
+    res = dict(mode=args.mode, rc=os.path.abspath(args.rc), corner=args.corner, vdd=vdd, temp=cn['temp'],
+               cload_f=CLOAD_F, edge_ps=EDGE_PS)
+    if args.part:
+        parts = parts_of(args.mode, w, args.vectors)
+        if not 1 <= args.part <= len(parts):
+            ap.error(f'--part {args.part}: {args.mode} has parts 1..{len(parts)}')
+        steps = parts[args.part - 1]
+        res.update(part=args.part, parts=len(parts))
     d, ties, secs, cir = run(args, steps, period)
     t = d['time']
-    res = dict(rc=os.path.abspath(args.rc), corner=args.corner, vdd=vdd, temp=cn['temp'],
-               cload_f=CLOAD_F, edge_ps=EDGE_PS, rail_ties=len(ties), ngspice_s=round(secs, 1),
-               deck=cir)
+    res.update(rail_ties=len(ties), ngspice_s=round(secs, 1), deck=cir)
     ys = [d[f'v({node(f"Y[{i}]")})'] for i in range(w)]
-    errors = []
-    # functional check at the end of every driven period: Y must equal the model
-    for k, (fam, label, v) in enumerate(steps):
-        tend = (k + 1) * period - 0.02 * period
-        j = min(np.searchsorted(t, tend), len(t) - 1)
-        want = model(v, w)
-        if v['OE_N']:
-            continue
-        for i in range(w):
-            b = 1 if ys[i][j] > vdd / 2 else 0
-            if abs(ys[i][j] - (want >> i & 1) * vdd) > 0.1 * vdd:
-                errors.append(f'{label}: Y[{i}]={ys[i][j]:.3f} V, want {want >> i & 1}')
-                break
+    errors = check_values(steps, t, ys, period, vdd, w)
     if errors:
         # recorded, not hidden: the JSON carries the failure, the report prints it, exit 3
         res['failed'] = errors
@@ -313,53 +496,19 @@ def main():
         print(f'FAIL sim {args.mode} {args.corner} {args.rc}: {len(errors)} wrong values, e.g. {errors[:3]}')
         sys.exit(3)
     if args.mode == 'delay':
-        events = []
-        for k, (fam, label, v) in enumerate(steps):
-            if fam == 'init' or k == 0:
-                continue
-            t0 = k * period + EDGE_PS * 1e-12 / 2
-            lo, hi = np.searchsorted(t, k * period), np.searchsorted(t, (k + 1) * period)
-            prev = steps[k - 1][2]
-            before, after = model(prev, w), model(v, w)
-            if prev['OE_N'] == 1:
-                before = None
-            worst = None
-            for i in range(w):
-                if before is not None and (before >> i & 1) == (after >> i & 1):
-                    continue
-                c = crossings(t[lo:hi], ys[i][lo:hi], vdd / 2)
-                if len(c) == 0:
-                    errors.append(f'{label}: Y[{i}] does not cross')
-                    continue
-                dl = c[-1] - t0
-                if worst is None or dl > worst[0]:
-                    worst = (dl, i)
-            if worst:
-                events.append(dict(family=fam, event=label, delay_ps=round(worst[0] * 1e12, 1),
-                                   bit=f'Y[{worst[1]}]'))
+        events, errors = delay_of_events(steps, t, ys, period, vdd, w)
         if errors:
             raise SystemExit(f'FAIL sim delay: {errors[:3]}')
         res['events'] = events
-        res['worst'] = {}
-        for fam in ('S', 'SH', 'A', 'OE'):
-            es = [e for e in events if e['family'] == fam]
-            res['worst'][fam] = max(es, key=lambda e: e['delay_ps'])
-        res['worst']['all'] = max(events, key=lambda e: e['delay_ps'])
-        msg = ', '.join(f"{f} {res['worst'][f]['delay_ps']} ps" for f in ('S', 'SH', 'A', 'OE'))
     else:
-        idut = -d['i(vdut)']   # current out of the supply's + terminal
-        idrv = -d['i(vdrv)']
-        e_dut, e_drv = [], []
-        for k in range(1, len(steps)):
-            lo, hi = np.searchsorted(t, k * period), np.searchsorted(t, (k + 1) * period)
-            e_dut.append(vdd * np.trapezoid(idut[lo:hi + 1], t[lo:hi + 1]))
-            e_drv.append(vdd * np.trapezoid(idrv[lo:hi + 1], t[lo:hi + 1]))
-        e_dut, e_drv = np.array(e_dut), np.array(e_drv)
-        # leakage: the mean current over the last 20 % of each period
-        res.update(vectors=len(e_dut), seed=1, period_ns=period * 1e9,
-                   e_dut_fj_mean=round(e_dut.mean() * 1e15, 2), e_dut_fj_min=round(e_dut.min() * 1e15, 2),
-                   e_dut_fj_max=round(e_dut.max() * 1e15, 2), e_drv_fj_mean=round(e_drv.mean() * 1e15, 2))
-        msg = f"DUT {res['e_dut_fj_mean']} fJ/vector (drivers {res['e_drv_fj_mean']} fJ)"
+        e_dut, e_drv = energy_of_vectors(steps, t, d, period, vdd)
+        res.update(seed=1, period_ns=period * 1e9, e_dut_fj_each=[round(e, 4) for e in e_dut],
+                   e_drv_fj_each=[round(e, 4) for e in e_drv])
+    if args.part:
+        msg = f"part {args.part} of {res['parts']}: " + (
+            f"{len(res['events'])} events" if args.mode == 'delay' else f"{len(res['e_dut_fj_each'])} vectors")
+    else:
+        msg = summarize(args.mode, res)
     json.dump(res, open(args.out, 'w'), indent=1)
     print(f'PASS sim {args.mode} {args.corner} {os.path.basename(os.path.dirname(os.path.abspath(args.rc)))}: '
           f'{msg}; values checked after every step; {len(ties)} rail ties; ngspice {secs:.0f} s')
