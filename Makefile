@@ -1,137 +1,264 @@
 # Rotlay: `make` builds the tool, generates and signs off every cell and the macro, and
 # writes the reports; `make test` is the sign-off gate that CI runs (.ci/run).
+#
+# `make` runs its independent steps in parallel: -j$(NPROC) unless given -jN (then NPROC = N).
+# Every step has a real output or a stamp under build/stamp/ with its real inputs, so a
+# second `make` does nothing that is up to date.  Programs that the steps' own pools start
+# (ngspice, magic, klayout) wait for a job slot of this make (flow/jobslot), so that at most
+# NPROC of them run at once.  flow/make_times times every step of a fresh clone's `make`
+# (reports/make-times.md).
 SHELL := /bin/bash
+comma := ,
+empty :=
+space := $(empty) $(empty)
 NPROC ?= $(shell nproc)
+MAKE_J := $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS)))
+ifeq ($(MAKE_J),)
+MAKEFLAGS += -j$(NPROC)
+else
+NPROC := $(MAKE_J)
+endif
 BUILD := build
+STAMP := $(BUILD)/stamp
 ROTLAY := $(BUILD)/cmake/rotlay
+PY := /usr/bin/python3
 # what rotlay reads (the corner table is not layout: a corner edit rebuilds no cell)
 TECH := $(filter-out tech/sky130/corners.txt,$(wildcard tech/sky130/*.txt))
+CORNERS_TXT := tech/sky130/corners.txt flow/corners.py
 STICKS := $(sort $(wildcard cells/*/*.stick))
 CELLS := $(basename $(notdir $(STICKS)))
 TAP := cells/tap/rotlay_sc__tap_1.stick
 GDS := $(CELLS:%=$(BUILD)/cells/%.gds)
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt
 MACRO := rotlay_dp8
+MACRO_GDS := $(BUILD)/macro/$(MACRO).gds
+MACRO_RC := $(BUILD)/macro/$(MACRO)_rc.spice
 KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 HDLL_GDS := $(firstword $(wildcard $(PDK_ROOT)/sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds))
+# Liberty files, one per corner of tech/sky130/corners.txt with the use liberty / macro-liberty
+LIB_CORNERS := $(shell $(PY) flow/corners.py list --use liberty || echo __bad__)
+MLIB_CORNERS := $(shell $(PY) flow/corners.py list --use macro-liberty || echo __bad__)
+ifneq ($(filter __bad__,$(LIB_CORNERS) $(MLIB_CORNERS)),)
+$(error tech/sky130/corners.txt is bad, see the message above)
+endif
+LIBERTY := $(LIB_CORNERS:%=lib/rotlay_sc__%.lib)
+MACRO_LIBERTY := $(MLIB_CORNERS:%=lib/$(MACRO)__%.lib)
+# the scripts each step runs (a change re-runs the step)
+EXTRACT_TOOLS := flow/extract_rc flow/canon_spice.py flow/magic/extract_rc.tcl flow/rc_conserve.py flow/rc_nets.py flow/cap_check.py
+SIGNOFF_TOOLS := flow/signoff flow/cdl2spice.py flow/lvs_check.py flow/magic/signoff.tcl flow/klayout/arrays.py flow/klayout/lyrdb_count.py
+FUNC_TOOLS := $(wildcard flow/func/*) $(EXTRACT_TOOLS) $(CORNERS_TXT)
+CHAR_TOOLS := $(shell find char -type f -name '*.py') char/Makefile $(EXTRACT_TOOLS) $(CORNERS_TXT)
+MACRO_TOOLS := $(wildcard macro/func/*.py macro/func/check)
+CELL_MODELS := $(wildcard cells/*/*.v)
+CELL_CDL := $(wildcard cells/*/*.cdl)
 # ngspice's OpenMP threads must not busy-wait when several runs share the cores (see flow/gate)
 export OMP_WAIT_POLICY := PASSIVE
-comma := ,
-empty :=
-space := $(empty) $(empty)
+# the job-slot wrappers (flow/jobslot) come first on PATH for every recipe but the gate's
+SLOTS := $(BUILD)/slots
+SLOT_PROGRAMS := ngspice magic klayout
+PATH_NO_SLOTS := $(subst $(space),:,$(filter-out $(abspath $(SLOTS)),$(subst :, ,$(PATH))))
+export PATH := $(abspath $(SLOTS)):$(PATH_NO_SLOTS)
+# flow/make_times gives STEP_TIMES=FILE: every recipe line then runs under flow/step_time,
+# which appends "step target start end status" to FILE (a rule's step: its STEP variable)
+SHELL = $(if $(STEP_TIMES),$(CURDIR)/flow/step_time $(STEP_TIMES) $(or $(STEP),other) [$@] )/bin/bash
+# A step that fails keeps what it wrote (a report says what failed), dated 1970, so that the
+# next make runs it again (a failed recipe must not leave a target newer than its inputs).
+AGAIN = { touch -d @0 $(1) 2>/dev/null; exit 1; }
 
 .PHONY: all tool cells lef signoff signoff-pairs func liberty validate vs-hd macro macro-signoff equiv \
-        macro-func macro-liberty xor block macro-use compare reports test unit targets paths release clean
+        macro-func macro-liberty xor block macro-use compare compare-orfs reports test unit targets paths \
+        release clean
 .SECONDEXPANSION:
 
-# Everything, in dependency order (each step uses all cores where it can).
-all: tool cells lef signoff func liberty macro macro-signoff equiv macro-func macro-liberty xor \
-     block macro-use validate vs-hd compare reports
+# Everything.  Listed longest chain first: make starts ready steps in this order.
+all: compare-orfs tool validate cells lef signoff func liberty macro macro-signoff equiv macro-func \
+     macro-liberty xor block macro-use vs-hd compare reports
 
+$(SLOTS)/%: STEP = slots
+$(SLOTS)/%: flow/jobslot
+	@mkdir -p $(@D)
+	@real=$$(PATH='$(PATH_NO_SLOTS)' command -v $*) || { echo "no $* on PATH"; exit 1; }; \
+	  printf '#!/bin/sh\n# made by the top Makefile: %s in a job slot of make (flow/jobslot)\nexec %s %s %s "$$@"\n' \
+	    "$*" "$(PY)" "$(CURDIR)/flow/jobslot" "$$real" > $@; chmod +x $@
+SLOT_WRAPPERS := $(SLOT_PROGRAMS:%=$(SLOTS)/%)
+
+# Under a jobserver the compiler jobs take its slots (no -j: cmake's make joins it).
 tool: $(ROTLAY)
+$(ROTLAY): STEP = tool
 $(ROTLAY): $(SOURCES)
 	@echo "== building rotlay"
 	@mkdir -p $(BUILD)
 	@cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release -Wno-dev > $(BUILD)/cmake.log 2>&1 || (cat $(BUILD)/cmake.log; false)
-	@cmake --build $(BUILD)/cmake -j $(NPROC) > $(BUILD)/build.log 2>&1 || (grep -E -A3 'error' $(BUILD)/build.log; false)
+	@cmake --build $(BUILD)/cmake $(if $(filter --jobserver%,$(MAKEFLAGS)),,-j $(NPROC)) > $(BUILD)/build.log 2>&1 || (grep -E -A3 'error' $(BUILD)/build.log; false)
 	@grep -E 'warning' $(BUILD)/build.log || true
+	@touch $@
 
 # One cell per job; each GDS also holds the tap, for the tap-row and array checks.
 cells: $(GDS)
+$(BUILD)/cells/%.gds: STEP = cells
 $(BUILD)/cells/%.gds: $$(wildcard cells/*/%.stick) $(ROTLAY) $(TECH) $(TAP)
 	@mkdir -p $(BUILD)/cells reports/cuts
 	@$(ROTLAY) cell $< --with $(TAP) --out $(BUILD)/cells --reports reports/cuts
 
 # The library abstract (committed; `make test` checks it equals a fresh one).
-lef: tool
-	@$(ROTLAY) cell $(STICKS) --lef lib/rotlay_sc.lef
+lef: lib/rotlay_sc.lef
+lib/rotlay_sc.lef: STEP = lef
+lib/rotlay_sc.lef: $(STICKS) $(ROTLAY) $(TECH)
+	@$(ROTLAY) cell $(STICKS) --lef $@
 
-signoff: cells
-	@flow/signoff_lib --jobs $(NPROC) $(CELLS)
-	@$(MAKE) -s signoff-pairs
-
-# One layout in which every cell abuts every other, in both orders, rows mirrored.
-signoff-pairs: cells
+# Sign-off of each cell (flow/signoff: arrays, Magic and KLayout DRC, LVS), one job a cell,
+# then one layout in which every cell abuts every other, in both orders, rows mirrored.
+signoff: $(CELLS:%=$(STAMP)/signoff/%) $(STAMP)/signoff-pairs
+signoff-pairs: $(STAMP)/signoff-pairs
+$(STAMP)/signoff/%: STEP = signoff
+$(STAMP)/signoff/%: $(BUILD)/cells/%.gds $$(wildcard cells/*/%.cdl) $(BUILD)/cells/rotlay_sc__tap_1.gds \
+                    $(SIGNOFF_TOOLS) | $(SLOT_WRAPPERS)
+	@mkdir -p $(@D) $(BUILD)/signoff/_make
+	@flow/signoff $* $< --libdir $(BUILD)/cells > $(BUILD)/signoff/_make/$*.sum 2> $(BUILD)/signoff/_make/$*.progress; \
+	  rc=$$?; cat $(BUILD)/signoff/_make/$*.sum; [ $$rc = 0 ] && touch $@
+$(STAMP)/signoff-pairs: STEP = signoff
+$(STAMP)/signoff-pairs: $(GDS) $(SIGNOFF_TOOLS) | $(SLOT_WRAPPERS)
+	@mkdir -p $(@D)
 	@set -o pipefail; flow/signoff $(firstword $(CELLS)) $(BUILD)/cells/$(firstword $(CELLS)).gds --work $(BUILD)/signoff/_pairs \
 	  --pairs $(subst $(space),$(comma),$(wordlist 2,999,$(CELLS))) 2>/dev/null | grep pairs
+	@touch $@
 
-func: cells
-	@flow/func/check_all --jobs $(NPROC)
+# Function of each extracted cell in ngspice at every func corner, one job a cell.
+func: $(CELLS:%=$(STAMP)/func/%)
+$(STAMP)/func/%: STEP = func
+$(STAMP)/func/%: $(BUILD)/cells/%.gds $$(wildcard cells/*/%.v) $$(wildcard cells/*/%.cdl) $(FUNC_TOOLS) | $(SLOT_WRAPPERS)
+	@mkdir -p $(@D)
+	@flow/func/check $* --corner all --quiet && touch $@
 
 # Liberty of every cell at every Liberty corner of tech/sky130/corners.txt (committed in lib/).
-liberty: cells
-	@$(MAKE) -s -C char lib JOBS=$(NPROC)
+liberty: $(LIBERTY)
+$(LIBERTY): STEP = liberty
+$(LIBERTY) &: $(GDS) $(CELL_MODELS) $(CELL_CDL) $(CHAR_TOOLS) | $(SLOT_WRAPPERS)
+	@$(MAKE) -s --no-print-directory -C char lib JOBS=$(NPROC) || $(call AGAIN,$(LIBERTY))
+	@touch $(LIBERTY)
 
 # Our benches on kit cells against the kit's own Liberty; each leaf beside its nearest hd cell.
-validate: tool
-	@$(MAKE) -s -C char validate JOBS=$(NPROC)
-vs-hd: cells liberty
-	@$(MAKE) -s -C char vs_hd JOBS=$(NPROC)
+validate: reports/validate.md
+reports/validate.md: STEP = validate
+reports/validate.md: $(CHAR_TOOLS) | $(SLOT_WRAPPERS)
+	@$(MAKE) -s --no-print-directory -C char validate JOBS=$(NPROC) || $(call AGAIN,$@)
+	@touch $@
+vs-hd: reports/vs_hd.md
+reports/vs_hd.md: STEP = vs-hd
+reports/vs_hd.md: $(LIBERTY) $(GDS) $(CHAR_TOOLS) | $(SLOT_WRAPPERS)
+	@$(MAKE) -s --no-print-directory -C char vs_hd JOBS=$(NPROC) || $(call AGAIN,$@)
+	@touch $@
 
 # The macro: GDS and .mag in build/macro; LEF and structural netlist committed.
-macro: $(BUILD)/macro/$(MACRO).gds
-$(BUILD)/macro/$(MACRO).gds: macro/slice.txt $(STICKS) $(ROTLAY) $(TECH)
+macro: $(MACRO_GDS)
+$(MACRO_GDS) lib/$(MACRO).lef macro/$(MACRO).v: STEP = macro
+$(MACRO_GDS) lib/$(MACRO).lef macro/$(MACRO).v &: macro/slice.txt $(STICKS) $(ROTLAY) $(TECH)
 	@$(ROTLAY) assemble macro/slice.txt --out $(BUILD)/macro --lef lib/$(MACRO).lef --verilog macro/$(MACRO).v \
 	  --stats $(BUILD)/macro/$(MACRO).stats
-	@$(ROTLAY) audit $@ --top $(MACRO) --list > $(BUILD)/macro/$(MACRO).audit
+	@$(ROTLAY) audit $(MACRO_GDS) --top $(MACRO) --list > $(BUILD)/macro/$(MACRO).audit || $(call AGAIN,$(MACRO_GDS))
 
-macro-signoff: macro
-	@flow/signoff_macro $(MACRO) $(BUILD)/macro/$(MACRO).gds $(BUILD)/macro/$(MACRO).spice
-	@/usr/bin/python3 flow/lef_check.py lib/$(MACRO).lef $(BUILD)/macro/$(MACRO).gds
+# The macro's RC extraction, once, for its function check and its Liberty.
+$(MACRO_RC): STEP = macro-rc
+$(MACRO_RC): $(MACRO_GDS) $(EXTRACT_TOOLS) | $(SLOT_WRAPPERS)
+	@flow/extract_rc $(MACRO) $< $@ --work $(BUILD)/macro/extract_rc
+
+macro-signoff: $(STAMP)/macro-signoff
+$(STAMP)/macro-signoff: STEP = macro-signoff
+$(STAMP)/macro-signoff: $(MACRO_GDS) lib/$(MACRO).lef flow/signoff_macro flow/lef_check.py $(SIGNOFF_TOOLS) | $(SLOT_WRAPPERS)
+	@mkdir -p $(@D)
+	@flow/signoff_macro $(MACRO) $(MACRO_GDS) $(BUILD)/macro/$(MACRO).spice
+	@$(PY) flow/lef_check.py lib/$(MACRO).lef $(MACRO_GDS)
+	@touch $@
 
 # The structural netlist against the behavioural model, in Icarus.
-equiv: macro
-	@mkdir -p $(BUILD)/equiv
-	@iverilog -g2012 -o $(BUILD)/equiv/tb macro/tb_equiv.v macro/$(MACRO).v macro/rotlay_dp_behav.v $(wildcard cells/*/*.v) 2>&1 | grep -v 'Choosing typ' || true
-	@vvp -n $(BUILD)/equiv/tb | grep 'checks' | sed 's/^/equiv: /'
-	@vvp -n $(BUILD)/equiv/tb | grep -q ', 0 mismatches'
+equiv: $(STAMP)/equiv
+$(STAMP)/equiv: STEP = equiv
+$(STAMP)/equiv: macro/$(MACRO).v macro/tb_equiv.v macro/rotlay_dp_behav.v $(CELL_MODELS)
+	@mkdir -p $(BUILD)/equiv $(@D)
+	@iverilog -g2012 -o $(BUILD)/equiv/tb macro/tb_equiv.v macro/$(MACRO).v macro/rotlay_dp_behav.v $(CELL_MODELS) 2>&1 | grep -v 'Choosing typ' || true
+	@vvp -n $(BUILD)/equiv/tb > $(BUILD)/equiv/result.txt
+	@grep 'checks' $(BUILD)/equiv/result.txt | sed 's/^/equiv: /'
+	@grep -q ', 0 mismatches' $(BUILD)/equiv/result.txt
+	@touch $@
 
 # The extracted macro in ngspice (function at its corners, tech/sky130/corners.txt), and its timing model.
-macro-func: macro
-	@mkdir -p $(BUILD)/macro_func
-	@set -o pipefail; macro/func/check --corner all | tee $(BUILD)/macro_func/check.log
-	@grep -E '^(PASS|FAIL)' $(BUILD)/macro_func/check.log > $(BUILD)/macro_func/summary.txt
-macro-liberty: macro
-	@$(MAKE) -s -C macro/char lib JOBS=$(NPROC)
+macro-func: $(BUILD)/macro_func/summary.txt
+$(BUILD)/macro_func/summary.txt: STEP = macro-func
+$(BUILD)/macro_func/summary.txt: $(MACRO_RC) $(MACRO_TOOLS) macro/rotlay_dp_behav.v $(CORNERS_TXT) | $(SLOT_WRAPPERS)
+	@mkdir -p $(@D)
+	@set -o pipefail; macro/func/check --corner all --netlist $(MACRO_RC) | tee $(@D)/check.log; rc=$$?; \
+	  grep -E '^(PASS|FAIL)' $(@D)/check.log > $@; [ $$rc = 0 ] || $(call AGAIN,$@)
+macro-liberty: $(MACRO_LIBERTY)
+$(MACRO_LIBERTY): STEP = macro-liberty
+$(MACRO_LIBERTY) &: $(MACRO_RC) lib/$(MACRO).lef $(wildcard macro/char/*) $(MACRO_TOOLS) $(CORNERS_TXT) | $(SLOT_WRAPPERS)
+	@$(PY) macro/char/mchar.py lib --jobs $(NPROC) --netlist $(MACRO_RC) || $(call AGAIN,$(MACRO_LIBERTY))
+	@touch $(MACRO_LIBERTY)
 
 # A routed block of every row cell (reports/block.md); the macro placed as a hard macro
 # in an ORFS block (reports/macro-use.md); the comparison with Yosys + ORFS on hd.
-block: cells liberty
-	@block/run --jobs $(NPROC)
-macro-use: macro macro-liberty
-	@macro/use/run
-compare: tool
-	@$(MAKE) -s -C compare report NUM_CORES=$(NPROC)
+block: reports/block.md
+reports/block.md: STEP = block
+reports/block.md: $(GDS) $(LIBERTY) lib/rotlay_sc.lef $(CELL_MODELS) $(CELL_CDL) $(shell find block -type f) \
+                  $(CORNERS_TXT) | $(SLOT_WRAPPERS)
+	@block/run --jobs $(NPROC) || $(call AGAIN,$@)
+macro-use: reports/macro-use.md
+reports/macro-use.md: STEP = macro-use
+reports/macro-use.md: $(MACRO_GDS) lib/$(MACRO).lef $(MACRO_LIBERTY) macro/$(MACRO).v $(CELL_MODELS) \
+                      $(shell find macro/use -type f) $(CORNERS_TXT) | $(SLOT_WRAPPERS)
+	@macro/use/run || $(call AGAIN,$@)
+# The baseline's ORFS runs need neither the tool nor the cells: they start at once.
+compare-orfs: STEP = compare-orfs
+compare-orfs: | $(SLOT_WRAPPERS)
+	@$(MAKE) -s --no-print-directory -C compare orfs NUM_CORES=$(NPROC)
+compare: STEP = compare
+compare: tool compare-orfs | $(SLOT_WRAPPERS)
+	@$(MAKE) -s --no-print-directory -C compare report NUM_CORES=$(NPROC)
 
-xor: cells
-	@/usr/bin/python3 flow/klayout/xor_kit.py $(BUILD)/cells $(KIT_GDS) $(HDLL_GDS) --report reports/xor.md | tail -1
+xor: reports/xor.md
+reports/xor.md: STEP = xor
+reports/xor.md: $(GDS) flow/klayout/xor_kit.py | $(SLOT_WRAPPERS)
+	@set -o pipefail; $(PY) flow/klayout/xor_kit.py $(BUILD)/cells $(KIT_GDS) $(HDLL_GDS) --report $@ | tail -1 || $(call AGAIN,$@)
 
-reports: cells macro signoff func macro-signoff macro-func
-	@/usr/bin/python3 flow/report_cuts.py reports/cuts > reports/cuts.md
-	@python3 flow/report_leaves.py $(BUILD) > reports/leaves.md
-	@mkdir -p reports/img
-	@klayout -zz -r flow/klayout/render.py -rd gds=$(BUILD)/macro/$(MACRO).gds -rd cell=$(MACRO) -rd png=reports/img/$(MACRO).png -rd width=1000 > /dev/null
-	@klayout -zz -r flow/klayout/render.py -rd gds=$(BUILD)/macro/$(MACRO).gds -rd cell=$(MACRO) -rd png=reports/img/$(MACRO)_slice.png -rd width=1400 -rd box=0,12.24,38.64,16.83 > /dev/null
-	@python3 flow/report_macro.py $(MACRO) > reports/macro.md
-	@echo "reports written"
+reports: reports/cuts.md reports/leaves.md reports/macro.md reports/img/$(MACRO).png reports/img/$(MACRO)_slice.png
+reports/cuts.md: STEP = reports
+reports/cuts.md: $(GDS) flow/report_cuts.py
+	@$(PY) flow/report_cuts.py reports/cuts > $@.tmp && mv $@.tmp $@
+reports/leaves.md: STEP = reports
+reports/leaves.md: $(CELLS:%=$(STAMP)/signoff/%) $(CELLS:%=$(STAMP)/func/%) flow/report_leaves.py $(CORNERS_TXT)
+	@$(PY) flow/report_leaves.py $(BUILD) > $@.tmp && mv $@.tmp $@
+	@echo "wrote $@"
+reports/img/$(MACRO).png: STEP = reports
+reports/img/$(MACRO).png: $(MACRO_GDS) flow/klayout/render.py | $(SLOT_WRAPPERS)
+	@mkdir -p $(@D)
+	@klayout -zz -r flow/klayout/render.py -rd gds=$< -rd cell=$(MACRO) -rd png=$@ -rd width=1000 > /dev/null
+reports/img/$(MACRO)_slice.png: STEP = reports
+reports/img/$(MACRO)_slice.png: $(MACRO_GDS) flow/klayout/render.py | $(SLOT_WRAPPERS)
+	@mkdir -p $(@D)
+	@klayout -zz -r flow/klayout/render.py -rd gds=$< -rd cell=$(MACRO) -rd png=$@ -rd width=1400 -rd box=0,12.24,38.64,16.83 > /dev/null
+reports/macro.md reports/$(MACRO)-single-cuts.txt: STEP = reports
+reports/macro.md reports/$(MACRO)-single-cuts.txt &: $(MACRO_GDS) $(STAMP)/macro-signoff $(BUILD)/macro_func/summary.txt \
+                                                      flow/report_macro.py
+	@$(PY) flow/report_macro.py $(MACRO) > reports/macro.md.tmp && mv reports/macro.md.tmp reports/macro.md
+	@echo "wrote reports/macro.md"
 
 unit: tool
 	@cd $(BUILD)/cmake && ctest --output-on-failure -j $(NPROC)
 
+# The gate runs its own stages at --jobs (it wipes build/ first); no job-slot wrappers there.
 test: tool
-	@flow/gate --jobs $(NPROC)
+	@PATH='$(PATH_NO_SLOTS)' flow/gate --jobs $(NPROC)
 
 # The unmet list: every promised figure of targets.txt read from the reports (flow/targets.py);
 # unmet rows are printed, not an error.  `make release VERSION=x.y` tags only when none is left.
 targets:
-	@/usr/bin/python3 flow/targets.py
+	@$(PY) flow/targets.py
 
 # No machine path (the build machine's absolute paths) in any committed text file.
 paths:
-	@/usr/bin/python3 flow/check_paths.py
+	@$(PY) flow/check_paths.py
 
 release:
-	@/usr/bin/python3 flow/targets.py --require-met || { echo "release: refused while targets are unmet (make targets)"; exit 1; }
+	@$(PY) flow/targets.py --require-met || { echo "release: refused while targets are unmet (make targets)"; exit 1; }
 	@[ -n "$(VERSION)" ] || { echo "release: give VERSION=x.y"; exit 2; }
 	@git diff --quiet HEAD || { echo "release: uncommitted changes"; exit 1; }
 	@git tag -a "v$(VERSION)" -m "rotlay $(VERSION): every target of targets.txt met"

@@ -16,12 +16,19 @@ make                # builds rotlay, generates and signs off every cell, writes 
 make test           # the sign-off gate (what CI runs through .ci/run)
 ```
 
-`make` uses every core (`make NPROC=2` to limit it). `make test` starts from an empty
+`make` uses every core: it runs as `make -j$(nproc)` unless given `-jN` (or `NPROC=N`), and
+runs its independent steps in parallel. Every ngspice, Magic and KLayout run that a step's
+own pool starts waits for a job slot of that make (`flow/jobslot`), so at most N run at
+once. Every step has a real output or a stamp under `build/stamp/` with its real inputs: a
+second `make` does nothing (`flow/uptodate`, a gate stage, checks it), and an edited input
+redoes only the steps that read it. `flow/make_times` clones the current commit, times a
+fresh-clone `make` step by step and writes `reports/make-times.md` (the goal: 30 minutes on
+eight cores, `make targets`). `make test` starts from an empty
 `build/`, rebuilds the tool and every cell from source, and ends with one line per
 stage, its time, and `N passed, N failed` (the times of a 2-core run are in
 `reports/ci-times.md`).
 
-`make` runs, in order: the tool; every cell (`cells`), its DRC/LVS sign-off between taps
+`make` runs: the tool; every cell (`cells`), its DRC/LVS sign-off between taps
 and in the abutment arrays (`signoff`), its function on the extracted netlist at every corner
 (`func`); the LEF (`lef`) and Liberty (`liberty`, ngspice on the extracted cells, the long
 step); the macro (`macro`, `macro-signoff`, `equiv`, `macro-func`, `macro-liberty`); the
@@ -29,7 +36,8 @@ XOR against the kit (`xor`); the routed block of every row cell (`block`,
 `reports/block.md`); the macro used as a hard macro in an ORFS block (`macro-use`,
 `reports/macro-use.md`); our benches on kit cells (`validate`, `reports/validate.md`) and
 each leaf beside its nearest hd cell (`vs-hd`, `reports/vs_hd.md`); the comparison with
-Yosys + ORFS on sky130_fd_sc_hd (`compare`, `reports/compare.md`); the other reports.
+Yosys + ORFS on sky130_fd_sc_hd (`compare`, `reports/compare.md`; its ORFS runs start at
+once, `compare-orfs`, as they need neither the tool nor the cells); the other reports.
 Each of these is also a target of its own.
 
 ## What we promise, and what is still unmet

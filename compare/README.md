@@ -12,7 +12,7 @@ under `build/compare/` (never committed) except `reports/compare.md` and its PNG
 | command | what |
 |---|---|
 | `make -C compare fast` | CI mode: RTL equivalence + a mutant that must fail, ORFS synthesis with the hook (tri-state check and gate-level sim must PASS) and with the stock script (both must FAIL), geometry self-test |
-| `make -C compare -j6` (= `report`) | both ORFS runs (default and `DONT_BUFFER_PORTS=1`), our macro, extraction, sims, geometry, OpenSTA, PNGs, report |
+| `make -C compare -j6` (= `report`) | both ORFS runs (default and `DONT_BUFFER_PORTS=1`), our macro, extraction, sims, geometry, OpenSTA, PNGs, report; the top `make` runs this with its own job count (ngspice through `flow/jobslot`), and starts `make -C compare orfs` at once |
 | `make -C compare WIDTHS="8 16 32" -j6 report` | the same for more widths (two more ORFS runs per width) |
 
 Timings seen here (one session, the machine shared with other engineers' jobs, load average
@@ -44,7 +44,7 @@ Each output file `X` has `X.cmd` beside it with the command that made it; the re
 | `scripts/check_tribuf.py` | fails unless every Y bit has exactly one driver, the Z of an `sky130_fd_sc_hd__ebufn_*`, with a non-constant TE_B. Run on `1_2_yosys.v` and `6_final.v`; `make fast` shows it failing on the stock synthesis |
 | `scripts/normalize_gds.py` | rewrites ORFS's GDS so `rotlay audit` can read it (see caveats) |
 | `scripts/extract.sh`, `scripts/extract.tcl` | Magic: `extract do all; extract all; extresist all; ext2spice` flat, R and C, cthresh/rthresh 0; the capacitors replaced by the C-only extraction's, spread over the resistor network (`flow/rc_conserve.py`: extresist counts coupling twice, see flow/README.md), every net's total checked against the C-only one (`flow/cap_check.py`); checks every port is on the .subckt line |
-| `scripts/sim.py` | ngspice benches: `delay` (event sequence, worst per family) and `energy` (random vectors), at a corner of `tech/sky130/corners.txt` |
+| `scripts/sim.py` | ngspice benches: `delay` (event sequence, worst per family) and `energy` (random vectors), at a corner of `tech/sky130/corners.txt`; each run split into parts that run in parallel (`--part K`) and are merged (`sim.py merge`), see "Parts" below |
 | `scripts/sta.tcl` | OpenSTA on `6_final.v` + `6_final.spef` (OpenRCX) with the kit Liberty of each `delay` corner: worst path per family |
 | `scripts/geom.py` | bounding box, leaf areas, routing length per layer, rule-margin shares, critical areas |
 | `scripts/selftest_geom.py` | geom.py on a layout with closed-form answers |
@@ -72,6 +72,17 @@ Each output file `X` has `X.cmd` beside it with the command that made it; the re
   released. Delay = from the 50 % point of the driver's input ramp (where OpenSTA's path starts)
   to the last 50 % crossing of any Y bit that changes. The worst per family and overall is
   reported, beside OpenSTA's worst path per family on the baseline. OE_N's disable is not timed.
+* **Parts.** Each delay run is split into 3 runs and each energy run into 2, which run in
+  parallel (`sim/parts/<kind>_<corner>.<K>.json`) and are merged into the run's JSON. The
+  sequence is cut only before a step whose previous vector drives the bus (OE_N = 0): the
+  state there is set by the inputs alone, so a part starts from an operating point with
+  those inputs (settled for one period when the cut is not at an `init` step), and every
+  timed event and energy vector follows the same vector as in the whole run. On our
+  macro at tt the merge equals the single run on 14 of 16 events and is 1.3-1.4 ps (0.1 %)
+  off on the first event of a part; the worst per family is the same. Each part pays
+  ngspice's start-up again (parsing and expanding the RC netlist with the kit models: about
+  35 s for our macro on a loaded machine, as long as ~8 tt vectors), hence a few parts, not
+  one per stimulus group (`DELAY_PARTS`, `ENERGY_PARTS` in sim.py; `tests/compare/test_sim_parts.py`).
 * **Energy.** 40 random vectors (seed 1, OE_N = 0), one every 3 ns at tt; energy per vector =
   1.8 V x integral of the DUT supply current over the period. The drivers' energy is reported
   separately; it grows with the DUT's input capacitance.

@@ -30,6 +30,10 @@ Python: scripts that `import klayout.db` must run with **`/usr/bin/python3`**. T
 | `selftest/port_experiment.sh` | the pin/label experiment behind "Pin and label conventions" |
 | `selftest/damage_matrix.sh` | runs every damage through `signoff` and tabulates which check catches it |
 | `../tests/fixtures/*.cdl` | CDL of the self-test cells |
+| `jobslot` | runs a program in a job slot of the make that runs it (GNU make's jobserver); the top Makefile puts wrappers of ngspice, Magic and KLayout that call it first on PATH (`build/slots/`), so `make -jN` runs at most N of them however many pools run at once (tests: `tests/flow/test_jobslot.py`, gate stage `jobslot`) |
+| `step_time` | make's SHELL while `make_times` times a build: appends each recipe line's step, target, start, end and status to a file |
+| `make_times` | a timed fresh-clone `make`: clones the commit, runs `make -jN` there, writes `reports/make-times.md` (every step's start, end, wall time and job time) |
+| `uptodate` | gate stage `make-uptodate`: after the gate, `make -q` of the steps it ran through make finds nothing to do, and a newer input makes one out of date |
 
 ## flow/signoff
 
