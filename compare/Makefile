@@ -23,7 +23,9 @@ export TMPDIR := /tmp
 export ROTLAY_CLOAD_PF ?= 0.010
 ORFS_DIR    = $(B)/w$(1)/$(2)
 ORFS_RES    = $(B)/w$(1)/$(2)/results/sky130hd/rotlay_dp$(1)/base
-ORFS_ARGS   = -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(HERE)/orfs/config.mk \
+# -j1: ORFS's Makefile is not safe in parallel (under -j3: "No rule to make target
+# .../2_1_floorplan.sdc"); its stages run one after another anyway, each on NUM_CORES threads
+ORFS_ARGS   = -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(HERE)/orfs/config.mk \
               ROTLAY_W=$(1) ROTLAY_CMP_DIR=$(HERE) ROTLAY_TOPV=$(B)/w$(1)/top$(1).v \
               NUM_CORES=$(NUM_CORES) DONT_BUFFER_PORTS=$(if $(filter nobuf,$(2)),1,0)
 
