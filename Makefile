@@ -206,13 +206,17 @@ reports/macro-use.md: STEP = macro-use
 reports/macro-use.md: $(MACRO_GDS) lib/$(MACRO).lef $(MACRO_LIBERTY) macro/$(MACRO).v $(CELL_MODELS) \
                       $(shell find macro/use -type f) $(CORNERS_TXT) | $(SLOT_WRAPPERS)
 	@macro/use/run || $(call AGAIN,$@)
-# The baseline's ORFS runs need neither the tool nor the cells: they start at once.
+# The baseline's ORFS runs need neither the tool nor the cells: they start at once, side by
+# side, each in the one job slot make gives it: OpenROAD on one thread (ORFS_CORES).  Measured
+# here: the routed results are identical with 1 and 3 threads, and 3 threads were not faster
+# (w8 default 151 s / 196 s, nobuf 175 s / 173 s on a shared machine), as macro/use/run found.
+ORFS_CORES ?= 1
 compare-orfs: STEP = compare-orfs
 compare-orfs: | $(SLOT_WRAPPERS)
-	@$(MAKE) -s --no-print-directory -C compare orfs NUM_CORES=$(NPROC)
+	@$(MAKE) -s --no-print-directory -C compare orfs NUM_CORES=$(ORFS_CORES)
 compare: STEP = compare
 compare: tool compare-orfs | $(SLOT_WRAPPERS)
-	@$(MAKE) -s --no-print-directory -C compare report NUM_CORES=$(NPROC)
+	@$(MAKE) -s --no-print-directory -C compare report NUM_CORES=$(ORFS_CORES)
 
 xor: reports/xor.md
 reports/xor.md: STEP = xor
