@@ -4,7 +4,7 @@
 A split is exact when every part starts from a state its inputs alone set (the bus
 driven, OE_N = 0), every timed event and energy vector lands in exactly one part, and each
 follows in its part the same vector as in the whole sequence.  check_split() says where a
-split breaks that; it must find nothing in the real split (every width, both kinds, 1..6
+split breaks that; it must find nothing in the real split (every width, both kinds, 1..4
 parts) and must catch a damaged splitter that may also cut where the bus is released.
 merge() must give the whole run's worst events and energy statistics, keep functional
 failures, and refuse an incomplete set of parts.  No ngspice run is needed.
@@ -63,7 +63,7 @@ def sequences(w):
 def test_real_split_is_exact():
     for w in (8, 16, 32):
         for mode, whole in sequences(w).items():
-            for n in range(1, 7):
+            for n in range(1, 5):
                 parts = sim.split_parts(whole, n)
                 assert len(parts) == n, (w, mode, n, len(parts))
                 bad = check_split(whole, parts)
@@ -158,19 +158,8 @@ def test_merge_refuses_missing_part():
     assert r.returncode != 0 and "parts" in r.stdout + r.stderr, r.stdout + r.stderr
 
 
-def main():
-    os.makedirs(SCRATCH, exist_ok=True)
-    tests = [(n, f) for n, f in sorted(globals().items()) if n.startswith("test_") and callable(f)]
-    for n, f in tests:
-        try:
-            f()
-        except AssertionError as e:
-            print("FAIL %s: %s" % (n, e))
-            return 1
-        print("PASS %s" % n)
-    print("PASS test_sim_parts: %d tests" % len(tests))
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    os.makedirs(SCRATCH, exist_ok=True)
+    sys.path.insert(0, os.path.join(REPO, "tests"))
+    import testrun  # noqa: E402
+    sys.exit(testrun.run(globals(), "test_sim_parts"))

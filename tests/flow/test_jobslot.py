@@ -13,7 +13,6 @@ import os
 import shutil
 import subprocess
 import sys
-import time
 
 REPO = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 JOBSLOT = os.path.join(REPO, "flow", "jobslot")
@@ -152,20 +151,8 @@ def test_damaged_copy_is_caught():
     assert problems and most > 2, "a jobslot that does not wait passed the bound check (%d at once)" % most
 
 
-def main():
-    os.makedirs(SCRATCH, exist_ok=True)
-    tests = [(n, f) for n, f in sorted(globals().items()) if n.startswith("test_") and callable(f)]
-    t0 = time.time()
-    for n, f in tests:
-        try:
-            f()
-        except AssertionError as e:
-            print("FAIL %s: %s" % (n, e))
-            return 1
-        print("PASS %s" % n)
-    print("PASS test_jobslot: %d tests (%.1f s)" % (len(tests), time.time() - t0))
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    os.makedirs(SCRATCH, exist_ok=True)
+    sys.path.insert(0, os.path.join(REPO, "tests"))
+    import testrun  # noqa: E402
+    sys.exit(testrun.run(globals(), "test_jobslot"))
