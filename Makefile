@@ -138,9 +138,10 @@ $(LIBERTY) &: $(GDS) $(CELL_MODELS) $(CELL_CDL) $(CHAR_TOOLS) | $(SLOT_WRAPPERS)
 	@touch $(LIBERTY)
 
 # Our benches on kit cells against the kit's own Liberty; each leaf beside its nearest hd cell.
+# (validate needs no tool; it waits for it so that the compiler has the slots first)
 validate: reports/validate.md
 reports/validate.md: STEP = validate
-reports/validate.md: $(CHAR_TOOLS) | $(SLOT_WRAPPERS)
+reports/validate.md: $(CHAR_TOOLS) | $(SLOT_WRAPPERS) $(ROTLAY)
 	@$(MAKE) -s --no-print-directory -C char validate JOBS=$(NPROC) || $(call AGAIN,$@)
 	@touch $@
 vs-hd: reports/vs_hd.md
