@@ -42,8 +42,7 @@ Parts (one long run split into independent runs, merged exactly):
   (events, per-vector energies, functional failures) and takes the worst per family and
   the mean/min/max over all vectors from them.  A delay run is cut into DELAY_PARTS runs, an
   energy run into ENERGY_PARTS, the longest as short as possible; each part pays ngspice's
-  start-up again (on the macro's RC netlist about as long as 8 tt delay vectors), so a
-  few parts, not one per stimulus group.
+  start-up again (see DELAY_PARTS), so a few parts, not one per stimulus group.
 """
 import argparse
 import itertools
@@ -199,8 +198,14 @@ def split_parts(steps, nparts):
     return best[1]
 
 
-# how many runs a delay / energy run is split into (compare/Makefile runs them in parallel)
-DELAY_PARTS = 3
+# How many runs a delay / energy run is split into (compare/Makefile runs them in parallel).
+# Each part pays ngspice's start-up again: reading the models, expanding the kit's device
+# subckt (5330 lines, 48 binned models) for every transistor, parsing, the operating point.
+# Measured on a loaded machine: ours (530 devices) about 35 s of a 157 s tt delay run; the
+# default baseline (1641 devices) about 260 s (expansion 117 s, parsing 41 s, an operating
+# point that needs source stepping 88 s) of a 9-step part of 380-570 s.  Two parts halve the
+# longest runs for one start-up more; three cost 2x the start-up for a third.
+DELAY_PARTS = 2
 ENERGY_PARTS = 2
 
 

@@ -72,17 +72,20 @@ Each output file `X` has `X.cmd` beside it with the command that made it; the re
   released. Delay = from the 50 % point of the driver's input ramp (where OpenSTA's path starts)
   to the last 50 % crossing of any Y bit that changes. The worst per family and overall is
   reported, beside OpenSTA's worst path per family on the baseline. OE_N's disable is not timed.
-* **Parts.** Each delay run is split into 3 runs and each energy run into 2, which run in
+* **Parts.** Each delay run and each energy run is split into 2 runs, which run in
   parallel (`sim/parts/<kind>_<corner>.<K>.json`) and are merged into the run's JSON. The
   sequence is cut only before a step whose previous vector drives the bus (OE_N = 0): the
   state there is set by the inputs alone, so a part starts from an operating point with
   those inputs (settled for one period when the cut is not at an `init` step), and every
   timed event and energy vector follows the same vector as in the whole run. On our
-  macro at tt the merge equals the single run on 14 of 16 events and is 1.3-1.4 ps (0.1 %)
-  off on the first event of a part; the worst per family is the same. Each part pays
-  ngspice's start-up again (parsing and expanding the RC netlist with the kit models: about
-  35 s for our macro on a loaded machine, as long as ~8 tt vectors), hence a few parts, not
-  one per stimulus group (`DELAY_PARTS`, `ENERGY_PARTS` in sim.py; `tests/compare/test_sim_parts.py`).
+  macro at tt a 3-part merge equals the single run on 14 of 16 events and is 1.3-1.4 ps
+  (0.1 %) off on the first event of a part; the worst per family is the same. Each part pays
+  ngspice's start-up again: reading the models, expanding the kit's device subckt (5330
+  lines, 48 binned models) for every transistor, parsing, and the operating point; on a
+  loaded machine about 35 s for our macro (530 devices) and about 260 s for the default
+  baseline (1641 devices, an operating point that needs source stepping), 40-60 % of a part.
+  Hence two parts, not one per stimulus group (`DELAY_PARTS`, `ENERGY_PARTS` in sim.py;
+  `tests/compare/test_sim_parts.py`).
 * **Energy.** 40 random vectors (seed 1, OE_N = 0), one every 3 ns at tt; energy per vector =
   1.8 V x integral of the DUT supply current over the period. The drivers' energy is reported
   separately; it grows with the DUT's input capacitance.
