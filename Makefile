@@ -10,6 +10,11 @@ STICKS := $(sort $(wildcard cells/*/*.stick))
 CELLS := $(basename $(notdir $(STICKS)))
 TAP := cells/tap/rotlay_sc__tap_1.stick
 GDS := $(CELLS:%=$(BUILD)/cells/%.gds)
+# The dense library: every stick again, drawn by its row template (tech/sky130/stdcell_sd.txt)
+# on the minimum rules; a stick states the sizes it takes there (docs/stick-format.md).
+SD := rotlay_sd
+SD_CELLS := $(CELLS:rotlay_sc__%=$(SD)__%)
+SD_GDS := $(SD_CELLS:%=$(BUILD)/cells/%.gds)
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt
 MACRO := rotlay_dp8
 KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
@@ -37,10 +42,13 @@ $(ROTLAY): $(SOURCES)
 	@grep -E 'warning' $(BUILD)/build.log || true
 
 # One cell per job; each GDS also holds the tap, for the tap-row and array checks.
-cells: $(GDS)
+cells: $(GDS) $(SD_GDS)
 $(BUILD)/cells/%.gds: $$(wildcard cells/*/%.stick) $(ROTLAY) $(TECH) $(TAP)
 	@mkdir -p $(BUILD)/cells reports/cuts
 	@$(ROTLAY) cell $< --with $(TAP) --out $(BUILD)/cells --reports reports/cuts
+$(BUILD)/cells/$(SD)__%.gds: $$(wildcard cells/*/rotlay_sc__%.stick) $(ROTLAY) $(TECH) $(TAP)
+	@mkdir -p $(BUILD)/cells reports/cuts
+	@$(ROTLAY) cell $< --library $(SD) --rules min --with $(TAP) --out $(BUILD)/cells --reports reports/cuts
 
 # The library abstract (committed; `make test` checks it equals a fresh one).
 lef: tool

@@ -119,7 +119,7 @@ const CellLayout& MacroBuilder::leaf(const std::string& cell) {
   std::string function = cell.substr(11, cell.rfind('_') - 11);
   std::string stickPath = cellsDir_ + "/" + function + "/" + cell + ".stick";
   if (!fs::exists(stickPath)) throw LayoutError("no stick file " + stickPath + " for leaf " + cell);
-  StickCell stick = parseStick(stickPath, P_.deviceWidthMin);
+  StickCell stick = parseStick(stickPath, stickLibraryOf(tech_));
   if (stick.name != cell)
     throw LayoutError("stick file " + stickPath + " describes cell " + stick.name + ", not " + cell);
   LeafReport rep;

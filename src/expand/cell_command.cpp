@@ -3,6 +3,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <optional>
 #include <sstream>
 
 #include "common/args.hpp"
@@ -28,7 +29,7 @@ struct Generated {
 
 Generated generate(const std::string& path, const Tech& tech) {
   Generated g;
-  g.stick = parseStick(path, tech.cell.deviceWidthMin);
+  g.stick = parseStick(path, stickLibraryOf(tech));
   try {
     if (g.stick.cls == CellClass::Core) g.cell = generateLeaf(g.stick, tech, g.report);
     else g.cell = generatePhysical(g.stick, tech, g.report);
@@ -44,7 +45,7 @@ Generated generate(const std::string& path, const Tech& tech) {
   }
   const char* cls[] = {"CORE", "CORE WELLTAP", "ENDCAP PRE", "CORE SPACER"};
   g.cell.properties["LEFclass"] = cls[static_cast<int>(g.stick.cls)];
-  g.cell.properties["LEFsite"] = "rotlay_site";
+  g.cell.properties["LEFsite"] = tech.cell.site;
   return g;
 }
 
@@ -62,16 +63,20 @@ std::string cutReport(const Generated& g) {
 
 }  // namespace
 
-
 int cellCommand(const std::vector<std::string>& args) {
   std::vector<std::string> sticks, withs;
   std::vector<int> stickArg;
-  std::string techDir = "tech/sky130", out = "build/cells", reports = "reports/cuts", lef;
-  RuleMode mode = RuleMode::Relaxed;
+  std::string techDir = "tech/sky130", out = "build/cells", reports = "reports/cuts", lef, library;
+  std::optional<RuleMode> mode;
+  int libraryArg = 0;
   Args a(args);
   while (!a.done()) {
     const std::string& w = a.next();
     if (w == "--rules") mode = a.choice({"min", "relaxed"}) == "min" ? RuleMode::Min : RuleMode::Relaxed;
+    else if (w == "--library") {
+      library = a.value();
+      libraryArg = a.position();
+    }
     else if (w == "--tech") techDir = a.value();
     else if (w == "--out") checkFolderOption(a, out = a.value());
     else if (w == "--reports") {
@@ -87,7 +92,7 @@ int cellCommand(const std::vector<std::string>& args) {
     }
   }
   if (sticks.empty()) throw InputError(kCommandLine, 1, "rotlay cell: no stick files given");
-  Tech tech = Tech::load(techDir, mode);
+  Tech tech = Tech::forCommandLine(techDir, mode, library, libraryArg);
 
   // Generate everything before writing anything: a failure leaves no output behind.
   std::vector<Generated> cells, support;
@@ -106,6 +111,8 @@ int cellCommand(const std::vector<std::string>& args) {
     std::vector<CellLayout> all;
     for (const auto& g : cells) all.push_back(g.cell);
     LefOptions opt;
+    opt.site = tech.cell.site;
+    opt.writeSite = !tech.cell.siteIsKit;
     opt.siteWidth = tech.cell.siteWidth;
     opt.siteHeight = tech.cell.rowHeight();
     batch.add(lef, lefText(all, opt));
@@ -116,7 +123,7 @@ int cellCommand(const std::vector<std::string>& args) {
   std::ostringstream log;
   for (const auto& g : cells) {
     Library lib;
-    lib.name = "rotlay_sc";
+    lib.name = tech.cell.library;
     for (const auto& s : support)
       if (s.cell.name != g.cell.name) lib.cells.push_back(s.cell);
     lib.cells.push_back(g.cell);
@@ -145,17 +152,24 @@ int cellCommand(const std::vector<std::string>& args) {
 }
 
 int rulesCommand(const std::vector<std::string>& args) {
-  std::string techDir = "tech/sky130";
-  RuleMode mode = RuleMode::Relaxed;
+  std::string techDir = "tech/sky130", library;
+  std::optional<RuleMode> mode;
+  int libraryArg = 0;
   Args a(args);
   while (!a.done()) {
     const std::string& w = a.next();
     if (w == "--tech") techDir = a.value();
     else if (w == "--rules") mode = a.choice({"min", "relaxed"}) == "min" ? RuleMode::Min : RuleMode::Relaxed;
+    else if (w == "--library") {
+      library = a.value();
+      libraryArg = a.position();
+    }
     else a.unknown();
   }
-  Tech tech = Tech::load(techDir, mode);
+  Tech tech = Tech::forCommandLine(techDir, mode, library, libraryArg);
   RowTemplate t = RowTemplate::compute(tech);
+  std::cout << "library " << tech.cell.library << " (" << tech.cell.path << "), "
+            << (tech.rules.mode() == RuleMode::Min ? "min" : "relaxed") << " rules\n";
   std::cout << tech.rules.all().size() << " rules, " << tech.rules.twoCuts().size() << " two-cut landings, "
             << tech.layers.all().size() << " layers\n";
   for (const auto& d : t.derivation) std::cout << d << "\n";

@@ -1,6 +1,7 @@
 #include "expand/leaf.hpp"
 
 #include <algorithm>
+#include <chrono>
 #include <cstdlib>
 #include <functional>
 #include <iostream>
@@ -58,6 +59,7 @@ struct Column {
   int padRow = -1;             // unsplit: the pad row (or the lower row of a two-cut pad)
   bool twoCutPad = false;
   bool joinsLeft = false;      // same gate net as the column one site to the left: one poly bar
+  Coord padOffset = 0;         // x of the pad's licons from the gate (pads of neighbours on one row)
 };
 
 // A shape placed before routing, which the router must connect to or keep clear of.
@@ -84,7 +86,7 @@ class LeafBuilder {
 
   // phase: which gate row the first pad takes; spread: extra half-tracks of routing
   // room at every diffusion break (a column of free li1 between the strips' ends).
-  Attempt build(int phase, int spread, int uniform);
+  Attempt build(int phase, int spread, int uniform, int splitRoom);
 
  private:
   const StickCell& stick_;
@@ -95,6 +97,9 @@ class LeafBuilder {
 
   std::vector<Fet> nFets_, pFets_;
   euler::Solution order_;
+  bool solved_ = false;                    // the order, found once for every attempt
+  euler::Solution solvedOrder_;
+  std::vector<std::string> solvedNotes_;
   std::vector<Column> columns_;
   std::vector<SideDevice> nDevs_, pDevs_;
   std::vector<Node> nodes_;
@@ -106,15 +111,19 @@ class LeafBuilder {
   CellLayout cell_;
   LeafReport report_;
   std::vector<Fixed> fixed_;
+  std::vector<Box> offBandLicons_;   // gate licons on rows above the band (psdm notches, npc patches)
 
   Coord x(int h) const { return P_.colX(h); }
   Coord y(int row) const { return P_.rowY(row); }
 
   void order();
-  void placeColumns(int spread, int uniform);
+  void placeColumns(int spread, int uniform, int splitRoom);
   void buildNodes(char side);
   void drawDiffusion(char side);
   void drawContacts();
+  void assignPadRows(int phase);
+  bool rowFits(const Column& c, int track) const;
+  void offsetPads();
   void drawGates();
   void drawTemplate(bool hasGateContacts);
   bool route(std::string& failure);
@@ -140,32 +149,40 @@ void LeafBuilder::order() {
   pr.pairs = stick_.pairs;
   // The solver's optimum; a stick file may choose another order of the same breaks
   // and columns (e.g. one that routes), which must cover the devices as written.
-  euler::Solution optimum = euler::solve(pr);
-  std::string best = euler::formatOrder(optimum);
-  if (stick_.order.empty()) {
-    if (optimum.columns.size() > 1)
-      throw InputError(stick_.file, stick_.cellLine, "no order line: the Euler solver gives 'order " + best + "' (" +
-                                           std::to_string(optimum.nBreaks) + " n and " +
-                                           std::to_string(optimum.pBreaks) + " p breaks); record it in the stick file");
-    order_ = optimum;
-  } else if (stick_.order == best) {
-    order_ = optimum;
-  } else {
-    try {
-      order_ = euler::solveFixedOrder(pr, stick_.order);
-    } catch (const std::invalid_argument& e) {
-      throw InputError(stick_.file, stick_.orderLine, e.what());
+  // Solved once: every attempt at a layout uses the same order.
+  if (!solved_) {
+    solvedNotes_.clear();
+    euler::Solution optimum = euler::solve(pr);
+    std::string best = euler::formatOrder(optimum);
+    if (stick_.order.empty()) {
+      if (optimum.columns.size() > 1)
+        throw InputError(stick_.file, stick_.cellLine, "no order line: the Euler solver gives 'order " + best + "' (" +
+                                             std::to_string(optimum.nBreaks) + " n and " +
+                                             std::to_string(optimum.pBreaks) + " p breaks); record it in the stick file");
+      order_ = optimum;
+    } else if (stick_.order == best) {
+      order_ = optimum;
+    } else {
+      try {
+        order_ = euler::solveFixedOrder(pr, stick_.order);
+      } catch (const std::invalid_argument& e) {
+        throw InputError(stick_.file, stick_.orderLine, e.what());
+      }
+      if (order_.nBreaks + order_.pBreaks != optimum.nBreaks + optimum.pBreaks ||
+          order_.columns.size() > optimum.columns.size())
+        throw InputError(stick_.file, stick_.orderLine,
+                         "order '" + stick_.order + "' has " + std::to_string(order_.nBreaks + order_.pBreaks) +
+                             " breaks in " + std::to_string(order_.columns.size()) +
+                             " columns; the Euler solver's optimum is " +
+                             std::to_string(optimum.nBreaks + optimum.pBreaks) + " in " +
+                             std::to_string(optimum.columns.size()) + " ('" + best + "')");
+      solvedNotes_.push_back("designer's order, as good as the solver's '" + best + "'");
     }
-    if (order_.nBreaks + order_.pBreaks != optimum.nBreaks + optimum.pBreaks ||
-        order_.columns.size() > optimum.columns.size())
-      throw InputError(stick_.file, stick_.orderLine,
-                       "order '" + stick_.order + "' has " + std::to_string(order_.nBreaks + order_.pBreaks) +
-                           " breaks in " + std::to_string(order_.columns.size()) +
-                           " columns; the Euler solver's optimum is " +
-                           std::to_string(optimum.nBreaks + optimum.pBreaks) + " in " +
-                           std::to_string(optimum.columns.size()) + " ('" + best + "')");
-    report_.notes.push_back("designer's order, as good as the solver's '" + best + "'");
+    solvedOrder_ = order_;
+    solved_ = true;
   }
+  order_ = solvedOrder_;
+  for (const auto& n : solvedNotes_) report_.notes.push_back(n);
   std::string got = euler::formatOrder(order_);
   report_.order = got;
   report_.nBreaks = order_.nBreaks;
@@ -214,13 +231,13 @@ void LeafBuilder::order() {
 // diffusion breaks (diff.spacing between the two strip ends), where widths change
 // within a strip (diff.extension.poly on the wider device), and beside a split column
 // (its two pads leave no row for a neighbour's pad).
-void LeafBuilder::placeColumns(int spread, int uniform) {
+void LeafBuilder::placeColumns(int spread, int uniform, int splitRoom) {
   int firstContact = static_cast<int>(tpl_.firstContactX / P_.columnPitch);
   std::map<char, int> lastCol;   // side -> column index of the previous device on that side
   for (size_t i = 0; i < columns_.size(); ++i) {
     Column& c = columns_[i];
     int h = i == 0 ? firstContact + 1 : columns_[i - 1].gateH + 2 + uniform;
-    if (i > 0 && (c.split || columns_[i - 1].split)) h = std::max(h, columns_[i - 1].gateH + 4);
+    if (i > 0 && (c.split || columns_[i - 1].split)) h = std::max(h, columns_[i - 1].gateH + 4 + splitRoom);
     for (char side : {'n', 'p'}) {
       int idx = side == 'n' ? c.n : c.p;
       if (idx < 0) continue;
@@ -332,19 +349,58 @@ void LeafBuilder::drawDiffusion(char side) {
 void LeafBuilder::drawContacts() {
   Coord cut = R_("licon.width"), space = R_("licon.spacing"), enc = R_("diff.enclosure.licon");
   Coord liEnd = R_("li1.enclosure.licon.end");
+  // li1 of the gate pads in the band (with the track cell each reaches): the strips'
+  // contacts keep li1.spacing to it
+  Coord gateLiLow = tpl_.height, gateLiHigh = 0;
+  for (const auto& g : tpl_.rows) {
+    if (!g.inBand) continue;
+    Coord t = y(g.track), liHalf = R_("li1.width") / 2;
+    gateLiLow = std::min({gateLiLow, g.y - tpl_.gateLiHalfY, t - liHalf});
+    gateLiHigh = std::max({gateLiHigh, g.y + tpl_.gateLiHalfY, t + liHalf});
+  }
   for (auto& nd : nodes_) {
     if (!nd.contacted) continue;
     int k = RuleTable::cutsThatFit(nd.contactW, cut, space, enc);
     if (k < 1) throw LayoutError("no room for a contact on net " + nd.net);
-    Coord stack = k * cut + (k - 1) * space;
     Coord base = nd.side == 'n' ? tpl_.nDiffBottom : tpl_.pDiffTop - nd.contactW;
-    Coord y0 = base + snapDown((nd.contactW - stack) / 2, kManufacturingGrid);
+    // The stack is centred on the strip, but its li1 keeps li1.spacing to the rail of
+    // the other supply next to the strip (a contact of the rail's own net joins it) and
+    // to the gate pads' li1: the stack moves away from the rail as far as the diffusion
+    // encloses it; where the li1's end enclosure (li.5) then does not fit above and
+    // below the cuts, it goes to the sides; else the stack loses a cut.
+    Coord y0 = 0, stack = 0;
+    bool sideEnclosure = false;
+    const bool ownRail = nd.net == (nd.side == 'n' ? "VGND" : "VPWR");
+    const Coord railLine = P_.railLi1Width / 2 + R_("li1.spacing");
+    bool found = false;
+    for (; k >= 1 && !found; --k) {
+      stack = k * cut + (k - 1) * space;
+      Coord centred = base + snapDown((nd.contactW - stack) / 2, kManufacturingGrid);
+      for (bool side : {false, true}) {
+        Coord end = side ? 0 : liEnd, y = centred;
+        if (!ownRail) {
+          if (nd.side == 'n') y = std::max(y, railLine + end);
+          else y = std::min(y + stack, tpl_.height - railLine - end) - stack;
+        }
+        bool gateClear = nd.side == 'n' ? y + stack + end <= gateLiLow - R_("li1.spacing")
+                                        : y - end >= gateLiHigh + R_("li1.spacing");
+        if (gateClear && y >= base + enc && y + stack <= base + nd.contactW - enc) {
+          y0 = y;
+          sideEnclosure = side;
+          found = true;
+          break;
+        }
+      }
+      if (found) break;
+    }
+    if (!found) throw LayoutError("no room for a contact on net " + nd.net + " clear of the rail and the gate pads");
     Coord xc = x(nd.contactH);
     for (int i = 0; i < k; ++i) {
       Coord cy = y0 + i * (cut + space);
       cell_.add("licon1", Box(xc - cut / 2, cy, xc + cut / 2, cy + cut), nd.net);
     }
-    Box li(xc - cut / 2, y0 - liEnd, xc + cut / 2, y0 + stack + liEnd);
+    Box li = sideEnclosure ? Box(xc - cut / 2 - liEnd, y0, xc + cut / 2 + liEnd, y0 + stack)
+                           : Box(xc - cut / 2, y0 - liEnd, xc + cut / 2, y0 + stack + liEnd);
     if (nd.net == "VGND") {
       if (nd.side != 'n') throw LayoutError("VGND on a p diffusion is not supported (net " + nd.net + ")");
       li = li.united(Box(li.x0, 0, li.x1, li.y1));
@@ -363,25 +419,152 @@ void LeafBuilder::drawContacts() {
   }
 }
 
+// Whether column c may have a pad on the gate row of `track`: its strips must end where
+// a licon there leaves them room (every row, for rows between the full strips).
+bool LeafBuilder::rowFits(const Column& c, int track) const {
+  const GateRow& g = tpl_.row(track);
+  if (c.n >= 0 && tpl_.nDiffBottom + nDevs_[c.n].w > g.nTopMax) return false;
+  if (c.p >= 0 && tpl_.pDiffTop - pDevs_[c.p].w < g.pBottomMin) return false;
+  // Neither may a wider strip of a neighbouring column (or a strip starting beside a
+  // column without a device of its own) come within licon.14 / licon.9 + psd.5a of the
+  // pad, which may sit off its gate by what still covers the gate line.
+  const Coord xg = x(c.gateH);
+  const Coord reach = tpl_.liconHalf + tpl_.gatePadHalfX - R_("poly.width") / 2 +
+                      std::max(R_("licon.poly.spacing.ndiff"), R_("licon.poly.spacing.pdiff"));
+  auto clear = [&](const std::vector<SideDevice>& devs, bool tooWide(const RowTemplate&, const GateRow&, Coord)) {
+    for (const auto& d : devs) {
+      if (!tooWide(tpl_, g, d.w)) continue;
+      Coord h = columns_[d.column].gateH;
+      Coord x0 = x(h - 1) - tpl_.diffEndExtension, x1 = x(h + 1) + tpl_.diffEndExtension;
+      if (x0 < xg + reach && x1 > xg - reach) return false;
+    }
+    return true;
+  };
+  return clear(nDevs_, [](const RowTemplate& t, const GateRow& r, Coord w) { return t.nDiffBottom + w > r.nTopMax; }) &&
+         clear(pDevs_, [](const RowTemplate& t, const GateRow& r, Coord w) { return t.pDiffTop - w < r.pBottomMin; });
+}
+
+// Pad rows: neighbouring gates (two half-tracks apart) alternate rows; neighbouring
+// gates of one net share a poly bar on one row (a multi-cut gate contact); a gate with
+// no neighbouring pad gets two cuts. A row a column's strips leave no room for is not
+// taken (the other row is, and the pads of neighbours on one row move apart).
+void LeafBuilder::assignPadRows(int phase) {
+  auto gateNet = [](const Column& c) { return c.n >= 0 ? c.nGate : c.pGate; };
+  const int low = tpl_.gateRows[0], high = tpl_.gateRows[1];
+  for (size_t i = 0; i < columns_.size(); ++i) {
+    Column& c = columns_[i];
+    if (c.split) {
+      if (!rowFits(c, low) || !rowFits(c, high))
+        throw LayoutError("column " + c.label + " (n gate " + c.nGate + ", p gate " + c.pGate +
+                          ") needs both gate rows: its devices are too wide for the upper row (p W <= " +
+                          formatMicrons(tpl_.pDiffTop - tpl_.row(high).pBottomMin) + " um there)");
+      continue;
+    }
+    const Column* left = i > 0 && columns_[i - 1].gateH + 2 >= c.gateH ? &columns_[i - 1] : nullptr;
+    const Column* right = i + 1 < columns_.size() && c.gateH + 2 >= columns_[i + 1].gateH ? &columns_[i + 1] : nullptr;
+    c.joinsLeft = left && !left->split && gateNet(*left) == gateNet(c) && rowFits(c, left->padRow);
+    if (c.joinsLeft) c.padRow = left->padRow;
+    else if (left) c.padRow = left->padRow == low ? high : low;
+    else c.padRow = tpl_.gateRows[phase % 2];
+    if (!rowFits(c, c.padRow)) c.padRow = c.padRow == low ? high : low;
+    if (!rowFits(c, c.padRow)) throw LayoutError("column " + c.label + ": no gate row leaves room for its devices");
+    c.twoCutPad = !left && !right && c.padRow == low;
+  }
+}
+
+// Pads of neighbouring gates on one row (where a row did not fit one of them) would be
+// closer than poly.2 (or li.3 between their li1): their licons move apart along x, each
+// no further from its gate than keeps poly.2 to the next gate line.
+void LeafBuilder::offsetPads() {
+  const Coord need = std::max(2 * tpl_.gatePadHalfX + R_("poly.spacing"), 2 * tpl_.gateLiHalfX + R_("li1.spacing"));
+  const Coord lineRoom = R_("poly.width") / 2 + R_("poly.spacing") + tpl_.gatePadHalfX;
+  struct Group {
+    size_t first, last;   // column indices of one pad (a poly bar over joined gates)
+    int row;
+    Coord x0, x1, lo, hi, off = 0;
+  };
+  std::vector<Group> groups;
+  for (size_t i = 0; i < columns_.size(); ++i) {
+    const Column& c = columns_[i];
+    if (c.split || c.joinsLeft) continue;
+    Group g{i, i, c.padRow, x(c.gateH), x(c.gateH), 0, 0};
+    while (g.last + 1 < columns_.size() && columns_[g.last + 1].joinsLeft) ++g.last;
+    g.x1 = x(columns_[g.last].gateH);
+    // room to the gate lines beside the pad (every column has poly across the gate rows;
+    // at the cell's ends, as if a gate stood a site away)
+    const Coord site = 2 * P_.columnPitch;
+    g.lo = (g.first > 0 ? x(columns_[g.first - 1].gateH) : g.x0 - site) + lineRoom - g.x0;
+    g.hi = (g.last + 1 < columns_.size() ? x(columns_[g.last + 1].gateH) : g.x1 + site) - lineRoom - g.x1;
+    // and the pad keeps covering its own gate lines
+    const Coord own = tpl_.gatePadHalfX - R_("poly.width") / 2;
+    g.lo = std::max(std::min<Coord>(g.lo, 0), -own);
+    g.hi = std::min(std::max<Coord>(g.hi, 0), own);
+    groups.push_back(g);
+  }
+  // Neighbours on one row closer than `need` form a chain; each chain takes the midpoint
+  // of its leftmost and rightmost offsets that keep every pair apart and every pad in
+  // its room (a pad alone stays on its gate).
+  auto gap = [&](const Group& a, const Group& b) { return b.x0 - a.x1; };
+  auto chained = [&](size_t k) {
+    return k > 0 && groups[k - 1].row == groups[k].row && gap(groups[k - 1], groups[k]) < need &&
+           groups[k - 1].last + 1 == groups[k].first;
+  };
+  const size_t n = groups.size();
+  std::vector<Coord> left(n), right(n);
+  for (size_t k = 0; k < n; ++k)
+    left[k] = chained(k) ? std::max(groups[k].lo, left[k - 1] + need - gap(groups[k - 1], groups[k])) : groups[k].lo;
+  for (size_t k = n; k-- > 0;)
+    right[k] = k + 1 < n && chained(k + 1) ? std::min(groups[k].hi, right[k + 1] - (need - gap(groups[k], groups[k + 1])))
+                                           : groups[k].hi;
+  for (size_t k = 0; k < n; ++k) {
+    Group& g = groups[k];
+    bool alone = !chained(k) && !(k + 1 < n && chained(k + 1));
+    if (left[k] > right[k])
+      throw LayoutError("gate pads of neighbouring columns " + columns_[g.first].label + " on row " +
+                        std::to_string(g.row) + " cannot move far enough apart");
+    g.off = alone ? 0 : snapDown((left[k] + right[k]) / 2, kManufacturingGrid);
+    if (std::getenv("ROTLAY_DEBUG_PADS"))
+      std::cerr << "pad group " << columns_[g.first].label << " cols " << g.first << ".." << g.last << " row " << g.row
+                << " x " << g.x0 << ".." << g.x1 << " lo " << g.lo << " hi " << g.hi << " L " << left[k] << " R "
+                << right[k] << " off " << g.off << "\n";
+    for (size_t i = g.first; i <= g.last; ++i) columns_[i].padOffset = g.off;
+  }
+}
+
 void LeafBuilder::drawGates() {
   const Coord ext = R_("poly.extension.diff");
   const Coord half = R_("poly.width") / 2;
   const int rowLow = tpl_.gateRows[0], rowHigh = tpl_.gateRows[1];
-  Coord cut = R_("licon.width");
+  Coord cut = R_("licon.width"), cutPitch = R_("licon.width") + R_("licon.spacing");
+  const Coord liHalf = R_("li1.width") / 2;
   // A gate contact: one or more pads on one row (a group of neighbouring gates of
-  // one net joined by a poly bar), or a two-row pad on a lone gate.
-  auto contact = [&](const std::vector<Coord>& xs, int row, int rows, const std::string& net) {
-    Coord yLow = y(row), yHigh = y(row + rows - 1);
-    Coord x0 = xs.front(), x1 = xs.back();
-    cell_.add("poly", Box(x0 - tpl_.gatePadHalfX, yLow - tpl_.gatePadHalfY, x1 + tpl_.gatePadHalfX,
+  // one net joined by a poly bar), or two cuts on a lone gate (on two tracks, or side
+  // by side where the row is off the tracks). Its li1 reaches the row's track.
+  auto contact = [&](const std::vector<Coord>& xs, Coord off, int row, bool twoCuts, const std::string& net) {
+    const GateRow& g = tpl_.row(row);
+    bool stacked = twoCuts && tpl_.twoCutPadStacked, side = twoCuts && !stacked;
+    Coord yLow = g.y, yHigh = stacked ? y(row + 1) : g.y;
+    Coord x0 = xs.front() + off, x1 = xs.back() + off;
+    Coord spread = side ? cutPitch / 2 : 0;   // side by side: the two cuts around the gate
+    cell_.add("poly", Box(x0 - spread - tpl_.gatePadHalfX, yLow - tpl_.gatePadHalfY, x1 + spread + tpl_.gatePadHalfX,
                           yHigh + tpl_.gatePadHalfY), net);
+    std::vector<Box> cuts;
     for (Coord xg : xs)
-      for (int i = 0; i < rows; ++i) cell_.add("licon1", boxAround({xg, y(row + i)}, cut / 2, cut / 2), net);
-    fixed_.push_back({"li1", Box(x0 - tpl_.gateLiHalfX, yLow - tpl_.gateLiHalfY, x1 + tpl_.gateLiHalfX,
-                                 yHigh + tpl_.gateLiHalfY), net});
-    int cuts = static_cast<int>(xs.size()) * rows;
-    CutNode cn{net, "licon1 poly", {(x0 + x1) / 2, (yLow + yHigh) / 2}, cuts, ""};
-    if (cuts == 1) cn.why = "gate pad between neighbouring gates (poly.2)";
+      for (Coord xc : side ? std::vector<Coord>{xg + off - spread, xg + off + spread} : std::vector<Coord>{xg + off})
+        for (Coord yc : stacked ? std::vector<Coord>{yLow, yHigh} : std::vector<Coord>{yLow}) {
+          cuts.push_back(boxAround({xc, yc}, cut / 2, cut / 2));
+          cell_.add("licon1", cuts.back(), net);
+          if (!g.inBand) offBandLicons_.push_back(cuts.back());
+        }
+    Box li(x0 - spread - tpl_.gateLiHalfX, yLow - tpl_.gateLiHalfY, x1 + spread + tpl_.gateLiHalfX,
+           yHigh + tpl_.gateLiHalfY);
+    Coord trackY = y(row);
+    if (trackY != yLow)   // off its track: the pad reaches the track cell of every gate
+      li = li.united(Box(xs.front() - liHalf, trackY - liHalf, xs.back() + liHalf, trackY + liHalf));
+    fixed_.push_back({"li1", li, net});
+    int n = static_cast<int>(cuts.size());
+    CutNode cn{net, "licon1 poly", {(x0 + x1) / 2, (yLow + yHigh) / 2}, n, ""};
+    if (n == 1) cn.why = "gate pad between neighbouring gates (poly.2)";
     report_.cutNodes.push_back(cn);
     return std::make_pair(yLow - tpl_.gatePadHalfY, yHigh + tpl_.gatePadHalfY);
   };
@@ -392,19 +575,20 @@ void LeafBuilder::drawGates() {
     const SideDevice* pd = c.p >= 0 ? &pDevs_[c.p] : nullptr;
     Coord nBottom = tpl_.nDiffBottom - ext, pTop = tpl_.pDiffTop + ext;
     if (c.split) {
-      auto np = contact({xg}, rowLow, 1, c.nGate);
-      auto pp = contact({xg}, rowHigh, 1, c.pGate);
+      auto np = contact({xg}, 0, rowLow, false, c.nGate);
+      auto pp = contact({xg}, 0, rowHigh, false, c.pGate);
       cell_.add("poly", Box(xg - half, nBottom, xg + half, np.second), c.nGate);
       cell_.add("poly", Box(xg - half, pp.first, xg + half, pTop), c.pGate);
       continue;
     }
     const std::string& net = nd ? c.nGate : c.pGate;
-    Coord padLow = y(c.padRow) - tpl_.gatePadHalfY;
-    Coord padHigh = y(c.padRow + (c.twoCutPad ? 1 : 0)) + tpl_.gatePadHalfY;
+    const GateRow& g = tpl_.row(c.padRow);
+    Coord padLow = g.y - tpl_.gatePadHalfY;
+    Coord padHigh = (c.twoCutPad && tpl_.twoCutPadStacked ? y(c.padRow + 1) : g.y) + tpl_.gatePadHalfY;
     if (!c.joinsLeft) {
       std::vector<Coord> xs{xg};
       for (size_t j = i + 1; j < columns_.size() && columns_[j].joinsLeft; ++j) xs.push_back(x(columns_[j].gateH));
-      contact(xs, c.padRow, c.twoCutPad ? 2 : 1, net);
+      contact(xs, c.padOffset, c.padRow, c.twoCutPad, net);
     }
     Coord y0 = nd ? nBottom : padLow;
     Coord y1 = pd ? pTop : padHigh;
@@ -436,8 +620,40 @@ void LeafBuilder::drawTemplate(bool hasGateContacts) {
   const Coord band = tpl_.implantEdgeBand;
   cell_.add("hvtp", Box(0, tpl_.hvtpBottom, W, H + band));
   cell_.add("nsdm", Box(0, -band, W, tpl_.nsdmTop));
-  cell_.add("psdm", Box(0, tpl_.psdmBottom, W, H + band));
-  if (hasGateContacts) cell_.add("npc", Box(0, tpl_.npcBottom, W, tpl_.npcTop));
+  // Gate licons above the band: psdm steps up around them (licon.9) and npc reaches up
+  // to them (licon.15). Steps closer than the layer's width (spacing for npc) to each
+  // other or to the cell edge join them, so that no sliver is left and cells abut.
+  auto spans = [&](Coord halfWidth, Coord join) {
+    std::vector<std::pair<Coord, Coord>> xs;   // x ranges, sorted, merged
+    for (const auto& b : offBandLicons_) xs.push_back({b.center().x - halfWidth, b.center().x + halfWidth});
+    std::sort(xs.begin(), xs.end());
+    std::vector<std::pair<Coord, Coord>> out;
+    for (auto r : xs) {
+      if (r.first < join) r.first = 0;
+      if (W - r.second < join) r.second = W;
+      if (!out.empty() && r.first - out.back().second < join) out.back().second = std::max(out.back().second, r.second);
+      else out.push_back(r);
+    }
+    return out;
+  };
+  Coord liconTop = tpl_.psdmBottom;
+  for (const auto& b : offBandLicons_) liconTop = std::max(liconTop, b.y1);
+  {
+    gtl::polygon_90_set_data<Coord> psdm;
+    psdm.insert(gtl::rectangle_data<Coord>(0, tpl_.psdmBottom, W, H + band));
+    for (const auto& [a, b] : spans(tpl_.psdmNotchHalf, R_("psdm.width"))) {
+      using namespace gtl::operators;
+      psdm -= gtl::rectangle_data<Coord>(a, tpl_.psdmBottom, b, liconTop + R_("licon.poly.spacing.psdm"));
+    }
+    std::vector<gtl::rectangle_data<Coord>> rs;
+    psdm.get_rectangles(rs);
+    for (const auto& r : rs) cell_.add("psdm", Box(gtl::xl(r), gtl::yl(r), gtl::xh(r), gtl::yh(r)));
+  }
+  if (hasGateContacts) {
+    cell_.add("npc", Box(0, tpl_.npcBottom, W, tpl_.npcTop));
+    for (const auto& [a, b] : spans(tpl_.npcPatchHalf, R_("npc.spacing")))
+      cell_.add("npc", Box(a, tpl_.npcTop, b, liconTop + R_("npc.enclosure.licon")));
+  }
 }
 
 bool LeafBuilder::route(std::string& failure) {
@@ -497,17 +713,22 @@ bool LeafBuilder::route(std::string& failure) {
       for (int r = 1; r < rows - 1; ++r) {
         Box b = cellBox(l, c, r);
         std::set<std::string> near;
+        std::string terminalNet;   // the cell lies inside a terminal shape of this net
         for (const auto& f : fixed_) {
           if (f.layer != layerName) continue;
           if (b.overlaps(f.box)) {
-            if (f.terminal >= 0 && b.x0 >= f.box.x0 && b.x1 <= f.box.x1 && b.y0 >= f.box.y0 && b.y1 <= f.box.y1)
+            if (f.terminal >= 0 && b.x0 >= f.box.x0 && b.x1 <= f.box.x1 && b.y0 >= f.box.y0 && b.y1 <= f.box.y1) {
               requests[f.net].terminals[f.terminal].cells.push_back({l, c, r});
+              terminalNet = f.net;
+            }
             near.insert(f.net);
           } else if (separation2(b, f.box) < space * space) {
             near.insert(f.net);
           }
         }
-        if (near.size() > 1) grid.block({l, c, r});
+        // A cell inside a terminal adds no metal: its net may use it whatever lies near.
+        if (near.size() > 1 && !terminalNet.empty()) grid.reserve({l, c, r}, terminalNet);
+        else if (near.size() > 1) grid.block({l, c, r});
         else if (near.size() == 1) {
           const std::string& net = *near.begin();
           if (isSupply(net)) grid.block({l, c, r});
@@ -550,6 +771,9 @@ bool LeafBuilder::route(std::string& failure) {
       std::vector<Choice> options;
     };
     std::vector<PinOptions> pins;
+    std::vector<int> pick;
+    auto choose = [&](bool vertical) {
+    pins.clear();
     for (const auto& sp : stick_.pins) {
       if (isSupply(sp.net)) continue;
       auto it = requests.find(sp.net);
@@ -560,9 +784,16 @@ bool LeafBuilder::route(std::string& failure) {
       std::stable_sort(cands.begin(), cands.end(), [&](const route::Cell& a, const route::Cell& b) {
         return std::abs(2 * a.row - (rows - 1)) < std::abs(2 * b.row - (rows - 1));
       });
+      // A landing is the via's met1 cell and its row neighbours; where no set of those
+      // fits every pin (a dense row's neighbouring gate pins on one row), its neighbours
+      // on the column instead (a met1 stub up or down).
+      for (bool verticalLandings : {false, true})
       for (const auto& c : cands) {
+        if (verticalLandings && !vertical) break;
         Choice ch;
-        ch.cells = {{1, c.col, c.row}, {1, c.col - 1, c.row}, {1, c.col + 1, c.row}};
+        ch.cells = verticalLandings ? std::vector<route::Cell>{{1, c.col, c.row}, {1, c.col, c.row - 1}, {1, c.col, c.row + 1}}
+                                    : std::vector<route::Cell>{{1, c.col, c.row}, {1, c.col - 1, c.row}, {1, c.col + 1, c.row}};
+        if (P_.pinLandingCells == 1) ch.cells.resize(1);
         bool ok = !grid.viaBlocked(0, c.col, c.row);
         for (const auto& m : ch.cells)
           ok = ok && grid.inside(m.col, m.row) && !grid.blocked(m) &&
@@ -576,7 +807,10 @@ bool LeafBuilder::route(std::string& failure) {
         }
         if (ok) po.options.push_back(ch);
       }
-      if (po.options.empty()) throw LayoutError("pin " + sp.net + ": no room for a met1 landing over its li1");
+      if (po.options.empty()) {
+        if (vertical) throw LayoutError("pin " + sp.net + ": no room for a met1 landing over its li1");
+        return false;
+      }
       pins.push_back(po);
     }
     std::stable_sort(pins.begin(), pins.end(),
@@ -585,7 +819,7 @@ bool LeafBuilder::route(std::string& failure) {
     // the other's crowding room; their rooms may overlap (no third mcon goes there).
     std::map<std::pair<int, int>, std::string> cellTaken;
     std::vector<std::pair<int, int>> chosenVia(pins.size());
-    std::vector<int> pick(pins.size(), -1);
+    pick.assign(pins.size(), -1);
     long budget = 200000;
     auto inRoom = [&](std::pair<int, int> a, std::pair<int, int> b) {
       for (const auto& o : viaRoom)
@@ -616,7 +850,9 @@ bool LeafBuilder::route(std::string& failure) {
       }
       return false;
     };
-    if (!assign(0)) {
+    return assign(0);
+    };
+    if (!choose(false) && !choose(true)) {
       failure = "no landing for every pin together";
       return false;
     }
@@ -659,7 +895,10 @@ bool LeafBuilder::route(std::string& failure) {
     for (auto& [n, ch] : letter) std::cerr << ch << "=" << n << " ";
     std::cerr << "\n";
   }
+  auto tr0 = std::chrono::steady_clock::now();
   route::Result res = route::routeNets(grid, nets);
+  if (std::getenv("ROTLAY_DEBUG_TRIES"))
+    std::cerr << "  route " << std::chrono::duration<double>(std::chrono::steady_clock::now() - tr0).count() << " s\n";
   if (std::getenv("ROTLAY_DEBUG_GRID")) route::printRoutes(std::cerr, grid, nets, res, true);
   auto problems = route::verify(grid, nets, res);
   if (!problems.empty()) throw LayoutError("router result fails its own verification: " + problems.front());
@@ -764,12 +1003,13 @@ void LeafBuilder::stickDiagram() {
   report_.sticks = {line("h     ", hrow), line("p     ", pRow), line("gate  ", gRow), line("n     ", nRow)};
 }
 
-Attempt LeafBuilder::build(int phase, int spread, int uniform) {
+Attempt LeafBuilder::build(int phase, int spread, int uniform, int splitRoom) {
   Attempt at;
   cell_ = CellLayout();
   cell_.name = stick_.name;
   report_ = LeafReport();
   fixed_.clear();
+  offBandLicons_.clear();
   nodes_.clear();
   columns_.clear();
   nDevs_.clear();
@@ -780,26 +1020,17 @@ Attempt LeafBuilder::build(int phase, int spread, int uniform) {
   diffTerminals_.clear();
 
   order();
-  placeColumns(spread, uniform);
+  placeColumns(spread, uniform, splitRoom);
   buildNodes('n');
   buildNodes('p');
   drawDiffusion('n');
   drawDiffusion('p');
-  // Pad rows: neighbouring gates (two half-tracks apart) alternate rows; a gate with
-  // no neighbouring pad gets two stacked cuts.
-  // Neighbouring gates of one net share a poly bar on one row (a multi-cut gate
-  // contact); other neighbours alternate rows.
-  auto gateNet = [](const Column& c) { return c.n >= 0 ? c.nGate : c.pGate; };
-  for (size_t i = 0; i < columns_.size(); ++i) {
-    Column& c = columns_[i];
-    if (c.split) continue;
-    const Column* left = i > 0 && columns_[i - 1].gateH + 2 >= c.gateH ? &columns_[i - 1] : nullptr;
-    const Column* right = i + 1 < columns_.size() && c.gateH + 2 >= columns_[i + 1].gateH ? &columns_[i + 1] : nullptr;
-    c.joinsLeft = left && !left->split && gateNet(*left) == gateNet(c);
-    if (c.joinsLeft) c.padRow = left->padRow;
-    else if (left) c.padRow = left->padRow == tpl_.gateRows[0] ? tpl_.gateRows[1] : tpl_.gateRows[0];
-    else c.padRow = tpl_.gateRows[phase % 2];
-    c.twoCutPad = !left && !right && c.padRow == tpl_.gateRows[0];
+  try {
+    assignPadRows(phase);
+    offsetPads();
+  } catch (const LayoutError& e) {
+    at.failure = e.what();
+    return at;
   }
   drawContacts();
   drawGates();
@@ -848,13 +1079,25 @@ CellLayout generateLeaf(const StickCell& stick, const Tech& tech, LeafReport& re
   // The narrowest layout that routes; at equal width the fewest single cuts and the
   // shortest wires. Wider tries add routing room at the diffusion breaks, then a
   // free column between every two gates.
-  const std::pair<int, int> tries[] = {{0, 0}, {2, 0}, {4, 0}, {6, 0}, {0, 2}, {2, 2}};
-  for (const auto& [spread, uniform] : tries) {
+  // Last, room beside the columns whose n and p gates differ (their two pads cross the
+  // nets of the transmission gates: a short row needs the room where a tall one does not).
+  struct Try {
+    int spread, uniform, splitRoom;
+  };
+  const Try tries[] = {{0, 0, 0}, {2, 0, 0}, {4, 0, 0}, {6, 0, 0}, {0, 2, 0}, {2, 2, 0},
+                       {0, 0, 2}, {2, 0, 2}, {0, 0, 4}, {2, 2, 2}};
+  for (const auto& t : tries) {
     for (int phase = 0; phase < 2; ++phase) {
-      Attempt a = b.build(phase, spread, uniform);
+      auto t0 = std::chrono::steady_clock::now();
+      Attempt a = b.build(phase, t.spread, t.uniform, t.splitRoom);
+      std::string name = std::to_string(t.spread) + "/" + std::to_string(t.uniform) +
+                         (t.splitRoom ? "/" + std::to_string(t.splitRoom) : "");
+      if (std::getenv("ROTLAY_DEBUG_TRIES"))
+        std::cerr << "try spread " << name << " phase " << phase << " ("
+                  << std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count() << " s): "
+                  << (a.ok ? "ok width " + formatMicrons(a.cell.boundary.width()) : a.failure) << "\n";
       if (!a.ok) {
-        failures += "\n  spread " + std::to_string(spread) + "/" + std::to_string(uniform) + " pad phase " +
-                    std::to_string(phase) + ": " + a.failure;
+        failures += "\n  spread " + name + " pad phase " + std::to_string(phase) + ": " + a.failure;
         continue;
       }
       if (!best.ok || a.score < best.score) best = a;

@@ -38,4 +38,9 @@ struct LeafReport {
 
 CellLayout generateLeaf(const StickCell& stick, const Tech& tech, LeafReport& report);
 
+// The library a tech's row template builds, for reading sticks into it.
+inline StickLibrary stickLibraryOf(const Tech& tech) {
+  return {tech.cell.library, tech.libraries, tech.cell.deviceWidthMin};
+}
+
 }  // namespace rotlay

@@ -13,9 +13,9 @@ void addSupplyPins(CellLayout& cell, const RowTemplate& tpl, const StdCellParams
   if (!bulkPins) return;
   // Bulk labels sit on a track column inside the well (VPB) and over the substrate (VNB).
   Coord xc = P.columnPitch, half = P.columnPitch / 2;
-  Coord yb = (tpl.nwellBottom + H) / 2;
+  Coord yb = snapDown((tpl.nwellBottom + H) / 2, kManufacturingGrid);
   cell.pins.push_back({"VPB", PinDirection::InOut, "nwell", {boxAround({xc, yb}, half, half)}, "POWER"});
-  cell.pins.push_back({"VNB", PinDirection::InOut, "pwell", {boxAround({xc, tpl.nwellBottom / 2}, half, half)}, "GROUND"});
+  cell.pins.push_back({"VNB", PinDirection::InOut, "pwell", {boxAround({xc, snapDown(tpl.nwellBottom / 2, kManufacturingGrid)}, half, half)}, "GROUND"});
 }
 
 CellLayout generatePhysical(const StickCell& stick, const Tech& tech, LeafReport& report) {

@@ -1,5 +1,8 @@
 #include "rules/rules.hpp"
 
+#include <algorithm>
+#include <cstdlib>
+#include <filesystem>
 #include <iostream>
 #include <stdexcept>
 
@@ -22,6 +25,20 @@ bool endsWith(const std::string& s, const std::string& tail) {
 // (widths, spacings, areas) must be positive to mean anything.
 bool mayBeZero(const std::string& rule) {
   return rule.find(".enclosure") != std::string::npos || rule.find(".extension") != std::string::npos;
+}
+
+// The row template of `library` in `dir` ("" = stdcell.txt, the project's first library).
+std::string templatePath(const std::string& dir, const std::string& library) {
+  if (library.empty()) return dir + "/stdcell.txt";
+  auto all = rowTemplates(dir);
+  auto it = all.find(library);
+  if (it == all.end()) {
+    std::string names;
+    for (const auto& [n, f] : all) names += (names.empty() ? "" : ", ") + n;
+    throw InputError(kCommandLine, 1, "no row template in " + dir + " for library '" + library + "' (there are: " +
+                                          names + ")");
+  }
+  return it->second;
 }
 
 }  // namespace
@@ -231,14 +248,32 @@ StdCellParams StdCellParams::load(const std::string& path) {
       return w[1];
     };
     // A length on the manufacturing grid, > 0 unless `zero` (0..100 um).
-    auto length = [&](bool zero = false) {
-      Coord v = parseLength(one(), zero ? 0 : kManufacturingGrid, kMaxTechLength, w[0], path, l.number);
+    auto lengthOf = [&](const std::string& word, bool zero) {
+      Coord v = parseLength(word, zero ? 0 : kManufacturingGrid, kMaxTechLength, w[0], path, l.number);
       if (v % kManufacturingGrid) throw InputError(path, l.number, w[0] + " is off the 5 nm manufacturing grid");
       return v;
     };
+    auto length = [&](bool zero = false) { return lengthOf(one(), zero); };
     if (seen.count(w[0]))
       throw InputError(path, l.number, w[0] + " given twice (first at line " + std::to_string(seen[w[0]]) + ")");
-    if (w[0] == "site.width") p.siteWidth = length();
+    if (w[0] == "library") {
+      p.library = one();
+      checkName(p.library, "library name", path, l.number);
+      if (p.library.find("__") != std::string::npos)
+        throw InputError(path, l.number, "library name " + p.library + " holds '__', the cell-name separator");
+    } else if (w[0] == "site.name") {
+      // `site.name <name> kit`: the kit's tech LEF defines the site, ours must not
+      if (w.size() != 2 && !(w.size() == 3 && w[2] == "kit"))
+        throw InputError(path, l.number, "expected: site.name <name> [kit]");
+      p.site = w[1];
+      p.siteIsKit = w.size() == 3;
+      checkName(p.site, "site name", path, l.number);
+    } else if (w[0] == "rules") {
+      std::string r = one();
+      if (r != "min" && r != "relaxed") throw InputError(path, l.number, "rules takes min or relaxed, not '" + r + "'");
+      p.rules = r == "min" ? RuleMode::Min : RuleMode::Relaxed;
+    }
+    else if (w[0] == "site.width") p.siteWidth = length();
     else if (w[0] == "track.pitch") p.trackPitch = length();
     else if (w[0] == "track.offset") p.trackOffset = length(true);
     else if (w[0] == "row.tracks") p.rowTracks = parseInt(one(), 4, 100, "row.tracks", path, l.number);
@@ -247,18 +282,30 @@ StdCellParams StdCellParams::load(const std::string& path) {
     else if (w[0] == "rail.li1.width") p.railLi1Width = length();
     else if (w[0] == "device.width.min") p.deviceWidthMin = length();
     else if (w[0] == "device.length") p.deviceLength = length();
+    else if (w[0] == "pin.landing") {
+      p.pinLandingCells = parseInt(one(), 1, 3, "pin.landing", path, l.number);
+      if (p.pinLandingCells == 2) throw InputError(path, l.number, "pin.landing is 1 (the via's met1 cell) or 3 (with its row neighbours)");
+    }
+    else if (w[0] == "nwell.bottom") p.nwellBottom = length();
+    else if (w[0] == "nsdm.top") p.nsdmTop = length();
+    else if (w[0] == "psdm.bottom") p.psdmBottom = length();
+    else if (w[0] == "hvtp.bottom") p.hvtpBottom = length();
     else if (w[0] == "gate.rows") {
       if (w.size() < 2) throw InputError(path, l.number, "gate.rows needs at least one row");
       if (w.size() > 101) throw InputError(path, l.number, "gate.rows: more rows than a row has tracks");
       for (size_t i = 1; i < w.size(); ++i) p.gateRows.push_back(parseInt(w[i], 0, 100, "gate row", path, l.number));
+    } else if (w[0] == "gate.y") {
+      if (w.size() < 2) throw InputError(path, l.number, "gate.y needs at least one y");
+      if (w.size() > 101) throw InputError(path, l.number, "gate.y: more rows than a row has tracks");
+      for (size_t i = 1; i < w.size(); ++i) p.gateY.push_back(lengthOf(w[i], false));
     } else {
       throw InputError(path, l.number, "unknown parameter '" + w[0] + "'");
     }
     seen[w[0]] = l.number;
   }
-  for (const char* need : {"site.width", "track.pitch", "track.offset", "row.tracks", "column.pitch",
-                           "gate.rows", "rail.met1.width", "rail.li1.width", "device.width.min",
-                           "device.length"})
+  for (const char* need : {"library", "site.name", "rules", "site.width", "track.pitch", "track.offset",
+                           "row.tracks", "column.pitch", "gate.rows", "rail.met1.width", "rail.li1.width",
+                           "device.width.min", "device.length", "pin.landing"})
     if (!seen.count(need)) throw InputError(path, lastLineOf(path), std::string("missing parameter ") + need);
   if (p.siteWidth != 2 * p.columnPitch)
     throw InputError(path, seen["column.pitch"], "column.pitch must be half of site.width");
@@ -270,12 +317,69 @@ StdCellParams StdCellParams::load(const std::string& path) {
   if (p.railMet1Width >= p.rowHeight() || p.railLi1Width >= p.rowHeight())
     throw InputError(path, seen[p.railMet1Width >= p.rowHeight() ? "rail.met1.width" : "rail.li1.width"],
                      "rail as wide as the row");
+  // gate.y moves each gate row's contacts off its track (the li1 pad still reaches the
+  // track); one y per row, inside the row, in the rows' order.
+  if (seen.count("gate.y")) {
+    if (p.gateY.size() != p.gateRows.size())
+      throw InputError(path, seen["gate.y"], "gate.y gives " + std::to_string(p.gateY.size()) + " values for " +
+                                                 std::to_string(p.gateRows.size()) + " gate.rows");
+    for (size_t i = 0; i < p.gateY.size(); ++i) {
+      if (p.gateY[i] >= p.rowHeight()) throw InputError(path, seen["gate.y"], "gate.y outside the row");
+      if (std::abs(p.gateY[i] - p.rowY(p.gateRows[i])) >= p.trackPitch)
+        throw InputError(path, seen["gate.y"], "gate.y " + formatMicrons(p.gateY[i]) + " is a track or more from its gate row " +
+                                                   std::to_string(p.gateRows[i]));
+    }
+  } else {
+    for (int r : p.gateRows) p.gateY.push_back(p.rowY(r));
+  }
+  // The kit's edges come as a set: all four or none.
+  int given = 0;
+  for (const char* k : {"nwell.bottom", "nsdm.top", "psdm.bottom", "hvtp.bottom"}) given += seen.count(k) > 0;
+  if (given != 0 && given != 4) {
+    for (const char* k : {"nwell.bottom", "nsdm.top", "psdm.bottom", "hvtp.bottom"})
+      if (!seen.count(k))
+        throw InputError(path, lastLineOf(path), std::string("missing parameter ") + k +
+                                                     " (the well and implant edges come as a set)");
+  }
+  if (given) {
+    const std::pair<const char*, Coord> edges[] = {
+        {"nwell.bottom", p.nwellBottom}, {"nsdm.top", p.nsdmTop}, {"psdm.bottom", p.psdmBottom}, {"hvtp.bottom", p.hvtpBottom}};
+    for (const auto& [k, v] : edges)
+      if (v >= p.rowHeight()) throw InputError(path, seen[k], std::string(k) + " outside the row");
+    if (p.nsdmTop > p.psdmBottom)
+      throw InputError(path, seen["nsdm.top"], "nsdm.top above psdm.bottom: the implants would overlap");
+  }
   return p;
 }
 
-Tech Tech::load(const std::string& dir, RuleMode mode) {
+std::map<std::string, std::string> rowTemplates(const std::string& dir) {
+  std::map<std::string, std::string> out;
+  std::error_code ec;
+  std::vector<std::string> files;
+  for (const auto& e : std::filesystem::directory_iterator(dir, ec)) {
+    std::string name = e.path().filename().string();
+    if (name.rfind("stdcell", 0) == 0 && name.size() > 4 && name.compare(name.size() - 4, 4, ".txt") == 0)
+      files.push_back(e.path().string());
+  }
+  std::sort(files.begin(), files.end());
+  for (const auto& f : files) {
+    StdCellParams p = StdCellParams::load(f);
+    auto [it, fresh] = out.emplace(p.library, f);
+    if (!fresh)
+      throw InputError(f, p.lineOf("library"), "library " + p.library + " already has the row template " + it->second);
+  }
+  return out;
+}
+
+Tech Tech::load(const std::string& dir, const std::string& library) {
+  return load(dir, StdCellParams::load(templatePath(dir, library)).rules, library);
+}
+
+Tech Tech::load(const std::string& dir, RuleMode mode, const std::string& library) {
+  std::string rowFile = templatePath(dir, library);
   Tech t{RuleTable::load(dir + "/rules.txt", mode), LayerMap::load(dir + "/layers.txt"),
-         StdCellParams::load(dir + "/stdcell.txt"), dir};
+         StdCellParams::load(rowFile), dir, {}};
+  for (const auto& [name, file] : rowTemplates(dir)) t.libraries.push_back(name);
   // The row template's numbers against the rules they must meet (the kit's minimum
   // where a dimension is a width, the drawn value where we draw exactly that).
   const StdCellParams& p = t.cell;
@@ -303,6 +407,22 @@ Tech Tech::load(const std::string& dir, RuleMode mode) {
       throw at("track.pitch", "track.pitch " + um(p.trackPitch) + " is below " + l + ".width + " + l + ".spacing");
   }
   return t;
+}
+
+// The tech directory for one library (`--library`, default the stdcell.txt template) and
+// rule set (`--rules`, default the one the template names). An unknown library is the
+// command line's fault, at the word that named it.
+Tech Tech::forCommandLine(const std::string& techDir, std::optional<RuleMode> mode, const std::string& library, int libraryArg) {
+  if (!library.empty()) {
+    auto all = rowTemplates(techDir);
+    if (!all.count(library)) {
+      std::string names;
+      for (const auto& [n, f] : all) names += (names.empty() ? "" : ", ") + n;
+      throw InputError(kCommandLine, libraryArg, "no row template for library '" + library + "' in " + techDir +
+                                                     " (there are: " + names + ")");
+    }
+  }
+  return mode ? Tech::load(techDir, *mode, library) : Tech::load(techDir, library);
 }
 
 }  // namespace rotlay

@@ -2,6 +2,7 @@
 // template parameters (stdcell.txt): technology kept as data, as in Magic's .tech.
 #pragma once
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -89,12 +90,24 @@ class LayerMap {
   int lastLine_ = 1;
 };
 
+// A row template (tech/sky130/stdcell*.txt): one library's track grid, and where the
+// kit fixes them, its well and implant edges.
 struct StdCellParams {
+  std::string library;           // the cells' prefix: <library>__<function>_<drive>
+  std::string site;              // LEF site name
+  bool siteIsKit = false;        // the kit's tech LEF defines the site (ours does not)
+  RuleMode rules = RuleMode::Relaxed;   // the rule set the library is drawn with
   Coord siteWidth = 0, trackPitch = 0, trackOffset = 0, columnPitch = 0;
   int rowTracks = 0;
-  std::vector<int> gateRows;
+  std::vector<int> gateRows;     // the tracks the gate pads' li1 reaches
+  std::vector<Coord> gateY;      // y of the gate-contact rows (licon centres): the tracks unless gate.y
   Coord railMet1Width = 0, railLi1Width = 0;
   Coord deviceWidthMin = 0, deviceLength = 0;
+  // Well and implant edges given by the template (measured from the kit's cells, so that
+  // our cells abut the kit's); 0 = computed from the strips and the rules.
+  Coord nwellBottom = 0, nsdmTop = 0, psdmBottom = 0, hvtpBottom = 0;
+  int pinLandingCells = 3;       // met1 cells kept for a via on every pin: the via's (1), or with its row neighbours (3)
+  bool fixedImplants() const { return nwellBottom > 0; }
   Coord rowHeight() const { return trackPitch * rowTracks; }
   Coord rowY(int row) const { return trackOffset + trackPitch * row; }
   Coord colX(int col) const { return columnPitch * col; }
@@ -108,13 +121,25 @@ struct StdCellParams {
   }
 };
 
-// Everything a generator needs, loaded from one tech directory.
+// The row templates of a tech directory: every stdcell*.txt, by the library it names.
+// Throws InputError for a template that does not load or a library named twice.
+std::map<std::string, std::string> rowTemplates(const std::string& dir);
+
+// Everything a generator needs, loaded from one tech directory: the rule table, the
+// layer map and one library's row template. `library` "" is the template stdcell.txt;
+// no `mode` draws with the rule set the template names.
 struct Tech {
   RuleTable rules;
   LayerMap layers;
   StdCellParams cell;
   std::string dir;
-  static Tech load(const std::string& dir, RuleMode mode);
+  std::vector<std::string> libraries;   // every library the directory has a template for
+  static Tech load(const std::string& dir, RuleMode mode, const std::string& library = "");
+  static Tech load(const std::string& dir, const std::string& library = "");
+  // The same for a command's options: `--library` (at word libraryArg) and `--rules`
+  // (none: the template's); an unknown library is the command line's fault.
+  static Tech forCommandLine(const std::string& dir, std::optional<RuleMode> mode, const std::string& library,
+                             int libraryArg);
 };
 
 }  // namespace rotlay

@@ -29,7 +29,13 @@ std::string lower(std::string s) {
 
 }  // namespace
 
-StickCell parseStick(const std::string& path, Coord minWidth) {
+StickCell parseStick(const std::string& path, const StickLibrary& library) {
+  const Coord minWidth = library.minWidth;
+  auto knownLibrary = [&](const std::string& name) {
+    return std::find(library.known.begin(), library.known.end(), name) != library.known.end();
+  };
+  std::string libraries;
+  for (const auto& k : library.known) libraries += (libraries.empty() ? "" : ", ") + k;
   StickCell c;
   c.file = path;
   std::set<std::string> deviceNames;
@@ -54,11 +60,15 @@ StickCell parseStick(const std::string& path, Coord minWidth) {
     if (w[0] == "cell") {
       need(2, "cell <name>");
       checkName(w[1], "cell name", path, l.number);
-      const std::string rest = w[1].rfind("rotlay_sc__", 0) == 0 ? w[1].substr(11) : "";
+      // <library>__<function>_<drive>, the library one of the tech directory's; the cell
+      // generated is the same function and drive in the library being built.
+      auto sep = w[1].find("__");
+      const std::string prefix = sep == std::string::npos ? "" : w[1].substr(0, sep);
+      const std::string rest = sep == std::string::npos ? "" : w[1].substr(sep + 2);
       auto drive = rest.rfind('_');
-      if (rest.empty() || drive == std::string::npos || drive == 0 || drive + 1 == rest.size())
-        throw InputError(path, l.number, "cell names are rotlay_sc__<function>_<drive>");
-      c.name = w[1];
+      if (!knownLibrary(prefix) || rest.empty() || drive == std::string::npos || drive == 0 || drive + 1 == rest.size())
+        throw InputError(path, l.number, "cell names are <library>__<function>_<drive>, the library one of " + libraries);
+      c.name = library.name + "__" + rest;
       c.cellLine = l.number;
     } else if (w[0] == "class") {
       need(2, "class core|welltap|endcap|spacer");
@@ -68,8 +78,9 @@ StickCell parseStick(const std::string& path, Coord minWidth) {
       else if (w[1] == "spacer") c.cls = CellClass::Spacer;
       else throw InputError(path, l.number, "unknown class '" + w[1] + "'");
     } else if (w[0] == "device") {
-      if (w.size() < 7 || w.size() > 8)
-        throw InputError(path, l.number, "expected: device <name> n|p <gate> <net> <net> w=<um> [m=<fingers>]");
+      if (w.size() < 7 || w.size() > 7 + 2 * 8)
+        throw InputError(path, l.number,
+                         "expected: device <name> n|p <gate> <net> <net> w=<um> [m=<fingers>] [<library>:w=<um>] [<library>:m=<fingers>]");
       StickDevice d;
       d.name = w[1];
       d.line = l.number;
@@ -83,16 +94,46 @@ StickCell parseStick(const std::string& path, Coord minWidth) {
       for (const auto* net : {&d.gate, &d.a, &d.b})
         if (!validNetName(*net)) checkName(*net, "net name", path, l.number, "[]");
       if (d.a == d.b) throw InputError(path, l.number, "device " + d.name + " has both diffusion ends on net " + d.a);
+      // Sizes: w= (and m=) for every library; <library>:w= and <library>:m= for one
+      // library, in place of those. `min` is the library's device.width.min.
       if (w[6].rfind("w=", 0) != 0) throw InputError(path, l.number, "expected w=<um>, found '" + w[6] + "'");
-      d.width = parseLength(w[6].substr(2), 0, 100 * kDbuPerMicron, "w=", path, l.number);
+      std::map<std::string, std::string> sizes{{"w", w[6].substr(2)}};
+      for (size_t i = 7; i < w.size(); ++i) {
+        auto eq = w[i].find('=');
+        std::string key = eq == std::string::npos ? "" : w[i].substr(0, eq);
+        auto colon = key.find(':');
+        std::string lib = colon == std::string::npos ? "" : key.substr(0, colon);
+        std::string what = colon == std::string::npos ? key : key.substr(colon + 1);
+        if (what != "w" && what != "m")
+          throw InputError(path, l.number, "expected m=<fingers>, <library>:w=<um> or <library>:m=<fingers>, found '" + w[i] + "'");
+        if (colon != std::string::npos && !knownLibrary(lib))
+          throw InputError(path, l.number, "size for unknown library '" + lib + "' (the libraries are " + libraries + ")");
+        if (key == "w") throw InputError(path, l.number, "w= given twice");
+        if (!sizes.emplace(key, w[i].substr(eq + 1)).second) throw InputError(path, l.number, key + "= given twice");
+      }
+      auto widthOf = [&](const std::string& key, const std::string& v) {
+        if (v == "min") return minWidth;
+        Coord width = parseLength(v, 0, 100 * kDbuPerMicron, key + "=", path, l.number);
+        if (width % kManufacturingGrid) throw InputError(path, l.number, key + "=" + v + ": W is off the 5 nm grid");
+        return width;
+      };
+      auto fingersOf = [&](const std::string& key, const std::string& v) {
+        return parseInt(v, 1, 16, "finger count " + key + "=", path, l.number);
+      };
+      for (const auto& [key, v] : sizes) {   // every library's sizes are well formed
+        if (key.back() == 'w') widthOf(key, v);
+        else fingersOf(key, v);
+      }
+      auto own = [&](const std::string& what) {
+        auto it = sizes.find(library.name + ":" + what);
+        if (it == sizes.end()) it = sizes.find(what);
+        return it;
+      };
+      d.width = widthOf(own("w")->first, own("w")->second);
       if (d.width < minWidth)
         throw InputError(path, l.number, "W=" + formatMicrons(d.width) + " um is below the library minimum " +
                                              formatMicrons(minWidth) + " um");
-      if (d.width % kManufacturingGrid) throw InputError(path, l.number, "W is off the 5 nm grid");
-      if (w.size() == 8) {
-        if (w[7].rfind("m=", 0) != 0) throw InputError(path, l.number, "expected m=<fingers>, found '" + w[7] + "'");
-        d.fingers = parseInt(w[7].substr(2), 1, 16, "finger count m=", path, l.number);
-      }
+      if (own("m") != sizes.end()) d.fingers = fingersOf(own("m")->first, own("m")->second);
       // The supplies: gates never (no tie-offs, no bulk gates); VGND only on n
       // diffusion, VPWR only on p, the bulks VPB/VNB on no diffusion.
       if (isSupply(d.gate))

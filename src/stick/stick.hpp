@@ -55,12 +55,20 @@ inline bool isSupply(const std::string& net) {
   return net == "VPWR" || net == "VGND" || net == "VPB" || net == "VNB";
 }
 
+// The library a stick is read for: the cell becomes <library>__<function>_<drive>,
+// and the device sizes given for that library (`<library>:w=`, `<library>:m=`) apply.
+struct StickLibrary {
+  std::string name;                    // the library generated
+  std::vector<std::string> known;      // every library of the tech directory (a cell's prefix, a size's)
+  Coord minWidth = 0;                  // its device.width.min (also what `w=min` means)
+};
+
 // Parses and validates a stick file; throws InputError with file and line.
 // Bounds: at most kMaxTransistorsPerSide transistors (fingers counted) on each side,
 // the Euler solver's limit; at most kMaxStickPins pins and kMaxStickPairs pairs.
 constexpr int kMaxTransistorsPerSide = 64;
 constexpr int kMaxStickPins = 128;
 constexpr int kMaxStickPairs = 256;
-StickCell parseStick(const std::string& path, Coord minWidth);
+StickCell parseStick(const std::string& path, const StickLibrary& library);
 
 }  // namespace rotlay

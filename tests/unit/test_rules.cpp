@@ -9,6 +9,7 @@
 #include "expand/template.hpp"
 #include "rules/rules.hpp"
 #include "stick/stick.hpp"
+#include "expand/leaf.hpp"
 
 using namespace rotlay;
 namespace fs = std::filesystem;
@@ -116,7 +117,8 @@ static void rowTemplate() {
 
 static void sticks() {
   std::string dir = testing::sourceDir();
-  StickCell c = parseStick(dir + "/tests/cases/stick/good.stick", 420);
+  Tech sc = Tech::load(dir + "/tech/sky130", RuleMode::Relaxed);
+  StickCell c = parseStick(dir + "/tests/cases/stick/good.stick", stickLibraryOf(sc));
   CHECK_EQ(c.name, std::string("rotlay_sc__testnand_1"));
   CHECK_EQ(c.devices.size(), size_t(4));
   CHECK_EQ(c.devices[3].fingers, 2);
@@ -124,7 +126,7 @@ static void sticks() {
   CHECK_EQ(c.order, std::string("A B"));
   CHECK(c.pin("Y") && c.pin("Y")->direction == PinDirection::Output);
   badCases("tests/cases/stick", ".stick", [&](const std::string& p) {
-    StickCell s = parseStick(p, 420);
+    StickCell s = parseStick(p, stickLibraryOf(sc));
     // some faults only show when the cell is generated (order, row widths)
     Tech tech = Tech::load(dir + "/tech/sky130", RuleMode::Relaxed);
     extern void generateForTest(const StickCell&, const Tech&);
