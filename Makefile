@@ -55,13 +55,17 @@ lef: tool
 	@$(ROTLAY) cell $(STICKS) --lef lib/rotlay_sc.lef
 
 signoff: cells
-	@flow/signoff_lib --jobs $(NPROC) $(CELLS)
+	@flow/signoff_lib --jobs $(NPROC) $(CELLS) $(SD_CELLS)
 	@$(MAKE) -s signoff-pairs
 
-# One layout in which every cell abuts every other, in both orders, rows mirrored.
+# One layout per library in which every cell abuts every other, in both orders, rows
+# mirrored; the dense library's cells also abut the kit's cells (flow/kit_neighbours.txt).
+KIT_NEIGHBOURS := $(shell grep -v '^\#' flow/kit_neighbours.txt)
 signoff-pairs: cells
 	@set -o pipefail; flow/signoff $(firstword $(CELLS)) $(BUILD)/cells/$(firstword $(CELLS)).gds --work $(BUILD)/signoff/_pairs \
 	  --pairs $(subst $(space),$(comma),$(wordlist 2,999,$(CELLS))) 2>/dev/null | grep pairs
+	@set -o pipefail; flow/signoff $(firstword $(SD_CELLS)) $(BUILD)/cells/$(firstword $(SD_CELLS)).gds --work $(BUILD)/signoff/_pairs_sd \
+	  --pairs $(subst $(space),$(comma),$(wordlist 2,999,$(SD_CELLS)) $(KIT_NEIGHBOURS)) --kit $(KIT_GDS) 2>/dev/null | grep pairs
 
 func: cells
 	@flow/func/check_all --jobs $(NPROC)

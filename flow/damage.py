@@ -17,6 +17,9 @@
         exchange the strings of every text A and B (all layers).
   damage.py move-label    IN OUT --cell C NAME --by DX,DY [--with-pin]
         move every text NAME by DX,DY um (with --with-pin: the pin box (xx/16) under it too).
+  damage.py clip-layer    IN OUT --cell C --layer 64/20
+        clip every shape on LAYER to the cell's prBoundary (235/4): what reaches past the
+        cell's edges (the kit-style nwell overhang of a dense cell) is cut off.
 
 Prints what it changed (one line) and exits 1 when it found nothing to damage.
 """
@@ -284,6 +287,25 @@ def cmd_move(a):
         n, a.NAME, " and %d pin boxes" % len(moved) if a.with_pin else "", dx, dy))
 
 
+def cmd_clip(a):
+    ly, c = load(a)
+    bl = ly.find_layer(235, 4)
+    if bl is None or db.Region(c.shapes(bl)).is_empty():
+        die("cell %s has no prBoundary" % c.name)
+    box = db.Region(c.shapes(bl)).bbox()
+    li = ly.find_layer(*lt(a.layer))
+    if li is None:
+        die("no layer %s" % a.layer)
+    before = db.Region(c.shapes(li))
+    after = before & db.Region(box)
+    if (before - after).is_empty():
+        die("nothing on %s reaches past the boundary of %s" % (a.layer, c.name))
+    c.shapes(li).clear()
+    c.shapes(li).insert(after)
+    ly.write(a.out)
+    print("clip-layer: %s clipped to the boundary, %.4f um2 removed" % (a.layer, (before - after).area() * ly.dbu ** 2))
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -317,6 +339,9 @@ def main():
     p.add_argument("--by", required=True)
     p.add_argument("--with-pin", action="store_true")
     p.set_defaults(f=cmd_move)
+    p = common(sub.add_parser("clip-layer"))
+    p.add_argument("--layer", required=True)
+    p.set_defaults(f=cmd_clip)
     a = ap.parse_args()
     a.f(a)
 

@@ -2,7 +2,7 @@
 """Build abutment test layouts from a cell GDS (KLayout Python, /usr/bin/python3).
 
   arrays.py --gds IN.gds --cell CELL --out OUT.gds [--tap TAP] [--rows N] [--cols M]
-            [--pairs C2,C3,...] [--libdir DIR] [--pairs-row-um 20]
+            [--pairs C2,C3,...] [--libdir DIR] [--kit-gds GDS] [--pairs-row-um 20]
 
 OUT.gds holds every cell of IN.gds plus new top cells
   CELL__taprow    tap . CELL . tap, abutted on the prBoundary (235/4) boxes
@@ -15,7 +15,9 @@ OUT.gds holds every cell of IN.gds plus new top cells
   CELL__signoff   all of the above, side by side with a 20 um gap, for one KLayout run
 
 Cells named in --pairs are taken from IN.gds, or else from DIR/<C>.gds (--libdir,
-default build/cells). Cells that already exist are kept (never merged twice).
+default build/cells), or else from the kit's library GDS (--kit-gds: kit cells as
+neighbours of ours). Cells that already exist are kept (never merged twice); OUT.gds
+holds only what the test layouts use.
 Prints one line per top cell: name, bbox (um) and instance count. Exit 1 on error.
 """
 import argparse
@@ -24,6 +26,8 @@ import sys
 import klayout.db as db
 
 BOUND = (235, 4)
+AREAID_SC = (81, 4)
+KIT_PREFIX = "sky130_fd_sc_"
 GAP_UM = 20.0
 
 
@@ -33,10 +37,15 @@ def die(msg):
 
 
 def boundary(ly, cell):
-    li = ly.find_layer(*BOUND)
-    if li is None:
-        die("no prBoundary layer 235/4 in the layout")
-    boxes = [s.bbox() for s in cell.shapes(li).each() if not s.is_text()]
+    """the abutment box: prBoundary 235/4, or for a kit cell without one its areaid.sc 81/4"""
+    kit = cell.name.startswith(KIT_PREFIX)
+    for layer in (BOUND, AREAID_SC) if kit else (BOUND,):
+        li = ly.find_layer(*layer)
+        boxes = [s.bbox() for s in cell.shapes(li).each() if not s.is_text()] if li is not None else []
+        if boxes:
+            break
+    if kit and boxes:   # some kit cells draw their boundary in pieces
+        return db.Region(boxes).bbox()
     if len(boxes) != 1:
         die("cell %s has %d prBoundary 235/4 shapes (need exactly 1)" % (cell.name, len(boxes)))
     return boxes[0]
@@ -119,6 +128,7 @@ def main():
     ap.add_argument("--cols", type=int, default=3)
     ap.add_argument("--pairs", default="")
     ap.add_argument("--libdir", default="build/cells")
+    ap.add_argument("--kit-gds", default="")
     ap.add_argument("--pairs-row-um", type=float, default=20.0)
     ap.add_argument("--tap-every-um", type=float, default=25.0)
     a = ap.parse_args()
@@ -130,19 +140,21 @@ def main():
             die("cell %s not found in %s (cells: %s)" % (
                 n, a.gds, " ".join(c.name for c in ly.each_cell())))
     pairs = [p for p in a.pairs.split(",") if p]
+    kit = [p for p in pairs if not ly.has_cell(p) and not os.path.exists(os.path.join(a.libdir, p + ".gds"))]
+    if kit and a.kit_gds:
+        merge_in(ly, a.kit_gds, kit)
     for p in pairs:
         if not ly.has_cell(p):
             f = os.path.join(a.libdir, p + ".gds")
             if not os.path.exists(f):
-                die("pair cell %s is neither in %s nor in %s" % (p, a.gds, f))
+                die("pair cell %s is neither in %s nor in %s%s" % (
+                    p, a.gds, f, " nor in " + a.kit_gds if a.kit_gds else ""))
             merge_in(ly, f, [p])
             if not ly.has_cell(p):
                 die("pair cell %s not found in %s" % (p, f))
 
     H = boundary(ly, ly.cell(a.cell)).height()
     um = ly.dbu
-    if abs(H * um - 4.08) > 1e-9:
-        print("arrays.py: note: row height %.3f um (library rows are 4.08 um)" % (H * um))
     bld = Builder(ly, H)
     tops = []
 
@@ -196,7 +208,9 @@ def main():
         bb = t.bbox()
         so.insert(db.CellInstArray(t.cell_index(), db.Trans(x - bb.left, -bb.bottom)))
         x += bb.width() + int(GAP_UM / um)
-    ly.write(a.out)
+    opt = db.SaveLayoutOptions()
+    opt.select_cell(so.cell_index())   # the test layouts and what they use, not the whole kit
+    ly.write(a.out, opt)
     for t in tops:
         bb = t.bbox()
         print("arrays.py: %s bbox (%.3f %.3f %.3f %.3f) um, %d instances" % (

@@ -616,7 +616,7 @@ void LeafBuilder::drawTemplate(bool hasGateContacts) {
     }
     report_.cutNodes.push_back({net, "mcon rail", {W / 2, yc}, n, n == 1 ? "one site wide" : ""});
   }
-  cell_.add("nwell", Box(0, tpl_.nwellBottom, W, H));
+  cell_.add("nwell", Box(-tpl_.nwellOverhang, tpl_.nwellBottom, W + tpl_.nwellOverhang, H + tpl_.nwellOverhang));
   const Coord band = tpl_.implantEdgeBand;
   cell_.add("hvtp", Box(0, tpl_.hvtpBottom, W, H + band));
   cell_.add("nsdm", Box(0, -band, W, tpl_.nsdmTop));
@@ -895,10 +895,7 @@ bool LeafBuilder::route(std::string& failure) {
     for (auto& [n, ch] : letter) std::cerr << ch << "=" << n << " ";
     std::cerr << "\n";
   }
-  auto tr0 = std::chrono::steady_clock::now();
   route::Result res = route::routeNets(grid, nets);
-  if (std::getenv("ROTLAY_DEBUG_TRIES"))
-    std::cerr << "  route " << std::chrono::duration<double>(std::chrono::steady_clock::now() - tr0).count() << " s\n";
   if (std::getenv("ROTLAY_DEBUG_GRID")) route::printRoutes(std::cerr, grid, nets, res, true);
   auto problems = route::verify(grid, nets, res);
   if (!problems.empty()) throw LayoutError("router result fails its own verification: " + problems.front());

@@ -39,7 +39,7 @@ CellLayout generatePhysical(const StickCell& stick, const Tech& tech, LeafReport
       cell.add("mcon", boxAround({xc, yc}, mcut / 2, mcut / 2), net);
     report.cutNodes.push_back({net, "mcon rail", {W / 2, yc}, n, n == 1 ? "one site wide" : ""});
   }
-  cell.add("nwell", Box(0, tpl.nwellBottom, W, H));
+  cell.add("nwell", Box(-tpl.nwellOverhang, tpl.nwellBottom, W + tpl.nwellOverhang, H + tpl.nwellOverhang));
 
   if (stick.cls == CellClass::WellTap) {
     // p tap to VGND in the n zone, n tap to VPWR in the p zone, each a column of
@@ -54,8 +54,13 @@ CellLayout generatePhysical(const StickCell& stick, const Tech& tech, LeafReport
     Coord margin = tpl.implantEdgeBand;
     Coord enc = std::max(R("nsdm.enclosure.diff"), R("psdm.enclosure.diff"));
     struct Tap { Coord y0, y1; std::string net; const char* implant; };
-    Tap taps[2] = {{std::max(tpl.nDiffBottom, margin + enc), tpl.nDiffTopMax, "VGND", "psdm"},
-                   {tpl.pDiffBottomMin, std::min(tpl.pDiffTop, H - margin - enc), "VPWR", "nsdm"}};
+    // The swapped implants keep their spacing to the row's implant of the same type in
+    // the neighbouring cells (corner to corner where the row's nsdm and psdm are closer
+    // than that, as in the kit's row).
+    Coord psdmTop = std::min(tpl.nsdmTop, tpl.psdmBottom - R("psdm.spacing"));
+    Coord nsdmBottom = std::max(tpl.psdmBottom, tpl.nsdmTop + R("nsdm.spacing"));
+    Tap taps[2] = {{std::max(tpl.nDiffBottom, margin + enc), std::min(tpl.nDiffTopMax, psdmTop - enc), "VGND", "psdm"},
+                   {std::max(tpl.pDiffBottomMin, nsdmBottom + enc), std::min(tpl.pDiffTop, H - margin - enc), "VPWR", "nsdm"}};
     for (const auto& t : taps) {
       cell.add("tap", Box(xc - halfX, t.y0, xc + halfX, t.y1), t.net);
       Coord span = t.y1 - t.y0;
@@ -72,14 +77,16 @@ CellLayout generatePhysical(const StickCell& stick, const Tech& tech, LeafReport
       cell.add("li1", li, t.net);
       report.cutNodes.push_back({t.net, "licon1 tap", {xc, c0 + stack / 2}, k, k == 1 ? "tap too short" : ""});
     }
-    cell.add("psdm", Box(0, margin, W, tpl.nsdmTop));
-    cell.add("nsdm", Box(0, tpl.psdmBottom, W, H - margin));
+    cell.add("psdm", Box(0, margin, W, psdmTop));
+    cell.add("nsdm", Box(0, nsdmBottom, W, H - margin));
     // Every other cell has nsdm across its VGND edge and psdm with hvtp across its VPWR
     // edge; so has the tap, so diagonal neighbours in mirrored rows never meet the tap's
     // margin at a corner (nsdm.1, psdm.1, hvtp.1).
     cell.add("nsdm", Box(0, -margin, W, margin));
     cell.add("psdm", Box(0, H - margin, W, H + margin));
-    cell.add("hvtp", Box(0, H - margin, W, H + margin));
+    // In the kit's row hvtp is one band along the row, the taps' included (as the kit's
+    // tap has it): a tap with hvtp only at its edge would leave a neck beside a kit cell.
+    cell.add("hvtp", Box(0, P.fixedImplants() ? tpl.hvtpBottom : H - margin, W, H + margin));
   } else {
     // End caps and spacers carry the row's wells and implants to keep them continuous.
     const Coord band = tpl.implantEdgeBand;

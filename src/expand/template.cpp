@@ -62,6 +62,7 @@ RowTemplate RowTemplate::compute(const Tech& tech) {
     // The kit's edges (so that our cells abut the kit's): the full strips end where the
     // implants and the well leave room; the lower gate row must fit between them.
     t.nwellBottom = P.nwellBottom;
+    t.nwellOverhang = P.nwellOverhang;
     t.nsdmTop = P.nsdmTop;
     t.psdmBottom = P.psdmBottom;
     t.hvtpBottom = P.hvtpBottom;

@@ -30,6 +30,7 @@ struct RowTemplate {
   std::vector<GateRow> rows;     // the same rows, in full
   bool twoCutPadStacked = true;  // a lone gate's two cuts: on two tracks (else side by side)
   Coord nwellBottom = 0;         // nwell from here to the top edge
+  Coord nwellOverhang = 0;       // and this far past the left, right and top edges
   Coord nsdmTop = 0;             // nsdm from the bottom edge to here
   Coord psdmBottom = 0;          // psdm from here to the top edge
   Coord hvtpBottom = 0;

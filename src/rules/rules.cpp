@@ -287,6 +287,7 @@ StdCellParams StdCellParams::load(const std::string& path) {
       if (p.pinLandingCells == 2) throw InputError(path, l.number, "pin.landing is 1 (the via's met1 cell) or 3 (with its row neighbours)");
     }
     else if (w[0] == "nwell.bottom") p.nwellBottom = length();
+    else if (w[0] == "nwell.overhang") p.nwellOverhang = length(true);
     else if (w[0] == "nsdm.top") p.nsdmTop = length();
     else if (w[0] == "psdm.bottom") p.psdmBottom = length();
     else if (w[0] == "hvtp.bottom") p.hvtpBottom = length();

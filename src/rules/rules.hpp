@@ -107,6 +107,7 @@ struct StdCellParams {
   // our cells abut the kit's); 0 = computed from the strips and the rules.
   Coord nwellBottom = 0, nsdmTop = 0, psdmBottom = 0, hvtpBottom = 0;
   int pinLandingCells = 3;       // met1 cells kept for a via on every pin: the via's (1), or with its row neighbours (3)
+  Coord nwellOverhang = 0;       // nwell past the cell's left, right and top edges (the kit's)
   bool fixedImplants() const { return nwellBottom > 0; }
   Coord rowHeight() const { return trackPitch * rowTracks; }
   Coord rowY(int row) const { return trackOffset + trackPitch * row; }

@@ -1,0 +1,20 @@
+* rotlay_sd__mux2_1: dual-rail 2:1 mux, Y = S ? A1 : A0, assumes S_B = !S.
+* Written by hand from docs/leaves.md.
+* rotlay_sd sizes (docs/leaves.md): devices that drive nothing outside the cell at W=0.42u.
+.SUBCKT rotlay_sd__mux2_1 A0 A1 S S_B VGND VNB VPB VPWR Y
+* inv(A0->a0b)
+MN0 a0b A0 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MP0 a0b A0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42u L=0.15u
+* inv(A1->a1b)
+MN1 a1b A1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MP1 a1b A1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42u L=0.15u
+* TG(a0b,m; n gate S_B, p gate S)
+MN2 m S_B a0b VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MP2 m S a0b VPB sky130_fd_pr__pfet_01v8_hvt W=0.42u L=0.15u
+* TG(a1b,m; n gate S, p gate S_B)
+MN3 m S a1b VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MP3 m S_B a1b VPB sky130_fd_pr__pfet_01v8_hvt W=0.42u L=0.15u
+* inv(m->Y)
+MN4 Y m VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MP4 Y m VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.0u L=0.15u
+.ENDS
