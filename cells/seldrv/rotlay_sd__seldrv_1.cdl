@@ -1,6 +1,6 @@
 * rotlay_sd__seldrv_1: select driver, X = A, X_B = !A with matched delay.
 * Written by hand from docs/leaves.md.
-* rotlay_sd sizes (docs/leaves.md): devices that drive nothing outside the cell at W=0.42u.
+* rotlay_sd sizes (docs/leaves.md): as rotlay_sc; the first stage of X keeps its size (the delay match).
 .SUBCKT rotlay_sd__seldrv_1 A VGND VNB VPB VPWR X X_B
 * X_B: inv(A->X_B) x2 fingers
 MN0 X_B A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
@@ -8,8 +8,8 @@ MN1 X_B A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
 MP0 X_B A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.0u L=0.15u
 MP1 X_B A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.0u L=0.15u
 * X stage 1: inv(A->n1) x1
-MN2 n1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
-MP2 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42u L=0.15u
+MN2 n1 A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MP2 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.0u L=0.15u
 * X stage 2: inv(n1->X) x4 fingers
 MN3 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
 MN4 X n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u

@@ -22,7 +22,7 @@ def power_conn(cell):
 
 def bench(cell):
     L = ["`timescale 1ns/1ps", "module tb;"]
-    if cell in spec.NOLOGIC:
+    if spec.is_nologic(cell):
         pc = power_conn(cell)
         pc = [pc[0]] + [pc[1].replace(", .", "  .", 1)] + pc[2:]
         L += ["    %s dut (" % cell] + pc + ["    );",
@@ -30,7 +30,7 @@ def bench(cell):
               '        $display("PASS verilog %s: no logic, instantiated");' % cell,
               "        $finish;", "    end", "endmodule", ""]
         return "\n".join(L)
-    ins, outs = spec.CELLS[cell]
+    ins, outs = spec.function(cell)
     n = len(ins)
     L += ["    reg %s;" % ", ".join(ins), "    wire %s;" % ", ".join(outs),
           "    reg %s;" % ", ".join(o + "_exp" for o in outs),

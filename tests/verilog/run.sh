@@ -1,9 +1,10 @@
 #!/bin/bash
-# Verilog model tests of rotlay_sc (Icarus).  See tests/verilog/README.md.
+# Verilog model tests of the leaf cells of every library (Icarus).  See tests/verilog/README.md.
 #
 #   tests/verilog/run.sh [--models DIR] [CELL ...]
 #
-# For every cell (default: every cell of tests/verilog/spec.py):
+# For every cell (default: every model cells/*/<library>__<cell>.v; each must have a
+# reference function in tests/verilog/spec.py):
 #   1. the model compiles alone with iverilog -g2012, with and without USE_POWER_PINS,
 #      and with -gspecify (the specify block is parsed);
 #   2. its ports equal the ports of the CDL (cells/<f>/<cell>.cdl) when USE_POWER_PINS is set;
@@ -30,17 +31,19 @@ PY=/usr/bin/python3
 [ ${#CELLS[@]} -gt 0 ] || mapfile -t CELLS < <(cd "$HERE" && $PY -c 'import spec; print("\n".join(spec.all_cells()))')
 mkdir -p "$OUT"
 fails=0; npass=0
-model() {  # model file of a cell
-  local c=$1 f=${1#rotlay_sc__}; f=${f%_*}
+model() {  # model file of a cell (<library>__<function>_<drive>)
+  local c=$1 f=${1#*__}; f=${f%_*}
   if [ -n "$MODELS" ]; then echo "$MODELS/$c.v"; else echo "$REPO/cells/$f/$c.v"; fi
 }
-cdl() { local f=${1#rotlay_sc__}; f=${f%_*}; echo "$REPO/cells/$f/$1.cdl"; }
+cdl() { local f=${1#*__}; f=${f%_*}; echo "$REPO/cells/$f/$1.cdl"; }
 report() { echo "$1"; [[ $1 == PASS* ]] && npass=$((npass+1)) || fails=$((fails+1)); }
 
 t0=$(date +%s%3N)
 for c in "${CELLS[@]}"; do
   m=$(model "$c"); w=$OUT/$c; mkdir -p "$w"
   if [ ! -f "$m" ]; then report "FAIL verilog $c: no model $m"; continue; fi
+  if ! $PY -c 'import sys; sys.path.insert(0, sys.argv[1]); import spec; sys.exit(not spec.known(sys.argv[2]))' "$HERE" "$c"; then
+    report "FAIL verilog $c: no reference function in tests/verilog/spec.py"; continue; fi
   ok=1
   for mode in plain power specify; do
     case $mode in plain) fl="";; power) fl="-DUSE_POWER_PINS";; specify) fl="-gspecify";; esac
@@ -79,12 +82,13 @@ PY
 )
   if [[ $pm == PASS* ]]; then report "PASS verilog-ports $c: ${pm#PASS }"; else report "FAIL verilog-ports $c: ${pm#FAIL }"; fi
   # exhaustive bench
-  tb=$($PY -c 'import sys; sys.path.insert(0, sys.argv[1]); import spec; print(spec.OWN_BENCH.get(sys.argv[2], ""))' "$HERE" "$c")
-  if [ -n "$tb" ]; then tb=$HERE/$tb
+  tb=$($PY -c 'import sys; sys.path.insert(0, sys.argv[1]); import spec; print(spec.own_bench(sys.argv[2]))' "$HERE" "$c")
+  tbdef=""
+  if [ -n "$tb" ]; then tb=$HERE/$tb; tbdef="-DCELL=$c"
   else tb=$w/tb_$c.v; $PY "$HERE/gen_bench.py" "$c" "$tb" || { report "FAIL verilog $c: gen_bench"; continue; }; fi
   for mode in plain power; do
     fl=""; [ $mode = power ] && fl="-DUSE_POWER_PINS"
-    if ! iverilog -g2012 -Ttyp $fl -o "$w/tb_$mode.vvp" "$tb" "$m" > "$w/tb_$mode.log" 2>&1; then
+    if ! iverilog -g2012 -Ttyp $fl $tbdef -o "$w/tb_$mode.vvp" "$tb" "$m" > "$w/tb_$mode.log" 2>&1; then
       report "FAIL verilog $c ($mode): bench does not compile: $(grep -m1 -i error "$w/tb_$mode.log")"; continue; fi
     vvp -n "$w/tb_$mode.vvp" > "$w/sim_$mode.log" 2>&1
     grep '^FAIL' "$w/sim_$mode.log" | head -5

@@ -4,14 +4,19 @@
 // Sequence: check A is 'x before any drive; drive 0, release, check held 0 (and that the
 // held value is weak); drive 1, release, held 1; ovr drives 0 against the held 1 and must
 // win; release, held 0; ovr drives 1 against the held 0 and must win; release, held 1.
+// The cell is `CELL (run.sh gives -DCELL=<library>__bushold_1), rotlay_sc__bushold_1 by default.
 `timescale 1ns/1ps
+`ifndef CELL
+`define CELL rotlay_sc__bushold_1
+`endif
+`define STR(x) `"x`"
 module tb;
     wire A;
     reg drv_en, drv_val, ovr_en, ovr_val;
     integer errors, checks;
     assign A = drv_en ? drv_val : 1'bz;
     bufif1 ovr (A, ovr_val, ovr_en);
-    rotlay_sc__bushold_1 dut (
+    `CELL dut (
         .A(A)
 `ifdef USE_POWER_PINS
         , .VPWR(1'b1), .VGND(1'b0), .VPB(1'b1), .VNB(1'b0)
@@ -25,10 +30,10 @@ module tb;
             s = $sformatf("%v", A);
             checks = checks + 1;
             if (A !== exp) begin
-                $display("FAIL verilog rotlay_sc__bushold_1: %0s: A=%b (%0s), expected %b", what, A, s, exp);
+                $display("FAIL verilog %0s: %0s: A=%b (%0s), expected %b", `STR(`CELL), what, A, s, exp);
                 errors = errors + 1;
             end else if (want_weak && s != "We0" && s != "We1") begin
-                $display("FAIL verilog rotlay_sc__bushold_1: %0s: held value has strength %0s, expected weak", what, s);
+                $display("FAIL verilog %0s: %0s: held value has strength %0s, expected weak", `STR(`CELL), what, s);
                 errors = errors + 1;
             end
         end
@@ -48,9 +53,9 @@ module tb;
         ovr_en = 1; ovr_val = 1; check("ebufn-like 1 over held 0", 1'b1, 0);
         ovr_en = 0;              check("released: hold 1", 1'b1, 1);
         if (errors == 0)
-            $display("PASS verilog rotlay_sc__bushold_1: %0d checks (hold, weak strength, overdrive)", checks);
+            $display("PASS verilog %0s: %0d checks (hold, weak strength, overdrive)", `STR(`CELL), checks);
         else
-            $display("FAIL verilog rotlay_sc__bushold_1: %0d of %0d checks wrong", errors, checks);
+            $display("FAIL verilog %0s: %0d of %0d checks wrong", `STR(`CELL), errors, checks);
         $finish;
     end
 endmodule
