@@ -50,9 +50,11 @@ $(BUILD)/cells/$(SD)__%.gds: $$(wildcard cells/*/rotlay_sc__%.stick) $(ROTLAY) $
 	@mkdir -p $(BUILD)/cells reports/cuts
 	@$(ROTLAY) cell $< --library $(SD) --rules min --with $(TAP) --out $(BUILD)/cells --reports reports/cuts
 
-# The library abstract (committed; `make test` checks it equals a fresh one).
+# The library abstracts (committed; `make test` checks they equal fresh ones). The dense
+# library's cells sit on the kit's site (unithd), which its LEF does not define again.
 lef: tool
 	@$(ROTLAY) cell $(STICKS) --lef lib/rotlay_sc.lef
+	@$(ROTLAY) cell $(STICKS) --library $(SD) --rules min --lef lib/$(SD).lef
 
 signoff: cells
 	@flow/signoff_lib --jobs $(NPROC) $(CELLS) $(SD_CELLS)

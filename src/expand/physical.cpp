@@ -28,12 +28,15 @@ CellLayout generatePhysical(const StickCell& stick, const Tech& tech, LeafReport
   cell.boundary = Box(0, 0, W, H);
   Coord cut = R("licon.width"), mcut = R("mcon.width");
 
-  // Rails with mcon every site, as in every cell.
+  // Rails, with an mcon every site as in every cell (a filler: see fill.mcon).
   for (int rail = 0; rail < 2; ++rail) {
     Coord yc = rail ? H : 0;
     std::string net = rail ? "VPWR" : "VGND";
     cell.add("met1", Box(0, yc - P.railMet1Width / 2, W, yc + P.railMet1Width / 2), net);
     cell.add("li1", Box(0, yc - P.railLi1Width / 2, W, yc + P.railLi1Width / 2), net);
+    // A filler's rails are strapped by the cells beside it where the template says so
+    // (fill.mcon none); a tap's always carry their cuts.
+    if (stick.cls != CellClass::WellTap && !P.fillRailCuts) continue;
     int n = 0;
     for (Coord xc = P.columnPitch; xc < W; xc += P.siteWidth, ++n)
       cell.add("mcon", boxAround({xc, yc}, mcut / 2, mcut / 2), net);

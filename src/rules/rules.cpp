@@ -286,6 +286,11 @@ StdCellParams StdCellParams::load(const std::string& path) {
       p.pinLandingCells = parseInt(one(), 1, 3, "pin.landing", path, l.number);
       if (p.pinLandingCells == 2) throw InputError(path, l.number, "pin.landing is 1 (the via's met1 cell) or 3 (with its row neighbours)");
     }
+    else if (w[0] == "fill.mcon") {
+      std::string v = one();
+      if (v != "site" && v != "none") throw InputError(path, l.number, "fill.mcon takes site or none, not '" + v + "'");
+      p.fillRailCuts = v == "site";
+    }
     else if (w[0] == "nwell.bottom") p.nwellBottom = length();
     else if (w[0] == "nwell.overhang") p.nwellOverhang = length(true);
     else if (w[0] == "nsdm.top") p.nsdmTop = length();
