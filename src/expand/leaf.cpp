@@ -86,7 +86,7 @@ class LeafBuilder {
 
   // phase: which gate row the first pad takes; spread: extra half-tracks of routing
   // room at every diffusion break (a column of free li1 between the strips' ends).
-  Attempt build(int phase, int spread, int uniform, int splitRoom);
+  Attempt build(int phase, int spread, int uniform, int splitRoom, int widthStep);
 
  private:
   const StickCell& stick_;
@@ -117,7 +117,7 @@ class LeafBuilder {
   Coord y(int row) const { return P_.rowY(row); }
 
   void order();
-  void placeColumns(int spread, int uniform, int splitRoom);
+  void placeColumns(int spread, int uniform, int splitRoom, int widthStep);
   void buildNodes(char side);
   void drawDiffusion(char side);
   void drawContacts();
@@ -231,7 +231,7 @@ void LeafBuilder::order() {
 // diffusion breaks (diff.spacing between the two strip ends), where widths change
 // within a strip (diff.extension.poly on the wider device), and beside a split column
 // (its two pads leave no row for a neighbour's pad).
-void LeafBuilder::placeColumns(int spread, int uniform, int splitRoom) {
+void LeafBuilder::placeColumns(int spread, int uniform, int splitRoom, int widthStep) {
   int firstContact = static_cast<int>(tpl_.firstContactX / P_.columnPitch);
   std::map<char, int> lastCol;   // side -> column index of the previous device on that side
   for (size_t i = 0; i < columns_.size(); ++i) {
@@ -254,7 +254,7 @@ void LeafBuilder::placeColumns(int spread, int uniform, int splitRoom) {
           int gap = static_cast<int>((need + P_.columnPitch - 1) / P_.columnPitch);
           h = std::max(h, prev.gateH + 2 + gap + spread);
         } else if (pd.w != d.w) {
-          h = std::max(h, prev.gateH + 4);   // room for the width step between the gates
+          h = std::max(h, prev.gateH + widthStep);   // room for the width step between the gates
         }
       }
       lastCol[side] = static_cast<int>(i);
@@ -334,11 +334,19 @@ void LeafBuilder::drawDiffusion(char side) {
       nd.contactW = nd.wLeft;
     } else {
       // Width step halfway between the gates, so the wider device keeps its full
-      // source/drain extension (poly.7) and the narrower gate keeps poly.4 clear.
-      int stepH = (nd.hLeft + nd.hRight) / 2;
+      // source/drain extension (poly.7) and the narrower gate keeps poly.4 clear; gates
+      // an odd number of half-tracks apart step where the wider side ends (poly.7, the
+      // contact's enclosure).
       bool leftWider = nd.wLeft > nd.wRight;
-      strip(x(nd.hLeft), x(stepH), nd.wLeft, nd.net);
-      strip(x(stepH), x(nd.hRight), nd.wRight, nd.net);
+      Coord stepX = x((nd.hLeft + nd.hRight) / 2);
+      if ((nd.hRight - nd.hLeft) % 2) {
+        Coord wide = snapUp(std::max(R_("poly.width") / 2 + R_("diff.extension.poly"),
+                                     P_.columnPitch + tpl_.liconHalf + R_("diff.enclosure.licon")),
+                            kManufacturingGrid);
+        stepX = leftWider ? x(nd.hLeft - 1) + wide : x(nd.hRight + 1) - wide;
+      }
+      strip(x(nd.hLeft), stepX, nd.wLeft, nd.net);
+      strip(stepX, x(nd.hRight), nd.wRight, nd.net);
       nd.contactH = leftWider ? nd.hLeft : nd.hRight;
       nd.contactW = std::max(nd.wLeft, nd.wRight);
     }
@@ -468,7 +476,10 @@ void LeafBuilder::assignPadRows(int phase) {
     else c.padRow = tpl_.gateRows[phase % 2];
     if (!rowFits(c, c.padRow)) c.padRow = c.padRow == low ? high : low;
     if (!rowFits(c, c.padRow)) throw LayoutError("column " + c.label + ": no gate row leaves room for its devices");
-    c.twoCutPad = !left && !right && c.padRow == low;
+    // two cuts only where no gate stands within three half-tracks (a two-cut pad is wider)
+    bool lone = !(i > 0 && columns_[i - 1].gateH + 3 >= c.gateH) &&
+                !(i + 1 < columns_.size() && c.gateH + 3 >= columns_[i + 1].gateH);
+    c.twoCutPad = lone && c.padRow == low;
   }
 }
 
@@ -1000,7 +1011,7 @@ void LeafBuilder::stickDiagram() {
   report_.sticks = {line("h     ", hrow), line("p     ", pRow), line("gate  ", gRow), line("n     ", nRow)};
 }
 
-Attempt LeafBuilder::build(int phase, int spread, int uniform, int splitRoom) {
+Attempt LeafBuilder::build(int phase, int spread, int uniform, int splitRoom, int widthStep) {
   Attempt at;
   cell_ = CellLayout();
   cell_.name = stick_.name;
@@ -1017,7 +1028,7 @@ Attempt LeafBuilder::build(int phase, int spread, int uniform, int splitRoom) {
   diffTerminals_.clear();
 
   order();
-  placeColumns(spread, uniform, splitRoom);
+  placeColumns(spread, uniform, splitRoom, widthStep);
   buildNodes('n');
   buildNodes('p');
   drawDiffusion('n');
@@ -1083,23 +1094,32 @@ CellLayout generateLeaf(const StickCell& stick, const Tech& tech, LeafReport& re
   };
   const Try tries[] = {{0, 0, 0}, {2, 0, 0}, {4, 0, 0}, {6, 0, 0}, {0, 2, 0}, {2, 2, 0},
                        {0, 0, 2}, {2, 0, 2}, {0, 0, 4}, {2, 2, 2}};
-  for (const auto& t : tries) {
-    for (int phase = 0; phase < 2; ++phase) {
-      auto t0 = std::chrono::steady_clock::now();
-      Attempt a = b.build(phase, t.spread, t.uniform, t.splitRoom);
-      std::string name = std::to_string(t.spread) + "/" + std::to_string(t.uniform) +
-                         (t.splitRoom ? "/" + std::to_string(t.splitRoom) : "");
-      if (std::getenv("ROTLAY_DEBUG_TRIES"))
-        std::cerr << "try spread " << name << " phase " << phase << " ("
-                  << std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count() << " s): "
-                  << (a.ok ? "ok width " + formatMicrons(a.cell.boundary.width()) : a.failure) << "\n";
-      if (!a.ok) {
-        failures += "\n  spread " + name + " pad phase " + std::to_string(phase) + ": " + a.failure;
-        continue;
+  // An odd width step (the step where the wider side ends) is tried with the next even
+  // one too (the step midway): the other column grid may route in fewer sites.
+  std::vector<int> steps{tech.cell.widthStep};
+  if (tech.cell.widthStep % 2) steps.push_back(tech.cell.widthStep + 1);
+  for (int step : steps) {
+    Attempt bestHere;
+    for (const auto& t : tries) {
+      for (int phase = 0; phase < 2; ++phase) {
+        auto t0 = std::chrono::steady_clock::now();
+        Attempt a = b.build(phase, t.spread, t.uniform, t.splitRoom, step);
+        std::string name = std::to_string(t.spread) + "/" + std::to_string(t.uniform) +
+                           (t.splitRoom ? "/" + std::to_string(t.splitRoom) : "") +
+                           (steps.size() > 1 ? " step " + std::to_string(step) : "");
+        if (std::getenv("ROTLAY_DEBUG_TRIES"))
+          std::cerr << "try spread " << name << " phase " << phase << " ("
+                    << std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count() << " s): "
+                    << (a.ok ? "ok width " + formatMicrons(a.cell.boundary.width()) : a.failure) << "\n";
+        if (!a.ok) {
+          failures += "\n  spread " + name + " pad phase " + std::to_string(phase) + ": " + a.failure;
+          continue;
+        }
+        if (!bestHere.ok || a.score < bestHere.score) bestHere = a;
       }
-      if (!best.ok || a.score < best.score) best = a;
+      if (bestHere.ok) break;
     }
-    if (best.ok) break;
+    if (bestHere.ok && (!best.ok || bestHere.score < best.score)) best = bestHere;
   }
   if (!best.ok) throw LayoutError(stick.name + ": no routable layout" + failures);
   report = best.report;

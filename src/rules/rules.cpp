@@ -291,6 +291,7 @@ StdCellParams StdCellParams::load(const std::string& path) {
       if (v != "site" && v != "none") throw InputError(path, l.number, "fill.mcon takes site or none, not '" + v + "'");
       p.fillRailCuts = v == "site";
     }
+    else if (w[0] == "width.step") p.widthStep = parseInt(one(), 2, 16, "width.step (half-tracks)", path, l.number);
     else if (w[0] == "nwell.bottom") p.nwellBottom = length();
     else if (w[0] == "nwell.overhang") p.nwellOverhang = length(true);
     else if (w[0] == "nsdm.top") p.nsdmTop = length();
@@ -407,6 +408,14 @@ Tech Tech::load(const std::string& dir, RuleMode mode, const std::string& librar
   if (p.columnPitch < contactToGate)
     throw at("column.pitch", "column.pitch " + um(p.columnPitch) + " is below licon.width/2 + licon.spacing.gate + "
                              "poly.width/2 = " + um(contactToGate));
+  // Where the width changes along a strip, the wider device keeps poly.7 and its contact
+  // its enclosure up to the step, and the narrower gate keeps poly.4 from it.
+  Coord wideSide = std::max(r("poly.width") / 2 + r("diff.extension.poly"),
+                            p.columnPitch + r("licon.width") / 2 + r("diff.enclosure.licon"));
+  Coord stepNeed = wideSide + r("poly.spacing.diff") + r("poly.width") / 2;
+  if (p.widthStep * p.columnPitch < stepNeed)
+    throw at("width.step", "width.step " + std::to_string(p.widthStep) + " half-tracks is below the width step's " +
+                               um(stepNeed) + " (poly.7 or the contact's enclosure, then poly.4)");
   for (const char* layer : {"li1", "met1"}) {
     std::string l = layer;
     if (p.trackPitch < r.min(l + ".width") + r.min(l + ".spacing"))
