@@ -1,7 +1,8 @@
-# rchar: the rotlay_sc characteriser.  All outputs under build/char/, Liberty in lib/.
+# rchar: the characteriser of our libraries.  All outputs under build/char/, Liberty in lib/.
+# LIBRARIES: the libraries lib, check, sta, diff-* and damage treat (default both).
 #   make -C char validate   kit inv_1/mux2_1/ebufn_1 with our benches vs the kit Liberty
 #   make -C char lib        all our cells with a GDS, every Liberty corner of tech/sky130/corners.txt
-#                           -> lib/rotlay_sc__<corner>.lib
+#                           -> lib/<library>__<corner>.lib
 #   make -C char check      one arc per cell re-simulated by a separate bench (<= 10 %)
 #   make -C char sta        OpenSTA read_liberty of both files, no warnings allowed
 #   make -C char diff-fast  regenerate inv_1 + tap, compare with the committed Liberty
@@ -12,6 +13,9 @@
 # JOBS=N limits the parallel ngspice runs (default: all cores).
 PY    ?= /usr/bin/python3
 JOBS  ?= $(shell nproc)
+LIBRARIES ?= rotlay_sc rotlay_sd
+ROOT  := $(abspath $(HERE)..)/
+IMPL   = $(shell $(PY) $(ROOT)flow/corners.py list --use impl)
 HERE  := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 
 .PHONY: validate lib check sta diff-fast diff-full damage vs_hd test
@@ -20,22 +24,25 @@ validate:
 	$(PY) $(HERE)validate.py --jobs $(JOBS)
 
 lib:
-	$(PY) $(HERE)charlib.py --jobs $(JOBS)
+	@for l in $(LIBRARIES); do $(PY) $(HERE)charlib.py --library $$l --jobs $(JOBS) || exit 1; done
 
 check:
-	$(PY) $(HERE)check_resim.py --jobs $(JOBS)
+	@for l in $(LIBRARIES); do $(PY) $(HERE)check_resim.py --library $$l --jobs $(JOBS) || exit 1; done
 
 sta:
-	$(HERE)sta_check.sh
+	LIBRARIES="$(LIBRARIES)" $(HERE)sta_check.sh
 
 diff-fast:
-	$(PY) $(HERE)lib_diff.py --mode fast --jobs $(JOBS)
+	@for l in $(LIBRARIES); do $(PY) $(HERE)lib_diff.py --library $$l --mode fast --jobs $(JOBS) || exit 1; done
 
 diff-full:
-	$(PY) $(HERE)lib_diff.py --mode full --jobs $(JOBS)
+	@for l in $(LIBRARIES); do $(PY) $(HERE)lib_diff.py --library $$l --mode full --jobs $(JOBS) || exit 1; done
 
+# the dense library's Liberty damaged as the relaxed one's (a halved delay at every corner)
 damage:
 	$(PY) $(HERE)damage.py
+	$(PY) $(HERE)damage.py --lib $(ROOT)lib/rotlay_sd__$(IMPL).lib --cells rotlay_sd__inv_1,rotlay_sd__mux2_1 \
+	  --other-cell rotlay_sd__nand2_1 --work $(ROOT)build/char/damage_sd
 
 vs_hd:
 	$(PY) $(HERE)vs_hd.py --jobs $(JOBS)

@@ -1,7 +1,8 @@
 #!/usr/bin/python3
-"""make -C char lib: characterise our cells and write lib/rotlay_sc__<corner>.lib.
+"""make -C char lib: characterise our cells and write lib/<library>__<corner>.lib.
 
-Cells: every cells/*/rotlay_sc__*.stick whose GDS exists (build/cells/<cell>.gds,
+Cells: every stick (cells/*/rotlay_sc__*.stick) as a cell of --library (default
+rotlay_sc; rotlay_sd is the dense library) whose GDS exists (build/cells/<cell>.gds,
 or inside another cell's GDS as the tap is).  A logic cell without its Verilog
 model (cells/<f>/<cell>.v) is skipped with a message, unless --verilog-dir has one.
 """
@@ -35,15 +36,19 @@ def load_models(cells, work, verilog_dir=None, quiet=False):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument('--library', default=sources.STICK_LIBRARY, help='the library (rotlay_sc, rotlay_sd)')
     ap.add_argument('--cells', help='comma list (default: all available)')
     ap.add_argument('--corners', default=','.join(ORDER))
     ap.add_argument('--jobs', type=int, default=os.cpu_count())
     ap.add_argument('--outdir', default=os.path.join(ROOT, 'lib'))
-    ap.add_argument('--work', default=os.path.join(ROOT, 'build', 'char', 'lib'))
+    ap.add_argument('--work', help='work folder (default build/char/lib, build/char/lib_<library> for another)')
     ap.add_argument('--verilog-dir', help='extra place for <cell>.v models (development stand-ins)')
     args = ap.parse_args(argv)
     t0 = time.time()
-    cells = args.cells.split(',') if args.cells else sources.available_cells()
+    if not args.work:
+        args.work = os.path.join(ROOT, 'build', 'char', 'lib' + ('' if args.library == sources.STICK_LIBRARY
+                                                                  else '_' + args.library))
+    cells = args.cells.split(',') if args.cells else sources.available_cells(args.library)
     corners = args.corners.split(',')
     models, skipped = load_models(cells, args.work, args.verilog_dir)
     if not models:
@@ -55,8 +60,8 @@ def main(argv=None):
     os.makedirs(args.outdir, exist_ok=True)
     times = {}
     for corner in corners:
-        text = libwrite.library_text('rotlay_sc__%s' % corner, corner, models, res)
-        p = os.path.join(args.outdir, 'rotlay_sc__%s.lib' % corner)
+        text = libwrite.library_text('%s__%s' % (args.library, corner), corner, models, res)
+        p = os.path.join(args.outdir, '%s__%s.lib' % (args.library, corner))
         with open(p, 'w') as f:
             f.write(text)
         print('wrote %s (%d cells)' % (os.path.relpath(p, ROOT), len(models)))

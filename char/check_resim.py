@@ -141,14 +141,15 @@ def make_deck(lib, corner, names, rcdir, args, serial):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument('libs', nargs='*', help='Liberty files (default lib/rotlay_sc__<corner>.lib of every Liberty corner)')
+    ap.add_argument('libs', nargs='*', help='Liberty files (default lib/<library>__<corner>.lib of every Liberty corner)')
+    ap.add_argument('--library', default='rotlay_sc')
     ap.add_argument('--cells', help='comma list (default: every cell with a timing arc)')
     ap.add_argument('--tol', type=float, default=0.10)
     ap.add_argument('--work', default=os.path.join(ROOT, 'build', 'char', 'check'))
     ap.add_argument('--jobs', type=int, default=os.cpu_count())
     ap.add_argument('--group', type=int, default=5, help='cells per ngspice deck')
     args = ap.parse_args(argv)
-    libs = args.libs or [os.path.join(ROOT, 'lib', 'rotlay_sc__%s.lib' % c) for c in ORDER]
+    libs = args.libs or [os.path.join(ROOT, 'lib', '%s__%s.lib' % (args.library, c)) for c in ORDER]
     missing = [p for p in libs if not os.path.exists(p)]
     if not libs or missing:
         print('FAIL check: no Liberty file %s' % ' '.join(os.path.relpath(p, ROOT) for p in missing))

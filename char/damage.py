@@ -34,7 +34,8 @@ def damage1_cases(args):
     cases = [(args.lib, c) for c in args.cells.split(',') if c]
     if args.other_cell:
         for corner in ORDER:
-            other = os.path.join(os.path.dirname(args.lib), 'rotlay_sc__%s.lib' % corner)
+            library = os.path.basename(args.lib).split('__')[0]
+            other = os.path.join(os.path.dirname(args.lib), '%s__%s.lib' % (library, corner))
             if other != args.lib:
                 cases.append((other, args.other_cell))
     return cases

@@ -87,7 +87,8 @@ def draw_cells(fixed, n, seed, budget=30):
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument('--mode', choices=['full', 'fast'], default='fast')
-    ap.add_argument('--cells', default='rotlay_sc__inv_1,rotlay_sc__tap_1')
+    ap.add_argument('--library', default='rotlay_sc')
+    ap.add_argument('--cells', help='fast mode (default <library>__inv_1,<library>__tap_1)')
     ap.add_argument('--compare', nargs=2)
     ap.add_argument('--sample', type=int, default=0, help='N more cells drawn with --seed (fast mode)')
     ap.add_argument('--seed', help='seed of the draw (default: git HEAD)')
@@ -97,13 +98,15 @@ def main():
         a, b = args.compare
         return 0 if compare_text(open(a).read(), open(b).read(), a, b) else 1
     import charlib
-    committed = {c: os.path.join(ROOT, 'lib', 'rotlay_sc__%s.lib' % c) for c in ORDER}
+    if not args.cells:
+        args.cells = '%s__inv_1,%s__tap_1' % (args.library, args.library)
+    committed = {c: os.path.join(ROOT, 'lib', '%s__%s.lib' % (args.library, c)) for c in ORDER}
     for c, p in committed.items():
         if not os.path.exists(p):
             print('FAIL lib_diff: %s missing' % p)
             return 1
-    out = os.path.join(ROOT, 'build', 'char', 'regen_' + args.mode)
-    argv = ['--outdir', out, '--work', os.path.join(out, 'work'), '--jobs', str(args.jobs)]
+    out = os.path.join(ROOT, 'build', 'char', 'regen_' + args.mode + ('' if args.library == 'rotlay_sc' else '_' + args.library))
+    argv = ['--library', args.library, '--outdir', out, '--work', os.path.join(out, 'work'), '--jobs', str(args.jobs)]
     if args.mode == 'fast' and args.sample:
         args.cells = ','.join(draw_cells(args.cells.split(','), args.sample, args.seed))
     if args.mode == 'fast':
@@ -114,7 +117,7 @@ def main():
         return 1
     ok = True
     for c, p in committed.items():
-        new = os.path.join(out, 'rotlay_sc__%s.lib' % c)
+        new = os.path.join(out, '%s__%s.lib' % (args.library, c))
         a, b = open(p).read(), open(new).read()
         if args.mode == 'full':
             ok &= compare_text(a, b, os.path.relpath(p, ROOT), os.path.relpath(new, ROOT))

@@ -1,7 +1,7 @@
 #!/bin/bash
 # Each Liberty file must pass OpenSTA's read_liberty with no warning and no error.
-# Usage: char/sta_check.sh [LIB...]   (default: lib/rotlay_sc__<corner>.lib of every Liberty corner
-#        of tech/sky130/corners.txt; a missing one fails)
+# Usage: char/sta_check.sh [LIB...]   (default: lib/<library>__<corner>.lib of every library of
+#        LIBRARIES (default rotlay_sc) and every Liberty corner of tech/sky130/corners.txt; a missing one fails)
 # Prints PASS/FAIL per file; exit 0 only if all pass.
 set -u
 here=$(cd "$(dirname "$0")" && pwd)
@@ -11,7 +11,7 @@ mkdir -p "$work"
 libs=("$@")
 if [ ${#libs[@]} -eq 0 ]; then
   names=$(/usr/bin/python3 "$root/flow/corners.py" list --use liberty) || exit 2
-  for c in $names; do libs+=("$root/lib/rotlay_sc__$c.lib"); done
+  for l in ${LIBRARIES:-rotlay_sc}; do for c in $names; do libs+=("$root/lib/${l}__$c.lib"); done; done
 fi
 rc=0
 for lib in "${libs[@]}"; do

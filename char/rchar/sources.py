@@ -12,12 +12,14 @@ PDK = spice.PDK
 KIT_V = os.path.join(PDK, 'sky130A/libs.ref/sky130_fd_sc_hd/verilog')
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 ROW_H = 2.72  # placeholder, replaced by prBoundary
+KIT_PREFIX = 'sky130_'   # the kit's cells; every other name is one of ours (<library>__<cell>)
+STICK_LIBRARY = 'rotlay_sc'   # the stick files are named by this library's cells
 
 
 def _model_from_verilog(name, vtext, vfiles, workdir, defines, ports, netlist, dutname,
                         area, source):
     func = function_of(name)
-    ours = name.startswith('rotlay_sc__')
+    ours = not name.startswith(KIT_PREFIX)
     if ours and func in cellcfg.NOLOGIC:
         return CellModel(name, 'nologic', ports, [], [], netlist=netlist, dutname=dutname,
                          area=area, source=source)
@@ -30,7 +32,7 @@ def _model_from_verilog(name, vtext, vfiles, workdir, defines, ports, netlist, d
         return CellModel(name, 'bushold', ports, inputs, outputs, inouts, netlist=netlist,
                          dutname=dutname, area=area, source=source)
     # cellcfg describes our library only (the kit's mux2 has no S_B)
-    comps = cellcfg.COMPLEMENT.get(func, {}) if name.startswith('rotlay_sc__') else {}
+    comps = cellcfg.COMPLEMENT.get(func, {}) if ours else {}
     for c, t in comps.items():
         if c not in inputs or t not in inputs:
             raise ValueError('%s: cellcfg complement pair %s/%s not in the model pins %s'
@@ -96,10 +98,11 @@ def kit_area(name):
 
 
 # ------------------------------------------------------------------ our cells
-def stick_cells():
+def stick_cells(library=STICK_LIBRARY):
+    """{cell of `library`: its stick file}: every stick is a cell of every library."""
     res = {}
-    for p in sorted(glob.glob(os.path.join(ROOT, 'cells', '*', 'rotlay_sc__*.stick'))):
-        res[os.path.basename(p)[:-6]] = p
+    for p in sorted(glob.glob(os.path.join(ROOT, 'cells', '*', STICK_LIBRARY + '__*.stick'))):
+        res[library + os.path.basename(p)[len(STICK_LIBRARY):-6]] = p
     return res
 
 
@@ -136,9 +139,9 @@ def gds_cells(path):
     return _gds_cache[path]
 
 
-def available_cells():
-    """Our cells that have a stick file and a GDS (own file or inside another)."""
-    return [c for c in stick_cells() if gds_of(c)]
+def available_cells(library=STICK_LIBRARY):
+    """Our cells of `library` that have a stick file and a GDS (own file or inside another)."""
+    return [c for c in stick_cells(library) if gds_of(c)]
 
 
 # the extractor: a netlist older than any of these (or than its GDS) is made again
