@@ -781,10 +781,14 @@ bool LeafBuilder::route(std::string& failure) {
       std::string net;
       std::vector<Choice> options;
     };
+    std::map<std::pair<int, int>, std::string> pinCellNet;   // li1 terminal cells of every pin
+    for (const auto& sp : stick_.pins) {
+      auto it = requests.find(sp.net);
+      if (isSupply(sp.net) || it == requests.end()) continue;
+      for (const auto& t : it->second.terminals)
+        for (const auto& c : t.cells) pinCellNet[{c.col, c.row}] = sp.net;
+    }
     std::vector<PinOptions> pins;
-    std::vector<int> pick;
-    auto choose = [&](bool vertical) {
-    pins.clear();
     for (const auto& sp : stick_.pins) {
       if (isSupply(sp.net)) continue;
       auto it = requests.find(sp.net);
@@ -795,42 +799,49 @@ bool LeafBuilder::route(std::string& failure) {
       std::stable_sort(cands.begin(), cands.end(), [&](const route::Cell& a, const route::Cell& b) {
         return std::abs(2 * a.row - (rows - 1)) < std::abs(2 * b.row - (rows - 1));
       });
-      // A landing is the via's met1 cell and its row neighbours; where no set of those
-      // fits every pin (a dense row's neighbouring gate pins on one row), its neighbours
-      // on the column instead (a met1 stub up or down).
-      for (bool verticalLandings : {false, true})
       for (const auto& c : cands) {
-        if (verticalLandings && !vertical) break;
         Choice ch;
-        ch.cells = verticalLandings ? std::vector<route::Cell>{{1, c.col, c.row}, {1, c.col, c.row - 1}, {1, c.col, c.row + 1}}
-                                    : std::vector<route::Cell>{{1, c.col, c.row}, {1, c.col - 1, c.row}, {1, c.col + 1, c.row}};
-        if (P_.pinLandingCells == 1) ch.cells.resize(1);
+        ch.cells = {{1, c.col, c.row}, {1, c.col - 1, c.row}, {1, c.col + 1, c.row}};
         bool ok = !grid.viaBlocked(0, c.col, c.row);
         for (const auto& m : ch.cells)
           ok = ok && grid.inside(m.col, m.row) && !grid.blocked(m) &&
                (grid.reservedFor(m).empty() || grid.reservedFor(m) == sp.net);
-        for (const auto& o : viaRoom) {
-          int vc = c.col + o.dc, vr = c.row + o.dr;
+        // the via's room; where the template says so (pin.room landing), also the sites on
+        // another pin whose via pad would crowd the landing's other cells (an outside
+        // router accessing that pin there would leave no met1 spacing to this one's wire)
+        std::vector<std::pair<route::Cell, route::Offset>> rooms;
+        for (const auto& o : viaRoom) rooms.push_back({ch.cells[0], o});
+        if (P_.pinRoomLanding)
+          for (size_t i = 1; i < ch.cells.size(); ++i)
+            for (const auto& o : m1.padConflicts) rooms.push_back({ch.cells[i], o});
+        for (size_t r = 0; r < rooms.size(); ++r) {
+          const auto& [at, o] = rooms[r];
+          int vc = at.col + o.dc, vr = at.row + o.dr;
           if (!grid.inside(vc, vr) || grid.viaBlocked(0, vc, vr)) continue;
+          if (r >= viaRoom.size()) {
+            auto it = pinCellNet.find({vc, vr});
+            if (it == pinCellNet.end() || it->second == sp.net) continue;
+          }
+          if (std::find(ch.sites.begin(), ch.sites.end(), std::make_pair(vc, vr)) != ch.sites.end()) continue;
           const std::string& owner = grid.viaReservedFor(0, vc, vr);
           ok = ok && (owner.empty() || owner == sp.net);
           ch.sites.push_back({vc, vr});
         }
         if (ok) po.options.push_back(ch);
       }
-      if (po.options.empty()) {
-        if (vertical) throw LayoutError("pin " + sp.net + ": no room for a met1 landing over its li1");
-        return false;
-      }
+      if (po.options.empty()) throw LayoutError("pin " + sp.net + ": no room for a met1 landing over its li1");
       pins.push_back(po);
     }
     std::stable_sort(pins.begin(), pins.end(),
                      [](const PinOptions& a, const PinOptions& b) { return a.options.size() < b.options.size(); });
     // Landings of two nets may not share a met1 cell, and neither's mcon may sit in
     // the other's crowding room; their rooms may overlap (no third mcon goes there).
+    // Where no such set exists (the dense row's neighbouring gate pins on one row), two
+    // landings may share a cell that neither via needs, and no wire takes it.
+    bool share = false;
     std::map<std::pair<int, int>, std::string> cellTaken;
     std::vector<std::pair<int, int>> chosenVia(pins.size());
-    pick.assign(pins.size(), -1);
+    std::vector<int> pick(pins.size(), -1);
     long budget = 200000;
     auto inRoom = [&](std::pair<int, int> a, std::pair<int, int> b) {
       for (const auto& o : viaRoom)
@@ -846,10 +857,21 @@ bool LeafBuilder::route(std::string& failure) {
         bool ok = true;
         for (const auto& m : ch.cells) {
           auto it = cellTaken.find({m.col, m.row});
-          ok = ok && (it == cellTaken.end() || it->second == pins[k].net);
+          bool viaCell = m.col == v.first && m.row == v.second;
+          bool otherVia = false;
+          for (size_t j = 0; j < k; ++j) otherVia = otherVia || chosenVia[j] == std::make_pair(m.col, m.row);
+          ok = ok && (it == cellTaken.end() || it->second == pins[k].net || (share && !viaCell && !otherVia));
         }
         for (size_t j = 0; j < k && ok; ++j)
           if (pins[j].net != pins[k].net && inRoom(chosenVia[j], v)) ok = false;
+        if (P_.pinRoomLanding)   // neither via in the other's wider room
+          for (size_t j = 0; j < k && ok; ++j) {
+            if (pins[j].net == pins[k].net) continue;
+            const auto& sj = pins[j].options[pick[j]].sites;
+            if (std::find(sj.begin(), sj.end(), v) != sj.end() ||
+                std::find(ch.sites.begin(), ch.sites.end(), chosenVia[j]) != ch.sites.end())
+              ok = false;
+          }
         if (!ok) continue;
         std::vector<std::pair<int, int>> newCells;
         for (const auto& m : ch.cells)
@@ -861,11 +883,14 @@ bool LeafBuilder::route(std::string& failure) {
       }
       return false;
     };
-    return assign(0);
-    };
-    if (!choose(false) && !choose(true)) {
-      failure = "no landing for every pin together";
-      return false;
+    if (!assign(0)) {
+      share = true;
+      budget = 200000;
+      cellTaken.clear();
+      if (!assign(0)) {
+        failure = "no landing for every pin together";
+        return false;
+      }
     }
     std::map<std::pair<int, int>, std::set<std::string>> roomOf;
     for (size_t k = 0; k < pins.size(); ++k)
@@ -875,7 +900,10 @@ bool LeafBuilder::route(std::string& failure) {
       else grid.reserveVia(0, st.first, st.second, *owners.begin());
     }
     for (size_t k = 0; k < pins.size(); ++k)
-      for (const auto& m : pins[k].options[pick[k]].cells) grid.reserve(m, pins[k].net);
+      for (const auto& m : pins[k].options[pick[k]].cells) {
+        if (!grid.reservedFor(m).empty() && grid.reservedFor(m) != pins[k].net) grid.block(m);   // shared
+        else if (!grid.blocked(m)) grid.reserve(m, pins[k].net);
+      }
   }
   std::vector<route::NetRequest> nets;
   for (auto& [name, rq] : requests) {

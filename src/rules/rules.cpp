@@ -282,14 +282,15 @@ StdCellParams StdCellParams::load(const std::string& path) {
     else if (w[0] == "rail.li1.width") p.railLi1Width = length();
     else if (w[0] == "device.width.min") p.deviceWidthMin = length();
     else if (w[0] == "device.length") p.deviceLength = length();
-    else if (w[0] == "pin.landing") {
-      p.pinLandingCells = parseInt(one(), 1, 3, "pin.landing", path, l.number);
-      if (p.pinLandingCells == 2) throw InputError(path, l.number, "pin.landing is 1 (the via's met1 cell) or 3 (with its row neighbours)");
-    }
     else if (w[0] == "fill.mcon") {
       std::string v = one();
       if (v != "site" && v != "none") throw InputError(path, l.number, "fill.mcon takes site or none, not '" + v + "'");
       p.fillRailCuts = v == "site";
+    }
+    else if (w[0] == "pin.room") {
+      std::string v = one();
+      if (v != "via" && v != "landing") throw InputError(path, l.number, "pin.room takes via or landing, not '" + v + "'");
+      p.pinRoomLanding = v == "landing";
     }
     else if (w[0] == "width.step") p.widthStep = parseInt(one(), 2, 16, "width.step (half-tracks)", path, l.number);
     else if (w[0] == "nwell.bottom") p.nwellBottom = length();
@@ -312,7 +313,7 @@ StdCellParams StdCellParams::load(const std::string& path) {
   }
   for (const char* need : {"library", "site.name", "rules", "site.width", "track.pitch", "track.offset",
                            "row.tracks", "column.pitch", "gate.rows", "rail.met1.width", "rail.li1.width",
-                           "device.width.min", "device.length", "pin.landing"})
+                           "device.width.min", "device.length"})
     if (!seen.count(need)) throw InputError(path, lastLineOf(path), std::string("missing parameter ") + need);
   if (p.siteWidth != 2 * p.columnPitch)
     throw InputError(path, seen["column.pitch"], "column.pitch must be half of site.width");

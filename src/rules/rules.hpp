@@ -107,8 +107,8 @@ struct StdCellParams {
   // our cells abut the kit's); 0 = computed from the strips and the rules.
   Coord nwellBottom = 0, nsdmTop = 0, psdmBottom = 0, hvtpBottom = 0;
   bool fillRailCuts = true;      // fillers (spacers, end caps) strap their rails with an mcon per site
-  int pinLandingCells = 3;
-  int widthStep = 4;             // half-tracks between two gates whose devices differ in width       // met1 cells kept for a via on every pin: the via's (1), or with its row neighbours (3)
+  int widthStep = 4;
+  bool pinRoomLanding = false;   // a pin's landing keeps other nets' vias off its met1 cells too             // half-tracks between two gates whose devices differ in width       // met1 cells kept for a via on every pin: the via's (1), or with its row neighbours (3)
   Coord nwellOverhang = 0;       // nwell past the cell's left, right and top edges (the kit's)
   bool fixedImplants() const { return nwellBottom > 0; }
   Coord rowHeight() const { return trackPitch * rowTracks; }

@@ -106,12 +106,12 @@ static void leaves() {
   }
   {
     // both pads on the lower row (wide devices): their licons move apart to poly.2/li.3
-    StickCell s = parseStick(dcase("nand2.stick"), stickLibraryOf(sd));
+    StickCell s = parseStick(dcase("buffer.stick"), stickLibraryOf(sd));
     LeafReport rep;
     CellLayout c = generateLeaf(s, sd, rep);
     std::vector<Box> pads;
     for (const auto& r : c.rects)
-      if (r.layer == "licon1" && (r.net == "A" || r.net == "B")) pads.push_back(r.box);
+      if (r.layer == "licon1" && (r.net == "A" || r.net == "n1") && r.box.center().y == 1160) pads.push_back(r.box);
     CHECK_EQ(pads.size(), size_t(2));
     if (pads.size() == 2) {
       std::sort(pads.begin(), pads.end());

@@ -2,7 +2,9 @@
 
 Rotlay is a small SKY130 library-design project: `rotlay`, a C++17 layout generator,
 turns symbolic stick descriptions of leaf cells into signed-off layout (library
-`rotlay_sc`), and the same router stacks them into a pitch-matched datapath macro
+`rotlay_sc` on the relaxed rules in a 4.08 um row, and from the same sticks the dense
+library `rotlay_sd` on the minimum rules in the kit's 2.72 um row, whose cells abut
+`sky130_fd_sc_hd` cells), and the same router stacks them into a pitch-matched datapath macro
 (`rotlay_dp8`: 4:1 operand select, a three-stage rotator and a tri-state result bus).
 Everything is checked with the open tools a foundry customer would use: Magic DRC
 (`drc(full)`), the kit's KLayout deck, netgen LVS against hand-written CDL, and ngspice
@@ -58,8 +60,8 @@ path of the build machine in any committed text file.
 | path | what |
 |---|---|
 | `src/` | the tool: `rules` (rule table, layers, row template data), `stick` (the stick format), `euler` (gate order), `route` (Lee maze router), `expand` (sticks to rectangles), `io` (GDS and .mag writers, GDS reader), `audit` (self-check, single-cut audit), `assemble` (slice and macro) |
-| `tech/sky130/` | `rules.txt` (min and relaxed value per rule, two-cut landings), `layers.txt` (kit layer names and GDS numbers, Magic types), `stdcell.txt` (the track grid), `corners.txt` (the corners and what each check uses them for, `docs/corners.md`) |
-| `cells/<function>/` | per cell: the stick file (the source of the layout), the hand-written CDL, the Verilog model |
+| `tech/sky130/` | `rules.txt` (min and relaxed value per rule, two-cut landings), `layers.txt` (kit layer names and GDS numbers, Magic types), `stdcell.txt` (rotlay_sc's row template: the track grid), `stdcell_sd.txt` (rotlay_sd's: the kit's row, checked against the kit by `flow/kit_row.py`), `corners.txt` (the corners and what each check uses them for, `docs/corners.md`) |
+| `cells/<function>/` | per cell: the stick file (the source of the layout in every library, with the sizes each takes), the hand-written CDL of each library, the Verilog model (rotlay_sd's derived from rotlay_sc's by `flow/lib_verilog.py`) |
 | `flow/` | sign-off glue: Magic Tcl, netgen, KLayout Python, the gate (`flow/gate`) and the damage checks |
 | `char/` | characterisation: ngspice benches and Liberty writer (`char/README.md`) |
 | `macro/` | the slice description, the macro's netlists and behavioural model; `func/` (ngspice on the extracted macro), `char/` (its Liberty), `use/` (the macro placed as a hard macro by ORFS) |
@@ -74,11 +76,12 @@ path of the build machine in any committed text file.
 ## The tool
 
 ```
-rotlay cell STICK... [--with STICK] [--rules min|relaxed] [--tech DIR] [--out DIR] [--reports DIR]
-rotlay cell STICK... --lef FILE                # the LEF abstract of the cells
+rotlay cell STICK... [--with STICK] [--library L] [--rules min|relaxed] [--tech DIR] [--out DIR] [--reports DIR]
+rotlay cell STICK... [--library L] --lef FILE  # the LEF abstract of the cells
+rotlay cell cells/inv/rotlay_sc__inv_1.stick --library rotlay_sd --rules min   # the dense rotlay_sd__inv_1
 rotlay euler tests/cases/euler/nand2.graph     # gate order of a pull-down/pull-up graph pair
 rotlay route tests/cases/route/detour.grid     # Lee router on a hand-written grid
-rotlay rules                                   # checks the rule table, prints the row template's derivation
+rotlay rules [--library L]                     # checks the rule table, prints the row template's derivation
 rotlay assemble macro/slice.txt [--width N]    # the macro from the slice description
 rotlay audit build/cells/rotlay_sc__inv_1.gds  # cuts per contact/via node, read back from any GDS
 ```

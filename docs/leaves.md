@@ -1,6 +1,8 @@
-# The rotlay_sc leaf set: functions, topologies, sizes
+# The leaf set: functions, topologies, sizes
 
-Every cell is `rotlay_sc__<function>_<drive>`. Devices: `n` = `sky130_fd_pr__nfet_01v8`
+Every cell is `<library>__<function>_<drive>`: `rotlay_sc` (relaxed rules, 4.08 um row) and
+`rotlay_sd` (the dense library: the same sticks on the minimum rules in the kit's 2.72 um
+row; its sizes at the end of this page). Devices: `n` = `sky130_fd_pr__nfet_01v8`
 (bulk VNB), `p` = `sky130_fd_pr__pfet_01v8_hvt` (bulk VPB), L = 0.15 um. Sizes are
 W of one finger in um; `xN` = N parallel fingers of that width. Every logic cell has
 the ports VPWR, VGND, VPB, VNB besides its signals. The stick file
@@ -60,3 +62,29 @@ in parallel between x and y, each 0.65 / 1.00.
 | tap_1 | VPWR VGND | 2 | p tap to VGND, n tap to VPWR |
 | endcap_1 | VPWR VGND VPB VNB | 2 | rails, nwell and implants to the row end |
 | spacer_1 / _2 / _4 | VPWR VGND VPB VNB | 1 / 2 / 4 | rails, nwell, implants |
+
+## The dense library's sizes (rotlay_sd)
+
+The same topologies; a stick says where the dense library takes another size
+(`rotlay_sd:w=`, docs/stick-format.md), and `cells/<f>/rotlay_sd__<cell>.cdl` is written by
+hand from this list. Devices that drive nothing outside the cell are 0.42 um (`min`);
+devices that drive the output keep the function's size, within the dense row's strips
+(n 0.65, p 1.00). Where a 0.42 um stage beside a wider one would cost a width step and a
+site, the stage keeps the wider size.
+
+| cell | rotlay_sd sizes |
+|---|---|
+| inv_1 / inv_2 / inv_4 | as rotlay_sc (0.65 / 1.00 per finger) |
+| buf_1 | both stages n 0.52 / p 0.79 (the kit's buf_1 drive; no width step) |
+| buf_2 | as rotlay_sc (a 0.42 first stage would cost a site) |
+| buf_4 | first stage 0.42 x2 fingers, output 0.65 / 1.00 x4 |
+| nand2_1 | n stack 0.65 each (the strip), p 1.00 |
+| nor2_1 | n 0.65, p stack 1.00 each (the strip) |
+| mux2_1, mux2s_1 | input and select inverters and both transmission gates 0.42; output inverter 0.65 / 1.00 |
+| mux2i_1, mux2is_1 | transmission gates and select inverter 0.42; output inverter 0.65 / 1.00 |
+| mux4_1, mux4s_1 | input and select inverters, all six transmission gates 0.42; output inverter 0.65 / 1.00 |
+| einvp_1, einvn_1 | enable inverter 0.42; output stacks 0.65 / 1.00 |
+| ebufn_1 | as rotlay_sc (0.42 inverters would cost width steps, a site) |
+| bushold_1 | inverter A -> X 0.42; keeper devices 0.42 |
+| seldrv_1 | as rotlay_sc (the first stage of X sets the delay match) |
+| tap, endcap, spacers | no devices |

@@ -64,3 +64,52 @@ so any two cells abut with at least 0.63 um between their diffusions.
 inverter) is 11.04 um wide at this pitch; `mux4s_1` with its two select inverters
 13.34 um. Every leaf of `../shared/REQUIREMENTS.txt` fits the row without fingers
 except the x2/x4 drives, which use fingers by design.
+
+## The dense row (rotlay_sd): 2.72 um = 8 x 0.34 um
+
+`rotlay_sd` draws the same sticks on the minimum rules (`tech/sky130/rules.txt`, min
+column) in the kit's row (`tech/sky130/stdcell_sd.txt`; `rotlay rules --library rotlay_sd`
+prints the derivation), so that its cells abut `sky130_fd_sc_hd` cells in one row, mirrored
+rows included. The tracks stay those of the sky130hd platform (eight met1 tracks, pitch
+0.34 um, offset 0.17 um; rows 1..6 between the rails are the router's), the site is the
+kit's `unithd` (0.46 x 2.72 um), and what two cells share across an edge is where the
+kit has it, read from the kit's cells (`flow/kit_row.py` measures it in the kit's GDS and
+checks the template against it):
+
+| item | value | why |
+|---|---|---|
+| met1 rails | 0.48 um centred on the row edges | the kit's; li1 rails 0.17 um under them |
+| nsdm | to 1.015 | the kit's; n strip from 0.235 (poly.2/2 + poly.8) to at most 0.885: W <= 0.65 |
+| psdm | from 1.355 | the kit's; p strip from 1.485 (nwell.bottom + difftap.8) to 2.485: W <= 1.00 |
+| nwell | from 1.305, 0.19 past the left, right and top edges | the kit's overhang: a mixed row, or a row above of other cells, leaves no notch in nwell |
+| hvtp | from 1.25 | the kit's; every cell carries it, the tap too (a tap with hvtp only at its edge leaves a neck beside a kit cell, hvtp.1) |
+| npc | 0.975 .. 1.345 | around the lower gate row, as the kit's |
+
+**Two gate rows, one of them above the band.** Between a 0.65 um n strip and a 1.00 um p
+strip there is room for one row of gate contacts only: the licon at y = 1.16 keeps licon.14
+(0.19) to the n strip and licon.9 (0.11) to psdm, exactly the kit's band. Neighbouring pads
+on one row are 0.19 um apart at the 0.46 um gate pitch (poly.2 wants 0.21, li.3 0.17 between
+their li1), so they move apart along x (up to 0.04 um, still covering the gate line), and a
+run of more than three cannot. The second row at y = 1.70 (one staggered-pad pitch above:
+2 x 0.165 + poly.2 = 0.54) takes the columns whose p device, and the p devices within reach,
+are at most 0.465 um wide: the transmission gates, whose n and p gates differ and need a pad
+each. Around its contacts psdm steps up (licon.9; a step closer than psd.1 to another or to
+the edge joins them) and npc reaches up (licon.15). The rows' li1 reaches tracks 3 and 4.
+
+**What the minimum rules and the short row cost.** Two cuts still go wherever the width
+holds them (0.59 um at the minimum rules), so the 0.42 um devices of the dense library have
+single-cut contacts (`reports/cuts.md` lists them); a contact's li1 takes its end enclosure
+(li.5) at the sides where above and below there is no room between the rail and the gate
+pads. Over every pin the via's met1 cell and its row neighbours stay free for an outside
+router's via (a via pad beside another net's wire would leave the pin without access, as
+OpenROAD found); where two gate pins stand side by side on one row their landings share the
+cell between them, which no wire takes. A filler carries no rail mcon of its own
+(`fill.mcon none`: a filler is only its rails, and with the kit's mcon it would be the
+kit's fill cell).
+Width steps take three half-tracks (`width.step 3`) instead of a site.
+
+**Against the kit's own cells.** The column grid (gates and contacts alternating every
+0.23 um, the first contact a site in from the edge) is the relaxed library's; the kit's
+cells put a contact 0.21 um from a gate (licon.11a inside areaid.sc) and their first
+diffusion 0.135 um from the edge. That, not the row, is most of what the dense cells still
+have over the kit's (`reports/vs_hd.md`, summary per library).
