@@ -26,12 +26,12 @@ empty :=
 space := $(empty) $(empty)
 
 .PHONY: all tool cells lef signoff signoff-pairs func liberty validate vs-hd macro macro-signoff equiv \
-        macro-func macro-liberty xor block macro-use compare reports test unit targets paths release clean
+        macro-func macro-liberty xor block mixed macro-use compare reports test unit targets paths release clean
 .SECONDEXPANSION:
 
 # Everything, in dependency order (each step uses all cores where it can).
 all: tool cells lef signoff func liberty macro macro-signoff equiv macro-func macro-liberty xor \
-     block macro-use validate vs-hd compare reports
+     block mixed macro-use validate vs-hd compare reports
 
 tool: $(ROTLAY)
 $(ROTLAY): $(SOURCES)
@@ -112,6 +112,9 @@ macro-liberty: macro
 # in an ORFS block (reports/macro-use.md); the comparison with Yosys + ORFS on hd.
 block: cells liberty
 	@block/run --jobs $(NPROC)
+# The dense cells beside the kit's in the rows of an ORFS block (reports/mixed.md).
+mixed: cells liberty
+	@block/mixed/run
 macro-use: macro macro-liberty
 	@macro/use/run
 compare: tool

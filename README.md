@@ -28,7 +28,8 @@ and in the abutment arrays (`signoff`), its function on the extracted netlist at
 (`func`); the LEF (`lef`) and Liberty (`liberty`, ngspice on the extracted cells, the long
 step); the macro (`macro`, `macro-signoff`, `equiv`, `macro-func`, `macro-liberty`); the
 XOR against the kit (`xor`); the routed block of every row cell (`block`,
-`reports/block.md`); the macro used as a hard macro in an ORFS block (`macro-use`,
+`reports/block.md`); the dense cells beside the kit's in an ORFS block (`mixed`,
+`reports/mixed.md`); the macro used as a hard macro in an ORFS block (`macro-use`,
 `reports/macro-use.md`); our benches on kit cells (`validate`, `reports/validate.md`) and
 each leaf beside its nearest hd cell (`vs-hd`, `reports/vs_hd.md`); the comparison with
 Yosys + ORFS on sky130_fd_sc_hd (`compare`, `reports/compare.md`); the other reports.
@@ -65,7 +66,7 @@ path of the build machine in any committed text file.
 | `flow/` | sign-off glue: Magic Tcl, netgen, KLayout Python, the gate (`flow/gate`) and the damage checks |
 | `char/` | characterisation: ngspice benches and Liberty writer (`char/README.md`) |
 | `macro/` | the slice description, the macro's netlists and behavioural model; `func/` (ngspice on the extracted macro), `char/` (its Liberty), `use/` (the macro placed as a hard macro by ORFS) |
-| `block/` | a block of every row cell, synthesised onto our Liberty and routed by OpenROAD (`block/README.md`) |
+| `block/` | a block of every row cell, synthesised onto our Liberty and routed by OpenROAD (`block/README.md`); `block/mixed/`: the same block with its hand-written port in rotlay_sd cells beside the kit's cells in the rows of an ORFS block (`block/mixed/README.md`, `reports/mixed.md`) |
 | `compare/` | the baseline: the same function by Yosys + ORFS on sky130_fd_sc_hd, and the measurements of both sides (`compare/README.md`) |
 | `lib/` | committed Liberty and LEF |
 | `reports/` | generated reports (never typed by hand) |
