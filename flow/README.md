@@ -1,4 +1,4 @@
-# flow/ — sign-off glue for rotlay_sc
+# flow/ — sign-off glue for rotlay_sc and rotlay_sd
 
 This folder holds the scripts that check a generated cell: DRC in Magic and in KLayout, on
 abutment arrays, and LVS with Magic and netgen. There is also an RC extraction for
@@ -26,6 +26,9 @@ Python: scripts that `import klayout.db` must run with **`/usr/bin/python3`**. T
 | `magic/signoff.tcl` | the single Magic run of `signoff`: DRC of every layout plus the LVS extraction |
 | `magic/extract_rc.tcl` | the Magic run of `extract_rc` |
 | `damage.py` | writes damaged copies of a GDS, to show that each check can fail |
+| `kit_neighbours.txt` | the kit cells the dense cells abut in the pairs layout (`make signoff-pairs`) |
+| `kit_row.py` | the dense row template (`tech/sky130/stdcell_sd.txt`) against the kit's cells: site, rails, nwell and implant edges measured in the kit's GDS and tech LEF (gate stage `kit-row`) |
+| `lib_verilog.py` | the dense library's Verilog models from rotlay_sc's (same function, its names); `--check` in the gate's `verilog-models` stage |
 | `selftest/mk_testcells.py` | hand-made test cells of our own (inverter, buffer, tap); **not** library cells |
 | `selftest/port_experiment.sh` | the pin/label experiment behind "Pin and label conventions" |
 | `selftest/damage_matrix.sh` | runs every damage through `signoff` and tabulates which check catches it |
@@ -40,15 +43,16 @@ flow/signoff <cell> <path/to/cell.gds> [--cdl FILE] [--tap CELL] [--work DIR]
 Example: `flow/signoff rotlay_sc__inv_1 build/cells/rotlay_sc__inv_1.gds`
 
 * `--cdl` defaults to `cells/<function>/<cell>.cdl`. The function is the part of the name
-  between `rotlay_sc__` and the last `_`.
-* `--tap` defaults to `rotlay_sc__tap_1`. The tap must be in the same GDS, as
+  between `<library>__` and the last `_`.
+* `--tap` defaults to `<library>__tap_1`. The tap must be in the same GDS, as
   `build/cells/<cell>.gds` is specified to contain it.
 * `--work` defaults to `build/signoff/<cell>/`. The directory is wiped first, but only
   when `signoff` made it (it contains a `.signoff_workdir` marker). `signoff` refuses to
   wipe a non-empty directory that it did not make.
 * `--rows/--cols` set the array size (default 3×3). `--pairs` adds the all-pairs layout
   (see below). Cells named in `--pairs` come from the input GDS, or else from
-  `<libdir>/<C>.gds` (default `build/cells`).
+  `<libdir>/<C>.gds` (default `build/cells`), or else (`--kit GDS`) from the kit's library
+  GDS: kit cells as neighbours of ours.
 
 Stdout has one summary line per check. Progress, with elapsed time, goes to stderr. The
 exit status is 0 only when every line is PASS. Example:
