@@ -8,6 +8,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <optional>
 #include <set>
 #include <sstream>
 
@@ -116,8 +117,9 @@ class MacroBuilder {
 const CellLayout& MacroBuilder::leaf(const std::string& cell) {
   auto it = leaves_.find(cell);
   if (it != leaves_.end()) return it->second;
-  std::string function = cell.substr(11, cell.rfind('_') - 11);
-  std::string stickPath = cellsDir_ + "/" + function + "/" + cell + ".stick";
+  const std::string rest = cell.substr(cell.find("__") + 2);
+  std::string function = rest.substr(0, rest.rfind('_'));
+  std::string stickPath = cellsDir_ + "/" + function + "/" + kStickFileLibrary + "__" + rest + ".stick";
   if (!fs::exists(stickPath)) throw LayoutError("no stick file " + stickPath + " for leaf " + cell);
   StickCell stick = parseStick(stickPath, stickLibraryOf(tech_));
   if (stick.name != cell)
@@ -126,7 +128,7 @@ const CellLayout& MacroBuilder::leaf(const std::string& cell) {
   CellLayout c = stick.cls == CellClass::Core ? generateLeaf(stick, tech_, rep) : generatePhysical(stick, tech_, rep);
   const char* cls[] = {"CORE", "CORE WELLTAP", "ENDCAP PRE", "CORE SPACER"};
   c.properties["LEFclass"] = cls[static_cast<int>(stick.cls)];
-  c.properties["LEFsite"] = "rotlay_site";
+  c.properties["LEFsite"] = P_.site;
   leafCdl_[cell] = cellsDir_ + "/" + function + "/" + cell + ".cdl";
   return leaves_[cell] = c;
 }
@@ -221,7 +223,7 @@ void MacroBuilder::placeRows() {
     while (at < a) {
       Coord gap = a - at;
       int sites = gap >= 4 * P_.siteWidth ? 4 : gap >= 2 * P_.siteWidth ? 2 : 1;
-      std::string cell = "rotlay_sc__spacer_" + std::to_string(sites);
+      std::string cell = P_.library + "__spacer_" + std::to_string(sites);
       placed_.push_back({"d_fill" + std::to_string(fill++), cell, at, 0, false, 0, {}});
       at += leaf(cell).boundary.width();
     }
@@ -531,9 +533,12 @@ void MacroBuilder::addPins() {
       if (sp.edge == "west" || sp.edge == "east") {
         int row = b + 1;
         int& k = (sp.edge == "west" ? westUsed : eastUsed)[b];
-        // odd grid rows inside the bit row, two apart (met3 pitch), from the bottom
-        int r = 12 * row + 3 + 2 * k++;
-        if (r > 12 * row + 11) throw InputError(spec_.file, sp.line, "more than 5 met3 pins on one edge of a bit");
+        // odd grid rows inside the bit row, two apart (met3 pitch), from the bottom; the
+        // last one still two grid rows from the next bit's first
+        const int T = P_.rowTracks;
+        int r = T * row + 3 + 2 * k++;
+        if (r > T * row + T + 1)
+          throw InputError(spec_.file, sp.line, "more than " + std::to_string(T / 2) + " met3 pins on one edge of a bit");
         int c = sp.edge == "west" ? 1 : cols - 2;
         mp.cell = {3, c, r};
         Coord y = gy(r);
@@ -686,7 +691,7 @@ void MacroBuilder::build() {
 
 std::string MacroBuilder::structuralVerilog() const {
   std::ostringstream v;
-  v << "// " << name_ << ": structural netlist of rotlay_sc leaves, written by `rotlay assemble` from\n"
+  v << "// " << name_ << ": structural netlist of " << P_.library << " leaves, written by `rotlay assemble` from\n"
     << "// macro/slice.txt (width " << width_ << "). The behaviour it must have is macro/rotlay_dp_behav.v.\n";
   v << "`timescale 1ns/1ps\n";
   v << "module " << name_ << " (";
@@ -870,8 +875,9 @@ void MacroBuilder::write(OutputBatch& batch, const std::string& outDir, const st
 
 int assembleCommand(const std::vector<std::string>& args) {
   std::string slice, out = "build/macro", lef, verilog, stats, techDir = "tech/sky130", cellsDir = "cells";
-  int width = 0;
-  RuleMode mode = RuleMode::Relaxed;
+  int width = 0, libraryArg = 0;
+  std::optional<RuleMode> mode;
+  std::string library, macro;
   Args a(args);
   while (!a.done()) {
     const std::string& w = a.next();
@@ -883,13 +889,25 @@ int assembleCommand(const std::vector<std::string>& args) {
     else if (w == "--tech") techDir = a.value();
     else if (w == "--cells") cellsDir = a.value();
     else if (w == "--rules") mode = a.choice({"min", "relaxed"}) == "min" ? RuleMode::Min : RuleMode::Relaxed;
+    else if (w == "--library") {
+      library = a.value();
+      libraryArg = a.position();
+    }
+    else if (w == "--macro") {
+      macro = a.value();
+      std::string probe = macro;
+      auto at = probe.find("{width}");
+      if (at != std::string::npos) probe.replace(at, 7, "8");
+      if (!isSafeName(probe)) a.fail("--macro takes a name (letters, digits, _; {width} for the width), not '" + macro + "'");
+    }
     else if (!w.empty() && w[0] != '-' && slice.empty()) slice = w;
     else a.unknown();
   }
   if (slice.empty())
     throw InputError(kCommandLine, 1, "rotlay assemble SLICE [--width N] [--out DIR] [--lef F] [--verilog F] [--stats F]");
-  Tech tech = Tech::load(techDir, mode);
-  SliceSpec spec = parseSlice(slice);
+  Tech tech = Tech::forCommandLine(techDir, mode, library, libraryArg);
+  SliceSpec spec = parseSlice(slice, stickLibraryOf(tech));
+  if (!macro.empty()) spec.macro = macro;
   if (width == 0) width = spec.width;
   MacroBuilder b(spec, width, tech, cellsDir);
   OutputBatch batch;

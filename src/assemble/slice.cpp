@@ -63,7 +63,7 @@ std::string macroName(const SliceSpec& spec, int width) {
   return name;
 }
 
-SliceSpec parseSlice(const std::string& path) {
+SliceSpec parseSlice(const std::string& path, const StickLibrary& library) {
   SliceSpec s;
   s.file = path;
   std::set<std::string> insts;
@@ -112,11 +112,15 @@ SliceSpec parseSlice(const std::string& path) {
       SliceLeaf leaf{w[1], w[2], {}, l.number};
       if (!identifier(leaf.inst)) throw InputError(path, l.number, "bad instance name '" + leaf.inst + "'");
       if (!insts.insert(leaf.inst).second) throw InputError(path, l.number, "instance " + leaf.inst + " given twice");
-      const std::string rest = leaf.cell.rfind("rotlay_sc__", 0) == 0 ? leaf.cell.substr(11) : "";
+      auto sep = leaf.cell.find("__");
+      const std::string prefix = sep == std::string::npos ? "" : leaf.cell.substr(0, sep);
+      const std::string rest = sep == std::string::npos ? "" : leaf.cell.substr(sep + 2);
       auto drive = rest.rfind('_');
-      if (rest.empty() || drive == std::string::npos || drive == 0 || drive + 1 == rest.size())
-        throw InputError(path, l.number, "leaves are rotlay_sc__<function>_<drive> cells, not '" + leaf.cell + "'");
+      bool known = std::find(library.known.begin(), library.known.end(), prefix) != library.known.end();
+      if (!known || rest.empty() || drive == std::string::npos || drive == 0 || drive + 1 == rest.size())
+        throw InputError(path, l.number, "leaves are <library>__<function>_<drive> cells, not '" + leaf.cell + "'");
       checkName(leaf.cell, "cell name", path, l.number);
+      leaf.cell = library.name + "__" + rest;
       std::set<std::string> pins;
       for (size_t i = 3; i < w.size(); ++i) {
         auto eq = w[i].find('=');

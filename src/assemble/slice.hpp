@@ -2,6 +2,7 @@
 // select drivers of the row below the stack, and the macro pins. Grammar in
 // docs/slice-format.md.
 #pragma once
+#include "stick/stick.hpp"
 #include <string>
 #include <utility>
 #include <vector>
@@ -37,7 +38,9 @@ struct SliceSpec {
 constexpr int kMaxSliceLeaves = 256;
 constexpr int kMaxSlicePins = 256;
 constexpr int kMaxNetIndex = 1023;
-SliceSpec parseSlice(const std::string& path);
+// Leaves are named <library>__<function>_<drive> with one of `library.known`; the spec
+// names the same cells of `library.name` (a slice is drawn in either library).
+SliceSpec parseSlice(const std::string& path, const StickLibrary& library);
 
 // "op[i-1]" at bit 0 of 8 -> "op[7]"; "S[1]" -> "S[1]"; "OE_N" -> "OE_N".
 // Throws InputError(file, line) on a malformed expression.

@@ -55,6 +55,10 @@ inline bool isSupply(const std::string& net) {
   return net == "VPWR" || net == "VGND" || net == "VPB" || net == "VNB";
 }
 
+// The stick files are named by the cells of the first library: cells/<f>/rotlay_sc__<cell>.stick
+// holds <library>__<cell> of every library.
+inline const char* kStickFileLibrary = "rotlay_sc";
+
 // The library a stick is read for: the cell becomes <library>__<function>_<drive>,
 // and the device sizes given for that library (`<library>:w=`, `<library>:m=`) apply.
 struct StickLibrary {
