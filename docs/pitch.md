@@ -113,3 +113,14 @@ Width steps take three half-tracks (`width.step 3`) instead of a site.
 cells put a contact 0.21 um from a gate (licon.11a inside areaid.sc) and their first
 diffusion 0.135 um from the edge. That, not the row, is most of what the dense cells still
 have over the kit's (`reports/vs_hd.md`, summary per library).
+
+## The dense macro (not yet signed off)
+
+`rotlay assemble macro/slice.txt --library rotlay_sd --macro 'rotlay_dp{width}_sd'` draws
+the same slice from the dense leaves at the dense row's pitch, 2.72 um: the bit's four met3
+operand pins fit at the met3 pitch (0.68 um, grid rows 3, 5, 7, 9 of the bit), a bit row is
+39.1 um of leaves (rotlay_sc: 38.6 um at 4.08 um), and every net between the leaves routes.
+It stops at the assembler's own self-check: 24 met3 gaps of one net, corner to corner
+(0.17 um where met3.2 wants 0.30), between the east edge pins Y[i] and the via2 pads of their
+routes, which the finishing pass does not bridge (it joins only shapes that face each other).
+Until that is fixed the dense macro has no sign-off and no column in reports/compare.md.
