@@ -17,6 +17,8 @@ SD_CELLS := $(CELLS:rotlay_sc__%=$(SD)__%)
 SD_GDS := $(SD_CELLS:%=$(BUILD)/cells/%.gds)
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt
 MACRO := rotlay_dp8
+# the dense macro: the same slice drawn from rotlay_sd (docs/pitch.md)
+MACRO_SD := rotlay_dp8_sd
 KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 HDLL_GDS := $(firstword $(wildcard $(PDK_ROOT)/sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds))
 # ngspice's OpenMP threads must not busy-wait when several runs share the cores (see flow/gate)
@@ -26,11 +28,11 @@ empty :=
 space := $(empty) $(empty)
 
 .PHONY: all tool cells lef signoff signoff-pairs func liberty validate vs-hd macro macro-signoff equiv \
-        macro-func macro-liberty xor block mixed macro-use compare reports test unit targets paths release clean
+        macro-func macro-liberty macro-sd xor block mixed macro-use compare reports test unit targets paths release clean
 .SECONDEXPANSION:
 
 # Everything, in dependency order (each step uses all cores where it can).
-all: tool cells lef signoff func liberty macro macro-signoff equiv macro-func macro-liberty xor \
+all: tool cells lef signoff func liberty macro macro-signoff equiv macro-func macro-liberty macro-sd xor \
      block mixed macro-use validate vs-hd compare reports
 
 tool: $(ROTLAY)
@@ -92,6 +94,20 @@ $(BUILD)/macro/$(MACRO).gds: macro/slice.txt $(STICKS) $(ROTLAY) $(TECH)
 macro-signoff: macro
 	@flow/signoff_macro $(MACRO) $(BUILD)/macro/$(MACRO).gds $(BUILD)/macro/$(MACRO).spice
 	@/usr/bin/python3 flow/lef_check.py lib/$(MACRO).lef $(BUILD)/macro/$(MACRO).gds
+
+# The dense macro: GDS in build/macro_sd, LEF and structural netlist committed; its sign-off,
+# its abstract and its netlist against the behaviour, as the macro's.
+macro-sd: $(BUILD)/macro_sd/$(MACRO_SD).gds
+$(BUILD)/macro_sd/$(MACRO_SD).gds: macro/slice.txt $(STICKS) $(ROTLAY) $(TECH)
+	@$(ROTLAY) assemble macro/slice.txt --library $(SD) --rules min --macro 'rotlay_dp{width}_sd' --out $(BUILD)/macro_sd \
+	  --lef lib/$(MACRO_SD).lef --verilog macro/$(MACRO_SD).v --stats $(BUILD)/macro_sd/$(MACRO_SD).stats
+	@$(ROTLAY) audit $@ --top $(MACRO_SD) --list > $(BUILD)/macro_sd/$(MACRO_SD).audit
+	@flow/signoff_macro $(MACRO_SD) $@ $(BUILD)/macro_sd/$(MACRO_SD).spice --work $(BUILD)/signoff/$(MACRO_SD) || (rm -f $@; false)
+	@/usr/bin/python3 flow/lef_check.py lib/$(MACRO_SD).lef $@ || (rm -f $@; false)
+	@mkdir -p $(BUILD)/equiv
+	@iverilog -g2012 -DDUT=$(MACRO_SD) -o $(BUILD)/equiv/tb_sd macro/tb_equiv.v macro/$(MACRO_SD).v macro/rotlay_dp_behav.v $(wildcard cells/*/*.v) 2>&1 | grep -v 'Choosing typ' || true
+	@vvp -n $(BUILD)/equiv/tb_sd | grep 'checks' | sed 's/^/equiv $(MACRO_SD): /'
+	@vvp -n $(BUILD)/equiv/tb_sd | grep -q ', 0 mismatches' || (rm -f $@; false)
 
 # The structural netlist against the behavioural model, in Icarus.
 equiv: macro

@@ -1,6 +1,10 @@
 // The structural macro against the behaviour: every select and shift amount, enable
 // both ways, random operands; a released bus must keep its last value.
+// The macro is `DUT (default rotlay_dp8; -DDUT=rotlay_dp8_sd for the dense one).
 `timescale 1ns/1ps
+`ifndef DUT
+`define DUT rotlay_dp8
+`endif
 module tb_equiv;
   parameter WIDTH = 8;
   reg [WIDTH-1:0] A0, A1, A2, A3;
@@ -8,7 +12,7 @@ module tb_equiv;
   reg [2:0] SH;
   reg OE_N;
   wire [WIDTH-1:0] Ys, Yb;
-  rotlay_dp8 dut (.A0(A0), .A1(A1), .A2(A2), .A3(A3), .S(S), .SH(SH), .OE_N(OE_N), .Y(Ys));
+  `DUT dut (.A0(A0), .A1(A1), .A2(A2), .A3(A3), .S(S), .SH(SH), .OE_N(OE_N), .Y(Ys));
   rotlay_dp_behav #(.WIDTH(WIDTH)) ref_ (.A0(A0), .A1(A1), .A2(A2), .A3(A3), .S(S), .SH(SH), .OE_N(OE_N), .Y(Yb));
   integer i, s, sh, errors = 0, checks = 0;
   initial begin

@@ -1,5 +1,7 @@
 #include "expand/finish.hpp"
 
+#include "audit/selfcheck.hpp"
+
 #include <boost/polygon/polygon.hpp>
 #include <map>
 #include <numeric>
@@ -26,6 +28,15 @@ std::vector<Rect> bridgeGaps(const std::vector<Rect>& flat, const std::string& l
   std::vector<int> ids = onLayer(flat, layer);
   BoxIndex index;
   for (size_t k = 0; k < ids.size(); ++k) index.insert(flat[ids[k]].box, static_cast<int>(k));
+  // which shapes already form one polygon
+  std::vector<const Rect*> ptrs;
+  for (int i : ids) ptrs.push_back(&flat[i]);
+  std::vector<int> group(ids.size());
+  {
+    auto groups = touchingGroups(ptrs);
+    for (size_t g = 0; g < groups.size(); ++g)
+      for (int i : groups[g]) group[i] = static_cast<int>(g);
+  }
   std::vector<Rect> add;
   for (size_t k = 0; k < ids.size(); ++k) {
     const Rect& a = flat[ids[k]];
@@ -42,6 +53,17 @@ std::vector<Rect> bridgeGaps(const std::vector<Rect>& flat, const std::string& l
         add.push_back({layer, Box(ox0, std::min(a.box.y1, b.box.y1), ox1, std::max(a.box.y0, b.box.y0)), a.net});
       else if (oy0 < oy1)
         add.push_back({layer, Box(std::min(a.box.x1, b.box.x1), oy0, std::max(a.box.x0, b.box.x0), oy1), a.net});
+      else if (group[k] != group[j]) {
+        // corner to corner, not otherwise joined: the box around both, where no other
+        // net comes within spacing
+        Box c = a.box.united(b.box);
+        bool clear = true;
+        index.query(c, spacing, [&](int o) {
+          const Rect& r = flat[ids[o]];
+          if (r.net != a.net && separation2(c, r.box) < spacing * spacing) clear = false;
+        });
+        if (clear) add.push_back({layer, c, a.net});
+      }
     });
   }
   // duplicates (a pair seen from several buckets) are harmless but untidy

@@ -114,13 +114,18 @@ cells put a contact 0.21 um from a gate (licon.11a inside areaid.sc) and their f
 diffusion 0.135 um from the edge. That, not the row, is most of what the dense cells still
 have over the kit's (`reports/vs_hd.md`, summary per library).
 
-## The dense macro (not yet signed off)
+## The dense macro: 2.72 um per bit
 
-`rotlay assemble macro/slice.txt --library rotlay_sd --macro 'rotlay_dp{width}_sd'` draws
-the same slice from the dense leaves at the dense row's pitch, 2.72 um: the bit's four met3
-operand pins fit at the met3 pitch (0.68 um, grid rows 3, 5, 7, 9 of the bit), a bit row is
-39.1 um of leaves (rotlay_sc: 38.6 um at 4.08 um), and every net between the leaves routes.
-It stops at the assembler's own self-check: 24 met3 gaps of one net, corner to corner
-(0.17 um where met3.2 wants 0.30), between the east edge pins Y[i] and the via2 pads of their
-routes, which the finishing pass does not bridge (it joins only shapes that face each other).
-Until that is fixed the dense macro has no sign-off and no column in reports/compare.md.
+`make macro-sd` (`rotlay assemble macro/slice.txt --library rotlay_sd --macro
+'rotlay_dp{width}_sd'`) draws the same slice from the dense leaves at the dense row's pitch,
+2.72 um = 8 x 0.34 um, the only pitch at which the dense leaves abut the kit's rows and keep
+the platform's met1 tracks on the row. The slice needs no more: the bit's four met3 operand
+pins fit at the met3 pitch (0.68 um, grid rows 3, 5, 7, 9 of the bit, the last one still
+0.68 um from the next bit's first), the data runs on the row's met1 tracks over the leaves
+and every net between the leaves routes, the selects come down on met2 as in rotlay_dp8.
+A bit row is 39.1 um of leaves (rotlay_dp8: 34.0 um at 4.08 um), and the macro's bounding
+box 40.94 x 25.50 um against rotlay_dp8's 35.88 x 37.74 um (0.77 of its area). It is signed
+off as the macro is (Magic drc(full), the kit's KLayout deck, LVS against the netlist from
+the slice and the leaves' hand CDL), its abstract checked (`flow/lef_check.py`) and its
+structural netlist run against the behaviour (`macro/tb_equiv.v`); the committed
+`lib/rotlay_dp8_sd.lef` and `macro/rotlay_dp8_sd.v` equal a regeneration.
