@@ -53,10 +53,12 @@ $(BUILD)/cells/$(SD)__%.gds: $$(wildcard cells/*/rotlay_sc__%.stick) $(ROTLAY) $
 	@$(ROTLAY) cell $< --library $(SD) --rules min --with $(TAP) --out $(BUILD)/cells --reports reports/cuts
 
 # The library abstracts (committed; `make test` checks they equal fresh ones). The dense
-# library's cells sit on the kit's site (unithd), which its LEF does not define again.
+# library's cells sit on the kit's site (unithd), which its LEF does not define again; its
+# obstructions include the cells' mcon cuts, so that ORFS's pin access keeps its own mcon
+# clear of them (an access mcon half over a cell's own broke ct.1 in block/mixed).
 lef: tool
 	@$(ROTLAY) cell $(STICKS) --lef lib/rotlay_sc.lef
-	@$(ROTLAY) cell $(STICKS) --library $(SD) --rules min --lef lib/$(SD).lef
+	@$(ROTLAY) cell $(STICKS) --library $(SD) --rules min --lef lib/$(SD).lef --lef-obs li1,mcon,met1,met2,met3
 
 signoff: cells
 	@flow/signoff_lib --jobs $(NPROC) $(CELLS) $(SD_CELLS)

@@ -21,7 +21,7 @@ static void usage() {
       "usage: rotlay <command> [args]\n"
       "  cell STICK... [--with STICK] [--rules min|relaxed] [--tech DIR] [--out DIR] [--reports DIR]\n"
       "                                                                 generate leaf cells\n"
-      "  cell STICK... --lef FILE                                       write the LEF abstract of the cells\n"
+      "  cell STICK... --lef FILE [--lef-obs LAYER,...]                 write the LEF abstract of the cells\n"
       "  euler FILE                                                     gate order of a .graph case\n"
       "  route FILE [-v]                                                route a .grid case\n"
       "  rules [--tech DIR] [--rules min|relaxed]                       check and print the rule table\n"

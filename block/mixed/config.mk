@@ -23,7 +23,7 @@ export ADDITIONAL_GDS  = $(ROTLAY_SD_GDS)
 # The gate-level netlist from block/mixed/scripts/synth.tcl (ORFS's synthesis refuses the
 # bus's several tri-state drivers in its final `check -assert`); ORFS takes it from there.
 export SYNTH_NETLIST_FILES = $(ROTLAY_MIX_NETLIST)
-export PRE_FLOORPLAN_TCL = $(ROTLAY_ROOT)/block/mixed/scripts/keep_tristates.tcl
+export PRE_FLOORPLAN_TCL = $(ROTLAY_ROOT)/block/mixed/scripts/keep_cells.tcl
 
 # Floorplan: a fixed die wide enough for the platform's met4 straps (22 rows of 128 sites).
 export DIE_AREA  = 0 0 70 70.72

@@ -67,6 +67,8 @@ int cellCommand(const std::vector<std::string>& args) {
   std::vector<std::string> sticks, withs;
   std::vector<int> stickArg;
   std::string techDir = "tech/sky130", out = "build/cells", reports = "reports/cuts", lef, library;
+  std::vector<std::string> lefObs = LefOptions().obstructionLayers;
+  int lefObsArg = 1;
   std::optional<RuleMode> mode;
   int libraryArg = 0;
   Args a(args);
@@ -85,6 +87,20 @@ int cellCommand(const std::vector<std::string>& args) {
     }
     else if (w == "--with") withs.push_back(a.value());
     else if (w == "--lef") checkFileOption(a, lef = a.value());
+    else if (w == "--lef-obs") {
+      // the layers whose shapes (other than the pins') the abstract lists as obstructions
+      lefObs.clear();
+      std::string v = a.value();
+      lefObsArg = a.position();
+      for (size_t at = 0; at <= v.size();) {
+        size_t comma = v.find(',', at);
+        std::string layer = v.substr(at, comma == std::string::npos ? std::string::npos : comma - at);
+        if (layer.empty() || !isSafeName(layer)) a.fail("--lef-obs takes layer names separated by commas, not '" + v + "'");
+        lefObs.push_back(layer);
+        if (comma == std::string::npos) break;
+        at = comma + 1;
+      }
+    }
     else if (!w.empty() && w[0] == '-') a.unknown();
     else {
       sticks.push_back(w);
@@ -112,6 +128,9 @@ int cellCommand(const std::vector<std::string>& args) {
     for (const auto& g : cells) all.push_back(g.cell);
     LefOptions opt;
     opt.site = tech.cell.site;
+    for (const auto& l : lefObs)
+      if (!tech.layers.has(l)) throw InputError(kCommandLine, lefObsArg, "--lef-obs: no layer '" + l + "' in " + tech.layers.path());
+    opt.obstructionLayers = lefObs;
     opt.writeSite = !tech.cell.siteIsKit;
     opt.siteWidth = tech.cell.siteWidth;
     opt.siteHeight = tech.cell.rowHeight();

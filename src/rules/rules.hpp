@@ -76,6 +76,7 @@ class LayerMap {
     std::string upper;
   };
   const std::vector<CutSpec>& cuts() const { return cuts_; }
+  std::string path() const { return path_; }
   // Layer name of a GDS layer/datatype, "" when not in the map.
   std::string nameOf(int layer, int datatype) const;
   // Magic type that carries a label drawn on `layer` (li1 -> locali).
