@@ -50,7 +50,7 @@ mcons) with its number of cuts, and the reason where only one fits.
 | rotlay_sd__buf_2 | 16 | 5 |
 | rotlay_sd__buf_4 | 29 | 15 |
 | rotlay_sd__bushold_1 | 12 | 7 |
-| rotlay_sd__ebufn_1 | 25 | 10 |
+| rotlay_sd__ebufn_1 | 24 | 7 |
 | rotlay_sd__einvn_1 | 16 | 9 |
 | rotlay_sd__einvp_1 | 17 | 6 |
 | rotlay_sd__endcap_1 | 0 | 0 |
@@ -60,22 +60,22 @@ mcons) with its number of cuts, and the reason where only one fits.
 | rotlay_sd__mux2_1 | 26 | 19 |
 | rotlay_sd__mux2i_1 | 26 | 17 |
 | rotlay_sd__mux2is_1 | 31 | 21 |
-| rotlay_sd__mux2s_1 | 36 | 24 |
-| rotlay_sd__mux4_1 | 63 | 54 |
+| rotlay_sd__mux2s_1 | 35 | 25 |
+| rotlay_sd__mux4_1 | 65 | 52 |
 | rotlay_sd__mux4s_1 | 78 | 64 |
-| rotlay_sd__nand2_1 | 11 | 4 |
-| rotlay_sd__nor2_1 | 11 | 4 |
-| rotlay_sd__seldrv_1 | 31 | 10 |
+| rotlay_sd__nand2_1 | 12 | 2 |
+| rotlay_sd__nor2_1 | 12 | 2 |
+| rotlay_sd__seldrv_1 | 31 | 9 |
 | rotlay_sd__spacer_1 | 0 | 0 |
 | rotlay_sd__spacer_2 | 0 | 0 |
 | rotlay_sd__spacer_4 | 0 | 0 |
 | rotlay_sd__tap_1 | 4 | 1 |
-| **library** | **483** | **283** |
+| **library** | **485** | **274** |
 
 | node kind | nodes | single-cut |
 |---|---:|---:|
 | licon1 diff | 208 | 99 |
-| licon1 poly | 94 | 80 |
+| licon1 poly | 94 | 76 |
 | licon1 tap | 2 | 1 |
-| mcon | 139 | 103 |
+| mcon | 141 | 98 |
 | mcon rail | 40 | 0 |
