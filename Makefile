@@ -29,10 +29,19 @@ STICKS := $(sort $(wildcard cells/*/*.stick))
 CELLS := $(basename $(notdir $(STICKS)))
 TAP := cells/tap/rotlay_sc__tap_1.stick
 GDS := $(CELLS:%=$(BUILD)/cells/%.gds)
+# The dense library: every stick again, drawn by its row template (tech/sky130/stdcell_sd.txt)
+# on the minimum rules; a stick states the sizes it takes there (docs/stick-format.md).
+SD := rotlay_sd
+SD_CELLS := $(CELLS:rotlay_sc__%=$(SD)__%)
+SD_GDS := $(SD_CELLS:%=$(BUILD)/cells/%.gds)
+ALL_CELLS := $(CELLS) $(SD_CELLS)
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt
 MACRO := rotlay_dp8
 MACRO_GDS := $(BUILD)/macro/$(MACRO).gds
 MACRO_RC := $(BUILD)/macro/$(MACRO)_rc.spice
+# the dense macro: the same slice drawn from rotlay_sd (docs/pitch.md)
+MACRO_SD := rotlay_dp8_sd
+MACRO_SD_GDS := $(BUILD)/macro_sd/$(MACRO_SD).gds
 KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 HDLL_GDS := $(firstword $(wildcard $(PDK_ROOT)/sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds))
 # Liberty files, one per corner of tech/sky130/corners.txt with the use liberty / macro-liberty
@@ -41,7 +50,7 @@ MLIB_CORNERS := $(shell $(PY) flow/corners.py list --use macro-liberty || echo _
 ifneq ($(filter __bad__,$(LIB_CORNERS) $(MLIB_CORNERS)),)
 $(error tech/sky130/corners.txt is bad, see the message above)
 endif
-LIBERTY := $(LIB_CORNERS:%=lib/rotlay_sc__%.lib)
+LIBERTY := $(LIB_CORNERS:%=lib/rotlay_sc__%.lib) $(LIB_CORNERS:%=lib/$(SD)__%.lib)
 MACRO_LIBERTY := $(MLIB_CORNERS:%=lib/$(MACRO)__%.lib)
 # the scripts each step runs (a change re-runs the step)
 EXTRACT_TOOLS := flow/extract_rc flow/canon_spice.py flow/magic/extract_rc.tcl flow/rc_conserve.py flow/rc_nets.py flow/cap_check.py
@@ -66,13 +75,13 @@ SHELL = $(if $(STEP_TIMES),$(CURDIR)/flow/step_time $(STEP_TIMES) $(or $(STEP),o
 AGAIN = { touch -d @0 $(1) 2>/dev/null; exit 1; }
 
 .PHONY: all tool cells lef signoff signoff-pairs func liberty validate vs-hd macro macro-signoff equiv \
-        macro-func macro-liberty xor block macro-use compare compare-orfs reports test unit targets paths \
-        release clean
+        macro-func macro-liberty macro-sd xor block mixed macro-use compare compare-orfs reports test unit \
+        targets paths release clean
 .SECONDEXPANSION:
 
 # Everything.  Listed longest chain first: make starts ready steps in this order.
 all: compare-orfs tool validate cells lef signoff func liberty macro macro-signoff equiv macro-func \
-     macro-liberty xor block macro-use vs-hd compare reports
+     macro-liberty macro-sd xor block mixed macro-use vs-hd compare reports
 
 $(SLOTS)/%: STEP = slots
 $(SLOTS)/%: flow/jobslot
@@ -94,24 +103,37 @@ $(ROTLAY): $(SOURCES)
 	@touch $@
 
 # One cell per job; each GDS also holds the tap, for the tap-row and array checks.
-cells: $(GDS)
+cells: $(GDS) $(SD_GDS)
 $(BUILD)/cells/%.gds: STEP = cells
 $(BUILD)/cells/%.gds: $$(wildcard cells/*/%.stick) $(ROTLAY) $(TECH) $(TAP)
 	@mkdir -p $(BUILD)/cells reports/cuts
 	@$(ROTLAY) cell $< --with $(TAP) --out $(BUILD)/cells --reports reports/cuts
+$(BUILD)/cells/$(SD)__%.gds: STEP = cells
+$(BUILD)/cells/$(SD)__%.gds: $$(wildcard cells/*/rotlay_sc__%.stick) $(ROTLAY) $(TECH) $(TAP)
+	@mkdir -p $(BUILD)/cells reports/cuts
+	@$(ROTLAY) cell $< --library $(SD) --rules min --with $(TAP) --out $(BUILD)/cells --reports reports/cuts
 
-# The library abstract (committed; `make test` checks it equals a fresh one).
-lef: lib/rotlay_sc.lef
+# The library abstracts (committed; `make test` checks they equal fresh ones). The dense
+# library's cells sit on the kit's site (unithd), which its LEF does not define again; its
+# obstructions include the cells' mcon cuts, so that ORFS's pin access keeps its own mcon
+# clear of them (an access mcon half over a cell's own broke ct.1 in block/mixed).
+lef: lib/rotlay_sc.lef lib/$(SD).lef
 lib/rotlay_sc.lef: STEP = lef
 lib/rotlay_sc.lef: $(STICKS) $(ROTLAY) $(TECH)
 	@$(ROTLAY) cell $(STICKS) --lef $@
+lib/$(SD).lef: STEP = lef
+lib/$(SD).lef: $(STICKS) $(ROTLAY) $(TECH)
+	@$(ROTLAY) cell $(STICKS) --library $(SD) --rules min --lef $@ --lef-obs li1,mcon,met1,met2,met3
 
 # Sign-off of each cell (flow/signoff: arrays, Magic and KLayout DRC, LVS), one job a cell,
-# then one layout in which every cell abuts every other, in both orders, rows mirrored.
-signoff: $(CELLS:%=$(STAMP)/signoff/%) $(STAMP)/signoff-pairs
-signoff-pairs: $(STAMP)/signoff-pairs
+# then one layout per library in which every cell abuts every other, in both orders, rows
+# mirrored; the dense library's cells also abut the kit's cells (flow/kit_neighbours.txt).
+signoff: $(ALL_CELLS:%=$(STAMP)/signoff/%) $(STAMP)/signoff-pairs $(STAMP)/signoff-pairs-sd
+signoff-pairs: $(STAMP)/signoff-pairs $(STAMP)/signoff-pairs-sd
+KIT_NEIGHBOURS := $(shell grep -v '^\#' flow/kit_neighbours.txt)
 $(STAMP)/signoff/%: STEP = signoff
 $(STAMP)/signoff/%: $(BUILD)/cells/%.gds $$(wildcard cells/*/%.cdl) $(BUILD)/cells/rotlay_sc__tap_1.gds \
+                    $(BUILD)/cells/$(SD)__tap_1.gds \
                     $(SIGNOFF_TOOLS) | $(SLOT_WRAPPERS)
 	@mkdir -p $(@D) $(BUILD)/signoff/_make
 	@flow/signoff $* $< --libdir $(BUILD)/cells > $(BUILD)/signoff/_make/$*.sum 2> $(BUILD)/signoff/_make/$*.progress; \
@@ -122,9 +144,15 @@ $(STAMP)/signoff-pairs: $(GDS) $(SIGNOFF_TOOLS) | $(SLOT_WRAPPERS)
 	@set -o pipefail; flow/signoff $(firstword $(CELLS)) $(BUILD)/cells/$(firstword $(CELLS)).gds --work $(BUILD)/signoff/_pairs \
 	  --pairs $(subst $(space),$(comma),$(wordlist 2,999,$(CELLS))) 2>/dev/null | grep pairs
 	@touch $@
+$(STAMP)/signoff-pairs-sd: STEP = signoff
+$(STAMP)/signoff-pairs-sd: $(SD_GDS) $(SIGNOFF_TOOLS) flow/kit_neighbours.txt | $(SLOT_WRAPPERS)
+	@mkdir -p $(@D)
+	@set -o pipefail; flow/signoff $(firstword $(SD_CELLS)) $(BUILD)/cells/$(firstword $(SD_CELLS)).gds --work $(BUILD)/signoff/_pairs_sd \
+	  --pairs $(subst $(space),$(comma),$(wordlist 2,999,$(SD_CELLS)) $(KIT_NEIGHBOURS)) --kit $(KIT_GDS) 2>/dev/null | grep pairs
+	@touch $@
 
 # Function of each extracted cell in ngspice at every func corner, one job a cell.
-func: $(CELLS:%=$(STAMP)/func/%)
+func: $(ALL_CELLS:%=$(STAMP)/func/%)
 $(STAMP)/func/%: STEP = func
 $(STAMP)/func/%: $(BUILD)/cells/%.gds $$(wildcard cells/*/%.v) $$(wildcard cells/*/%.cdl) $(FUNC_TOOLS) | $(SLOT_WRAPPERS)
 	@mkdir -p $(@D)
@@ -133,7 +161,7 @@ $(STAMP)/func/%: $(BUILD)/cells/%.gds $$(wildcard cells/*/%.v) $$(wildcard cells
 # Liberty of every cell at every Liberty corner of tech/sky130/corners.txt (committed in lib/).
 liberty: $(LIBERTY)
 $(LIBERTY): STEP = liberty
-$(LIBERTY) &: $(GDS) $(CELL_MODELS) $(CELL_CDL) $(CHAR_TOOLS) | $(SLOT_WRAPPERS)
+$(LIBERTY) &: $(GDS) $(SD_GDS) $(CELL_MODELS) $(CELL_CDL) $(CHAR_TOOLS) | $(SLOT_WRAPPERS)
 	@$(MAKE) -s --no-print-directory -C char lib JOBS=$(NPROC) || $(call AGAIN,$(LIBERTY))
 	@touch $(LIBERTY)
 
@@ -146,7 +174,7 @@ reports/validate.md: $(CHAR_TOOLS) | $(SLOT_WRAPPERS) $(ROTLAY)
 	@touch $@
 vs-hd: reports/vs_hd.md
 reports/vs_hd.md: STEP = vs-hd
-reports/vs_hd.md: $(LIBERTY) $(GDS) $(CHAR_TOOLS) | $(SLOT_WRAPPERS)
+reports/vs_hd.md: $(LIBERTY) $(GDS) $(SD_GDS) $(CHAR_TOOLS) | $(SLOT_WRAPPERS)
 	@$(MAKE) -s --no-print-directory -C char vs_hd JOBS=$(NPROC) || $(call AGAIN,$@)
 	@touch $@
 
@@ -169,6 +197,26 @@ $(STAMP)/macro-signoff: $(MACRO_GDS) lib/$(MACRO).lef flow/signoff_macro flow/le
 	@mkdir -p $(@D)
 	@flow/signoff_macro $(MACRO) $(MACRO_GDS) $(BUILD)/macro/$(MACRO).spice
 	@$(PY) flow/lef_check.py lib/$(MACRO).lef $(MACRO_GDS)
+	@touch $@
+
+# The dense macro: GDS in build/macro_sd, LEF and structural netlist committed; its sign-off,
+# its abstract and its netlist against the behaviour, as the macro's.
+macro-sd: $(STAMP)/macro-sd
+$(MACRO_SD_GDS) lib/$(MACRO_SD).lef macro/$(MACRO_SD).v: STEP = macro-sd
+$(MACRO_SD_GDS) lib/$(MACRO_SD).lef macro/$(MACRO_SD).v &: macro/slice.txt $(STICKS) $(ROTLAY) $(TECH)
+	@$(ROTLAY) assemble macro/slice.txt --library $(SD) --rules min --macro 'rotlay_dp{width}_sd' --out $(BUILD)/macro_sd \
+	  --lef lib/$(MACRO_SD).lef --verilog macro/$(MACRO_SD).v --stats $(BUILD)/macro_sd/$(MACRO_SD).stats
+	@$(ROTLAY) audit $(MACRO_SD_GDS) --top $(MACRO_SD) --list > $(BUILD)/macro_sd/$(MACRO_SD).audit || $(call AGAIN,$(MACRO_SD_GDS))
+$(STAMP)/macro-sd: STEP = macro-sd
+$(STAMP)/macro-sd: $(MACRO_SD_GDS) lib/$(MACRO_SD).lef macro/$(MACRO_SD).v flow/signoff_macro flow/lef_check.py $(SIGNOFF_TOOLS) \
+                   macro/tb_equiv.v macro/rotlay_dp_behav.v $(CELL_MODELS) | $(SLOT_WRAPPERS)
+	@mkdir -p $(@D) $(BUILD)/equiv
+	@flow/signoff_macro $(MACRO_SD) $(MACRO_SD_GDS) $(BUILD)/macro_sd/$(MACRO_SD).spice --work $(BUILD)/signoff/$(MACRO_SD)
+	@$(PY) flow/lef_check.py lib/$(MACRO_SD).lef $(MACRO_SD_GDS)
+	@iverilog -g2012 -DDUT=$(MACRO_SD) -o $(BUILD)/equiv/tb_sd macro/tb_equiv.v macro/$(MACRO_SD).v macro/rotlay_dp_behav.v $(CELL_MODELS) 2>&1 | grep -v 'Choosing typ' || true
+	@vvp -n $(BUILD)/equiv/tb_sd > $(BUILD)/equiv/result_sd.txt
+	@grep 'checks' $(BUILD)/equiv/result_sd.txt | sed 's/^/equiv $(MACRO_SD): /'
+	@grep -q ', 0 mismatches' $(BUILD)/equiv/result_sd.txt
 	@touch $@
 
 # The structural netlist against the behavioural model, in Icarus.
@@ -199,9 +247,15 @@ $(MACRO_LIBERTY) &: $(MACRO_RC) lib/$(MACRO).lef $(wildcard macro/char/*) $(MACR
 # in an ORFS block (reports/macro-use.md); the comparison with Yosys + ORFS on hd.
 block: reports/block.md
 reports/block.md: STEP = block
-reports/block.md: $(GDS) $(LIBERTY) lib/rotlay_sc.lef $(CELL_MODELS) $(CELL_CDL) $(shell find block -type f) \
+reports/block.md: $(GDS) $(LIBERTY) lib/rotlay_sc.lef $(CELL_MODELS) $(CELL_CDL) $(shell find block -path block/mixed -prune -o -type f -print) \
                   $(CORNERS_TXT) | $(SLOT_WRAPPERS)
 	@block/run --jobs $(NPROC) || $(call AGAIN,$@)
+# The dense cells beside the kit's in the rows of an ORFS block (reports/mixed.md).
+mixed: reports/mixed.md
+reports/mixed.md: STEP = mixed
+reports/mixed.md: $(SD_GDS) $(LIBERTY) lib/$(SD).lef $(CELL_MODELS) $(CELL_CDL) $(shell find block/mixed -type f) \
+                  $(CORNERS_TXT) | $(SLOT_WRAPPERS)
+	@block/mixed/run || $(call AGAIN,$@)
 macro-use: reports/macro-use.md
 reports/macro-use.md: STEP = macro-use
 reports/macro-use.md: $(MACRO_GDS) lib/$(MACRO).lef $(MACRO_LIBERTY) macro/$(MACRO).v $(CELL_MODELS) \
@@ -221,15 +275,15 @@ compare: tool compare-orfs | $(SLOT_WRAPPERS)
 
 xor: reports/xor.md
 reports/xor.md: STEP = xor
-reports/xor.md: $(GDS) flow/klayout/xor_kit.py | $(SLOT_WRAPPERS)
+reports/xor.md: $(GDS) $(SD_GDS) flow/klayout/xor_kit.py | $(SLOT_WRAPPERS)
 	@set -o pipefail; $(PY) flow/klayout/xor_kit.py $(BUILD)/cells $(KIT_GDS) $(HDLL_GDS) --report $@ | tail -1 || $(call AGAIN,$@)
 
 reports: reports/cuts.md reports/leaves.md reports/macro.md reports/img/$(MACRO).png reports/img/$(MACRO)_slice.png
 reports/cuts.md: STEP = reports
-reports/cuts.md: $(GDS) flow/report_cuts.py
+reports/cuts.md: $(GDS) $(SD_GDS) flow/report_cuts.py
 	@$(PY) flow/report_cuts.py reports/cuts > $@.tmp && mv $@.tmp $@
 reports/leaves.md: STEP = reports
-reports/leaves.md: $(CELLS:%=$(STAMP)/signoff/%) $(CELLS:%=$(STAMP)/func/%) flow/report_leaves.py $(CORNERS_TXT)
+reports/leaves.md: $(ALL_CELLS:%=$(STAMP)/signoff/%) $(ALL_CELLS:%=$(STAMP)/func/%) flow/report_leaves.py $(CORNERS_TXT)
 	@$(PY) flow/report_leaves.py $(BUILD) > $@.tmp && mv $@.tmp $@
 	@echo "wrote $@"
 reports/img/$(MACRO).png: STEP = reports

@@ -1,7 +1,8 @@
-# rchar: the rotlay_sc characteriser.  All outputs under build/char/, Liberty in lib/.
+# rchar: the characteriser of our libraries.  All outputs under build/char/, Liberty in lib/.
+# LIBRARIES: the libraries lib, check, sta and diff-* treat (default: every row template's).
 #   make -C char validate   kit inv_1/mux2_1/ebufn_1 with our benches vs the kit Liberty
 #   make -C char lib        all our cells with a GDS, every Liberty corner of tech/sky130/corners.txt
-#                           -> lib/<library>__<corner>.lib (rotlay_sc today)
+#                           -> lib/<library>__<corner>.lib
 #   make -C char check      every arc of every cell re-simulated at a random point (<= 5 %, seed
 #                           printed; SEED=... repeats one), and every power table smooth
 #   make -C char bench      the fast method against the slow reference (reports/char-bench.md)
@@ -15,6 +16,10 @@
 PY    ?= /usr/bin/python3
 JOBS  ?= $(shell nproc)
 HERE  := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+ROOT  := $(abspath $(HERE)..)/
+# every row template's library (tech/sky130/stdcell*.txt): every stick is a cell of each
+LIBRARIES ?= $(shell sed -n 's/^library[[:space:]]*\([^[:space:]\#]*\).*/\1/p' $(ROOT)tech/sky130/stdcell*.txt | sort -u)
+IMPL   = $(shell $(PY) $(ROOT)flow/corners.py list --use impl)
 
 .PHONY: validate lib check sta diff-fast diff-full damage vs_hd test bench
 SEED  ?=
@@ -24,26 +29,29 @@ validate:
 	$(PY) $(HERE)validate.py --jobs $(JOBS)
 
 lib:
-	$(PY) $(HERE)charlib.py --jobs $(JOBS)
+	@for l in $(LIBRARIES); do $(PY) $(HERE)charlib.py --library $$l --jobs $(JOBS) || exit 1; done
 
 check:
-	$(PY) $(HERE)check_resim.py --jobs $(JOBS) $(if $(SEED),--seed $(SEED))
+	@for l in $(LIBRARIES); do $(PY) $(HERE)check_resim.py --library $$l --jobs $(JOBS) $(if $(SEED),--seed $(SEED)) || exit 1; done
 	$(PY) $(HERE)power_smooth.py
 
 bench:
 	$(PY) $(HERE)char_bench.py --jobs $(JOBS) --runs $(BENCH_RUNS)
 
 sta:
-	$(HERE)sta_check.sh
+	LIBRARIES="$(LIBRARIES)" $(HERE)sta_check.sh
 
 diff-fast:
-	$(PY) $(HERE)lib_diff.py --mode fast --jobs $(JOBS)
+	@for l in $(LIBRARIES); do $(PY) $(HERE)lib_diff.py --library $$l --mode fast --jobs $(JOBS) || exit 1; done
 
 diff-full:
-	$(PY) $(HERE)lib_diff.py --mode full --jobs $(JOBS)
+	@for l in $(LIBRARIES); do $(PY) $(HERE)lib_diff.py --library $$l --mode full --jobs $(JOBS) || exit 1; done
 
+# the dense library's Liberty damaged as the relaxed one's (a halved delay at every corner)
 damage:
 	$(PY) $(HERE)damage.py
+	$(PY) $(HERE)damage.py --lib $(ROOT)lib/rotlay_sd__$(IMPL).lib --cells rotlay_sd__inv_1,rotlay_sd__mux2_1 \
+	  --other-cell rotlay_sd__nand2_1 --work $(ROOT)build/char/damage_sd
 
 vs_hd:
 	$(PY) $(HERE)vs_hd.py --jobs $(JOBS)

@@ -210,14 +210,16 @@ def measured(log):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument('libs', nargs='*', help='Liberty files (default: every library of cells/ at every Liberty corner)')
+    ap.add_argument('libs', nargs='*', help='Liberty files (default: lib/<library>__<corner>.lib of every Liberty corner)')
+    ap.add_argument('--library', help='one library (default: every library, sources.libraries())')
     ap.add_argument('--cells', help='comma list (default: every cell with a timing arc)')
     ap.add_argument('--seed', default=default_seed(), help='seed of the random points (default: the date)')
     ap.add_argument('--tol', type=float, default=0.05)
     ap.add_argument('--work', default=os.path.join(ROOT, 'build', 'char', 'check'))
     ap.add_argument('--jobs', type=int, default=os.cpu_count())
     args = ap.parse_args(argv)
-    libs = args.libs or [sources.lib_file(lib, c) for lib in sources.libraries() for c in ORDER]
+    libs = args.libs or [sources.lib_file(lib, c) for lib in ([args.library] if args.library else sources.libraries())
+                         for c in ORDER]
     missing = [p for p in libs if not os.path.exists(p)]
     if not libs or missing:
         print('FAIL check: no Liberty file %s' % ' '.join(os.path.relpath(p, ROOT) for p in missing))

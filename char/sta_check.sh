@@ -1,7 +1,8 @@
 #!/bin/bash
 # Each Liberty file must pass OpenSTA's read_liberty with no warning and no error.
 # Usage: char/sta_check.sh [LIB...]   (default: lib/<library>__<corner>.lib of every library of
-#        cells/ and every Liberty corner of tech/sky130/corners.txt; a missing one fails)
+#        LIBRARIES (default: every row template's library, tech/sky130/stdcell*.txt) and every
+#        Liberty corner of tech/sky130/corners.txt; a missing one fails)
 # Prints PASS/FAIL per file; exit 0 only if all pass.
 set -u
 here=$(cd "$(dirname "$0")" && pwd)
@@ -11,7 +12,7 @@ mkdir -p "$work"
 libs=("$@")
 if [ ${#libs[@]} -eq 0 ]; then
   names=$(/usr/bin/python3 "$root/flow/corners.py" list --use liberty) || exit 2
-  libraries=$(ls "$root"/cells/*/rotlay_*__*.stick | sed 's|.*/||; s|__.*||' | sort -u)
+  libraries=${LIBRARIES:-$(sed -n 's/^library[[:space:]]*\([^[:space:]#]*\).*/\1/p' "$root"/tech/sky130/stdcell*.txt | sort -u)}
   for l in $libraries; do for c in $names; do libs+=("$root/lib/${l}__$c.lib"); done; done
 fi
 rc=0

@@ -5,13 +5,15 @@ import re
 import subprocess
 
 from . import logic
-from .cellmodel import CellModel, function_of, cellcfg, is_ours, library_of
+from .cellmodel import CellModel, function_of, cellcfg, is_ours
 from . import spice
 
 PDK = spice.PDK
 KIT_V = os.path.join(PDK, 'sky130A/libs.ref/sky130_fd_sc_hd/verilog')
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 ROW_H = 2.72  # placeholder, replaced by prBoundary
+KIT_PREFIX = 'sky130_'   # the kit's cells; every other name is one of ours (<library>__<cell>)
+STICK_LIBRARY = 'rotlay_sc'   # the stick files are named by this library's cells
 
 
 def _model_from_verilog(name, vtext, vfiles, workdir, defines, ports, netlist, dutname,
@@ -96,17 +98,25 @@ def kit_area(name):
 
 
 # ------------------------------------------------------------------ our cells
-def stick_cells():
-    """{cell: stick file} of every cell of our libraries (cells/<f>/rotlay_<lib>__<cell>.stick)."""
+def stick_cells(library=STICK_LIBRARY):
+    """{cell of `library`: its stick file}: every stick is a cell of every library."""
     res = {}
-    for p in sorted(glob.glob(os.path.join(ROOT, 'cells', '*', 'rotlay_*__*.stick'))):
-        res[os.path.basename(p)[:-6]] = p
+    for p in sorted(glob.glob(os.path.join(ROOT, 'cells', '*', STICK_LIBRARY + '__*.stick'))):
+        res[library + os.path.basename(p)[len(STICK_LIBRARY):-6]] = p
     return res
 
 
 def libraries():
-    """Our cell libraries (rotlay_sc, ...): the prefixes of the stick files' names."""
-    return sorted({library_of(c) for c in stick_cells()})
+    """Our cell libraries: the sticks' own (rotlay_sc) and every row template's `library`
+    (tech/sky130/stdcell*.txt): every stick is a cell of each."""
+    libs = {STICK_LIBRARY}
+    for p in glob.glob(os.path.join(ROOT, 'tech', 'sky130', 'stdcell*.txt')):
+        with open(p) as f:
+            for line in f:
+                w = line.split('#', 1)[0].split()
+                if len(w) >= 2 and w[0] == 'library':
+                    libs.add(w[1])
+    return sorted(libs)
 
 
 def lib_file(library, corner, libdir=None):
@@ -147,9 +157,9 @@ def gds_cells(path):
     return _gds_cache[path]
 
 
-def available_cells():
-    """Our cells that have a stick file and a GDS (own file or inside another)."""
-    return [c for c in stick_cells() if gds_of(c)]
+def available_cells(library=STICK_LIBRARY):
+    """Our cells of `library` that have a stick file and a GDS (own file or inside another)."""
+    return [c for c in stick_cells(library) if gds_of(c)]
 
 
 # the extractor: a netlist older than any of these (or than its GDS) is made again

@@ -3,6 +3,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <optional>
 #include <sstream>
 
 #include "common/args.hpp"
@@ -28,7 +29,7 @@ struct Generated {
 
 Generated generate(const std::string& path, const Tech& tech) {
   Generated g;
-  g.stick = parseStick(path, tech.cell.deviceWidthMin);
+  g.stick = parseStick(path, stickLibraryOf(tech));
   try {
     if (g.stick.cls == CellClass::Core) g.cell = generateLeaf(g.stick, tech, g.report);
     else g.cell = generatePhysical(g.stick, tech, g.report);
@@ -44,7 +45,7 @@ Generated generate(const std::string& path, const Tech& tech) {
   }
   const char* cls[] = {"CORE", "CORE WELLTAP", "ENDCAP PRE", "CORE SPACER"};
   g.cell.properties["LEFclass"] = cls[static_cast<int>(g.stick.cls)];
-  g.cell.properties["LEFsite"] = "rotlay_site";
+  g.cell.properties["LEFsite"] = tech.cell.site;
   return g;
 }
 
@@ -62,16 +63,22 @@ std::string cutReport(const Generated& g) {
 
 }  // namespace
 
-
 int cellCommand(const std::vector<std::string>& args) {
   std::vector<std::string> sticks, withs;
   std::vector<int> stickArg;
-  std::string techDir = "tech/sky130", out = "build/cells", reports = "reports/cuts", lef;
-  RuleMode mode = RuleMode::Relaxed;
+  std::string techDir = "tech/sky130", out = "build/cells", reports = "reports/cuts", lef, library;
+  std::vector<std::string> lefObs = LefOptions().obstructionLayers;
+  int lefObsArg = 1;
+  std::optional<RuleMode> mode;
+  int libraryArg = 0;
   Args a(args);
   while (!a.done()) {
     const std::string& w = a.next();
     if (w == "--rules") mode = a.choice({"min", "relaxed"}) == "min" ? RuleMode::Min : RuleMode::Relaxed;
+    else if (w == "--library") {
+      library = a.value();
+      libraryArg = a.position();
+    }
     else if (w == "--tech") techDir = a.value();
     else if (w == "--out") checkFolderOption(a, out = a.value());
     else if (w == "--reports") {
@@ -80,6 +87,20 @@ int cellCommand(const std::vector<std::string>& args) {
     }
     else if (w == "--with") withs.push_back(a.value());
     else if (w == "--lef") checkFileOption(a, lef = a.value());
+    else if (w == "--lef-obs") {
+      // the layers whose shapes (other than the pins') the abstract lists as obstructions
+      lefObs.clear();
+      std::string v = a.value();
+      lefObsArg = a.position();
+      for (size_t at = 0; at <= v.size();) {
+        size_t comma = v.find(',', at);
+        std::string layer = v.substr(at, comma == std::string::npos ? std::string::npos : comma - at);
+        if (layer.empty() || !isSafeName(layer)) a.fail("--lef-obs takes layer names separated by commas, not '" + v + "'");
+        lefObs.push_back(layer);
+        if (comma == std::string::npos) break;
+        at = comma + 1;
+      }
+    }
     else if (!w.empty() && w[0] == '-') a.unknown();
     else {
       sticks.push_back(w);
@@ -87,7 +108,7 @@ int cellCommand(const std::vector<std::string>& args) {
     }
   }
   if (sticks.empty()) throw InputError(kCommandLine, 1, "rotlay cell: no stick files given");
-  Tech tech = Tech::load(techDir, mode);
+  Tech tech = Tech::forCommandLine(techDir, mode, library, libraryArg);
 
   // Generate everything before writing anything: a failure leaves no output behind.
   std::vector<Generated> cells, support;
@@ -106,6 +127,11 @@ int cellCommand(const std::vector<std::string>& args) {
     std::vector<CellLayout> all;
     for (const auto& g : cells) all.push_back(g.cell);
     LefOptions opt;
+    opt.site = tech.cell.site;
+    for (const auto& l : lefObs)
+      if (!tech.layers.has(l)) throw InputError(kCommandLine, lefObsArg, "--lef-obs: no layer '" + l + "' in " + tech.layers.path());
+    opt.obstructionLayers = lefObs;
+    opt.writeSite = !tech.cell.siteIsKit;
     opt.siteWidth = tech.cell.siteWidth;
     opt.siteHeight = tech.cell.rowHeight();
     batch.add(lef, lefText(all, opt));
@@ -116,7 +142,7 @@ int cellCommand(const std::vector<std::string>& args) {
   std::ostringstream log;
   for (const auto& g : cells) {
     Library lib;
-    lib.name = "rotlay_sc";
+    lib.name = tech.cell.library;
     for (const auto& s : support)
       if (s.cell.name != g.cell.name) lib.cells.push_back(s.cell);
     lib.cells.push_back(g.cell);
@@ -145,17 +171,24 @@ int cellCommand(const std::vector<std::string>& args) {
 }
 
 int rulesCommand(const std::vector<std::string>& args) {
-  std::string techDir = "tech/sky130";
-  RuleMode mode = RuleMode::Relaxed;
+  std::string techDir = "tech/sky130", library;
+  std::optional<RuleMode> mode;
+  int libraryArg = 0;
   Args a(args);
   while (!a.done()) {
     const std::string& w = a.next();
     if (w == "--tech") techDir = a.value();
     else if (w == "--rules") mode = a.choice({"min", "relaxed"}) == "min" ? RuleMode::Min : RuleMode::Relaxed;
+    else if (w == "--library") {
+      library = a.value();
+      libraryArg = a.position();
+    }
     else a.unknown();
   }
-  Tech tech = Tech::load(techDir, mode);
+  Tech tech = Tech::forCommandLine(techDir, mode, library, libraryArg);
   RowTemplate t = RowTemplate::compute(tech);
+  std::cout << "library " << tech.cell.library << " (" << tech.cell.path << "), "
+            << (tech.rules.mode() == RuleMode::Min ? "min" : "relaxed") << " rules\n";
   std::cout << tech.rules.all().size() << " rules, " << tech.rules.twoCuts().size() << " two-cut landings, "
             << tech.layers.all().size() << " layers\n";
   for (const auto& d : t.derivation) std::cout << d << "\n";
