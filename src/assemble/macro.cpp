@@ -43,6 +43,7 @@ struct Placement {
   bool mirror = false;
   int bit = 0;
   std::map<std::string, std::string> netOf;   // leaf pin net -> macro net
+  bool driver = false;     // in a driver row
 };
 
 struct MacroPin {
@@ -81,6 +82,9 @@ class MacroBuilder {
   std::vector<Placement> placed_;
   Coord x0_ = 0, y0_ = 0, rowWidth_ = 0, macroW_ = 0, macroH_ = 0;
   int rows_ = 0;
+  std::vector<int> rowOfBit_;      // bit -> row
+  std::vector<int> driverRows_;    // group -> its driver row
+  std::set<std::string> groupLocal_;   // nets made by the drivers, one per group
   std::vector<MacroPin> pins_;
   std::vector<std::pair<std::string, Box>> powerStraps_;
   CellLayout top_;
@@ -102,6 +106,9 @@ class MacroBuilder {
     return Box(p.x + b.x0, ya, p.x + b.x1, yb);
   }
   void resolveLeaves();
+  void planRows();
+  std::string groupNet(const std::string& net, int group) const;
+  int groupOfBit(int bit) const;
   void placeRows();
   void addPowerStraps();
   void flatten();
@@ -131,9 +138,43 @@ const CellLayout& MacroBuilder::leaf(const std::string& cell) {
   return leaves_[cell] = c;
 }
 
-// Bit rows: the slice's leaves abutted from x0. The driver row: the slice's leading
-// and trailing physical cells (end caps, taps), each driver under the leaf whose
-// select it drives, spacers in between.
+// Rows, bottom up: each group of bits (the slice's `group`, default the whole width)
+// has a driver row under its first bit; rows alternate mirrored, so neighbouring rows
+// share a rail. Nets that only the drivers make (select pairs, buffered enables) are
+// local to a group; with more than one group they are named <net>_g<k>.
+void MacroBuilder::planRows() {
+  int per = spec_.group > 0 ? std::min(spec_.group, width_) : width_;
+  rowOfBit_.assign(width_, 0);
+  int row = 0;
+  for (int lo = 0; lo < width_; lo += per) {
+    driverRows_.push_back(row++);
+    for (int b = lo; b < std::min(width_, lo + per); ++b) rowOfBit_[b] = row++;
+  }
+  rows_ = row;
+  std::set<std::string> ports(spec_.ports.begin(), spec_.ports.end());
+  for (const auto& d : spec_.drivers)
+    for (const auto& [pin, expr] : d.conns) {
+      std::string base = expr.substr(0, expr.find('['));
+      if (!ports.count(base)) groupLocal_.insert(base);
+    }
+}
+
+std::string MacroBuilder::groupNet(const std::string& net, int group) const {
+  std::string base = net.substr(0, net.find('['));
+  if (driverRows_.size() < 2 || !groupLocal_.count(base)) return net;
+  return base + "_g" + std::to_string(group) + net.substr(base.size());
+}
+
+int MacroBuilder::groupOfBit(int bit) const {
+  int g = 0;
+  for (size_t k = 0; k < driverRows_.size(); ++k)
+    if (driverRows_[k] < rowOfBit_[bit]) g = static_cast<int>(k);
+  return g;
+}
+
+// Bit rows: the slice's leaves abutted from x0. Driver rows: the slice's leading and
+// trailing physical cells (end caps, taps), each driver under the leaf whose select it
+// drives, spacers in between; every group's driver row is the same.
 void MacroBuilder::placeRows() {
   // Margins: the row rails stay inside the macro, and the track rows of every leaf
   // land on the platform's met3 tracks (0.34 + 0.68 k) for the edge pins.
@@ -141,18 +182,19 @@ void MacroBuilder::placeRows() {
   y0_ = P_.trackOffset + P_.trackPitch;   // 0.51: rails inside, tracks at 0.34 (r + 2)
   rowWidth_ = 0;
   for (const auto& l : spec_.leaves) rowWidth_ += leaf(l.cell).boundary.width();
-  rows_ = width_ + 1;
+  planRows();
   for (int b = 0; b < width_; ++b) {
     Coord x = x0_;
+    int row = rowOfBit_[b];
     for (const auto& l : spec_.leaves) {
-      Placement p{"b" + std::to_string(b) + "_" + l.inst, l.cell, x, b + 1, (b + 1) % 2 == 1, b, {}};
+      Placement p{"b" + std::to_string(b) + "_" + l.inst, l.cell, x, row, row % 2 == 1, b, {}};
       const CellLayout& c = leaf(l.cell);
       std::set<std::string> pinNets;
       for (const auto& pin : c.pins)
         if (pin.use == "SIGNAL") pinNets.insert(pin.name);
       for (const auto& [pin, expr] : l.conns) {
         if (!pinNets.count(pin)) throw InputError(spec_.file, l.line, l.cell + " has no signal pin " + pin);
-        p.netOf[pin] = expandNet(expr, b, width_, spec_.file, l.line);
+        p.netOf[pin] = groupNet(expandNet(expr, b, width_, spec_.file, l.line), groupOfBit(b));
       }
       for (const auto& pin : pinNets)
         if (!p.netOf.count(pin)) throw InputError(spec_.file, l.line, "pin " + pin + " of " + l.cell + " is not connected");
@@ -160,8 +202,10 @@ void MacroBuilder::placeRows() {
       x += c.boundary.width();
     }
   }
-  // Driver row: the slice's end caps and taps at the same places, so the row is tapped
-  // like every bit; the drivers go into the gaps (a spacer of the slice is a gap too).
+  // The driver row (computed once, the same in every group): the slice's end caps and
+  // taps at the same places, so the row is tapped like every bit; the drivers go into
+  // the gaps (a spacer of the slice is a gap too).
+  std::vector<Placement> drow, spacers;
   std::vector<std::pair<Coord, Coord>> used;
   {
     Coord x = x0_;
@@ -169,21 +213,21 @@ void MacroBuilder::placeRows() {
       Coord w = leaf(l.cell).boundary.width();
       const std::string& cls = leaf(l.cell).properties.at("LEFclass");
       if (cls != "CORE" && cls != "CORE SPACER") {
-        placed_.push_back({"d_" + l.inst, l.cell, x, 0, false, 0, {}});
+        drow.push_back({"d_" + l.inst, l.cell, x, 0, false, 0, {}});
         used.push_back({x, x + w});
       }
       x += w;
     }
   }
-  Coord left = used.empty() ? x0_ : x0_, right = x0_ + rowWidth_;
+  Coord left = x0_, right = x0_ + rowWidth_;
   struct Want { const SliceLeaf* l; Coord x; };
   std::vector<Want> wants;
   for (const auto& d : spec_.drivers) {
     Coord want = left;
     for (const auto& [pin, expr] : d.conns) {   // under the first bit-0 leaf that uses an output of it
-      std::string net = expandNet(expr, 0, width_, spec_.file, d.line);
+      std::string net = groupNet(expandNet(expr, 0, width_, spec_.file, d.line), 0);
       for (const auto& p : placed_)
-        if (p.row == 1)
+        if (p.bit == 0)
           for (const auto& [lp, ln] : p.netOf)
             if (ln == net && (pin == "X" || pin == "X_B")) want = std::max(left, p.x);
     }
@@ -196,18 +240,19 @@ void MacroBuilder::placeRows() {
       if (a < u1 && u0 < b) return u1;
     return Coord(-1);
   };
+  std::vector<std::pair<Placement, const SliceLeaf*>> drivers;
   for (const auto& w : wants) {
     const CellLayout& c = leaf(w.l->cell);
     Coord at = std::max(x, w.x);
     for (Coord bump; (bump = overlapsUsed(at, at + c.boundary.width())) >= 0;) at = bump;   // skip taps
     Placement p{"d_" + w.l->inst, w.l->cell, at, 0, false, 0, {}};
-    for (const auto& [pin, expr] : w.l->conns) p.netOf[pin] = expandNet(expr, 0, width_, spec_.file, w.l->line);
     for (const auto& pin : c.pins)
-      if (pin.use == "SIGNAL" && !p.netOf.count(pin.name))
+      if (pin.use == "SIGNAL" && std::none_of(w.l->conns.begin(), w.l->conns.end(),
+                                              [&](const auto& pc) { return pc.first == pin.name; }))
         throw InputError(spec_.file, w.l->line, "pin " + pin.name + " of " + w.l->cell + " is not connected");
     x = p.x + c.boundary.width();
     used.push_back({p.x, x});
-    placed_.push_back(p);
+    drivers.push_back({p, w.l});
   }
   if (x > right)
     throw LayoutError("the drivers need " + formatMicrons(x - left) + " um, the driver row has " +
@@ -222,10 +267,27 @@ void MacroBuilder::placeRows() {
       Coord gap = a - at;
       int sites = gap >= 4 * P_.siteWidth ? 4 : gap >= 2 * P_.siteWidth ? 2 : 1;
       std::string cell = "rotlay_sc__spacer_" + std::to_string(sites);
-      placed_.push_back({"d_fill" + std::to_string(fill++), cell, at, 0, false, 0, {}});
+      spacers.push_back({"d_fill" + std::to_string(fill++), cell, at, 0, false, 0, {}});
       at += leaf(cell).boundary.width();
     }
     at = std::max(at, b);
+  }
+  for (size_t g = 0; g < driverRows_.size(); ++g) {
+    int row = driverRows_[g];
+    std::string prefix = driverRows_.size() > 1 ? "g" + std::to_string(g) + "_" : "";
+    auto put = [&](Placement p, const SliceLeaf* l) {
+      p.inst = prefix + p.inst;
+      p.row = row;
+      p.mirror = row % 2 == 1;
+      p.driver = true;
+      if (l)
+        for (const auto& [pin, expr] : l->conns)
+          p.netOf[pin] = groupNet(expandNet(expr, 0, width_, spec_.file, l->line), static_cast<int>(g));
+      placed_.push_back(p);
+    };
+    for (const auto& p : drow) put(p, nullptr);
+    for (const auto& [p, l] : drivers) put(p, l);
+    for (const auto& p : spacers) put(p, nullptr);
   }
   macroW_ = 2 * x0_ + rowWidth_;
   macroH_ = 2 * y0_ + rows_ * H_;
@@ -529,7 +591,7 @@ void MacroBuilder::addPins() {
       std::string net = expandNet(sp.net, b, width_, spec_.file, sp.line);
       MacroPin mp{net, sp.layer, sp.edge, Box(), {}};
       if (sp.edge == "west" || sp.edge == "east") {
-        int row = b + 1;
+        int row = rowOfBit_[b];
         int& k = (sp.edge == "west" ? westUsed : eastUsed)[b];
         // odd grid rows inside the bit row, two apart (met3 pitch), from the bottom
         int r = 12 * row + 3 + 2 * k++;
@@ -542,7 +604,7 @@ void MacroBuilder::addPins() {
         // under the driver pin that takes this net, on the nearest free odd column
         Coord want = macroW_ / 2;
         for (const auto& p : placed_)
-          if (p.row == 0)
+          if (p.driver && p.row == driverRows_.front())
             for (const auto& [pin, n] : p.netOf)
               if (n == net)
                 for (const auto& lp : leaf(p.cell).pins)

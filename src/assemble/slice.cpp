@@ -80,7 +80,7 @@ SliceSpec parseSlice(const std::string& path) {
   for (const auto& l : readTextLines(path)) {
     const auto& w = l.words;
     if (w.empty()) continue;
-    if (w[0] == "macro" || w[0] == "width" || w[0] == "ports") {
+    if (w[0] == "macro" || w[0] == "width" || w[0] == "ports" || w[0] == "group") {
       auto [it, fresh] = keyLine.emplace(w[0], l.number);
       if (!fresh)
         throw InputError(path, l.number, "second " + w[0] + " line (first at line " + std::to_string(it->second) + ")");
@@ -96,6 +96,10 @@ SliceSpec parseSlice(const std::string& path) {
     } else if (w[0] == "width") {
       if (w.size() != 2) throw InputError(path, l.number, "expected: width <bits>");
       s.width = parseInt(w[1], 2, 64, "width", path, l.number);
+    } else if (w[0] == "group") {
+      if (w.size() != 2) throw InputError(path, l.number, "expected: group <bits>");
+      s.group = parseInt(w[1], 1, 64, "group", path, l.number);
+      s.groupLine = l.number;
     } else if (w[0] == "ports") {
       if (w.size() < 2) throw InputError(path, l.number, "expected: ports <bus> ...");
       for (size_t i = 1; i < w.size(); ++i) {

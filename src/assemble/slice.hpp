@@ -25,6 +25,8 @@ struct SliceSpec {
   std::string file;
   std::string macro;          // name pattern, "rotlay_dp{width}" -> rotlay_dp8
   int width = 0;
+  int group = 0;              // bits per driver row (0: one driver row for the whole width)
+  int groupLine = 0;
   std::vector<SliceLeaf> leaves;    // one bit, left to right
   std::vector<SliceLeaf> drivers;   // the driver row under bit 0
   std::vector<SlicePin> pins;

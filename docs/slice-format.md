@@ -7,6 +7,7 @@ One statement a line; `#` starts a comment.
 ```
 macro <name pattern>              # rotlay_dp{width} -> rotlay_dp8
 width <bits>                      # default width; --width overrides (2..64)
+group <bits>                      # bits per driver row (1..64; default: one driver row)
 ports <bus> ...                   # port order of the structural netlist
 leaf <instance> <cell> <pin>=<net> ...
 driver <instance> <cell> <pin>=<net> ...
@@ -26,6 +27,14 @@ pin <net> west|east|south|north met2|met3
   the stack; spacers fill the rest. A slice whose leaves are narrower than the drivers
   under them needs spacers beside those leaves (`macro/slice.txt` puts a spacer_1 after
   each 3.68 um mux2i_1, under which a 4.14 um seldrv_1 sits).
+* `group`: the stack is cut into groups of that many bits from bit 0 (the last group
+  may be smaller), and every group has its own driver row under its first bit, with the
+  same drivers at the same places. A net that only driver lines name (not a port: the
+  select pairs, a buffered enable) then exists once per group, named `<net>_g<k>` when
+  there is more than one group, and each bit's leaves connect to their group's copy; the
+  drivers' inputs (ports) are shared, one vertical wire through the driver rows. So every
+  select line of a wide macro carries `group` bits, as in the narrow one (rotlay_dp16 and
+  rotlay_dp32 have two and four driver rows of the same drivers as rotlay_dp8).
 * `pin`: operand and result pins on the west/east edges on met3 (horizontal), at most five
   a bit per edge, on the platform's met3 tracks (y = 0.34 + 0.68 k); control pins on the
   south/north edge on met2 (vertical) at x = 0.23 + 0.46 k, under the driver that takes
@@ -38,8 +47,8 @@ the spacing rules around them. Outputs: `build/macro/<macro>.gds` and `.mag` (le
 top), `.spice` (the LVS netlist from the hand CDL), and, when asked, the LEF abstract
 (`--lef`), the structural Verilog (`--verilog`) and statistics (`--stats`).
 
-Errors name the file and line: an unknown keyword, `macro`, `width` or `ports` twice,
-a width that is not an integer 2..64, a macro name that is not a plain name once
+Errors name the file and line: an unknown keyword, `macro`, `width`, `group` or `ports`
+twice, a width that is not an integer 2..64, a group that is not an integer 1..64, a macro name that is not a plain name once
 `{width}` is filled in, a leaf that is not `rotlay_sc__<function>_<drive>` or has no
 stick file under `--cells` (at its `leaf` line), a pin connected twice or not at all, a
 bad net expression (indices 0..1023), a `pin` whose net no leaf connects or that is not
