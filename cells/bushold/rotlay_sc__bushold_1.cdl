@@ -1,8 +1,8 @@
 * rotlay_sc__bushold_1: bus keeper on A (inout). Written by hand from docs/leaves.md.
 .SUBCKT rotlay_sc__bushold_1 A VGND VNB VPB VPWR
-* inv(A->X)
-MN0 X A VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
-MP0 X A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.0u L=0.15u
+* inv(A->X), 0.42 / 0.42 (it drives only the keeper gates)
+MN0 X A VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MP0 X A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42u L=0.15u
 * weak feedback n: A-[X]-k1-[X]-k2-[X]-k3-[X]-k4-[X]-VGND, every device 0.42
 * (five in series: the held 0 must yield to the two series 1.00 um hvt pfets of ebufn_1)
 MN1 A X k1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u

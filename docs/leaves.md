@@ -21,6 +21,7 @@ in parallel between x and y, each 0.65 / 1.00.
 | mux2_1 | A0 A1 S S_B -> Y | Y = S ? A1 : A0 | inv(A0->a0b), inv(A1->a1b), TG(a0b,m; S_B,S), TG(a1b,m; S,S_B), inv(m->Y) |
 | mux2i_1 | A0 A1 S S_B -> Y | Y = !(S ? A1 : A0) | TG(A0,m; S_B,S), TG(A1,m; S,S_B), inv(m->Y) |
 | mux4_1 | A0 A1 A2 A3 S0 S0_B S1 S1_B -> Y | Y = A[{S1,S0}] | inv(Ai->aib) x4; TG(a0b,m01; S0_B,S0), TG(a1b,m01; S0,S0_B), TG(a2b,m23; S0_B,S0), TG(a3b,m23; S0,S0_B); TG(m01,m; S1_B,S1), TG(m23,m; S1,S1_B); inv(m->Y) |
+| mux4i_2 | A0 A1 A2 A3 S0 S0_B S1 S1_B -> Y | Y = !A[{S1,S0}] | TG(A0,m01; S0_B,S0), TG(A1,m01; S0,S0_B), TG(A2,m23; S0_B,S0), TG(A3,m23; S0,S0_B); TG(m01,m; S1_B,S1), TG(m23,m; S1,S1_B), every TG n 0.42 / p 0.65; inv(m->Y) x2 fingers |
 
 ## Single-rail siblings (ordinary row cells, select inverted inside)
 | cell | pins | function | topology |
@@ -34,13 +35,15 @@ in parallel between x and y, each 0.65 / 1.00.
 |---|---|---|---|
 | einvp_1 | A TE -> Z | Z = TE ? !A : 'z | inv(TE->TE_B); n: Z-[TE]-x-[A]-VGND; p: Z-[TE_B]-y-[A]-VPWR |
 | einvn_1 | A TE_B -> Z | Z = !TE_B ? !A : 'z | inv(TE_B->TE); same stack |
+| einvn_2 | A TE_B -> Z | Z = !TE_B ? !A : 'z | inv(TE_B->TE); the einvn_1 stacks as two parallel fingers |
 | ebufn_1 | A TE_B -> Z | Z = !TE_B ? A : 'z | inv(A->ab), inv(TE_B->TE); stack on ab |
 
 ## Bus keeper and select driver
 | cell | pins | function | topology |
 |---|---|---|---|
-| bushold_1 | A (inout) | holds A at its last driven value; overdriven by any enabled driver | inv(A->X) n 0.65 p 1.00; weak feedback X->A: n: A-[X]-k1-[X]-k2-[X]-k3-[X]-k4-[X]-VGND (five in series), p: A-[X]-j1-[X]-j2-[X]-VPWR (three), every keeper device 0.42 |
+| bushold_1 | A (inout) | holds A at its last driven value; overdriven by any enabled driver | inv(A->X) n 0.42 p 0.42; weak feedback X->A: n: A-[X]-k1-[X]-k2-[X]-k3-[X]-k4-[X]-VGND (five in series), p: A-[X]-j1-[X]-j2-[X]-VPWR (three), every keeper device 0.42 |
 | seldrv_1 | A -> X, X_B | X = A, X_B = !A, matched delay | X_B: inv(A->X_B) x2 fingers; X: inv(A->n1) x1, inv(n1->X) x4 fingers (two stages whose sizes balance the single stage at the select load) |
+| seldrv_2 | A -> X, X_B | X = A, X_B = !A | X_B: inv(A->X_B) x3 fingers; X: inv(A->n1) x1, inv(n1->X) x6 fingers |
 
 ## Inverters and buffers
 | cell | pins | function | topology |
