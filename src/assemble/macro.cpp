@@ -680,23 +680,53 @@ void MacroBuilder::draw() {
 }
 
 void MacroBuilder::finish() {
-  // Notches, holes and small areas, judged on the leaves and the routes together.
+  // Notches, holes and small areas, judged on the leaves and the routes together. The
+  // first bridging widens joints of offset shapes to the layer's width (no diagonal
+  // necks); those fills can face each other closer than the spacing, so a plain bridging
+  // follows, and another after the small areas are grown.
   Box limit = top_.boundary;
   for (const char* layer : {"met1", "met2", "met3"}) {
     std::string l = layer;
-    Coord space = R_(l + ".spacing");
-    for (int pass = 0; pass < 2; ++pass) {
+    Coord space = R_(l + ".spacing"), width = R_(l + ".width");
+    std::set<std::pair<std::string, Box>> have;
+    for (const auto& r : top_.rects)
+      if (r.layer == l) have.insert({r.net, r.box});
+    auto allRects = [&]() {
       std::vector<Rect> all = flat_;
       all.insert(all.end(), top_.rects.begin(), top_.rects.end());
-      std::vector<Rect> add = bridgeGaps(all, l, space);
+      return all;
+    };
+    auto addNew = [&](const std::vector<Rect>& add) {
+      int fresh = 0;
+      for (const auto& r : add)
+        if (have.insert({r.net, r.box}).second) {
+          top_.rects.push_back(r);
+          ++fresh;
+        }
+      return fresh;
+    };
+    auto bridge = [&](Coord minWidth) {
+      std::vector<Rect> all = allRects();
+      std::vector<Rect> add = bridgeGaps(all, l, space, minWidth);
       all.insert(all.end(), add.begin(), add.end());
       for (auto& r : fillHoles(all, l)) add.push_back(r);
-      for (auto& r : add) top_.rects.push_back(r);
+      addNew(add);
+    };
+    bridge(width);
+    bridge(0);
+    if (addNew(growSmallAreas(allRects(), l, static_cast<long double>(R_(l + ".area")), space, limit)) > 0) bridge(0);
+  }
+  if (const char* dbg = std::getenv("ROTLAY_DEBUG_RECTS")) {   // layer,x0,y0,x1,y1 (um)
+    char lay[16];
+    double a, b, c, d;
+    if (sscanf(dbg, "%15[^,],%lf,%lf,%lf,%lf", lay, &a, &b, &c, &d) == 5) {
+      Box w(static_cast<Coord>(a * 1000), static_cast<Coord>(b * 1000), static_cast<Coord>(c * 1000), static_cast<Coord>(d * 1000));
+      for (const auto* list : {&flat_, &top_.rects})
+        for (const auto& r : *list)
+          if (r.layer == lay && separation2(r.box, w) == 0)
+            std::cerr << (list == &flat_ ? "leaf " : "top ") << r.net << " " << formatMicrons(r.box.x0) << ","
+                      << formatMicrons(r.box.y0) << " " << formatMicrons(r.box.x1) << "," << formatMicrons(r.box.y1) << "\n";
     }
-    std::vector<Rect> all = flat_;
-    all.insert(all.end(), top_.rects.begin(), top_.rects.end());
-    for (auto& r : growSmallAreas(all, l, static_cast<long double>(R_(l + ".area")), space, limit))
-      top_.rects.push_back(r);
   }
   // Self-check of everything the routes touch.
   CellLayout view;

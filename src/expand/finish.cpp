@@ -22,7 +22,24 @@ std::vector<int> onLayer(const std::vector<Rect>& flat, const std::string& layer
 
 }  // namespace
 
-std::vector<Rect> bridgeGaps(const std::vector<Rect>& flat, const std::string& layer, Coord spacing) {
+// The fill of a gap [g0, g1) between two shapes that face each other over [o0, o1):
+// when the overlap is narrower than w, the fill overlaps each shape by w along the
+// facing edges and is w across the gap (half the missing height into each shape).
+static Box bridgeBox(Coord o0, Coord o1, Coord g0, Coord g1, Coord w, bool horizontalOverlap) {
+  if (o1 - o0 < w) {
+    Coord a = std::min(o0, o1 - w), b = std::max(o1, o0 + w);
+    o0 = a;
+    o1 = b;
+    if (g1 - g0 < w) {
+      Coord e = (w - (g1 - g0) + 9) / 10 * 5;   // half the missing height, up to the 5 nm grid
+      g0 -= e;
+      g1 += e;
+    }
+  }
+  return horizontalOverlap ? Box(o0, g0, o1, g1) : Box(g0, o0, g1, o1);
+}
+
+std::vector<Rect> bridgeGaps(const std::vector<Rect>& flat, const std::string& layer, Coord spacing, Coord minWidth) {
   std::vector<int> ids = onLayer(flat, layer);
   BoxIndex index;
   for (size_t k = 0; k < ids.size(); ++k) index.insert(flat[ids[k]].box, static_cast<int>(k));
@@ -39,9 +56,11 @@ std::vector<Rect> bridgeGaps(const std::vector<Rect>& flat, const std::string& l
       Coord ox0 = std::max(a.box.x0, b.box.x0), ox1 = std::min(a.box.x1, b.box.x1);
       Coord oy0 = std::max(a.box.y0, b.box.y0), oy1 = std::min(a.box.y1, b.box.y1);
       if (ox0 < ox1)
-        add.push_back({layer, Box(ox0, std::min(a.box.y1, b.box.y1), ox1, std::max(a.box.y0, b.box.y0)), a.net});
+        add.push_back({layer, bridgeBox(ox0, ox1, std::min(a.box.y1, b.box.y1), std::max(a.box.y0, b.box.y0), minWidth, true),
+                       a.net});
       else if (oy0 < oy1)
-        add.push_back({layer, Box(std::min(a.box.x1, b.box.x1), oy0, std::max(a.box.x0, b.box.x0), oy1), a.net});
+        add.push_back({layer, bridgeBox(oy0, oy1, std::min(a.box.x1, b.box.x1), std::max(a.box.x0, b.box.x0), minWidth, false),
+                       a.net});
     });
   }
   // duplicates (a pair seen from several buckets) are harmless but untidy

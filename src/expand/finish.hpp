@@ -9,8 +9,12 @@
 
 namespace rotlay {
 
-// Same-net shapes closer than `spacing` (with facing edges): the gap is filled.
-std::vector<Rect> bridgeGaps(const std::vector<Rect>& flat, const std::string& layer, Coord spacing);
+// Same-net shapes closer than `spacing` (with facing edges): the gap is filled. Where the
+// two face each other over less than `minWidth` (offset shapes), the fill is a block at
+// least `minWidth` on each side that overlaps each shape by `minWidth` along the facing
+// edges, so the joint is no neck of the layer (a plain fill would leave a diagonal one).
+std::vector<Rect> bridgeGaps(const std::vector<Rect>& flat, const std::string& layer, Coord spacing,
+                             Coord minWidth = 0);
 // Holes inside one net's shape: filled.
 std::vector<Rect> fillHoles(const std::vector<Rect>& flat, const std::string& layer);
 // Touching groups below `minArea` (nm^2) grown along x, else y, where no other net's
