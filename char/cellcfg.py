@@ -11,6 +11,7 @@ COMPLEMENT = {
     'mux2': {'S_B': 'S'},
     'mux2i': {'S_B': 'S'},
     'mux4': {'S0_B': 'S0', 'S1_B': 'S1'},
+    'mux4i': {'S0_B': 'S0', 'S1_B': 'S1'},
 }
 
 # Bus keeper: the single pin is an inout held by a weak feedback loop.  No

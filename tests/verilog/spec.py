@@ -4,45 +4,72 @@ Independent of the models in cells/*/*.v: each entry gives the signal inputs (in
 order the bench counts them) and, per output, a Verilog expression of the function
 over 0/1 inputs (1'bz = high impedance, 1'bx = the dual-rail "S == S_B" case).
 Cells in NOLOGIC have no signal ports; bushold has its own bench (tb_bushold.v).
+The entries are per function; the cells are read from cells/*/*.v, so every drive of a
+function is checked against the same reference, and a cell whose function has no
+reference here stops the run.
 """
+import glob
+import os
 
 INV = "~A"
 MUX2 = "(S ? A1 : A0)"
 MUX4 = "(S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0))"
 
-CELLS = {
-    "rotlay_sc__inv_1": (["A"], {"Y": INV}),
-    "rotlay_sc__inv_2": (["A"], {"Y": INV}),
-    "rotlay_sc__inv_4": (["A"], {"Y": INV}),
-    "rotlay_sc__buf_1": (["A"], {"X": "A"}),
-    "rotlay_sc__buf_2": (["A"], {"X": "A"}),
-    "rotlay_sc__buf_4": (["A"], {"X": "A"}),
-    "rotlay_sc__mux2_1": (["A0", "A1", "S", "S_B"],
-                          {"Y": "((S == S_B) ? 1'bx : %s)" % MUX2}),
-    "rotlay_sc__mux2i_1": (["A0", "A1", "S", "S_B"],
-                           {"Y": "((S == S_B) ? 1'bx : ~%s)" % MUX2}),
-    "rotlay_sc__mux4_1": (["A0", "A1", "A2", "A3", "S0", "S0_B", "S1", "S1_B"],
-                          {"Y": "((S0 == S0_B || S1 == S1_B) ? 1'bx : %s)" % MUX4}),
-    "rotlay_sc__mux2s_1": (["A0", "A1", "S"], {"Y": MUX2}),
-    "rotlay_sc__mux2is_1": (["A0", "A1", "S"], {"Y": "~" + MUX2}),
-    "rotlay_sc__mux4s_1": (["A0", "A1", "A2", "A3", "S0", "S1"], {"Y": MUX4}),
-    "rotlay_sc__einvp_1": (["A", "TE"], {"Z": "(TE ? ~A : 1'bz)"}),
-    "rotlay_sc__einvn_1": (["A", "TE_B"], {"Z": "(!TE_B ? ~A : 1'bz)"}),
-    "rotlay_sc__ebufn_1": (["A", "TE_B"], {"Z": "(!TE_B ? A : 1'bz)"}),
-    "rotlay_sc__seldrv_1": (["A"], {"X": "A", "X_B": "~A"}),
-    "rotlay_sc__nand2_1": (["A", "B"], {"Y": "~(A & B)"}),
-    "rotlay_sc__nor2_1": (["A", "B"], {"Y": "~(A | B)"}),
+# Reference functions by cell function (every drive of a function has the same one).
+FUNCS = {
+    "inv": (["A"], {"Y": INV}),
+    "buf": (["A"], {"X": "A"}),
+    "mux2": (["A0", "A1", "S", "S_B"], {"Y": "((S == S_B) ? 1'bx : %s)" % MUX2}),
+    "mux2i": (["A0", "A1", "S", "S_B"], {"Y": "((S == S_B) ? 1'bx : ~%s)" % MUX2}),
+    "mux4": (["A0", "A1", "A2", "A3", "S0", "S0_B", "S1", "S1_B"],
+             {"Y": "((S0 == S0_B || S1 == S1_B) ? 1'bx : %s)" % MUX4}),
+    "mux4i": (["A0", "A1", "A2", "A3", "S0", "S0_B", "S1", "S1_B"],
+              {"Y": "((S0 == S0_B || S1 == S1_B) ? 1'bx : ~%s)" % MUX4}),
+    "mux2s": (["A0", "A1", "S"], {"Y": MUX2}),
+    "mux2is": (["A0", "A1", "S"], {"Y": "~" + MUX2}),
+    "mux4s": (["A0", "A1", "A2", "A3", "S0", "S1"], {"Y": MUX4}),
+    "einvp": (["A", "TE"], {"Z": "(TE ? ~A : 1'bz)"}),
+    "einvn": (["A", "TE_B"], {"Z": "(!TE_B ? ~A : 1'bz)"}),
+    "ebufn": (["A", "TE_B"], {"Z": "(!TE_B ? A : 1'bz)"}),
+    "seldrv": (["A"], {"X": "A", "X_B": "~A"}),
+    "nand2": (["A", "B"], {"Y": "~(A & B)"}),
+    "nor2": (["A", "B"], {"Y": "~(A | B)"}),
 }
 
-# signal ports of the cells without logic / with their own bench
-NOLOGIC = {
-    "rotlay_sc__tap_1": [],
-    "rotlay_sc__endcap_1": [],
-    "rotlay_sc__spacer_1": [],
-    "rotlay_sc__spacer_2": [],
-    "rotlay_sc__spacer_4": [],
-}
-OWN_BENCH = {"rotlay_sc__bushold_1": "tb_bushold.v"}
+# functions of the cells without logic / with their own bench
+NOLOGIC_FUNCS = ("tap", "endcap", "spacer")
+OWN_BENCH_FUNCS = {"bushold": "tb_bushold.v"}
+
+REPO = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+
+def func_of(cell):
+    """rotlay_sc__mux4i_2 -> mux4i."""
+    name = cell.split("__", 1)[-1]
+    return name[:name.rfind("_")]
+
+
+def library_cells():
+    """Every cell with a Verilog model under cells/ (the cells are the list)."""
+    return sorted(os.path.basename(f)[:-2] for f in glob.glob(os.path.join(REPO, "cells", "*", "*__*.v")))
+
+
+def _tables():
+    cells, nologic, own = {}, {}, {}
+    for c in library_cells():
+        f = func_of(c)
+        if f in FUNCS:
+            cells[c] = FUNCS[f]
+        elif f in NOLOGIC_FUNCS:
+            nologic[c] = []
+        elif f in OWN_BENCH_FUNCS:
+            own[c] = OWN_BENCH_FUNCS[f]
+        else:
+            raise SystemExit("tests/verilog/spec.py: no reference function for %s (function %s)" % (c, f))
+    return cells, nologic, own
+
+
+CELLS, NOLOGIC, OWN_BENCH = _tables()
 
 POWER = ["VPWR", "VGND", "VPB", "VNB"]
 POWER_OF = {"rotlay_sc__tap_1": ["VPWR", "VGND"]}
@@ -57,4 +84,4 @@ def all_cells():
 
 
 def func_dir(cell):
-    return cell[len("rotlay_sc__"):cell.rfind("_")]
+    return func_of(cell)
