@@ -11,6 +11,10 @@ CELLS := $(basename $(notdir $(STICKS)))
 TAP := cells/tap/rotlay_sc__tap_1.stick
 GDS := $(CELLS:%=$(BUILD)/cells/%.gds)
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt
+# The macro widths: rotlay_dp<W> for each, built, signed off, characterised and used in a
+# block (flow/gate reads this list through `make -s widths`).
+WIDTHS := 8 16 32
+MACROS := $(WIDTHS:%=rotlay_dp%)
 MACRO := rotlay_dp8
 KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 HDLL_GDS := $(firstword $(wildcard $(PDK_ROOT)/sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds))
@@ -21,7 +25,7 @@ empty :=
 space := $(empty) $(empty)
 
 .PHONY: all tool cells lef signoff signoff-pairs func liberty validate vs-hd macro macro-signoff equiv \
-        macro-func macro-liberty xor block macro-use compare reports test unit targets paths release clean
+        macro-func macro-liberty xor block macro-use compare reports test unit targets paths release clean widths
 .SECONDEXPANSION:
 
 # Everything, in dependency order (each step uses all cores where it can).
@@ -68,38 +72,43 @@ validate: tool
 vs-hd: cells liberty
 	@$(MAKE) -s -C char vs_hd JOBS=$(NPROC)
 
-# The macro: GDS and .mag in build/macro; LEF and structural netlist committed.
-macro: $(BUILD)/macro/$(MACRO).gds
-$(BUILD)/macro/$(MACRO).gds: macro/slice.txt $(STICKS) $(ROTLAY) $(TECH)
-	@$(ROTLAY) assemble macro/slice.txt --out $(BUILD)/macro --lef lib/$(MACRO).lef --verilog macro/$(MACRO).v \
-	  --stats $(BUILD)/macro/$(MACRO).stats
-	@$(ROTLAY) audit $@ --top $(MACRO) --list > $(BUILD)/macro/$(MACRO).audit
+# The macros: GDS and .mag in build/macro; LEF and structural netlist committed, per width.
+macro: $(MACROS:%=$(BUILD)/macro/%.gds)
+$(BUILD)/macro/rotlay_dp%.gds: macro/slice.txt $(STICKS) $(ROTLAY) $(TECH)
+	@$(ROTLAY) assemble macro/slice.txt --width $* --out $(BUILD)/macro --lef lib/rotlay_dp$*.lef --verilog macro/rotlay_dp$*.v \
+	  --stats $(BUILD)/macro/rotlay_dp$*.stats
+	@$(ROTLAY) audit $@ --top rotlay_dp$* --list > $(BUILD)/macro/rotlay_dp$*.audit
+
+widths:
+	@echo $(WIDTHS)
 
 macro-signoff: macro
-	@flow/signoff_macro $(MACRO) $(BUILD)/macro/$(MACRO).gds $(BUILD)/macro/$(MACRO).spice
-	@/usr/bin/python3 flow/lef_check.py lib/$(MACRO).lef $(BUILD)/macro/$(MACRO).gds
+	@for m in $(MACROS); do flow/signoff_macro $$m $(BUILD)/macro/$$m.gds $(BUILD)/macro/$$m.spice || exit 1; \
+	  /usr/bin/python3 flow/lef_check.py lib/$$m.lef $(BUILD)/macro/$$m.gds || exit 1; done
 
-# The structural netlist against the behavioural model, in Icarus.
+# The structural netlists against the behavioural model, in Icarus.
 equiv: macro
 	@mkdir -p $(BUILD)/equiv
-	@iverilog -g2012 -o $(BUILD)/equiv/tb macro/tb_equiv.v macro/$(MACRO).v macro/rotlay_dp_behav.v $(wildcard cells/*/*.v) 2>&1 | grep -v 'Choosing typ' || true
-	@vvp -n $(BUILD)/equiv/tb | grep 'checks' | sed 's/^/equiv: /'
-	@vvp -n $(BUILD)/equiv/tb | grep -q ', 0 mismatches'
+	@for w in $(WIDTHS); do \
+	  iverilog -g2012 -DWIDTH=$$w -DDUT=rotlay_dp$$w -o $(BUILD)/equiv/tb$$w macro/tb_equiv.v macro/rotlay_dp$$w.v macro/rotlay_dp_behav.v \
+	    $(wildcard cells/*/*.v) 2>&1 | grep -v 'Choosing typ'; \
+	  vvp -n $(BUILD)/equiv/tb$$w > $(BUILD)/equiv/tb$$w.log; sed 's/^/equiv rotlay_dp'$$w': /' $(BUILD)/equiv/tb$$w.log | grep checks; \
+	  grep -q ', 0 mismatches' $(BUILD)/equiv/tb$$w.log || exit 1; done
 
-# The extracted macro in ngspice (function at its corners, tech/sky130/corners.txt), and its timing model.
+# The extracted macros in ngspice (function at their corners, tech/sky130/corners.txt), and their timing models.
 macro-func: macro
 	@mkdir -p $(BUILD)/macro_func
-	@set -o pipefail; macro/func/check --corner all | tee $(BUILD)/macro_func/check.log
+	@set -o pipefail; for w in $(WIDTHS); do macro/func/check --width $$w --corner all || exit 1; done | tee $(BUILD)/macro_func/check.log
 	@grep -E '^(PASS|FAIL)' $(BUILD)/macro_func/check.log > $(BUILD)/macro_func/summary.txt
 macro-liberty: macro
-	@$(MAKE) -s -C macro/char lib JOBS=$(NPROC)
+	@$(MAKE) -s -C macro/char lib JOBS=$(NPROC) WIDTHS="$(WIDTHS)"
 
 # A routed block of every row cell (reports/block.md); the macro placed as a hard macro
 # in an ORFS block (reports/macro-use.md); the comparison with Yosys + ORFS on hd.
 block: cells liberty
 	@block/run --jobs $(NPROC)
 macro-use: macro macro-liberty
-	@macro/use/run
+	@for w in $(WIDTHS); do macro/use/run --width $$w || exit 1; done
 compare: tool
 	@$(MAKE) -s -C compare report NUM_CORES=$(NPROC)
 
@@ -112,7 +121,7 @@ reports: cells macro signoff func macro-signoff macro-func
 	@mkdir -p reports/img
 	@klayout -zz -r flow/klayout/render.py -rd gds=$(BUILD)/macro/$(MACRO).gds -rd cell=$(MACRO) -rd png=reports/img/$(MACRO).png -rd width=1000 > /dev/null
 	@klayout -zz -r flow/klayout/render.py -rd gds=$(BUILD)/macro/$(MACRO).gds -rd cell=$(MACRO) -rd png=reports/img/$(MACRO)_slice.png -rd width=1400 -rd box=0,12.24,38.64,16.83 > /dev/null
-	@python3 flow/report_macro.py $(MACRO) > reports/macro.md
+	@python3 flow/report_macro.py $(MACROS) > reports/macro.md
 	@echo "reports written"
 
 unit: tool

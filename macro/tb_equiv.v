@@ -1,21 +1,28 @@
 // The structural macro against the behaviour: every select and shift amount, enable
 // both ways, random operands; a released bus must keep its last value.
+// iverilog -DWIDTH=<W> -DDUT=rotlay_dp<W> (default 8, rotlay_dp8).
 `timescale 1ns/1ps
+`ifndef WIDTH
+`define WIDTH 8
+`endif
+`ifndef DUT
+`define DUT rotlay_dp8
+`endif
 module tb_equiv;
-  parameter WIDTH = 8;
+  parameter WIDTH = `WIDTH;
   reg [WIDTH-1:0] A0, A1, A2, A3;
   reg [1:0] S;
   reg [2:0] SH;
   reg OE_N;
   wire [WIDTH-1:0] Ys, Yb;
-  rotlay_dp8 dut (.A0(A0), .A1(A1), .A2(A2), .A3(A3), .S(S), .SH(SH), .OE_N(OE_N), .Y(Ys));
+  `DUT dut (.A0(A0), .A1(A1), .A2(A2), .A3(A3), .S(S), .SH(SH), .OE_N(OE_N), .Y(Ys));
   rotlay_dp_behav #(.WIDTH(WIDTH)) ref_ (.A0(A0), .A1(A1), .A2(A2), .A3(A3), .S(S), .SH(SH), .OE_N(OE_N), .Y(Yb));
   integer i, s, sh, errors = 0, checks = 0;
   initial begin
     for (i = 0; i < 40; i = i + 1)
       for (s = 0; s < 4; s = s + 1)
         for (sh = 0; sh < 8; sh = sh + 1) begin
-          A0 = $random; A1 = $random; A2 = $random; A3 = $random;
+          A0 = {$random, $random}; A1 = {$random, $random}; A2 = {$random, $random}; A3 = {$random, $random};
           S = s; SH = sh; OE_N = 0;
           #10;
           checks = checks + 1;

@@ -1,14 +1,15 @@
-# Macro timing model of rotlay_dp8 (see README.md).  Work files under build/mchar*/.
+# Macro timing models of rotlay_dp<W>, W in WIDTHS (default 8).  Work files under build/mchar*/.
 #   make -C macro/char lib         characterise every macro-liberty corner of tech/sky130/corners.txt
-#                                  -> lib/rotlay_dp8__<corner>.lib
+#                                  -> lib/rotlay_dp<W>__<corner>.lib
 #   make -C macro/char check       one A arc per corner re-simulated by its own bench (<= 10 %),
 #                                  plus the halved-delay Liberty that must be caught
 #   make -C macro/char sta         OpenSTA: read_liberty without warnings, link and time sta_top.v
 #   make -C macro/char sta-damage  a Liberty with a bad related_pin must FAIL sta_check.sh
-#   make -C macro/char test        check + sta + sta-damage (what CI should run; ~2-3 min on 2 cores)
+#   make -C macro/char test        check + sta + sta-damage (what CI should run; ~2-3 min on 2 cores a width)
 # JOBS=N parallel ngspice runs for lib (default: all cores).  Every step prints its time.
 PY    ?= /usr/bin/python3
 JOBS  ?= $(shell nproc)
+WIDTHS ?= 8
 HERE  := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 ROOT  := $(abspath $(HERE)../..)
 STA_W := $(ROOT)/build/mchar_sta
@@ -23,13 +24,13 @@ TIME   = t0=$$(date +%s); $(1); rc=$$?; echo "[macro/char $(2): $$(( $$(date +%s
 .PHONY: lib check sta sta-damage test
 
 lib:
-	@$(call TIME,$(PY) $(HERE)mchar.py lib --jobs $(JOBS),lib)
+	@for w in $(WIDTHS); do ( $(call TIME,$(PY) $(HERE)mchar.py lib --width $$w --jobs $(JOBS),lib rotlay_dp$$w) ) || exit 1; done
 
 check:
-	@$(call TIME,$(HERE)check --damage-demo,check)
+	@for w in $(WIDTHS); do ( $(call TIME,$(HERE)check --width $$w --damage-demo,check rotlay_dp$$w) ) || exit 1; done
 
 sta:
-	@$(call TIME,$(HERE)sta_check.sh,sta)
+	@for w in $(WIDTHS); do ( $(call TIME,$(HERE)sta_check.sh --width $$w,sta rotlay_dp$$w) ) || exit 1; done
 
 sta-damage:
 	@mkdir -p $(STA_W)/damaged

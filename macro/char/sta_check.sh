@@ -1,9 +1,10 @@
 #!/bin/bash
 # OpenSTA check of the macro Liberty files (macro/char/README.md).
-#   macro/char/sta_check.sh [LIB ...]     default: lib/rotlay_dp8__<corner>.lib of every corner with the
-#                                         use macro-liberty in tech/sky130/corners.txt (a missing one fails)
+#   macro/char/sta_check.sh [--width W] [LIB ...]
+#                 default: lib/rotlay_dp<W>__<corner>.lib (W = 8) of every corner with the
+#                 use macro-liberty in tech/sky130/corners.txt (a missing one fails)
 # Per file: read_liberty must print no warning or error; the tiny design macro/char/sta_top.v
-# (one rotlay_dp8 between ports) must link; with a virtual clock, input/output delays and a
+# (one rotlay_dp<W> between ports) must link; with a virtual clock, input/output delays and a
 # 10 fF load, report_checks must give a path through u_dp (A*, S/SH and OE_N startpoints are
 # each required, and an A0[0]->Y[5] path must exist).
 # Prints "PASS sta <file>: ..." or "FAIL sta <file>: ..."; exit 0 only when all pass.
@@ -11,11 +12,14 @@ set -u -o pipefail
 HERE=$(cd "$(dirname "$(readlink -f "$0")")" && pwd)
 ROOT=$(dirname "$(dirname "$HERE")")
 W=$ROOT/build/mchar_sta
+BITS=8
+if [ "${1:-}" = --width ]; then BITS=$2; shift 2; fi
 mkdir -p "$W"
 if [ $# = 0 ]; then
   names=$(/usr/bin/python3 "$ROOT/flow/corners.py" list --use macro-liberty) || exit 2
-  for c in $names; do set -- "$@" "$ROOT/lib/rotlay_dp8__$c.lib"; done
+  for c in $names; do set -- "$@" "$ROOT/lib/rotlay_dp${BITS}__$c.lib"; done
 fi
+sed "s/@W@/$BITS/g" "$HERE/sta_top.v" > "$W/sta_top$BITS.v"
 rc=0
 for lib in "$@"; do
   if [ ! -f "$lib" ]; then echo "FAIL sta $(basename "$lib" .lib): no such file"; rc=1; continue; fi
@@ -23,8 +27,8 @@ for lib in "$@"; do
   t0=$(date +%s%3N)
   cat > "$W/$b.tcl" <<TCL
 read_liberty $lib
-read_verilog $HERE/sta_top.v
-link_design rotlay_dp8_sta_top
+read_verilog $W/sta_top$BITS.v
+link_design rotlay_dp${BITS}_sta_top
 create_clock -name vclk -period 20
 set_input_delay 0 -clock vclk [all_inputs]
 set_output_delay 0 -clock vclk [all_outputs]
