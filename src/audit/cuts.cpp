@@ -3,8 +3,10 @@
 #include <boost/polygon/polygon.hpp>
 #include <iostream>
 #include <numeric>
+#include <set>
 #include <unordered_map>
 
+#include "audit/fits.hpp"
 #include "common/args.hpp"
 #include "common/diag.hpp"
 
@@ -16,6 +18,27 @@ int CutAudit::singleCount() const {
   int n = 0;
   for (const auto& [k, v] : singlesByLayer) n += v;
   return n;
+}
+
+int CutAudit::fitCount() const {
+  int n = 0;
+  for (const auto& [k, v] : fitsByLayer) n += v;
+  return n;
+}
+
+bool isLibraryCell(const std::string& name) {
+  auto at = name.find("__");
+  return at != std::string::npos && at > 0 && at + 2 < name.size();
+}
+
+std::vector<GdsShape> flattenWiring(const GdsLibrary& lib, const std::string& top) {
+  GdsLibrary wiring = lib;
+  for (auto& [name, cell] : wiring.cells)
+    if (isLibraryCell(name) && name != top) {
+      cell.shapes.clear();
+      cell.refs.clear();
+    }
+  return flatten(wiring, top);
 }
 
 namespace {
@@ -79,7 +102,7 @@ std::vector<int> touchingComponents(const std::vector<Box>& boxes) {
   return comp;
 }
 
-CutAudit auditCuts(const std::vector<GdsShape>& flat, const LayerMap& layers) {
+CutAudit auditCuts(const std::vector<GdsShape>& flat, const LayerMap& layers, const FitQuery* fits) {
   CutAudit audit;
   std::vector<Box> poly = layers.has("poly") ? boxesOf(flat, layers.gds("poly")) : std::vector<Box>();
   for (const auto& spec : layers.cuts()) {
@@ -147,11 +170,70 @@ CutAudit auditCuts(const std::vector<GdsShape>& flat, const LayerMap& layers) {
     }
     audit.cutsByLayer[spec.cut] = static_cast<int>(unique.size());
     audit.nodesByLayer[spec.cut] = static_cast<int>(nodes.size());
+    // The wiring's cuts, and every cut in an index for the second-cut test.
+    std::set<std::tuple<Coord, Coord, Coord, Coord>> routing;
+    Buckets cutIndex;
+    std::vector<Box> cutList;
+    if (fits) {
+      auto rc = fits->routingCuts.find(spec.cut);
+      for (const auto& c : rc == fits->routingCuts.end() ? std::vector<Box>() : rc->second)
+        if (unique.count(std::make_tuple(c.x0, c.y0, c.x1, c.y1))) routing.insert(std::make_tuple(c.x0, c.y0, c.x1, c.y1));
+      for (const auto& [k, n] : unique) {
+        cutList.push_back(Box(std::get<0>(k), std::get<1>(k), std::get<2>(k), std::get<3>(k)));
+        cutIndex.insert(cutList.back(), static_cast<int>(cutList.size()) - 1);
+      }
+    }
     int singles = 0;
     for (const auto& [key, cs] : nodes) {
+      CutAuditNode node{spec.cut, lowers[std::get<0>(key)].layer, cs[0], static_cast<int>(cs.size())};
+      if (fits) {
+        for (const auto& c : cs) node.betweenLeaves |= routing.count(std::make_tuple(c.x0, c.y0, c.x1, c.y1)) > 0;
+        if (node.betweenLeaves) ++audit.betweenNodesByLayer[spec.cut];
+      }
       if (cs.size() != 1) continue;
       ++singles;
-      audit.singles.push_back({spec.cut, lowers[std::get<0>(key)].layer, cs[0], 1});
+      if (fits && node.betweenLeaves) {
+        ++audit.betweenSinglesByLayer[spec.cut];
+        const Lower& lw = lowers[std::get<0>(key)];
+        const std::string rule = cutRuleOf(spec.cut), lo = lw.layer, up = spec.upper;
+        const RuleTable& R = *fits->rules;
+        bool known = true;
+        for (const std::string& n : {rule + ".width", rule + ".spacing", lo + ".enclosure." + rule, up + ".enclosure." + rule,
+                                     lo + ".spacing", up + ".spacing"})
+          known &= R.has(n);
+        if (known) {
+          CutFitRules fr = CutFitRules::of(R, rule, lo, up, true);
+          int lc = std::get<1>(key), uc = std::get<2>(key);
+          FitClear clear = [&](int layer, const Box& b, Coord sp) {
+            bool ok = true;
+            // another node's shape within the spacing, or the node's own at a notch's distance
+            auto bad = [&](const Box& o, bool own) {
+              int64_t s2 = separation2(o, b);
+              return s2 < static_cast<int64_t>(sp) * sp && !(own && s2 == 0);
+            };
+            if (layer == 0) {
+              lw.index.forRange(b.grown(sp), [&](const std::vector<int>& ids) {
+                for (int i : ids)
+                  if (ok && bad(lw.boxes[i], lw.comp[i] == lc)) ok = false;
+              });
+            } else if (layer == 1) {
+              upperIndex.forRange(b.grown(sp), [&](const std::vector<int>& ids) {
+                for (int i : ids)
+                  if (ok && bad(upper[i], upperComp[i] == uc)) ok = false;
+              });
+            } else {
+              cutIndex.forRange(b.grown(sp), [&](const std::vector<int>& ids) {
+                for (int i : ids)
+                  if (ok && bad(cutList[i], false)) ok = false;
+              });
+            }
+            return ok;
+          };
+          node.secondFits = secondCutFit(cs[0], fr, clear).has_value();
+          if (node.secondFits) ++audit.fitsByLayer[spec.cut];
+        }
+      }
+      audit.singles.push_back(node);
     }
     audit.singlesByLayer[spec.cut] = singles;
     if (uncovered) audit.cutsByLayer[spec.cut + " (joining nothing)"] = uncovered;
@@ -161,8 +243,8 @@ CutAudit auditCuts(const std::vector<GdsShape>& flat, const LayerMap& layers) {
 
 int auditCommand(const std::vector<std::string>& args) {
   std::string gds, top, techDir = "tech/sky130";
-  int expect = -1, topArg = 0;
-  bool list = false;
+  int expect = -1, expectFits = -1, topArg = 0;
+  bool list = false, fits = false;
   Args arg(args);
   while (!arg.done()) {
     const std::string& w = arg.next();
@@ -172,10 +254,14 @@ int auditCommand(const std::vector<std::string>& args) {
     } else if (w == "--tech") techDir = arg.value();
     else if (w == "--expect-singles") expect = arg.integer(0, 1000000000);
     else if (w == "--list") list = true;
+    else if (w == "--fits") fits = true;
+    else if (w == "--expect-fits") expectFits = arg.integer(0, 1000000000);
     else if (!w.empty() && w[0] != '-' && gds.empty()) gds = w;
     else arg.unknown();
   }
-  if (gds.empty()) throw InputError(kCommandLine, 1, "rotlay audit GDS [--top CELL] [--expect-singles N] [--list]");
+  if (gds.empty())
+    throw InputError(kCommandLine, 1, "rotlay audit GDS [--top CELL] [--expect-singles N] [--list] [--fits [--expect-fits N]]");
+  if (expectFits >= 0) fits = true;
   LayerMap layers = LayerMap::load(techDir + "/layers.txt");
   GdsLibrary lib = readGds(gds);
   if (top.empty()) {
@@ -186,20 +272,44 @@ int auditCommand(const std::vector<std::string>& args) {
   } else if (!lib.cells.count(top)) {
     throw InputError(kCommandLine, topArg, "no cell " + top + " in " + gds);
   }
-  CutAudit a = auditCuts(flatten(lib, top), layers);
+  FitQuery q;
+  RuleTable rules;
+  if (fits) {
+    rules = RuleTable::load(techDir + "/rules.txt", RuleMode::Min);
+    q.rules = &rules;
+    std::vector<GdsShape> wiring = flattenWiring(lib, top);
+    for (const auto& spec : layers.cuts())
+      for (const auto& s : wiring)
+        if (GdsLayer g = layers.gds(spec.cut); s.layer == g.layer && s.datatype == g.datatype)
+          q.routingCuts[spec.cut].push_back(s.box);
+  }
+  CutAudit a = auditCuts(flatten(lib, top), layers, fits ? &q : nullptr);
   for (const auto& [layer, n] : a.cutsByLayer)
     std::cout << "cuts " << layer << " " << n << " nodes " << a.nodesByLayer[layer] << " single " << a.singlesByLayer[layer]
               << "\n";
+  if (fits)
+    for (const auto& [layer, n] : a.cutsByLayer)
+      if (a.nodesByLayer.count(layer))
+        std::cout << "between-leaves " << layer << " nodes " << a.betweenNodesByLayer[layer] << " single "
+                  << a.betweenSinglesByLayer[layer] << " fits " << a.fitsByLayer[layer] << "\n";
   if (list)
     for (const auto& s : a.singles)
-      std::cout << "single " << s.cutLayer << " on " << s.lowerLayer << " at " << formatMicrons(s.at.center().x) << ","
-                << formatMicrons(s.at.center().y) << "\n";
+      std::cout << (s.secondFits ? "fits " : "single ") << s.cutLayer << " on " << s.lowerLayer << " at "
+                << formatMicrons(s.at.center().x) << "," << formatMicrons(s.at.center().y)
+                << (fits ? (s.betweenLeaves ? " between-leaves" : " in-leaf") : "") << "\n";
   std::cout << "single-cut nodes: " << a.singleCount() << "\n";
+  if (fits) std::cout << "single-cut nodes between leaves where a second cut fits: " << a.fitCount() << "\n";
+  int bad = 0;
   if (expect >= 0 && a.singleCount() != expect) {
     std::cout << "FAIL audit " << top << ": " << a.singleCount() << " single-cut nodes, expected " << expect << "\n";
-    return 1;
+    bad = 1;
   }
-  return 0;
+  if (expectFits >= 0 && a.fitCount() != expectFits) {
+    std::cout << "FAIL audit " << top << ": " << a.fitCount() << " single cuts between leaves where a second cut fits, expected "
+              << expectFits << "\n";
+    bad = 1;
+  }
+  return bad;
 }
 
 }  // namespace rotlay

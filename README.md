@@ -81,6 +81,7 @@ rotlay route tests/cases/route/detour.grid     # Lee router on a hand-written gr
 rotlay rules                                   # checks the rule table, prints the row template's derivation
 rotlay assemble macro/slice.txt [--width N]    # the macro from the slice description
 rotlay audit build/cells/rotlay_sc__inv_1.gds  # cuts per contact/via node, read back from any GDS
+rotlay audit GDS --fits [--list]               # also: single cuts between leaves where a second cut fits
 ```
 
 ### Bad input
