@@ -774,17 +774,23 @@ MACRO rotlay_dp8
         RECT 22.010 3.220 22.150 14.460 ;
         RECT 22.010 15.120 22.150 17.860 ;
         RECT 22.010 20.220 22.150 34.180 ;
+        RECT 22.290 30.130 22.930 30.390 ;
         RECT 22.410 9.020 22.670 9.680 ;
         RECT 22.410 25.340 22.670 26.000 ;
         RECT 22.470 9.680 22.610 25.340 ;
         RECT 22.640 2.560 22.900 3.220 ;
         RECT 22.640 6.300 22.900 6.960 ;
-        RECT 22.640 30.100 22.900 30.420 ;
+        RECT 22.640 30.100 22.900 30.130 ;
+        RECT 22.640 30.390 22.900 30.420 ;
         RECT 22.700 3.220 22.840 6.300 ;
         RECT 22.700 27.810 23.070 29.420 ;
-        RECT 22.700 29.420 23.130 29.740 ;
+        RECT 22.700 29.420 23.130 29.450 ;
+        RECT 22.700 29.450 23.480 29.710 ;
+        RECT 22.700 29.710 23.130 29.740 ;
         RECT 22.700 29.740 22.840 30.100 ;
-        RECT 22.870 13.100 23.130 13.420 ;
+        RECT 22.840 13.130 23.480 13.390 ;
+        RECT 22.870 13.100 23.130 13.130 ;
+        RECT 22.870 13.390 23.130 13.420 ;
         RECT 22.930 13.420 23.070 27.810 ;
         RECT 23.090 10.355 23.830 10.725 ;
         RECT 23.550 23.615 23.830 24.665 ;
