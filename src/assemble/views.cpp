@@ -195,6 +195,28 @@ void MacroBuilder::write(OutputBatch& batch, const std::string& outDir, const st
     for (const auto& [a, b] : spans) total += b - a;
     st << "vertical_um " << net << " " << formatMicrons(total) << "\n";
   }
+  // What no assignment of nets to tracks can beat (docs/lemon.md): a net that leaves its
+  // row has at least the span between its lowest and highest terminal of vertical wire,
+  // an mcon for each terminal that offers only li1, and a via down from the vertical
+  // wire in every row it serves.
+  for (size_t k = 0; k < requests_.size() && k < routes_.nets.size(); ++k) {
+    const auto& rq = requests_[k];
+    int lo = 1 << 30, hi = -1, liOnly = 0;
+    std::set<int> rowsServed;
+    for (const auto& term : rq.terminals) {
+      int top = 0;
+      for (const auto& c : term.cells) {
+        lo = std::min(lo, c.row);
+        hi = std::max(hi, c.row);
+        top = std::max(top, c.layer);
+        rowsServed.insert(c.row / P_.rowTracks);
+      }
+      liOnly += top == 0;
+    }
+    if (hi - lo < P_.rowTracks) continue;   // stays in its row: no vertical wire between bits
+    st << "vertical_bound_um " << rq.name << " " << formatMicrons(gy(hi) - gy(lo)) << " vias "
+       << routes_.nets[k].vias.size() << " min_vias " << liOnly + rowsServed.size() << "\n";
+  }
   if (!statsPath.empty()) batch.add(statsPath, st.str());
 }
 
