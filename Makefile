@@ -77,7 +77,7 @@ macro: $(MACROS:%=$(BUILD)/macro/%.gds)
 $(BUILD)/macro/rotlay_dp%.gds: macro/slice.txt $(STICKS) $(ROTLAY) $(TECH)
 	@$(ROTLAY) assemble macro/slice.txt --width $* --out $(BUILD)/macro --lef lib/rotlay_dp$*.lef --verilog macro/rotlay_dp$*.v \
 	  --stats $(BUILD)/macro/rotlay_dp$*.stats
-	@$(ROTLAY) audit $@ --top rotlay_dp$* --list > $(BUILD)/macro/rotlay_dp$*.audit
+	@$(ROTLAY) audit $@ --top rotlay_dp$* --list --fits > $(BUILD)/macro/rotlay_dp$*.audit
 
 widths:
 	@echo $(WIDTHS)
@@ -104,7 +104,7 @@ macro-liberty: macro
 	@$(MAKE) -s -C macro/char lib JOBS=$(NPROC) WIDTHS="$(WIDTHS)"
 
 # A routed block of every row cell (reports/block.md); the macro placed as a hard macro
-# in an ORFS block (reports/macro-use.md); the comparison with Yosys + ORFS on hd.
+# in an ORFS block (reports/macro-use-dp<W>.md); the comparison with Yosys + ORFS on hd.
 block: cells liberty
 	@block/run --jobs $(NPROC)
 macro-use: macro macro-liberty

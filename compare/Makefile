@@ -8,7 +8,9 @@
 #   make -C compare fast       CI mode: RTL equivalence, ORFS synthesis only, tri-state
 #                              check on the netlist and on a stock-synthesis netlist that
 #                              must FAIL it, measurement self-tests
-#   make -C compare WIDTHS="8 16 32" report    more widths (each adds two ORFS runs)
+#   make -C compare WIDTHS="8 16 32" report    more widths (each adds three ORFS runs)
+# A baseline whose ORFS run fails is not retried: its failed.txt names the failure, the
+# report names it, and the comparison uses the others (rm failed.txt to try again).
 SHELL      := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 HERE       := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
@@ -17,15 +19,19 @@ B          := $(ROOT)/build/compare
 ROTLAY     := $(ROOT)/build/cmake/rotlay
 PY         := /usr/bin/python3
 NUM_CORES  ?= $(shell nproc)
-WIDTHS     ?= 8
-VARIANTS   := default nobuf
+WIDTHS     ?= 8 16 32
+# Baselines: ORFS default; DONT_BUFFER_PORTS=1 (no port buffers); util70: no port buffers and
+# the core at 70 % utilisation (placement density 0.80), the denser floorplan a fair engineer
+# tries next (timing-driven placement and the tight clock are already on in all three).
+VARIANTS   := default nobuf util70
 export TMPDIR := /tmp
 export ROTLAY_CLOAD_PF ?= 0.010
 ORFS_DIR    = $(B)/w$(1)/$(2)
 ORFS_RES    = $(B)/w$(1)/$(2)/results/sky130hd/rotlay_dp$(1)/base
 ORFS_ARGS   = -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(HERE)/orfs/config.mk \
               ROTLAY_W=$(1) ROTLAY_CMP_DIR=$(HERE) ROTLAY_TOPV=$(B)/w$(1)/top$(1).v \
-              NUM_CORES=$(NUM_CORES) DONT_BUFFER_PORTS=$(if $(filter nobuf,$(2)),1,0)
+              NUM_CORES=$(NUM_CORES) DONT_BUFFER_PORTS=$(if $(filter nobuf util70,$(2)),1,0) \
+              $(if $(filter util70,$(2)),CORE_UTILIZATION=70 PLACE_DENSITY=0.80)
 
 .PHONY: all report fast equiv orfs measure clean-baseline
 .DELETE_ON_ERROR:
@@ -52,14 +58,18 @@ define ORFS_RULE
 $(call ORFS_RES,$(1),$(2))/6_final.gds: $(B)/w$(1)/top$(1).v $(HERE)/rtl/rotlay_dp_cmp.v $(wildcard $(HERE)/orfs/*)
 	@mkdir -p $(call ORFS_DIR,$(1),$(2))
 	@echo "== ORFS w$(1) $(2) ($(NUM_CORES) cores) -> $(call ORFS_DIR,$(1),$(2))/flow.log"
-	cd $(call ORFS_DIR,$(1),$(2)) && rm -rf results logs reports objects && \
-	  /usr/bin/time -f 'ORFS wall %e s' -o time.txt $(MAKE) $(call ORFS_ARGS,$(1),$(2)) > flow.log 2>&1 || \
-	  { tail -30 flow.log; false; }
+	cd $(call ORFS_DIR,$(1),$(2)) && rm -rf results logs reports objects failed.txt && \
+	  { /usr/bin/time -f 'ORFS wall %e s' -o time.txt $(MAKE) $(call ORFS_ARGS,$(1),$(2)) > flow.log 2>&1 || \
+	    { tail -30 flow.log; echo "ORFS failed: $$$$(grep -m1 -E '^\[ERROR|^Error' flow.log)" > failed.txt; cat failed.txt; }; }
 	@cat $(call ORFS_DIR,$(1),$(2))/time.txt
 endef
 $(foreach w,$(WIDTHS),$(foreach v,$(VARIANTS),$(eval $(call ORFS_RULE,$(w),$(v)))))
 
-orfs: $(foreach w,$(WIDTHS),$(foreach v,$(VARIANTS),$(call ORFS_RES,$(w),$(v))/6_final.gds))
+# the baselines of a width whose ORFS run did not fail (read when make starts: `report`
+# runs the ORFS runs in one make and the measurements in the next)
+OK_VARIANTS = $(foreach v,$(VARIANTS),$(if $(wildcard $(call ORFS_DIR,$(1),$(v))/failed.txt),,$(v)))
+
+orfs: $(foreach w,$(WIDTHS),$(foreach v,$(call OK_VARIANTS,$(w)),$(call ORFS_RES,$(w),$(v))/6_final.gds))
 
 # ---- measurements, per width and side (ours, default, nobuf) -------------------------
 # Every output X gets X.cmd: the command that made it (the report lists them).
@@ -93,13 +103,14 @@ $(B)/w$(1)/$(2)/sim/delay_%.json: $(B)/w$(1)/$(2)/rc.spice $(HERE)/scripts/sim.p
 	$$(call LOG,$$@,$(PY) $(HERE)/scripts/sim.py delay $$< $$* $$@ --width $(1) || [ $$$$? = 3 ])
 $(B)/w$(1)/$(2)/sim/energy_%.json: $(B)/w$(1)/$(2)/rc.spice $(HERE)/scripts/sim.py
 	$$(call LOG,$$@,$(PY) $(HERE)/scripts/sim.py energy $$< $$* $$@ --width $(1) || [ $$$$? = 3 ])
-$(B)/w$(1)/$(2)/layout.png: $(B)/w$(1)/$(2)/layout.gds $(B)/w$(1)/ours/geom.json $(B)/w$(1)/default/geom.json $(B)/w$(1)/nobuf/geom.json
+$(B)/w$(1)/$(2)/layout.png: $(B)/w$(1)/$(2)/layout.gds $(foreach s,ours $(call OK_VARIANTS,$(1)),$(B)/w$(1)/$(s)/geom.json)
 	$$(call LOG,$$@,$(PY) $(HERE)/scripts/render.py $(B)/w$(1) $(2) rotlay_dp$(1) $$@)
 endef
 
+# The generator's own time to build the macro (the bench section): three runs, each timed.
 define OURS_RULES
 $(B)/w$(1)/ours/layout.gds: $(ROTLAY) $(ROOT)/macro/slice.txt $(wildcard $(ROOT)/cells/*/*.stick)
-	$$(call LOG,$$@,cd $(ROOT) && $(ROTLAY) assemble macro/slice.txt --width $(1) --out $(B)/w$(1)/ours --stats $(B)/w$(1)/ours/rotlay_dp$(1).stats && cp $(B)/w$(1)/ours/rotlay_dp$(1).gds $$@)
+	$$(call LOG,$$@,cd $(ROOT) && for k in 1 2 3; do /usr/bin/time -f %e -a -o $(B)/w$(1)/ours/assemble_s.txt $(ROTLAY) assemble macro/slice.txt --width $(1) --out $(B)/w$(1)/ours --stats $(B)/w$(1)/ours/rotlay_dp$(1).stats > /dev/null 2>&1 || exit 1; done && cp $(B)/w$(1)/ours/rotlay_dp$(1).gds $$@)
 endef
 
 define BASE_RULES
@@ -129,12 +140,14 @@ $(foreach w,$(WIDTHS),$(foreach v,$(VARIANTS),$(eval $(call BASE_RULES,$(w),$(v)
 SIDE_OUT = $(foreach f,$(MEAS) layout.png,$(B)/w$(1)/$(2)/$(f))
 BASE_OUT = $(foreach f,audit_logic.json tribuf.txt gate_equiv.txt $(C_DELAY:%=sta_%.txt) orfs.json,$(B)/w$(1)/$(2)/$(f))
 WIDTH_OUT = $(B)/w$(1)/equiv.txt $(call SIDE_OUT,$(1),ours) \
-  $(foreach v,$(VARIANTS),$(call SIDE_OUT,$(1),$(v)) $(call BASE_OUT,$(1),$(v)))
+  $(foreach v,$(call OK_VARIANTS,$(1)),$(call SIDE_OUT,$(1),$(v)) $(call BASE_OUT,$(1),$(v)))
 
 measure: $(foreach w,$(WIDTHS),$(call WIDTH_OUT,$(w)))
 
-report: measure
-	$(PY) $(HERE)/scripts/report.py --build $(B) --widths "$(WIDTHS)" --out $(ROOT)/reports/compare.md
+report:
+	$(MAKE) orfs
+	$(MAKE) measure
+	$(PY) $(HERE)/scripts/report.py --build $(B) --widths "$(WIDTHS)" --variants "$(VARIANTS)" --out $(ROOT)/reports/compare.md
 
 clean-baseline:
 	rm -rf $(B)

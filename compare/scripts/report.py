@@ -31,6 +31,28 @@ ENERGY = cornertab.or_exit(cornertab.corners, 'energy')
 IMPL = cornertab.or_exit(cornertab.impl).short
 
 
+# what each baseline setting is (compare/Makefile ORFS_ARGS)
+VARIANT_DOC = {
+    'default': 'ORFS as configured in compare/orfs/config.mk, port buffers on',
+    'nobuf': 'DONT_BUFFER_PORTS=1',
+    'util70': 'DONT_BUFFER_PORTS=1, CORE_UTILIZATION=70, PLACE_DENSITY=0.80',
+}
+
+
+def read_times(path):
+    try:
+        return [float(l) for l in open(path) if re.match(r'^\s*[0-9.]+\s*$', l)]
+    except OSError:
+        return []
+
+
+def median(v):
+    if not v:
+        return None
+    s = sorted(v)
+    return s[len(s) // 2] if len(s) % 2 else (s[len(s) // 2 - 1] + s[len(s) // 2]) / 2
+
+
 def load(path):
     try:
         return json.load(open(path))
@@ -58,6 +80,7 @@ def ratio(a, b):
     if a is None or b in (None, 0) or isinstance(a, str) or isinstance(b, str):
         return 'n/a'
     return f'{a / b:.2f}'
+
 
 
 def sta_read(path):
@@ -108,9 +131,11 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument('--build', required=True)
     ap.add_argument('--widths', default='8')
+    ap.add_argument('--variants', default='default nobuf util70')
     ap.add_argument('--out', required=True)
     a = ap.parse_args()
     widths = [int(w) for w in a.widths.split()]
+    variants = a.variants.split()
     outdir = os.path.dirname(os.path.abspath(a.out))
     L = ['# rotlay_dp against Yosys + ORFS on sky130_fd_sc_hd',
          '',
@@ -130,33 +155,35 @@ def main():
     L += [f'Tree: commit {head}' + (f'; uncommitted changes in {", ".join(dirty[:8])}' + (' ...' if len(dirty) > 8 else '')
                                      if dirty else '; no uncommitted changes in src/, cells/, macro/, tech/, compare/')
           + '. Our macro is regenerated from this tree by the run.', '']
+    ihead = len(L)   # the bench section goes here, once every width is read
     cmds = []
+    bench = []
     for w in widths:
         wd = os.path.join(a.build, f'w{w}')
-        S = {k: side_data(os.path.join(wd, k)) for k in ('ours', 'default', 'nobuf')}
+        failed = {}
+        for v in variants:
+            fp = os.path.join(wd, v, 'failed.txt')
+            if os.path.exists(fp):
+                failed[v] = open(fp).read().strip().splitlines()[0] if open(fp).read().strip() else 'ORFS failed'
+        ran = [v for v in variants if v not in failed and os.path.isdir(os.path.join(wd, v))]
+        S = {k: side_data(os.path.join(wd, k)) for k in ['ours'] + ran}
 
         fails = []
-        for k in ('ours', 'default', 'nobuf'):
-            for t in ['delay_' + c.short for c in DELAY] + ['energy_' + c.short for c in ENERGY]:
-                d = S[k].get(t)
+        for k in S:
+            for t_ in ['delay_' + c.short for c in DELAY] + ['energy_' + c.short for c in ENERGY]:
+                d = S[k].get(t_)
                 if d and d.get('failed'):
-                    fails.append(f'{k} {t}: ngspice run FAILED its functional check ({len(d["failed"])} wrong values, '
+                    fails.append(f'{k} {t_}: ngspice run FAILED its functional check ({len(d["failed"])} wrong values, '
                                  f'e.g. {"; ".join(d["failed"][:2])}); its figures are not reported')
-                    S[k][t] = None
-
-        def worst(s, c=IMPL):
-            d = s.get(f'delay_{c}')
-            return d['worst']['all']['delay_ps'] if d else None
-        cands = [k for k in ('default', 'nobuf') if worst(S[k]) is not None]
-        best = min(cands, key=lambda k: worst(S[k])) if cands else 'default'
-        other = 'nobuf' if best == 'default' else 'default'
-        O, B, X = S['ours'], S[best], S[other]
+                    S[k][t_] = None
+        O = S['ours']
+        BL = [S[v] for v in ran]
         L += [f'## Width {w}', '']
         eq = os.path.join(wd, 'equiv.txt')
         if os.path.exists(eq):
             L.append('RTL equivalence (compare/rtl against macro/rotlay_dp_behav.v, Icarus): `'
                      + open(eq).read().strip().splitlines()[0] + '`')
-        for v in ('default', 'nobuf'):
+        for v in ran:
             for f in ('tribuf.txt', 'gate_equiv.txt'):
                 p = os.path.join(wd, v, f)
                 if os.path.exists(p):
@@ -164,108 +191,156 @@ def main():
                         if l.startswith(('PASS', 'FAIL')):
                             what = 'gate-level 6_final.v (kit models) against the behaviour' if f == 'gate_equiv.txt' else 'tri-state check'
                             L.append(f'- {v}, {what}: `{l.replace(ROOT + "/", "")}`')
+        for v, why in failed.items():
+            L.append(f'- **{v}: {why}** (ORFS did not finish: no baseline from this setting at this width)')
         for f_ in fails:
             L.append(f'- **{f_}**')
         L += ['',
-              f'Baseline compared against: **{best}** (`DONT_BUFFER_PORTS={1 if best == "nobuf" else 0}`), '
-              f'the one with the smaller worst ngspice delay at {IMPL}; the {other} run is in the last column.', '']
-        hdr = f'| metric | ours (rotlay_dp{w}) | baseline {best} | ours / baseline | baseline {other} |'
-        L += [hdr, '|---|---|---|---|---|']
+              'Baselines: ' + '; '.join(f'**{v}** ({VARIANT_DOC.get(v, v)})' for v in variants) + '. '
+              'Each ratio is ours against the **best baseline of that row** (the smallest value among the baselines '
+              'that ran; the column "best of" names it); every baseline is in the columns on the right.', '']
+        ncol = 5 + len(ran)
+        L += [f'| metric | ours (rotlay_dp{w}) | best baseline | ours / best baseline | best of | '
+              + ' | '.join(f'baseline {v}' for v in ran) + ' |', '|' + '---|' * ncol]
 
-        def row(name, fo, fb, fx, nd=1, rat=True):
-            L.append(f'| {name} | {fmt(fo, nd)} | {fmt(fb, nd)} | {ratio(fo, fb) if rat else ""} | {fmt(fx, nd)} |')
+        def head(text):
+            L.append(f'| {text} |' + ' |' * (ncol - 1))
+
+        def row(name, fo, fbs, nd=1, rat=True):
+            """fbs: values of the baselines in `ran` order; best = the smallest number."""
+            nums = [(x, v) for x, v in zip(fbs, ran) if isinstance(x, (int, float))]
+            if rat and nums:
+                bv, bk = min(nums, key=lambda p: p[0])
+                best, r, of = fmt(bv, nd), ratio(fo, bv), bk
+            else:
+                best, r, of = '', '', ''
+            L.append(f'| {name} | {fmt(fo, nd)} | {best} | {r} | {of} | ' + ' | '.join(fmt(x, nd) for x in fbs) + ' |')
 
         g = lambda s, *ks: _get(s, ks)  # noqa: E731
+        each = lambda f: [f(s) for s in BL]  # noqa: E731
         # area
-        L.append('| **area** | | | | |')
-        for s in (O, B, X):
-            pass
+        head('**area**')
         bbox = lambda s: (f"{s['geom']['bbox_um'][0]:.2f} x {s['geom']['bbox_um'][1]:.2f}" if s['geom'] else None)  # noqa
-        row('bounding box, um', bbox(O), bbox(B), bbox(X), rat=False)
-        row('bounding box area, um^2', g(O, 'geom', 'bbox_area_um2'), g(B, 'geom', 'bbox_area_um2'), g(X, 'geom', 'bbox_area_um2'))
-        row('ORFS core area, um^2 (ours: bounding box)', g(O, 'geom', 'bbox_area_um2'), g(B, 'orfs', 'core_area_um2'), g(X, 'orfs', 'core_area_um2'))
+        row('bounding box, um', bbox(O), each(bbox), rat=False)
+        row('bounding box area, um^2', g(O, 'geom', 'bbox_area_um2'), each(lambda s: g(s, 'geom', 'bbox_area_um2')))
+        row('ORFS core area, um^2 (ours: bounding box)', g(O, 'geom', 'bbox_area_um2'), each(lambda s: g(s, 'orfs', 'core_area_um2')))
         tot = lambda s: (sum(v['area_um2'] for v in s['geom']['cells'].values()) if s['geom'] else None)  # noqa
-        row('placed cell area (prBoundary of all leaves), um^2', tot(O), tot(B), tot(X))
+        row('placed cell area (prBoundary of all leaves), um^2', tot(O), each(tot))
         for kind in ('logic', 'tap', 'filler/decap'):
-            c = [(f"{s['geom']['cells'][kind]['area_um2']:.1f} ({s['geom']['cells'][kind]['instances']})"
-                  if s['geom'] and kind in s['geom']['cells'] else '0') for s in (O, B, X)]
-            L.append(f"|   of which {kind}, um^2 (instances) | {c[0]} | {c[1]} | "
-                     f"{ratio(g(O, 'geom', 'cells', kind, 'area_um2'), g(B, 'geom', 'cells', kind, 'area_um2'))} | {c[2]} |")
+            row(f'  of which {kind}, um^2', g(O, 'geom', 'cells', kind, 'area_um2') or 0.0,
+                each(lambda s: g(s, 'geom', 'cells', kind, 'area_um2') or 0.0))
+            row(f'  of which {kind}, instances', g(O, 'geom', 'cells', kind, 'instances') or 0,
+                each(lambda s: g(s, 'geom', 'cells', kind, 'instances') or 0), rat=False)
         # timing
-        L.append('| **delay** (buf_2 drive, %s fF per Y, ngspice on Magic RC) | | | | |'
-                 % fmt((O.get('delay_' + IMPL) or B.get('delay_' + IMPL) or {}).get('cload_f', 0) * 1e15, 0))
+        head('**delay** (buf_2 drive, %s fF per Y, ngspice on Magic RC)'
+             % fmt((O.get('delay_' + IMPL) or {}).get('cload_f', 0) * 1e15, 0))
         for c, lab in [(c.short, c.label()) for c in DELAY]:
             for fam, fl in (('all', 'worst'), ('S', 'S -> Y'), ('SH', 'SH -> Y'), ('A', 'A -> Y'), ('OE', 'OE_N -> Y (enable)')):
-                vals = [g(s, f'delay_{c}', 'worst', fam, 'delay_ps') for s in (O, B, X)]
-                row(f'ngspice {lab}, {fl}, ps', *vals, nd=0)
+                row(f'ngspice {lab}, {fl}, ps', g(O, f'delay_{c}', 'worst', fam, 'delay_ps'),
+                    each(lambda s: g(s, f'delay_{c}', 'worst', fam, 'delay_ps')), nd=0)
                 if fam == 'all':
-                    ev = [g(s, f'delay_{c}', 'worst', 'all', 'event') for s in (O, B, X)]
-                    bits = [g(s, f'delay_{c}', 'worst', 'all', 'bit') for s in (O, B, X)]
-                    L.append('|   worst event | ' + ' | '.join((f'{e} at {b}' if e else 'n/a') for e, b in
-                                                         [(ev[0], bits[0]), (ev[1], bits[1])]) + ' | | '
-                             + (f'{ev[2]} at {bits[2]}' if ev[2] else 'n/a') + ' |')
+                    ev = lambda s: (f"{g(s, f'delay_{c}', 'worst', 'all', 'event')} at {g(s, f'delay_{c}', 'worst', 'all', 'bit')}"  # noqa
+                                    if g(s, f'delay_{c}', 'worst', 'all', 'event') else None)
+                    row('  worst event', ev(O), each(ev), rat=False)
             for fam, fl in (('all', 'worst'), ('S', 'S'), ('SH', 'SH'), ('A', 'A'), ('OE', 'OE_N')):
-                vb = [None if not s.get(f'sta_{c}') or fam not in s[f'sta_{c}'] else s[f'sta_{c}'][fam]['ns'] * 1000 for s in (B, X)]
-                row(f'OpenSTA {c} (OpenRCX SPEF), {fl}, ps', 'n/a', vb[0], vb[1], nd=0, rat=False)
+                sta = lambda s: (None if not s.get(f'sta_{c}') or fam not in s[f'sta_{c}'] else s[f'sta_{c}'][fam]['ns'] * 1000)  # noqa
+                row(f'OpenSTA {c} (OpenRCX SPEF), {fl}, ps', 'n/a', each(sta), nd=0, rat=False)
         # energy
         for c in ENERGY:
             e = 'energy_' + c.short
-            L.append('| **energy** (%s, %s random vectors, seed 1) | | | | |' % (c.label(), fmt(g(O, e, 'vectors') or g(B, e, 'vectors'))))
-            row('DUT supply energy per vector, fJ (mean)', g(O, e, 'e_dut_fj_mean'), g(B, e, 'e_dut_fj_mean'), g(X, e, 'e_dut_fj_mean'), nd=1)
-            row('  min .. max, fJ', *[(f"{s[e]['e_dut_fj_min']:.1f} .. {s[e]['e_dut_fj_max']:.1f}" if s.get(e) else None) for s in (O, B, X)], rat=False)
-            row('input drivers\' energy per vector, fJ (DUT input load)', g(O, e, 'e_drv_fj_mean'), g(B, e, 'e_drv_fj_mean'), g(X, e, 'e_drv_fj_mean'))
+            head('**energy** (%s, %s random vectors, seed 1)' % (c.label(), fmt(g(O, e, 'vectors'))))
+            row('DUT supply energy per vector, fJ (mean)', g(O, e, 'e_dut_fj_mean'), each(lambda s: g(s, e, 'e_dut_fj_mean')), nd=1)
+            mm = lambda s: (f"{s[e]['e_dut_fj_min']:.1f} .. {s[e]['e_dut_fj_max']:.1f}" if s.get(e) else None)  # noqa
+            row('  min .. max, fJ', mm(O), each(mm), rat=False)
+            row('input drivers\' energy per vector, fJ (DUT input load)', g(O, e, 'e_drv_fj_mean'), each(lambda s: g(s, e, 'e_drv_fj_mean')))
         # wires
-        L.append('| **routing wire length** (GDS: area / min width, outside leaf cells) | | | | |')
+        head('**routing wire length** (GDS: area / min width, outside leaf cells)')
         for k in ('met1', 'met2', 'met3', 'met4'):
-            row(f'{k}, um', g(O, 'geom', 'wire', k, 'length_um'), g(B, 'geom', 'wire', k, 'length_um'), g(X, 'geom', 'wire', k, 'length_um'), nd=0)
+            row(f'{k}, um', g(O, 'geom', 'wire', k, 'length_um'), each(lambda s: g(s, 'geom', 'wire', k, 'length_um')), nd=0)
         for k in ('met1', 'met2', 'met3', 'met4'):
             row(f'{k}, um, as the router reports it (ours: rotlay stats; ORFS: detailed router)',
-                O['stats'].get(k, 0.0) if O['stats'] else None, g(B, 'orfs', 'drt_wire_um', k), g(X, 'orfs', 'drt_wire_um', k), nd=0)
+                O['stats'].get(k, 0.0) if O['stats'] else None, each(lambda s: g(s, 'orfs', 'drt_wire_um', k)), nd=0)
         # cuts
-        L.append('| **cuts** (`rotlay audit`, whole layout incl. leaves): cuts / nodes / single-cut nodes | | | | |')
-        layers = sorted({k for s in (O, B, X) if s['audit'] for k in s['audit']['layers']},
-                        key=lambda k: ['licon1', 'mcon', 'via', 'via2', 'via3', 'via4'].index(k) if k in ['licon1', 'mcon', 'via', 'via2', 'via3', 'via4'] else 9)
+        head('**cuts** (`rotlay audit`, whole layout incl. leaves): cuts / nodes / single-cut nodes')
+        order = ['licon1', 'mcon', 'via', 'via2', 'via3', 'via4']
+        layers = sorted({k for s in S.values() if s['audit'] for k in s['audit']['layers']},
+                        key=lambda k: order.index(k) if k in order else 9)
         for k in layers:
-            cell = lambda s: (f"{s['audit']['layers'][k]['cuts']} / {s['audit']['layers'][k]['nodes']} / {s['audit']['layers'][k]['single']}"
-                              if s['audit'] and k in s['audit']['layers'] else '0 / 0 / 0')  # noqa
-            L.append(f"| {k} | {cell(O)} | {cell(B)} | {ratio(g(O, 'audit', 'layers', k, 'single'), g(B, 'audit', 'layers', k, 'single'))} (single) | {cell(X)} |")
+            cell = lambda s: (f"{s['audit']['layers'][k]['cuts']} / {s['audit']['layers'][k]['nodes']} / {s['audit']['layers'][k]['single']}"  # noqa
+                              if s['audit'] and k in s['audit']['layers'] else '0 / 0 / 0')
+            row(k, cell(O), each(cell), rat=False)
+            row(f'  {k} single-cut nodes', g(O, 'audit', 'layers', k, 'single') or 0,
+                each(lambda s: g(s, 'audit', 'layers', k, 'single') or 0), nd=0)
         tsing = lambda s: (sum(v['single'] for v in s['audit']['layers'].values()) if s['audit'] else None)  # noqa
-        row('single-cut nodes, all cut layers', tsing(O), tsing(B), tsing(X), nd=0)
+        row('single-cut nodes, all cut layers', tsing(O), each(tsing), nd=0)
         tsl = lambda s: (sum(v['single'] for v in s['audit_logic']['layers'].values()) if s.get('audit_logic') else None)  # noqa
-        row('  baseline without filler/decap cells (strip_cells.py)', tsing(O), tsl(B), tsl(X), nd=0)
+        row('  baseline without filler/decap cells (strip_cells.py)', tsing(O), each(tsl), nd=0)
+        head('**cuts between leaves** (`rotlay audit --fits`: cuts outside library cells, the wiring)')
+        bsum = lambda s, key: (sum(v[key] for v in s['audit']['between_leaves'].values())  # noqa
+                               if s['audit'] and 'between_leaves' in s['audit'] else None)
+        row('contact and via nodes between leaves', bsum(O, 'nodes'), each(lambda s: bsum(s, 'nodes')), nd=0, rat=False)
+        row('single-cut nodes between leaves', bsum(O, 'single'), each(lambda s: bsum(s, 'single')), nd=0)
+        row('single-cut nodes between leaves where a second cut fits', bsum(O, 'fits'), each(lambda s: bsum(s, 'fits')), nd=0)
+        L.append('')
+        L.append(f'Every single-cut node of rotlay_dp{w} with its position: `reports/rotlay_dp{w}-single-cuts.txt` '
+                 '(`make reports`); where a second cut fits (src/audit/fits.cpp): a second cut at the cut pitch beside it, '
+                 'and landings holding both with the enclosures, clear of every other node on both layers and of every '
+                 'other cut, at the kit\'s minimum rules; the same test on both sides.')
+        L.append('')
+        L += [f'| metric | ours (rotlay_dp{w}) | best baseline | ours / best baseline | best of | '
+              + ' | '.join(f'baseline {v}' for v in ran) + ' |', '|' + '---|' * ncol]
         # margin
-        L.append('| **rule margin**: share of edges below the threshold (relaxed value, or min + 5 nm where relaxed = min) | | | | |')
+        head('**rule margin**: share of edges below the threshold (relaxed value, or min + 5 nm where relaxed = min)')
         if O['geom']:
             for rule, m in O['geom']['margin'].items():
                 lab = f"{rule} (min {m['min']}, relaxed {m['relaxed']}, threshold {m['threshold']})"
-                v = [g(s, 'geom', 'margin', rule, 'share') for s in (O, B, X)]
-                row(lab + ', %', *[None if x is None else x * 100 for x in v], nd=1)
+                pct = lambda s: (None if g(s, 'geom', 'margin', rule, 'share') is None else g(s, 'geom', 'margin', rule, 'share') * 100)  # noqa
+                row(lab + ', %', pct(O), each(pct), nd=1)
         # critical area
         if O['geom']:
             ca = O['geom']['critical_area']
-            L.append(f"| **critical area**, um^2, defects f(x) = 2 x0^2/x^3, x0 = {ca['x0_um']} um, x <= {ca['xmax_um']} um | | | | |")
+            head(f"**critical area**, um^2, defects f(x) = 2 x0^2/x^3, x0 = {ca['x0_um']} um, x <= {ca['xmax_um']} um")
             for k in ('li1', 'met1', 'met2'):
                 for m in ('short', 'open'):
-                    row(f'{k} {m}s', *[g(s, 'geom', 'critical_area', 'layers', k, f'{m}_avg_um2') for s in (O, B, X)], nd=2)
-            row('tail above x max (bound, per layer), um^2', *[g(s, 'geom', 'critical_area', 'layers', 'met1', 'tail_bound_um2') for s in (O, B, X)], nd=2)
-        ys = [yield_of(s, P_CUT_MAIN) for s in (O, B, X)]
-        L.append(f'| **defect-limited yield loss** (D0 = {D0_PER_CM2}/cm^2 per layer, {P_CUT_MAIN:g} per single cut) | | | | |')
-        row('critical area li1+met1+met2, um^2', *[y and y['ca_um2'] for y in ys], nd=1)
-        row('expected faults from defects (lambda), ppm', *[y and y['lam_defect'] * 1e6 for y in ys], nd=3)
-        for p in P_CUT:
-            yy = [yield_of(s, p) for s in (O, B, X)]
-            row(f'expected faults from single cuts at {p:g}/cut, ppm', *[y and y['lam_cut'] * 1e6 for y in yy], nd=3)
-        row(f'yield loss (1 - exp(-lambda)), ppm, at {P_CUT_MAIN:g}/cut', *[y and y['loss_ppm'] for y in ys], nd=3)
+                    row(f'{k} {m}s', g(O, 'geom', 'critical_area', 'layers', k, f'{m}_avg_um2'),
+                        each(lambda s: g(s, 'geom', 'critical_area', 'layers', k, f'{m}_avg_um2')), nd=2)
+            row('tail above x max (bound, per layer), um^2', g(O, 'geom', 'critical_area', 'layers', 'met1', 'tail_bound_um2'),
+                each(lambda s: g(s, 'geom', 'critical_area', 'layers', 'met1', 'tail_bound_um2')), nd=2)
+        head(f'**defect-limited yield loss** (D0 = {D0_PER_CM2}/cm^2 per layer, {P_CUT_MAIN:g} per single cut)')
+        yl = lambda s, p, key: (yield_of(s, p) or {}).get(key)  # noqa
+        row('critical area li1+met1+met2, um^2', yl(O, P_CUT_MAIN, 'ca_um2'), each(lambda s: yl(s, P_CUT_MAIN, 'ca_um2')), nd=1)
+        lam = lambda s: (None if yl(s, P_CUT_MAIN, 'lam_defect') is None else yl(s, P_CUT_MAIN, 'lam_defect') * 1e6)  # noqa
+        row('expected faults from defects (lambda), ppm', lam(O), each(lam), nd=3)
+        for pc in P_CUT:
+            lc = lambda s: (None if yl(s, pc, 'lam_cut') is None else yl(s, pc, 'lam_cut') * 1e6)  # noqa
+            row(f'expected faults from single cuts at {pc:g}/cut, ppm', lc(O), each(lc), nd=3)
+        row(f'yield loss (1 - exp(-lambda)), ppm, at {P_CUT_MAIN:g}/cut', yl(O, P_CUT_MAIN, 'loss_ppm'),
+            each(lambda s: yl(s, P_CUT_MAIN, 'loss_ppm')), nd=3)
         # runtime
-        L.append('| **run time** | | | | |')
-        row('ORFS wall time, s (this run)', 'n/a', g(B, 'orfs', 'wall_s'), g(X, 'orfs', 'wall_s'), nd=0, rat=False)
+        head('**run time**')
+        asm = read_times(os.path.join(wd, 'ours', 'assemble_s.txt'))
+        row('generator: rotlay assemble, s (median of %d runs) / ORFS wall time, s' % len(asm),
+            median(asm), each(lambda s: g(s, 'orfs', 'wall_s')), nd=1, rat=False)
         dl = 'delay_' + IMPL
-        row(f'ngspice {IMPL} delay run, s', g(O, dl, 'ngspice_s'), g(B, dl, 'ngspice_s'), g(X, dl, 'ngspice_s'), nd=0, rat=False)
-        row('rail ties added for simulation (split met1 rails)', g(O, dl, 'rail_ties'), g(B, dl, 'rail_ties'), g(X, dl, 'rail_ties'), nd=0, rat=False)
+        row(f'ngspice {IMPL} delay run, s', g(O, dl, 'ngspice_s'), each(lambda s: g(s, dl, 'ngspice_s')), nd=0, rat=False)
+        row('rail ties added for simulation (split met1 rails)', g(O, dl, 'rail_ties'), each(lambda s: g(s, dl, 'rail_ties')),
+            nd=0, rat=False)
         L.append('')
+        # the bench line of this width: the target ratios against the best baseline of each
+        def best_ratio(f):
+            vals = [x for x in each(f) if isinstance(x, (int, float))]
+            o = f(O)
+            return (o / min(vals)) if vals and isinstance(o, (int, float)) and min(vals) else None
+        bench.append(dict(w=w, ran=ran, failed=list(failed),
+                          d_tt=best_ratio(lambda s: g(s, f'delay_{DELAY[0].short}', 'worst', 'all', 'delay_ps')),
+                          d=[best_ratio(lambda s, c=c: g(s, f'delay_{c.short}', 'worst', 'all', 'delay_ps')) for c in DELAY],
+                          e=best_ratio(lambda s: g(s, 'energy_' + ENERGY[0].short, 'e_dut_fj_mean')),
+                          bbox=best_ratio(lambda s: g(s, 'geom', 'bbox_area_um2')),
+                          fits=bsum(O, 'fits'), asm=median(asm), asm_n=len(asm),
+                          orfs={v: g(S[v], 'orfs', 'wall_s') for v in ran}))
         # pictures
         pics = []
-        for k in ('ours', best, other):
+        for k in ['ours'] + ran:
             p = S[k]['png']
             if os.path.exists(p):
                 dst = os.path.join(outdir, f'compare-w{w}-{k}.png')
@@ -275,11 +350,27 @@ def main():
                             f'{meta.get("px_per_um", 0):.2f} px/um')
         if pics:
             L += ['Layouts at one scale (KLayout, flow/klayout/render.py):', ''] + [p + '\n' for p in pics]
-        if B.get('orfs'):
-            L.append(f"Baseline cells ({best}, logic only): " + ', '.join(f'{v} {k}' for k, v in sorted(B['orfs'].get('cell_usage', {}).items())))
-            L.append('')
+        for v in ran:
+            if S[v].get('orfs'):
+                L.append(f"Baseline cells ({v}, logic only): " + ', '.join(f'{n} {k}' for k, n in sorted(S[v]['orfs'].get('cell_usage', {}).items())))
+                L.append('')
         for p in sorted(glob.glob(os.path.join(wd, '**', '*.cmd'), recursive=True)):
             cmds.append((rel(p[:-4]), open(p).read().strip().replace(ROOT + '/', '')))
+    # the bench: one line per width, from this run of both sides
+    B_ = ['## Bench', '',
+          'Per width, from this run of both sides: the target ratios (ours against the best baseline of each figure, as in '
+          'the width sections), the single cuts between leaves where a second cut fits, and the time of the generator '
+          '(`rotlay assemble`, wall time, median of its runs) beside the ORFS wall time of each baseline.', '',
+          '| width | delay ' + ' | delay '.join(c.short for c in DELAY) + ' | energy | bounding box | second cut fits (ours) '
+          '| rotlay assemble, s | ORFS wall, s |', '|---|' + '---|' * (len(DELAY) + 5)]
+    for b in bench:
+        B_.append(f"| {b['w']} | " + ' | '.join(ratio(x, 1) if x is not None else 'n/a' for x in b['d']) + ' | '
+                  + f"{ratio(b['e'], 1) if b['e'] is not None else 'n/a'} | {ratio(b['bbox'], 1) if b['bbox'] is not None else 'n/a'} | "
+                  + f"{fmt(b['fits'], 0)} | {fmt(b['asm'], 2)} ({b['asm_n']} runs) | "
+                  + ', '.join(f"{v} {fmt(s, 0)}" for v, s in b['orfs'].items())
+                  + (''.join(f', {v} failed' for v in b['failed'])) + ' |')
+    B_.append('')
+    L[ihead:ihead] = B_
     L += ['## Yield assumptions', '',
           f'* Killer-defect density D0 = {D0_PER_CM2} per cm^2 for each of li1, met1, met2 (shorts and opens of one '
           'layer share it). This is an assumed round value for a mature process, not a SkyWater figure (none is '

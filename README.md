@@ -2,8 +2,9 @@
 
 Rotlay is a small SKY130 library-design project: `rotlay`, a C++17 layout generator,
 turns symbolic stick descriptions of leaf cells into signed-off layout (library
-`rotlay_sc`), and the same router stacks them into a pitch-matched datapath macro
-(`rotlay_dp8`: 4:1 operand select, a three-stage rotator and a tri-state result bus).
+`rotlay_sc`), and the same router stacks them into pitch-matched datapath macros
+(`rotlay_dp8`, `rotlay_dp16`, `rotlay_dp32`: 4:1 operand select, a rotator by 0..7 and a
+tri-state result bus; the widths are `WIDTHS` in the Makefile).
 Everything is checked with the open tools a foundry customer would use: Magic DRC
 (`drc(full)`), the kit's KLayout deck, netgen LVS against hand-written CDL, and ngspice
 on Magic-extracted netlists with parasitics.
@@ -24,10 +25,10 @@ stage, its time, and `N passed, N failed` (the times of a 2-core run are in
 `make` runs, in order: the tool; every cell (`cells`), its DRC/LVS sign-off between taps
 and in the abutment arrays (`signoff`), its function on the extracted netlist at every corner
 (`func`); the LEF (`lef`) and Liberty (`liberty`, ngspice on the extracted cells, the long
-step); the macro (`macro`, `macro-signoff`, `equiv`, `macro-func`, `macro-liberty`); the
+step); the macros of every width (`macro`, `macro-signoff`, `equiv`, `macro-func`, `macro-liberty`); the
 XOR against the kit (`xor`); the routed block of every row cell (`block`,
-`reports/block.md`); the macro used as a hard macro in an ORFS block (`macro-use`,
-`reports/macro-use.md`); our benches on kit cells (`validate`, `reports/validate.md`) and
+`reports/block.md`); each macro used as a hard macro in an ORFS block (`macro-use`,
+`reports/macro-use-dp<W>.md`); our benches on kit cells (`validate`, `reports/validate.md`) and
 each leaf beside its nearest hd cell (`vs-hd`, `reports/vs_hd.md`); the comparison with
 Yosys + ORFS on sky130_fd_sc_hd (`compare`, `reports/compare.md`); the other reports.
 Each of these is also a target of its own.

@@ -12,8 +12,8 @@ under `build/compare/` (never committed) except `reports/compare.md` and its PNG
 | command | what |
 |---|---|
 | `make -C compare fast` | CI mode: RTL equivalence + a mutant that must fail, ORFS synthesis with the hook (tri-state check and gate-level sim must PASS) and with the stock script (both must FAIL), geometry self-test |
-| `make -C compare -j6` (= `report`) | both ORFS runs (default and `DONT_BUFFER_PORTS=1`), our macro, extraction, sims, geometry, OpenSTA, PNGs, report |
-| `make -C compare WIDTHS="8 16 32" -j6 report` | the same for more widths (two more ORFS runs per width) |
+| `make -C compare -j6` (= `report`) | for each width of `WIDTHS` (default 8 16 32): the three baseline ORFS runs, our macro, extraction, sims, geometry, OpenSTA, PNGs, report |
+| `make -C compare WIDTHS=8 -j6 report` | the same for one width |
 
 Timings seen here (one session, the machine shared with other engineers' jobs, load average
 25-50 on 8 cores, so these are upper bounds):
@@ -29,7 +29,34 @@ Timings seen here (one session, the machine shared with other engineers' jobs, l
 The full flow on 2 cores is therefore roughly 2 x 6 min of ORFS plus 9 ngspice runs of 1-15 min
 each: too long for the 60-minute CI gate next to the rest; CI should run `make fast` only.
 
-`NUM_CORES` (default `nproc`) goes to ORFS. Outputs: `build/compare/w<W>/{ours,default,nobuf}/`.
+`NUM_CORES` (default `nproc`) goes to ORFS. Outputs: `build/compare/w<W>/{ours,default,nobuf,util70}/`.
+
+## The baselines, and which one a ratio is against
+
+Three ORFS runs of the same RTL at each width (`VARIANTS` in the Makefile):
+
+| name | setting | why |
+|---|---|---|
+| default | `compare/orfs/config.mk` as it is: CORE_UTILIZATION 50, PLACE_DENSITY 0.65, port buffers on | ORFS as a user starts |
+| nobuf | `DONT_BUFFER_PORTS=1` | the port buffers cost a stage on every path |
+| util70 | `DONT_BUFFER_PORTS=1`, CORE_UTILIZATION 70, PLACE_DENSITY 0.80 | the denser floorplan a fair engineer tries next: smaller core, shorter wires (timing-driven placement and the tight 1 ns clock are on in all three already: ORFS's GPL_TIMING_DRIVEN defaults to 1) |
+
+Every ratio of a width section (ours / best baseline) is against the **best baseline of that
+row**: the smallest value among the runs that finished, named in the column "best of"; each
+run has its own column. A run that ORFS could not finish (e.g. a detailed-placement failure)
+leaves `failed.txt` with ORFS's first error in its folder; the report names it and compares
+against the others (delete `failed.txt` to try again).
+
+The row "single-cut nodes between leaves where a second cut fits" counts, on both sides, the
+contact and via nodes outside every library cell (the wiring: our top cell, ORFS's routing
+and via cells) that have one cut although a second one fits beside it: `rotlay audit --fits`
+(src/audit/fits.cpp) tries a second cut at the cut pitch on each side and landings holding
+both, at the kit's minimum rules, clear of every other node's shapes and every other cut.
+Our assembler runs the same test after routing and draws the second cut wherever it fits.
+
+The section "Bench" at the top of the report gives, per width and from the same run, the
+target ratios and the generator's own time (`rotlay assemble`, three runs, median) beside
+each baseline's ORFS wall time.
 Each output file `X` has `X.cmd` beside it with the command that made it; the report lists them.
 
 ## Files
@@ -102,7 +129,7 @@ Each output file `X` has `X.cmd` beside it with the command that made it; the re
   speed (upsizing, e.g. ebufn_1 -> ebufn_2/4): the baseline at its fastest, paid in area and
   energy. Our macro is not timing-driven.
 * **ORFS port buffering**: the default run puts a buffer/delay cell on every input; the
-  `DONT_BUFFER_PORTS=1` run does not. The report compares against the faster (ngspice tt).
+  `DONT_BUFFER_PORTS=1` runs do not. Each row is compared against the best of the runs.
 * **Filler and decap cells** are part of the baseline's placed area and cut counts (ORFS's
   default fill); the report also gives the baseline's cut counts without them. Our macro has
   spacers/endcaps, which have no cuts.
@@ -120,10 +147,10 @@ Each output file `X` has `X.cmd` beside it with the command that made it; the re
 * **Critical area** is net-blind and counts redundant wires as open-sensitive; the 1/x^3 density,
   D0 and the single-cut failure rate are assumptions (see the report), so the yield numbers
   rank the two layouts; they do not predict a fab's yield.
-* **Baseline core size** follows `CORE_UTILIZATION = 50` (of the synthesised area, before the
-  resizer upsizes; ORFS adds `CORE_MARGIN = 2` um around the core). The core and die areas are
-  therefore a choice; the placed cell area is not. A denser floorplan would shrink the baseline's
-  bounding box (and its routing), at some risk of routing failure.
+* **Baseline core size** follows `CORE_UTILIZATION` (50 in default and nobuf, 70 in util70; of
+  the synthesised area, before the resizer upsizes; ORFS adds `CORE_MARGIN = 2` um around the
+  core). The core and die areas are therefore a choice; the placed cell area is not. util70 is
+  the denser floorplan; still denser ones risk routing failure.
 * **Kit Liberty vs ngspice at ss.** On the baseline, OpenSTA with the kit's ss_100C_1v60 Liberty
   gives a larger delay than ngspice with the `ss` model section at 1.6 V / 100 C (see the table),
   while the tt figures agree closely; the ngspice figures are the ones compared.
