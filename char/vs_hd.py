@@ -8,6 +8,7 @@ value at the same point (bilinear interpolation in its table, as STA does) is
 given beside them.  Generated from measured data; do not edit the report.
 """
 import argparse
+import glob
 import os
 import re
 import sys
@@ -22,12 +23,31 @@ import charlib  # noqa: E402
 ROOT = os.path.dirname(HERE)
 LOAD = 0.01
 HD = 'sky130_fd_sc_hd__'
-PAIRS = [('mux2_1', ['mux2_1']), ('mux2i_1', ['mux2i_1']), ('mux4_1', ['mux4_1']),
-         ('einvp_1', ['einvp_1']), ('einvn_1', ['einvn_1']), ('ebufn_1', ['ebufn_1']),
-         ('inv_1', ['inv_1']), ('inv_2', ['inv_2']), ('inv_4', ['inv_4']),
-         ('buf_1', ['buf_1']), ('buf_2', ['buf_2']), ('buf_4', ['buf_4']),
-         ('mux2s_1', ['mux2_1']), ('mux2is_1', ['mux2i_1']), ('mux4s_1', ['mux4_1']),
-         ('bushold_1', []), ('seldrv_1', ['buf_1', 'inv_1'])]
+# The nearest hd function of each of our functions (the cells themselves are read from
+# cells/: every drive of a function is set beside the hd cell of that function and drive,
+# or drive 1 where hd has no such drive). mux4i has no hd twin: mux4 (non-inverting) is
+# the nearest; seldrv's X is set beside buf and X_B beside inv; the keeper has none.
+NEAREST = {'mux2': ['mux2'], 'mux2i': ['mux2i'], 'mux4': ['mux4'], 'mux4i': ['mux4'],
+           'einvp': ['einvp'], 'einvn': ['einvn'], 'ebufn': ['ebufn'],
+           'inv': ['inv'], 'buf': ['buf'], 'mux2s': ['mux2'], 'mux2is': ['mux2i'], 'mux4s': ['mux4'],
+           'bushold': [], 'seldrv': ['buf', 'inv']}
+
+
+def pairs_of_cells(cells_dir, kit_cells):
+    """(our cell without prefix, [hd cells without prefix]) for every cell of a function above."""
+    out = []
+    for path in sorted(glob.glob(os.path.join(cells_dir, '*', 'rotlay_sc__*.stick'))):
+        name = os.path.basename(path)[len('rotlay_sc__'):-len('.stick')]
+        func, drive = name.rsplit('_', 1)
+        if func not in NEAREST:
+            continue
+        hs = []
+        for f in NEAREST[func]:
+            hs.append('%s_%s' % (f, drive) if HD + '%s_%s' % (f, drive) in kit_cells else '%s_1' % f)
+        out.append((name, hs))
+    return out
+
+
 KITLIB = os.path.join(sources.PDK, 'sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__%s.lib')
 
 
@@ -106,13 +126,13 @@ def main():
     t0 = time.time()
     corners = args.corners.split(',')
     avail = set(sources.available_cells())
-    pairs = [(o, h) for o, h in PAIRS if 'rotlay_sc__' + o in avail
-             and (not args.only or o in args.only.split(','))]
+    kit = {c: liberty.Library(KITLIB % c) for c in corners}
+    pairs = [(o, h) for o, h in pairs_of_cells(os.path.join(ROOT, 'cells'), set(kit[corners[0]].cell_names()))
+             if 'rotlay_sc__' + o in avail and (not args.only or o in args.only.split(','))]
     ours, skipped = charlib.load_models(['rotlay_sc__' + o for o, _ in pairs], args.work)
     byname = {m.name: m for m in ours}
     hdnames = sorted({HD + x for _, hs in pairs for x in hs})
     hd = [sources.kit_model(n, os.path.join(args.work, 'iverilog')) for n in hdnames]
-    kit = {c: liberty.Library(KITLIB % c) for c in corners}
     grids = {}
     for corner in corners:
         s = slew_index(corner)[3]

@@ -1,11 +1,13 @@
 // rotlay_blk_q: hand-written gate-level part of rotlay_blk. It holds the cells that
-// synthesis must not (dual-rail mux2_1/mux2i_1/mux4_1, which assume S_B = !S, driven by
-// seldrv_1) or cannot (bushold_1, einvn_1/einvp_1) produce, and inv/buf drives with a job:
-//   port Q:  qop = A[T] (mux4_1), q1 = rotl(qop,1)/qop (mux2_1, TH[0]),
+// synthesis must not (dual-rail mux2_1/mux2i_1/mux4_1/mux4i_2, which assume S_B = !S, driven
+// by seldrv_1/seldrv_2) or cannot (bushold_1, einvn_1/einvn_2/einvp_1) produce, and inv/buf
+// drives with a job:
+//   port Q:  qop = A[T] (mux4_1; bit 0: mux4i_2 and inv_1, the datapath's inverting select,
+//            its T[0] pair from seldrv_2), q1 = rotl(qop,1)/qop (mux2_1, TH[0]),
 //            q2 = rotl(q1,2)/q1 (mux2_1, TH[1]),
 //            q3n = !(rotl(q2,4)/q2) (TH[2]): even bits mux2i_1 (dual rail), odd bits
 //            mux2is_1 (single rail, select buffered by buf_1);
-//            bus = !q3n through einvn_1 (even bits, TE_B = qe_n via buf_4) and
+//            bus = !q3n through einvn_1 (even bits, TE_B = qe_n via buf_4; bit 0 einvn_2) and
 //            einvp_1 (odd bits, TE = !qe_n via inv_4); qe_n comes from the synthesised
 //            arbiter in rotlay_blk.
 //   bus keeper: bushold_1 on every bus bit.  read-out: RD = buf_2(bus), SGN_N = inv_2(bus[7]).
@@ -21,9 +23,10 @@ module rotlay_blk_q (
   wire t0, t0_b, t1, t1_b, th0, th0_b, th1, th1_b, th2, th2_b, th2s;
   wire qe_nb, qe;
   wire [7:0] qop, q1, q2, q3n;
+  wire qop0_n;
 
   // select drivers (matched true/complement rails for the dual-rail muxes)
-  rotlay_sc__seldrv_1 dt0  (.A(T[0]),  .X(t0),  .X_B(t0_b));
+  rotlay_sc__seldrv_2 dt0  (.A(T[0]),  .X(t0),  .X_B(t0_b));
   rotlay_sc__seldrv_1 dt1  (.A(T[1]),  .X(t1),  .X_B(t1_b));
   rotlay_sc__seldrv_1 dth0 (.A(TH[0]), .X(th0), .X_B(th0_b));
   rotlay_sc__seldrv_1 dth1 (.A(TH[1]), .X(th1), .X_B(th1_b));
@@ -37,11 +40,12 @@ module rotlay_blk_q (
   rotlay_sc__inv_2    isgn (.A(bus[7]), .Y(SGN_N));
 
   // bit 0
-  rotlay_sc__mux4_1   sel0 (.A0(A0[0]), .A1(A1[0]), .A2(A2[0]), .A3(A3[0]), .S0(t0), .S0_B(t0_b), .S1(t1), .S1_B(t1_b), .Y(qop[0]));
+  rotlay_sc__mux4i_2  sel0 (.A0(A0[0]), .A1(A1[0]), .A2(A2[0]), .A3(A3[0]), .S0(t0), .S0_B(t0_b), .S1(t1), .S1_B(t1_b), .Y(qop0_n));
+  rotlay_sc__inv_1    isel0 (.A(qop0_n), .Y(qop[0]));
   rotlay_sc__mux2_1   sha0 (.A0(qop[0]), .A1(qop[7]), .S(th0), .S_B(th0_b), .Y(q1[0]));
   rotlay_sc__mux2_1   shb0 (.A0(q1[0]), .A1(q1[6]), .S(th1), .S_B(th1_b), .Y(q2[0]));
   rotlay_sc__mux2i_1  shc0 (.A0(q2[0]), .A1(q2[4]), .S(th2), .S_B(th2_b), .Y(q3n[0]));
-  rotlay_sc__einvn_1  drv0 (.A(q3n[0]), .TE_B(qe_nb), .Z(bus[0]));
+  rotlay_sc__einvn_2  drv0 (.A(q3n[0]), .TE_B(qe_nb), .Z(bus[0]));
   rotlay_sc__bushold_1 hold0 (.A(bus[0]));
   rotlay_sc__buf_2    rd0 (.A(bus[0]), .X(RD[0]));
   // bit 1

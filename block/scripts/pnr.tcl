@@ -30,8 +30,9 @@ read_verilog $::env(NETLIST)
 link_design rotlay_blk
 read_sdc $::env(SDC)
 
-# The dual-rail cells assume S_B = !S: no optimisation may create them.
-set_dont_use {rotlay_sc__mux2_1 rotlay_sc__mux2i_1 rotlay_sc__mux4_1 rotlay_sc__seldrv_1 rotlay_sc__bushold_1}
+# The dual-rail cells assume S_B = !S: no optimisation may create them, nor their select
+# drivers or the keeper (DONT_USE from block/run, read from the cells).
+set_dont_use $::env(DONT_USE)
 
 # ---------------------------------------------------------------- floorplan
 step floorplan

@@ -90,7 +90,7 @@ def main():
     w("(`block/rtl/`). Port P, `rot(A[S], SH)`, is behavioural Verilog synthesised by Yosys onto")
     w("rotlay_sc, with the arbiter `pe_n = OE_N | GNT`, `qe_n = OE_N | !GNT` (P drives when GNT=0,")
     w("Q when GNT=1, neither when OE_N); port Q, `rot(A[T], TH)`, is hand-written gate level with the")
-    w("dual-rail muxes and their `seldrv_1` select drivers. `RD = bus`, `SGN_N = !bus[7]`.")
+    w("dual-rail muxes and their `seldrv` select drivers. `RD = bus`, `SGN_N = !bus[7]`.")
     w("")
     w("Liberty (OpenSTA, `block/scripts/lib_check.tcl`): %s." % first_line(os.path.join(out, "liberty.result")))
     w("")

@@ -15,22 +15,25 @@ Two read ports of four 8-bit operands drive one tri-state result bus, held by bu
   `qe_n = OE_N | !GNT`, so the two ports never drive together; abc maps it onto
   `nand2_1`/`nor2_1`/`inv_1` (coverage fails if any row cell is missing).
 * port Q (`rtl/rotlay_blk_q.v`, hand-written gate level): `rot(A[T], TH)` with the
-  dual-rail cells (`mux4_1`, `mux2_1`, `mux2i_1`), whose selects come from five `seldrv_1`;
+  dual-rail cells (`mux4_1`, `mux2_1`, `mux2i_1`; bit 0's select `mux4i_2` + `inv_1`), whose selects come from
+  five select drivers (`seldrv_1`, `seldrv_2` on T[0]);
   the last stage is inverting (`mux2i_1` on even bits, `mux2is_1` on odd bits) and the
-  inverting tri-state drivers (`einvn_1` even, `einvp_1` odd) restore the polarity.
+  inverting tri-state drivers (`einvn_1` even, bit 0 `einvn_2`, `einvp_1` odd) restore the polarity.
 * `bushold_1` on each bus bit; `RD = buf_2(bus)`, `SGN_N = inv_2(bus[7])`; `buf_4`/`inv_4`
   drive the Q enables, `buf_1` the single-rail select of the `mux2is_1`.
 
 The dual-rail cells (S_B = !S assumed) are `dont_use` in the Liberty (checked by the `liberty`
-step) and are also passed to abc and OpenROAD as dont_use with `seldrv_1` and `bushold_1`;
-`scripts/coverage.py` checks that each of their select pairs comes from one `seldrv_1`.
+step) and are also passed to abc and OpenROAD as dont_use with the select drivers and `bushold_1`
+(`run` reads them from cells/: every drive of a function with select complements in
+char/cellcfg.py); `scripts/coverage.py` checks that each of their select pairs comes from one
+select driver.
 
 ## The flow (`run`)
 
 | step | what | tool |
 |---|---|---|
 | cells | `make cells` (build/cells/<cell>.gds) | rotlay |
-| liberty | `scripts/lib_check.tcl`: OpenSTA reads the Liberty of every corner of `tech/sky130/corners.txt`; every LEF macro is a Liberty cell and back; `dont_use` on exactly mux2_1, mux2i_1, mux4_1 | sta |
+| liberty | `scripts/lib_check.tcl`: OpenSTA reads the Liberty of every corner of `tech/sky130/corners.txt`; every LEF macro is a Liberty cell and back; `dont_use` on exactly the dual-rail cells | sta |
 | synth | `abc -liberty` onto the impl corner's (tt) Liberty; `tribuf` then `$_TBUF_` -> `ebufn_1` (`scripts/tbuf_map.v`); constants fail the step (no tie cells in rotlay_sc) | yosys |
 | sim-synth, sim-routed | `tb/tb_blk.v`: 3000 random vectors against the specification, bus released first on a quarter of them to test the keepers; cell models `cells/*/*.v` | iverilog |
 | pnr | `scripts/pnr.tcl`: rows of `rotlay_site`, sky130hd `make_tracks.tcl` (sourced where it lies), `tapcell` (our tap every 14 um, our end cap), PDN (our met1 rails as followpins, met4/met5 straps as sky130hd), placement, global and detailed routing (met1-met5), spacers (`filler_placement`), OpenRCX with the sky130hd rules | openroad |
@@ -39,7 +42,7 @@ step) and are also passed to abc and OpenROAD as dont_use with `seldrv_1` and `b
 | klayout-drc | the kit's `sky130A_mr.drc` (feol, beol, offgrid) | klayout |
 | lvs | `scripts/lvs.tcl`: extraction vs routed Verilog (`write_verilog -include_pwr_gnd`, cells without devices left out) + our CDL via `flow/cdl2spice.py`; `scripts/lvs_verdict.py` | netgen |
 | sta | `scripts/sta.tcl`: max delay at the setup corners (tt, ss), min delay (hold) at the hold corners (tt, ss, ff), SPEF from OpenRCX, `rotlay_blk.sdc` | sta |
-| coverage | `scripts/coverage.py`: every LEF macro (24) placed; taps/end caps from `tapcell`, spacers from `filler_placement`; dual-rail selects from one `seldrv_1` | python |
+| coverage | `scripts/coverage.py`: every LEF macro placed; taps/end caps from `tapcell`, spacers from `filler_placement`; dual-rail selects from one select driver | python |
 | render, report | `flow/klayout/render.py`, `scripts/report.py` | klayout, python |
 
 A step that does not pass stops the steps that need its output (SKIP). The report is always
