@@ -112,7 +112,7 @@ endef
 # same macro does not rerun the measurements.
 define OURS_RULES
 $(B)/w$(1)/ours/layout.gds: $(ROTLAY) $(ROOT)/macro/slice.txt $(wildcard $(ROOT)/cells/*/*.stick)
-	$$(call LOG,$$@,cd $(ROOT) && for k in 1 2 3; do /usr/bin/time -f %e -a -o $(B)/w$(1)/ours/assemble_s.txt $(ROTLAY) assemble macro/slice.txt --width $(1) --out $(B)/w$(1)/ours --stats $(B)/w$(1)/ours/rotlay_dp$(1).stats > /dev/null 2>&1 || exit 1; done && { cmp -s $(B)/w$(1)/ours/rotlay_dp$(1).gds $$@ || cp $(B)/w$(1)/ours/rotlay_dp$(1).gds $$@; })
+	$$(call LOG,$$@,cd $(ROOT) && rm -f $(B)/w$(1)/ours/assemble_s.txt && for k in 1 2 3; do /usr/bin/time -f %e -a -o $(B)/w$(1)/ours/assemble_s.txt $(ROTLAY) assemble macro/slice.txt --width $(1) --out $(B)/w$(1)/ours --stats $(B)/w$(1)/ours/rotlay_dp$(1).stats > /dev/null 2>&1 || exit 1; done && { cmp -s $(B)/w$(1)/ours/rotlay_dp$(1).gds $$@ || cp $(B)/w$(1)/ours/rotlay_dp$(1).gds $$@; })
 endef
 
 define BASE_RULES
