@@ -36,9 +36,18 @@ SD_CELLS := $(CELLS:rotlay_sc__%=$(SD)__%)
 SD_GDS := $(SD_CELLS:%=$(BUILD)/cells/%.gds)
 ALL_CELLS := $(CELLS) $(SD_CELLS)
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt
+# The macro widths: rotlay_dp<W> for each, built, signed off, characterised and used in a
+# block (flow/gate reads this list through `make -s widths`).
+WIDTHS := 8 16 32
+MACROS := $(WIDTHS:%=rotlay_dp%)
+# The macro widths: rotlay_dp<W> for each, built, signed off, characterised and used in a
+# block (flow/gate reads this list through `make -s widths`).
+WIDTHS := 8 16 32
+MACROS := $(WIDTHS:%=rotlay_dp%)
+MACRO_GDS_ALL := $(MACROS:%=$(BUILD)/macro/%.gds)
+# the first width's macro: the pictures of reports/macro.md
 MACRO := rotlay_dp8
 MACRO_GDS := $(BUILD)/macro/$(MACRO).gds
-MACRO_RC := $(BUILD)/macro/$(MACRO)_rc.spice
 # the dense macro: the same slice drawn from rotlay_sd (docs/pitch.md)
 MACRO_SD := rotlay_dp8_sd
 MACRO_SD_GDS := $(BUILD)/macro_sd/$(MACRO_SD).gds
@@ -51,7 +60,15 @@ ifneq ($(filter __bad__,$(LIB_CORNERS) $(MLIB_CORNERS)),)
 $(error tech/sky130/corners.txt is bad, see the message above)
 endif
 LIBERTY := $(LIB_CORNERS:%=lib/rotlay_sc__%.lib) $(LIB_CORNERS:%=lib/$(SD)__%.lib)
-MACRO_LIBERTY := $(MLIB_CORNERS:%=lib/$(MACRO)__%.lib)
+MACRO_LIBERTY := $(foreach m,$(MACROS),$(MLIB_CORNERS:%=lib/$(m)__%.lib))
+# the Liberty files of one width, made together (grouped target): $(1) = the width
+define MACRO_LIB_RULE
+$(MLIB_CORNERS:%=lib/rotlay_dp$(1)__%.lib): STEP = macro-liberty
+$(MLIB_CORNERS:%=lib/rotlay_dp$(1)__%.lib) &: $(BUILD)/macro/rotlay_dp$(1)_rc.spice lib/rotlay_dp$(1).lef $(wildcard macro/char/*) \
+                                            $(MACRO_TOOLS) $(CORNERS_TXT) | $(SLOT_WRAPPERS)
+	@$(PY) macro/char/mchar.py lib --width $(1) --jobs $(NPROC) --netlist $$< || $$(call AGAIN,$(MLIB_CORNERS:%=lib/rotlay_dp$(1)__%.lib))
+	@touch $(MLIB_CORNERS:%=lib/rotlay_dp$(1)__%.lib)
+endef
 # the scripts each step runs (a change re-runs the step)
 EXTRACT_TOOLS := flow/extract_rc flow/canon_spice.py flow/magic/extract_rc.tcl flow/rc_conserve.py flow/rc_nets.py flow/cap_check.py
 SIGNOFF_TOOLS := flow/signoff flow/cdl2spice.py flow/lvs_check.py flow/magic/signoff.tcl flow/klayout/arrays.py flow/klayout/lyrdb_count.py
@@ -76,7 +93,7 @@ AGAIN = { touch -d @0 $(1) 2>/dev/null; exit 1; }
 
 .PHONY: all tool cells lef signoff signoff-pairs func liberty validate vs-hd macro macro-signoff equiv \
         macro-func macro-liberty macro-sd xor block mixed macro-use compare compare-orfs reports test unit \
-        targets paths release clean
+        targets paths release clean widths
 .SECONDEXPANSION:
 
 # Everything.  Listed longest chain first: make starts ready steps in this order.
@@ -178,25 +195,30 @@ reports/vs_hd.md: $(LIBERTY) $(GDS) $(SD_GDS) $(CHAR_TOOLS) | $(SLOT_WRAPPERS)
 	@$(MAKE) -s --no-print-directory -C char vs_hd JOBS=$(NPROC) || $(call AGAIN,$@)
 	@touch $@
 
-# The macro: GDS and .mag in build/macro; LEF and structural netlist committed.
-macro: $(MACRO_GDS)
-$(MACRO_GDS) lib/$(MACRO).lef macro/$(MACRO).v: STEP = macro
-$(MACRO_GDS) lib/$(MACRO).lef macro/$(MACRO).v &: macro/slice.txt $(STICKS) $(ROTLAY) $(TECH)
-	@$(ROTLAY) assemble macro/slice.txt --out $(BUILD)/macro --lef lib/$(MACRO).lef --verilog macro/$(MACRO).v \
-	  --stats $(BUILD)/macro/$(MACRO).stats
-	@$(ROTLAY) audit $(MACRO_GDS) --top $(MACRO) --list > $(BUILD)/macro/$(MACRO).audit || $(call AGAIN,$(MACRO_GDS))
+# The macros, one per width of WIDTHS: GDS and .mag in build/macro; LEF and structural
+# netlist committed.
+macro: $(MACRO_GDS_ALL)
+$(BUILD)/macro/rotlay_dp%.gds lib/rotlay_dp%.lef macro/rotlay_dp%.v: STEP = macro
+$(BUILD)/macro/rotlay_dp%.gds lib/rotlay_dp%.lef macro/rotlay_dp%.v &: macro/slice.txt $(STICKS) $(ROTLAY) $(TECH)
+	@$(ROTLAY) assemble macro/slice.txt --width $* --out $(BUILD)/macro --lef lib/rotlay_dp$*.lef --verilog macro/rotlay_dp$*.v \
+	  --stats $(BUILD)/macro/rotlay_dp$*.stats
+	@$(ROTLAY) audit $(BUILD)/macro/rotlay_dp$*.gds --top rotlay_dp$* --list --fits > $(BUILD)/macro/rotlay_dp$*.audit \
+	  || $(call AGAIN,$(BUILD)/macro/rotlay_dp$*.gds)
 
-# The macro's RC extraction, once, for its function check and its Liberty.
-$(MACRO_RC): STEP = macro-rc
-$(MACRO_RC): $(MACRO_GDS) $(EXTRACT_TOOLS) | $(SLOT_WRAPPERS)
-	@flow/extract_rc $(MACRO) $< $@ --work $(BUILD)/macro/extract_rc
+widths:
+	@echo $(WIDTHS)
 
-macro-signoff: $(STAMP)/macro-signoff
-$(STAMP)/macro-signoff: STEP = macro-signoff
-$(STAMP)/macro-signoff: $(MACRO_GDS) lib/$(MACRO).lef flow/signoff_macro flow/lef_check.py $(SIGNOFF_TOOLS) | $(SLOT_WRAPPERS)
+# Each macro's RC extraction, once, for its function check and its Liberty.
+$(BUILD)/macro/rotlay_dp%_rc.spice: STEP = macro-rc
+$(BUILD)/macro/rotlay_dp%_rc.spice: $(BUILD)/macro/rotlay_dp%.gds $(EXTRACT_TOOLS) | $(SLOT_WRAPPERS)
+	@flow/extract_rc rotlay_dp$* $< $@ --work $(BUILD)/macro/extract_rc_dp$*
+
+macro-signoff: $(MACROS:%=$(STAMP)/macro-signoff/%)
+$(STAMP)/macro-signoff/%: STEP = macro-signoff
+$(STAMP)/macro-signoff/%: $(BUILD)/macro/%.gds lib/%.lef flow/signoff_macro flow/lef_check.py $(SIGNOFF_TOOLS) | $(SLOT_WRAPPERS)
 	@mkdir -p $(@D)
-	@flow/signoff_macro $(MACRO) $(MACRO_GDS) $(BUILD)/macro/$(MACRO).spice
-	@$(PY) flow/lef_check.py lib/$(MACRO).lef $(MACRO_GDS)
+	@flow/signoff_macro $* $(BUILD)/macro/$*.gds $(BUILD)/macro/$*.spice --work $(BUILD)/signoff/$*
+	@$(PY) flow/lef_check.py lib/$*.lef $(BUILD)/macro/$*.gds
 	@touch $@
 
 # The dense macro: GDS in build/macro_sd, LEF and structural netlist committed; its sign-off,
@@ -219,32 +241,31 @@ $(STAMP)/macro-sd: $(MACRO_SD_GDS) lib/$(MACRO_SD).lef macro/$(MACRO_SD).v flow/
 	@grep -q ', 0 mismatches' $(BUILD)/equiv/result_sd.txt
 	@touch $@
 
-# The structural netlist against the behavioural model, in Icarus.
-equiv: $(STAMP)/equiv
-$(STAMP)/equiv: STEP = equiv
-$(STAMP)/equiv: macro/$(MACRO).v macro/tb_equiv.v macro/rotlay_dp_behav.v $(CELL_MODELS)
+# The structural netlists against the behavioural model, in Icarus.
+equiv: $(MACROS:%=$(STAMP)/equiv/%)
+$(STAMP)/equiv/rotlay_dp%: STEP = equiv
+$(STAMP)/equiv/rotlay_dp%: macro/rotlay_dp%.v macro/tb_equiv.v macro/rotlay_dp_behav.v $(CELL_MODELS)
 	@mkdir -p $(BUILD)/equiv $(@D)
-	@iverilog -g2012 -o $(BUILD)/equiv/tb macro/tb_equiv.v macro/$(MACRO).v macro/rotlay_dp_behav.v $(CELL_MODELS) 2>&1 | grep -v 'Choosing typ' || true
-	@vvp -n $(BUILD)/equiv/tb > $(BUILD)/equiv/result.txt
-	@grep 'checks' $(BUILD)/equiv/result.txt | sed 's/^/equiv: /'
-	@grep -q ', 0 mismatches' $(BUILD)/equiv/result.txt
+	@iverilog -g2012 -DWIDTH=$* -DDUT=rotlay_dp$* -o $(BUILD)/equiv/tb$* macro/tb_equiv.v macro/rotlay_dp$*.v macro/rotlay_dp_behav.v \
+	  $(CELL_MODELS) 2>&1 | grep -v 'Choosing typ' || true
+	@vvp -n $(BUILD)/equiv/tb$* > $(BUILD)/equiv/tb$*.log
+	@grep 'checks' $(BUILD)/equiv/tb$*.log | sed 's/^/equiv rotlay_dp$*: /'
+	@grep -q ', 0 mismatches' $(BUILD)/equiv/tb$*.log
 	@touch $@
 
-# The extracted macro in ngspice (function at its corners, tech/sky130/corners.txt), and its timing model.
-macro-func: $(BUILD)/macro_func/summary.txt
-$(BUILD)/macro_func/summary.txt: STEP = macro-func
-$(BUILD)/macro_func/summary.txt: $(MACRO_RC) $(MACRO_TOOLS) macro/rotlay_dp_behav.v $(CORNERS_TXT) | $(SLOT_WRAPPERS)
+# The extracted macros in ngspice (function at their corners, tech/sky130/corners.txt), and
+# their timing models.
+macro-func: $(WIDTHS:%=$(BUILD)/macro_func/summary_dp%.txt)
+$(BUILD)/macro_func/summary_dp%.txt: STEP = macro-func
+$(BUILD)/macro_func/summary_dp%.txt: $(BUILD)/macro/rotlay_dp%_rc.spice $(MACRO_TOOLS) macro/rotlay_dp_behav.v $(CORNERS_TXT) | $(SLOT_WRAPPERS)
 	@mkdir -p $(@D)
-	@set -o pipefail; macro/func/check --corner all --netlist $(MACRO_RC) | tee $(@D)/check.log; rc=$$?; \
-	  grep -E '^(PASS|FAIL)' $(@D)/check.log > $@; [ $$rc = 0 ] || $(call AGAIN,$@)
+	@set -o pipefail; macro/func/check --width $* --corner all --netlist $< | tee $(@D)/check_dp$*.log; rc=$$?; \
+	  grep -E '^(PASS|FAIL)' $(@D)/check_dp$*.log > $@; [ $$rc = 0 ] || $(call AGAIN,$@)
 macro-liberty: $(MACRO_LIBERTY)
-$(MACRO_LIBERTY): STEP = macro-liberty
-$(MACRO_LIBERTY) &: $(MACRO_RC) lib/$(MACRO).lef $(wildcard macro/char/*) $(MACRO_TOOLS) $(CORNERS_TXT) | $(SLOT_WRAPPERS)
-	@$(PY) macro/char/mchar.py lib --jobs $(NPROC) --netlist $(MACRO_RC) || $(call AGAIN,$(MACRO_LIBERTY))
-	@touch $(MACRO_LIBERTY)
+$(foreach w,$(WIDTHS),$(eval $(call MACRO_LIB_RULE,$(w))))
 
 # A routed block of every row cell (reports/block.md); the macro placed as a hard macro
-# in an ORFS block (reports/macro-use.md); the comparison with Yosys + ORFS on hd.
+# in an ORFS block (reports/macro-use-dp<W>.md); the comparison with Yosys + ORFS on hd.
 block: reports/block.md
 reports/block.md: STEP = block
 reports/block.md: $(GDS) $(LIBERTY) lib/rotlay_sc.lef $(CELL_MODELS) $(CELL_CDL) $(shell find block -path block/mixed -prune -o -type f -print) \
@@ -256,11 +277,11 @@ reports/mixed.md: STEP = mixed
 reports/mixed.md: $(SD_GDS) $(LIBERTY) lib/$(SD).lef $(CELL_MODELS) $(CELL_CDL) $(shell find block/mixed -type f) \
                   $(CORNERS_TXT) | $(SLOT_WRAPPERS)
 	@block/mixed/run || $(call AGAIN,$@)
-macro-use: reports/macro-use.md
-reports/macro-use.md: STEP = macro-use
-reports/macro-use.md: $(MACRO_GDS) lib/$(MACRO).lef $(MACRO_LIBERTY) macro/$(MACRO).v $(CELL_MODELS) \
-                      $(shell find macro/use -type f) $(CORNERS_TXT) | $(SLOT_WRAPPERS)
-	@macro/use/run || $(call AGAIN,$@)
+macro-use: $(WIDTHS:%=reports/macro-use-dp%.md)
+reports/macro-use-dp%.md: STEP = macro-use
+reports/macro-use-dp%.md: $(BUILD)/macro/rotlay_dp%.gds lib/rotlay_dp%.lef $$(foreach c,$$(MLIB_CORNERS),lib/rotlay_dp$$*__$$(c).lib) macro/rotlay_dp%.v \
+                          $(CELL_MODELS) $(shell find macro/use -type f) $(CORNERS_TXT) | $(SLOT_WRAPPERS)
+	@macro/use/run --width $* || $(call AGAIN,$@)
 # The baseline's ORFS runs need neither the tool nor the cells: they start at once, side by
 # side, each in the one job slot make gives it: OpenROAD on one thread (ORFS_CORES).  Measured
 # here: the routed results are identical with 1 and 3 threads, and 3 threads were not faster
@@ -295,9 +316,9 @@ reports/img/$(MACRO)_slice.png: $(MACRO_GDS) flow/klayout/render.py | $(SLOT_WRA
 	@mkdir -p $(@D)
 	@klayout -zz -r flow/klayout/render.py -rd gds=$< -rd cell=$(MACRO) -rd png=$@ -rd width=1400 -rd box=0,12.24,38.64,16.83 > /dev/null
 reports/macro.md reports/$(MACRO)-single-cuts.txt: STEP = reports
-reports/macro.md reports/$(MACRO)-single-cuts.txt &: $(MACRO_GDS) $(STAMP)/macro-signoff $(BUILD)/macro_func/summary.txt \
-                                                      flow/report_macro.py
-	@$(PY) flow/report_macro.py $(MACRO) > reports/macro.md.tmp && mv reports/macro.md.tmp reports/macro.md
+reports/macro.md reports/$(MACRO)-single-cuts.txt &: $(MACRO_GDS_ALL) $(MACROS:%=$(STAMP)/macro-signoff/%) \
+                                                      $(WIDTHS:%=$(BUILD)/macro_func/summary_dp%.txt) flow/report_macro.py
+	@$(PY) flow/report_macro.py $(MACROS) > reports/macro.md.tmp && mv reports/macro.md.tmp reports/macro.md
 	@echo "wrote reports/macro.md"
 
 unit: tool

@@ -1,12 +1,15 @@
 // The structural macro against the behaviour: every select and shift amount, enable
 // both ways, random operands; a released bus must keep its last value.
-// The macro is `DUT (default rotlay_dp8; -DDUT=rotlay_dp8_sd for the dense one).
+// iverilog -DWIDTH=<W> -DDUT=<macro> (default 8, rotlay_dp8; rotlay_dp8_sd is the dense one).
 `timescale 1ns/1ps
+`ifndef WIDTH
+`define WIDTH 8
+`endif
 `ifndef DUT
 `define DUT rotlay_dp8
 `endif
 module tb_equiv;
-  parameter WIDTH = 8;
+  parameter WIDTH = `WIDTH;
   reg [WIDTH-1:0] A0, A1, A2, A3;
   reg [1:0] S;
   reg [2:0] SH;
@@ -19,7 +22,7 @@ module tb_equiv;
     for (i = 0; i < 40; i = i + 1)
       for (s = 0; s < 4; s = s + 1)
         for (sh = 0; sh < 8; sh = sh + 1) begin
-          A0 = $random; A1 = $random; A2 = $random; A3 = $random;
+          A0 = {$random, $random}; A1 = {$random, $random}; A2 = {$random, $random}; A3 = {$random, $random};
           S = s; SH = sh; OE_N = 0;
           #10;
           checks = checks + 1;

@@ -12,6 +12,7 @@
 #include <set>
 #include <sstream>
 
+#include "assemble/builder.hpp"
 #include "assemble/slice.hpp"
 #include "audit/selfcheck.hpp"
 #include "common/args.hpp"
@@ -30,89 +31,6 @@
 namespace rotlay {
 
 namespace fs = std::filesystem;
-
-namespace {
-
-const char* kLayers[] = {"li1", "met1", "met2", "met3"};
-const char* kCuts[] = {"mcon", "via", "via2"};
-
-struct Placement {
-  std::string inst;        // instance name in the macro
-  std::string cell;
-  Coord x = 0;             // left edge
-  int row = 0;             // 0 = driver row, 1.. = bits
-  bool mirror = false;
-  int bit = 0;
-  std::map<std::string, std::string> netOf;   // leaf pin net -> macro net
-};
-
-struct MacroPin {
-  std::string net, layer, edge;
-  Box shape;
-  route::Cell cell;
-};
-
-class MacroBuilder {
- public:
-  MacroBuilder(const SliceSpec& spec, int width, const Tech& tech, const std::string& cellsDir)
-      : spec_(spec), width_(width), tech_(tech), R_(tech.rules), P_(tech.cell), cellsDir_(cellsDir) {
-    tpl_ = RowTemplate::compute(tech);
-    H_ = tpl_.height;
-    name_ = macroName(spec, width);
-  }
-
-  void build();
-  // Adds every output to `batch` (nothing is written here).
-  void write(OutputBatch& batch, const std::string& outDir, const std::string& lefPath,
-             const std::string& verilogPath, const std::string& statsPath);
-
- private:
-  const SliceSpec& spec_;
-  int width_;
-  const Tech& tech_;
-  const RuleTable& R_;
-  const StdCellParams& P_;
-  std::string cellsDir_;
-  RowTemplate tpl_;
-  Coord H_ = 0;
-  std::string name_;
-
-  std::map<std::string, CellLayout> leaves_;     // generated leaf cells by name
-  std::map<std::string, std::string> leafCdl_;   // cell -> CDL path
-  std::vector<Placement> placed_;
-  Coord x0_ = 0, y0_ = 0, rowWidth_ = 0, macroW_ = 0, macroH_ = 0;
-  int rows_ = 0;
-  std::vector<MacroPin> pins_;
-  std::vector<std::pair<std::string, Box>> powerStraps_;
-  CellLayout top_;
-  std::vector<Rect> flat_;                       // leaves flattened, with macro nets
-  route::Result routes_;
-  std::vector<route::NetRequest> requests_;
-  std::map<std::string, std::vector<std::pair<Coord, Coord>>> verticalSpans_;
-
-  Coord px() const { return P_.columnPitch; }
-  Coord py() const { return P_.trackPitch; }
-  Coord gx(int c) const { return c * px(); }
-  Coord gy(int r) const { return r * py(); }
-  Coord rowY(int row) const { return y0_ + row * H_; }
-
-  const CellLayout& leaf(const std::string& cell);
-  Box place(const Placement& p, const Box& b) const {
-    Coord ya = p.mirror ? rowY(p.row) + H_ - b.y1 : rowY(p.row) + b.y0;
-    Coord yb = p.mirror ? rowY(p.row) + H_ - b.y0 : rowY(p.row) + b.y1;
-    return Box(p.x + b.x0, ya, p.x + b.x1, yb);
-  }
-  void resolveLeaves();
-  void placeRows();
-  void addPowerStraps();
-  void flatten();
-  void route();
-  void draw();
-  void finish();
-  void addPins();
-  std::string structuralVerilog() const;
-  std::string spiceNetlist() const;
-};
 
 const CellLayout& MacroBuilder::leaf(const std::string& cell) {
   auto it = leaves_.find(cell);
@@ -133,9 +51,43 @@ const CellLayout& MacroBuilder::leaf(const std::string& cell) {
   return leaves_[cell] = c;
 }
 
-// Bit rows: the slice's leaves abutted from x0. The driver row: the slice's leading
-// and trailing physical cells (end caps, taps), each driver under the leaf whose
-// select it drives, spacers in between.
+// Rows, bottom up: each group of bits (the slice's `group`, default the whole width)
+// has a driver row under its first bit; rows alternate mirrored, so neighbouring rows
+// share a rail. Nets that only the drivers make (select pairs, buffered enables) are
+// local to a group; with more than one group they are named <net>_g<k>.
+void MacroBuilder::planRows() {
+  int per = spec_.group > 0 ? std::min(spec_.group, width_) : width_;
+  rowOfBit_.assign(width_, 0);
+  int row = 0;
+  for (int lo = 0; lo < width_; lo += per) {
+    driverRows_.push_back(row++);
+    for (int b = lo; b < std::min(width_, lo + per); ++b) rowOfBit_[b] = row++;
+  }
+  rows_ = row;
+  std::set<std::string> ports(spec_.ports.begin(), spec_.ports.end());
+  for (const auto& d : spec_.drivers)
+    for (const auto& [pin, expr] : d.conns) {
+      std::string base = expr.substr(0, expr.find('['));
+      if (!ports.count(base)) groupLocal_.insert(base);
+    }
+}
+
+std::string MacroBuilder::groupNet(const std::string& net, int group) const {
+  std::string base = net.substr(0, net.find('['));
+  if (driverRows_.size() < 2 || !groupLocal_.count(base)) return net;
+  return base + "_g" + std::to_string(group) + net.substr(base.size());
+}
+
+int MacroBuilder::groupOfBit(int bit) const {
+  int g = 0;
+  for (size_t k = 0; k < driverRows_.size(); ++k)
+    if (driverRows_[k] < rowOfBit_[bit]) g = static_cast<int>(k);
+  return g;
+}
+
+// Bit rows: the slice's leaves abutted from x0. Driver rows: the slice's leading and
+// trailing physical cells (end caps, taps), each driver under the leaf whose select it
+// drives, spacers in between; every group's driver row is the same.
 void MacroBuilder::placeRows() {
   // Margins: the row rails stay inside the macro, and the track rows of every leaf
   // land on the platform's met3 tracks (0.34 + 0.68 k) for the edge pins.
@@ -143,18 +95,19 @@ void MacroBuilder::placeRows() {
   y0_ = P_.trackOffset + P_.trackPitch;   // 0.51: rails inside, tracks at 0.34 (r + 2)
   rowWidth_ = 0;
   for (const auto& l : spec_.leaves) rowWidth_ += leaf(l.cell).boundary.width();
-  rows_ = width_ + 1;
+  planRows();
   for (int b = 0; b < width_; ++b) {
     Coord x = x0_;
+    int row = rowOfBit_[b];
     for (const auto& l : spec_.leaves) {
-      Placement p{"b" + std::to_string(b) + "_" + l.inst, l.cell, x, b + 1, (b + 1) % 2 == 1, b, {}};
+      Placement p{"b" + std::to_string(b) + "_" + l.inst, l.cell, x, row, row % 2 == 1, b, {}};
       const CellLayout& c = leaf(l.cell);
       std::set<std::string> pinNets;
       for (const auto& pin : c.pins)
         if (pin.use == "SIGNAL") pinNets.insert(pin.name);
       for (const auto& [pin, expr] : l.conns) {
         if (!pinNets.count(pin)) throw InputError(spec_.file, l.line, l.cell + " has no signal pin " + pin);
-        p.netOf[pin] = expandNet(expr, b, width_, spec_.file, l.line);
+        p.netOf[pin] = groupNet(expandNet(expr, b, width_, spec_.file, l.line), groupOfBit(b));
       }
       for (const auto& pin : pinNets)
         if (!p.netOf.count(pin)) throw InputError(spec_.file, l.line, "pin " + pin + " of " + l.cell + " is not connected");
@@ -162,8 +115,10 @@ void MacroBuilder::placeRows() {
       x += c.boundary.width();
     }
   }
-  // Driver row: the slice's end caps and taps at the same places, so the row is tapped
-  // like every bit; the drivers go into the gaps (a spacer of the slice is a gap too).
+  // The driver row (computed once, the same in every group): the slice's end caps and
+  // taps at the same places, so the row is tapped like every bit; the drivers go into
+  // the gaps (a spacer of the slice is a gap too).
+  std::vector<Placement> drow, spacers;
   std::vector<std::pair<Coord, Coord>> used;
   {
     Coord x = x0_;
@@ -171,21 +126,21 @@ void MacroBuilder::placeRows() {
       Coord w = leaf(l.cell).boundary.width();
       const std::string& cls = leaf(l.cell).properties.at("LEFclass");
       if (cls != "CORE" && cls != "CORE SPACER") {
-        placed_.push_back({"d_" + l.inst, l.cell, x, 0, false, 0, {}});
+        drow.push_back({"d_" + l.inst, l.cell, x, 0, false, 0, {}});
         used.push_back({x, x + w});
       }
       x += w;
     }
   }
-  Coord left = used.empty() ? x0_ : x0_, right = x0_ + rowWidth_;
+  Coord left = x0_, right = x0_ + rowWidth_;
   struct Want { const SliceLeaf* l; Coord x; };
   std::vector<Want> wants;
   for (const auto& d : spec_.drivers) {
     Coord want = left;
     for (const auto& [pin, expr] : d.conns) {   // under the first bit-0 leaf that uses an output of it
-      std::string net = expandNet(expr, 0, width_, spec_.file, d.line);
+      std::string net = groupNet(expandNet(expr, 0, width_, spec_.file, d.line), 0);
       for (const auto& p : placed_)
-        if (p.row == 1)
+        if (p.bit == 0)
           for (const auto& [lp, ln] : p.netOf)
             if (ln == net && (pin == "X" || pin == "X_B")) want = std::max(left, p.x);
     }
@@ -198,18 +153,19 @@ void MacroBuilder::placeRows() {
       if (a < u1 && u0 < b) return u1;
     return Coord(-1);
   };
+  std::vector<std::pair<Placement, const SliceLeaf*>> drivers;
   for (const auto& w : wants) {
     const CellLayout& c = leaf(w.l->cell);
     Coord at = std::max(x, w.x);
     for (Coord bump; (bump = overlapsUsed(at, at + c.boundary.width())) >= 0;) at = bump;   // skip taps
     Placement p{"d_" + w.l->inst, w.l->cell, at, 0, false, 0, {}};
-    for (const auto& [pin, expr] : w.l->conns) p.netOf[pin] = expandNet(expr, 0, width_, spec_.file, w.l->line);
     for (const auto& pin : c.pins)
-      if (pin.use == "SIGNAL" && !p.netOf.count(pin.name))
+      if (pin.use == "SIGNAL" && std::none_of(w.l->conns.begin(), w.l->conns.end(),
+                                              [&](const auto& pc) { return pc.first == pin.name; }))
         throw InputError(spec_.file, w.l->line, "pin " + pin.name + " of " + w.l->cell + " is not connected");
     x = p.x + c.boundary.width();
     used.push_back({p.x, x});
-    placed_.push_back(p);
+    drivers.push_back({p, w.l});
   }
   if (x > right)
     throw LayoutError("the drivers need " + formatMicrons(x - left) + " um, the driver row has " +
@@ -224,10 +180,27 @@ void MacroBuilder::placeRows() {
       Coord gap = a - at;
       int sites = gap >= 4 * P_.siteWidth ? 4 : gap >= 2 * P_.siteWidth ? 2 : 1;
       std::string cell = P_.library + "__spacer_" + std::to_string(sites);
-      placed_.push_back({"d_fill" + std::to_string(fill++), cell, at, 0, false, 0, {}});
+      spacers.push_back({"d_fill" + std::to_string(fill++), cell, at, 0, false, 0, {}});
       at += leaf(cell).boundary.width();
     }
     at = std::max(at, b);
+  }
+  for (size_t g = 0; g < driverRows_.size(); ++g) {
+    int row = driverRows_[g];
+    std::string prefix = driverRows_.size() > 1 ? "g" + std::to_string(g) + "_" : "";
+    auto put = [&](Placement p, const SliceLeaf* l) {
+      p.inst = prefix + p.inst;
+      p.row = row;
+      p.mirror = row % 2 == 1;
+      p.driver = true;
+      if (l)
+        for (const auto& [pin, expr] : l->conns)
+          p.netOf[pin] = groupNet(expandNet(expr, 0, width_, spec_.file, l->line), static_cast<int>(g));
+      placed_.push_back(p);
+    };
+    for (const auto& p : drow) put(p, nullptr);
+    for (const auto& [p, l] : drivers) put(p, l);
+    for (const auto& p : spacers) put(p, nullptr);
   }
   macroW_ = 2 * x0_ + rowWidth_;
   macroH_ = 2 * y0_ + rows_ * H_;
@@ -531,7 +504,7 @@ void MacroBuilder::addPins() {
       std::string net = expandNet(sp.net, b, width_, spec_.file, sp.line);
       MacroPin mp{net, sp.layer, sp.edge, Box(), {}};
       if (sp.edge == "west" || sp.edge == "east") {
-        int row = b + 1;
+        int row = rowOfBit_[b];
         int& k = (sp.edge == "west" ? westUsed : eastUsed)[b];
         // odd grid rows inside the bit row, two apart (met3 pitch), from the bottom; the
         // last one still two grid rows from the next bit's first
@@ -547,7 +520,7 @@ void MacroBuilder::addPins() {
         // under the driver pin that takes this net, on the nearest free odd column
         Coord want = macroW_ / 2;
         for (const auto& p : placed_)
-          if (p.row == 0)
+          if (p.driver && p.row == driverRows_.front())
             for (const auto& [pin, n] : p.netOf)
               if (n == net)
                 for (const auto& lp : leaf(p.cell).pins)
@@ -622,47 +595,6 @@ void MacroBuilder::draw() {
   }
 }
 
-void MacroBuilder::finish() {
-  // Notches, holes and small areas, judged on the leaves and the routes together.
-  Box limit = top_.boundary;
-  for (const char* layer : {"met1", "met2", "met3"}) {
-    std::string l = layer;
-    Coord space = R_(l + ".spacing");
-    for (int pass = 0; pass < 2; ++pass) {
-      std::vector<Rect> all = flat_;
-      all.insert(all.end(), top_.rects.begin(), top_.rects.end());
-      std::vector<Rect> add = bridgeGaps(all, l, space);
-      all.insert(all.end(), add.begin(), add.end());
-      for (auto& r : fillHoles(all, l)) add.push_back(r);
-      for (auto& r : add) top_.rects.push_back(r);
-    }
-    std::vector<Rect> all = flat_;
-    all.insert(all.end(), top_.rects.begin(), top_.rects.end());
-    for (auto& r : growSmallAreas(all, l, static_cast<long double>(R_(l + ".area")), space, limit))
-      top_.rects.push_back(r);
-  }
-  // Self-check of everything the routes touch.
-  CellLayout view;
-  view.rects = flat_;
-  view.rects.insert(view.rects.end(), top_.rects.begin(), top_.rects.end());
-  std::vector<Violation> v;
-  for (const char* layer : {"met1", "met2", "met3"}) {
-    std::string l = layer;
-    auto part = checkLayer(view, l, R_.min(l + ".spacing"), static_cast<long double>(R_.min(l + ".area")));
-    v.insert(v.end(), part.begin(), part.end());
-  }
-  for (const char* cutLayer : {"mcon", "via", "via2"}) {
-    std::string c = cutLayer;
-    auto part = checkLayer(view, c, R_.min(c + ".spacing"), 0);
-    v.insert(v.end(), part.begin(), part.end());
-  }
-  if (!v.empty()) {
-    std::string all;
-    for (size_t i = 0; i < v.size() && i < 10; ++i) all += "\n  " + v[i].describe();
-    throw LayoutError(name_ + ": assembled layout fails the self-check (" + std::to_string(v.size()) + "):" + all);
-  }
-}
-
 // Every leaf and driver of the slice generated up front, so that a cell without a
 // stick file (or one that gives no layout) is reported at the slice line naming it.
 void MacroBuilder::resolveLeaves() {
@@ -686,192 +618,9 @@ void MacroBuilder::build() {
   flatten();
   route();
   draw();
+  doubleCuts();
   finish();
 }
-
-std::string MacroBuilder::structuralVerilog() const {
-  std::ostringstream v;
-  v << "// " << name_ << ": structural netlist of " << P_.library << " leaves, written by `rotlay assemble` from\n"
-    << "// macro/slice.txt (width " << width_ << "). The behaviour it must have is macro/rotlay_dp_behav.v.\n";
-  v << "`timescale 1ns/1ps\n";
-  v << "module " << name_ << " (";
-  std::vector<std::string> ports = spec_.ports;
-  for (size_t i = 0; i < ports.size(); ++i) v << (i ? ", " : "") << ports[i];
-  v << "\n`ifdef USE_POWER_PINS\n  , VPWR, VGND\n`endif\n);\n";
-  // widths of the buses from the pin list
-  std::map<std::string, int> busWidth;
-  std::map<std::string, bool> output;
-  for (const auto& mp : pins_) {
-    auto open = mp.net.find('[');
-    std::string base = mp.net.substr(0, open);
-    int idx = open == std::string::npos ? -1 : std::stoi(mp.net.substr(open + 1));
-    busWidth[base] = std::max(busWidth[base], idx + 1);
-    if (mp.edge == "east") output[base] = true;
-  }
-  for (const auto& p : ports) {
-    int w = busWidth.count(p) ? busWidth.at(p) : 0;
-    v << "  " << (output.count(p) ? "output" : "input") << " " << (w > 0 ? "[" + std::to_string(w - 1) + ":0] " : "")
-      << p << ";\n";
-  }
-  v << "`ifdef USE_POWER_PINS\n  inout VPWR, VGND;\n`else\n  supply1 VPWR;\n  supply0 VGND;\n`endif\n";
-  std::set<std::string> wires;
-  for (const auto& p : placed_)
-    for (const auto& [pin, net] : p.netOf) {
-      std::string base = net.substr(0, net.find('['));
-      if (!busWidth.count(base)) wires.insert(net);
-    }
-  std::map<std::string, int> wireBus;
-  for (const auto& w : wires) {
-    auto open = w.find('[');
-    if (open == std::string::npos) wireBus[w] = 0;
-    else wireBus[w.substr(0, open)] = std::max(wireBus[w.substr(0, open)], std::stoi(w.substr(open + 1)) + 1);
-  }
-  for (const auto& [w, n] : wireBus) v << "  wire " << (n ? "[" + std::to_string(n - 1) + ":0] " : "") << w << ";\n";
-  // A port bit that an inout leaf pin (the bus keeper) drives goes through a scalar
-  // wire and a tran: simulators handle bidirectional bit-selects of ports poorly.
-  std::map<std::string, std::string> scalarOf;
-  for (const auto& p : placed_) {
-    const CellLayout& c = const_cast<MacroBuilder*>(this)->leaf(p.cell);
-    for (const auto& pin : c.pins)
-      if (pin.direction == PinDirection::InOut && pin.use == "SIGNAL") {
-        const std::string& net = p.netOf.at(pin.name);
-        if (net.find('[') == std::string::npos || scalarOf.count(net)) continue;
-        std::string scalar = net;
-        for (char& ch : scalar)
-          if (ch == '[' || ch == ']') ch = '_';
-        scalarOf[net] = scalar + "io";
-      }
-  }
-  for (const auto& [net, scalar] : scalarOf) v << "  wire " << scalar << ";\n  tran (" << net << ", " << scalar << ");\n";
-  for (const auto& p : placed_) {
-    v << "  " << p.cell << " " << p.inst << " (";
-    bool first = true;
-    for (const auto& [pin, net] : p.netOf) {
-      auto sc = scalarOf.find(net);
-      v << (first ? "" : ", ") << "." << pin << "(" << (sc == scalarOf.end() ? net : sc->second) << ")";
-      first = false;
-    }
-    const CellLayout& c = const_cast<MacroBuilder*>(this)->leaf(p.cell);
-    std::vector<std::string> supplies;
-    for (const auto& pin : c.pins)
-      if (pin.use != "SIGNAL") supplies.push_back(pin.name);
-    if (!supplies.empty()) {
-      v << "\n`ifdef USE_POWER_PINS\n    ";
-      for (const auto& s : supplies) {
-        std::string net = s == "VPB" ? "VPWR" : s == "VNB" ? "VGND" : s;
-        v << (first ? "" : ", ") << "." << s << "(" << net << ")";
-        first = false;
-      }
-      v << "\n`endif\n  ";
-    }
-    v << ");\n";
-  }
-  v << "endmodule\n";
-  return v.str();
-}
-
-std::string MacroBuilder::spiceNetlist() const {
-  // Leaf subckt port orders come from the hand CDL (the reference for LVS).
-  std::map<std::string, std::vector<std::string>> ports;
-  std::ostringstream s;
-  s << "* " << name_ << ": macro netlist for LVS, from macro/slice.txt and the leaves' hand CDL\n";
-  std::set<std::string> cells;
-  for (const auto& p : placed_) cells.insert(p.cell);
-  for (const auto& cell : cells) {
-    std::string path = leafCdl_.at(cell);
-    s << ".include " << fs::absolute(path).string() << "\n";
-    std::ifstream in(path);
-    std::string line;
-    while (std::getline(in, line)) {
-      auto w = splitWords(line);
-      if (w.size() >= 2 && (w[0] == ".SUBCKT" || w[0] == ".subckt") && w[1] == cell) {
-        ports[cell].assign(w.begin() + 2, w.end());
-        break;
-      }
-    }
-    if (!ports.count(cell)) throw LayoutError("no .SUBCKT " + cell + " in " + path);
-  }
-  std::set<std::string> macroPorts;
-  for (const auto& mp : pins_) macroPorts.insert(mp.net);
-  s << ".SUBCKT " << name_;
-  for (const auto& p : macroPorts) s << " " << p;
-  s << " VGND VPWR\n";
-  for (const auto& p : placed_) {
-    s << "X" << p.inst;
-    for (const auto& port : ports.at(p.cell)) {
-      auto it = p.netOf.find(port);
-      std::string net = it != p.netOf.end() ? it->second
-                        : port == "VPB" ? "VPWR"
-                        : port == "VNB" ? "VGND"
-                                        : port;
-      if (it == p.netOf.end() && port != "VPB" && port != "VNB" && port != "VPWR" && port != "VGND")
-        throw LayoutError(p.inst + ": CDL port " + port + " is not connected");
-      s << " " << net;
-    }
-    s << " " << p.cell << "\n";
-  }
-  s << ".ENDS\n";
-  return s.str();
-}
-
-void MacroBuilder::write(OutputBatch& batch, const std::string& outDir, const std::string& lefPath,
-                         const std::string& verilogPath, const std::string& statsPath) {
-  Library lib;
-  lib.name = name_;
-  for (const auto& [name, c] : leaves_) lib.cells.push_back(c);
-  lib.cells.push_back(top_);
-  batch.add(outDir + "/" + name_ + ".gds", gdsBytes(lib, tech_.layers));
-  for (const auto& [name, c] : leaves_) batch.add(outDir + "/" + c.name + ".mag", magText(c, tech_.layers));
-  batch.add(outDir + "/" + top_.name + ".mag", magText(top_, tech_.layers));
-  batch.add(outDir + "/" + name_ + ".spice", spiceNetlist());
-  if (!verilogPath.empty()) batch.add(verilogPath, structuralVerilog());
-  if (!lefPath.empty()) {
-    // The abstract: pins, li1 and met1 obstructed over the rows (the leaves' own
-    // layers), met2 and met3 obstructed where the routes run.
-    CellLayout abs;
-    abs.name = name_;
-    abs.boundary = top_.boundary;
-    abs.properties["LEFclass"] = "BLOCK";
-    abs.pins = top_.pins;
-    Box core(0, y0_ - P_.railMet1Width / 2, macroW_, y0_ + rows_ * H_ + P_.railMet1Width / 2);
-    abs.add("li1", core);
-    abs.add("met1", core);
-    for (const auto& r : top_.rects)
-      if (r.layer == "met2" || r.layer == "met3") abs.rects.push_back(r);
-    LefOptions opt;
-    opt.writeSite = false;
-    batch.add(lefPath, lefText({abs}, opt));
-  }
-  // Statistics for reports/macro.md.
-  std::ostringstream st;
-  st << "macro " << name_ << "\nwidth_bits " << width_ << "\n";
-  st << "bbox_um " << formatMicrons(macroW_) << " " << formatMicrons(macroH_) << "\n";
-  st << "bit_pitch_um " << formatMicrons(H_) << "\nrow_width_um " << formatMicrons(rowWidth_) << "\n";
-  st << "instances " << placed_.size() << "\nnets_routed " << routes_.routedCount() << "\n";
-  std::map<int, long> steps;
-  std::map<int, long> stepLen;
-  for (const auto& nr : routes_.nets)
-    for (const auto& [a, b] : nr.steps) {
-      ++steps[a.layer];
-      stepLen[a.layer] += a.col != b.col ? px() : py();
-    }
-  for (int l = 1; l < 4; ++l) st << "wirelength_um " << kLayers[l] << " " << formatMicrons(stepLen[l]) << "\n";
-  std::map<int, int> viaCount, single;
-  for (const auto& nr : routes_.nets)
-    for (const auto& v : nr.vias) {
-      ++viaCount[v.lower];
-      if (!v.twoCut) ++single[v.lower];
-    }
-  for (int v = 0; v < 3; ++v) st << "router_vias " << kCuts[v] << " " << viaCount[v] << " single " << single[v] << "\n";
-  for (const auto& [net, spans] : verticalSpans_) {
-    Coord total = 0;
-    for (const auto& [a, b] : spans) total += b - a;
-    st << "vertical_um " << net << " " << formatMicrons(total) << "\n";
-  }
-  if (!statsPath.empty()) batch.add(statsPath, st.str());
-}
-
-}  // namespace
 
 int assembleCommand(const std::vector<std::string>& args) {
   std::string slice, out = "build/macro", lef, verilog, stats, techDir = "tech/sky130", cellsDir = "cells";

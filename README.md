@@ -4,8 +4,10 @@ Rotlay is a small SKY130 library-design project: `rotlay`, a C++17 layout genera
 turns symbolic stick descriptions of leaf cells into signed-off layout (library
 `rotlay_sc` on the relaxed rules in a 4.08 um row, and from the same sticks the dense
 library `rotlay_sd` on the minimum rules in the kit's 2.72 um row, whose cells abut
-`sky130_fd_sc_hd` cells), and the same router stacks them into a pitch-matched datapath macro
-(`rotlay_dp8`: 4:1 operand select, a three-stage rotator and a tri-state result bus).
+`sky130_fd_sc_hd` cells), and the same router stacks them into pitch-matched datapath macros
+(`rotlay_dp8`, `rotlay_dp16`, `rotlay_dp32`: 4:1 operand select, a rotator by 0..7 and a
+tri-state result bus; the widths are `WIDTHS` in the Makefile; `rotlay_dp8_sd` from the
+dense library).
 Everything is checked with the open tools a foundry customer would use: Magic DRC
 (`drc(full)`), the kit's KLayout deck, netgen LVS against hand-written CDL, and ngspice
 on Magic-extracted netlists with parasitics.
@@ -33,11 +35,11 @@ stage, its time, and `N passed, N failed` (the times of a 2-core run are in
 `make` runs: the tool; every cell (`cells`), its DRC/LVS sign-off between taps
 and in the abutment arrays (`signoff`), its function on the extracted netlist at every corner
 (`func`); the LEF (`lef`) and Liberty (`liberty`, ngspice on the extracted cells, the long
-step); the macro (`macro`, `macro-signoff`, `equiv`, `macro-func`, `macro-liberty`); the
+step); the macros of every width (`macro`, `macro-signoff`, `equiv`, `macro-func`, `macro-liberty`); the
 XOR against the kit (`xor`); the routed block of every row cell (`block`,
 `reports/block.md`); the dense cells beside the kit's in an ORFS block (`mixed`,
-`reports/mixed.md`); the macro used as a hard macro in an ORFS block (`macro-use`,
-`reports/macro-use.md`); our benches on kit cells (`validate`, `reports/validate.md`) and
+`reports/mixed.md`); each macro used as a hard macro in an ORFS block (`macro-use`,
+`reports/macro-use-dp<W>.md`); our benches on kit cells (`validate`, `reports/validate.md`) and
 each leaf beside its nearest hd cell (`vs-hd`, `reports/vs_hd.md`); the comparison with
 Yosys + ORFS on sky130_fd_sc_hd (`compare`, `reports/compare.md`; its ORFS runs start at
 once, `compare-orfs`, as they need neither the tool nor the cells); the other reports.
@@ -93,6 +95,7 @@ rotlay route tests/cases/route/detour.grid     # Lee router on a hand-written gr
 rotlay rules [--library L]                     # checks the rule table, prints the row template's derivation
 rotlay assemble macro/slice.txt [--width N]    # the macro from the slice description
 rotlay audit build/cells/rotlay_sc__inv_1.gds  # cuts per contact/via node, read back from any GDS
+rotlay audit GDS --fits [--list]               # also: single cuts between leaves where a second cut fits
 ```
 
 ### Bad input
