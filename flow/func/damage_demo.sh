@@ -121,4 +121,56 @@ if have rotlay_sc__seldrv_1 seldrv-xb; then
     run_case seldrv-xb fail "$IMPL" "nets X and X_B exchanged inside the netlist" -- rotlay_sc__seldrv_1 --netlist "$D/seldrv-xb/x.spice"
   fi
 fi
+
+# --- sequential cells and the decap ---------------------------------------------------------
+# cuts CASE CELL NET...: every diffusion contact of each NET removed (the generator's cut report
+# says where), so the node is cut from the devices it joins
+cuts() {
+  local name=$1 c=$2; shift 2
+  local g=$D/$name/x.gds n k
+  cp "$G/$c.gds" "$g"
+  for n in "$@"; do
+    for k in 0 1; do
+      $PY "$REPO/flow/damage_cuts.py" "$g" "${g%.gds}_tmp.gds" --cell "$c" --report "$REPO/reports/cuts/$c.txt" \
+        --net "$n" --kind "licon1 diff" --index $k --delete all > /dev/null 2>&1 && mv "${g%.gds}_tmp.gds" "$g"
+    done
+  done
+  echo "$g"
+}
+# restick CASE CELL SED: the cell rebuilt by rotlay from a copy of its stick file edited by SED
+# (a design error, not a layout one); the order line is taken from the solver's message
+restick() {
+  local name=$1 c=$2 expr=$3 f=${2#rotlay_sc__}; f=${f%_*}
+  local w=$D/$name/stick o
+  mkdir -p "$w"
+  sed -e "$expr" -e '/^order /d' "$REPO/cells/$f/$c.stick" > "$w/$c.stick"
+  o=$("$REPO/build/cmake/rotlay" cell "$w/$c.stick" --out "$w" 2>&1 | sed -n "s/.*gives '\(order [^']*\)'.*/\1/p")
+  sed -i "/^cell /a $o" "$w/$c.stick"
+  "$REPO/build/cmake/rotlay" cell "$w/$c.stick" --out "$w" > "$w/rotlay.log" 2>&1 || { echo "BAD  $name: damaged stick does not build"; bad=1; return 1; }
+  echo "$w/$c.gds"
+}
+if have rotlay_sc__dff_1 dff-clocks-swapped; then
+  if prep dff-clocks-swapped && g=$(restick dff-clocks-swapped rotlay_sc__dff_1 \
+       's/^device MN7 n ck /device MN7 n ckb /; s/^device MP7 p ckb /device MP7 p ck /; s/^device MN9 n ckb /device MN9 n ck /; s/^device MP9 p ck /device MP9 p ckb /'); then
+    run_case dff-clocks-swapped fail all "slave transmission gate and keeper on the master's clock phases" -- rotlay_sc__dff_1 --gds "$g"
+  fi
+  if prep dff-cut-master; then
+    run_case dff-cut-master fail all "master node m cut (its diffusion contacts removed)" -- rotlay_sc__dff_1 --gds "$(cuts dff-cut-master rotlay_sc__dff_1 m)"
+  fi
+fi
+if have rotlay_sc__lat_1 lat-cut-store; then
+  if prep lat-cut-store; then
+    run_case lat-cut-store fail all "storage node m cut (its diffusion contacts removed)" -- rotlay_sc__lat_1 --gds "$(cuts lat-cut-store rotlay_sc__lat_1 m)"
+  fi
+fi
+if have rotlay_sc__wckdrv_1 wckdrv-cut-enable; then
+  if prep wckdrv-cut-enable; then
+    run_case wckdrv-cut-enable fail all "latched enable e cut (its diffusion contacts removed)" -- rotlay_sc__wckdrv_1 --gds "$(cuts wckdrv-cut-enable rotlay_sc__wckdrv_1 e)"
+  fi
+fi
+if have rotlay_sc__decap_7 decap-tie-cut; then
+  if prep decap-tie-cut; then
+    run_case decap-tie-cut fail "$IMPL" "tie output hi_g cut from the pfet that drives it: capacitor gates float" -- rotlay_sc__decap_7 --gds "$(cuts decap-tie-cut rotlay_sc__decap_7 hi_g)"
+  fi
+fi
 exit $bad

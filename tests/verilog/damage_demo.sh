@@ -22,6 +22,11 @@ CASES=(
 "bushold-none|rotlay_sc__bushold_1|s/not (weak0, weak1) keep0 (A, X);//|no keeper"
 "seldrv-xb|rotlay_sc__seldrv_1|s/not inv0 (X_B, A);/buf inv0 (X_B, A);/|X_B not inverted"
 "tap-port|rotlay_sc__tap_1|s/^    VGND$/    VGND, VPB/|extra port (ports differ from the CDL)"
+"dff-negedge|rotlay_sc__dff_1|s/(01)  ?  : ? :/(10)  ?  : ? :/|captures at the falling edge"
+"lat-open-low|rotlay_sc__lat_1|s/^        ?  0   1   ?  : ? : -;/        1  0   1   ?  : ? : 1;/|closed latch takes D = 1"
+"wckdrv-no-latch|rotlay_sc__wckdrv_1|s/and  and0  (WCK, CLK, en);/and  and0  (WCK, CLK, WE);/|WCK follows WE during the pulse"
+"tie-hi-low|rotlay_sc__tie_1|s/assign HI = 1'b1;/assign HI = 1'b0;/|HI gives 0"
+"einvd-pol|rotlay_sc__einvd_1|s/? ~A :/? A :/|read port does not invert"
 )
 all=0
 for row in "${CASES[@]}"; do

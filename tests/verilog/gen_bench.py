@@ -32,7 +32,9 @@ def bench(cell):
         return "\n".join(L)
     ins, outs = spec.CELLS[cell]
     n = len(ins)
-    L += ["    reg %s;" % ", ".join(ins), "    wire %s;" % ", ".join(outs),
+    if ins:
+        L.append("    reg %s;" % ", ".join(ins))
+    L += ["    wire %s;" % ", ".join(outs),
           "    reg %s;" % ", ".join(o + "_exp" for o in outs),
           "    integer i, errors, vectors;"]
     conns = ["        ." + p + "(" + p + ")" for p in list(outs) + list(ins)]
@@ -40,13 +42,13 @@ def bench(cell):
     fmt_in = " ".join("%s=%%b" % p for p in ins)
     L += ["    initial begin", "        errors = 0; vectors = 0;",
           "        for (i = 0; i < %d; i = i + 1) begin" % (1 << n),
-          "            {%s} = i;" % ", ".join(ins),
+          ("            {%s} = i;" % ", ".join(ins)) if ins else "            // no inputs: one vector",
           "            #1;"]
     for o, e in outs.items():
         L += ["            %s_exp = %s;" % (o, e),
               "            if (%s !== %s_exp) begin" % (o, o),
-              '                $display("FAIL verilog %s: %s -> %s=%%b, expected %%b", %s, %s, %s_exp);'
-              % (cell, fmt_in, o, ", ".join(ins), o, o),
+              '                $display("FAIL verilog %s: %s -> %s=%%b, expected %%b", %s);'
+              % (cell, fmt_in, o, ", ".join(ins + [o, o + "_exp"])),
               "                errors = errors + 1;", "            end"]
     L += ["            vectors = vectors + 1;", "        end",
           "        if (errors == 0)",

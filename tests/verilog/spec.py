@@ -3,7 +3,8 @@
 Independent of the models in cells/*/*.v: each entry gives the signal inputs (in the
 order the bench counts them) and, per output, a Verilog expression of the function
 over 0/1 inputs (1'bz = high impedance, 1'bx = the dual-rail "S == S_B" case).
-Cells in NOLOGIC have no signal ports; bushold has its own bench (tb_bushold.v).
+Cells in NOLOGIC have no signal ports; bushold and the sequential cells have their own
+benches (OWN_BENCH).
 """
 
 INV = "~A"
@@ -32,6 +33,20 @@ CELLS = {
     "rotlay_sc__seldrv_1": (["A"], {"X": "A", "X_B": "~A"}),
     "rotlay_sc__nand2_1": (["A", "B"], {"Y": "~(A & B)"}),
     "rotlay_sc__nor2_1": (["A", "B"], {"Y": "~(A | B)"}),
+    "rotlay_sc__nand3_1": (["A", "B", "C"], {"Y": "~(A & B & C)"}),
+    "rotlay_sc__nor3_1": (["A", "B", "C"], {"Y": "~(A | B | C)"}),
+    "rotlay_sc__and2_1": (["A", "B"], {"X": "(A & B)"}),
+    "rotlay_sc__or2_1": (["A", "B"], {"X": "(A | B)"}),
+    "rotlay_sc__a21oi_1": (["A1", "A2", "B1"], {"Y": "~((A1 & A2) | B1)"}),
+    "rotlay_sc__o21ai_1": (["A1", "A2", "B1"], {"Y": "~((A1 | A2) & B1)"}),
+    "rotlay_sc__a31oi_1": (["A1", "A2", "A3", "B1"], {"Y": "~((A1 & A2 & A3) | B1)"}),
+    "rotlay_sc__xor2_1": (["A", "B"], {"X": "(A ^ B)"}),
+    "rotlay_sc__xnor2_1": (["A", "B"], {"Y": "~(A ^ B)"}),
+    "rotlay_sc__clkbuf_1": (["A"], {"X": "A"}),
+    "rotlay_sc__clkbuf_4": (["A"], {"X": "A"}),
+    "rotlay_sc__tie_1": ([], {"HI": "1'b1", "LO": "1'b0"}),
+    "rotlay_sc__einvd_1": (["A", "E", "E_B"],
+                           {"Z": "((E == E_B) ? 1'bx : (E ? ~A : 1'bz))"}),
 }
 
 # signal ports of the cells without logic / with their own bench
@@ -41,8 +56,12 @@ NOLOGIC = {
     "rotlay_sc__spacer_1": [],
     "rotlay_sc__spacer_2": [],
     "rotlay_sc__spacer_4": [],
+    "rotlay_sc__decap_7": [],
 }
-OWN_BENCH = {"rotlay_sc__bushold_1": "tb_bushold.v"}
+# cells with a hand-written bench: the keeper, and the sequential cells (a sequence of
+# single-input changes with the value written from the cell's description at every step)
+OWN_BENCH = {"rotlay_sc__bushold_1": "tb_bushold.v", "rotlay_sc__dff_1": "tb_dff.v",
+             "rotlay_sc__lat_1": "tb_lat.v", "rotlay_sc__wckdrv_1": "tb_wckdrv.v"}
 
 POWER = ["VPWR", "VGND", "VPB", "VNB"]
 POWER_OF = {"rotlay_sc__tap_1": ["VPWR", "VGND"]}

@@ -1,0 +1,16 @@
+* rotlay_sc__lat_1: level-sensitive latch with a dual-rail gate (G_B = !G assumed), the
+* register file's bit: transparent while G = 1, Q_N = !D; holds while G = 0.
+* Written by hand from docs/leaves.md.
+.SUBCKT rotlay_sc__lat_1 D G G_B Q_N VGND VNB VPB VPWR
+* transmission gate D -> st, open while G = 1
+MN0 st G D VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MP0 st G_B D VPB sky130_fd_pr__pfet_01v8_hvt W=1.0u L=0.15u
+* inverter st -> Q_N
+MN1 Q_N st VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MP1 Q_N st VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.0u L=0.15u
+* keeper: clocked inverter Q_N -> st, on while G = 0
+MN2 st G_B k1 VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MN3 k1 Q_N VGND VNB sky130_fd_pr__nfet_01v8 W=0.65u L=0.15u
+MP2 st G k2 VPB sky130_fd_pr__pfet_01v8_hvt W=1.0u L=0.15u
+MP3 k2 Q_N VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1.0u L=0.15u
+.ENDS

@@ -54,6 +54,74 @@ in parallel between x and y, each 0.65 / 1.00.
 | nand2_1 | A B -> Y | Y = !(A & B) | n: Y-[A]-x-[B]-VGND, 0.96 each; p: A, B in parallel, 1.00 each |
 | nor2_1 | A B -> Y | Y = !(A \| B) | n: A, B in parallel, 0.65 each; p: Y-[A]-x-[B]-VPWR, 1.255 each |
 
+## Gates for synthesis (issue 20: what abc needs to map a design such as ORFS's gcd)
+Yosys + abc on `$FLOW_HOME/designs/src/gcd/gcd.v`, mapped onto the hd Liberty restricted to a
+candidate set (a proxy: our cells' Liberty did not exist yet; hd areas), cell area:
+today's set (inv, nand2, nor2, buf, mux2, a flip-flop) 2510 um^2 in 485 cells; with nand3,
+nor3, and2, or2, a21oi, o21ai, xor2, xnor2 2238 um^2 (352 cells); adding a31oi 1993 um^2
+(-11 %), the only further gate worth more than abc's run-to-run noise (a22oi -4 %, and3 -6 %,
+a211oi -5 %, every other hd gate tried -3 % to +2 %; the whole hd library 2125 um^2). The
+set below is therefore the list of issue 20 plus a31oi_1. Pins and output names follow the
+kit (Y inverting, X not).
+
+| cell | pins | function | topology |
+|---|---|---|---|
+| nand3_1 | A B C -> Y | Y = !(A & B & C) | n: Y-[A]-[B]-[C]-VGND, 0.96 each; p: A, B, C in parallel, 1.00 each |
+| nor3_1 | A B C -> Y | Y = !(A \| B \| C) | n: A, B, C in parallel, 0.65 each; p: Y-[A]-[B]-[C]-VPWR, 1.255 each |
+| and2_1 | A B -> X | X = A & B | nand(A,B->n1): n series 0.65, p parallel 0.65; inv(n1->X) |
+| or2_1 | A B -> X | X = A \| B | nor(A,B->n1): n parallel 0.42, p series 1.00; inv(n1->X) |
+| a21oi_1 | A1 A2 B1 -> Y | Y = !((A1 & A2) \| B1) | n: (A1 over A2, 0.96) \|\| B1 0.65; p: (A1 \|\| A2) then B1, 1.255 each |
+| o21ai_1 | A1 A2 B1 -> Y | Y = !((A1 \| A2) & B1) | n: B1 then (A1 \|\| A2), 0.96 each; p: (A1 over A2, 1.255) \|\| B1 1.00 |
+| a31oi_1 | A1 A2 A3 B1 -> Y | Y = !((A1 & A2 & A3) \| B1) | n: (A1 over A2 over A3, 0.96) \|\| B1 0.65; p: (A1 \|\| A2 \|\| A3) then B1, 1.255 each |
+| xor2_1 | A B -> X | X = A ^ B | nor(A,B->n1) 0.65/1.00; a21oi(A, B, n1 -> X) as a21oi_1 |
+| xnor2_1 | A B -> Y | Y = !(A ^ B) | nand(A,B->n1) 0.65; o21ai(A, B, n1 -> Y) as o21ai_1 |
+
+## Clock buffers, constants, decoupling
+| cell | pins | function | topology |
+|---|---|---|---|
+| clkbuf_1 | A -> X | X = A, balanced rise and fall | two stages, each one nfet 0.65 and two hvt pfet fingers 1.255 (an hvt pfet carries about 0.4x the nfet current per um: 2.51 um against 0.65 um gives equal edges, 49.7/52.2 ps rise/fall into 10 fF on the schematic; the 0.65/1.00 inverter gives 94/52 ps) |
+| clkbuf_4 | A -> X | X = A, drive 4, balanced | the clkbuf_1 stage x2 then x4 |
+| tie_1 | -> HI, LO | HI = 1, LO = 0 | diode-connected nfet 0.42 holds lo_g near VGND; pfet 0.65 (gate lo_g) pulls HI up; nfet 0.65 (gate HI) pulls LO down: no gate on a rail |
+| decap_7 | (supplies only) | MOS capacitance between VPWR and VGND | the tie's lo_g/hi_g pair; n capacitor: two 0.96 nfets VGND-[hi_g]-cn-[hi_g]-VGND; p capacitor: two 1.255 pfets VPWR-[lo_g]-cp-[lo_g]-VPWR. The spacers are the fill; the decap is the fill with devices |
+
+## Sequential cells
+| cell | pins | function | topology |
+|---|---|---|---|
+| dff_1 | D CLK -> Q | Q = D at the rising edge of CLK (the kit's dfxtp function) | inv(CLK->ckb), inv(ckb->ck); inv(D->db); master TG(db->m; n ckb, p ck), inv(m->mb), clocked keeper mb->m (n ck, p ckb); slave TG(mb->s; n ck, p ckb), inv(s->sb), clocked keeper sb->s (n ckb, p ck); inv(sb->Q). Every device 0.65/1.00 |
+
+gcd's registers reset synchronously (`if (reset) out <= reset_value` under `posedge clk`),
+so no reset form is needed: Yosys maps the reset into the logic in front of dff_1.
+
+## The register file's leaves (issue 19)
+The array of `rotlay_dprf<W>` is 8 words x W bits in the 4.08 um bit rows: write on the
+rising edge of CLK when WE, read combinationally onto the tri-state result bus Y.
+
+| cell | pins | function | topology |
+|---|---|---|---|
+| lat_1 | D G G_B -> Q_N | transparent while G = 1 (G_B = !G): Q_N = !D; holds while G = 0 | TG(D->m; n G, p G_B), inv(m->Q_N), clocked keeper Q_N->m (n G_B, p G); 0.65/1.00 |
+| einvd_1 | A E E_B -> Z | Z = E ? !A : 'z (E_B = !E) | n: Z-[E]-sn-[A]-VGND 0.65; p: Z-[E_B]-sp-[A]-VPWR 1.00 |
+| wckdrv_1 | CLK WE -> WCK, WCK_B | WE latched while CLK = 0; WCK = CLK & WE(latched), WCK_B = !WCK | inv(CLK->ckb); enable latch TG(WE->e; n ckb, p CLK), inv(e->eb), clocked keeper eb->e; WCK_B = nand(CLK, e) (n 0.96, p 1.00); WCK = inv(WCK_B) x2 fingers |
+
+**Storage element: a latch, not a flip-flop.** Each bit of the array is a lat_1 (8
+devices, 3.68 um), not a dff_1 (24 devices, 10.12 um): 64 bits of an 8-word file are
+64 x 3.68 = 236 um of bit row against 64 x 10.12 = 648 um, and the flip-flop would still
+need a write-enable multiplexer per bit (another 12 devices) to hold the words not written.
+Edge-triggered writes come from the column and the word instead of the bit:
+* per bit column one master latch (a lat_1 with G = !CLK, G_B = CLK from a seldrv_1,
+  transparent while CLK = 0) holds WD from the rising edge of CLK through the high
+  phase, and drives the column's write line (through an inverter, which also restores the
+  polarity: the bit stores what the column carries, Q_N = !stored);
+* per word one wckdrv_1 makes the word's gate pair: WCK = CLK & (WE & word hit), latched
+  while CLK = 0 so that WE and WA only need setup/hold at the rising edge; the word's
+  lat_1 bits are transparent during that high phase and take the master's held value;
+* the pair (master transparent low, word transparent high) is a master-slave flip-flop
+  spread over the array: the word holds WD of the rising edge, as issue 19 asks.
+The gate rails (G, G_B) and the read selects (E, E_B) run on vertical met2 through the bits
+of a word, as the datapath's selects do, so no bit needs its own gate or enable inverter;
+the read port einvd_1 takes the bit's Q_N and drives the bus with !Q_N = the stored value.
+The read selects come from seldrv_1 per word (decoder output to X, X_B). The decoders of WA
+and RA are ordinary row cells (nand3_1, nor3_1, and2_1, inv_1).
+
 ## Cells with no logic
 | cell | pins | width (sites) | content |
 |---|---|---|---|
