@@ -11,6 +11,8 @@ COMPLEMENT = {
     'mux2': {'S_B': 'S'},
     'mux2i': {'S_B': 'S'},
     'mux4': {'S0_B': 'S0', 'S1_B': 'S1'},
+    'einvd': {'E_B': 'E'},
+    'lat': {'G_B': 'G'},
 }
 
 # Bus keeper: the single pin is an inout held by a weak feedback loop.  No
@@ -18,4 +20,15 @@ COMPLEMENT = {
 BUSHOLD = {'bushold'}
 
 # Cells without logic (no Verilog function needed): area, footprint, leakage.
-NOLOGIC = {'tap', 'endcap', 'spacer'}
+NOLOGIC = {'tap', 'endcap', 'spacer', 'decap'}
+
+# Sequential cells (their models have a $setuphold): the Liberty state group and the output
+# functions over the pins and IQ/IQ_N.  The arcs, constraints and states come from the
+# model (char/rchar/sequential.py), which also checks this description against the model
+# along the walk of flow/func/sequence.py before it is written.
+SEQUENTIAL = {
+    'dff': {'group': ('ff', {'clocked_on': 'CLK', 'next_state': 'D'}), 'functions': {'Q': 'IQ'}},
+    'lat': {'group': ('latch', {'enable': 'G', 'data_in': 'D'}), 'functions': {'Q_N': 'IQ_N'}},
+    'wckdrv': {'group': ('latch', {'enable': '!CLK', 'data_in': 'WE'}),
+               'functions': {'WCK': '(CLK&IQ)', 'WCK_B': '!(CLK&IQ)'}},
+}

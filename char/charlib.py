@@ -13,7 +13,7 @@ import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from rchar import sources, characterise as ch, libwrite  # noqa: E402
+from rchar import sources, characterise as ch, libwrite, sequential  # noqa: E402
 from rchar.corners import ORDER  # noqa: E402
 from rchar.cellmodel import function_of, cellcfg  # noqa: E402
 
@@ -51,7 +51,11 @@ def main(argv=None):
         return 1
     print('charlib: %d cells (%s), corners %s, %d jobs in parallel' % (
         len(models), ' '.join(m.name for m in models), ' '.join(corners), args.jobs), file=sys.stderr)
-    res = ch.characterise(models, corners, args.work, args.jobs)
+    # combinational cells by rchar/characterise.py, sequential ones by rchar/sequential.py
+    res = ch.characterise([m for m in models if m.kind != 'seq'], corners, args.work, args.jobs)
+    seq = [m for m in models if m.kind == 'seq']
+    if seq:
+        res.update(sequential.characterise(seq, corners, args.work, args.jobs))
     os.makedirs(args.outdir, exist_ok=True)
     times = {}
     for corner in corners:
@@ -66,6 +70,8 @@ def main(argv=None):
         for corner in corners:
             r = res[(m.name, corner)]
             narcs = len(m.arcs()) if m.kind == 'logic' else 0
+            if m.kind == 'seq':
+                r = dict(r, static_seconds=0, arc_seconds=r['seconds'])
             times['%s %s' % (m.name, corner)] = dict(static=r.get('static_seconds', 0),
                                                      arcs=r.get('arc_seconds', 0))
             print('| %s | %s | %d | %d | %.1f | %.1f |' % (m.name, corner, m.ndev, narcs,

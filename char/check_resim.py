@@ -21,13 +21,17 @@ sys.path.insert(0, HERE)
 from rchar import liberty, sources, spice  # noqa: E402
 from rchar.boolexpr import evaluate  # noqa: E402
 from rchar.corners import CORNERS, ORDER  # noqa: E402
+import seqresim  # noqa: E402
 
 ROOT = os.path.dirname(HERE)
 POINT = 3
 
 
 def pick_arc(cell):
-    """First combinational arc (pins sorted by name); returns a dict or None."""
+    """First combinational arc (pins sorted by name); returns a dict or None.  A cell with
+    state (ff/latch group) has its own bench: seqresim.py."""
+    if seqresim.state_group(cell)[0]:
+        return seqresim.pick_arc(cell)
     for pin in sorted(cell.sub('pin'), key=lambda p: p.name):
         for tg in pin.sub('timing'):
             if tg.attrs.get('timing_type', 'combinational').strip('"') != 'combinational':
@@ -84,6 +88,14 @@ def make_deck(lib, corner, names, rcdir, args, serial):
         cell = lib.cell(name)
         arc = pick_arc(cell)
         if arc is None:
+            continue
+        if 'kind' in arc:   # a sequential cell: seqresim's bench
+            rc = sources.extract(name, rcdir)
+            ports, net = spice.dut_netlist(rc, name, name + '__chks')
+            L, ts, mplan = seqresim.bench(k, name, cell, arc, ports, vdd, cn['tscale'])
+            lines += [net] + L
+            tstop = max(tstop, ts)
+            plan.append((k, name, arc, mplan))
             continue
         state, comp = side_state(cell, arc)
         if state is None:
@@ -178,11 +190,15 @@ def main(argv=None):
         with open(os.path.join(job.workdir, 'ngspice.out')) as f:
             log = f.read()
         meas = {m.group(1).lower(): float(m.group(2)) for m in
-                re.finditer(r'^(d\d+_[ab])\s*=\s*([-+0-9.eE]+)', log, re.M)}
+                re.finditer(r'^(d\d+_[ab]|s\d+_\d)\s*=\s*([-+0-9.eE]+)', log, re.M)}
         for k, name, arc, pos in plan:
-            a, b = meas.get('d%d_a' % k), meas.get('d%d_b' % k)
-            rise_sim = (a if pos else b)
-            fall_sim = (b if pos else a)
+            if 'kind' in arc:   # sequential: pos is seqresim's [(meas name, output rises)]
+                rise_sim = next((meas.get(n) for n, r in pos if r), None)
+                fall_sim = next((meas.get(n) for n, r in pos if not r), None)
+            else:
+                a, b = meas.get('d%d_a' % k), meas.get('d%d_b' % k)
+                rise_sim = (a if pos else b)
+                fall_sim = (b if pos else a)
             msgs = []
             ok = True
             for what, sim, tab in (('cell_rise', rise_sim, arc['rise']), ('cell_fall', fall_sim, arc['fall'])):

@@ -3,8 +3,8 @@
 
 1. In a copy of the impl corner's lib/rotlay_sc__<corner>.lib (tech/sky130/corners.txt),
    halve the cell_rise entry that check_resim.py compares (index [3][3] of the cell's first
-   combinational arc), for each of several cells (and one cell in the file of every other
-   Liberty corner); check_resim on each copy must FAIL.
+   combinational arc; a flip-flop's clock arc), for each of several cells (and one cell in
+   the file of every other Liberty corner); check_resim on each copy must FAIL.
 2. In a copy, break one attribute (a misspelt timing_sense); sta_check.sh must FAIL.
 3. In a copy, change one number in the last digit; lib_diff (file comparison) must FAIL.
 Exit 0 only if every damage is caught.
@@ -50,8 +50,10 @@ def halve_and_check(lib_path, cell_name, work):
     ctext = text[a:b]
     # locate the timing group of that arc inside the output pin, then its cell_rise values
     pm = re.search(r'pin \("%s"\) \{' % re.escape(arc['out']), ctext)
-    tm = re.search(r'timing \(\) \{.*?related_pin : "%s";.*?timing_sense : "%s";' % (
-        re.escape(arc['rel']), arc['sense']), ctext[pm.start():], re.S)
+    # the arc's group: its related pin and its sense (combinational) or timing type (sequential)
+    key = ('timing_type : "%s"' % arc['type']) if 'kind' in arc else ('timing_sense : "%s"' % arc['sense'])
+    tm = re.search(r'timing \(\) \{(?:(?!timing \(\)).)*?related_pin : "%s";(?:(?!timing \(\)).)*?%s;' % (
+        re.escape(arc['rel']), key), ctext[pm.start():], re.S)
     seg_start = pm.start() + tm.start()
     seg = ctext[seg_start:pm.start() + tm.end()]
     cm = re.search(r'cell_rise \("del_1_7_7"\) \{.*?values\((.*?)\);', seg, re.S)
@@ -79,7 +81,7 @@ def halve_and_check(lib_path, cell_name, work):
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument('--lib', default=os.path.join(ROOT, 'lib', 'rotlay_sc__%s.lib' % _table.impl().name))
-    ap.add_argument('--cells', default='rotlay_sc__inv_1,rotlay_sc__mux4s_1,rotlay_sc__ebufn_1',
+    ap.add_argument('--cells', default='rotlay_sc__inv_1,rotlay_sc__mux4s_1,rotlay_sc__ebufn_1,rotlay_sc__dff_1',
                     help='cells whose checked delay is halved (in the --lib file)')
     ap.add_argument('--other-cell', default='rotlay_sc__nand2_1',
                     help='one more cell, halved in the Liberty of every other corner beside --lib')

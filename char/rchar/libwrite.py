@@ -265,8 +265,15 @@ def cell_text(m, r, corner):
 
 def library_text(libname, corner, models, results):
     L = header(libname, corner)
+    seq = any(m.kind == 'seq' for m in models)
+    if seq:
+        from . import seqlib   # sequential cells: rchar/seqlib.py
+        L += seqlib.templates()
     for m in sorted(models, key=lambda x: x.name):
         L.append('')
-        L += cell_text(m, results[(m.name, corner)], corner)
+        if m.kind == 'seq':
+            L += seqlib.cell_text(m, results[(m.name, corner)], corner)
+        else:
+            L += cell_text(m, results[(m.name, corner)], corner)
     L.append('}')
     return '\n'.join(L) + '\n'

@@ -63,20 +63,8 @@ def truth_table(module, vfiles, inputs, outputs, workdir, defines=()):
     tb.append('    $finish;')
     tb.append('  end')
     tb.append('endmodule')
-    tbf = os.path.join(workdir, 'tb_%s.v' % module)
-    with open(tbf, 'w') as f:
-        f.write('\n'.join(tb) + '\n')
-    exe = os.path.join(workdir, 'tb_%s.vvp' % module)
-    cmd = ['iverilog', '-g2012', '-o', exe, '-s', 'rchar_tb']
-    for d in defines:
-        cmd.append('-D' + d)
-    cmd += list(vfiles) + [tbf]
-    r = subprocess.run(cmd, capture_output=True, text=True)
-    if r.returncode:
-        raise RuntimeError('iverilog failed for %s:\n%s' % (module, r.stderr[-3000:]))
-    r = subprocess.run(['vvp', '-n', exe], capture_output=True, text=True)
     tt = {}
-    for line in r.stdout.splitlines():
+    for line in run_bench('\n'.join(tb) + '\n', vfiles, workdir, 'tb_%s' % module, defines, top='rchar_tb'):
         if line.startswith('TT '):
             f = line.split()
             i = int(f[1])
@@ -85,6 +73,22 @@ def truth_table(module, vfiles, inputs, outputs, workdir, defines=()):
     if len(tt) != (1 << n):
         raise RuntimeError('truth table of %s incomplete (%d rows)' % (module, len(tt)))
     return tt
+
+
+def run_bench(text, vfiles, workdir, name, defines=(), top=None):
+    """Compile a bench with the models (iverilog) and run it; returns its output lines."""
+    os.makedirs(workdir, exist_ok=True)
+    tbf = os.path.join(workdir, name + '.v')
+    with open(tbf, 'w') as f:
+        f.write(text)
+    exe = os.path.join(workdir, name + '.vvp')
+    cmd = ['iverilog', '-g2012', '-o', exe] + (['-s', top] if top else [])
+    cmd += ['-D' + d for d in defines] + list(vfiles) + [tbf]
+    r = subprocess.run(cmd, capture_output=True, text=True)
+    if r.returncode:
+        raise RuntimeError('iverilog failed for %s:\n%s' % (name, r.stderr[-3000:]))
+    r = subprocess.run(['vvp', '-n', exe], capture_output=True, text=True)
+    return r.stdout.splitlines()
 
 
 # ----------------------------------------------------------------- minimisation

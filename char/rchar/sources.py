@@ -7,6 +7,7 @@ import subprocess
 from . import logic
 from .cellmodel import CellModel, function_of, cellcfg
 from . import spice
+from . import sequential
 
 PDK = spice.PDK
 KIT_V = os.path.join(PDK, 'sky130A/libs.ref/sky130_fd_sc_hd/verilog')
@@ -35,6 +36,16 @@ def _model_from_verilog(name, vtext, vfiles, workdir, defines, ports, netlist, d
         if c not in inputs or t not in inputs:
             raise ValueError('%s: cellcfg complement pair %s/%s not in the model pins %s'
                              % (name, c, t, inputs))
+    if ours and len(vfiles) == 1:
+        spec = sequential.seq_spec(name, vfiles[0], inputs, outputs, comps, os.path.join(workdir, name))
+        if spec:
+            if func not in cellcfg.SEQUENTIAL:
+                raise ValueError('%s: sequential model, but no state description in char/cellcfg.py' % name)
+            m = CellModel(name, 'seq', ports, inputs, outputs, inouts, comps, None, netlist=netlist,
+                          dutname=dutname, area=area, source=source)
+            m.seq = spec
+            sequential.check_state(m, cellcfg.SEQUENTIAL[func])
+            return m
     tt = logic.truth_table(name, vfiles, inputs, outputs + inouts, workdir, defines)
     true_inputs = [p for p in inputs if p not in comps]
     table = {}

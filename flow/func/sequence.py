@@ -7,8 +7,9 @@ capturing edge of a flip-flop, the closing edge of a latch).  The walk changes o
 step, so that no two edges race in ngspice; a complement input P_B of P follows P.  For each
 data input it clocks in 0, 1, 1, 0, 0 (every value after every value), toggles the data
 input before the reference edge (at the clock's resting level) and after it (at the other
-level), and returns the clock to rest: a flip-flop must hold through both, a latch must follow
-in its transparent phase and hold in its opaque one.  The expected outputs at every step come
+level, ending at the next value), and returns the clock to rest: a flip-flop must hold
+through both and ignore the return edge, a latch must follow in its transparent phase, hold
+in its opaque one, and take the new value when it opens again.  The expected outputs at every step come
 from simulating the same walk on the model (iverilog); steps before the first write give
 'x and are not checked, and every output must take both 0 and 1 in the checked steps.
 """
@@ -42,20 +43,23 @@ def walk(clock, edge, free):
             cur[p] = v
             steps.append(dict(cur))
     for d in data:
-        for t in TARGETS:
+        for k, t in enumerate(TARGETS):
+            nxt = TARGETS[k + 1] if k + 1 < len(TARGETS) else 0
             change(d, 1 - t)
             change(d, t)             # data activity with the clock at rest, ending at t
-            change(clock, 1 - rest)  # the reference edge (a latch: opens or closes here)
-            change(d, 1 - t)
-            change(d, t)             # data activity with the clock at its other level
-            change(clock, rest)
+            change(clock, 1 - rest)  # the reference edge (a latch: closes here)
+            change(d, 1 - nxt)
+            change(d, nxt)           # data activity at the clock's other level, ending at the next value
+            change(clock, rest)      # back (a latch opens onto the next value)
         change(d, 0)
     return steps
 
 
-def walk_table(work, vfile, cell, ins, outs, clock, edge, vectors_of, iverilog_run, Fail):
-    """(free, comp, table): table = [(input state, {out: '0'|'1'|'z'|'x'})] in walk order."""
-    free, comp, _ = vectors_of(ins)
+def walk_table(work, vfile, cell, ins, outs, clock, edge, comp, iverilog_run, Fail):
+    """(free, comp, table): table = [(input state, {out: '0'|'1'|'z'|'x'})] in walk order.
+    comp: complement input -> true input; iverilog_run(work, vfile, bench text, name) gives
+    the bench's "V ..." lines split into words (without the V)."""
+    free = [p for p in ins if p not in comp]
     if clock not in free:
         raise Fail("clock %s of the model's $setuphold is not an independent input (%s)" % (
             clock, " ".join(free)))

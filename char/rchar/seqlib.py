@@ -1,0 +1,157 @@
+"""Liberty text of a sequential cell (results of rchar/sequential.py), in the layout of the
+combinational cells (libwrite.py) and of the kit's flip-flops and latches: the ff/latch
+group, clock pins, setup/hold tables (`vio_3_3_1`: index_1 clock slew, index_2 data slew),
+edge and transparent arcs, internal power, leakage per state."""
+from . import libwrite as lw
+from .cellmodel import function_of
+from .corners import slew_index
+
+import os
+import sys
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+import cellcfg  # noqa: E402
+
+FLIP = {'rising_edge': 'falling_edge', 'falling_edge': 'rising_edge', 'setup_rising': 'setup_falling',
+        'setup_falling': 'setup_rising', 'hold_rising': 'hold_falling', 'hold_falling': 'hold_rising',
+        'positive_unate': 'negative_unate', 'negative_unate': 'positive_unate', 'non_unate': 'non_unate',
+        'combinational': 'combinational'}
+
+
+def templates():
+    return ['    lu_table_template ("vio_3_3_1") {',
+            '        variable_1 : "related_pin_transition";',
+            '        variable_2 : "constrained_pin_transition";',
+            '        index_1("1, 2, 3");',
+            '        index_2("1, 2, 3");',
+            '    }']
+
+
+def tables(m, r):
+    """Timing groups of the output pins (the form libwrite.max_capacitance reads)."""
+    out = []
+    res = r['arc_res']
+    for p, o, kind, sense, base in r['arcs']:
+        slews, loads = r['grids'][o]
+        n1, n2 = len(slews), len(loads)
+
+        def grid(rise, field):
+            return [[res[(p, o, rise, i, j)][field] for j in range(n2)] for i in range(n1)]
+        g = dict(out=o, related=p, type=kind, sense=sense, index=(slews, loads),
+                 cell_rise=grid(True, 'delay'), cell_fall=grid(False, 'delay'),
+                 rise_transition=grid(True, 'tran'), fall_transition=grid(False, 'tran'),
+                 rise_power=grid(True, 'energy'), fall_power=grid(False, 'energy'))
+        out.append(g)
+        for c, t in sorted(m.comps.items()):
+            if t == p:
+                out.append(dict(g, related=c, type=FLIP[kind], sense=FLIP[sense] if kind == 'combinational' else sense,
+                                complement_of=p, rise_power=None))
+    return out
+
+
+def _timing(L, g, ind):
+    L.append(ind + 'timing () {')
+    i2 = ind + '    '
+    for name in ('cell_fall', 'cell_rise', 'fall_transition'):
+        lw._table(L, i2, name, 'del_1_7_7', g['index'], g[name])
+    L.append(i2 + 'related_pin : "%s";' % g['related'])
+    lw._table(L, i2, 'rise_transition', 'del_1_7_7', g['index'], g['rise_transition'])
+    if g.get('complement_of'):
+        L.append(i2 + '/* measured with %s driven as !%s */' % (g['related'], g['complement_of']))
+    L.append(i2 + 'timing_sense : "%s";' % g['sense'])
+    L.append(i2 + 'timing_type : "%s";' % g['type'])
+    L.append(ind + '}')
+
+
+def _constraints(L, m, r, pin, ind):
+    ck = m.seq.clock
+    ref = 'rising' if m.seq.edge == 'posedge' else 'falling'
+    vio = r['vio']
+    for kind in ('setup', 'hold'):
+        rise, fall = r['constraints'].get((pin, kind, 1)), r['constraints'].get((pin, kind, 0))
+        if rise is None:
+            continue
+        for rel, typ in [(ck, '%s_%s' % (kind, ref))] + [
+                (c, FLIP['%s_%s' % (kind, ref)]) for c, t in sorted(m.comps.items()) if t == ck]:
+            L.append(ind + 'timing () {')
+            i2 = ind + '    '
+            lw._table(L, i2, 'fall_constraint', 'vio_3_3_1', (vio, vio), fall)
+            L.append(i2 + 'related_pin : "%s";' % rel)
+            lw._table(L, i2, 'rise_constraint', 'vio_3_3_1', (vio, vio), rise)
+            if rel != ck:
+                L.append(i2 + '/* measured with %s driven as !%s */' % (rel, ck))
+            L.append(i2 + 'timing_type : "%s";' % typ)
+            L.append(ind + '}')
+
+
+def cell_text(m, r, corner):
+    desc = cellcfg.SEQUENTIAL[function_of(m.name)]
+    L = ['    cell ("%s") {' % m.name]
+    for when, v in r['leak']:
+        L += ['        leakage_power () {', '            value : %s;' % lw.g5(v),
+              '            when : "%s";' % when, '        }']
+    L.append('        area : %s;' % lw.f7(m.area))
+    L.append('        cell_footprint : "rotlay_sc__%s";' % m.func)
+    L.append('        cell_leakage_power : %s;' % lw.g5(sum(v for _, v in r['leak']) / len(r['leak'])))
+    L.append('        driver_waveform_fall : "ramp";')
+    L.append('        driver_waveform_rise : "ramp";')
+    if m.comps:
+        L.append('        /* dual-rail: %s; arcs from both rails assume the complement is driven as'
+                 ' the exact complement */' % ', '.join('%s = !%s' % (c, t) for c, t in sorted(m.comps.items())))
+        L.append('        dont_use : true;')
+    group, attrs = desc['group']
+    L.append('        %s ("IQ","IQ_N") {' % group)
+    for k in sorted(attrs):
+        L.append('            %s : "%s";' % (k, attrs[k]))
+    L.append('        }')
+    lw._pg_pins(m, L)
+    clocks = {m.seq.clock} | {c for c, t in m.comps.items() if t == m.seq.clock}
+    si = slew_index(corner)
+    for p in sorted(m.inputs + m.outputs):
+        L.append('        pin ("%s") {' % p)
+        if p in m.inputs:
+            caps = r['caps'].get(p)
+            L.append('            capacitance : %s;' % lw.f7((caps['rise'] + caps['fall']) / 2))
+            L.append('            clock : "%s";' % ('true' if p in clocks else 'false'))
+            L.append('            direction : "input";')
+            L.append('            fall_capacitance : %s;' % lw.f7(caps['fall']))
+            hid = r['hidden'].get(p)
+            if hid:
+                L.append('            internal_power () {')
+                for e in ('fall', 'rise'):
+                    lw._table(L, '                ', '%s_power' % e, 'power_inputs_1', (si, None),
+                              [[hid[e][i] for i in range(len(si))]])
+                for c, t in sorted(m.comps.items()):
+                    if t == p:
+                        L.append('                /* includes the energy of %s, which toggles with it */' % c)
+                L.append('            }')
+            L.append('            max_transition : %s;' % lw.f7(lw.max_tran_limit(corner)))
+            L.append('            related_ground_pin : "VGND";')
+            L.append('            related_power_pin : "VPWR";')
+            L.append('            rise_capacitance : %s;' % lw.f7(caps['rise']))
+            if p in m.comps:
+                L.append('            rotlay_complement_of : "%s";' % m.comps[p])
+            if p in m.seq.constrained:
+                _constraints(L, m, r, p, '            ')
+        else:
+            L.append('            direction : "output";')
+            L.append('            function : "%s";' % desc['functions'][p])
+            for g in r['tables']:
+                if g['out'] == p and g.get('rise_power') is not None:
+                    L.append('            internal_power () {')
+                    lw._table(L, '                ', 'fall_power', 'power_outputs_1', g['index'], g['fall_power'])
+                    L.append('                related_pin : "%s";' % g['related'])
+                    lw._table(L, '                ', 'rise_power', 'power_outputs_1', g['index'], g['rise_power'])
+                    L.append('            }')
+            mc = lw.max_capacitance(r, p)
+            if mc is not None:
+                L.append('            max_capacitance : %s;' % lw.f7(mc))
+            L.append('            max_transition : %s;' % lw.f7(lw.max_tran_limit(corner)))
+            L.append('            power_down_function : "(!VPWR + VGND)";')
+            L.append('            related_ground_pin : "VGND";')
+            L.append('            related_power_pin : "VPWR";')
+            for g in r['tables']:
+                if g['out'] == p:
+                    _timing(L, g, '            ')
+        L.append('        }')
+    L.append('    }')
+    return L

@@ -1,0 +1,199 @@
+#!/usr/bin/python3
+"""Tests of the sequential cells' machinery on cases we wrote: the walk and the clock of
+flow/func/sequence.py, and the shortest prefix, the state-description check and the
+setup/hold search of char/rchar (sequential.py, seqsearch.py), the search against a cell
+whose response is a formula (no ngspice).
+
+pytest collects the test_* functions; without pytest, `python3 tests/sequential/test_sequential.py`
+runs them all and exits non-zero on the first failure (the gate's `sequential-tests` stage).
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+REPO = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+CASES = os.path.join(REPO, "tests", "cases", "sequential")
+sys.path.insert(0, os.path.join(REPO, "flow", "func"))
+sys.path.insert(0, os.path.join(REPO, "char"))
+os.environ.setdefault("PDK_ROOT", "/nonexistent")   # rchar.spice reads it at import
+import sequence  # noqa: E402
+from rchar import sequential, seqsearch  # noqa: E402
+
+
+# ---- a flip-flop and a latch in Python: the walk's expected outputs without iverilog
+def dff_outputs(steps, clock="CLK", data="D"):
+    q, prev, outs = None, None, []
+    for s in steps:
+        if prev is not None and prev[clock] == 0 and s[clock] == 1:
+            q = prev[data]
+        prev = s
+        outs.append({"Q": "x" if q is None else str(q)})
+    return outs
+
+
+def latch_outputs(steps, gate="G", data="D"):
+    q, outs = None, []
+    for s in steps:
+        if s[gate] == 1:
+            q = s[data]
+        outs.append({"Q_N": "x" if q is None else str(1 - q)})
+    return outs
+
+
+class Model:
+    """The part of rchar's CellModel the sequential code reads."""
+
+    def __init__(self, name, inputs, outputs, comps, clock, edge, walk):
+        self.name, self.inputs, self.outputs, self.comps = name, inputs, outputs, comps
+        self.true_inputs = [p for p in inputs if p not in comps]
+        self.seq = sequential.SeqSpec(clock, edge, [p for p in self.true_inputs if p != clock], walk)
+
+
+def dff_model():
+    steps = sequence.walk("CLK", "posedge", ["D", "CLK"])
+    return Model("dff", ["D", "CLK"], ["Q"], {}, "CLK", "posedge", list(zip(steps, dff_outputs(steps))))
+
+
+def latch_model():
+    steps = sequence.walk("G", "negedge", ["D", "G"])
+    for s in steps:
+        s["G_B"] = 1 - s["G"]
+    return Model("lat", ["D", "G", "G_B"], ["Q_N"], {"G_B": "G"}, "G", "negedge",
+                 list(zip(steps, latch_outputs(steps))))
+
+
+# ---- flow/func/sequence.py
+def test_walk_one_change_per_step():
+    for clock, edge in (("CLK", "posedge"), ("G", "negedge")):
+        steps = sequence.walk(clock, edge, ["A", "B", clock])
+        for a, b in zip(steps, steps[1:]):
+            assert sum(a[p] != b[p] for p in a) == 1, (a, b)
+        assert steps[0][clock] == (0 if edge == "posedge" else 1)
+
+
+def test_walk_writes_every_value_after_every_value():
+    m = dff_model()
+    caps = []
+    for (sa, oa), (sb, ob) in zip(m.seq.walk, m.seq.walk[1:]):
+        if sa["CLK"] == 0 and sb["CLK"] == 1 and oa["Q"] != "x":
+            caps.append((oa["Q"], ob["Q"]))
+    assert {("0", "1"), ("1", "1"), ("1", "0"), ("0", "0")} <= set(caps), caps
+
+
+def test_walk_opens_a_latch_onto_a_new_value_both_ways():
+    m = latch_model()
+    opened = set()
+    for (sa, oa), (sb, ob) in zip(m.seq.walk, m.seq.walk[1:]):
+        if sa["G"] == 0 and sb["G"] == 1 and oa["Q_N"] != "x" and oa["Q_N"] != ob["Q_N"]:
+            opened.add(ob["Q_N"])
+    assert opened == {"0", "1"}, opened
+
+
+def test_model_clock():
+    f = os.path.join(CASES, "gate_low.v")
+    assert sequence.model_clock(f, "gate_low") == ("G_N", "posedge")
+    assert sequence.model_clock(f, "plain") is None
+
+
+# ---- char/rchar/sequential.py
+def test_arcs_of_a_flip_flop_and_a_latch():
+    arcs = {(p, o): (k, s) for p, o, k, s, _ in sequential.arcs_of(dff_model())}
+    assert arcs == {("CLK", "Q"): ("rising_edge", "non_unate")}, arcs
+    arcs = {(p, o): (k, s) for p, o, k, s, _ in sequential.arcs_of(latch_model())}
+    assert arcs == {("D", "Q_N"): ("combinational", "negative_unate"),
+                    ("G", "Q_N"): ("rising_edge", "non_unate")}, arcs
+
+
+def test_constraint_cases_pair_a_data_change_with_the_reference_edge():
+    m = dff_model()
+    w = m.seq.walk
+    cases = sequential.constraint_cases(m)
+    assert sorted((p, k, r) for p, k, r, _ in cases) == sorted(
+        [("D", "setup", 1), ("D", "setup", 0), ("D", "hold", 1), ("D", "hold", 0)])
+    for p, kind, rise, i in cases:
+        first, second = (("D", "CLK") if kind == "setup" else ("CLK", "D"))
+        assert sequential.changed_input(m, w[i - 1][0], w[i][0]) == first
+        assert sequential.changed_input(m, w[i][0], w[i + 1][0]) == second
+        if kind == "setup":   # a flip-flop's output moves at the edge: pushout, not glitch
+            assert w[i - 1][1] != w[i + 1][1]
+
+
+def test_path_to_is_shortest_and_reaches_the_state():
+    m = dff_model()
+    w = m.seq.walk
+    for target in range(len(w)):
+        path = sequential.path_to(m, target)
+        assert path[0] == 0 and len(path) <= target + 1
+        assert w[path[-1]][0] == w[target][0] and w[path[-1]][1] == w[target][1]
+        for a, b in zip(path, path[1:]):
+            assert b == a + 1 or w[b - 1][1] == w[a][1] and w[b - 1][0] == w[a][0]
+
+
+def test_check_state_accepts_the_right_description_and_refuses_a_wrong_one():
+    sequential.check_state(dff_model(), {"group": ("ff", {"clocked_on": "CLK", "next_state": "D"}),
+                                         "functions": {"Q": "IQ"}})
+    sequential.check_state(latch_model(), {"group": ("latch", {"enable": "G", "data_in": "D"}),
+                                           "functions": {"Q_N": "IQ_N"}})
+    for bad in ({"group": ("ff", {"clocked_on": "CLK", "next_state": "D"}), "functions": {"Q": "IQ_N"}},
+                {"group": ("ff", {"clocked_on": "!CLK", "next_state": "D"}), "functions": {"Q": "IQ"}}):
+        try:
+            sequential.check_state(dff_model(), bad)
+        except ValueError:
+            continue
+        raise AssertionError("wrong description accepted: %r" % bad)
+
+
+# ---- char/rchar/seqsearch.py against a formula
+class FormulaRun:
+    """A flip-flop whose clock-to-Q delay is D0 + A / (setup - X0) past the cliff X0 (no
+    capture before it): with the nominal delay N measured at the search range's end, the
+    setup time by the 10 % pushout criterion is X0 + A / (1.1 N - D0)."""
+    D0, A, X0 = 0.3, 0.002, 0.05
+
+    def __init__(self):
+        self.ts, self.vdd, self.corner, self.evaluations = 1.0, 1.8, "formula", 0
+
+    def run(self, copy, tend, step):
+        self.evaluations += 1
+
+        def t50(p):
+            w = copy.waves[p]
+            (t0, v0), (t1, v1) = w[-2], w[-1]
+            return 0.5 * (t0 + t1)
+        td, tc = t50("D"), t50("CLK")
+        x = tc - td
+        t = np.linspace(0.0, tend, 4001)
+        q = np.zeros_like(t)
+        if x > self.X0:
+            tq = tc + self.D0 + self.A / (x - self.X0)
+            q = np.clip((t - tq) / 0.05 + 0.5, 0.0, 1.0)
+        raw = {"time": t * 1e-9, "v(n0_q)": q * self.vdd}
+        return None, raw
+
+
+def test_search_finds_the_pushout_point():
+    m = dff_model()
+    cases = [seqsearch.Case(m, *c) for c in sequential.constraint_cases(m)]
+    setup = next(c for c in cases if c.kind == "setup" and c.rise == 1)
+    span = seqsearch.bench(FormulaRun(), sequential.prefix, setup, 0.01, 0.01, 0.0)[4]
+    nominal = FormulaRun.D0 + FormulaRun.A / (span - FormulaRun.X0)
+    want = FormulaRun.X0 + FormulaRun.A / (seqsearch.PUSHOUT * nominal - FormulaRun.D0)
+    for guess in (None, 0.0, want + 0.3, want - 0.05):
+        run = FormulaRun()
+        got = seqsearch.search(run, sequential.prefix, setup, 0.01, 0.01, guess)
+        assert want - 1e-6 <= got <= want + seqsearch.RES + 1e-3, (guess, got, want)
+        assert run.evaluations < 30, run.evaluations
+
+
+def main():
+    tests = [(n, f) for n, f in sorted(globals().items()) if n.startswith("test_") and callable(f)]
+    for name, f in tests:
+        f()
+        print("PASS %s" % name)
+    print("PASS tests/sequential: %d tests" % len(tests))
+
+
+if __name__ == "__main__":
+    main()
