@@ -18,6 +18,7 @@ sys.path.insert(0, HERE)
 from rchar import liberty, sources, characterise as ch  # noqa: E402
 from rchar.corners import ORDER, slew_index, CORNERS  # noqa: E402
 import charlib  # noqa: E402
+import vs_hd_seq  # noqa: E402
 
 ROOT = os.path.dirname(HERE)
 LOAD = 0.01
@@ -27,7 +28,11 @@ PAIRS = [('mux2_1', ['mux2_1']), ('mux2i_1', ['mux2i_1']), ('mux4_1', ['mux4_1']
          ('inv_1', ['inv_1']), ('inv_2', ['inv_2']), ('inv_4', ['inv_4']),
          ('buf_1', ['buf_1']), ('buf_2', ['buf_2']), ('buf_4', ['buf_4']),
          ('mux2s_1', ['mux2_1']), ('mux2is_1', ['mux2i_1']), ('mux4s_1', ['mux4_1']),
-         ('bushold_1', []), ('seldrv_1', ['buf_1', 'inv_1'])]
+         ('bushold_1', []), ('seldrv_1', ['buf_1', 'inv_1']),
+         ('nand3_1', ['nand3_1']), ('nor3_1', ['nor3_1']), ('and2_1', ['and2_1']), ('or2_1', ['or2_1']),
+         ('a21oi_1', ['a21oi_1']), ('o21ai_1', ['o21ai_1']), ('a31oi_1', ['a31oi_1']),
+         ('xor2_1', ['xor2_1']), ('xnor2_1', ['xnor2_1']), ('clkbuf_1', ['clkbuf_1']),
+         ('clkbuf_4', ['clkbuf_4']), ('tie_1', ['conb_1']), ('einvd_1', ['einvp_1'])]
 KITLIB = os.path.join(sources.PDK, 'sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__%s.lib')
 
 
@@ -200,6 +205,9 @@ def main():
             for q, unit, vals in rows:
                 L.append('| %s | %s |' % (q, ' | '.join(fmt(v, unit) for v in vals)))
             L.append('')
+    ourlib = {c: os.path.join(ROOT, 'lib', 'rotlay_sc__%s.lib' % c) for c in corners}
+    if all(os.path.exists(p) for p in ourlib.values()):
+        L += vs_hd_seq.section(corners, ourlib, {c: KITLIB % c for c in corners}, LOAD, fmt, interp2)
     L.append('Simulation wall time: %.0f s.' % (time.time() - t0))
     os.makedirs(os.path.dirname(args.out), exist_ok=True)
     with open(args.out, 'w') as f:

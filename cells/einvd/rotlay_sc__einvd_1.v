@@ -1,5 +1,9 @@
 // rotlay_sc__einvd_1: Z = E ? !A : 'z (tri-state inverter, dual-rail enable; register-file read port).
-// Dual-rail enable: the model assumes E_B = !E and drives Z = 'x when E == E_B (or unknown).
+// Dual-rail enable, modelled as its two stacks: the nfets (gates E, A) pull Z to 0, the pfets
+// (gates E_B, A) pull it to 1.  With E_B = !E that is Z = E ? !A : 'z; with the rails equal
+// only one stack can conduct (E = E_B = 1: Z = 0 when A = 1, else 'z; E = E_B = 0: Z = 1 when
+// A = 0, else 'z), as in the circuit, so a read select changing its two rails one after the
+// other never puts a value on the bus that no driver drives.
 // Functional model, written by hand from docs/leaves.md (library rotlay_sc).
 // Power pins are ports only under `ifdef USE_POWER_PINS (as in the kit's models).
 
@@ -36,9 +40,12 @@ module rotlay_sc__einvd_1 (
     supply0 VNB;
 `endif
 
-    // Z = E ? !A : 'z with the enable pair (E, E_B); E == E_B gives 'x.
-    assign Z = (E === 1'b1 && E_B === 1'b0) ? ~A :
-               (E === 1'b0 && E_B === 1'b1) ? 1'bz : 1'bx;
+    wire pull_down, pull_up;
+
+    and  and0 (pull_down, E, A);
+    nor  nor0 (pull_up, E_B, A);
+    bufif1 nstack (Z, 1'b0, pull_down);
+    bufif1 pstack (Z, 1'b1, pull_up);
 
     specify
         if (E & !E_B) (A => Z) = (0:0:0, 0:0:0);

@@ -150,7 +150,8 @@ def max_capacitance(r, out):
     return best
 
 
-def cell_text(m, r, corner):
+def cell_head(m, r):
+    """The cell's opening lines: leakage, area, footprint, waveforms, dual-rail (all kinds)."""
     L = ['    cell ("%s") {' % m.name]
     for when, v in sorted(r['leak'], key=lambda x: x[0]):
         L.append('        leakage_power () {')
@@ -174,6 +175,11 @@ def cell_text(m, r, corner):
         # A mapper cannot know that one input is the complement of another: only a
         # netlist that drives both rails from a select driver may use these cells.
         L.append('        dont_use : true;')
+    return L
+
+
+def cell_text(m, r, corner):
+    L = cell_head(m, r)
     _pg_pins(m, L)
     tables = r['tables']
     pgroups = ch.power_groups(m, tables)

@@ -85,19 +85,7 @@ def _constraints(L, m, r, pin, ind):
 
 def cell_text(m, r, corner):
     desc = cellcfg.SEQUENTIAL[function_of(m.name)]
-    L = ['    cell ("%s") {' % m.name]
-    for when, v in r['leak']:
-        L += ['        leakage_power () {', '            value : %s;' % lw.g5(v),
-              '            when : "%s";' % when, '        }']
-    L.append('        area : %s;' % lw.f7(m.area))
-    L.append('        cell_footprint : "rotlay_sc__%s";' % m.func)
-    L.append('        cell_leakage_power : %s;' % lw.g5(sum(v for _, v in r['leak']) / len(r['leak'])))
-    L.append('        driver_waveform_fall : "ramp";')
-    L.append('        driver_waveform_rise : "ramp";')
-    if m.comps:
-        L.append('        /* dual-rail: %s; arcs from both rails assume the complement is driven as'
-                 ' the exact complement */' % ', '.join('%s = !%s' % (c, t) for c, t in sorted(m.comps.items())))
-        L.append('        dont_use : true;')
+    L = lw.cell_head(m, r)
     group, attrs = desc['group']
     L.append('        %s ("IQ","IQ_N") {' % group)
     for k in sorted(attrs):

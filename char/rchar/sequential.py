@@ -48,7 +48,7 @@ import sequence  # noqa: E402  (flow/func/sequence.py: the clock and the walk)
 GLITCH = seqsearch.GLITCH
 VIO_SLEWS = (0, 5, 6)  # slew-index points of the 3 x 3 constraint tables (tt: 0.01, 0.65, 1.5 ns)
 HOLD_STEP = 0.6       # ns x tscale: each prefix step (fast edges) is held this long
-LEAK_STEP = 10.0      # ns x tscale: each walk step of the leakage run
+LEAK_STEP = 1000.0    # ns x tscale: each walk step of the leakage run (internal nodes settle by leakage: us)
 FAST = 0.01           # ns: slew of the prefix's edges
 INTRINSIC = 0.5       # ns x tscale added to bench.estimate's window: a clock-to-output path has stages
 
@@ -265,10 +265,12 @@ class Runner:
         for o in self.m.outputs:
             L.append('alter cl0_%s %.6ge-12' % (o.lower(), copy.loads.get(o, 0.0005)))
         if leak:
-            L.append('option gmin=1e-15')   # gmin across every junction would dominate the leakage
+            # gmin across every junction would dominate the leakage; trapezoidal integration
+            # rings (+-0.1 uA in the supply current for ns after each edge), Gear does not
+            L += ['option gmin=1e-15', 'option method=gear']
         raw = self.session.tran(L, tstep, tstop, self.saves)
         if leak:
-            self.session.command(['option gmin=1e-12'])
+            self.session.command(['option gmin=1e-12', 'option method=trap'])
         return bench.evaluate(0, copy, raw, self.corner), raw
 
 
@@ -354,6 +356,22 @@ def _one_edge(run, model, p, o, b, slew, load, window):
     return r['e']
 
 
+def quiet_toggle(model, p):
+    """A walk step index b from which p changes and changes back with no output following
+    (a flip-flop's falling clock edge with D != Q is not one: the rising edge back would
+    capture); the walk must make both moves."""
+    w = model.seq.walk
+
+    def key(i):
+        return tuple(w[i][0][q] for q in model.true_inputs) + tuple(w[i][1][o] for o in model.outputs)
+    moves = {(key(i - 1), key(i)) for i in range(1, len(w))}
+    for i in range(1, len(w)):
+        if changed_input(model, w[i - 1][0], w[i][0]) == p and known(w[i - 1][1]) and \
+                w[i - 1][1] == w[i][1] and (key(i), key(i - 1)) in moves:
+            return i - 1
+    raise ValueError('%s: the walk never changes %s and back without an output change' % (model.name, p))
+
+
 def hidden(run, model):
     """Per true input: capacitance (index[3]) and internal energy where it changes no output."""
     w = model.seq.walk
@@ -361,10 +379,7 @@ def hidden(run, model):
     mt = CORNERS[run.corner]['max_tran']
     caps, energy = {}, {}
     for p in model.true_inputs:
-        b = next((i - 1 for i in range(1, len(w)) if changed_input(model, w[i - 1][0], w[i][0]) == p
-                  and known(w[i - 1][1]) and w[i - 1][1] == w[i][1]), None)
-        if b is None:
-            raise ValueError('%s: the walk never changes %s without an output change' % (model.name, p))
+        b = quiet_toggle(model, p)
         tl0, tb = prefix(model, b, run.ts)
         v0, v1 = w[b][0][p], w[b + 1][0][p]
         for i, s in enumerate(si):
@@ -415,7 +430,7 @@ def leakage(run, model):
                             [o if outs[o] == '1' else '!' + o for o in model.outputs])
             states.setdefault(when, []).append(i)
             c.meas.append(dict(type='leak', name=i, t0=i * step + 0.2 * step, t1=(i + 1) * step))
-    res, _ = run.run(c, len(w) * step, 0.05 * run.ts, leak=True)
+    res, _ = run.run(c, len(w) * step, step / 50, leak=True)
     return [(when, sum(res[i] for i in idx) / len(idx)) for when, idx in sorted(states.items())]
 
 

@@ -131,6 +131,23 @@ def test_path_to_is_shortest_and_reaches_the_state():
             assert b == a + 1 or w[b - 1][1] == w[a][1] and w[b - 1][0] == w[a][0]
 
 
+def test_quiet_toggle_keeps_the_state_both_ways():
+    for m in (dff_model(), latch_model()):
+        w = m.seq.walk
+        for p in m.true_inputs:
+            b = sequential.quiet_toggle(m, p)
+            there = dict(w[b][0], **{p: 1 - w[b][0][p]})
+            for c, tp in m.comps.items():
+                there[c] = 1 - there[tp]
+            # the model: the same outputs after the change and after the change back
+            if m.name == "dff":
+                assert p != "CLK" or w[b][0]["D"] == int(w[b][1]["Q"]), (p, w[b])
+            else:
+                assert p != "G" or w[b][0]["D"] == 1 - int(w[b][1]["Q_N"]), (p, w[b])
+            assert any(w[i - 1][0] == w[b][0] and w[i][0] == there and w[i][1] == w[b][1]
+                       for i in range(1, len(w))), (p, b)
+
+
 def test_check_state_accepts_the_right_description_and_refuses_a_wrong_one():
     sequential.check_state(dff_model(), {"group": ("ff", {"clocked_on": "CLK", "next_state": "D"}),
                                          "functions": {"Q": "IQ"}})

@@ -26,7 +26,7 @@ CASES=(
 "lat-open-low|rotlay_sc__lat_1|s/^        ?  0   1   ?  : ? : -;/        1  0   1   ?  : ? : 1;/|closed latch takes D = 1"
 "wckdrv-no-latch|rotlay_sc__wckdrv_1|s/and  and0  (WCK, CLK, en);/and  and0  (WCK, CLK, WE);/|WCK follows WE during the pulse"
 "tie-hi-low|rotlay_sc__tie_1|s/assign HI = 1'b1;/assign HI = 1'b0;/|HI gives 0"
-"einvd-pol|rotlay_sc__einvd_1|s/? ~A :/? A :/|read port does not invert"
+"einvd-pol|rotlay_sc__einvd_1|s/and  and0 (pull_down, E, A);/and  and0 (pull_down, E, ~A);/|read port does not invert"
 )
 all=0
 for row in "${CASES[@]}"; do

@@ -45,8 +45,9 @@ CELLS = {
     "rotlay_sc__clkbuf_1": (["A"], {"X": "A"}),
     "rotlay_sc__clkbuf_4": (["A"], {"X": "A"}),
     "rotlay_sc__tie_1": ([], {"HI": "1'b1", "LO": "1'b0"}),
+    # the two stacks: with E == E_B only one of them can conduct
     "rotlay_sc__einvd_1": (["A", "E", "E_B"],
-                           {"Z": "((E == E_B) ? 1'bx : (E ? ~A : 1'bz))"}),
+                           {"Z": "((E & A) ? 1'b0 : (~E_B & ~A) ? 1'b1 : 1'bz)"}),
 }
 
 # signal ports of the cells without logic / with their own bench

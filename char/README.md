@@ -64,6 +64,51 @@ generated file goes to `build/char/`; the Liberty files go to `lib/`.
 * No-logic cells (tap, endcap, spacers): as hd's decap cells (area, footprint,
   leakage, pg pins). hd leaves its tap and fill cells out of its Liberty.
 
+## Sequential cells (`rchar/sequential.py`, `seqsearch.py`, `seqlib.py`, `ngpipe.py`)
+A cell whose Verilog model has a `$setuphold` (dff_1, lat_1, wckdrv_1) is characterised by
+its own module; charlib.py hands it the sequential models and the combinational code never
+sees them. What the model says: the clock and its reference edge (the first
+`$setuphold (posedge|negedge PIN, ...)`), the constrained pins (every `$setuphold`), and,
+simulated along the walk of `flow/func/sequence.py` (one input changed per step, every value
+written after every value), the cell's states and transitions. What the model cannot say
+compactly, the Liberty `ff`/`latch` group and the output functions over IQ/IQ_N, is in
+`cellcfg.py` (SEQUENTIAL) and is checked against the model along the walk before anything
+is simulated.
+* **Benches** start with the shortest input sequence (breadth-first over the walk's
+  transitions) that brings the cell into the wanted state, with fast edges (0.01 ns) each
+  held 0.6 ns x the corner's time scale (more when the output carries a large load), then
+  apply the measured events. All benches of one cell at one corner run in one ngspice kept
+  open (`ngspice -p`, `ngpipe.Session`): a search needs each transient's result before the
+  next, and a new process per round would load the model library (4-7 s) every time.
+* **Arcs** are the walk's steps where an input changes and an output follows: from the
+  clock `rising_edge`/`falling_edge` (non_unate) when the output follows one clock edge only
+  (dff_1 CLK->Q, lat_1 G->Q_N: the latch opening), `combinational` when it follows both
+  (wckdrv_1 CLK->WCK, CLK->WCK_B); from a data pin `combinational` (lat_1 D->Q_N,
+  transparent). 7 x 7 tables as the combinational cells (delay, transition, energy), over the
+  related pin's slew and the output's loads up to its max_capacitance (found by the same
+  probe). A complement rail (lat_1's G_B) gets the same tables with the edge type flipped.
+* **Setup and hold** of every constrained pin, data rising and falling, 3 x 3 tables over
+  (clock slew, data slew) = index points 0, 5, 6 of the slew index (tt 0.01, 0.65, 1.5 ns), the
+  kit's `vio_3_3_1` layout; outputs loaded with 5 fF. The offset is between the two 50 %
+  points (setup: clock after data; hold: data after clock). **Criterion**: every output that
+  changes in the nominal case (offset at the range's end, data long settled) must cross 50 %
+  no later than 1.10 x its nominal delay after the event that moves it (the clock edge; the
+  data edge in a latch's transparent phase) and end at the model's level; an output that must
+  not move (a latch's held output after closing, a clock gate's WCK when WE was 0) must stay
+  within 10 % of VDD of its level. The search starts from the neighbouring points' trend,
+  widens the bracket 4x per step until pass and fail are on either side, then narrows it by
+  regula falsi on the margin (Illinois), bisecting while one side has no crossing, to 2 ps x
+  the corner's time scale; the table holds the passing side. tests/sequential checks the
+  search against a formula.
+* **Input capacitance and internal power** of each input where it changes no output (the
+  walk names such a step: D of a flip-flop with the clock at rest, a clock edge with D equal
+  to Q, a latch opening onto its own value, WE while CLK is low); leakage in every state of
+  the walk (inputs and outputs, `when` as the kit writes it).
+* Liberty: `seqlib.py`, in the order and style of the kit's dfxtp_1/dlxtp_1 (clock pins
+  `clock : "true"`, constraints `related_pin` the clock, `vio_3_3_1` template in the header).
+  Time: about 5 minutes per sequential cell and corner on 2 cores of a loaded machine, most
+  of it the 36 searches (8-10 transients each).
+
 ## Index values (taken from the kit Liberty of inv_1 / mux2_1 / ebufn_1)
 * input slew, 7 points, geometric from 0.01 ns to the corner's largest slew: tt
   0.01 … 1.5 ns, ss 0.01 … 5.0 ns, ff 0.01 … 1.5 ns (the table's `slew_ns`, identical to
@@ -80,6 +125,10 @@ generated file goes to `build/char/`; the Liberty files go to `lib/`.
 * `check_resim.py`: the arc, the side inputs and the point (index [3][3]) come from
   the Liberty file itself (function, timing_sense); the bench is a plain transient
   with a fixed 1 ps step, all cells of a few per deck, measured by ngspice `.meas`.
+  A cell with an ff/latch group gets `seqresim.py`'s bench: its clock arc (an edge arc, else
+  the combinational arc from the clock), the state written first from the Liberty's own
+  ff/latch group and output function (dff_1 CLK->Q, lat_1 G->Q_N, wckdrv_1 CLK->WCK: within
+  0.0-3.1 % at tt).
   It re-extracts the cells, so a stale Liberty (a layout changed after `make lib`)
   shows up here.
 * `sta_check.sh`: `read_liberty` must print no warning/error line and load > 0 cells.
@@ -90,4 +139,5 @@ generated file goes to `build/char/`; the Liberty files go to `lib/`.
   leakage has 5 significant digits). Full regenerations give byte-identical files.
 * **The committed `lib/*.lib` must be regenerated whenever a cell layout or this code
   changes** (`make -C char lib`); `diff-fast` / `diff-full` tell when it is stale.
-* `damage.py`: the three damages above; exit 0 only if all are caught.
+* `damage.py`: the three damages above (the halved delay also on dff_1's clock arc); exit 0
+  only if all are caught.

@@ -73,6 +73,31 @@ end of each phase.
   This is measured on the checked copy (5 fF + probe) and on two extra copies in the
   same deck with 20 fF and 50 fF and no probe. It is informational only.
 
+### Sequential cells (a `$setuphold` in the model): the walk
+`flow/func/sequence.py`. The model's first `$setuphold (posedge|negedge PIN, ...)` names the
+clock (a latch's gate) and its reference edge (a flip-flop's capturing edge, a latch's
+closing edge); a complement input (`G_B` of `G`) follows its true input. Instead of the
+truth table the cell gets a **walk**: one input changes per step (no two edges race), each
+step a 2 ns phase with the same probes, loads and thresholds as a logic vector. For each
+data input the walk clocks in 0, 1, 1, 0, 0 (every value after every value); before each
+reference edge it toggles the data with the clock at rest, after it it toggles the data at
+the clock's other level ending at the next value, then returns the clock to rest. So a
+flip-flop must capture at its edge and hold through data activity in both clock phases
+and through the return edge; a latch must follow in its transparent phase, hold in its
+opaque one and take the new value when it opens again; the clock gate (wckdrv_1) must
+pulse WCK only when WE was 1 at the rising edge and ignore WE during the pulse. The
+expected outputs at every step are the model's (iverilog on the same walk,
+`build/func/<cell>/truth.txt`); steps before the first write give 'x and are not checked;
+the walk must read every output as both 0 and 1, or the check fails. dff_1, lat_1 and
+wckdrv_1: 29 steps.
+
+### The decap (no signal port, devices): DC and capacitance
+`flow/func/decap.py`. VPWR = VPB at VDD, VGND = VNB = 0, the corner's models. `op`: every
+supply current below 1 nA. AC at 1 MHz on VPWR: C(VPWR-VGND) at VDD and with the supplies at
+0.1 V (below every threshold); the MOS capacitors add their gate capacitance only when the
+internal tie holds their gates at the rails, so **C(VDD) >= 1.3 x C(0.1 V)** (decap_7
+extracted: 5.5 fF, 2.2x at every corner). The device count must equal the CDL's.
+
 ### bushold (inout A)
 The model is simulated through this sequence, and its values are the expected ones:
 strong 0 → release → strong 1 → release → ebufn-strength 0 → release →
@@ -163,6 +188,12 @@ the fall case reverses (−18…−25 ps). "Matched delay" holds only near a loa
 | ebufn-pfet-on | pfet gated by TE_B tied to VGND | FAIL Z: `A=1 TE_B=1 (Z probe low): Z=1.639 V, expected 0` |
 | bushold-no-keeper | keeper devices (w = 0.42) deleted | FAIL hold (ss): `released after 0: hold: A=1.417 V, expected 0` |
 | seldrv-xb | nets X ↔ X_B inside the netlist | FAIL: `A=0: X=1.800 V, expected 0` |
+
+| dff-clocks-swapped | dff_1 rebuilt by rotlay from a stick whose slave transmission gate and keeper take the master's clock phases | FAIL: `CLK=0 D=1: Q=1.800 V, expected 0` (a latch, not a flip-flop) |
+| dff-cut-master | every diffusion contact of the master node m removed (flow/damage_cuts.py) | FAIL: `CLK=1 D=1: Q=0.000 V, expected 1` |
+| lat-cut-store | lat_1's storage node m cut the same way | FAIL: `D=0 G=1 G_B=0: Q_N=0.673 V, expected 1` |
+| wckdrv-cut-enable | wckdrv_1's latched enable e cut | FAIL: `CLK=1 WE=0: WCK=1.799 V, expected 0` |
+| decap-tie-cut | decap_7's hi_g cut from the pfet that drives it | FAIL: supply currents 43-83 nA and `C(VDD) = 2.36 fF is 1.08x C(0.1 V)` |
 
 The verilog model side has its own damage test (`tests/verilog/damage_demo.sh`).
 

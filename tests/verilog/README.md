@@ -19,7 +19,12 @@
   release, A holds the value **at weak strength** (`%v` = We0/We1). A bufif1 (the
   strength of an enabled ebufn) then overrides the held value in both directions, and
   the new value is held after release.
-* Cells without logic (tap, endcap, spacer): compile and instantiate, with and without
+* `tb_dff.v`, `tb_lat.v`, `tb_wckdrv.v` (the sequential cells): a sequence of single-input
+  changes with the expected outputs written from docs/leaves.md at every step (not from the
+  model): 'x before the first write, each value written after each value, data activity in
+  both clock phases, the latch's transparent and opaque phases and its gate pair equal, the
+  clock gate's pulse or none and WE changing during the pulse.
+* Cells without logic (tap, endcap, spacer, decap): compile and instantiate, with and without
   power pins.
 
 `damage_demo.sh` copies the models to `build/verilog/damage/<case>/` and breaks one of
@@ -40,5 +45,10 @@ Result:
 | bushold-none | no keeper | `never driven: A=z (HiZ), expected x` |
 | seldrv-xb | X_B not inverted | `A=0 -> X_B=0, expected 1` |
 | tap-port | extra port VPB | compile with USE_POWER_PINS fails |
+| dff-negedge | UDP captures at the falling edge | `rising edge captures 1: D=1 CLK=1 -> Q=x, expected 1` |
+| lat-open-low | closed latch takes D = 1 | `D toggles while closed, never open: ... Q_N=0, expected x` |
+| wckdrv-no-latch | WCK follows WE during the pulse | `WE rises during the (empty) pulse: held 0: ... WCK=1 WCK_B=1, expected 0 1` |
+| tie-hi-low | HI gives 0 | `-> HI=0, expected 1` |
+| einvd-pol | read port does not invert | `A=0 E=1 E_B=0 -> Z=0, expected 1` |
 
 Timing: `run.sh` takes about 3 s for the 22 cells, and `damage_demo.sh` about 3 s.
