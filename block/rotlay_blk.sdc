@@ -1,7 +1,11 @@
-# rotlay_blk is combinational: a virtual clock frames input-to-output paths.
-# Budget 5 ns (inputs arrive at 0, outputs are needed at 5 ns).
-create_clock -name vclk -period 5.0
-set_input_delay 0.0 -clock vclk [all_inputs]
-set_output_delay 0.0 -clock vclk [all_outputs]
+# rotlay_blk: one clock, CLK, 5 ns.  Inputs arrive at the start of the cycle and outputs are
+# needed at its end; the combinational paths input -> bus -> RD have the whole cycle, the
+# registers and the register file's words take the bus at the rising edge.  The clock is
+# propagated through its buffers (clkbuf_4, clkbuf_1) and the register file's rail drivers
+# (seldrv_1, wckdrv_1), so setup and hold see the real skew.
+create_clock -name clk -period 5.0 [get_ports CLK]
+set_propagated_clock [all_clocks]
+set_input_delay 0.0 -clock clk [delete_from_list [all_inputs] [get_ports CLK]]
+set_output_delay 0.0 -clock clk [all_outputs]
 set_driving_cell -lib_cell rotlay_sc__buf_2 -pin X [all_inputs]
 set_load 0.005 [all_outputs]

@@ -7,9 +7,11 @@ Checks (each failure is listed):
   * every MACRO of the LEF has at least one component in the DEF;
   * taps and end caps were placed by tapcell (component names TAP_/PHY_ prefixes of
     OpenROAD), spacers by filler_placement (FILLER_), and none of them is in the netlist;
-  * the dual-rail cells (mux2_1, mux2i_1, mux4_1) are not made by synthesis (all of them
-    are instances of the hand-written part, names q.*), and each select pair (S,S_B),
-    (S0,S0_B), (S1,S1_B) is driven by the X and X_B of one seldrv_1.
+  * the dual-rail cells (mux2_1, mux2i_1, mux4_1, lat_1, einvd_1) and the cells only the
+    hand-written parts use are not made by synthesis (instances of q.* or r.*), and each
+    rail pair (S,S_B), (S0,S0_B), (S1,S1_B), (G,G_B), (E,E_B) is driven by the X and X_B of
+    one seldrv_1 or the WCK and WCK_B of one wckdrv_1 (in either order for a latch gate:
+    a master latch is open while the clock is low).
 Prints "PASS coverage: ..." or "FAIL coverage: ..." and a table "CELL name count"; exit 0/1.
 """
 import re
@@ -17,7 +19,15 @@ import sys
 from collections import Counter, defaultdict
 
 DUAL = {"rotlay_sc__mux2_1": [("S", "S_B")], "rotlay_sc__mux2i_1": [("S", "S_B")],
-        "rotlay_sc__mux4_1": [("S0", "S0_B"), ("S1", "S1_B")]}
+        "rotlay_sc__mux4_1": [("S0", "S0_B"), ("S1", "S1_B")],
+        "rotlay_sc__lat_1": [("G", "G_B")], "rotlay_sc__einvd_1": [("E", "E_B")]}
+# the drivers of a rail pair: (cell, true rail pin, complement rail pin)
+PAIR_DRIVERS = [("rotlay_sc__seldrv_1", "X", "X_B"), ("rotlay_sc__wckdrv_1", "WCK", "WCK_B")]
+# rails that may be crossed (the true pin on the driver's complement): a latch gate
+CROSSED = {("rotlay_sc__lat_1", "G")}
+# cells that only the hand-written parts instantiate (q.*: port Q, r.*: the register file)
+HAND_ONLY = list(DUAL) + ["rotlay_sc__seldrv_1", "rotlay_sc__bushold_1", "rotlay_sc__wckdrv_1",
+                          "rotlay_sc__dff_1", "rotlay_sc__decap_7"]
 
 
 def main():
@@ -50,9 +60,9 @@ def main():
         if cls == "CORE SPACER" and not inst.startswith("FILLER_"):
             why.append("spacer %s not from filler_placement" % inst)
     syn = open(synth).read()
-    for mac in list(DUAL) + ["rotlay_sc__seldrv_1", "rotlay_sc__bushold_1"]:
+    for mac in HAND_ONLY:
         for m in re.finditer(r"^\s*%s\s+(\S+)" % re.escape(mac), syn, re.M):
-            if not m.group(1).lstrip("\\").startswith("q."):
+            if not m.group(1).lstrip("\\").startswith(("q.", "r.")):
                 why.append("%s instance %s made by synthesis" % (mac, m.group(1)))
     # DEF nets: pin -> net
     nets = re.search(r"^NETS \d+ ;(.*?)^END NETS", txt, re.S | re.M).group(1)
@@ -62,15 +72,19 @@ def main():
             pin_net[(inst.replace("\\", ""), pin)] = m.group(1)
     driver = {}
     for inst, mac in inst_master.items():
-        if mac == "rotlay_sc__seldrv_1":
-            driver[pin_net.get((inst, "X"))] = (inst, "X")
-            driver[pin_net.get((inst, "X_B"))] = (inst, "X_B")
+        for cell, x, xb in PAIR_DRIVERS:
+            if mac == cell:
+                driver[pin_net.get((inst, x))] = (inst, "true")
+                driver[pin_net.get((inst, xb))] = (inst, "complement")
     npairs = 0
     for inst, mac in inst_master.items():
         for s, sb in DUAL.get(mac, []):
             a, b = driver.get(pin_net.get((inst, s))), driver.get(pin_net.get((inst, sb)))
-            if not a or not b or a[0] != b[0] or a[1] != "X" or b[1] != "X_B":
-                why.append("%s %s/%s not driven by one seldrv X/X_B (%s, %s)" % (inst, s, sb, a, b))
+            pair = [x and x[1] for x in (a, b)]
+            ok = a and b and a[0] == b[0] and (pair == ["true", "complement"] or
+                                               ((mac, s) in CROSSED and pair == ["complement", "true"]))
+            if not ok:
+                why.append("%s %s/%s not driven by the two rails of one seldrv/wckdrv (%s, %s)" % (inst, s, sb, a, b))
             else:
                 npairs += 1
     for mac in sorted(macros):
@@ -78,7 +92,7 @@ def main():
     if why:
         print("FAIL coverage: " + "; ".join(why[:12]) + (" ... (%d)" % len(why) if len(why) > 12 else ""))
         return 1
-    print("PASS coverage: %d of %d library cells used, %d instances; %d dual-rail select pairs each from one seldrv_1"
+    print("PASS coverage: %d of %d library cells used, %d instances; %d dual-rail pairs each from one seldrv_1/wckdrv_1"
           % (sum(1 for m in macros if count[m]), len(macros), sum(count.values()), npairs))
     return 0
 

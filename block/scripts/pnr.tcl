@@ -6,6 +6,7 @@
 #   LEF      our lib/rotlay_sc.lef     LIB  tt Liberty     NETLIST  synthesised Verilog
 #   SDC      constraints               RCX  sky130hd OpenRCX rules
 #   UTIL     core utilisation (%)      THREADS  worker threads
+#   DONT_USE cells no optimisation may create (the dual-rail cells and their drivers)
 # Writes in cwd: rotlay_blk.{odb,def,v,pwr.v,spef}, route_drc.rpt, pnr_metrics.txt (key value).
 set t_all [clock milliseconds]
 proc step {name} {
@@ -30,8 +31,8 @@ read_verilog $::env(NETLIST)
 link_design rotlay_blk
 read_sdc $::env(SDC)
 
-# The dual-rail cells assume S_B = !S: no optimisation may create them.
-set_dont_use {rotlay_sc__mux2_1 rotlay_sc__mux2i_1 rotlay_sc__mux4_1 rotlay_sc__seldrv_1 rotlay_sc__bushold_1}
+# The dual-rail cells assume S_B = !S: no optimisation may create them (block/run's DONT_USE).
+set_dont_use $::env(DONT_USE)
 
 # ---------------------------------------------------------------- floorplan
 step floorplan

@@ -86,11 +86,15 @@ def main():
     # ---------------------------------------------------------------- design
     w("## Block")
     w("")
-    w("Two read ports of four 8-bit operands drive one tri-state result bus held by bus keepers")
-    w("(`block/rtl/`). Port P, `rot(A[S], SH)`, is behavioural Verilog synthesised by Yosys onto")
-    w("rotlay_sc, with the arbiter `pe_n = OE_N | GNT`, `qe_n = OE_N | !GNT` (P drives when GNT=0,")
-    w("Q when GNT=1, neither when OE_N); port Q, `rot(A[T], TH)`, is hand-written gate level with the")
-    w("dual-rail muxes and their `seldrv_1` select drivers. `RD = bus`, `SGN_N = !bus[7]`.")
+    w("Three ports drive one tri-state result bus held by bus keepers (`block/rtl/`). Port P,")
+    w("`rot(A[S], SH)`, is behavioural Verilog synthesised by Yosys onto rotlay_sc with the arbiter")
+    w("and decoders (the read port wins; P drives when GNT=0, Q when GNT=1, neither when OE_N) and")
+    w("the constant `ID` (tie cells); port Q, `rot(A[T], TH)`, is hand-written gate level with the")
+    w("dual-rail muxes and their `seldrv_1` select drivers; port R is a two-word register file of")
+    w("the register-file leaves (`lat_1` bits and master latches, `wckdrv_1` word clocks, `einvd_1`")
+    w("read ports), written from the bus at a rising edge of CLK. `RD = bus`, `SGN_N = !bus[7]`; the")
+    w("registers `RQ` (the bus) and `FQ` (its flags, from the synthesis gates) are `dff_1`, clocked")
+    w("through `clkbuf_1`/`clkbuf_4`.")
     w("")
     w("Liberty (OpenSTA, `block/scripts/lib_check.tcl`): %s." % first_line(os.path.join(out, "liberty.result")))
     w("")
@@ -156,8 +160,15 @@ def main():
     if sta:
         w("## Timing (OpenSTA, routed netlist, OpenRCX parasitics)")
         w("")
-        w("Constraints `block/rotlay_blk.sdc`: virtual clock 5 ns, inputs at 0 ns driven by `buf_2`, outputs")
-        w("required at 5 ns with 5 fF load. Min rows: the earliest arrival (hold against 0 ns).")
+        sdc = read(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "rotlay_blk.sdc")) or ""
+        per = re.search(r"-period\s+([0-9.]+)", sdc)
+        ind = re.search(r"set_input_delay\s+([0-9.]+)", sdc)
+        outd = re.search(r"set_output_delay\s+([0-9.]+)", sdc)
+        w("Constraints `block/rotlay_blk.sdc`: clock `clk` on CLK, period %s ns, propagated through its buffers;"
+          % (per.group(1) if per else "?"))
+        w("inputs %s ns after the clock edge (driven by `buf_2`), outputs required %s ns before the next one"
+          % (ind.group(1) if ind else "?", outd.group(1) if outd else "?"))
+        w("(5 fF load). Max rows: setup; min rows: hold (the earliest arrival against the capturing edge).")
         w("")
         w("| corner | check | worst slack (ns) | arrival (ns) | from | to |")
         w("|---|---|---|---|---|---|")

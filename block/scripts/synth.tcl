@@ -6,7 +6,7 @@
 # (scripts/tbuf_map.v); the enable inverter goes to abc with the rest of the logic.
 set blk $::env(BLK)
 yosys read_liberty -lib $::env(LIB)
-if {[info exists ::env(RTL)]} { set rtl $::env(RTL) } else { set rtl [list $blk/rtl/rotlay_blk.v $blk/rtl/rotlay_blk_q.v] }
+if {[info exists ::env(RTL)]} { set rtl $::env(RTL) } else { set rtl [list $blk/rtl/rotlay_blk.v $blk/rtl/rotlay_blk_q.v $blk/rtl/rotlay_blk_r.v] }
 yosys read_verilog -sv {*}$rtl
 yosys hierarchy -check -top rotlay_blk
 yosys proc
@@ -22,12 +22,13 @@ yosys abc -liberty $::env(LIB) {*}$du
 yosys opt_clean -purge
 # internal buses as single-bit nets (Icarus does not connect an inout port to a bit of a vector)
 yosys splitnets
-# constants would need tie cells, which rotlay_sc does not have: they become TIE_*_MISSING
-# cells, which the assertion below rejects
-yosys hilomap -hicell TIE_HI_MISSING Y -locell TIE_LO_MISSING Y
+# constants from the tie cell (HI and LO of one tie_1 each)
+yosys hilomap -singleton -hicell rotlay_sc__tie_1 HI -locell rotlay_sc__tie_1 LO
 yosys stat -liberty $::env(LIB)
 # check without -assert: the bus bits legitimately have several tri-state drivers
 yosys check
-# every cell must be a rotlay_sc cell (no $_*_ left, no TIE_*_MISSING)
+# every cell must be a rotlay_sc cell (no $_*_ left)
 yosys select -assert-none t:* t:rotlay_sc__* %d
+# every instantiated cell is a library cell (a hilomap cell missing from the Liberty fails here)
+yosys hierarchy -check -top rotlay_blk
 yosys write_verilog -noattr -noexpr -nohex -nodec $::env(OUT)

@@ -1,17 +1,29 @@
-// Random-vector check of a rotlay_blk netlist (synthesised or routed) against its
-// specification, with the cells' Verilog models (cells/*/*.v).
-//   spec: bus = OE_N ? held : GNT ? rot(A[T],TH) : rot(A[S],SH); RD = bus; SGN_N = !bus[7]
-// Prints "PASS tb_blk: N vectors" or "FAIL tb_blk: ..." (first 10 mismatches listed).
+// Cycle check of a rotlay_blk netlist (synthesised or routed) against its specification,
+// with the cells' Verilog models (cells/*/*.v).
+//   spec: bus = !RE_N ? word[RA] : !OE_N ? (GNT ? rot(A[T],TH) : rot(A[S],SH)) : held
+//         RD = bus; SGN_N = !bus[7]; ID = 2'b10
+//         at every rising edge of CLK: RQ = bus, FQ = {T_N, L_N, K_N, M_N, Z_N, P}(bus), and
+//         with WE word[WA] = bus
+//   flags: P = ^bus; Z_N = |bus; M_N = !maj(bus[0], bus[1], bus[2]);
+//          K_N = !((bus[3] | bus[4]) & bus[5]); L_N = !((bus[5] & bus[6] & bus[7]) | bus[0]);
+//          T_N = !(bus[6] & bus[7])
+// Each cycle: inputs change while CLK is low (about a quarter of the cycles release the bus
+// first, to test the keepers; a word is read only after it was written), the combinational
+// outputs are checked, CLK rises, the registered outputs are checked, CLK falls.
+// Prints "PASS tb_blk: N cycles ..." or "FAIL tb_blk: ..." (first 10 mismatches listed).
 `timescale 1ns/1ps
 module tb_blk;
   reg  [7:0] A0, A1, A2, A3;
   reg  [1:0] S, T;
   reg  [2:0] SH, TH;
-  reg        GNT, OE_N;
-  wire [7:0] RD;
+  reg        GNT, OE_N, CLK, WE, WA, RA, RE_N;
+  wire [7:0] RD, RQ;
   wire       SGN_N;
+  wire [5:0] FQ;
+  wire [1:0] ID;
   rotlay_blk dut (.A0(A0), .A1(A1), .A2(A2), .A3(A3), .S(S), .T(T), .SH(SH), .TH(TH),
-                  .GNT(GNT), .OE_N(OE_N), .RD(RD), .SGN_N(SGN_N));
+                  .GNT(GNT), .OE_N(OE_N), .CLK(CLK), .WE(WE), .WA(WA), .RA(RA), .RE_N(RE_N),
+                  .RD(RD), .SGN_N(SGN_N), .RQ(RQ), .FQ(FQ), .ID(ID));
 
   function [7:0] rotl(input [7:0] x, input integer k);
     rotl = (x << k) | (x >> (8 - k));
@@ -23,38 +35,66 @@ module tb_blk;
       path = rotl(op, sh);   // three log stages = rotate by sh
     end
   endfunction
+  function [5:0] flags(input [7:0] b);
+    flags = {~(b[6] & b[7]), ~((b[5] & b[6] & b[7]) | b[0]), ~((b[3] | b[4]) & b[5]),
+             ~((b[0] & b[1]) | (b[2] & (b[0] | b[1]))), |b, ^b};
+  endfunction
 
-  integer i, errors, n, seed, held_checked;
-  reg [7:0] held, exp;
+  integer i, errors, n, seed, held_checked, reads, writes;
+  reg [7:0] held, exp, word [0:1];
+  reg [1:0] written;
+  reg [7:0] exp_rq;
+  reg [5:0] exp_fq;
+  task mismatch(input [8*12-1:0] what);
+    begin
+      errors = errors + 1;
+      if (errors <= 10)
+        $display("MISMATCH cycle %0d (%0s): S=%d SH=%d T=%d TH=%d GNT=%b OE_N=%b RE_N=%b RA=%b WE=%b WA=%b A=%h %h %h %h: RD=%b SGN_N=%b RQ=%b FQ=%b ID=%b, expected %b %b %b %b 10",
+                 i, what, S, SH, T, TH, GNT, OE_N, RE_N, RA, WE, WA, A0, A1, A2, A3, RD, SGN_N, RQ, FQ, ID,
+                 exp, ~exp[7], exp_rq, exp_fq);
+    end
+  endtask
   initial begin
-    errors = 0; n = 0; held_checked = 0;
+    errors = 0; n = 0; held_checked = 0; reads = 0; writes = 0; written = 0;
     seed = 1;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     if (!$value$plusargs("n=%d", n)) n = 2000;
     held = 8'hxx;
+    CLK = 0; WE = 0; WA = 0; RA = 0; RE_N = 1; OE_N = 1; GNT = 0;
+    #5;
     for (i = 0; i < n; i = i + 1) begin
-      // ~25 % of the vectors test the keeper: the bus is released first, then every
-      // other input changes (changing data and enable at once is a race in any keeper)
+      // inputs change while CLK is low; ~25 % of the cycles release the bus first (changing
+      // data and enable at once is a race in any keeper)
       if (i >= 4 && ($random(seed) & 3) == 0) begin
-        OE_N = 1'b1;
+        OE_N = 1'b1; RE_N = 1'b1;
         #5;
-      end else
+      end else begin
         OE_N = 1'b0;
+        RA = $random(seed);
+        RE_N = !(written[RA] && ($random(seed) & 3) == 0);   // a written word, a quarter of the time
+      end
       {A0, A1, A2, A3} = {$random(seed), $random(seed)};
       {S, T, SH, TH, GNT} = $random(seed);
+      {WE, WA} = $random(seed);
       #5;
-      if (!OE_N) held = GNT ? path(T, TH) : path(S, SH);
+      if (!RE_N) begin held = word[RA]; reads = reads + 1; end
+      else if (!OE_N) held = GNT ? path(T, TH) : path(S, SH);
       else held_checked = held_checked + 1;
       exp = held;
-      if (RD !== exp || SGN_N !== ~exp[7]) begin
-        errors = errors + 1;
-        if (errors <= 10)
-          $display("MISMATCH vec %0d: S=%d SH=%d T=%d TH=%d GNT=%b OE_N=%b A=%h %h %h %h: RD=%b SGN_N=%b, expected %b %b",
-                   i, S, SH, T, TH, GNT, OE_N, A0, A1, A2, A3, RD, SGN_N, exp, ~exp[7]);
-      end
+      if (RD !== exp || SGN_N !== ~exp[7] || ID !== 2'b10) mismatch("bus");
+      // the rising edge: registers and (with WE) the addressed word take the bus
+      CLK = 1;
+      exp_rq = exp; exp_fq = flags(exp);
+      if (WE) begin word[WA] = exp; written[WA] = 1; writes = writes + 1; end
+      #5;
+      if (RQ !== exp_rq || FQ !== exp_fq) mismatch("registers");
+      CLK = 0;
+      #5;
     end
-    if (errors == 0) $display("PASS tb_blk: %0d vectors (%0d with the bus held by the keeper)", n, held_checked);
-    else $display("FAIL tb_blk: %0d of %0d vectors wrong", errors, n);
+    if (errors == 0)
+      $display("PASS tb_blk: %0d cycles (%0d with the bus held by the keeper, %0d words written, %0d read back)",
+               n, held_checked, writes, reads);
+    else $display("FAIL tb_blk: %0d of %0d cycles wrong", errors, n);
     $finish;
   end
 endmodule

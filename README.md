@@ -4,6 +4,10 @@ Rotlay is a small SKY130 library-design project: `rotlay`, a C++17 layout genera
 turns symbolic stick descriptions of leaf cells into signed-off layout (library
 `rotlay_sc`), and the same router stacks them into a pitch-matched datapath macro
 (`rotlay_dp8`: 4:1 operand select, a three-stage rotator and a tri-state result bus).
+Besides the datapath leaves, `rotlay_sc` holds the gates, clock buffers, tie and decap
+cells a synthesis tool needs, a D flip-flop, and the register file's latch, read port and
+word-clock driver (`docs/leaves.md`); sequential cells get setup, hold and clock-to-output
+arcs from our own ngspice runs (`char/README.md`).
 Everything is checked with the open tools a foundry customer would use: Magic DRC
 (`drc(full)`), the kit's KLayout deck, netgen LVS against hand-written CDL, and ngspice
 on Magic-extracted netlists with parasitics.
