@@ -120,7 +120,12 @@ The gate rails (G, G_B) and the read selects (E, E_B) run on vertical met2 throu
 of a word, as the datapath's selects do, so no bit needs its own gate or enable inverter;
 the read port einvd_1 takes the bit's Q_N and drives the bus with !Q_N = the stored value.
 The read selects come from seldrv_1 per word (decoder output to X, X_B). The decoders of WA
-and RA are ordinary row cells (nand3_1, nor3_1, and2_1, inv_1).
+and RA are ordinary row cells (nand3_1, nor3_1, and2_1, inv_1). lat_1 and einvd_1 take
+dual rails (G_B = !G, E_B = !E) like the datapath's muxes: they are `dont_use` in the
+Liberty, for netlists that drive both rails from one seldrv_1 or wckdrv_1 (block/ checks
+this); einvd_1's model follows its two stacks, so with the rails equal only one stack drives
+(as in the circuit), and a read select changing one rail before the other puts no value on
+the bus that no driver drives. rotlay_blk (block/) uses the four leaves as a two-word file.
 
 ## Cells with no logic
 | cell | pins | width (sites) | content |
