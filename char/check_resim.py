@@ -21,6 +21,11 @@ output pin's current has last fallen below 10 % of its value before the edge.
 PASS when every delay and transition is within --tol (5 %) of its table entry, or within
 1 ps of it (ABS_TOL: a three-state disable delay can be a few ps, and 5 % of that is below
 the bench's own step).
+
+Cells with state (an ff or latch group): the clock arc (an edge arc first) at a random
+table point, both output edges, by seqresim.py's bench (the state written first, then the
+clock edge); their setup and hold constraints are searched by rchar/seqsearch.py when the
+tables are made and are not re-simulated here.
 """
 import argparse
 import datetime
@@ -36,6 +41,7 @@ sys.path.insert(0, HERE)
 from rchar import liberty, sources, spice  # noqa: E402
 from rchar.boolexpr import evaluate  # noqa: E402
 from rchar.corners import CORNERS, ORDER  # noqa: E402
+import seqresim  # noqa: E402
 
 ROOT = os.path.dirname(HERE)
 PULL_R = 10e3
@@ -208,6 +214,52 @@ def measured(log):
     return vals
 
 
+def seq_arc(seed, corner, name, cell):
+    """seqresim's clock arc of a cell with state, at the table point this seed picks."""
+    return seqresim.pick_arc(cell, lambda n1, n2: pick(seed, corner, name, dict(
+        out='seq', rel='clock', type='edge', tables={'cell_rise': (range(n1), range(n2), None)})))
+
+
+def seq_job(name, cell, corner, args, rcdir):
+    """The clock arc of a cell with state at a random table point: (Job, (arc, plan, 'seq'))."""
+    cn = CORNERS[corner]
+    arc = seq_arc(args.seed, corner, name, cell)
+    if arc is None:
+        return None
+    rc = sources.extract(name, rcdir)
+    ports, net = spice.dut_netlist(rc, name, name + '__chks')
+    L, tstop, mplan = seqresim.bench(0, name, cell, arc, ports, cn['vdd'], cn['tscale'])
+    deck = ['* check_resim: %s %s, %s %s->%s' % (name, corner, arc['type'], arc['rel'], arc['out']),
+            spice.models_line(cn['section']), net, '.temp %g' % cn['temp'], '.option nomod nopage',
+            'Vdd vdd 0 %g' % cn['vdd']] + L + ['.tran 1p %.6gn' % tstop, '.end']
+    job = spice.Job('check %s %s %s (seq)' % (corner[:2], name, arc['rel']),
+                    os.path.join(args.work, corner, name, 'seq'), '\n'.join(deck) + '\n')
+    job.meta = dict(corner=corner, cell=name)
+    job.allow = r'^Error: measure\s|^\s*meas tran .* failed!$'
+    return job, (arc, mplan, 'seq')
+
+
+def seq_result(job, arc, mplan, vals, tol):
+    """(failures, numbers checked) of a sequential cell's job; prints its line."""
+    rise_sim = next((vals.get(n) for n, r in mplan if r), None)
+    fall_sim = next((vals.get(n) for n, r in mplan if not r), None)
+    msgs, ok, n = [], True, 0
+    for what, sim, tab in (('cell_rise', rise_sim, arc['rise']), ('cell_fall', fall_sim, arc['fall'])):
+        if sim is None:
+            ok = False
+            msgs.append('%s: no measurement' % what)
+            continue
+        sim *= 1e9
+        err = abs(tab - sim)
+        ok &= err <= tol * abs(sim) or err <= ABS_TOL
+        n += 1
+        msgs.append('%s table %.5f sim %.5f (%+.1f %%)' % (what, tab, sim, 100 * (tab - sim) / sim if sim else 0.0))
+    i, j = arc['point']
+    print('%s check %s %s %s %s->%s [%d][%d]: %s' % ('PASS' if ok else 'FAIL', job.meta['corner'], job.meta['cell'],
+                                                     arc['type'], arc['rel'], arc['out'], i, j, '; '.join(msgs)))
+    return (0 if ok else 1), n
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument('libs', nargs='*', help='Liberty files (default: lib/<library>__<corner>.lib of every Liberty corner)')
@@ -237,6 +289,12 @@ def main(argv=None):
         names = args.cells.split(',') if args.cells else lib.cell_names()
         for name in names:
             cell = lib.cell(name)
+            if seqresim.state_group(cell)[0]:
+                r = seq_job(name, cell, corner, args, rcdir)
+                if r:
+                    jobs.append(r[0])
+                    plans.append(r[1])
+                continue
             gs = [g for g in groups(cell) if 'cell_rise' in g['tables']]
             if not gs:
                 continue
@@ -269,10 +327,17 @@ def main(argv=None):
                 jobs.append(job)
                 plans.append(plan)
     spice.run_jobs(jobs, args.jobs, 'check ')
-    nfail = ncheck = 0
+    nfail = ncheck = narcs = 0
     for job, (g, edge, kind) in zip(jobs, plans):
         with open(os.path.join(job.workdir, 'ngspice.out')) as f:
             vals = measured(f.read())
+        if kind == 'seq':
+            bad, n = seq_result(job, g, edge, vals, args.tol)
+            nfail += bad
+            ncheck += n
+            narcs += 1
+            continue
+        narcs += 0.5
         i, j = g['point']
         checks = []
         if kind == 'dis':
@@ -302,7 +367,7 @@ def main(argv=None):
             'PASS' if ok else 'FAIL', job.meta['corner'], job.meta['cell'], g['type'], g['rel'],
             g['out'], g['sense'], i, j, '; '.join(msgs)))
     print('%s check: %d numbers of %d arcs x 2 edges, %s within %.0f %% (seed %s, %.0f s)' % (
-        'PASS' if nfail == 0 else 'FAIL', ncheck, len(plans) // 2,
+        'PASS' if nfail == 0 else 'FAIL', ncheck, int(narcs),
         'all' if nfail == 0 else '%d edges NOT' % nfail, 100 * args.tol, args.seed, time.time() - t0))
     return 0 if nfail == 0 else 1
 

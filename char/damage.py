@@ -3,9 +3,9 @@
 
 1. In a copy of the impl corner's lib/<library>__<corner>.lib (tech/sky130/corners.txt),
    halve the cell_rise entry that check_resim.py compares for the cell's first timing group
-   (the random point that the check's seed picks; the seed is printed), for each of several
-   cells (and one cell in the file of every other Liberty corner); check_resim on each copy
-   must FAIL.
+   (a cell with state: its clock arc), at the random point that the check's seed picks (the
+   seed is printed), for each of several cells (and one cell in the file of every other
+   Liberty corner); check_resim on each copy must FAIL.
 2. In a copy, break one attribute (a misspelt timing_sense); sta_check.sh must FAIL.
 3. In a copy, change one number in the last digit; lib_diff (file comparison) must FAIL.
 4. In a copy, make one fall_power table noisy; power_smooth must FAIL.
@@ -49,14 +49,22 @@ def halve_and_check(lib_path, cell_name, work, seed):
     text = open(lib_path).read()
     lib = liberty.Library(lib_path)
     corner = lib.header.attrs['default_operating_conditions'].strip('"')
-    g = [x for x in check_resim.groups(lib.cell(cell_name)) if 'cell_rise' in x['tables']][0]
-    i, j = check_resim.pick(seed, corner, cell_name, g)
+    cell = lib.cell(cell_name)
+    if check_resim.seqresim.state_group(cell)[0]:
+        g = check_resim.seq_arc(seed, corner, cell_name, cell)
+        i, j = g['point']
+    else:
+        g = [x for x in check_resim.groups(cell) if 'cell_rise' in x['tables']][0]
+        i, j = check_resim.pick(seed, corner, cell_name, g)
     a, b = cell_span(text, cell_name)
     ctext = text[a:b]
-    # the timing group of that arc inside the output pin, then its cell_rise values
+    # the timing group of that arc inside the output pin (its related pin and its sense, or
+    # its timing type for a clock arc), then its cell_rise values
     pm = re.search(r'pin \("%s"\) \{' % re.escape(g['out']), ctext)
-    tm = re.search(r'timing \(\) \{.*?related_pin : "%s";.*?timing_sense : "%s";\s*timing_type : "%s";' % (
-        re.escape(g['rel']), g['sense'], g['type']), ctext[pm.start():], re.S)
+    key = ('timing_type : "%s"' % g['type']) if 'kind' in g else ('timing_sense : "%s";\s*timing_type : "%s"' % (
+        g['sense'], g['type']))
+    tm = re.search(r'timing \(\) \{(?:(?!timing \(\)).)*?related_pin : "%s";(?:(?!timing \(\)).)*?%s;' % (
+        re.escape(g['rel']), key), ctext[pm.start():], re.S)
     seg_start = pm.start() + tm.start()
     seg = ctext[seg_start:pm.start() + tm.end()]
     cm = list(re.finditer(r'cell_rise \("del_1_7_7"\) \{.*?values\((.*?)\);', seg, re.S))[-1]
@@ -85,7 +93,7 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument('--lib', default=sources.lib_file('rotlay_sc', _table.impl().name))
     ap.add_argument('--seed', default=check_resim.default_seed())
-    ap.add_argument('--cells', default='rotlay_sc__inv_1,rotlay_sc__mux4s_1,rotlay_sc__ebufn_1',
+    ap.add_argument('--cells', default='rotlay_sc__inv_1,rotlay_sc__mux4s_1,rotlay_sc__ebufn_1,rotlay_sc__dff_1',
                     help='cells whose checked delay is halved (in the --lib file)')
     ap.add_argument('--other-cell', default='rotlay_sc__nand2_1',
                     help='one more cell, halved in the Liberty of every other corner beside --lib')

@@ -22,6 +22,7 @@ sys.path.insert(0, HERE)
 from rchar import liberty, sources, characterise as ch  # noqa: E402
 from rchar.corners import ORDER, slew_index, CORNERS, _table  # noqa: E402
 import charlib  # noqa: E402
+import vs_hd_seq  # noqa: E402
 
 ROOT = os.path.dirname(HERE)
 LOAD = 0.01
@@ -31,11 +32,16 @@ DELAYS = ('cell_rise', 'cell_fall')
 # The nearest hd function of each of our functions (the cells themselves are read from
 # cells/: every drive of a function is set beside the hd cell of that function and drive,
 # or drive 1 where hd has no such drive). mux4i has no hd twin: mux4 (non-inverting) is
-# the nearest; seldrv's X is set beside buf and X_B beside inv; the keeper has none.
+# the nearest; seldrv's X is set beside buf and X_B beside inv; the keeper has none; tie
+# beside conb; einvd (dual-rail enable) beside einvp.
 NEAREST = {'mux2': ['mux2'], 'mux2i': ['mux2i'], 'mux4': ['mux4'], 'mux4i': ['mux4'],
            'einvp': ['einvp'], 'einvn': ['einvn'], 'ebufn': ['ebufn'],
            'inv': ['inv'], 'buf': ['buf'], 'mux2s': ['mux2'], 'mux2is': ['mux2i'], 'mux4s': ['mux4'],
-           'nand2': ['nand2'], 'nor2': ['nor2'], 'bushold': [], 'seldrv': ['buf', 'inv']}
+           'nand2': ['nand2'], 'nor2': ['nor2'], 'nand3': ['nand3'], 'nor3': ['nor3'], 'and2': ['and2'],
+           'or2': ['or2'], 'a21oi': ['a21oi'], 'o21ai': ['o21ai'], 'a31oi': ['a31oi'], 'xor2': ['xor2'],
+           'xnor2': ['xnor2'], 'clkbuf': ['clkbuf'], 'tie': ['conb'], 'einvd': ['einvp'],
+           'bushold': [], 'seldrv': ['buf', 'inv']}
+# (the cells with state are set beside the kit's flip-flops and latches by vs_hd_seq.py)
 
 
 def pairs_of_cells(cells_dir, kit_cells):
@@ -279,6 +285,9 @@ def main():
         if not rows:
             continue
         L += summary_section(library, impl[0], rows)
+    ourlib = {c: os.path.join(ROOT, 'lib', 'rotlay_sc__%s.lib' % c) for c in corners}
+    if all(os.path.exists(p) for p in ourlib.values()):
+        L += vs_hd_seq.section(corners, ourlib, {c: KITLIB % c for c in corners}, LOAD, fmt, interp2)
     L.append('Simulation wall time: %.0f s.' % (time.time() - t0))
     os.makedirs(os.path.dirname(args.out), exist_ok=True)
     with open(args.out, 'w') as f:

@@ -6,6 +6,7 @@
 #   LEF      our lib/rotlay_sc.lef     LIB  tt Liberty     NETLIST  synthesised Verilog
 #   SDC      constraints               RCX  sky130hd OpenRCX rules
 #   UTIL     core utilisation (%)      THREADS  worker threads
+#   DONT_USE cells no optimisation may create (the dual-rail cells and their drivers)
 # Writes in cwd: rotlay_blk.{odb,def,v,pwr.v,spef}, route_drc.rpt, pnr_metrics.txt (key value).
 set t_all [clock milliseconds]
 proc step {name} {

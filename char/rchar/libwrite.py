@@ -158,7 +158,8 @@ def max_capacitance(r, out):
     return best
 
 
-def cell_text(m, r, corner):
+def cell_head(m, r):
+    """The cell's opening lines: leakage, area, footprint, waveforms, dual-rail (all kinds)."""
     L = ['    cell ("%s") {' % m.name]
     for when, v in sorted(r['leak'], key=lambda x: x[0]):
         L.append('        leakage_power () {')
@@ -182,6 +183,11 @@ def cell_text(m, r, corner):
         # A mapper cannot know that one input is the complement of another: only a
         # netlist that drives both rails from a select driver may use these cells.
         L.append('        dont_use : true;')
+    return L
+
+
+def cell_text(m, r, corner):
+    L = cell_head(m, r)
     _pg_pins(m, L)
     tables = r['tables']
     pgroups = ch.power_groups(m, tables)
@@ -274,8 +280,15 @@ def cell_text(m, r, corner):
 def library_text(libname, corner, models, results):
     methods = sorted({r.get('method', 'fast') for k, r in results.items() if k[1] == corner})
     L = header(libname, corner, '+'.join(methods) or 'fast')
+    seq = any(m.kind == 'seq' for m in models)
+    if seq:
+        from . import seqlib   # sequential cells: rchar/seqlib.py
+        L += seqlib.templates()
     for m in sorted(models, key=lambda x: x.name):
         L.append('')
-        L += cell_text(m, results[(m.name, corner)], corner)
+        if m.kind == 'seq':
+            L += seqlib.cell_text(m, results[(m.name, corner)], corner)
+        else:
+            L += cell_text(m, results[(m.name, corner)], corner)
     L.append('}')
     return '\n'.join(L) + '\n'

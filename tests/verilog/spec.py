@@ -3,7 +3,8 @@
 Independent of the models in cells/*/*.v: each entry gives the signal inputs (in the
 order the bench counts them) and, per output, a Verilog expression of the function
 over 0/1 inputs (1'bz = high impedance, 1'bx = the dual-rail "S == S_B" case).
-Cells in NOLOGIC have no signal ports; bushold has its own bench (tb_bushold.v).
+Cells in NOLOGIC have no signal ports; bushold and the sequential cells have their own
+benches (OWN_BENCH).
 The entries are per function; the cells are read from cells/*/*.v (every library:
 rotlay_sc, rotlay_sd), so every drive of a function in every library is checked against
 the same reference, and a cell whose function has no reference here stops the run.
@@ -34,11 +35,26 @@ FUNCS = {
     "seldrv": (["A"], {"X": "A", "X_B": "~A"}),
     "nand2": (["A", "B"], {"Y": "~(A & B)"}),
     "nor2": (["A", "B"], {"Y": "~(A | B)"}),
+    "nand3": (["A", "B", "C"], {"Y": "~(A & B & C)"}),
+    "nor3": (["A", "B", "C"], {"Y": "~(A | B | C)"}),
+    "and2": (["A", "B"], {"X": "(A & B)"}),
+    "or2": (["A", "B"], {"X": "(A | B)"}),
+    "a21oi": (["A1", "A2", "B1"], {"Y": "~((A1 & A2) | B1)"}),
+    "o21ai": (["A1", "A2", "B1"], {"Y": "~((A1 | A2) & B1)"}),
+    "a31oi": (["A1", "A2", "A3", "B1"], {"Y": "~((A1 & A2 & A3) | B1)"}),
+    "xor2": (["A", "B"], {"X": "(A ^ B)"}),
+    "xnor2": (["A", "B"], {"Y": "~(A ^ B)"}),
+    "clkbuf": (["A"], {"X": "A"}),
+    "tie": ([], {"HI": "1'b1", "LO": "1'b0"}),
+    # the two stacks: with E == E_B only one of them can conduct
+    "einvd": (["A", "E", "E_B"], {"Z": "((E & A) ? 1'b0 : (~E_B & ~A) ? 1'b1 : 1'bz)"}),
 }
 
 # functions of the cells without logic / with their own bench
-NOLOGIC_FUNCS = ("tap", "endcap", "spacer")
-OWN_BENCH_FUNCS = {"bushold": "tb_bushold.v"}
+NOLOGIC_FUNCS = ("tap", "endcap", "spacer", "decap")
+# cells with a hand-written bench: the keeper, and the sequential cells (a sequence of
+# single-input changes with the value written from the cell's description at every step)
+OWN_BENCH_FUNCS = {"bushold": "tb_bushold.v", "dff": "tb_dff.v", "lat": "tb_lat.v", "wckdrv": "tb_wckdrv.v"}
 
 REPO = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 

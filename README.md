@@ -8,6 +8,10 @@ library `rotlay_sd` on the minimum rules in the kit's 2.72 um row, whose cells a
 (`rotlay_dp8`, `rotlay_dp16`, `rotlay_dp32`: 4:1 operand select, a rotator by 0..7 and a
 tri-state result bus; the widths are `WIDTHS` in the Makefile; `rotlay_dp8_sd` from the
 dense library).
+Besides the datapath leaves, the libraries hold the gates, clock buffers, tie and decap
+cells a synthesis tool needs, a D flip-flop, and the register file's latch, read port and
+word-clock driver (`docs/leaves.md`); sequential cells get setup, hold and clock-to-output
+arcs from our own ngspice runs (`char/README.md`).
 Everything is checked with the open tools a foundry customer would use: Magic DRC
 (`drc(full)`), the kit's KLayout deck, netgen LVS against hand-written CDL, and ngspice
 on Magic-extracted netlists with parasitics.
