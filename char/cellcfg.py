@@ -3,6 +3,8 @@
 Everything else (functions, three_state conditions, arcs, unateness, the side
 inputs of each arc, the leakage states) is derived from cells/<f>/<cell>.v.
 """
+from rchar.liberty import FF_GROUP, LATCH_GROUP  # noqa: E402
+
 
 # Dual-rail select cells: complement pin -> true pin.  The benches drive the
 # complement as the exact logical complement of the true pin (same ramp, opposite
@@ -28,8 +30,8 @@ NOLOGIC = {'tap', 'endcap', 'spacer', 'decap'}
 # model (char/rchar/sequential.py), which also checks this description against the model
 # along the walk of flow/func/sequence.py before it is written.
 SEQUENTIAL = {
-    'dff': {'group': ('ff', {'clocked_on': 'CLK', 'next_state': 'D'}), 'functions': {'Q': 'IQ'}},
-    'lat': {'group': ('latch', {'enable': 'G', 'data_in': 'D'}), 'functions': {'Q_N': 'IQ_N'}},
-    'wckdrv': {'group': ('latch', {'enable': '!CLK', 'data_in': 'WE'}),
+    'dff': {'group': (FF_GROUP, {'clocked_on': 'CLK', 'next_state': 'D'}), 'functions': {'Q': 'IQ'}},
+    'lat': {'group': (LATCH_GROUP, {'enable': 'G', 'data_in': 'D'}), 'functions': {'Q_N': 'IQ_N'}},
+    'wckdrv': {'group': (LATCH_GROUP, {'enable': '!CLK', 'data_in': 'WE'}),
                'functions': {'WCK': '(CLK&IQ)', 'WCK_B': '!(CLK&IQ)'}},
 }

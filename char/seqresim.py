@@ -16,7 +16,7 @@ FAST = 0.01 / 0.6     # ns: the writing edges' ramp
 
 
 def state_group(cell):
-    for kind in ('ff', 'latch'):
+    for kind in (liberty.FF_GROUP, liberty.LATCH_GROUP):
         g = cell.sub(kind)
         if g:
             return kind, {k: v.strip('"') for k, v in g[0].attrs.items()}
@@ -29,7 +29,7 @@ def pick_arc(cell, choose=None):
     kind, st = state_group(cell)
     if kind is None:
         return None
-    clock = st['clocked_on'] if kind == 'ff' else names(st['enable'])[0]
+    clock = st['clocked_on'] if kind == liberty.FF_GROUP else names(st['enable'])[0]
     best = None
     for pin in sorted(cell.sub('pin'), key=lambda p: p.name):
         for tg in pin.sub('timing'):
@@ -55,9 +55,9 @@ def plan(cell, arc, tscale):
     comp = {p.name: p.attrs['rotlay_complement_of'].strip('"') for p in cell.sub('pin')
             if 'rotlay_complement_of' in p.attrs}
     st, ck, kind = arc['st'], arc['rel'], arc['kind']
-    data = st['next_state'] if kind == 'ff' else st['data_in']
+    data = st['next_state'] if kind == liberty.FF_GROUP else st['data_in']
     # the clock's writing level: after a flip-flop's rising edge; where a latch's enable is 1
-    on = 1 if kind == 'ff' else next(v for v in (0, 1) if evaluate(st['enable'], {ck: v}) == 1)
+    on = 1 if kind == liberty.FF_GROUP else next(v for v in (0, 1) if evaluate(st['enable'], {ck: v}) == 1)
     ramp = arc['slew'] / 0.6
     T, W = 1.0 * tscale, 1.2 * ramp + 1.5 * tscale
     lvl = {p: 0 for p in inputs}

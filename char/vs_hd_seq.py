@@ -70,7 +70,7 @@ def section(corners, ourlib, kitlib, load, fmt, interp2):
                 continue
             vals = {}
             vals['area'] = (float(oc.attrs['area']), float(kc.attrs['area']), 'um2')
-            st = oc.sub('ff') or oc.sub('latch')
+            st = oc.sub(liberty.FF_GROUP) or oc.sub(liberty.LATCH_GROUP)
             clock = st[0].attrs.get('clocked_on', st[0].attrs.get('enable', '')).strip('"!')
             kclock = pins.get(clock, clock)
             for out in [p.name for p in oc.sub('pin') if p.attrs.get('direction', '').strip('"') == 'output']:

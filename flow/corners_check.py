@@ -33,7 +33,8 @@ KITLIB = os.path.join(PDK, 'libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__%s.lib
 FULL_NAME = re.compile(r'(?<![A-Za-z0-9])(tt|ss|ff|sf|fs)_n?\d{2,3}C_\dv\d\d(?![0-9])')
 # may name corners: the table, its readers' docs, prose and generated or kit-derived data
 ALLOWED = re.compile(r'^(tech/sky130/corners\.txt|flow/corners\.py|flow/corners_check\.py|docs/.*|reports/.*|lib/.*'
-                     r'|tests/fixtures/.*|.*\.md|.*\.lib|.*\.png)$')
+                     r'|tests/fixtures/.*|.*\.md|.*\.lib|.*\.png'
+                     r'|char/rchar/liberty\.py)$')   # the Liberty reader names Liberty's `ff` group
 
 
 def kit_problems(corners):

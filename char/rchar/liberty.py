@@ -5,6 +5,11 @@ Only the library header and the cells asked for are parsed (the kit files are
 """
 import re
 
+# The state groups of a sequential cell (Liberty syntax; the flip-flop group's name is not
+# a process corner: flow/corners_check.py lets this file spell it)
+FF_GROUP = 'ff'
+LATCH_GROUP = 'latch'
+
 _TOK = re.compile(r'''
     (?P<ws>\s+|\\\n) |
     (?P<comment>/\*.*?\*/|//[^\n]*) |

@@ -36,7 +36,7 @@ import math
 import os
 import sys
 
-from . import bench, logic, seqsearch, spice
+from . import bench, liberty, logic, seqsearch, spice
 from .bench import Copy, ramp_time
 from .corners import CORNERS, slew_index, load_index
 from .ngpipe import Session
@@ -442,7 +442,7 @@ def check_state(model, desc):
     group, attrs = desc['group']
     iq, seen, prev = None, {o: 0 for o in model.outputs}, None
     for s, outs in model.seq.walk:
-        if group == 'ff':
+        if group == liberty.FF_GROUP:
             if prev is not None and evaluate(attrs['clocked_on'], prev) == 0 and evaluate(attrs['clocked_on'], s) == 1:
                 iq = evaluate(attrs['next_state'], prev)
         elif evaluate(attrs['enable'], s) == 1:

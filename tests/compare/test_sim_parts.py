@@ -104,10 +104,10 @@ def write_parts(mode, parts, name):
     os.makedirs(d, exist_ok=True)
     paths = []
     for k, extra in enumerate(parts, 1):
-        res = dict(mode=mode, rc="/x/rc.spice", corner="tt", vdd=1.8, temp=25, cload_f=1e-14, edge_ps=10.0,
+        res = dict(mode=mode, rc="/x/rc.spice", corner="fixture", vdd=1.8, temp=25, cload_f=1e-14, edge_ps=10.0,
                    rail_ties=0, ngspice_s=10.0 * k, deck="/x/p%d.cir" % k, part=k, parts=len(parts))
         res.update(extra)
-        p = os.path.join(d, "%s_tt.%d.json" % (mode, k))
+        p = os.path.join(d, "%s_fixture.%d.json" % (mode, k))
         json.dump(res, open(p, "w"))
         paths.append(p)
     return d, paths

@@ -19,7 +19,7 @@ sys.path.insert(0, os.path.join(REPO, "flow", "func"))
 sys.path.insert(0, os.path.join(REPO, "char"))
 os.environ.setdefault("PDK_ROOT", "/nonexistent")   # rchar.spice reads it at import
 import sequence  # noqa: E402
-from rchar import sequential, seqsearch  # noqa: E402
+from rchar import liberty, sequential, seqsearch  # noqa: E402
 
 
 # ---- a flip-flop and a latch in Python: the walk's expected outputs without iverilog
@@ -149,12 +149,12 @@ def test_quiet_toggle_keeps_the_state_both_ways():
 
 
 def test_check_state_accepts_the_right_description_and_refuses_a_wrong_one():
-    sequential.check_state(dff_model(), {"group": ("ff", {"clocked_on": "CLK", "next_state": "D"}),
+    sequential.check_state(dff_model(), {"group": (liberty.FF_GROUP, {"clocked_on": "CLK", "next_state": "D"}),
                                          "functions": {"Q": "IQ"}})
-    sequential.check_state(latch_model(), {"group": ("latch", {"enable": "G", "data_in": "D"}),
+    sequential.check_state(latch_model(), {"group": (liberty.LATCH_GROUP, {"enable": "G", "data_in": "D"}),
                                            "functions": {"Q_N": "IQ_N"}})
-    for bad in ({"group": ("ff", {"clocked_on": "CLK", "next_state": "D"}), "functions": {"Q": "IQ_N"}},
-                {"group": ("ff", {"clocked_on": "!CLK", "next_state": "D"}), "functions": {"Q": "IQ"}}):
+    for bad in ({"group": (liberty.FF_GROUP, {"clocked_on": "CLK", "next_state": "D"}), "functions": {"Q": "IQ_N"}},
+                {"group": (liberty.FF_GROUP, {"clocked_on": "!CLK", "next_state": "D"}), "functions": {"Q": "IQ"}}):
         try:
             sequential.check_state(dff_model(), bad)
         except ValueError:
