@@ -198,12 +198,16 @@ reports/vs_hd.md: $(LIBERTY) $(GDS) $(SD_GDS) $(CHAR_TOOLS) | $(SLOT_WRAPPERS)
 # The macros, one per width of WIDTHS: GDS and .mag in build/macro; LEF and structural
 # netlist committed.
 macro: $(MACRO_GDS_ALL)
-$(BUILD)/macro/rotlay_dp%.gds lib/rotlay_dp%.lef macro/rotlay_dp%.v: STEP = macro
-$(BUILD)/macro/rotlay_dp%.gds lib/rotlay_dp%.lef macro/rotlay_dp%.v &: macro/slice.txt $(STICKS) $(ROTLAY) $(TECH)
-	@$(ROTLAY) assemble macro/slice.txt --width $* --out $(BUILD)/macro --lef lib/rotlay_dp$*.lef --verilog macro/rotlay_dp$*.v \
-	  --stats $(BUILD)/macro/rotlay_dp$*.stats
-	@$(ROTLAY) audit $(BUILD)/macro/rotlay_dp$*.gds --top rotlay_dp$* --list --fits > $(BUILD)/macro/rotlay_dp$*.audit \
-	  || $(call AGAIN,$(BUILD)/macro/rotlay_dp$*.gds)
+# one rule per width (a pattern would also match macro/rotlay_dp_behav.v and the dense macro's views)
+define MACRO_RULE
+$(BUILD)/macro/rotlay_dp$(1).gds lib/rotlay_dp$(1).lef macro/rotlay_dp$(1).v: STEP = macro
+$(BUILD)/macro/rotlay_dp$(1).gds lib/rotlay_dp$(1).lef macro/rotlay_dp$(1).v &: macro/slice.txt $(STICKS) $(ROTLAY) $(TECH)
+	@$(ROTLAY) assemble macro/slice.txt --width $(1) --out $(BUILD)/macro --lef lib/rotlay_dp$(1).lef --verilog macro/rotlay_dp$(1).v \
+	  --stats $(BUILD)/macro/rotlay_dp$(1).stats
+	@$(ROTLAY) audit $(BUILD)/macro/rotlay_dp$(1).gds --top rotlay_dp$(1) --list --fits > $(BUILD)/macro/rotlay_dp$(1).audit \
+	  || $$(call AGAIN,$(BUILD)/macro/rotlay_dp$(1).gds)
+endef
+$(foreach w,$(WIDTHS),$(eval $(call MACRO_RULE,$(w))))
 
 widths:
 	@echo $(WIDTHS)
