@@ -149,6 +149,15 @@ $(B)/w$(1)/$(2)/orfs.json: $(call ORFS_RES,$(1),$(2))/6_final.gds $(HERE)/script
 	$$(call LOG,$$@,$(PY) $(HERE)/scripts/orfs_facts.py $(call ORFS_DIR,$(1),$(2)) rotlay_dp$(1) $$@)
 endef
 
+# The dense macro: the same slice drawn from rotlay_sd on the minimum rules (docs/pitch.md;
+# the top Makefile's macro-sd signs it off as rotlay_dp8_sd), measured as ours at DENSE_WIDTHS:
+# what the relaxed rules cost. Its top cell is named rotlay_dp<W> here, as every other side's.
+DENSE_WIDTHS ?= 8
+define DENSE_RULES
+$(B)/w$(1)/dense/layout.gds: $(ROTLAY) $(ROOT)/macro/slice.txt $(wildcard $(ROOT)/cells/*/*.stick)
+	$$(call LOG,$$@,cd $(ROOT) && $(ROTLAY) assemble macro/slice.txt --width $(1) --library rotlay_sd --rules min --macro 'rotlay_dp{width}' --out $(B)/w$(1)/dense --stats $(B)/w$(1)/dense/rotlay_dp$(1).stats > /dev/null && { cmp -s $(B)/w$(1)/dense/rotlay_dp$(1).gds $$@ || cp $(B)/w$(1)/dense/rotlay_dp$(1).gds $$@; })
+endef
+
 HDV := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 # gate-level netlist (kit functional models) against the behaviour: $(1)=w $(2)=netlist $(3)=dir
 GATESIM = iverilog -g2012 -DWIDTH=$(1) -DGATE=rotlay_dp$(1) -DFUNCTIONAL -DUNIT_DELAY=\#0 -o $(3)/gate.vvp $(HERE)/tb/tb_equiv_cmp.v $(2) $(ROOT)/macro/rotlay_dp_behav.v $(HDV)/primitives.v $(HDV)/sky130_fd_sc_hd.v && vvp -n $(3)/gate.vvp
@@ -156,11 +165,13 @@ GATESIM = iverilog -g2012 -DWIDTH=$(1) -DGATE=rotlay_dp$(1) -DFUNCTIONAL -DUNIT_
 $(foreach w,$(WIDTHS),$(eval $(call OURS_RULES,$(w))))
 $(foreach w,$(WIDTHS),$(foreach s,ours $(VARIANTS),$(eval $(call SIDE_RULES,$(w),$(s)))))
 $(foreach w,$(WIDTHS),$(foreach v,$(VARIANTS),$(eval $(call BASE_RULES,$(w),$(v)))))
+$(foreach w,$(filter $(DENSE_WIDTHS),$(WIDTHS)),$(eval $(call DENSE_RULES,$(w))) $(eval $(call SIDE_RULES,$(w),dense)))
 
 SIDE_OUT = $(foreach f,$(MEAS) layout.png,$(B)/w$(1)/$(2)/$(f))
 BASE_OUT = $(foreach f,audit_logic.json tribuf.txt gate_equiv.txt $(C_DELAY:%=sta_%.txt) orfs.json,$(B)/w$(1)/$(2)/$(f))
 WIDTH_OUT = $(B)/w$(1)/equiv.txt $(call SIDE_OUT,$(1),ours) \
-  $(foreach v,$(call OK_VARIANTS,$(1)),$(call SIDE_OUT,$(1),$(v)) $(call BASE_OUT,$(1),$(v)))
+  $(foreach v,$(call OK_VARIANTS,$(1)),$(call SIDE_OUT,$(1),$(v)) $(call BASE_OUT,$(1),$(v))) \
+  $(if $(filter $(1),$(DENSE_WIDTHS)),$(call SIDE_OUT,$(1),dense))
 
 measure: $(foreach w,$(WIDTHS),$(call WIDTH_OUT,$(w)))
 

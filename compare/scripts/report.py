@@ -341,9 +341,13 @@ def main():
                           bbox=best_ratio(lambda s: g(s, 'geom', 'bbox_area_um2')),
                           fits=bsum(O, 'fits'), asm=median(asm), asm_n=len(asm),
                           orfs={v: g(S[v], 'orfs', 'wall_s') for v in ran}))
+        # what the relaxed rules cost: rotlay_dp<W> against the dense macro (same slice, rotlay_sd)
+        if os.path.exists(os.path.join(wd, 'dense', 'layout.gds')):
+            S['dense'] = D = side_data(os.path.join(wd, 'dense'))
+            L += dense_section(w, O, D)
         # pictures
         pics = []
-        for k in ['ours'] + ran:
+        for k in ['ours'] + ran + (['dense'] if 'dense' in S else []):
             p = S[k]['png']
             if os.path.exists(p):
                 dst = os.path.join(outdir, f'compare-w{w}-{k}.png')
@@ -404,6 +408,39 @@ def main():
     # the .cmd files and tool lines hold absolute paths: the report names them portably
     open(a.out, 'w').write(machine_paths.portable('\n'.join(L), ROOT))
     print(f'wrote {a.out}')
+
+
+def dense_section(w, O, D):
+    """Width w: rotlay_dp<w> (relaxed rules) beside the same slice from rotlay_sd (minimum rules)."""
+    g = lambda s, *ks: _get(s, ks)  # noqa: E731
+    L = [f'### Width {w}: what the relaxed rules cost (rotlay_dp{w} against the dense rotlay_dp{w}_sd)', '',
+         f'The same slice (macro/slice.txt) drawn from rotlay_sd on the minimum rules in the kit\'s 2.72 um row '
+         f'(docs/pitch.md), measured exactly as ours above (Magic RC, ngspice, same drive, load and vectors; '
+         f'`rotlay audit`; geom.py). A ratio above 1 is what the relaxed rules cost.', '',
+         f'| metric | relaxed (rotlay_dp{w}) | dense (rotlay_dp{w}_sd) | relaxed / dense |', '|---|---|---|---|']
+
+    def row(name, a, b, nd=1):
+        L.append(f'| {name} | {fmt(a, nd)} | {fmt(b, nd)} | {ratio(a, b)} |')
+    row('bounding box area, um^2', g(O, 'geom', 'bbox_area_um2'), g(D, 'geom', 'bbox_area_um2'))
+    tot = lambda s: (sum(v['area_um2'] for v in s['geom']['cells'].values()) if s['geom'] else None)  # noqa
+    row('placed cell area, um^2', tot(O), tot(D))
+    for c in DELAY:
+        row(f'ngspice {c.label()}, worst delay, ps', g(O, f'delay_{c.short}', 'worst', 'all', 'delay_ps'),
+            g(D, f'delay_{c.short}', 'worst', 'all', 'delay_ps'), nd=0)
+    for c in ENERGY:
+        row(f'DUT supply energy per vector, {c.label()}, fJ', g(O, f'energy_{c.short}', 'e_dut_fj_mean'),
+            g(D, f'energy_{c.short}', 'e_dut_fj_mean'))
+    tsing = lambda s: (sum(v['single'] for v in s['audit']['layers'].values()) if s['audit'] else None)  # noqa
+    row('single-cut nodes, all cut layers', tsing(O), tsing(D), nd=0)
+    bsum = lambda s, key: (sum(v[key] for v in s['audit']['between_leaves'].values())  # noqa
+                           if s['audit'] and 'between_leaves' in s['audit'] else None)
+    row('single-cut nodes between leaves', bsum(O, 'single'), bsum(D, 'single'), nd=0)
+    row('single-cut nodes between leaves where a second cut fits', bsum(O, 'fits'), bsum(D, 'fits'), nd=0)
+    yo, yd = yield_of(O, P_CUT_MAIN), yield_of(D, P_CUT_MAIN)
+    row('critical area li1+met1+met2, um^2', yo and yo['ca_um2'], yd and yd['ca_um2'])
+    row(f'yield loss (1 - exp(-lambda)), ppm, at {P_CUT_MAIN:g}/cut (assumptions below)', yo and yo['loss_ppm'],
+        yd and yd['loss_ppm'], nd=3)
+    return L + ['']
 
 
 def _get(s, ks):
