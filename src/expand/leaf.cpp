@@ -366,21 +366,37 @@ void LeafBuilder::drawContacts() {
     gateLiLow = std::min({gateLiLow, g.y - tpl_.gateLiHalfY, t - liHalf});
     gateLiHigh = std::max({gateLiHigh, g.y + tpl_.gateLiHalfY, t + liHalf});
   }
+  std::vector<std::pair<Box, std::string>> contactLi;   // the contacts' li1 drawn so far
   for (auto& nd : nodes_) {
     if (!nd.contacted) continue;
     int k = RuleTable::cutsThatFit(nd.contactW, cut, space, enc);
     if (k < 1) throw LayoutError("no room for a contact on net " + nd.net);
+    const int kFit = k;
     Coord base = nd.side == 'n' ? tpl_.nDiffBottom : tpl_.pDiffTop - nd.contactW;
     // The stack is centred on the strip, but its li1 keeps li1.spacing to the rail of
     // the other supply next to the strip (a contact of the rail's own net joins it) and
     // to the gate pads' li1: the stack moves away from the rail as far as the diffusion
     // encloses it; where the li1's end enclosure (li.5) then does not fit above and
     // below the cuts, it goes to the sides; else the stack loses a cut.
+    // Nor may it come within li1.spacing of a contact's li1 drawn before it: two
+    // neighbouring contacts (0.46 um apart) cannot both take the end enclosure at their
+    // sides, so the later one takes the next choice (fewer cuts).
     Coord y0 = 0, stack = 0;
     bool sideEnclosure = false;
     const bool ownRail = nd.net == (nd.side == 'n' ? "VGND" : "VPWR");
     const Coord railLine = P_.railLi1Width / 2 + R_("li1.spacing");
-    bool found = false;
+    const Coord xc = x(nd.contactH);
+    auto liBox = [&](Coord y, bool side) {
+      return side ? Box(xc - cut / 2 - liEnd, y, xc + cut / 2 + liEnd, y + stack)
+                  : Box(xc - cut / 2, y - liEnd, xc + cut / 2, y + stack + liEnd);
+    };
+    auto clearOfContacts = [&](const Box& li) {
+      const Coord sp = R_("li1.spacing");
+      for (const auto& [box, net] : contactLi)
+        if (net != nd.net && separation2(li, box) < sp * sp) return false;
+      return true;
+    };
+    bool found = false, crowded = false;   // crowded: a stack that fits came too near a contact
     for (; k >= 1 && !found; --k) {
       stack = k * cut + (k - 1) * space;
       Coord centred = base + snapDown((nd.contactW - stack) / 2, kManufacturingGrid);
@@ -392,7 +408,9 @@ void LeafBuilder::drawContacts() {
         }
         bool gateClear = nd.side == 'n' ? y + stack + end <= gateLiLow - R_("li1.spacing")
                                         : y - end >= gateLiHigh + R_("li1.spacing");
-        if (gateClear && y >= base + enc && y + stack <= base + nd.contactW - enc) {
+        const bool fits = gateClear && y >= base + enc && y + stack <= base + nd.contactW - enc;
+        if (fits && !clearOfContacts(liBox(y, side))) crowded = true;
+        else if (fits) {
           y0 = y;
           sideEnclosure = side;
           found = true;
@@ -401,14 +419,13 @@ void LeafBuilder::drawContacts() {
       }
       if (found) break;
     }
-    if (!found) throw LayoutError("no room for a contact on net " + nd.net + " clear of the rail and the gate pads");
-    Coord xc = x(nd.contactH);
+    if (!found)
+      throw LayoutError("no room for a contact on net " + nd.net + " clear of the rail, the gate pads and the neighbouring contacts");
     for (int i = 0; i < k; ++i) {
       Coord cy = y0 + i * (cut + space);
       cell_.add("licon1", Box(xc - cut / 2, cy, xc + cut / 2, cy + cut), nd.net);
     }
-    Box li = sideEnclosure ? Box(xc - cut / 2 - liEnd, y0, xc + cut / 2 + liEnd, y0 + stack)
-                           : Box(xc - cut / 2, y0 - liEnd, xc + cut / 2, y0 + stack + liEnd);
+    Box li = liBox(y0, sideEnclosure);
     if (nd.net == "VGND") {
       if (nd.side != 'n') throw LayoutError("VGND on a p diffusion is not supported (net " + nd.net + ")");
       li = li.united(Box(li.x0, 0, li.x1, li.y1));
@@ -419,8 +436,11 @@ void LeafBuilder::drawContacts() {
       throw LayoutError("bulk net " + nd.net + " on a diffusion");
     }
     fixed_.push_back({"li1", li, nd.net});
+    contactLi.push_back({li, nd.net});
     CutNode cn{nd.net, "licon1 diff", {xc, y0 + stack / 2}, k, ""};
-    if (k == 1)
+    if (k == 1 && kFit > 1 && crowded)
+      cn.why = "two cuts' li1 would come within li1.spacing of a neighbouring contact's";
+    else if (k == 1)
       cn.why = "W=" + formatMicrons(nd.contactW) + " um < two-cut landing " +
                formatMicrons(R_.twoCutLanding("licon1.diff")) + " um";
     report_.cutNodes.push_back(cn);

@@ -163,4 +163,12 @@ site, the stage keeps the wider size.
 | ebufn_1 | as rotlay_sc (0.42 inverters would cost width steps, a site) |
 | bushold_1 | inverter A -> X 0.42; keeper devices 0.42 |
 | seldrv_1 | as rotlay_sc (the first stage of X sets the delay match) |
+| nand3_1 | n stack 0.65 each (the strip), p 1.00 |
+| nor3_1 | n 0.65, p stack 1.00 each (the strip) |
+| a21oi_1, a31oi_1, o21ai_1 | every device drives the output: n 0.65, p 1.00 (the strips) |
+| and2_1, or2_1, tie_1 | as rotlay_sc |
+| xor2_1 | NOR pfets 0.42 (the p strip breaks after them), its nfets 0.65 (0.42 would cost a width step and a site); A21OI n 0.65, p 1.00 |
+| xnor2_1 | NAND nfets 0.42 (the n strip breaks after them), its pfets 1.00 (as the O21AI's: a narrower one costs a width step and a site); O21AI n 0.65, p 1.00 |
+| clkbuf_1, clkbuf_4 | first stage n 0.42 against p 0.65 fingers; output stage n 0.65 against p 1.00 fingers (the p strip; 2.00/0.65 per stage instead of 2.51/0.65) |
+| decap_7 | n capacitor 0.65; p capacitor and the tie pfet 0.42 (the split hi_g/lo_g columns need the upper gate row, which takes p strips up to 0.465) |
 | tap, endcap, spacers | no devices |
