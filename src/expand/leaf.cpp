@@ -908,6 +908,16 @@ bool LeafBuilder::route(std::string& failure) {
       budget = 200000;
       cellTaken.clear();
       if (!assign(0)) {
+        if (std::getenv("ROTLAY_DEBUG_PINS"))
+          for (const auto& p : pins) {
+            std::cerr << "pin " << p.net << ":";
+            for (const auto& o : p.options) {
+              std::cerr << " (" << o.cells[0].col << "," << o.cells[0].row << " room";
+              for (const auto& s : o.sites) std::cerr << " " << s.first << "," << s.second;
+              std::cerr << ")";
+            }
+            std::cerr << "\n";
+          }
         failure = "no landing for every pin together";
         return false;
       }

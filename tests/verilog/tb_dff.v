@@ -5,12 +5,17 @@
 // 0->1, 1->1, 1->0), D toggling with CLK high and low, the falling edge, and a CLK edge to
 // and from 'x with D equal to Q.  (Icarus does not evaluate timing checks, so the notifier
 // is not exercised here.)
+// The cell is `CELL (run.sh gives -DCELL=<library>__dff_1), rotlay_sc__dff_1 by default.
 `timescale 1ns/1ps
+`ifndef CELL
+`define CELL rotlay_sc__dff_1
+`endif
+`define STR(x) `"x`"
 module tb;
     reg D, CLK;
     wire Q;
     integer errors, checks;
-    rotlay_sc__dff_1 dut (
+    `CELL dut (
         .Q(Q), .CLK(CLK), .D(D)
 `ifdef USE_POWER_PINS
         , .VPWR(1'b1), .VGND(1'b0), .VPB(1'b1), .VNB(1'b0)
@@ -23,7 +28,7 @@ module tb;
             #1;
             checks = checks + 1;
             if (Q !== exp) begin
-                $display("FAIL verilog rotlay_sc__dff_1: %0s: D=%b CLK=%b -> Q=%b, expected %b", what, D, CLK, Q, exp);
+                $display("FAIL verilog %0s: %0s: D=%b CLK=%b -> Q=%b, expected %b", `STR(`CELL), what, D, CLK, Q, exp);
                 errors = errors + 1;
             end
         end
@@ -53,9 +58,9 @@ module tb;
         step(1, 0, 1, "falling edge");
         step(0, 0, 1, "D falls while CLK low");
         if (errors == 0)
-            $display("PASS verilog rotlay_sc__dff_1: %0d steps", checks);
+            $display("PASS verilog %0s: %0d steps", `STR(`CELL), checks);
         else
-            $display("FAIL verilog rotlay_sc__dff_1: %0d of %0d steps wrong", errors, checks);
+            $display("FAIL verilog %0s: %0d of %0d steps wrong", `STR(`CELL), errors, checks);
         $finish;
     end
 endmodule

@@ -4,12 +4,17 @@
 // not from the model.  Covers: 'x before the latch is first open, the transparent phase
 // following D both ways, the closing edge holding each value after each value, D toggling
 // while opaque, and the gate pair equal (S_B = S style 'x unless D agrees with the store).
+// The cell is `CELL (run.sh gives -DCELL=<library>__lat_1), rotlay_sc__lat_1 by default.
 `timescale 1ns/1ps
+`ifndef CELL
+`define CELL rotlay_sc__lat_1
+`endif
+`define STR(x) `"x`"
 module tb;
     reg D, G, G_B;
     wire Q_N;
     integer errors, checks;
-    rotlay_sc__lat_1 dut (
+    `CELL dut (
         .Q_N(Q_N), .D(D), .G(G), .G_B(G_B)
 `ifdef USE_POWER_PINS
         , .VPWR(1'b1), .VGND(1'b0), .VPB(1'b1), .VNB(1'b0)
@@ -22,7 +27,7 @@ module tb;
             #1;
             checks = checks + 1;
             if (Q_N !== exp) begin
-                $display("FAIL verilog rotlay_sc__lat_1: %0s: D=%b G=%b G_B=%b -> Q_N=%b, expected %b", what, D, G, G_B, Q_N, exp);
+                $display("FAIL verilog %0s: %0s: D=%b G=%b G_B=%b -> Q_N=%b, expected %b", `STR(`CELL), what, D, G, G_B, Q_N, exp);
                 errors = errors + 1;
             end
         end
@@ -53,9 +58,9 @@ module tb;
         step(1, 1, 1, 0, "gate pair equal, D equals the store: hold");
         step(0, 1, 1, 1'bx, "gate pair equal, D differs from the store: x");
         if (errors == 0)
-            $display("PASS verilog rotlay_sc__lat_1: %0d steps", checks);
+            $display("PASS verilog %0s: %0d steps", `STR(`CELL), checks);
         else
-            $display("FAIL verilog rotlay_sc__lat_1: %0d of %0d steps wrong", errors, checks);
+            $display("FAIL verilog %0s: %0d of %0d steps wrong", `STR(`CELL), errors, checks);
         $finish;
     end
 endmodule

@@ -4,12 +4,17 @@
 // not from the model.  Covers: a write pulse and no pulse, WE toggling during the pulse
 // (no effect: the latch holds), WE toggling while CLK = 0 (no pulse), enable 0 after 1 and 1
 // after 1.
+// The cell is `CELL (run.sh gives -DCELL=<library>__wckdrv_1), rotlay_sc__wckdrv_1 by default.
 `timescale 1ns/1ps
+`ifndef CELL
+`define CELL rotlay_sc__wckdrv_1
+`endif
+`define STR(x) `"x`"
 module tb;
     reg CLK, WE;
     wire WCK, WCK_B;
     integer errors, checks;
-    rotlay_sc__wckdrv_1 dut (
+    `CELL dut (
         .WCK(WCK), .WCK_B(WCK_B), .CLK(CLK), .WE(WE)
 `ifdef USE_POWER_PINS
         , .VPWR(1'b1), .VGND(1'b0), .VPB(1'b1), .VNB(1'b0)
@@ -22,7 +27,7 @@ module tb;
             #1;
             checks = checks + 1;
             if (WCK !== exp || WCK_B !== ~exp) begin
-                $display("FAIL verilog rotlay_sc__wckdrv_1: %0s: CLK=%b WE=%b -> WCK=%b WCK_B=%b, expected %b %b",
+                $display("FAIL verilog %0s: %0s: CLK=%b WE=%b -> WCK=%b WCK_B=%b, expected %b %b", `STR(`CELL),
                          what, CLK, WE, WCK, WCK_B, exp, ~exp);
                 errors = errors + 1;
             end
@@ -47,9 +52,9 @@ module tb;
         step(1, 0, 0, "CLK rises, WE = 0 (0 after 1): no pulse");
         step(0, 0, 0, "CLK falls");
         if (errors == 0)
-            $display("PASS verilog rotlay_sc__wckdrv_1: %0d steps", checks);
+            $display("PASS verilog %0s: %0d steps", `STR(`CELL), checks);
         else
-            $display("FAIL verilog rotlay_sc__wckdrv_1: %0d of %0d steps wrong", errors, checks);
+            $display("FAIL verilog %0s: %0d of %0d steps wrong", `STR(`CELL), errors, checks);
         $finish;
     end
 endmodule

@@ -171,4 +171,8 @@ site, the stage keeps the wider size.
 | xnor2_1 | NAND nfets 0.42 (the n strip breaks after them), its pfets 1.00 (as the O21AI's: a narrower one costs a width step and a site); O21AI n 0.65, p 1.00 |
 | clkbuf_1, clkbuf_4 | first stage n 0.42 against p 0.65 fingers; output stage n 0.65 against p 1.00 fingers (the p strip; 2.00/0.65 per stage instead of 2.51/0.65) |
 | decap_7 | n capacitor 0.65; p capacitor and the tie pfet 0.42 (the split hi_g/lo_g columns need the upper gate row, which takes p strips up to 0.465) |
+| dff_1 | every device 0.42 but the output inverter (0.65 / 1.00): the split clock columns need the upper gate row |
+| lat_1 | transmission gate and keeper 0.42 (split G/G_B columns); inverter m -> Q_N 0.65 / 1.00 |
+| wckdrv_1 | clock inverter, enable latch and keeper 0.42 (split CLK/ckb columns); NAND nfets 0.65 (the strip), pfets 1.00; WCK inverter as rotlay_sc |
+| seldrv_2 | as rotlay_sc (as seldrv_1) |
 | tap, endcap, spacers | no devices |
