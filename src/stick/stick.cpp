@@ -42,21 +42,40 @@ StickCell parseStick(const std::string& path, const StickLibrary& library) {
   std::map<std::string, int> keyLine;   // statements that may appear once
   bool headerDone = false;
   int side[2] = {0, 0};                 // transistors so far, n and p
+  // `<library>:order` and `<library>:pair` hold in that library only: a library whose row
+  // cannot draw the column order the others use (two pads of one split column the dense
+  // row cannot reach both) states its own. Another library's are checked all the same.
+  std::string genericOrder, ownOrder;
+  int genericOrderLine = 0, ownOrderLine = 0;
+  std::vector<std::pair<std::string, std::string>> otherPairs;
+  std::vector<int> otherPairLines;
   for (const auto& l : readTextLines(path)) {
     if (l.words.empty()) {
       if (!headerDone) c.headerComments.push_back(l.comment);
       continue;
     }
     headerDone = true;
-    const auto& w = l.words;
+    std::vector<std::string> w = l.words;
+    std::string scope;   // "" = every library
+    if (auto colon = w[0].find(':'); colon != std::string::npos) {
+      scope = w[0].substr(0, colon);
+      std::string kw = w[0].substr(colon + 1);
+      if (kw != "order" && kw != "pair")
+        throw InputError(path, l.number, "only order and pair take a library (<library>:order, <library>:pair), not '" + w[0] + "'");
+      if (!knownLibrary(scope))
+        throw InputError(path, l.number, "statement for unknown library '" + scope + "' (the libraries are " + libraries + ")");
+    }
     auto need = [&](size_t n, const char* form) {
       if (w.size() != n) throw InputError(path, l.number, std::string("expected: ") + form);
     };
-    if (w[0] == "cell" || w[0] == "class" || w[0] == "order" || w[0] == "width" || w[0] == "reserve") {
+    if (w[0] == "cell" || w[0] == "class" || w[0] == "order" || w[0] == "width" || w[0] == "reserve" ||
+        (!scope.empty() && w[0] == scope + ":order")) {
       auto [it, fresh] = keyLine.emplace(w[0], l.number);
       if (!fresh)
         throw InputError(path, l.number, "second " + w[0] + " line (first at line " + std::to_string(it->second) + ")");
     }
+    const bool own = scope.empty() || scope == library.name;
+    if (!scope.empty()) w[0] = w[0].substr(scope.size() + 1);
     if (w[0] == "cell") {
       need(2, "cell <name>");
       checkName(w[1], "cell name", path, l.number);
@@ -154,8 +173,8 @@ StickCell parseStick(const std::string& path, const StickLibrary& library) {
       for (size_t i = 1; i < 3; ++i) checkName(w[i], "gate name", path, l.number, "[]");
       if (static_cast<int>(c.pairs.size()) >= kMaxStickPairs)
         throw InputError(path, l.number, "more than " + std::to_string(kMaxStickPairs) + " pair lines");
-      c.pairs.emplace_back(w[1], w[2]);
-      c.pairLines.push_back(l.number);
+      (own ? c.pairs : otherPairs).emplace_back(w[1], w[2]);
+      (own ? c.pairLines : otherPairLines).push_back(l.number);
     } else if (w[0] == "pin") {
       need(3, "pin <net> input|output|tristate|inout|power|ground");
       checkName(w[1], "net name", path, l.number, "[]");
@@ -176,8 +195,11 @@ StickCell parseStick(const std::string& path, const StickLibrary& library) {
     } else if (w[0] == "order") {
       if (w.size() < 2) throw InputError(path, l.number, "expected: order <label> [| <label>]...");
       if (w.size() > 4 * kMaxTransistorsPerSide) throw InputError(path, l.number, "order line longer than any cell");
-      for (size_t i = 1; i < w.size(); ++i) c.order += (i > 1 ? " " : "") + w[i];
-      c.orderLine = l.number;
+      std::string& order = scope.empty() ? genericOrder : ownOrder;
+      if (own) {
+        for (size_t i = 1; i < w.size(); ++i) order += (i > 1 ? " " : "") + w[i];
+        (scope.empty() ? genericOrderLine : ownOrderLine) = l.number;
+      }
     } else if (w[0] == "width") {
       need(2, "width <sites>");
       c.widthSites = parseInt(w[1], 1, 200, "width (sites)", path, l.number);
@@ -196,6 +218,8 @@ StickCell parseStick(const std::string& path, const StickLibrary& library) {
     }
   }
   if (c.name.empty()) throw InputError(path, 1, "no cell line");
+  c.order = ownOrderLine ? ownOrder : genericOrder;
+  c.orderLine = ownOrderLine ? ownOrderLine : genericOrderLine;
   int cellLine = c.cellLine;
 
   // Every net must be reachable from outside or connect at least two device terminals.
@@ -234,21 +258,27 @@ StickCell parseStick(const std::string& path, const StickLibrary& library) {
   std::set<std::string> nGates, pGates;
   for (const auto& d : c.devices) (d.type == 'n' ? nGates : pGates).insert(d.gate);
   std::map<std::pair<std::string, std::string>, int> pairedAt;
-  for (size_t i = 0; i < c.pairs.size(); ++i) {
-    const auto& [ng, pg] = c.pairs[i];
-    int line = c.pairLines[i];
+  for (size_t i = 0; i < c.pairs.size() + otherPairs.size(); ++i) {
+    const bool mine = i < c.pairs.size();
+    const auto& pr = mine ? c.pairs[i] : otherPairs[i - c.pairs.size()];
+    const auto& [ng, pg] = pr;
+    int line = mine ? c.pairLines[i] : otherPairLines[i - c.pairs.size()];
     if (!nGates.count(ng)) throw InputError(path, line, "pair names n gate '" + ng + "', but no n device has that gate");
     if (!pGates.count(pg)) throw InputError(path, line, "pair names p gate '" + pg + "', but no p device has that gate");
-    auto [it, fresh] = pairedAt.emplace(c.pairs[i], line);
+    if (!mine) continue;   // another library's pair may repeat one of this library's
+    auto [it, fresh] = pairedAt.emplace(pr, line);
     if (!fresh) throw InputError(path, line, "pair " + ng + " " + pg + " repeats line " + std::to_string(it->second));
   }
   if (c.cls == CellClass::Core && c.devices.empty())
     throw InputError(path, cellLine, "a core cell needs devices (use class spacer for fill)");
   if (c.cls != CellClass::Core && !c.devices.empty())
     throw InputError(path, c.devices.front().line, "only core cells have devices");
-  if (c.cls != CellClass::Core && !c.pairs.empty())
-    throw InputError(path, c.pairLines.front(), "only core cells have pairs");
-  if (c.cls != CellClass::Core && !c.order.empty()) throw InputError(path, c.orderLine, "only core cells have an order");
+  if (c.cls != CellClass::Core && !(c.pairs.empty() && otherPairs.empty()))
+    throw InputError(path, c.pairs.empty() ? otherPairLines.front() : c.pairLines.front(), "only core cells have pairs");
+  if (c.cls != CellClass::Core)
+    for (const auto& [key, line] : keyLine)   // any library's order
+      if (key == "order" || key.find(":order") != std::string::npos)
+        throw InputError(path, line, "only core cells have an order");
   if (c.cls != CellClass::Core && c.widthSites == 0) throw InputError(path, cellLine, "cells without devices need a width line");
   return c;
 }

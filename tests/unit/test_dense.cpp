@@ -1,7 +1,7 @@
 // The dense library: its row template (tech/sky130/stdcell_sd.txt: the kit's edges, the
-// minimum rules, a gate row above the band), the stick's per-library sizes, and leaves
-// drawn in it (pads moved apart on one row, psdm stepped up and npc reaching up around
-// a pad above the band).
+// minimum rules, a gate row above the band), the stick's per-library sizes, orders and
+// pairs, and leaves drawn in it (pads moved apart on one row, psdm stepped up and npc
+// reaching up around a pad above the band).
 #include <algorithm>
 
 #include "check.hpp"
@@ -69,6 +69,15 @@ static void sizes() {
   CHECK_EQ(b.devices[2].width, 650);                        // w= for every library
   CHECK_EQ(b.devices[3].width, 900);
   CHECK_EQ(b.devices[3].fingers, 3);
+  // <library>:order and <library>:pair hold in that library only
+  StickCell e = parseStick(dcase("scoped.stick"), stickLibraryOf(sc));
+  StickCell f = parseStick(dcase("scoped.stick"), stickLibraryOf(sd));
+  CHECK_EQ(e.order, std::string("A E/E_B"));
+  CHECK_EQ(e.orderLine, 4);
+  CHECK_EQ(e.pairs.size(), size_t(1));
+  CHECK_EQ(f.order, std::string("A E E_B"));
+  CHECK_EQ(f.orderLine, 5);
+  CHECK(f.pairs.empty());
 }
 
 static std::vector<Box> shapes(const CellLayout& c, const std::string& layer) {

@@ -175,4 +175,6 @@ site, the stage keeps the wider size.
 | lat_1 | transmission gate and keeper 0.42 (split G/G_B columns); inverter m -> Q_N 0.65 / 1.00 |
 | wckdrv_1 | clock inverter, enable latch and keeper 0.42 (split CLK/ckb columns); NAND nfets 0.65 (the strip), pfets 1.00; WCK inverter as rotlay_sc |
 | seldrv_2 | as rotlay_sc (as seldrv_1) |
+| einvd_1 | as rotlay_sc (0.65 / 1.00); E and E_B on a column each (`rotlay_sc:pair E E_B` only: stacked in one split column their pads leave no via landing for both pins) |
+| einvn_2 | TE inverter 0.42; enable pfets 0.42 (split TE/TE_B columns); A pfets 1.00, n stacks 0.65 |
 | tap, endcap, spacers | no devices |

@@ -23,6 +23,7 @@ class core|welltap|endcap|spacer             # default core (LEF class CORE, COR
 order <label> [<label> | '|']...             # the column order; must equal the Euler solver's
 device <name> n|p <gate> <net> <net> w=<um> [m=<fingers>] [<library>:w=<um>] [<library>:m=<fingers>]
 pair <n gate> <p gate>                       # these gates share a poly column (default: equal labels)
+<library>:order ... / <library>:pair ...     # the same, in that library only
 pin <net> input|output|tristate|inout|power|ground
 width <sites>                                # cells without devices: their width; others: a minimum
 reserve met1 <row>...                        # met1 tracks left free for wires over the cell
@@ -55,6 +56,12 @@ reserve met1 <row>...                        # met1 tracks left free for wires o
   generator checks it against the solver's optimum and stops with an error naming
   this line otherwise, so the header can never claim more than it has. Cells choose
   another order only where the solver's does not route; their header says so.
+* `<library>:order` and `<library>:pair`: hold in that library only (a `<library>:order`
+  replaces `order` there). For a row that cannot draw the others' columns: in rotlay_sd
+  the two pads of a split column sit one met1 track apart, where no two vias fit, so a
+  cell whose two pins share one split column (einvd_1's E and E_B) pairs them in
+  rotlay_sc only (`rotlay_sc:pair E E_B`) and gives rotlay_sd its own order. Another
+  library's statements are checked all the same (names, gates, once each).
 * `reserve met1`: rows (0 = the VGND rail track, 11 = the VPWR rail track of rotlay_sc) where the
   router may not put met1, so that a slice can run data over the cell.
 
@@ -82,7 +89,8 @@ What the generator derives, so the file need not say it:
 
 Errors name the file and line: an unknown keyword, a statement that may appear once
 given twice (`cell`, `class`, `order`, `width`, `reserve`), a wrong number of fields, a
-cell or size naming a library the tech directory has no template for, a size given
+cell, size or `<library>:` statement naming a library the tech directory has no
+template for, a `<library>:` prefix on a statement other than order or pair, a size given
 twice, a number that is not all number or out of range (`w=`, `m=` 1..16, `width` 1..200,
 `reserve` rows), a name that is not ASCII letters, digits and `_` (nets also `[]`), a
 net with no pin and one connection, a gate net with no driver and no pin, a pin on no
