@@ -177,4 +177,5 @@ site, the stage keeps the wider size.
 | seldrv_2 | as rotlay_sc (as seldrv_1) |
 | einvd_1 | as rotlay_sc (0.65 / 1.00); E and E_B on a column each (`rotlay_sc:pair E E_B` only: stacked in one split column their pads leave no via landing for both pins) |
 | einvn_2 | TE inverter 0.42; enable pfets 0.42 (split TE/TE_B columns); A pfets 1.00, n stacks 0.65 |
+| mux4i_2 | every transmission gate 0.42 / 0.42, each one split column (`rotlay_sd:pair`, `rotlay_sd:order`: the crossing A and m nets of rotlay_sc's order do not route in the dense row); output inverter 0.65 / 1.00 x2 |
 | tap, endcap, spacers | no devices |
