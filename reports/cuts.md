@@ -8,74 +8,114 @@ mcons) with its number of cuts, and the reason where only one fits.
 
 | cell | contact nodes | single-cut nodes |
 |---|---:|---:|
+| rotlay_sc__a21oi_1 | 16 | 2 |
+| rotlay_sc__a31oi_1 | 18 | 3 |
+| rotlay_sc__and2_1 | 15 | 2 |
 | rotlay_sc__buf_1 | 10 | 2 |
 | rotlay_sc__buf_2 | 14 | 1 |
 | rotlay_sc__buf_4 | 26 | 4 |
-| rotlay_sc__bushold_1 | 14 | 3 |
+| rotlay_sc__bushold_1 | 12 | 7 |
+| rotlay_sc__clkbuf_1 | 17 | 4 |
+| rotlay_sc__clkbuf_4 | 36 | 2 |
+| rotlay_sc__decap_7 | 16 | 5 |
+| rotlay_sc__dff_1 | 63 | 23 |
 | rotlay_sc__ebufn_1 | 27 | 8 |
+| rotlay_sc__einvd_1 | 9 | 2 |
 | rotlay_sc__einvn_1 | 14 | 4 |
+| rotlay_sc__einvn_2 | 33 | 8 |
 | rotlay_sc__einvp_1 | 16 | 4 |
 | rotlay_sc__endcap_1 | 2 | 0 |
 | rotlay_sc__inv_1 | 7 | 0 |
 | rotlay_sc__inv_2 | 13 | 0 |
 | rotlay_sc__inv_4 | 19 | 0 |
+| rotlay_sc__lat_1 | 21 | 7 |
 | rotlay_sc__mux2_1 | 26 | 7 |
 | rotlay_sc__mux2i_1 | 24 | 7 |
 | rotlay_sc__mux2is_1 | 30 | 12 |
 | rotlay_sc__mux2s_1 | 33 | 10 |
 | rotlay_sc__mux4_1 | 65 | 24 |
+| rotlay_sc__mux4i_2 | 66 | 31 |
 | rotlay_sc__mux4s_1 | 81 | 30 |
 | rotlay_sc__nand2_1 | 11 | 2 |
+| rotlay_sc__nand3_1 | 13 | 3 |
 | rotlay_sc__nor2_1 | 11 | 3 |
+| rotlay_sc__nor3_1 | 13 | 4 |
+| rotlay_sc__o21ai_1 | 16 | 3 |
+| rotlay_sc__or2_1 | 15 | 4 |
 | rotlay_sc__seldrv_1 | 30 | 5 |
+| rotlay_sc__seldrv_2 | 40 | 4 |
 | rotlay_sc__spacer_1 | 2 | 2 |
 | rotlay_sc__spacer_2 | 2 | 0 |
 | rotlay_sc__spacer_4 | 2 | 0 |
 | rotlay_sc__tap_1 | 4 | 0 |
-| **library** | **483** | **128** |
+| rotlay_sc__tie_1 | 9 | 1 |
+| rotlay_sc__wckdrv_1 | 51 | 19 |
+| rotlay_sc__xnor2_1 | 27 | 2 |
+| rotlay_sc__xor2_1 | 27 | 3 |
+| **library** | **1002** | **264** |
 
 | node kind | nodes | single-cut |
 |---|---:|---:|
-| licon1 diff | 208 | 2 |
-| licon1 poly | 94 | 81 |
+| licon1 diff | 430 | 19 |
+| licon1 poly | 190 | 149 |
 | licon1 tap | 2 | 0 |
-| mcon | 131 | 43 |
-| mcon rail | 48 | 2 |
+| mcon | 292 | 94 |
+| mcon rail | 88 | 2 |
 
 ## rotlay_sd
 
 | cell | contact nodes | single-cut nodes |
 |---|---:|---:|
+| rotlay_sd__a21oi_1 | 17 | 2 |
+| rotlay_sd__a31oi_1 | 19 | 1 |
+| rotlay_sd__and2_1 | 17 | 2 |
 | rotlay_sd__buf_1 | 12 | 6 |
 | rotlay_sd__buf_2 | 16 | 5 |
 | rotlay_sd__buf_4 | 29 | 15 |
 | rotlay_sd__bushold_1 | 12 | 7 |
+| rotlay_sd__clkbuf_1 | 21 | 9 |
+| rotlay_sd__clkbuf_4 | 41 | 13 |
+| rotlay_sd__decap_7 | 13 | 8 |
+| rotlay_sd__dff_1 | 65 | 53 |
 | rotlay_sd__ebufn_1 | 24 | 7 |
+| rotlay_sd__einvd_1 | 11 | 0 |
 | rotlay_sd__einvn_1 | 16 | 9 |
+| rotlay_sd__einvn_2 | 34 | 15 |
 | rotlay_sd__einvp_1 | 17 | 6 |
 | rotlay_sd__endcap_1 | 0 | 0 |
 | rotlay_sd__inv_1 | 9 | 2 |
 | rotlay_sd__inv_2 | 12 | 2 |
 | rotlay_sd__inv_4 | 18 | 3 |
+| rotlay_sd__lat_1 | 27 | 18 |
 | rotlay_sd__mux2_1 | 26 | 19 |
 | rotlay_sd__mux2i_1 | 26 | 17 |
 | rotlay_sd__mux2is_1 | 31 | 21 |
 | rotlay_sd__mux2s_1 | 35 | 25 |
 | rotlay_sd__mux4_1 | 65 | 52 |
+| rotlay_sd__mux4i_2 | 59 | 42 |
 | rotlay_sd__mux4s_1 | 78 | 64 |
 | rotlay_sd__nand2_1 | 12 | 2 |
+| rotlay_sd__nand3_1 | 14 | 1 |
 | rotlay_sd__nor2_1 | 12 | 2 |
+| rotlay_sd__nor3_1 | 14 | 1 |
+| rotlay_sd__o21ai_1 | 17 | 2 |
+| rotlay_sd__or2_1 | 17 | 4 |
 | rotlay_sd__seldrv_1 | 31 | 9 |
+| rotlay_sd__seldrv_2 | 40 | 13 |
 | rotlay_sd__spacer_1 | 0 | 0 |
 | rotlay_sd__spacer_2 | 0 | 0 |
 | rotlay_sd__spacer_4 | 0 | 0 |
 | rotlay_sd__tap_1 | 4 | 1 |
-| **library** | **485** | **274** |
+| rotlay_sd__tie_1 | 9 | 1 |
+| rotlay_sd__wckdrv_1 | 51 | 29 |
+| rotlay_sd__xnor2_1 | 27 | 14 |
+| rotlay_sd__xor2_1 | 27 | 13 |
+| **library** | **1025** | **515** |
 
 | node kind | nodes | single-cut |
 |---|---:|---:|
-| licon1 diff | 208 | 99 |
-| licon1 poly | 94 | 76 |
+| licon1 diff | 430 | 165 |
+| licon1 poly | 197 | 141 |
 | licon1 tap | 2 | 1 |
-| mcon | 141 | 98 |
-| mcon rail | 40 | 0 |
+| mcon | 316 | 208 |
+| mcon rail | 80 | 0 |
