@@ -198,6 +198,9 @@ reports/vs_hd.md: $(LIBERTY) $(GDS) $(SD_GDS) $(CHAR_TOOLS) | $(SLOT_WRAPPERS)
 # The macros, one per width of WIDTHS: GDS and .mag in build/macro; LEF and structural
 # netlist committed.
 macro: $(MACRO_GDS_ALL)
+# the behavioural model is a source, not a width of the rule below (an edited stick made
+# make take it for macro/rotlay_dp%.v with % = _behav)
+macro/rotlay_dp_behav.v: ;
 $(BUILD)/macro/rotlay_dp%.gds lib/rotlay_dp%.lef macro/rotlay_dp%.v: STEP = macro
 $(BUILD)/macro/rotlay_dp%.gds lib/rotlay_dp%.lef macro/rotlay_dp%.v &: macro/slice.txt $(STICKS) $(ROTLAY) $(TECH)
 	@$(ROTLAY) assemble macro/slice.txt --width $* --out $(BUILD)/macro --lef lib/rotlay_dp$*.lef --verilog macro/rotlay_dp$*.v \

@@ -21,8 +21,7 @@ module rotlay_dp8_sd (A0, A1, A2, A3, S, SH, OE_N, Y
   supply0 VGND;
 `endif
   wire oe_buf;
-  wire [7:0] op;
-  wire [7:0] r1;
+  wire [7:0] opn;
   wire [7:0] r2;
   wire [7:0] r3;
   wire s0;
@@ -56,34 +55,19 @@ module rotlay_dp8_sd (A0, A1, A2, A3, S, SH, OE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sd__mux4i_2 b0_sel (.A0(A0[0]), .A1(A1[0]), .A2(A2[0]), .A3(A3[0]), .S0(s0), .S0_B(s0_b), .S1(s1), .S1_B(s1_b), .Y(opn[0])
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sd__tap_1 b0_tap0 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR)
 `endif
   );
-  rotlay_sd__mux4_1 b0_sel (.A0(A0[0]), .A1(A1[0]), .A2(A2[0]), .A3(A3[0]), .S0(s0), .S0_B(s0_b), .S1(s1), .S1_B(s1_b), .Y(op[0])
+  rotlay_sd__mux4i_2 b0_rot (.A0(opn[0]), .A1(opn[7]), .A2(opn[6]), .A3(opn[5]), .S0(sh0), .S0_B(sh0_b), .S1(sh1), .S1_B(sh1_b), .Y(r2[0])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__mux2i_1 b0_sh0 (.A0(op[0]), .A1(op[7]), .S(sh0), .S_B(sh0_b), .Y(r1[0])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__spacer_1 b0_pad0 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__mux2i_1 b0_sh1 (.A0(r1[0]), .A1(r1[6]), .S(sh1), .S_B(sh1_b), .Y(r2[0])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__spacer_1 b0_pad1 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sd__mux2i_1 b0_sh2 (.A0(r2[0]), .A1(r2[4]), .S(sh2), .S_B(sh2_b), .Y(r3[0])
@@ -91,17 +75,7 @@ module rotlay_dp8_sd (A0, A1, A2, A3, S, SH, OE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sd__spacer_1 b0_pad2 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__tap_1 b0_tap1 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sd__einvn_1 b0_drv (.A(r3[0]), .TE_B(oe_buf), .Z(Y_0_io)
+  rotlay_sd__einvn_2 b0_drv (.A(r3[0]), .TE_B(oe_buf), .Z(Y_0_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -126,34 +100,19 @@ module rotlay_dp8_sd (A0, A1, A2, A3, S, SH, OE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sd__mux4i_2 b1_sel (.A0(A0[1]), .A1(A1[1]), .A2(A2[1]), .A3(A3[1]), .S0(s0), .S0_B(s0_b), .S1(s1), .S1_B(s1_b), .Y(opn[1])
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sd__tap_1 b1_tap0 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR)
 `endif
   );
-  rotlay_sd__mux4_1 b1_sel (.A0(A0[1]), .A1(A1[1]), .A2(A2[1]), .A3(A3[1]), .S0(s0), .S0_B(s0_b), .S1(s1), .S1_B(s1_b), .Y(op[1])
+  rotlay_sd__mux4i_2 b1_rot (.A0(opn[1]), .A1(opn[0]), .A2(opn[7]), .A3(opn[6]), .S0(sh0), .S0_B(sh0_b), .S1(sh1), .S1_B(sh1_b), .Y(r2[1])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__mux2i_1 b1_sh0 (.A0(op[1]), .A1(op[0]), .S(sh0), .S_B(sh0_b), .Y(r1[1])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__spacer_1 b1_pad0 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__mux2i_1 b1_sh1 (.A0(r1[1]), .A1(r1[7]), .S(sh1), .S_B(sh1_b), .Y(r2[1])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__spacer_1 b1_pad1 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sd__mux2i_1 b1_sh2 (.A0(r2[1]), .A1(r2[5]), .S(sh2), .S_B(sh2_b), .Y(r3[1])
@@ -161,17 +120,7 @@ module rotlay_dp8_sd (A0, A1, A2, A3, S, SH, OE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sd__spacer_1 b1_pad2 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__tap_1 b1_tap1 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sd__einvn_1 b1_drv (.A(r3[1]), .TE_B(oe_buf), .Z(Y_1_io)
+  rotlay_sd__einvn_2 b1_drv (.A(r3[1]), .TE_B(oe_buf), .Z(Y_1_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -196,34 +145,19 @@ module rotlay_dp8_sd (A0, A1, A2, A3, S, SH, OE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sd__mux4i_2 b2_sel (.A0(A0[2]), .A1(A1[2]), .A2(A2[2]), .A3(A3[2]), .S0(s0), .S0_B(s0_b), .S1(s1), .S1_B(s1_b), .Y(opn[2])
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sd__tap_1 b2_tap0 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR)
 `endif
   );
-  rotlay_sd__mux4_1 b2_sel (.A0(A0[2]), .A1(A1[2]), .A2(A2[2]), .A3(A3[2]), .S0(s0), .S0_B(s0_b), .S1(s1), .S1_B(s1_b), .Y(op[2])
+  rotlay_sd__mux4i_2 b2_rot (.A0(opn[2]), .A1(opn[1]), .A2(opn[0]), .A3(opn[7]), .S0(sh0), .S0_B(sh0_b), .S1(sh1), .S1_B(sh1_b), .Y(r2[2])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__mux2i_1 b2_sh0 (.A0(op[2]), .A1(op[1]), .S(sh0), .S_B(sh0_b), .Y(r1[2])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__spacer_1 b2_pad0 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__mux2i_1 b2_sh1 (.A0(r1[2]), .A1(r1[0]), .S(sh1), .S_B(sh1_b), .Y(r2[2])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__spacer_1 b2_pad1 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sd__mux2i_1 b2_sh2 (.A0(r2[2]), .A1(r2[6]), .S(sh2), .S_B(sh2_b), .Y(r3[2])
@@ -231,17 +165,7 @@ module rotlay_dp8_sd (A0, A1, A2, A3, S, SH, OE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sd__spacer_1 b2_pad2 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__tap_1 b2_tap1 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sd__einvn_1 b2_drv (.A(r3[2]), .TE_B(oe_buf), .Z(Y_2_io)
+  rotlay_sd__einvn_2 b2_drv (.A(r3[2]), .TE_B(oe_buf), .Z(Y_2_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -266,34 +190,19 @@ module rotlay_dp8_sd (A0, A1, A2, A3, S, SH, OE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sd__mux4i_2 b3_sel (.A0(A0[3]), .A1(A1[3]), .A2(A2[3]), .A3(A3[3]), .S0(s0), .S0_B(s0_b), .S1(s1), .S1_B(s1_b), .Y(opn[3])
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sd__tap_1 b3_tap0 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR)
 `endif
   );
-  rotlay_sd__mux4_1 b3_sel (.A0(A0[3]), .A1(A1[3]), .A2(A2[3]), .A3(A3[3]), .S0(s0), .S0_B(s0_b), .S1(s1), .S1_B(s1_b), .Y(op[3])
+  rotlay_sd__mux4i_2 b3_rot (.A0(opn[3]), .A1(opn[2]), .A2(opn[1]), .A3(opn[0]), .S0(sh0), .S0_B(sh0_b), .S1(sh1), .S1_B(sh1_b), .Y(r2[3])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__mux2i_1 b3_sh0 (.A0(op[3]), .A1(op[2]), .S(sh0), .S_B(sh0_b), .Y(r1[3])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__spacer_1 b3_pad0 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__mux2i_1 b3_sh1 (.A0(r1[3]), .A1(r1[1]), .S(sh1), .S_B(sh1_b), .Y(r2[3])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__spacer_1 b3_pad1 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sd__mux2i_1 b3_sh2 (.A0(r2[3]), .A1(r2[7]), .S(sh2), .S_B(sh2_b), .Y(r3[3])
@@ -301,17 +210,7 @@ module rotlay_dp8_sd (A0, A1, A2, A3, S, SH, OE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sd__spacer_1 b3_pad2 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__tap_1 b3_tap1 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sd__einvn_1 b3_drv (.A(r3[3]), .TE_B(oe_buf), .Z(Y_3_io)
+  rotlay_sd__einvn_2 b3_drv (.A(r3[3]), .TE_B(oe_buf), .Z(Y_3_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -336,34 +235,19 @@ module rotlay_dp8_sd (A0, A1, A2, A3, S, SH, OE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sd__mux4i_2 b4_sel (.A0(A0[4]), .A1(A1[4]), .A2(A2[4]), .A3(A3[4]), .S0(s0), .S0_B(s0_b), .S1(s1), .S1_B(s1_b), .Y(opn[4])
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sd__tap_1 b4_tap0 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR)
 `endif
   );
-  rotlay_sd__mux4_1 b4_sel (.A0(A0[4]), .A1(A1[4]), .A2(A2[4]), .A3(A3[4]), .S0(s0), .S0_B(s0_b), .S1(s1), .S1_B(s1_b), .Y(op[4])
+  rotlay_sd__mux4i_2 b4_rot (.A0(opn[4]), .A1(opn[3]), .A2(opn[2]), .A3(opn[1]), .S0(sh0), .S0_B(sh0_b), .S1(sh1), .S1_B(sh1_b), .Y(r2[4])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__mux2i_1 b4_sh0 (.A0(op[4]), .A1(op[3]), .S(sh0), .S_B(sh0_b), .Y(r1[4])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__spacer_1 b4_pad0 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__mux2i_1 b4_sh1 (.A0(r1[4]), .A1(r1[2]), .S(sh1), .S_B(sh1_b), .Y(r2[4])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__spacer_1 b4_pad1 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sd__mux2i_1 b4_sh2 (.A0(r2[4]), .A1(r2[0]), .S(sh2), .S_B(sh2_b), .Y(r3[4])
@@ -371,17 +255,7 @@ module rotlay_dp8_sd (A0, A1, A2, A3, S, SH, OE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sd__spacer_1 b4_pad2 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__tap_1 b4_tap1 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sd__einvn_1 b4_drv (.A(r3[4]), .TE_B(oe_buf), .Z(Y_4_io)
+  rotlay_sd__einvn_2 b4_drv (.A(r3[4]), .TE_B(oe_buf), .Z(Y_4_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -406,34 +280,19 @@ module rotlay_dp8_sd (A0, A1, A2, A3, S, SH, OE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sd__mux4i_2 b5_sel (.A0(A0[5]), .A1(A1[5]), .A2(A2[5]), .A3(A3[5]), .S0(s0), .S0_B(s0_b), .S1(s1), .S1_B(s1_b), .Y(opn[5])
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sd__tap_1 b5_tap0 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR)
 `endif
   );
-  rotlay_sd__mux4_1 b5_sel (.A0(A0[5]), .A1(A1[5]), .A2(A2[5]), .A3(A3[5]), .S0(s0), .S0_B(s0_b), .S1(s1), .S1_B(s1_b), .Y(op[5])
+  rotlay_sd__mux4i_2 b5_rot (.A0(opn[5]), .A1(opn[4]), .A2(opn[3]), .A3(opn[2]), .S0(sh0), .S0_B(sh0_b), .S1(sh1), .S1_B(sh1_b), .Y(r2[5])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__mux2i_1 b5_sh0 (.A0(op[5]), .A1(op[4]), .S(sh0), .S_B(sh0_b), .Y(r1[5])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__spacer_1 b5_pad0 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__mux2i_1 b5_sh1 (.A0(r1[5]), .A1(r1[3]), .S(sh1), .S_B(sh1_b), .Y(r2[5])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__spacer_1 b5_pad1 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sd__mux2i_1 b5_sh2 (.A0(r2[5]), .A1(r2[1]), .S(sh2), .S_B(sh2_b), .Y(r3[5])
@@ -441,17 +300,7 @@ module rotlay_dp8_sd (A0, A1, A2, A3, S, SH, OE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sd__spacer_1 b5_pad2 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__tap_1 b5_tap1 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sd__einvn_1 b5_drv (.A(r3[5]), .TE_B(oe_buf), .Z(Y_5_io)
+  rotlay_sd__einvn_2 b5_drv (.A(r3[5]), .TE_B(oe_buf), .Z(Y_5_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -476,34 +325,19 @@ module rotlay_dp8_sd (A0, A1, A2, A3, S, SH, OE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sd__mux4i_2 b6_sel (.A0(A0[6]), .A1(A1[6]), .A2(A2[6]), .A3(A3[6]), .S0(s0), .S0_B(s0_b), .S1(s1), .S1_B(s1_b), .Y(opn[6])
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sd__tap_1 b6_tap0 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR)
 `endif
   );
-  rotlay_sd__mux4_1 b6_sel (.A0(A0[6]), .A1(A1[6]), .A2(A2[6]), .A3(A3[6]), .S0(s0), .S0_B(s0_b), .S1(s1), .S1_B(s1_b), .Y(op[6])
+  rotlay_sd__mux4i_2 b6_rot (.A0(opn[6]), .A1(opn[5]), .A2(opn[4]), .A3(opn[3]), .S0(sh0), .S0_B(sh0_b), .S1(sh1), .S1_B(sh1_b), .Y(r2[6])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__mux2i_1 b6_sh0 (.A0(op[6]), .A1(op[5]), .S(sh0), .S_B(sh0_b), .Y(r1[6])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__spacer_1 b6_pad0 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__mux2i_1 b6_sh1 (.A0(r1[6]), .A1(r1[4]), .S(sh1), .S_B(sh1_b), .Y(r2[6])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__spacer_1 b6_pad1 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sd__mux2i_1 b6_sh2 (.A0(r2[6]), .A1(r2[2]), .S(sh2), .S_B(sh2_b), .Y(r3[6])
@@ -511,17 +345,7 @@ module rotlay_dp8_sd (A0, A1, A2, A3, S, SH, OE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sd__spacer_1 b6_pad2 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__tap_1 b6_tap1 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sd__einvn_1 b6_drv (.A(r3[6]), .TE_B(oe_buf), .Z(Y_6_io)
+  rotlay_sd__einvn_2 b6_drv (.A(r3[6]), .TE_B(oe_buf), .Z(Y_6_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -546,34 +370,19 @@ module rotlay_dp8_sd (A0, A1, A2, A3, S, SH, OE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sd__mux4i_2 b7_sel (.A0(A0[7]), .A1(A1[7]), .A2(A2[7]), .A3(A3[7]), .S0(s0), .S0_B(s0_b), .S1(s1), .S1_B(s1_b), .Y(opn[7])
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sd__tap_1 b7_tap0 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR)
 `endif
   );
-  rotlay_sd__mux4_1 b7_sel (.A0(A0[7]), .A1(A1[7]), .A2(A2[7]), .A3(A3[7]), .S0(s0), .S0_B(s0_b), .S1(s1), .S1_B(s1_b), .Y(op[7])
+  rotlay_sd__mux4i_2 b7_rot (.A0(opn[7]), .A1(opn[6]), .A2(opn[5]), .A3(opn[4]), .S0(sh0), .S0_B(sh0_b), .S1(sh1), .S1_B(sh1_b), .Y(r2[7])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__mux2i_1 b7_sh0 (.A0(op[7]), .A1(op[6]), .S(sh0), .S_B(sh0_b), .Y(r1[7])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__spacer_1 b7_pad0 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__mux2i_1 b7_sh1 (.A0(r1[7]), .A1(r1[5]), .S(sh1), .S_B(sh1_b), .Y(r2[7])
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__spacer_1 b7_pad1 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sd__mux2i_1 b7_sh2 (.A0(r2[7]), .A1(r2[3]), .S(sh2), .S_B(sh2_b), .Y(r3[7])
@@ -581,17 +390,7 @@ module rotlay_dp8_sd (A0, A1, A2, A3, S, SH, OE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sd__spacer_1 b7_pad2 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sd__tap_1 b7_tap1 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sd__einvn_1 b7_drv (.A(r3[7]), .TE_B(oe_buf), .Z(Y_7_io)
+  rotlay_sd__einvn_2 b7_drv (.A(r3[7]), .TE_B(oe_buf), .Z(Y_7_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -621,11 +420,6 @@ module rotlay_dp8_sd (A0, A1, A2, A3, S, SH, OE_N, Y
     .VGND(VGND), .VPWR(VPWR)
 `endif
   );
-  rotlay_sd__tap_1 d_tap1 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
   rotlay_sd__tap_1 d_tap2 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR)
@@ -636,7 +430,7 @@ module rotlay_dp8_sd (A0, A1, A2, A3, S, SH, OE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sd__seldrv_1 d_ds0 (.A(S[0]), .X(s0), .X_B(s0_b)
+  rotlay_sd__seldrv_2 d_ds0 (.A(S[0]), .X(s0), .X_B(s0_b)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -646,7 +440,7 @@ module rotlay_dp8_sd (A0, A1, A2, A3, S, SH, OE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sd__seldrv_1 d_dh0 (.A(SH[0]), .X(sh0), .X_B(sh0_b)
+  rotlay_sd__seldrv_2 d_dh0 (.A(SH[0]), .X(sh0), .X_B(sh0_b)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -671,22 +465,22 @@ module rotlay_dp8_sd (A0, A1, A2, A3, S, SH, OE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sd__spacer_4 d_fill1 (
+  rotlay_sd__spacer_2 d_fill1 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sd__spacer_4 d_fill2 (
+  rotlay_sd__spacer_1 d_fill2 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sd__spacer_1 d_fill3 (
+  rotlay_sd__spacer_4 d_fill3 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sd__spacer_1 d_fill4 (
+  rotlay_sd__spacer_2 d_fill4 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -701,7 +495,17 @@ module rotlay_dp8_sd (A0, A1, A2, A3, S, SH, OE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sd__spacer_2 d_fill7 (
+  rotlay_sd__spacer_4 d_fill7 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sd__spacer_4 d_fill8 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sd__spacer_1 d_fill9 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
