@@ -138,15 +138,16 @@ cuts() {
   echo "$g"
 }
 # restick CASE CELL SED: the cell rebuilt by rotlay from a copy of its stick file edited by SED
-# (a design error, not a layout one); the order line is taken from the solver's message
+# (a design error, not a layout one); the order line is taken from the solver's message; its cut
+# report goes beside it (not over the committed reports/cuts)
 restick() {
   local name=$1 c=$2 expr=$3 f=${2#rotlay_sc__}; f=${f%_*}
   local w=$D/$name/stick o
   mkdir -p "$w"
   sed -e "$expr" -e '/^order /d' "$REPO/cells/$f/$c.stick" > "$w/$c.stick"
-  o=$("$REPO/build/cmake/rotlay" cell "$w/$c.stick" --out "$w" 2>&1 | sed -n "s/.*gives '\(order [^']*\)'.*/\1/p")
+  o=$("$REPO/build/cmake/rotlay" cell "$w/$c.stick" --out "$w" --reports "$w" 2>&1 | sed -n "s/.*gives '\(order [^']*\)'.*/\1/p")
   sed -i "/^cell /a $o" "$w/$c.stick"
-  "$REPO/build/cmake/rotlay" cell "$w/$c.stick" --out "$w" > "$w/rotlay.log" 2>&1 || { echo "BAD  $name: damaged stick does not build"; bad=1; return 1; }
+  "$REPO/build/cmake/rotlay" cell "$w/$c.stick" --out "$w" --reports "$w" > "$w/rotlay.log" 2>&1 || { echo "BAD  $name: damaged stick does not build"; bad=1; return 1; }
   echo "$w/$c.gds"
 }
 if have rotlay_sc__dff_1 dff-clocks-swapped; then

@@ -133,4 +133,27 @@ static void leaves() {
   }
 }
 
-TEST_MAIN(templates(); sizes(); leaves())
+// Neighbouring contacts: a diffusion contact's li1 keeps li1.spacing to the contacts drawn
+// before it (two side-enclosed stacks 0.46 um apart would be 0.13 um apart); the later
+// one takes fewer cuts, and the report says why.
+static void neighbours() {
+  Tech sd = Tech::load(tech(), "rotlay_sd");
+  StickCell s = parseStick(dcase("neighbours.stick"), stickLibraryOf(sd));
+  LeafReport rep;
+  CellLayout c = generateLeaf(s, sd, rep);
+  CHECK(checkLeaf(c, sd.rules).empty());
+  int crowded = 0;
+  for (const auto& n : rep.cutNodes)
+    if (n.cuts == 1 && n.why.find("neighbouring contact") != std::string::npos) ++crowded;
+  CHECK(crowded >= 1);
+  const Coord sp = sd.rules("li1.spacing");
+  std::vector<const Rect*> li;
+  for (const auto& r : c.rects)
+    if (r.layer == "li1") li.push_back(&r);
+  for (size_t i = 0; i < li.size(); ++i)
+    for (size_t j = i + 1; j < li.size(); ++j)
+      if (!li[i]->net.empty() && !li[j]->net.empty() && li[i]->net != li[j]->net)
+        CHECK(separation2(li[i]->box, li[j]->box) >= sp * sp);
+}
+
+TEST_MAIN(templates(); sizes(); leaves(); neighbours())
