@@ -628,12 +628,12 @@ MACRO rotlay_dp8
         RECT 13.670 30.100 13.930 30.420 ;
         RECT 13.730 21.605 13.870 21.940 ;
         RECT 13.730 29.765 13.870 30.100 ;
-        RECT 13.890 13.075 14.630 13.190 ;
-        RECT 13.890 13.190 15.090 13.445 ;
+        RECT 13.890 13.075 15.090 13.445 ;
         RECT 14.350 18.175 15.090 18.545 ;
         RECT 14.350 21.235 14.630 22.285 ;
         RECT 14.350 26.335 15.090 26.705 ;
         RECT 14.350 29.395 14.630 30.445 ;
+        RECT 14.420 13.445 15.090 14.100 ;
         RECT 14.420 22.285 14.560 25.340 ;
         RECT 14.420 25.340 14.850 25.910 ;
         RECT 14.420 30.445 14.560 33.500 ;
@@ -644,11 +644,10 @@ MACRO rotlay_dp8
         RECT 14.590 25.910 14.850 26.000 ;
         RECT 14.590 34.070 14.850 34.160 ;
         RECT 14.650 5.940 14.790 9.020 ;
-        RECT 14.650 13.445 15.090 14.125 ;
-        RECT 14.650 14.125 14.790 17.180 ;
+        RECT 14.650 14.100 15.090 14.690 ;
+        RECT 14.650 14.690 14.790 17.180 ;
         RECT 14.810 0.155 15.340 0.410 ;
         RECT 14.810 0.410 15.550 0.525 ;
-        RECT 14.810 13.075 15.090 13.190 ;
         RECT 14.820 19.220 15.080 19.880 ;
         RECT 14.820 23.980 15.080 24.640 ;
         RECT 14.820 27.380 15.080 28.040 ;
