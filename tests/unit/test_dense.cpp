@@ -1,7 +1,7 @@
 // The dense library: its row template (tech/sky130/stdcell_sd.txt: the kit's edges, the
-// minimum rules, a gate row above the band), the stick's per-library sizes, and leaves
-// drawn in it (pads moved apart on one row, psdm stepped up and npc reaching up around
-// a pad above the band).
+// minimum rules, a gate row above the band), the stick's per-library sizes, orders and
+// pairs, and leaves drawn in it (pads moved apart on one row, psdm stepped up and npc
+// reaching up around a pad above the band).
 #include <algorithm>
 
 #include "check.hpp"
@@ -69,6 +69,15 @@ static void sizes() {
   CHECK_EQ(b.devices[2].width, 650);                        // w= for every library
   CHECK_EQ(b.devices[3].width, 900);
   CHECK_EQ(b.devices[3].fingers, 3);
+  // <library>:order and <library>:pair hold in that library only
+  StickCell e = parseStick(dcase("scoped.stick"), stickLibraryOf(sc));
+  StickCell f = parseStick(dcase("scoped.stick"), stickLibraryOf(sd));
+  CHECK_EQ(e.order, std::string("A E/E_B"));
+  CHECK_EQ(e.orderLine, 4);
+  CHECK_EQ(e.pairs.size(), size_t(1));
+  CHECK_EQ(f.order, std::string("A E E_B"));
+  CHECK_EQ(f.orderLine, 5);
+  CHECK(f.pairs.empty());
 }
 
 static std::vector<Box> shapes(const CellLayout& c, const std::string& layer) {
@@ -124,4 +133,27 @@ static void leaves() {
   }
 }
 
-TEST_MAIN(templates(); sizes(); leaves())
+// Neighbouring contacts: a diffusion contact's li1 keeps li1.spacing to the contacts drawn
+// before it (two side-enclosed stacks 0.46 um apart would be 0.13 um apart); the later
+// one takes fewer cuts, and the report says why.
+static void neighbours() {
+  Tech sd = Tech::load(tech(), "rotlay_sd");
+  StickCell s = parseStick(dcase("neighbours.stick"), stickLibraryOf(sd));
+  LeafReport rep;
+  CellLayout c = generateLeaf(s, sd, rep);
+  CHECK(checkLeaf(c, sd.rules).empty());
+  int crowded = 0;
+  for (const auto& n : rep.cutNodes)
+    if (n.cuts == 1 && n.why.find("neighbouring contact") != std::string::npos) ++crowded;
+  CHECK(crowded >= 1);
+  const Coord sp = sd.rules("li1.spacing");
+  std::vector<const Rect*> li;
+  for (const auto& r : c.rects)
+    if (r.layer == "li1") li.push_back(&r);
+  for (size_t i = 0; i < li.size(); ++i)
+    for (size_t j = i + 1; j < li.size(); ++j)
+      if (!li[i]->net.empty() && !li[j]->net.empty() && li[i]->net != li[j]->net)
+        CHECK(separation2(li[i]->box, li[j]->box) >= sp * sp);
+}
+
+TEST_MAIN(templates(); sizes(); leaves(); neighbours())
