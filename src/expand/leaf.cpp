@@ -489,7 +489,6 @@ void LeafBuilder::assignPadRows(int phase) {
       continue;
     }
     const Column* left = i > 0 && columns_[i - 1].gateH + 2 >= c.gateH ? &columns_[i - 1] : nullptr;
-    const Column* right = i + 1 < columns_.size() && c.gateH + 2 >= columns_[i + 1].gateH ? &columns_[i + 1] : nullptr;
     c.joinsLeft = left && !left->split && gateNet(*left) == gateNet(c) && rowFits(c, left->padRow);
     if (c.joinsLeft) c.padRow = left->padRow;
     else if (left) c.padRow = left->padRow == low ? high : low;
