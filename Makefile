@@ -36,14 +36,15 @@ SD_CELLS := $(CELLS:rotlay_sc__%=$(SD)__%)
 SD_GDS := $(SD_CELLS:%=$(BUILD)/cells/%.gds)
 ALL_CELLS := $(CELLS) $(SD_CELLS)
 SOURCES := $(shell find src -name '*.cpp' -o -name '*.hpp') CMakeLists.txt
-# The macro widths: rotlay_dp<W> for each, built, signed off, characterised and used in a
-# block (flow/gate reads this list through `make -s widths`).
+# The macro widths: rotlay_dp<W> for each, built, signed off and simulated (flow/gate reads
+# this list through `make -s widths`).
 WIDTHS := 8 16 32
 MACROS := $(WIDTHS:%=rotlay_dp%)
-# The macro widths: rotlay_dp<W> for each, built, signed off, characterised and used in a
-# block (flow/gate reads this list through `make -s widths`).
-WIDTHS := 8 16 32
-MACROS := $(WIDTHS:%=rotlay_dp%)
+# The widths whose timing model (macro/char) is made and used as a hard macro in an ORFS block
+# (macro/use): the macro characteriser (a simulation per arc and table point on the extracted
+# macro) is hours of CPU at 8 bits already, more at 16 and 32 (more arcs on larger netlists);
+# those wait for a faster one (targets.txt rows dp16-liberty, dp32-liberty).
+MACRO_LIB_WIDTHS := 8
 MACRO_GDS_ALL := $(MACROS:%=$(BUILD)/macro/%.gds)
 # the first width's macro: the pictures of reports/macro.md
 MACRO := rotlay_dp8
@@ -60,7 +61,7 @@ ifneq ($(filter __bad__,$(LIB_CORNERS) $(MLIB_CORNERS)),)
 $(error tech/sky130/corners.txt is bad, see the message above)
 endif
 LIBERTY := $(LIB_CORNERS:%=lib/rotlay_sc__%.lib) $(LIB_CORNERS:%=lib/$(SD)__%.lib)
-MACRO_LIBERTY := $(foreach m,$(MACROS),$(MLIB_CORNERS:%=lib/$(m)__%.lib))
+MACRO_LIBERTY := $(foreach w,$(MACRO_LIB_WIDTHS),$(MLIB_CORNERS:%=lib/rotlay_dp$(w)__%.lib))
 # the Liberty files of one width, made together (grouped target): $(1) = the width
 define MACRO_LIB_RULE
 $(MLIB_CORNERS:%=lib/rotlay_dp$(1)__%.lib): STEP = macro-liberty
@@ -93,7 +94,7 @@ AGAIN = { touch -d @0 $(1) 2>/dev/null; exit 1; }
 
 .PHONY: all tool cells lef signoff signoff-pairs func liberty validate vs-hd macro macro-signoff equiv \
         macro-func macro-liberty macro-sd xor block mixed macro-use compare compare-orfs reports test unit \
-        targets paths release clean widths
+        targets paths release clean widths macro-lib-widths
 .SECONDEXPANSION:
 
 # Everything.  Listed longest chain first: make starts ready steps in this order.
@@ -211,6 +212,8 @@ $(foreach w,$(WIDTHS),$(eval $(call MACRO_RULE,$(w))))
 
 widths:
 	@echo $(WIDTHS)
+macro-lib-widths:
+	@echo $(MACRO_LIB_WIDTHS)
 
 # Each macro's RC extraction, once, for its function check and its Liberty.
 $(BUILD)/macro/rotlay_dp%_rc.spice: STEP = macro-rc
@@ -266,7 +269,7 @@ $(BUILD)/macro_func/summary_dp%.txt: $(BUILD)/macro/rotlay_dp%_rc.spice $(MACRO_
 	@set -o pipefail; macro/func/check --width $* --corner all --netlist $< | tee $(@D)/check_dp$*.log; rc=$$?; \
 	  grep -E '^(PASS|FAIL)' $(@D)/check_dp$*.log > $@; [ $$rc = 0 ] || $(call AGAIN,$@)
 macro-liberty: $(MACRO_LIBERTY)
-$(foreach w,$(WIDTHS),$(eval $(call MACRO_LIB_RULE,$(w))))
+$(foreach w,$(MACRO_LIB_WIDTHS),$(eval $(call MACRO_LIB_RULE,$(w))))
 
 # A routed block of every row cell (reports/block.md); the macro placed as a hard macro
 # in an ORFS block (reports/macro-use-dp<W>.md); the comparison with Yosys + ORFS on hd.
@@ -281,7 +284,7 @@ reports/mixed.md: STEP = mixed
 reports/mixed.md: $(SD_GDS) $(LIBERTY) lib/$(SD).lef $(CELL_MODELS) $(CELL_CDL) $(shell find block/mixed -type f) \
                   $(CORNERS_TXT) | $(SLOT_WRAPPERS)
 	@block/mixed/run || $(call AGAIN,$@)
-macro-use: $(WIDTHS:%=reports/macro-use-dp%.md)
+macro-use: $(MACRO_LIB_WIDTHS:%=reports/macro-use-dp%.md)
 reports/macro-use-dp%.md: STEP = macro-use
 reports/macro-use-dp%.md: $(BUILD)/macro/rotlay_dp%.gds lib/rotlay_dp%.lef $$(foreach c,$$(MLIB_CORNERS),lib/rotlay_dp$$*__$$(c).lib) macro/rotlay_dp%.v \
                           $(CELL_MODELS) $(shell find macro/use -type f) $(CORNERS_TXT) | $(SLOT_WRAPPERS)

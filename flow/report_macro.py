@@ -10,6 +10,9 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import corners as cornertab  # noqa: E402  (tech/sky130/corners.txt)
+
 macros = sys.argv[1:] or ["rotlay_dp8"]
 build = "build"
 fn = os.path.join(build, "macro_func", "summary.txt")
@@ -114,7 +117,12 @@ for macro in macros:
     print()
     print("### Sign-off")
     print()
-    for l in signoff + func:
+    # the timing model (macro/char) at every macro-liberty corner, committed in lib/
+    mcorners = [c.name for c in cornertab.or_exit(cornertab.corners, 'macro-liberty')]
+    have = [c for c in mcorners if os.path.exists(os.path.join("lib", "%s__%s.lib" % (macro, c)))]
+    timing = ["timing model %s: %d of %d macro-liberty corners in lib/, %d missing"
+              % (macro, len(have), len(mcorners), len(mcorners) - len(have))]
+    for l in signoff + func + timing:
         print("- `%s`" % l)
     if fits_line:
         print("- `%s`" % fits_line)
