@@ -33,16 +33,18 @@ redoes only the steps that read it. `flow/make_times` clones the current commit,
 fresh-clone `make` step by step and writes `reports/make-times.md` (the goal: 30 minutes on
 eight cores, `make targets`). `make test` starts from an empty
 `build/`, rebuilds the tool and every cell from source, and ends with one line per
-stage, its time, and `N passed, N failed` (the times of a 2-core run are in
+stage, its wall and CPU time, and `N passed, N failed` (the times of a 2-core run are in
 `reports/ci-times.md`).
 
 `make` runs: the tool; every cell (`cells`), its DRC/LVS sign-off between taps
 and in the abutment arrays (`signoff`), its function on the extracted netlist at every corner
 (`func`); the LEF (`lef`) and Liberty (`liberty`, ngspice on the extracted cells, the long
-step); the macros of every width (`macro`, `macro-signoff`, `equiv`, `macro-func`, `macro-liberty`); the
+step); the macros of every width (`macro`, `macro-signoff`, `equiv`, `macro-func`) and the timing
+model of the widths in `MACRO_LIB_WIDTHS` (`macro-liberty`: 8 bits today; 16 and 32 are unmet
+rows of `make targets`); the
 XOR against the kit (`xor`); the routed block of every row cell (`block`,
 `reports/block.md`); the dense cells beside the kit's in an ORFS block (`mixed`,
-`reports/mixed.md`); each macro used as a hard macro in an ORFS block (`macro-use`,
+`reports/mixed.md`); each macro with a timing model used as a hard macro in an ORFS block (`macro-use`,
 `reports/macro-use-dp<W>.md`); our benches on kit cells (`validate`, `reports/validate.md`) and
 each leaf beside its nearest hd cell (`vs-hd`, `reports/vs_hd.md`); the comparison with
 Yosys + ORFS on sky130_fd_sc_hd (`compare`, `reports/compare.md`; its ORFS runs start at
@@ -140,8 +142,9 @@ A generator failure on well-formed input (a cell that does not route, a macro wh
 drivers do not fit) is reported at the stick file's `cell` line or the slice's `macro`
 line. `tests/cases/bad/` holds one small case per failure class, with the message it
 must produce; `tests/bad/run_cases.py` runs them (ctest `bad_inputs`), and
-`flow/sanitize` runs the unit tests and these cases under AddressSanitizer and
-UndefinedBehaviorSanitizer (a gate stage).
+`flow/sanitize` runs the unit tests, these cases, every cell of every library and the macro
+under AddressSanitizer and UndefinedBehaviorSanitizer (a gate stage; built at -O0, which
+compiles ten times faster than -O2 with the sanitizers and hides nothing from them).
 
 ## Packages
 
