@@ -19,7 +19,7 @@ if [ $# = 0 ]; then
   names=$(/usr/bin/python3 "$ROOT/flow/corners.py" list --use macro-liberty) || exit 2
   for c in $names; do set -- "$@" "$ROOT/lib/rotlay_dp${BITS}__$c.lib"; done
 fi
-sed "s/@W@/$BITS/g" "$HERE/sta_top.v" > "$W/sta_top$BITS.v"
+sed "s/@W@-1/$((BITS - 1))/g; s/@W@/$BITS/g" "$HERE/sta_top.v" > "$W/sta_top$BITS.v"   # OpenSTA reads no expression in a range
 rc=0
 for lib in "$@"; do
   if [ ! -f "$lib" ]; then echo "FAIL sta $(basename "$lib" .lib): no such file"; rc=1; continue; fi
