@@ -92,13 +92,13 @@ SHELL = $(if $(STEP_TIMES),$(CURDIR)/flow/step_time $(STEP_TIMES) $(or $(STEP),o
 AGAIN = { touch -d @0 $(1) 2>/dev/null; exit 1; }
 
 .PHONY: all tool cells lef signoff signoff-pairs func liberty validate vs-hd macro macro-signoff equiv \
-        macro-func macro-liberty macro-sd xor block mixed macro-use compare compare-orfs reports test unit \
+        macro-func macro-liberty macro-sd xor block mixed gcd macro-use compare compare-orfs reports test unit \
         targets paths release clean widths
 .SECONDEXPANSION:
 
 # Everything.  Listed longest chain first: make starts ready steps in this order.
 all: compare-orfs tool validate cells lef signoff func liberty macro macro-signoff equiv macro-func \
-     macro-liberty macro-sd xor block mixed macro-use vs-hd compare reports
+     macro-liberty macro-sd xor block mixed gcd macro-use vs-hd compare reports
 
 $(SLOTS)/%: STEP = slots
 $(SLOTS)/%: flow/jobslot
@@ -277,6 +277,16 @@ reports/mixed.md: STEP = mixed
 reports/mixed.md: $(SD_GDS) $(LIBERTY) lib/$(SD).lef $(CELL_MODELS) $(CELL_CDL) $(shell find block/mixed -type f) \
                   $(CORNERS_TXT) | $(SLOT_WRAPPERS)
 	@block/mixed/run || $(call AGAIN,$@)
+# ORFS's gcd on our dense cells alone beside its stock sky130hd run, both pushed to their best
+# clock period (block/gcd/README.md, reports/gcd.md): two chains of ORFS runs side by side.
+GCD_HELPERS := block/mixed/scripts/lib_gds.py block/mixed/scripts/lvs_verilog.tcl block/mixed/kit_no_devices.txt \
+               block/scripts/magic_block.tcl block/scripts/lvs.tcl block/scripts/lvs_verdict.py flow/cdl2spice.py \
+               flow/klayout/lyrdb_count.py flow/machine_paths.py char/cellcfg.py
+gcd: reports/gcd.md
+reports/gcd.md: STEP = gcd
+reports/gcd.md: $(SD_GDS) lib/$(SD).lef $(LIB_CORNERS:%=lib/$(SD)__%.lib) $(ROTLAY) $(CELL_MODELS) $(CELL_CDL) \
+                $(shell find block/gcd -type f) $(GCD_HELPERS) $(CORNERS_TXT) | $(SLOT_WRAPPERS)
+	@block/gcd/search --jobs $(NPROC) || $(call AGAIN,$@)
 macro-use: $(WIDTHS:%=reports/macro-use-dp%.md)
 reports/macro-use-dp%.md: STEP = macro-use
 reports/macro-use-dp%.md: $(BUILD)/macro/rotlay_dp%.gds lib/rotlay_dp%.lef $$(foreach c,$$(MLIB_CORNERS),lib/rotlay_dp$$*__$$(c).lib) macro/rotlay_dp%.v \
