@@ -12,7 +12,8 @@ config.mk then stops ORFS at once instead of a stage failing later for a missing
 Roles:
   dont_use  the cells neither Yosys/abc nor the resizer may make: the dual-rail cells (a
             select and its complement, char/cellcfg.py COMPLEMENT), the select drivers
-            (seldrv), the keeper (bushold) and the tri-state drivers (ebufn, einv*); the
+            (seldrv), the keeper (bushold), the tri-state drivers (ebufn, einv*) and the
+            register file's word-clock gate (wckdrv); the
             same set block/run keeps abc from, plus the tri-states that gcd has no bus for
   tap endcap  the well tap and the end cap (LEF class CORE WELLTAP, ENDCAP)
   fill      the fillers: every CORE SPACER cell, then the decap cells (ORFS's filler
@@ -32,7 +33,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", ".."
 sys.path.insert(0, os.path.join(ROOT, "char"))
 import cellcfg  # noqa: E402
 
-NOT_FOR_SYNTHESIS = ("seldrv", "bushold", "ebufn", "einvn", "einvp", "einvd")
+NOT_FOR_SYNTHESIS = ("seldrv", "bushold", "ebufn", "einvn", "einvp", "einvd", "wckdrv")
 
 
 def lef_macros(path):

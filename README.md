@@ -42,7 +42,9 @@ and in the abutment arrays (`signoff`), its function on the extracted netlist at
 step); the macros of every width (`macro`, `macro-signoff`, `equiv`, `macro-func`, `macro-liberty`); the
 XOR against the kit (`xor`); the routed block of every row cell (`block`,
 `reports/block.md`); the dense cells beside the kit's in an ORFS block (`mixed`,
-`reports/mixed.md`); each macro used as a hard macro in an ORFS block (`macro-use`,
+`reports/mixed.md`); ORFS's own gcd on the dense cells alone beside ORFS's stock sky130hd
+run, both pushed to their best clock period (`gcd`, `reports/gcd.md`, `block/gcd/README.md`);
+each macro used as a hard macro in an ORFS block (`macro-use`,
 `reports/macro-use-dp<W>.md`); our benches on kit cells (`validate`, `reports/validate.md`) and
 each leaf beside its nearest hd cell (`vs-hd`, `reports/vs_hd.md`); the comparison with
 Yosys + ORFS on sky130_fd_sc_hd (`compare`, `reports/compare.md`; its ORFS runs start at
@@ -81,6 +83,7 @@ path of the build machine in any committed text file.
 | `char/` | characterisation: ngspice benches and Liberty writer (`char/README.md`) |
 | `macro/` | the slice description, the macro's netlists and behavioural model; `func/` (ngspice on the extracted macro), `char/` (its Liberty), `use/` (the macro placed as a hard macro by ORFS) |
 | `block/` | a block of every row cell, synthesised onto our Liberty and routed by OpenROAD (`block/README.md`); `block/mixed/`: the same block with its hand-written port in rotlay_sd cells beside the kit's cells in the rows of an ORFS block (`block/mixed/README.md`, `reports/mixed.md`) |
+| `block/gcd/` | ORFS's gcd (used where it lies in `$FLOW_HOME`) on `rotlay_sd` alone through an ORFS platform of ours (`block/gcd/platform`), signed off, beside the stock sky130hd run (`block/gcd/README.md`, `reports/gcd.md`) |
 | `compare/` | the baseline: the same function by Yosys + ORFS on sky130_fd_sc_hd, and the measurements of both sides (`compare/README.md`) |
 | `lib/` | committed Liberty and LEF |
 | `reports/` | generated reports (never typed by hand) |
