@@ -25,17 +25,20 @@ export SC_LEF = $(ROTLAY_ROOT)/lib/rotlay_sd.lef
 export LIB_FILES = $(ROTLAY_ROOT)/lib/rotlay_sd__$(ROTLAY_IMPL).lib $(ADDITIONAL_LIBS)
 export GDS_FILES = $(ROTLAY_SD_GDS) $(ADDITIONAL_GDS)
 
-# the role of each cell (cells.py); an empty answer stops here with cells.py's message
-rotlay_role = $(or $(shell $(ROTLAY_PY) $(ROTLAY_ROOT)/block/gcd/platform/cells.py $(SC_LEF) \
-                 $(ROTLAY_ROOT)/lib/rotlay_sd__$(ROTLAY_IMPL).lib $(1)),$(error platform rotlay_sd: no cell for $(1)))
-export DONT_USE_CELLS += $(call rotlay_role,dont_use)
-export FILL_CELLS ?= $(call rotlay_role,fill)
+# the cell of each role (cells.py), read once; a role without a cell stops here with cells.py's
+# message (simple variables: ORFS expands every variable when it logs them)
+ROTLAY_ROLES := dont_use fill tie_hi tie_lo min_buf abc_driver tap endcap cts_buf
+$(foreach r,$(ROTLAY_ROLES),$(eval ROTLAY_ROLE_$(r) := $(shell $(ROTLAY_PY) $(ROTLAY_ROOT)/block/gcd/platform/cells.py \
+    $(ROTLAY_ROOT)/lib/rotlay_sd.lef $(ROTLAY_ROOT)/lib/rotlay_sd__$(ROTLAY_IMPL).lib $(r))))
+$(foreach r,$(ROTLAY_ROLES),$(if $(ROTLAY_ROLE_$(r)),,$(error platform rotlay_sd: no cell for $(r))))
+export DONT_USE_CELLS += $(ROTLAY_ROLE_dont_use)
+export FILL_CELLS ?= $(ROTLAY_ROLE_fill)
 
 # ---- Yosys -------------------------------------------------------------------------------
-export TIEHI_CELL_AND_PORT = $(call rotlay_role,tie_hi)
-export TIELO_CELL_AND_PORT = $(call rotlay_role,tie_lo)
-export MIN_BUF_CELL_AND_PORTS = $(call rotlay_role,min_buf)
-export ABC_DRIVER_CELL = $(call rotlay_role,abc_driver)
+export TIEHI_CELL_AND_PORT = $(ROTLAY_ROLE_tie_hi)
+export TIELO_CELL_AND_PORT = $(ROTLAY_ROLE_tie_lo)
+export MIN_BUF_CELL_AND_PORTS = $(ROTLAY_ROLE_min_buf)
+export ABC_DRIVER_CELL = $(ROTLAY_ROLE_abc_driver)
 # the sky130hd platform's load (fF) for abc
 export ABC_LOAD_IN_FF = 5
 # no latch, clock-gate or adder map: the library has no cell for them yet (block/gcd/README.md)
@@ -50,14 +53,14 @@ export MAKE_TRACKS = $(HD_PLATFORM)/make_tracks.tcl
 export IO_PLACER_H ?= met3
 export IO_PLACER_V ?= met2
 export PDN_TCL ?= $(HD_PLATFORM)/pdn.tcl
-export TAP_CELL_NAME = $(call rotlay_role,tap)
-export ENDCAP_CELL_NAME = $(call rotlay_role,endcap)
+export TAP_CELL_NAME = $(ROTLAY_ROLE_tap)
+export ENDCAP_CELL_NAME = $(ROTLAY_ROLE_endcap)
 export TAPCELL_TCL ?= $(ROTLAY_ROOT)/block/gcd/platform/tapcell.tcl
 export MACRO_PLACE_HALO ?= 40 40
 
 # ---- place, CTS, route -------------------------------------------------------------------
 export PLACE_DENSITY ?= 0.60
-export CTS_BUF_LIST ?= $(call rotlay_role,cts_buf)
+export CTS_BUF_LIST ?= $(ROTLAY_ROLE_cts_buf)
 export MIN_ROUTING_LAYER ?= met1
 export MIN_CLK_ROUTING_LAYER ?= met3
 export MAX_ROUTING_LAYER ?= met5
@@ -67,8 +70,8 @@ export RCX_RULES = $(HD_PLATFORM)/rcx_patterns.rules
 # ---- final merge -------------------------------------------------------------------------
 export KLAYOUT_TECH_FILE = $(HD_PLATFORM)/sky130hd.lyt
 export FILL_CONFIG = $(HD_PLATFORM)/fill.json
-export TEMPLATE_PGA_CFG ?= $(HD_PLATFORM)/template_pga.cfg
 
 # IR-drop analysis as the sky130hd platform has it
 export PWR_NETS_VOLTAGES ?= VDD 1.8
 export GND_NETS_VOLTAGES ?= VSS 0.0
+export IR_DROP_LAYER ?= met1
