@@ -20,7 +20,8 @@ Everything a run writes goes to `build/gcd/` (never committed).
 | `scripts/metrics.tcl` | areas and instance counts from the final database, the same for both sides |
 | `scripts/sta.tcl` | OpenSTA: worst slacks at every corner, power, the achieved period |
 | `scripts/report.py` | `reports/gcd.md` from the search's `facts.txt` files |
-| `scripts/damage_netlist.py` | a pin swap in a routed netlist (selftest) |
+| `scripts/damage_netlist.py` | pin swaps in a routed netlist (selftest) |
+| `scripts/lvs_verilog.tcl` | the flat routed netlist with supplies for LVS, from the DEF |
 | `tb/tb_gcd.v` | the bench: the routed netlist beside the RTL in one simulation |
 
 ## The steps of a run (`block/gcd/run`)
@@ -35,14 +36,17 @@ Everything a run writes goes to `build/gcd/` (never committed).
 | sta | worst setup slack at the setup corners and hold slack at the hold corners of `tech/sky130/corners.txt` (each side on its own Liberty there: ours `lib/rotlay_sd__<corner>.lib`, the kit's `sky130_fd_sc_hd__<corner>.lib`), with ORFS's OpenRCX SPEF and a propagated clock; power at the impl corner (OpenSTA's default activity); the achieved period. Passes when every corner answered, every signal driver has parasitics and hold is met at the impl corner | sta |
 | magic | `drc(full)` on the merged GDS, and the LVS extraction (`block/scripts/magic_block.tcl`) | magic |
 | klayout | the kit's `sky130A_mr.drc` (feol, beol, offgrid) | klayout |
-| lvs | the extraction against the routed netlist with supplies (cells without devices left out); ours from their hand CDL, the kit's from its SPICE netlist (`block/scripts/lvs.tcl`, `lvs_verdict.py`) | netgen |
+| lvs | the extraction against the routed netlist with supplies, flat from the DEF (`scripts/lvs_verilog.tcl`; the database keeps the synthesis hierarchy, whose Verilog netgen misreads), cells without devices left out; ours from their hand CDL, the kit's from its SPICE netlist (`block/scripts/lvs.tcl`, `lvs_verdict.py`) | netgen |
 | sim | `tb/tb_gcd.v`: the routed netlist (top renamed `gcd_routed`) and the RTL driven by the same 400 random requests under the val/rdy handshake with random back-pressure; every output equal at every cycle after reset, every result checked against Euclid's gcd computed by the bench | iverilog |
 
 magic, klayout, lvs and sim run with `--checks`. The gate runs our side once at the
 constraint's own period with `--checks` (stage `gcd`) and `selftest` on it (`gcd-damages`):
-an input and the output of one cell exchanged in the LVS netlist (netgen must fail), two
-inputs of a cell that are not interchangeable exchanged in the routed netlist (the bench
-must fail), a met1 square below the minimum width in the merged GDS (Magic must count it).
+an input and the output of one cell exchanged in the LVS netlist (netgen must fail), the
+output buffers of result bits 0 and 1 fed each other's input in the routed netlist (the
+bench must fail), a met1 square below the minimum width in the merged GDS (Magic must count
+it). A pin swap inside the logic is no damage for a bench: the mapped gcd has swaps no input
+sequence can see (an `o21ai_1` whose A1 and B1 differ only in the states where the register's
+mux does not take its output; tried: 7 of 12 such swaps are invisible).
 
 ## Period search (`block/gcd/search`, `make gcd`)
 
