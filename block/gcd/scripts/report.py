@@ -75,6 +75,31 @@ def check_cell(run, step, fact):
     return "%s %s" % (st[0], ("(%s)" % v) if v else "")
 
 
+def worst_path(sta_txt):
+    """The first max-delay path report of sta.txt: 'start -> end: cell delay, ...' or '-'."""
+    try:
+        lines = open(sta_txt).read().splitlines()
+    except OSError:
+        return "-"
+    start = next((i for i, l in enumerate(lines) if re.match(r"==== \S+ max at clk_period", l)), None)
+    if start is None:
+        return "-"
+    sp = ep = "?"
+    cells = []
+    for l in lines[start + 1:]:
+        if l.startswith("Startpoint:"):
+            sp = l.split()[1]
+        elif l.startswith("Endpoint:"):
+            ep = l.split()[1]
+        m = re.match(r"^\s*(?:\S+\s+){0,2}(-?\d+\.\d+)\s+-?\d+\.\d+\s+[v^]\s+\S+/(\w+)\s+\((\w+)\)", l)
+        # the cells' outputs only (the clock pin and the end point's D carry no cell delay)
+        if m and m.group(2) in ("X", "Y", "Q", "Q_N"):
+            cells.append("%s %s" % (m.group(3), m.group(1)))
+        if "data arrival time" in l:
+            break
+    return "`%s` to `%s`: %s" % (sp, ep, ", ".join(cells) or "-")
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--search", required=True)
@@ -174,6 +199,14 @@ def main():
                 fmt(num(f.get("cell_area_um2")), 1), fmt(num(f.get("core_area_um2")), 1),
                 ("all pass" if not fails else "not passing: " + ", ".join(fails)) + ("" if r["ok"] else "; not counted")))
     L.append("")
+
+    L.append("## Worst setup path at the impl corner (run 0)")
+    L.append("")
+    L.append("From each side's OpenSTA report (`sta.txt`): the cells of the worst path, each with its delay in ns.")
+    L.append("")
+    for s, title in SIDES:
+        L.append("%s: %s" % (title, worst_path(os.path.join(a.search, s, "run0", "sta.txt"))))
+        L.append("")
 
     L.append("## Cells used (run 0)")
     L.append("")
