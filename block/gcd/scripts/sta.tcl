@@ -51,14 +51,21 @@ proc worst {corner kind} {
 }
 
 constrain $run_period
-report_parasitic_annotation -report_unannotated
-sta::with_output_to_variable ann { report_parasitic_annotation }
+# a driver without parasitics counts when its pin has a net: a tie cell's unused output and
+# the outputs of CTS's dummy loads drive nothing, and so have no SPEF net
+sta::with_output_to_variable ann { report_parasitic_annotation -report_unannotated }
+puts $ann
 set nun 0; set inlist 0
 foreach l [split $ann "\n"] {
     if {[regexp {^Found \d+ unannotated drivers} $l]} { set inlist 1; continue }
     if {[regexp {^Found} $l]} { set inlist 0; continue }
     set n [string trim $l]
-    if {$inlist && $n ne "" && ![regexp {^(VPWR|VGND|VDD|VSS)$} $n]} { incr nun; puts "GS unannotated_driver $n" }
+    if {!$inlist || $n eq "" || [regexp {^(VPWR|VGND|VDD|VSS)$} $n]} continue
+    set pin [get_pins -quiet $n]
+    if {$pin eq ""} { set pin [get_ports -quiet $n] }
+    if {$pin ne "" && [get_nets -quiet -of_objects $pin] in {"" NULL}} { puts "GS floating_output $n"; continue }
+    incr nun
+    puts "GS unannotated_driver $n"
 }
 puts "GS spef_unannotated_signal_drivers $nun"
 foreach corner $corners {

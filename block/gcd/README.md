@@ -33,7 +33,7 @@ Everything a run writes goes to `build/gcd/` (never committed).
 | orfs | ORFS's whole flow: synthesis, floorplan, taps, PDN, placement, CTS, routing, fill, merge | ORFS |
 | route | TritonRoute's last violation count, ORFS's DRC report, the antenna checker: all 0 | openroad |
 | metrics | core area, cell area (fillers, taps and end caps left out), wire length (the detailed router's), single-cut nodes (`rotlay audit` on the merged GDS); every instance of the side's library | openroad, rotlay |
-| sta | worst setup slack at the setup corners and hold slack at the hold corners of `tech/sky130/corners.txt` (each side on its own Liberty there: ours `lib/rotlay_sd__<corner>.lib`, the kit's `sky130_fd_sc_hd__<corner>.lib`), with ORFS's OpenRCX SPEF and a propagated clock; power at the impl corner (OpenSTA's default activity); the achieved period. Passes when every corner answered, every signal driver has parasitics and hold is met at the impl corner | sta |
+| sta | worst setup slack at the setup corners and hold slack at the hold corners of `tech/sky130/corners.txt` (each side on its own Liberty there: ours `lib/rotlay_sd__<corner>.lib`, the kit's `sky130_fd_sc_hd__<corner>.lib`), with ORFS's OpenRCX SPEF and a propagated clock; power at the impl corner (OpenSTA's default activity); the achieved period. Passes when every corner answered, every driver with a net has parasitics (a tie cell's unused output and CTS's dummy loads drive none) and hold is met at the impl corner | sta |
 | magic | `drc(full)` on the merged GDS, and the LVS extraction (`block/scripts/magic_block.tcl`) | magic |
 | klayout | the kit's `sky130A_mr.drc` (feol, beol, offgrid) | klayout |
 | lvs | the extraction against the routed netlist with supplies, flat from the DEF (`scripts/lvs_verilog.tcl`; the database keeps the synthesis hierarchy, whose Verilog netgen misreads), cells without devices left out; ours from their hand CDL, the kit's from its SPICE netlist (`block/scripts/lvs.tcl`, `lvs_verdict.py`) | netgen |
@@ -44,7 +44,7 @@ constraint's own period with `--checks` (stage `gcd`) and `selftest` on it (`gcd
 an input and the output of one cell exchanged in the LVS netlist (netgen must fail), the
 output buffers of result bits 0 and 1 fed each other's input in the routed netlist (the
 bench must fail), a met1 square below the minimum width in the merged GDS (Magic must count
-it). A pin swap inside the logic is no damage for a bench: the mapped gcd has swaps no input
+it), one net's parasitics left out of the SPEF (the sta step's annotation count must see it). A pin swap inside the logic is no damage for a bench: the mapped gcd has swaps no input
 sequence can see (an `o21ai_1` whose A1 and B1 differ only in the states where the register's
 mux does not take its output; tried: 7 of 12 such swaps are invisible).
 
