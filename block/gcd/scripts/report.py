@@ -143,6 +143,11 @@ def main():
     row("cell area, fillers, taps and end caps left out (um^2)", "cell_area_um2", 1)
     bp = [best[s][0] for s, _ in SIDES]
     L.append("| achieved clock period, best of the search (ns) | %s | %s | %s |" % (fmt(bp[0], 3), fmt(bp[1], 3), ratio(bp[0], bp[1])))
+    best_run = {s: best[s][1] for s, _ in SIDES}
+    if all(best_run.values()):
+        row("at each side's best-period run (%s ns, %s ns): cell area (um^2)" % (
+            best_run["ours"]["facts"].get("period_ns", "?"), best_run["hd"]["facts"].get("period_ns", "?")),
+            "cell_area_um2", 1, src=best_run)
     row("instances (cells counted in the cell area)", "cells", 0)
     row("taps and end caps (um^2)", "tap_area_um2", 1)
     row("wire length, detailed route (um)", "wirelength_um", 0)
@@ -159,7 +164,9 @@ def main():
             if not st:
                 vals.append("(not run)")
             else:
-                vals.append("%s: %s" % (st[0], st[1] or base[s]["facts"].get(fact, "")))
+                detail = re.sub(r"\s*\(\s*\)", "", st[1] or base[s]["facts"].get(fact, ""))
+                # the check's own verdict word leads its detail already (PASS lvs: ...)
+                vals.append(detail if detail.split(" ", 1)[0] == st[0] else "%s: %s" % (st[0], detail))
         L.append("| %s | %s | %s | |" % (key, vals[0].replace("|", "/"), vals[1].replace("|", "/")))
     L.append("")
 
