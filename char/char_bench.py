@@ -3,6 +3,7 @@
 
   char/char_bench.py [--runs 3] [--jobs 3] [--cells C,...] [--corners A,B] [--no-levers]
                      [--no-fine] [--report reports/char-bench.md]
+                     [--part all|comb|seq|seq-fine] [--seq-cells C,...] [--seq-runs 2]
 
 Both methods (char/rchar/method.py) characterise the same cells at the same corners with
 the same number of parallel ngspice runs, --runs times, interleaved (reference, fast, fast,
@@ -19,6 +20,13 @@ judge (--no-fine skips it: the edge runs at a 10x finer fixed step, several time
 than the reference).  PASS when the fast method is within 5 % (or 1 ps / 0.5 fJ) of the
 fine judge in every quantity (of the reference without --no-fine).  The measured data go to
 build/char/bench/results.json; --report-only writes the report again from them.
+
+Sequential cells (char/seq_bench.py, --seq-cells, default dff_1 and lat_1): their fast
+method against their reference, --seq-runs times interleaved, CPU time per cell-corner, and
+every table of both against their own fine judge.  --part measures one part only and keeps
+the others from results.json (each part states its own date and the commit it ran on):
+comb, seq (its runs; the fine judge too unless results.json holds one of the same cells,
+corners and reference code), seq-fine (the sequential fine judge alone, the slowest part).
 """
 import argparse
 import json
@@ -31,6 +39,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import charlib  # noqa: E402
 import lib_compare  # noqa: E402
+import seq_bench  # noqa: E402
 from rchar import characterise as ch, method as methods  # noqa: E402
 from rchar.corners import ORDER, CORNERS  # noqa: E402
 
@@ -101,14 +110,30 @@ def main(argv=None):
     ap.add_argument('--report', default=os.path.join(ROOT, 'reports', 'char-bench.md'))
     ap.add_argument('--report-only', action='store_true',
                     help='write the report again from the last run\'s data (WORK/results.json)')
+    ap.add_argument('--part', default='all', choices=('all', 'comb', 'seq', 'seq-fine'))
+    ap.add_argument('--seq-cells', default=','.join(seq_bench.CELLS))
+    ap.add_argument('--seq-runs', type=int, default=2)
     args = ap.parse_args(argv)
     args.work = os.path.abspath(args.work)
+    results = os.path.join(args.work, 'results.json')
     if args.report_only:
-        with open(os.path.join(args.work, 'results.json')) as f:
+        with open(results) as f:
             return report(json.load(f), args.report)
-    if args.runs < 1:
-        print('char_bench: --runs must be at least 1', file=sys.stderr)
+    if args.runs < 1 or args.seq_runs < 1:
+        print('char_bench: --runs and --seq-runs must be at least 1', file=sys.stderr)
         return 2
+    old = {}
+    if args.part != 'all' and os.path.exists(results):
+        with open(results) as f:
+            old = json.load(f)
+    if args.part in ('seq', 'seq-fine'):
+        data = dict(old, seq=sequential_part(args, old.get('seq')))
+        with open(results, 'w') as f:
+            json.dump(data, f, indent=1)
+        if 'runs' not in data or 'runs' not in data['seq']:
+            print('char_bench: %s measured (%s); the report needs every part' % (args.part, results))
+            return 0
+        return report(data, args.report)
     cells = args.cells.split(',')
     corners = args.corners.split(',')
     models, skipped = charlib.load_models(cells, os.path.join(args.work, 'models'))
@@ -140,10 +165,72 @@ def main(argv=None):
                        os.path.join(args.work, 'fine', 'lib'))
     data = dict(cells=[m.name for m in models], corners=corners, jobs=args.jobs, runs=runs,
                 levers=levers, fine=fine, load=[load0[0], os.getloadavg()[0]],
-                seconds=time.time() - t_all, date=time.strftime('%Y-%m-%d'), cpus=os.cpu_count())
-    with open(os.path.join(args.work, 'results.json'), 'w') as f:
+                seconds=time.time() - t_all, date=time.strftime('%Y-%m-%d'), cpus=os.cpu_count(),
+                commit=commit())
+    if args.part == 'all':
+        data['seq'] = sequential_part(args, None)
+    elif 'seq' in old:
+        data['seq'] = old['seq']
+    with open(results, 'w') as f:
         json.dump(data, f, indent=1)
+    if 'seq' not in data or 'runs' not in data['seq']:
+        print('char_bench: comb measured (%s); the report needs every part' % results)
+        return 0
     return report(data, args.report)
+
+
+def commit():
+    """The commit the measurement ran on (+ 'modified' when the char/ tree differs from it)."""
+    import subprocess
+    try:
+        head = subprocess.run(['git', 'rev-parse', '--short', 'HEAD'], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(['git', 'status', '--porcelain', '--', 'char'], cwd=ROOT, capture_output=True,
+                               text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return 'unknown'
+    return head + (' modified' if dirty else '')
+
+
+def sequential_part(args, old):
+    """The sequential part (seq_bench): its runs and its fine judge, measured or kept."""
+    cells, corners = args.seq_cells.split(','), args.corners.split(',')
+    models, skipped = charlib.load_models(cells, os.path.join(args.work, 'models'))
+    if skipped or not models or any(m.kind != 'seq' for m in models):
+        raise SystemExit('FAIL char_bench: --seq-cells must name sequential cells with a model: %s' % args.seq_cells)
+    work = os.path.join(args.work, 'seq')
+    t0, load0 = time.time(), os.getloadavg()[0]
+    if args.part == 'seq-fine':
+        # the judge and one reference run beside it: a later part keeps the judge only while
+        # the reference still writes the same Liberty (then the code the judge ran is unchanged)
+        d = dict(old or {}, cells=cells, corners=corners)
+        ref = seq_bench.measure(methods.REFERENCE, models, corners, args.jobs, os.path.join(work, 'fine_ref'),
+                                os.path.join(work, 'fine_ref', 'lib'))
+        d['fine'] = seq_bench.run_all(models, corners, args.jobs, 0, work, True, log)['fine']
+        d['fine'].update(date=time.strftime('%Y-%m-%d %H:%M'), commit=commit(),
+                         reference_libs=seq_bench.digests(ref['libs']))
+        return d
+    d = seq_bench.run_all(models, corners, args.jobs, args.seq_runs, work, False, log)
+    kept = old and old.get('fine') and old['cells'] == cells and old['corners'] == corners and \
+        old['fine'].get('reference_libs') == seq_bench.digests(d['runs']['reference'][-1]['libs'])
+    if kept:
+        d['fine'] = old['fine']
+        log('sequential: the fine judge kept from %s (%s): the reference writes the same Liberty as beside it'
+            % (old['fine']['date'], old['fine']['commit']))
+    elif args.fine:
+        d['fine'] = seq_bench.run_all(models, corners, args.jobs, 0, work, True, log)['fine']
+        d['fine'].update(date=time.strftime('%Y-%m-%d %H:%M'), commit=commit(),
+                         reference_libs=seq_bench.digests(d['runs']['reference'][-1]['libs']))
+    d.update(jobs=args.jobs, load=[load0, os.getloadavg()[0]], seconds=time.time() - t0,
+             date=time.strftime('%Y-%m-%d %H:%M'), commit=commit())
+    return d
+    d = seq_bench.run_all(models, corners, args.jobs, args.seq_runs, work, args.fine and not keep, log)
+    if keep:
+        d['fine'] = old['fine']
+        log('sequential: the fine judge kept from %s (%s)' % (old['fine']['date'], old['fine']['commit']))
+    d.update(jobs=args.jobs, load=[load0, os.getloadavg()[0]], seconds=time.time() - t0,
+             date=time.strftime('%Y-%m-%d %H:%M'), commit=commit())
+    return d
 
 
 def report(data, path):
@@ -257,7 +344,16 @@ def report(data, path):
     ok = not within[judged]
     if fine:
         L += ['', 'The fine judge took %.0f s.' % fine['wall']]
-    L += ['', 'Total bench time %.0f s.' % data['seconds']]
+    L += ['', 'Total bench time %.0f s (measured %s, commit %s).' % (data['seconds'], data['date'],
+                                                                   data.get('commit', 'unknown'))]
+    seq = data['seq']
+    lines, seq_ok = seq_bench.report_lines(seq)
+    L += lines
+    L += ['', 'Sequential part: %.0f s, measured %s on commit %s, %d parallel sessions, machine load '
+          'average %.1f at the start, %.1f at the end.' % (seq['seconds'], seq['date'], seq['commit'], seq['jobs'],
+                                                           seq['load'][0], seq['load'][1])]
+    if seq.get('fine'):
+        L += ['Its fine judge: measured %s on commit %s.' % (seq['fine']['date'], seq['fine']['commit'])]
     text = '\n'.join(L) + '\n'
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, 'w') as f:
@@ -265,7 +361,9 @@ def report(data, path):
     print(text)
     print('%s char_bench: median speed-up per arc %.2f; %s within the tolerance in every quantity: %s' % (
         'PASS' if ok else 'FAIL', statistics.median(sp_arc), judged, 'yes' if ok else 'no'))
-    return 0 if ok else 1
+    print('%s char_bench: sequential cells, the fast method within the fine judge\'s tolerance wherever the '
+          'reference is: %s' % ('PASS' if seq_ok else 'FAIL', 'yes' if seq_ok else 'no'))
+    return 0 if ok and seq_ok else 1
 
 
 if __name__ == '__main__':

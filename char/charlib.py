@@ -83,7 +83,8 @@ def main(argv=None):
                           method=methods.by_name(args.method))
     seq = [m for m in models if m.kind == 'seq']
     if seq:
-        res.update(sequential.characterise(seq, corners, os.path.abspath(args.work), args.jobs))
+        res.update(sequential.characterise(seq, corners, os.path.abspath(args.work), args.jobs,
+                                           method=methods.by_name(args.method)))
     write_libs(models, res, corners, args.outdir)
     times = {}
     print('\n| cell | corner | devices | arcs | static (s) | arcs (s, sum of runs) |')

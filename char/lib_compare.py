@@ -4,7 +4,8 @@
   char/lib_compare.py A.lib B.lib [--tol 0.05] [--quantities delay,transition]
 
 Quantities: delay (cell_rise, cell_fall of combinational and three_state_enable groups),
-disable (cell_rise, cell_fall of three_state_disable groups), transition (rise_/fall_transition), power
+disable (cell_rise, cell_fall of three_state_disable groups), transition (rise_/fall_transition),
+constraint (rise_/fall_constraint: setup and hold of the sequential cells), power
 (internal_power rise_/fall_power, output and input pins), capacitance (capacitance,
 rise_/fall_capacitance, max_capacitance), leakage (leakage_power values,
 cell_leakage_power).  The tables must have the same shape and the same index_1; index_2
@@ -28,9 +29,10 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 from rchar import liberty  # noqa: E402
 
-QUANTITIES = ('delay', 'disable', 'transition', 'power', 'capacitance', 'leakage')
+QUANTITIES = ('delay', 'disable', 'transition', 'constraint', 'power', 'capacitance', 'leakage')
 TABLES = {'cell_rise': 'delay', 'cell_fall': 'delay', 'rise_transition': 'transition',
-          'fall_transition': 'transition', 'rise_power': 'power', 'fall_power': 'power'}
+          'fall_transition': 'transition', 'rise_power': 'power', 'fall_power': 'power',
+          'rise_constraint': 'constraint', 'fall_constraint': 'constraint'}
 SCALARS = {'capacitance': 'capacitance', 'rise_capacitance': 'capacitance',
            'fall_capacitance': 'capacitance', 'max_capacitance': 'capacitance'}
 FLOOR = 0.01
@@ -63,16 +65,17 @@ def _groups(cell):
     return out
 
 
-# Differences this small pass whatever their ratio (a value near zero): 1 ps for times, as the
-# re-simulation checks (char/check_resim.py); 0.5 fJ for energies (a few of the smallest
+# Differences this small pass whatever their ratio (a value near zero): 1 ps for times (setup
+# and hold too), as the re-simulation checks (char/check_resim.py); 0.5 fJ for energies (a few of the smallest
 # hidden-power entries are below 1 fJ).  `beyond` is the worst ratio among the entries that
 # differ by more.
-ABS_TOL = {'delay': 0.001, 'disable': 0.001, 'transition': 0.001, 'power': 0.0005,
+ABS_TOL = {'delay': 0.001, 'disable': 0.001, 'transition': 0.001, 'constraint': 0.001, 'power': 0.0005,
            'capacitance': 0.0, 'leakage': 0.0}
 
 
 class Worst:
-    def __init__(self):
+    def __init__(self, keep=False):
+        self.entries = {} if keep else None   # where -> (quantity, a, b, relative difference)
         self.rel = {q: 0.0 for q in QUANTITIES}
         self.where = {q: '' for q in QUANTITIES}
         self.count = {q: 0 for q in QUANTITIES}
@@ -80,6 +83,8 @@ class Worst:
 
     def add(self, q, a, b, floor, where):
         d = abs(a - b) / max(abs(a), abs(b), floor, 1e-30)
+        if self.entries is not None:
+            self.entries[where] = (q, a, b, d)
         self.count[q] += 1
         if d > self.rel[q]:
             self.rel[q] = d
@@ -88,15 +93,20 @@ class Worst:
             self.beyond[q] = max(self.beyond[q], d)
 
 
-def compare(pa, pb, cells=None):
-    """Worst relative difference per quantity between two Liberty files; raises ValueError
-    when their cells or tables do not correspond."""
+def within(q, a, b, d, tol=0.05):
+    """An entry agrees: relative difference d at most tol, or |a - b| at most ABS_TOL[q]."""
+    return d <= tol or abs(a - b) <= ABS_TOL[q]
+
+
+def compare(pa, pb, cells=None, keep=False):
+    """Worst relative difference per quantity between two Liberty files (keep: every entry
+    in .entries too); raises ValueError when their cells or tables do not correspond."""
     la, lb = liberty.Library(pa), liberty.Library(pb)
     names = cells or la.cell_names()
     missing = [c for c in names if c not in lb.cell_names()]
     if missing:
         raise ValueError('%s: cells %s not in %s' % (pb, ', '.join(missing), pa))
-    w = Worst()
+    w = Worst(keep)
     for name in names:
         ca, cb = la.cell(name), lb.cell(name)
         ga, gb = dict(_groups(ca)), dict(_groups(cb))

@@ -233,8 +233,10 @@ def _settled(t, y, ta, tb):
     return _integ(t, y, a, tb) / (tb - a)
 
 
-def evaluate(k, copy, raw, corner):
-    """Results of one copy: {meas name: value or dict}."""
+def evaluate(k, copy, raw, corner, cross=None):
+    """Results of one copy: {meas name: value or dict}.  cross: how an output crossing is
+    found (default the chord, _cross; the sequential fast method's runs refine it by a cubic)."""
+    cross = cross or _cross
     vdd = CORNERS[corner]['vdd']
     t = raw['time'] * 1e9  # ns
     ivp = raw['i(vp%d)' % k]
@@ -248,9 +250,9 @@ def evaluate(k, copy, raw, corner):
             r_in = m['in_rise']
             r_out = m['out_rise']
             tin = _cross(t, vin, 0.5 * vdd, r_in, ta, tb, last=False)
-            t50 = _cross(t, vout, 0.5 * vdd, r_out, ta, tb)
-            t20 = _cross(t, vout, 0.2 * vdd, r_out, ta, tb)
-            t80 = _cross(t, vout, 0.8 * vdd, r_out, ta, tb)
+            t50 = cross(t, vout, 0.5 * vdd, r_out, ta, tb)
+            t20 = cross(t, vout, 0.2 * vdd, r_out, ta, tb)
+            t80 = cross(t, vout, 0.8 * vdd, r_out, ta, tb)
             vend = float(np.interp(tb, t, vout))
             settled = abs(vend - (vdd if r_out else 0.0)) < SETTLE_TOL * vdd
             e = None

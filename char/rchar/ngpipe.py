@@ -31,6 +31,7 @@ class Session:
                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                      stderr=subprocess.STDOUT, text=True, bufsize=1)
         self.n = 0
+        self.cpu = None     # s of CPU time of the ngspice process, known once it is closed
         self.seconds = 0.0
         self.runs = 0
         self.command(['echo loaded'])
@@ -54,13 +55,14 @@ class Session:
             raise NgspiceError('ngspice in %s: %s' % (self.workdir, bad[0]))
         return out
 
-    def tran(self, setup, tstep, tstop, saves):
-        """setup: alter/option lines; then one transient; returns the raw data (dict)."""
+    def tran(self, setup, tstep, tstop, saves, tmax=None):
+        """setup: alter/option lines; then one transient (first step tstep, maximum step
+        tmax, default tstep: a fixed step); returns the raw data (dict)."""
         t0 = time.time()
         raw = os.path.join(self.workdir, 'p.raw')
         if os.path.exists(raw):
             os.remove(raw)
-        self.command(list(setup) + ['tran %.6gn %.6gn 0 %.6gn' % (tstep, tstop, tstep),
+        self.command(list(setup) + ['tran %.6gn %.6gn 0 %.6gn' % (tstep, tstop, tmax or tstep),
                                     'write p.raw %s' % ' '.join(saves), 'destroy all'])
         self.seconds += time.time() - t0
         self.runs += 1
@@ -72,5 +74,8 @@ class Session:
             self.proc.stdin.close()
         except OSError:
             pass
-        self.proc.wait()
+        # the process's own CPU time (user + system), for the benchmark
+        _, status, ru = os.wait4(self.proc.pid, 0)
+        self.proc.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu = ru.ru_utime + ru.ru_stime
         self.log.close()

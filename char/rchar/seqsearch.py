@@ -33,9 +33,14 @@ def bench(run, prefix, case, sc, sd, x):
     tl, tb = prefix(m, case.i - 1, run.ts)
     rc, rd = ramp_time(sc), ramp_time(sd)
     span = 1.0 * run.ts + rc + rd        # the search range is [-span, span]
-    # the first of the two edges starts just after the state is reached
+    # both edges start after the state is reached: the first 50 % point t1 is the later of
+    # (first ramp's start, second ramp's start - |x|) + half the first ramp.  (It read
+    # (first - second) / 2 here until a slow clock after a fast data edge was seen to start
+    # its ramp up to 1.2 ns before the state was reached, inside the prefix and before the
+    # clock's last prefix edge: dff_1 tt setup_rising rise_constraint[2][0] came out 0.163
+    # where the cell passes from 0.0 ns on.)
     first, second = (rd, rc) if (case.kind == 'setup') == (x >= 0) else (rc, rd)
-    t1 = tb + 0.02 + first / 2 + max(0.0, (first - second) / 2 - abs(x))
+    t1 = tb + 0.02 + first / 2 + max(0.0, (second - first) / 2 - abs(x))
     ck = m.seq.clock
     if case.kind == 'setup':
         td, tc = (t1, t1 + x) if x >= 0 else (t1 - x, t1)
@@ -65,7 +70,7 @@ def margin(run, case, raw, td, tc, tend, nominal):
             return math.inf, {}
         if o in case.moving:
             ref = td if (case.moving[o] == (case.kind == 'setup')) else tc
-            tx = _cross(t, v, 0.5 * vdd, bool(want), ref - 0.5, tend)
+            tx = getattr(run, 'cross', _cross)(t, v, 0.5 * vdd, bool(want), ref - 0.5, tend)
             if tx is None:
                 return math.inf, {}
             delays[o] = tx - ref
@@ -84,11 +89,11 @@ def search(run, prefix, case, sc, sd, guess=None):
     def evaluate(x, nominal):
         run.evaluations = getattr(run, 'evaluations', 0) + 1
         c, td, tc, tend, _ = bench(run, prefix, case, sc, sd, x)
-        _, raw = run.run(c, tend, STEP * run.ts)
+        _, raw = run.run(c, tend, STEP * run.ts, span=tend - min(td, tc))
         return margin(run, case, raw, td, tc, tend, nominal)[0]
     _, _, _, _, span = bench(run, prefix, case, sc, sd, 0.0)
     c, td, tc, tend, _ = bench(run, prefix, case, sc, sd, span)
-    _, raw = run.run(c, tend, STEP * run.ts)
+    _, raw = run.run(c, tend, STEP * run.ts, span=tend - min(td, tc))
     mhi, nominal = margin(run, case, raw, td, tc, tend, None)
     if mhi == math.inf or mhi > 0:
         raise RuntimeError('%s %s: %s %s %s: with the data long settled the outputs do not do what the model says'
@@ -146,11 +151,109 @@ def search(run, prefix, case, sc, sd, guess=None):
     raise RuntimeError('%s %s: %s search for %s did not converge' % (case.m.name, run.corner, case.kind, case.pin))
 
 
+AIM = 0.45            # x RES: the fast search places its next offset this far beyond its estimate
+                      # of the threshold, on the side whose bracket end is still far
+
+
+def search_fast(run, prefix, case, sc, sd, guess=None, slope=None):
+    """As search(), with fewer transients (the fast method): the same criterion, range and
+    resolution, the same answer (the passing side of a bracket no wider than RES x tscale),
+    reached by
+    * a first offset at the guess (the neighbours' trend; for a table's first point the
+      previous table's first value), then, when the local slope of the margin is known (the
+      last point's final bracket), a secant step from it, else a step of 2 AIM x RES;
+    * each next offset placed AIM x RES beyond the estimated threshold (regula falsi on the
+      bracket, Illinois-weighted, bisection while a side has no crossing), on the side of
+      the bracket end that is still far: a good estimate closes the bracket in one run, where
+      aiming at the estimate itself moves only one end of it;
+    * widening 4x per step while the first two offsets are on the same side.
+    Returns (offset, slope): slope = d margin / d offset over the final bracket, or None."""
+    res = RES * run.ts
+
+    def evaluate(x):
+        run.evaluations = getattr(run, 'evaluations', 0) + 1
+        c, td, tc, tend, _ = bench(run, prefix, case, sc, sd, x)
+        _, raw = run.run(c, tend, STEP * run.ts, span=tend - min(td, tc))
+        return margin(run, case, raw, td, tc, tend, nominal)[0]
+    _, _, _, _, span = bench(run, prefix, case, sc, sd, 0.0)
+    c, td, tc, tend, _ = bench(run, prefix, case, sc, sd, span)
+    _, raw = run.run(c, tend, STEP * run.ts, span=tend - min(td, tc))
+    mspan, nominal = margin(run, case, raw, td, tc, tend, None)
+    if mspan == math.inf or mspan > 0:
+        raise RuntimeError('%s %s: %s %s %s: with the data long settled the outputs do not do what the model says'
+                           % (case.m.name, run.corner, case.kind, case.pin, 'rise' if case.rise else 'fall'))
+    if case.moving:
+        mspan = max(mspan, 1.0 - PUSHOUT)
+    pts = {span: mspan}                       # offset -> margin (<= 0 passes)
+
+    def bracket():
+        lo = max([x for x, m in pts.items() if m > 0], default=None)
+        hi = min(x for x, m in pts.items() if m <= 0)
+        return lo, hi
+    x = min(max(guess if guess is not None else -span, -span), span)
+    if x not in pts:
+        pts[x] = evaluate(x)
+    if pts[x] <= 0 and x <= -span:
+        return -span, None                    # passes over the whole range: its end
+    m0 = pts[x]
+    if guess is not None:
+        # the second offset: a secant step from the first with the last point's slope
+        if slope is not None and math.isfinite(m0) and slope < 0:
+            x1 = x - m0 / slope + (AIM * res if m0 > 0 else -AIM * res)
+            x1 = min(max(x1, x - 16 * res), x + 16 * res)
+        else:
+            x1 = x + (2 * AIM * res if m0 > 0 else -2 * AIM * res)
+        step = max(abs(x1 - x), res)
+        while True:                           # widen until both sides are seen
+            x1 = min(max(x1, -span), span)
+            if x1 not in pts:
+                pts[x1] = evaluate(x1)
+            lo, hi = bracket()
+            if lo is not None and (pts[x1] <= 0) != (m0 <= 0):
+                break
+            if lo is None and x1 <= -span:
+                return -span, None
+            if lo is not None and hi - lo <= res:
+                break
+            step *= 4
+            x1 = x1 - step if m0 <= 0 else x1 + step
+    side, wlo, whi = 0, 1.0, 1.0              # Illinois weights of the two ends
+    for _ in range(ROUNDS):
+        lo, hi = bracket()
+        if hi - lo <= res:
+            mlo, mhi = pts[lo], pts[hi]
+            return hi, ((mhi - mlo) / (hi - lo) if math.isfinite(mlo) and hi > lo else None)
+        mlo, mhi = wlo * pts[lo], whi * pts[hi]
+        if math.isfinite(mlo):
+            r = hi - mhi * (hi - lo) / (mhi - mlo)
+        else:
+            r = 0.5 * (lo + hi)
+        if hi - r <= (1 - AIM) * res:
+            x = r - AIM * res                 # hi is close: close the bracket from below
+        else:
+            x = r + AIM * res                 # otherwise bring hi down to just above r
+        x = min(max(x, lo + 0.05 * (hi - lo)), hi - 0.05 * (hi - lo))
+        pts[x] = evaluate(x)
+        if pts[x] <= 0:
+            whi = 1.0
+            wlo = wlo / 2 if side == 1 else 1.0
+            side = 1
+        else:
+            wlo = 1.0
+            whi = whi / 2 if side == -1 else 1.0
+            side = -1
+    raise RuntimeError('%s %s: %s search for %s did not converge' % (case.m.name, run.corner, case.kind, case.pin))
+
+
 def tables(run, prefix, cases, slews):
-    """{(pin, kind, rise): 3x3 values (ns)} over (clock slew index_1, data slew index_2)."""
+    """{(pin, kind, rise): 3x3 values (ns)} over (clock slew index_1, data slew index_2);
+    search_fast when the run is the fast method's (run.fast), search otherwise."""
     res = {}
+    fast = getattr(run, 'fast', False)
+    first = None
     for case in cases:
         vals = [[None] * len(slews) for _ in slews]
+        slope = None
         for a, sc in enumerate(slews):
             for b, sd in enumerate(slews):
                 # guess: the plane through the solved neighbours (or the nearest one)
@@ -162,6 +265,11 @@ def tables(run, prefix, cases, slews):
                     guess = 2 * left - vals[a][b - 2]
                 else:
                     guess = left if left is not None else up
-                vals[a][b] = search(run, prefix, case, sc, sd, guess)
+                if fast:
+                    vals[a][b], s = search_fast(run, prefix, case, sc, sd, first if guess is None else guess, slope)
+                    slope = s if s is not None else slope
+                else:
+                    vals[a][b] = search(run, prefix, case, sc, sd, guess)
+        first = vals[0][0]
         res[(case.pin, case.kind, case.rise)] = vals
     return res

@@ -39,7 +39,8 @@ import sys
 from . import bench, liberty, logic, seqsearch, spice
 from .bench import Copy, ramp_time
 from .corners import CORNERS, slew_index, load_index
-from .ngpipe import Session
+from .method import REFERENCE
+from .seqrun import Runner
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))),
                                 'flow', 'func'))
@@ -242,38 +243,6 @@ def copy_of(tl, loads):
     return c
 
 
-class Runner:
-    """One cell at one corner: the ngspice session and the bench conventions of rchar."""
-
-    def __init__(self, model, corner, workdir, dutfile):
-        self.m, self.corner = model, corner
-        self.cn = CORNERS[corner]
-        self.vdd, self.ts = self.cn['vdd'], self.cn['tscale']
-        tl = Timeline(model, model.seq.walk[0][0])
-        deck = bench.Deck(model, corner)
-        deck.add(bench.Point([copy_of(tl, {})], 1.0, 0.01))
-        text = deck.text(dutfile, spice.models_line(self.cn['section']))
-        self.session = Session(workdir, text[:text.index('.control')] + '.end\n')
-        self.saves = ['time', 'i(vp0)'] + ['v(n0_%s)' % p.lower() for p in model.inputs] + \
-                     ['i(vi0_%s)' % p.lower() for p in model.inputs] + ['v(n0_%s)' % o.lower() for o in model.outputs]
-
-    def run(self, copy, tstop, tstep, leak=False):
-        L = []
-        for p in self.m.inputs:
-            L.append('alter @vi0_%s[pwl] = [ %s ]' % (p.lower(), ' '.join(
-                '%.6ge-9 %.6g' % (t, self.vdd * v) for t, v in copy.waves[p])))
-        for o in self.m.outputs:
-            L.append('alter cl0_%s %.6ge-12' % (o.lower(), copy.loads.get(o, 0.0005)))
-        if leak:
-            # gmin across every junction would dominate the leakage; trapezoidal integration
-            # rings (+-0.1 uA in the supply current for ns after each edge), Gear does not
-            L += ['option gmin=1e-15', 'option method=gear']
-        raw = self.session.tran(L, tstep, tstop, self.saves)
-        if leak:
-            self.session.command(['option gmin=1e-12', 'option method=trap'])
-        return bench.evaluate(0, copy, raw, self.corner), raw
-
-
 def _out_level(raw, o, t, vdd):
     import numpy as np
     return float(np.interp(t, raw['time'] * 1e9, raw['v(n0_%s)' % o.lower()])) / vdd
@@ -298,7 +267,7 @@ def arc_tables(run, model, arcs, grids):
             nxt = model.seq.walk[b + 1][0][p]
             for j, ld in enumerate(loads):
                 # the prefix's own output edges carry the load too: 3 x their transition
-                tl0, tb = prefix(model, b, ts, 3 * mt * ld / loads[-1])
+                tl0, tb = run.prefix(model, b, ts, 3 * mt * ld / loads[-1])
                 for i, s in enumerate(slews):
                     W, tmax = bench.estimate(run.corner, s, ld, loads[-1])
                     W += INTRINSIC * ts
@@ -308,7 +277,7 @@ def arc_tables(run, model, arcs, grids):
                         c = copy_of(tl, {o: ld})
                         c.meas.append(dict(type='edge', name='e', pin=p, out=o, load=ld, in_rise=bool(nxt),
                                            out_rise=out_rise, t0=tb, t1=tb + stretch * W))
-                        r, _ = run.run(c, tb + stretch * W, min(tmax, 0.02))
+                        r, _ = run.run(c, tb + stretch * W, min(tmax, 0.02), span=stretch * W)
                         if r['e']['ok']:
                             break
                     if not r['e']['ok']:
@@ -345,14 +314,15 @@ def cmax_probe(run, model, arcs):
 
 
 def _one_edge(run, model, p, o, b, slew, load, window):
-    tl, tb = prefix(model, b, run.ts, window)
+    tl, tb = run.prefix(model, b, run.ts, window)
     nxt = model.seq.walk[b + 1][0][p]
     tl.change(tb, p, nxt, ramp_time(slew))
     c = copy_of(tl, {o: load})
     out_rise = model.seq.walk[b + 1][1][o] == '1'
     c.meas.append(dict(type='edge', name='e', pin=p, out=o, load=load, in_rise=bool(nxt), out_rise=out_rise,
                        t0=tb, t1=tb + 1.2 * ramp_time(slew) + window, energy=False))
-    r, _ = run.run(c, tb + 1.2 * ramp_time(slew) + window, CORNERS[run.corner]['max_tran'] / 150)
+    r, _ = run.run(c, tb + 1.2 * ramp_time(slew) + window, CORNERS[run.corner]['max_tran'] / 150,
+                   span=1.2 * ramp_time(slew) + window)
     return r['e']
 
 
@@ -380,7 +350,7 @@ def hidden(run, model):
     caps, energy = {}, {}
     for p in model.true_inputs:
         b = quiet_toggle(model, p)
-        tl0, tb = prefix(model, b, run.ts)
+        tl0, tb = run.prefix(model, b, run.ts)
         v0, v1 = w[b][0][p], w[b + 1][0][p]
         for i, s in enumerate(si):
             r = ramp_time(s)
@@ -398,7 +368,7 @@ def hidden(run, model):
                 sq = second if q == p else first
                 c.meas += [dict(type='charge', name=('q', q, fq), pin=q, t0=tb, t1=tb + W),
                            dict(type='charge', name=('q', q, sq), pin=q, t0=tb + W, t1=tb + 2 * W)]
-            res, raw = run.run(c, tb + 2 * W, min(max(r / 50, 0.0005), 0.01))
+            res, raw = run.run(c, tb + 2 * W, min(max(r / 50, 0.0005), 0.01), span=2 * W)
             for o in model.outputs:
                 lvl = int(w[b][1][o])
                 if _max_dev(raw, o, tb, tb + 2 * W, lvl, run.vdd) > GLITCH:
@@ -464,31 +434,40 @@ def check_state(model, desc):
 
 
 # ------------------------------------------------------------------ one cell, one corner
-def characterise_one(model, corner, workroot, dutfile):
-    run = Runner(model, corner, os.path.join(workroot, corner, model.name, 'seq'), dutfile)
+def characterise_one(model, corner, workroot, dutfile, method=REFERENCE):
+    run = Runner(model, corner, os.path.join(workroot, corner, model.name, 'seq'), dutfile, method,
+                 Timeline, copy_of, prefix, HOLD_STEP)
     try:
         arcs = arcs_of(model)
+        cases = [seqsearch.Case(model, *c) for c in constraint_cases(model)]
+        if run.fast:
+            # the leakage run walks from t = 0 on the base deck; then every state a bench starts
+            # from is captured once (rchar/seqrun.py) and the base deck is gone
+            leak = leakage(run, model)
+            run.capture([b for a in arcs for b in a[4].values()] +
+                        [quiet_toggle(model, p) for p in model.true_inputs] + [c.i - 1 for c in cases])
         cmax = cmax_probe(run, model, arcs)
         grids = {o: (slew_index(corner), load_index(cmax[o])) for o in model.outputs}
         at = arc_tables(run, model, arcs, grids)
         caps, energy = hidden(run, model)
-        leak = leakage(run, model)
+        if not run.fast:
+            leak = leakage(run, model)
         si = slew_index(corner)
         vio = [si[k] for k in VIO_SLEWS]
-        cases = [seqsearch.Case(model, *c) for c in constraint_cases(model)]
-        cons = seqsearch.tables(run, prefix, cases, vio)
+        cons = seqsearch.tables(run, run.prefix, cases, vio)
     finally:
-        run.session.close()
+        run.close()
     from . import seqlib
     r = dict(cell=model.name, corner=corner, arcs=arcs, cmax=cmax, grids=grids, arc_res=at, caps=caps,
              hidden=energy, leak=leak, vio=vio, constraints=cons, seconds=run.session.seconds,
-             runs=run.session.runs)
+             cpu=run.session.cpu, runs=run.session.runs)
     r['tables'] = seqlib.tables(model, r)
     return r
 
 
-def characterise(models, corners, workroot, jobs):
-    """{(cell, corner): result} of every sequential model, `jobs` sessions at a time."""
+def characterise(models, corners, workroot, jobs, method=REFERENCE):
+    """{(cell, corner): result} of every sequential model, `jobs` sessions at a time, by
+    `method` (rchar/seqrun.py: reference, fine or fast)."""
     import threading
     import time
     from concurrent.futures import ThreadPoolExecutor
@@ -499,12 +478,13 @@ def characterise(models, corners, workroot, jobs):
     def work(mc):
         m, c = mc
         t = time.time()
-        r = characterise_one(m, c, workroot, write_dut(m, workroot, c))
+        r = characterise_one(m, c, workroot, write_dut(m, workroot, c), method)
         with lock:
             done[0] += 1
             out[(m.name, c)] = r
-            print('[seq %d/%d] %-28s %-14s %3d transients %6.1f s  (elapsed %.0f s)' % (
-                done[0], len(todo), m.name, c, r['runs'], time.time() - t, time.time() - t0),
+            print('[seq %d/%d] %-28s %-14s %3d transients %6.1f s, CPU %6.1f s  (%s, elapsed %.0f s)' % (
+                done[0], len(todo), m.name, c, r['runs'], time.time() - t, r['cpu'], method.name,
+                time.time() - t0),
                 file=sys.stderr, flush=True)
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
         for f in [ex.submit(work, mc) for mc in todo]:

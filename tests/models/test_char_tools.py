@@ -95,6 +95,8 @@ def test_lib_compare_quantities():
     assert abs(w.rel['leakage'] - 0.5) < 1e-9, w.rel      # 2 nW against 1 nW
     assert abs(w.rel['capacitance'] - 0.25) < 1e-9, w.rel  # 0.004 against 0.003 pF
     assert 'cell_rise[1][1]' in w.where['delay'], w.where
+    assert abs(w.rel['constraint'] - 0.2) < 1e-9, w.rel    # setup 0.15 against 0.12: 20 %
+    assert 'setup_rising' in w.where['constraint'] and 'fall_constraint[1][1]' in w.where['constraint'], w.where
     assert lib_compare.main([a, b, '--tol', '0.05', '--quantities', 'transition']) == 0
     assert lib_compare.main([a, b, '--tol', '0.05']) == 1
 

@@ -172,7 +172,7 @@ class FormulaRun:
     def __init__(self):
         self.ts, self.vdd, self.corner, self.evaluations = 1.0, 1.8, "formula", 0
 
-    def run(self, copy, tend, step):
+    def run(self, copy, tend, step, span=None):
         self.evaluations += 1
 
         def t50(p):
@@ -188,6 +188,28 @@ class FormulaRun:
             q = np.clip((t - tq) / 0.05 + 0.5, 0.0, 1.0)
         raw = {"time": t * 1e-9, "v(n0_q)": q * self.vdd}
         return None, raw
+
+
+def test_bench_edges_start_after_the_state_and_keep_the_offset():
+    """seqsearch.bench: whatever the two slews and the offset, both ramps start after the
+    prefix has reached the state (a ramp that started inside the prefix once gave a setup
+    time of 0.163 ns where the cell passes from 0.0 on), and the 50 % points are x apart."""
+    m = dff_model()
+    run = FormulaRun()
+    cases = [seqsearch.Case(m, *c) for c in sequential.constraint_cases(m)]
+    for case in cases:
+        _, tb = sequential.prefix(m, case.i - 1, run.ts)
+        for sc, sd in ((0.01, 1.5), (1.5, 0.01), (0.65, 0.65), (1.5, 1.5)):
+            for x in (-1.0, -0.3, -0.01, 0.0, 0.01, 0.3, 1.0):
+                c, td, tc, tend, span = seqsearch.bench(run, sequential.prefix, case, sc, sd, x)
+                for pin in ("D", "CLK"):
+                    (t0, _), (t1, _) = c.waves[pin][-2], c.waves[pin][-1]
+                    assert t0 >= tb + 0.02 - 1e-9, (case.kind, sc, sd, x, pin, t0, tb)
+                    times = [t for t, _ in c.waves[pin]]
+                    assert times == sorted(times), (case.kind, sc, sd, x, pin, times)
+                got = (tc - td) if case.kind == "setup" else (td - tc)
+                assert abs(got - x) < 1e-9, (case.kind, x, got)
+                assert tend > max(td, tc)
 
 
 def test_search_finds_the_pushout_point():

@@ -16,6 +16,22 @@ library ("small_a") {
         pin ("A") {
             capacitance : 0.004;
             direction : "input";
+            timing () {
+                fall_constraint ("c") {
+                    index_1("0.01, 0.1");
+                    index_2("0.01, 0.1");
+                    values("0.10, 0.20", \
+                           "0.05, 0.15");
+                }
+                related_pin : "A";
+                rise_constraint ("c") {
+                    index_1("0.01, 0.1");
+                    index_2("0.01, 0.1");
+                    values("0.10, 0.20", \
+                           "0.05, 0.15");
+                }
+                timing_type : "setup_rising";
+            }
         }
         pin ("Y") {
             direction : "output";

@@ -1,4 +1,4 @@
-/* The same library with three numbers changed for tests/models/test_char_tools.py (lib_compare). */
+/* The same library with four numbers changed for tests/models/test_char_tools.py (lib_compare). */
 library ("small_b") {
     time_unit : "1ns";
     default_operating_conditions : "typ";
@@ -16,6 +16,22 @@ library ("small_b") {
         pin ("A") {
             capacitance : 0.003;
             direction : "input";
+            timing () {
+                fall_constraint ("c") {
+                    index_1("0.01, 0.1");
+                    index_2("0.01, 0.1");
+                    values("0.10, 0.20", \
+                           "0.05, 0.12");
+                }
+                related_pin : "A";
+                rise_constraint ("c") {
+                    index_1("0.01, 0.1");
+                    index_2("0.01, 0.1");
+                    values("0.10, 0.20", \
+                           "0.05, 0.15");
+                }
+                timing_type : "setup_rising";
+            }
         }
         pin ("Y") {
             direction : "output";
