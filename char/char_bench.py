@@ -233,8 +233,8 @@ def sequential_part(args, old):
     return d
 
 
-def report(data, path):
-    """reports/char-bench.md from the measured data (build/char/bench/results.json)."""
+def comb_lines(data):
+    """The combinational part of the report; returns (lines, ok, verdict line)."""
     runs, levers, fine, corners = data['runs'], data['levers'], data['fine'], data['corners']
     ref, fast = runs['reference'], runs['fast']
     nrun = len(ref)
@@ -346,8 +346,32 @@ def report(data, path):
         L += ['', 'The fine judge took %.0f s.' % fine['wall']]
     L += ['', 'Total bench time %.0f s (measured %s, commit %s).' % (data['seconds'], data['date'],
                                                                    data.get('commit', 'unknown'))]
+    verdict = '%s char_bench: median speed-up per arc %.2f; %s within the tolerance in every quantity: %s' % (
+        'PASS' if ok else 'FAIL', statistics.median(sp_arc), judged, 'yes' if ok else 'no')
+    return L, ok, verdict
+
+
+SEQ_HEAD = '## Sequential cells'
+
+
+def report(data, path):
+    """reports/char-bench.md from the measured data (build/char/bench/results.json).  Without
+    the combinational part (--part seq on a results.json that lacks it) the combinational
+    section of the existing report is kept as it was generated and the sequential one replaced."""
+    if 'runs' in data:
+        L, ok, verdict = comb_lines(data)
+    else:
+        if not os.path.exists(path):
+            print('FAIL char_bench: no combinational part measured and no %s to keep it from' % path)
+            return 1
+        with open(path) as f:
+            kept = f.read().split('\n' + SEQ_HEAD)[0].rstrip('\n')
+        L, ok = kept.split('\n'), True
+        verdict = 'INFO char_bench: combinational part kept from the last report (not measured in this run)'
     seq = data['seq']
     lines, seq_ok = seq_bench.report_lines(seq)
+    if lines[:2] != ['', SEQ_HEAD]:
+        raise ValueError('seq_bench.report_lines must start with its heading')
     L += lines
     L += ['', 'Sequential part: %.0f s, measured %s on commit %s, %d parallel sessions, machine load '
           'average %.1f at the start, %.1f at the end.' % (seq['seconds'], seq['date'], seq['commit'], seq['jobs'],
@@ -359,8 +383,7 @@ def report(data, path):
     with open(path, 'w') as f:
         f.write(text)
     print(text)
-    print('%s char_bench: median speed-up per arc %.2f; %s within the tolerance in every quantity: %s' % (
-        'PASS' if ok else 'FAIL', statistics.median(sp_arc), judged, 'yes' if ok else 'no'))
+    print(verdict)
     print('%s char_bench: sequential cells, the fast method within the fine judge\'s tolerance wherever the '
           'reference is: %s' % ('PASS' if seq_ok else 'FAIL', 'yes' if seq_ok else 'no'))
     return 0 if ok and seq_ok else 1

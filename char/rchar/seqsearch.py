@@ -155,19 +155,22 @@ AIM = 0.45            # x RES: the fast search places its next offset this far b
                       # of the threshold, on the side whose bracket end is still far
 
 
-def search_fast(run, prefix, case, sc, sd, guess=None, slope=None):
+def search_fast(run, prefix, case, sc, sd, guess=None, slope=None, scale=0.0):
     """As search(), with fewer transients (the fast method): the same criterion, range and
-    resolution, the same answer (the passing side of a bracket no wider than RES x tscale),
-    reached by
-    * a first offset at the guess (the neighbours' trend; for a table's first point the
-      previous table's first value), then, when the local slope of the margin is known (the
-      last point's final bracket), a secant step from it, else a step of 2 AIM x RES;
-    * each next offset placed AIM x RES beyond the estimated threshold (regula falsi on the
-      bracket, Illinois-weighted, bisection while a side has no crossing), on the side of
-      the bracket end that is still far: a good estimate closes the bracket in one run, where
-      aiming at the estimate itself moves only one end of it;
-    * widening 4x per step while the first two offsets are on the same side.
-    Returns (offset, slope): slope = d margin / d offset over the final bracket, or None."""
+    resolution, the same answer (the passing side of a bracket no wider than RES x tscale).
+    Near the threshold the margin is smooth on the passing side and falls off a cliff on the
+    failing one (no capture: no crossing), so the threshold is estimated by extrapolating
+    the two passing offsets nearest to it to a zero margin (regula falsi on the bracket
+    while there is one, bisection while a side has no crossing), and
+    * the first offset is the guess (the neighbours' trend, guess_of); if it passes and the
+      passing side's slope is known (`slope`, the last point's), the second is placed AIM x
+      RES below the threshold it predicts; otherwise one step (`scale`, ns: how far off
+      the guess may be; None: unknown, search()'s first step) toward the threshold,
+      widening 4x per step until both sides are seen;
+    * each next offset AIM x RES beyond the estimate, on the side of the bracket end that
+      is still far: a good estimate closes the bracket in one run, where aiming at the
+      estimate itself moves only one end of it; after three moves of one end, bisection.
+    Returns (offset, slope of the margin on the passing side or None)."""
     res = RES * run.ts
 
     def evaluate(x):
@@ -190,6 +193,12 @@ def search_fast(run, prefix, case, sc, sd, guess=None, slope=None):
         lo = max([x for x, m in pts.items() if m > 0], default=None)
         hi = min(x for x, m in pts.items() if m <= 0)
         return lo, hi
+
+    def pass_slope():
+        ps = sorted((x, m) for x, m in pts.items() if m <= 0 and x < span)[:2]
+        if len(ps) == 2 and ps[1][1] < ps[0][1]:
+            return (ps[1][1] - ps[0][1]) / (ps[1][0] - ps[0][0])
+        return None
     x = min(max(guess if guess is not None else -span, -span), span)
     if x not in pts:
         pts[x] = evaluate(x)
@@ -197,12 +206,12 @@ def search_fast(run, prefix, case, sc, sd, guess=None, slope=None):
         return -span, None                    # passes over the whole range: its end
     m0 = pts[x]
     if guess is not None:
-        # the second offset: a secant step from the first with the last point's slope
-        if slope is not None and math.isfinite(m0) and slope < 0:
-            x1 = x - m0 / slope + (AIM * res if m0 > 0 else -AIM * res)
-            x1 = min(max(x1, x - 16 * res), x + 16 * res)
+        d = (0.005 * run.ts + 0.05 * abs(x)) if scale is None else max(2 * AIM * res, scale)
+        if m0 <= 0 and slope is not None and slope < 0:
+            x1 = x - m0 / slope - AIM * res   # just below the threshold the slope predicts
+            x1 = max(x1, x - 32 * res)
         else:
-            x1 = x + (2 * AIM * res if m0 > 0 else -2 * AIM * res)
+            x1 = x + (d if m0 > 0 else -d)
         step = max(abs(x1 - x), res)
         while True:                           # widen until both sides are seen
             x1 = min(max(x1, -span), span)
@@ -217,16 +226,19 @@ def search_fast(run, prefix, case, sc, sd, guess=None, slope=None):
                 break
             step *= 4
             x1 = x1 - step if m0 <= 0 else x1 + step
-    side, wlo, whi = 0, 1.0, 1.0              # Illinois weights of the two ends
+    side = 0                                  # +n: hi moved n times in a row, -n: lo
     for _ in range(ROUNDS):
         lo, hi = bracket()
         if hi - lo <= res:
-            mlo, mhi = pts[lo], pts[hi]
-            return hi, ((mhi - mlo) / (hi - lo) if math.isfinite(mlo) and hi > lo else None)
-        mlo, mhi = wlo * pts[lo], whi * pts[hi]
-        if math.isfinite(mlo):
-            r = hi - mhi * (hi - lo) / (mhi - mlo)
-        else:
+            return hi, pass_slope()
+        mlo, mhi = pts[lo], pts[hi]
+        r, k = None, pass_slope()
+        if abs(side) < 3:
+            if k is not None:
+                r = hi - mhi / k                  # the passing side extrapolated to zero
+            if (r is None or not lo < r < hi) and math.isfinite(mlo) and hi < span:
+                r = hi - mhi * (hi - lo) / (mhi - mlo)   # regula falsi
+        if r is None or not lo < r < hi:
             r = 0.5 * (lo + hi)
         if hi - r <= (1 - AIM) * res:
             x = r - AIM * res                 # hi is close: close the bracket from below
@@ -235,14 +247,34 @@ def search_fast(run, prefix, case, sc, sd, guess=None, slope=None):
         x = min(max(x, lo + 0.05 * (hi - lo)), hi - 0.05 * (hi - lo))
         pts[x] = evaluate(x)
         if pts[x] <= 0:
-            whi = 1.0
-            wlo = wlo / 2 if side == 1 else 1.0
-            side = 1
+            side = side + 1 if side > 0 else 1
         else:
-            wlo = 1.0
-            whi = whi / 2 if side == -1 else 1.0
-            side = -1
+            side = side - 1 if side < 0 else -1
     raise RuntimeError('%s %s: %s search for %s did not converge' % (case.m.name, run.corner, case.kind, case.pin))
+
+
+def guess_of(vals, a, b, slews, template):
+    """(guess, scale) for point (a, b) of a table from its solved points: the plane through the
+    neighbours (scale 0); along the first row or column the step of a related table
+    (template, see tables()) or the last step scaled by the slews' spacing (scale: a quarter
+    of the step); else the nearest value (scale None: unknown)."""
+    left = vals[a][b - 1] if b else None
+    up = vals[a - 1][b] if a else None
+    if left is not None and up is not None:
+        return left + up - vals[a - 1][b - 1], 0.0
+    if left is None and up is None:
+        return (template[0][0], None) if template else (None, None)
+    # one axis: along the row (b) or the column (a)
+    line = [vals[a][k] for k in range(b)] if up is None else [vals[k][b] for k in range(a)]
+    k = len(line)
+    if template:
+        tl = [template[a][j] for j in range(b + 1)] if up is None else [template[j][b] for j in range(a + 1)]
+        d = tl[k] - tl[k - 1]
+    elif k >= 2:
+        d = (line[-1] - line[-2]) * (slews[k] - slews[k - 1]) / (slews[k - 1] - slews[k - 2])
+    else:
+        return line[-1], None
+    return line[-1] + d, 0.25 * abs(d)
 
 
 def tables(run, prefix, cases, slews):
@@ -250,12 +282,23 @@ def tables(run, prefix, cases, slews):
     search_fast when the run is the fast method's (run.fast), search otherwise."""
     res = {}
     fast = getattr(run, 'fast', False)
-    first = None
+    solved = {}
     for case in cases:
+        # a related table's shape: the other constraint of the same data edge, negated (setup
+        # + hold, the sampling window, changes little over the slews: dff_1 tt, hold_fall's
+        # first column steps +0.145, +0.060 where -setup_fall's step +0.147, +0.066), else the
+        # same constraint of the other data edge
+        other = solved.get(('hold' if case.kind == 'setup' else 'setup', case.rise))
+        template = [[-v for v in row] for row in other] if other else solved.get((case.kind, 1 - case.rise))
         vals = [[None] * len(slews) for _ in slews]
         slope = None
         for a, sc in enumerate(slews):
             for b, sd in enumerate(slews):
+                if fast:
+                    guess, scale = guess_of(vals, a, b, slews, template)
+                    vals[a][b], s = search_fast(run, prefix, case, sc, sd, guess, slope, scale)
+                    slope = s if s is not None else slope
+                    continue
                 # guess: the plane through the solved neighbours (or the nearest one)
                 left = vals[a][b - 1] if b else None
                 up = vals[a - 1][b] if a else None
@@ -265,11 +308,7 @@ def tables(run, prefix, cases, slews):
                     guess = 2 * left - vals[a][b - 2]
                 else:
                     guess = left if left is not None else up
-                if fast:
-                    vals[a][b], s = search_fast(run, prefix, case, sc, sd, first if guess is None else guess, slope)
-                    slope = s if s is not None else slope
-                else:
-                    vals[a][b] = search(run, prefix, case, sc, sd, guess)
-        first = vals[0][0]
+                vals[a][b] = search(run, prefix, case, sc, sd, guess)
+        solved[(case.kind, case.rise)] = vals
         res[(case.pin, case.kind, case.rise)] = vals
     return res

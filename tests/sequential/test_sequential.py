@@ -226,12 +226,59 @@ def test_search_finds_the_pushout_point():
         assert run.evaluations < 30, run.evaluations
 
 
+def test_search_fast_finds_the_pushout_point():
+    """The fast method's search: the same answer as search() (the passing side, within RES of
+    the formula's threshold) from good, poor and no guesses, with and without a slope."""
+    m = dff_model()
+    cases = [seqsearch.Case(m, *c) for c in sequential.constraint_cases(m)]
+    setup = next(c for c in cases if c.kind == "setup" and c.rise == 1)
+    span = seqsearch.bench(FormulaRun(), sequential.prefix, setup, 0.01, 0.01, 0.0)[4]
+    nominal = FormulaRun.D0 + FormulaRun.A / (span - FormulaRun.X0)
+    want = FormulaRun.X0 + FormulaRun.A / (seqsearch.PUSHOUT * nominal - FormulaRun.D0)
+    for guess in (None, 0.0, want + 0.3, want - 0.05, want + 0.001, want - 0.001):
+        for slope, scale in ((None, None), (None, 0.0), (-1.7, 0.0), (-20.0, 0.01)):
+            run = FormulaRun()
+            got, k = seqsearch.search_fast(run, sequential.prefix, setup, 0.01, 0.01, guess, slope, scale)
+            assert want - 1e-6 <= got <= want + seqsearch.RES + 1e-3, (guess, slope, got, want)
+            assert run.evaluations < 40, (guess, slope, run.evaluations)
+            assert k is None or k < 0, k
+
+
+def damage_demo():
+    """Each damage must make its test fail: events that start before the state is reached
+    (the bench geometry), and a search that returns the failing side of its bracket."""
+    real_bench, real_fast = seqsearch.bench, seqsearch.search_fast
+
+    def early(model, upto, ts, settle=0.0):
+        tl, tb = sequential.prefix(model, upto, ts, settle)
+        return tl, tb - 1.0
+    damages = [("events before the state", test_bench_edges_start_after_the_state_and_keep_the_offset,
+                "bench", lambda run, prefix, *a: real_bench(run, early, *a)),
+               ("the failing side returned", test_search_fast_finds_the_pushout_point, "search_fast",
+                lambda *a: (real_fast(*a)[0] - 2 * seqsearch.RES, None))]
+    ok = True
+    for name, test, attr, bad in damages:
+        setattr(seqsearch, attr, bad)
+        try:
+            test()
+            caught = False
+        except AssertionError:
+            caught = True
+        finally:
+            seqsearch.bench, seqsearch.search_fast = real_bench, real_fast
+        print("%s damage: %s %s" % ("PASS" if caught else "FAIL", name, "caught" if caught else "NOT caught"))
+        ok &= caught
+    return ok
+
+
 def main():
     tests = [(n, f) for n, f in sorted(globals().items()) if n.startswith("test_") and callable(f)]
     for name, f in tests:
         f()
         print("PASS %s" % name)
-    print("PASS tests/sequential: %d tests" % len(tests))
+    if not damage_demo():
+        sys.exit(1)
+    print("PASS tests/sequential: %d tests, every damage caught" % len(tests))
 
 
 if __name__ == "__main__":

@@ -12,7 +12,7 @@ corner, `lib/<library>__<corner>.lib`.
 |---|---|
 | `lib` | every cell with a stick file and a GDS, every `liberty` corner of `tech/sky130/corners.txt` → `lib/<library>__<corner>.lib`; prints a per-cell, per-corner time table |
 | `check` | every timing arc of every cell (both edges, combinational of both senses, three-state enable and disable), every Liberty corner, re-simulated at a random table point by a separate bench, delay and transition within 5 % (`check_resim.py`; the seed is printed, `SEED=…` repeats a run); and every power table smooth (`power_smooth.py`) |
-| `bench` | the fast method against the slow reference: speed (several interleaved runs) and every table compared, `reports/char-bench.md` (`char_bench.py`) |
+| `bench` | the fast method against the slow reference: speed (several interleaved runs) and every table compared, for the combinational cells and (`seq_bench.py`) dff_1 and lat_1, each against its fine judge, `reports/char-bench.md` (`char_bench.py`; `--part` measures one part and keeps the other) |
 | `sta` | `sta` `read_liberty` of every file; any warning/error line fails |
 | `diff-fast` | regenerate `inv_1` + `tap_1`, compare the header and those cells with the committed files |
 | `diff-full` | regenerate everything, compare whole files |
@@ -131,7 +131,7 @@ rule (`bench.estimate`: 1/12 of the expected output edge), selected by
 * No-logic cells (tap, endcap, spacers): as hd's decap cells (area, footprint,
   leakage, pg pins). hd leaves its tap and fill cells out of its Liberty.
 
-## Sequential cells (`rchar/sequential.py`, `seqsearch.py`, `seqlib.py`, `ngpipe.py`)
+## Sequential cells (`rchar/sequential.py`, `seqrun.py`, `seqsearch.py`, `seqlib.py`, `ngpipe.py`)
 A cell whose Verilog model has a `$setuphold` (dff_1, lat_1, wckdrv_1) is characterised by
 its own module; charlib.py hands it the sequential models and the combinational code never
 sees them. What the model says: the clock and its reference edge (the first
@@ -147,6 +147,21 @@ is simulated.
   apply the measured events. All benches of one cell at one corner run in one ngspice kept
   open (`ngspice -p`, `ngpipe.Session`): a search needs each transient's result before the
   next, and a new process per round would load the model library (4-7 s) every time.
+* **Methods** (`rchar/seqrun.py`, chosen by `charlib.py --method` as for the combinational
+  cells): **reference** = the sequential path as it was (every transient written from the
+  walk's prefix and stepped at a fixed step, every node vector kept, `seqsearch.search`);
+  **fine** = the reference at a tenth of every step (the judge of `make -C char bench`);
+  **fast** (the default) = the combinational fast method's levers: ngspice's
+  truncation-error step control (`newtrunc`, trtol 0.03, KLU) with a guard maximum step of
+  1/20 of the measured span, crossings refined by a cubic, only the measured vectors
+  kept, one OpenMP thread; every state a bench starts from written once by the prefix
+  (held 5x longer), all the cell's node voltages captured and loaded as that state's own
+  deck with `.ic` (held in the operating point, then released): a run applies its events
+  from 0.05 ns on instead of simulating the prefix (a dff_1 search transient: about 400
+  time points with the prefix, 145 without); `seqsearch.search_fast` (below). The leakage
+  run keeps the fixed step and the default trtol (its result is a plain mean of samples;
+  with trtol 0.03 under Gear it drew mA). Speed and accuracy against the reference and the
+  fine judge: `reports/char-bench.md`, section "Sequential cells".
 * **Arcs** are the walk's steps where an input changes and an output follows: from the
   clock `rising_edge`/`falling_edge` (non_unate) when the output follows one clock edge only
   (dff_1 CLK->Q, lat_1 G->Q_N: the latch opening), `combinational` when it follows both
@@ -162,19 +177,29 @@ is simulated.
   no later than 1.10 x its nominal delay after the event that moves it (the clock edge; the
   data edge in a latch's transparent phase) and end at the model's level; an output that must
   not move (a latch's held output after closing, a clock gate's WCK when WE was 0) must stay
-  within 10 % of VDD of its level. The search starts from the neighbouring points' trend,
-  widens the bracket 4x per step until pass and fail are on either side, then narrows it by
-  regula falsi on the margin (Illinois), bisecting while one side has no crossing, to 2 ps x
-  the corner's time scale; the table holds the passing side. tests/sequential checks the
-  search against a formula.
+  within 10 % of VDD of its level. Both edges start after the state is reached (until this
+  was fixed a slow clock's ramp could start inside the prefix, before the clock's last
+  prefix edge: dff_1 tt setup_rising rise_constraint[2][0] came out 0.163 ns where the cell
+  passes from 0.0 on). The search (reference, `search`) starts from the neighbouring points'
+  trend, widens the bracket 4x per step until pass and fail are on either side, then narrows
+  it by regula falsi on the margin (Illinois), bisecting while one side has no crossing, to
+  2 ps x the corner's time scale; the table holds the passing side. The fast method's
+  `search_fast` has the same criterion, range, resolution and answer with fewer transients:
+  guesses along a table's first row and column from a related table's shape (the other
+  constraint of the same data edge negated: setup + hold changes little), the threshold
+  estimated from the passing side (the margin is smooth there and falls off a cliff on the
+  failing side), each next offset placed 0.45 x the resolution beyond that estimate, on the
+  side of the bracket end still far. tests/sequential checks both searches against a
+  formula and the edges' geometry, and shows both tests failing on damaged copies.
 * **Input capacitance and internal power** of each input where it changes no output (the
   walk names such a step: D of a flip-flop with the clock at rest, a clock edge with D equal
   to Q, a latch opening onto its own value, WE while CLK is low); leakage in every state of
   the walk (inputs and outputs, `when` as the kit writes it).
 * Liberty: `seqlib.py`, in the order and style of the kit's dfxtp_1/dlxtp_1 (clock pins
   `clock : "true"`, constraints `related_pin` the clock, `vio_3_3_1` template in the header).
-  Time: about 5 minutes per sequential cell and corner on 2 cores of a loaded machine, most
-  of it the 36 searches (8-10 transients each).
+  Time (reference): about 5 minutes per sequential cell and corner on 2 cores of a loaded
+  machine, most of it the 36 searches (8-10 transients each); the fast method's CPU time per
+  cell-corner against it: `reports/char-bench.md`.
 
 ## Index values (taken from the kit Liberty of inv_1 / mux2_1 / ebufn_1)
 * input slew, 7 points, geometric from 0.01 ns to the corner's largest slew: tt
@@ -217,8 +242,8 @@ is simulated.
   elements in a canonical order (`flow/canon_spice.py`) because Magic's order varies;
   leakage has 5 significant digits). Full regenerations give byte-identical files.
 * `lib_compare.py A B`: every number of two Liberty files of the same cells, worst
-  relative difference per quantity (delay, disable delay, transition, power,
-  capacitance, leakage); the bench uses it.
+  relative difference per quantity (delay, disable delay, transition, constraint = setup
+  and hold, power, capacitance, leakage); the bench uses it.
 * **The committed `lib/*.lib` must be regenerated whenever a cell layout or this code
   changes** (`make -C char lib`); `diff-fast` / `diff-full` tell when it is stale.
 * `damage.py`: the four damages above (the halved delay at the point the seed picks,
