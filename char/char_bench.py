@@ -130,8 +130,8 @@ def main(argv=None):
         data = dict(old, seq=sequential_part(args, old.get('seq')))
         with open(results, 'w') as f:
             json.dump(data, f, indent=1)
-        if 'runs' not in data or 'runs' not in data['seq']:
-            print('char_bench: %s measured (%s); the report needs every part' % (args.part, results))
+        if 'runs' not in data['seq']:
+            print('char_bench: %s measured (%s); the report needs the sequential runs too' % (args.part, results))
             return 0
         return report(data, args.report)
     cells = args.cells.split(',')

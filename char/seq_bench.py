@@ -22,7 +22,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import charlib  # noqa: E402
 import lib_compare  # noqa: E402
-from rchar import method as methods, sequential  # noqa: E402
+from rchar import method as methods, seqsearch, sequential  # noqa: E402
 from rchar.corners import CORNERS  # noqa: E402
 
 CELLS = ['rotlay_sc__dff_1', 'rotlay_sc__lat_1']
@@ -76,9 +76,10 @@ def _row(label, vals, unit='%.2f'):
 
 
 def judge(fine_libs, ref_libs, fast_libs, cells):
-    """Per quantity: (entries, reference within, fast within, fast beyond where the reference is
-    within, worst such entry) over every corner; the fine judge is file A of each comparison."""
-    out = {q: [0, 0, 0, 0, ''] for q in lib_compare.QUANTITIES}
+    """Per quantity: [entries, reference within, fast within, fast beyond where the reference is
+    within, worst such entry, its |fast - judge|] over every corner; the fine judge is file A
+    of each comparison."""
+    out = {q: [0, 0, 0, 0, '', 0.0] for q in lib_compare.QUANTITIES}
     for pf, pr, pa in zip(fine_libs, ref_libs, fast_libs):
         wr = lib_compare.compare(pf, pr, cells, keep=True)
         wa = lib_compare.compare(pf, pa, cells, keep=True)
@@ -91,8 +92,10 @@ def judge(fine_libs, ref_libs, fast_libs, cells):
             o[2] += ok_a
             if ok_r and not ok_a:
                 o[3] += 1
-                o[4] = '%s: %s: judge %.7g, reference %.7g, fast %.7g' % (
-                    os.path.basename(pf), where, a, b, b2)
+                if abs(b2 - a) >= o[5]:
+                    o[4] = '%s: %s: judge %.7g, reference %.7g, fast %.7g' % (
+                        os.path.basename(pf), where, a, b, b2)
+                    o[5] = abs(b2 - a)
     return out
 
 
@@ -109,9 +112,11 @@ def report_lines(data):
          'seqsearch.search); **fast** = ngspice\'s truncation-error step control with a guard',
          'maximum step of 1/20 of the measured span, output crossings refined by a cubic, only',
          'the measured vectors kept, one OpenMP thread, and the setup/hold search',
-         'seqsearch.search_fast (the same criterion, range and resolution; a secant first step',
-         'from the last point\'s slope and next offsets placed just beyond the estimated',
-         'threshold).  CPU = the ngspice session\'s own user + system time.', '',
+         'seqsearch.search_fast (the same criterion, range and resolution; guesses from a',
+         'related table, the threshold estimated from the passing side, next offsets placed',
+         'just beyond it); every state a bench starts from captured once and loaded as `.ic`',
+         'instead of simulating the prefix in every run.  CPU = the ngspice session\'s own',
+         'user + system time.', '',
          '| measure | %s | median | min | max |' % ' | '.join('run %d' % (k + 1) for k in range(n)),
          '|---|%s---|---|---|' % ('---|' * n)]
     keys = list(ref[0]['per_cell'])
@@ -159,11 +164,14 @@ def report_lines(data):
           '|---|---|---|---|---|']
     bad = []
     for q in lib_compare.QUANTITIES:
-        e, r_in, f_in, worse, where = v[q]
+        e, r_in, f_in, worse, where, diff = v[q]
         if not e:
             continue
         L.append('| %s | %d | %d | %d | %d |' % (q, e, r_in, f_in, worse))
         if worse:
-            bad.append('* %s: %d entries, e.g. %s' % (q, worse, where))
+            bad.append('* %s: %d entries, the worst %s (|fast - judge| %.2f ps%s)' % (
+                q, worse, where, 1000 * diff,
+                '; setup and hold are searched to %g ps x the corner\'s time scale, the judge\'s own '
+                'resolution too' % (1000 * seqsearch.RES) if q == 'constraint' else ''))
     L += [''] + (bad or ['The fast method is within the tolerance of the fine judge wherever the reference is.'])
     return L, not bad

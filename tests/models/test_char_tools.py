@@ -4,7 +4,8 @@
 * flow/spice_models.py: the flattener on a hand-written stand-in of the kit's library
   (nested includes, relative paths, `.lib` calls, an include loop, an unclosed section);
 * char/power_smooth.py: the zigzag measure on smooth and noisy columns;
-* char/lib_compare.py: the per-quantity comparison on two small Liberty files.
+* char/lib_compare.py: the per-quantity comparison on two small Liberty files;
+* char/rchar/modeltrim.py: a model file cut to the subcircuits a cell uses.
 
 pytest collects the test_* functions; without pytest, `python3 tests/models/test_char_tools.py`
 runs them all and exits non-zero on the first failure (the gate's `char-tools-tests` stage).
@@ -21,6 +22,7 @@ sys.path.insert(0, os.path.join(REPO, 'char'))
 import spice_models  # noqa: E402
 import power_smooth  # noqa: E402
 import lib_compare  # noqa: E402
+from rchar import modeltrim  # noqa: E402
 
 KIT = os.path.join(CASES, 'models', 'kit', 'top.lib.spice')
 
@@ -99,6 +101,24 @@ def test_lib_compare_quantities():
     assert 'setup_rising' in w.where['constraint'] and 'fall_constraint[1][1]' in w.where['constraint'], w.where
     assert lib_compare.main([a, b, '--tol', '0.05', '--quantities', 'transition']) == 0
     assert lib_compare.main([a, b, '--tol', '0.05']) == 1
+
+
+def test_modeltrim_keeps_what_the_cell_uses():
+    models = open(os.path.join(CASES, 'models', 'trim', 'models.spice')).read()
+    cell = open(os.path.join(CASES, 'models', 'trim', 'cell.spice')).read()
+    out = modeltrim.trim(models, cell)
+    kept = [n for n, _ in modeltrim.blocks(out) if n]
+    assert kept == ['nfet_a', 'pfet_b', 'pfet_b_base'], kept     # pfet_b calls pfet_b_base
+    # every line outside the dropped block is kept, in order, unchanged
+    dropped = models[models.index('.subckt unused_c'):models.index('.ends unused_c') + len('.ends unused_c\n')]
+    assert out == models.replace(dropped, ''), out
+    assert '+ vth0_shift' in out and '.param after = 1' in out and '+ tox={tox}' in out
+    try:
+        modeltrim.trim(models.replace('.ends pfet_b_base\n', ''), cell)
+    except ValueError:
+        pass
+    else:
+        raise AssertionError('an unclosed .subckt was accepted')
 
 
 if __name__ == '__main__':
