@@ -276,7 +276,12 @@ def evaluate(k, copy, raw, corner, cross=None):
             q = -(_integ(t, i, ta, tb) - iend * (tb - ta)) * 1e-9  # C
             res[m['name']] = abs(q) / vdd * 1e12                  # pF
         elif typ == 'leak':
-            i = float(np.mean(ivp[t >= tb - 0.2 * (tb - ta)]))
+            # the samples of the window's last 20 %; up to its end (until the sequential cells'
+            # walk put one window per state into one run, every window ended at the run's end,
+            # and `t >= ...` alone took each state's mean over every later state too: lat_1 tt
+            # 37-474 nW where a tenth of the step gave 15-80)
+            sel = (t >= tb - 0.2 * (tb - ta)) & (t <= tb + 1e-6)
+            i = float(np.mean(ivp[sel]))
             res[m['name']] = -i * vdd * 1e9                        # nW
         elif typ == 'disable':
             vin = raw['v(n%d_%s)' % (k, m['pin'].lower())]
