@@ -50,6 +50,9 @@ GLITCH = seqsearch.GLITCH
 VIO_SLEWS = (0, 5, 6)  # slew-index points of the 3 x 3 constraint tables (tt: 0.01, 0.65, 1.5 ns)
 HOLD_STEP = 0.6       # ns x tscale: each prefix step (fast edges) is held this long
 LEAK_STEP = 1000.0    # ns x tscale: each walk step of the leakage run (internal nodes settle by leakage: us)
+LEAK_HOLD = 1e8       # ns x tscale: the fast method holds each captured state this long (floating
+                      # nodes settle by leakage over ms: lat_1 tt held 1 us, 10 us, 1 ms, 10 ms:
+                      # 0.0612, 0.0082, 0.00289, 0.00288 nW)
 FAST = 0.01           # ns: slew of the prefix's edges
 INTRINSIC = 0.5       # ns x tscale added to bench.estimate's window: a clock-to-output path has stages
 
@@ -404,6 +407,36 @@ def leakage(run, model):
     return [(when, sum(res[i] for i in idx) / len(idx)) for when, idx in sorted(states.items())]
 
 
+def leak_states(model):
+    """{when: [walk steps]} of the distinct known states of the walk (`when` as the kit writes it)."""
+    states = {}
+    for i, (s, outs) in enumerate(model.seq.walk):
+        if known(outs):
+            when = '&'.join([p if s[p] else '!' + p for p in model.inputs] +
+                            [o if outs[o] == '1' else '!' + o for o in model.outputs])
+            states.setdefault(when, []).append(i)
+    return states
+
+
+def leakage_captured(run, model):
+    """[(when, nW)], the fast method: each state from its captured deck (rchar/seqrun.py), held
+    LEAK_HOLD x tscale with no edge (Gear, gmin 1e-15, as leakage()), the supply current's
+    time-weighted mean over the last 20 %: the DC leakage of that state (kit: dfxtp_1 tt
+    0.0084 nW, dlxtp_1 0.0079).  leakage() walks every state in one run, 1 us each at a fixed
+    step, and its sample means are noise that moves with the step (lat_1 tt -27..190 nW at
+    the reference's step, -74..36 at a tenth of it)."""
+    from .bench import _integ
+    out = []
+    T = LEAK_HOLD * run.ts
+    for when, idx in sorted(leak_states(model).items()):
+        tl, _ = run.prefix(model, idx[0], run.ts)
+        _, raw = run.run(copy_of(tl, {}), T, T / 50, leak=True)
+        t = raw['time'] * 1e9
+        i = _integ(t, raw['i(vp0)'], 0.8 * T, T) / (0.2 * T)
+        out.append((when, -i * run.vdd * 1e9))
+    return out
+
+
 # ------------------------------------------------------------------ the state description
 def check_state(model, desc):
     """The Liberty state description (char/cellcfg.py SEQUENTIAL) simulated along the walk
@@ -441,11 +474,12 @@ def characterise_one(model, corner, workroot, dutfile, method=REFERENCE):
         arcs = arcs_of(model)
         cases = [seqsearch.Case(model, *c) for c in constraint_cases(model)]
         if run.fast:
-            # the leakage run walks from t = 0 on the base deck; then every state a bench starts
-            # from is captured once (rchar/seqrun.py) and the base deck is gone
-            leak = leakage(run, model)
+            # every state a bench starts from (and every state whose leakage is measured) is
+            # captured once (rchar/seqrun.py)
             run.capture([b for a in arcs for b in a[4].values()] +
-                        [quiet_toggle(model, p) for p in model.true_inputs] + [c.i - 1 for c in cases])
+                        [quiet_toggle(model, p) for p in model.true_inputs] + [c.i - 1 for c in cases] +
+                        [idx[0] for idx in leak_states(model).values()])
+            leak = leakage_captured(run, model)
         cmax = cmax_probe(run, model, arcs)
         grids = {o: (slew_index(corner), load_index(cmax[o])) for o in model.outputs}
         at = arc_tables(run, model, arcs, grids)

@@ -158,10 +158,19 @@ is simulated.
   (held 5x longer), all the cell's node voltages captured and loaded as that state's own
   deck with `.ic` (held in the operating point, then released): a run applies its events
   from 0.05 ns on instead of simulating the prefix (a dff_1 search transient: about 400
-  time points with the prefix, 145 without); `seqsearch.search_fast` (below). The leakage
-  run keeps the fixed step and the default trtol (its result is a plain mean of samples;
-  with trtol 0.03 under Gear it drew mA). Speed and accuracy against the reference and the
-  fine judge: `reports/char-bench.md`, section "Sequential cells".
+  time points with the prefix, 145 without); `seqsearch.search_fast` (below); the decks
+  include the corner's models cut to the cell's devices (`rchar/modeltrim.py`: a state deck
+  loads in about a quarter of the time; the Liberty is byte-identical). Leakage: each known
+  state of the walk from its captured deck, held 0.1 s x the corner's time scale with no
+  edge (Gear, gmin 1e-15), the supply current's time-weighted mean over the last 20 %: the
+  state's DC leakage (floating internal nodes settle over ms; held 1 ms, 10 ms, 100 ms the
+  values agree to 4 digits). The reference's leakage run (every state 1 us in one run at a
+  fixed step) gives sample means that are noise and move with the step (lat_1 tt -27..190
+  nW at its step, -74..36 nW at a tenth of it; the kit's dlxtp_1 tt: 0.0079 nW; the fast
+  method: 0.0027..0.0058 nW); until that run's windows were bounded at their ends each
+  state's mean also ran over every later state (the committed dff_1 tt: 309-2200 nW).
+  Speed and accuracy against the reference and the fine judge: `reports/char-bench.md`,
+  section "Sequential cells".
 * **Arcs** are the walk's steps where an input changes and an output follows: from the
   clock `rising_edge`/`falling_edge` (non_unate) when the output follows one clock edge only
   (dff_1 CLK->Q, lat_1 G->Q_N: the latch opening), `combinational` when it follows both
