@@ -159,7 +159,11 @@ def report_lines(data):
     v = judge(fine['libs'], ref[-1]['libs'], fast[-1]['libs'], cells)
     L += ['', 'Against the fine judge, entry by entry (within = 5 %%, or lib_compare.ABS_TOL); the fast',
           'method must be within wherever the reference is.  The fine judge took %.0f s wall, %.0f s CPU.'
-          % (fine['wall'], fine['cpu']), '',
+          % (fine['wall'], fine['cpu']),
+          'Leakage is not the same measurement: the reference\'s (and so the judge\'s) is the mean of',
+          'the supply-current samples of one fixed-step run through every state, which moves with the',
+          'step; the fast method\'s is each state\'s DC leakage from its captured deck (char/README.md,',
+          '"Sequential cells").', '',
           '| quantity | entries | reference within | fast within | fast beyond where the reference is within |',
           '|---|---|---|---|---|']
     bad = []
