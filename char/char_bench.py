@@ -204,10 +204,11 @@ def sequential_part(args, old):
         # the judge and one reference run beside it: a later part keeps the judge only while
         # the reference still writes the same Liberty (then the code the judge ran is unchanged)
         d = dict(old or {}, cells=cells, corners=corners)
+        start = commit()
         ref = seq_bench.measure(methods.REFERENCE, models, corners, args.jobs, os.path.join(work, 'fine_ref'),
                                 os.path.join(work, 'fine_ref', 'lib'))
         d['fine'] = seq_bench.run_all(models, corners, args.jobs, 0, work, True, log)['fine']
-        d['fine'].update(date=time.strftime('%Y-%m-%d %H:%M'), commit=commit(),
+        d['fine'].update(date=time.strftime('%Y-%m-%d %H:%M'), commit=commit(), commit_start=start,
                          reference_libs=seq_bench.digests(ref['libs']))
         return d
     d = seq_bench.run_all(models, corners, args.jobs, args.seq_runs, work, False, log)
@@ -218,8 +219,9 @@ def sequential_part(args, old):
         log('sequential: the fine judge kept from %s (%s): the reference writes the same Liberty as beside it'
             % (old['fine']['date'], old['fine']['commit']))
     elif args.fine:
+        start = commit()
         d['fine'] = seq_bench.run_all(models, corners, args.jobs, 0, work, True, log)['fine']
-        d['fine'].update(date=time.strftime('%Y-%m-%d %H:%M'), commit=commit(),
+        d['fine'].update(date=time.strftime('%Y-%m-%d %H:%M'), commit=commit(), commit_start=start,
                          reference_libs=seq_bench.digests(d['runs']['reference'][-1]['libs']))
     d.update(jobs=args.jobs, load=[load0, os.getloadavg()[0]], seconds=time.time() - t0,
              date=time.strftime('%Y-%m-%d %H:%M'), commit=commit())
@@ -373,11 +375,15 @@ def report(data, path):
     if lines[:2] != ['', SEQ_HEAD]:
         raise ValueError('seq_bench.report_lines must start with its heading')
     L += lines
-    L += ['', 'Sequential part: %.0f s, measured %s on commit %s, %d parallel sessions, machine load '
+    L += ['', 'Sequential part: %.0f s, finished %s (commit %s), %d parallel sessions, machine load '
           'average %.1f at the start, %.1f at the end.' % (seq['seconds'], seq['date'], seq['commit'], seq['jobs'],
                                                            seq['load'][0], seq['load'][1])]
     if seq.get('fine'):
-        L += ['Its fine judge: measured %s on commit %s.' % (seq['fine']['date'], seq['fine']['commit'])]
+        f = seq['fine']
+        L += ['Its fine judge: finished %s (%s), kept while the reference writes the same Liberty, byte for '
+              'byte, as the reference run beside it.' % (
+                  f['date'], 'started on commit %s' % f['commit_start'] if 'commit_start' in f
+                  else 'the commit at its end: %s' % f['commit'])]
     text = '\n'.join(L) + '\n'
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, 'w') as f:

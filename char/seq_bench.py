@@ -26,6 +26,9 @@ from rchar import method as methods, seqsearch, sequential  # noqa: E402
 from rchar.corners import CORNERS  # noqa: E402
 
 CELLS = ['rotlay_sc__dff_1', 'rotlay_sc__lat_1']
+# a Liberty number of each quantity in a readable unit: (factor, unit)
+UNITS = {'delay': (1000, 'ps'), 'disable': (1000, 'ps'), 'transition': (1000, 'ps'), 'constraint': (1000, 'ps'),
+         'power': (1000, 'fJ'), 'capacitance': (1000, 'fF'), 'leakage': (1, 'nW')}
 TOL = 0.05
 
 
@@ -157,7 +160,7 @@ def report_lines(data):
         L += ['', 'No fine judge in this run (--no-fine): no verdict.']
         return L, True
     v = judge(fine['libs'], ref[-1]['libs'], fast[-1]['libs'], cells)
-    L += ['', 'Against the fine judge, entry by entry (within = 5 %%, or lib_compare.ABS_TOL); the fast',
+    L += ['', 'Against the fine judge, entry by entry (within = 5 %, or lib_compare.ABS_TOL); the fast',
           'method must be within wherever the reference is.  The fine judge took %.0f s wall, %.0f s CPU.'
           % (fine['wall'], fine['cpu']),
           'Leakage is not the same measurement: the reference\'s (and so the judge\'s) is the mean of',
@@ -173,8 +176,9 @@ def report_lines(data):
             continue
         L.append('| %s | %d | %d | %d | %d |' % (q, e, r_in, f_in, worse))
         if worse:
-            bad.append('* %s: %d entries, the worst %s (|fast - judge| %.2f ps%s)' % (
-                q, worse, where, 1000 * diff,
+            scale, unit = UNITS[q]
+            bad.append('* %s: %d entries, the worst %s (|fast - judge| %.4g %s%s)' % (
+                q, worse, where, scale * diff, unit,
                 '; setup and hold are searched to %g ps x the corner\'s time scale, the judge\'s own '
                 'resolution too' % (1000 * seqsearch.RES) if q == 'constraint' else ''))
     L += [''] + (bad or ['The fast method is within the tolerance of the fine judge wherever the reference is.'])

@@ -121,3 +121,78 @@ lib_compare.ABS_TOL), worst ratio among the entries beyond the absolute toleranc
 The fine judge took 541 s.
 
 Total bench time 1745 s.
+
+## Sequential cells
+
+Cells: rotlay_sc__dff_1, rotlay_sc__lat_1; corners: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95; 2 runs of each method, interleaved, with the same number of parallel ngspice sessions (char/seq_bench.py).
+
+Methods (char/rchar/seqrun.py, seqsearch.py): **reference** = the sequential path as it was
+(every transient at a fixed step, all node vectors kept, the setup/hold search of
+seqsearch.search); **fast** = ngspice's truncation-error step control with a guard
+maximum step of 1/20 of the measured span, output crossings refined by a cubic, only
+the measured vectors kept, one OpenMP thread, and the setup/hold search
+seqsearch.search_fast (the same criterion, range and resolution; guesses from a
+related table, the threshold estimated from the passing side, next offsets placed
+just beyond it); every state a bench starts from captured once and loaded as `.ic`
+instead of simulating the prefix in every run.  CPU = the ngspice session's own
+user + system time.
+
+| measure | run 1 | run 2 | median | min | max |
+|---|---|---|---|---|---|
+| CPU speed-up, all cell-corners (reference / fast) | 7.71 | 7.51 | 7.61 | 7.51 | 7.71 |
+| CPU speed-up, the slowest cell-corner's | 3.46 | 4.84 | 4.15 | 3.46 | 4.84 |
+| wall speed-up of the whole run | 7.39 | 6.56 | 6.98 | 6.56 | 7.39 |
+| reference: CPU s per cell-corner | 91.4 | 95.5 | 93.5 | 91.4 | 95.5 |
+| fast: CPU s per cell-corner | 11.9 | 12.7 | 12.3 | 11.9 | 12.7 |
+| reference: transients | 3017 | 3017 | 3017 | 3017 | 3017 |
+| fast: transients | 3065 | 3065 | 3065 | 3065 | 3065 |
+
+### Per cell-corner (median over the runs)
+
+| cell | corner | reference: transients | fast: transients | reference: CPU s | fast: CPU s | CPU speed-up |
+|---|---|---|---|---|---|---|
+| rotlay_sc__dff_1 | tt | 429 | 412 | 137.6 | 17.5 | 7.85 |
+| rotlay_sc__dff_1 | ss | 445 | 446 | 194.5 | 19.5 | 9.98 |
+| rotlay_sc__dff_1 | ff | 426 | 423 | 141.7 | 19.6 | 7.28 |
+| rotlay_sc__lat_1 | tt | 564 | 586 | 26.8 | 5.3 | 5.00 |
+| rotlay_sc__lat_1 | ss | 582 | 608 | 35.2 | 5.7 | 6.24 |
+| rotlay_sc__lat_1 | ff | 571 | 590 | 25.0 | 6.1 | 4.15 |
+
+### Accuracy of the sequential cells
+
+Every table of the Liberty files of the last run of each method (char/lib_compare.py, as
+above; `constraint` = setup and hold), worst relative difference per corner:
+
+| compared | corner | delay | disable | transition | constraint | power | capacitance | leakage |
+|---|---|---|---|---|---|---|---|---|
+| fast against reference | tt | 0.78 % | 0.00 % | 1.48 % | 39.41 % | 6.19 % | 0.84 % | 100.10 % |
+| fast against reference | ss | 1.10 % | 0.00 % | 8.39 % | 19.91 % | 3.52 % | 4.26 % | 100.97 % |
+| fast against reference | ff | 1.78 % | 0.00 % | 3.07 % | 10.01 % | 4.80 % | 1.64 % | 100.49 % |
+| reference against fine | tt | 0.79 % | 0.00 % | 1.87 % | 19.00 % | 0.42 % | 0.06 % | 120.22 % |
+| reference against fine | ss | 0.89 % | 0.00 % | 9.32 % | 10.58 % | 0.79 % | 0.04 % | 73.45 % |
+| reference against fine | ff | 0.62 % | 0.00 % | 3.21 % | 9.01 % | 0.51 % | 0.05 % | 122.06 % |
+| fast against fine | tt | 0.78 % | 0.00 % | 1.57 % | 36.20 % | 6.46 % | 0.85 % | 100.08 % |
+| fast against fine | ss | 1.13 % | 0.00 % | 2.07 % | 9.34 % | 3.62 % | 4.25 % | 100.89 % |
+| fast against fine | ff | 1.98 % | 0.00 % | 0.89 % | 10.72 % | 5.10 % | 1.65 % | 101.18 % |
+
+Against the fine judge, entry by entry (within = 5 %, or lib_compare.ABS_TOL); the fast
+method must be within wherever the reference is.  The fine judge took 2622 s wall, 4327 s CPU.
+Leakage is not the same measurement: the reference's (and so the judge's) is the mean of
+the supply-current samples of one fixed-step run through every state, which moves with the
+step; the fast method's is each state's DC leakage from its captured deck (char/README.md,
+"Sequential cells").
+
+| quantity | entries | reference within | fast within | fast beyond where the reference is within |
+|---|---|---|---|---|
+| delay | 1176 | 1176 | 1176 | 0 |
+| transition | 1176 | 1173 | 1176 | 0 |
+| constraint | 324 | 316 | 318 | 2 |
+| power | 1050 | 1050 | 1050 | 0 |
+| capacitance | 51 | 51 | 51 | 0 |
+| leakage | 48 | 3 | 0 | 3 |
+
+* constraint: 2 entries, the worst rotlay_sc__tt_025C_1v80.lib: rotlay_sc__dff_1 pin D timing CLK hold_rising  fall_constraint[0][0]: judge 0.0001292, reference 0, fast 0.001562 (|fast - judge| 1.433 ps; setup and hold are searched to 2 ps x the corner's time scale, the judge's own resolution too)
+* leakage: 3 entries, the worst rotlay_sc__ss_100C_1v60.lib: rotlay_sc__dff_1 cell_leakage_power: judge 59.664, reference 59.299, fast 0.050515 (|fast - judge| 59.61 nW)
+
+Sequential part: 1391 s, finished 2026-12-16 23:49 (commit 4bdcb60), 1 parallel sessions, machine load average 17.6 at the start, 13.5 at the end.
+Its fine judge: finished 2026-12-16 23:24 (the commit at its end: 4bdcb60), kept while the reference writes the same Liberty, byte for byte, as the reference run beside it.
