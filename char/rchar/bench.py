@@ -233,8 +233,10 @@ def _settled(t, y, ta, tb):
     return _integ(t, y, a, tb) / (tb - a)
 
 
-def evaluate(k, copy, raw, corner):
-    """Results of one copy: {meas name: value or dict}."""
+def evaluate(k, copy, raw, corner, cross=None):
+    """Results of one copy: {meas name: value or dict}.  cross: how an output crossing is
+    found (default the chord, _cross; the sequential fast method's runs refine it by a cubic)."""
+    cross = cross or _cross
     vdd = CORNERS[corner]['vdd']
     t = raw['time'] * 1e9  # ns
     ivp = raw['i(vp%d)' % k]
@@ -248,9 +250,9 @@ def evaluate(k, copy, raw, corner):
             r_in = m['in_rise']
             r_out = m['out_rise']
             tin = _cross(t, vin, 0.5 * vdd, r_in, ta, tb, last=False)
-            t50 = _cross(t, vout, 0.5 * vdd, r_out, ta, tb)
-            t20 = _cross(t, vout, 0.2 * vdd, r_out, ta, tb)
-            t80 = _cross(t, vout, 0.8 * vdd, r_out, ta, tb)
+            t50 = cross(t, vout, 0.5 * vdd, r_out, ta, tb)
+            t20 = cross(t, vout, 0.2 * vdd, r_out, ta, tb)
+            t80 = cross(t, vout, 0.8 * vdd, r_out, ta, tb)
             vend = float(np.interp(tb, t, vout))
             settled = abs(vend - (vdd if r_out else 0.0)) < SETTLE_TOL * vdd
             e = None
@@ -274,7 +276,12 @@ def evaluate(k, copy, raw, corner):
             q = -(_integ(t, i, ta, tb) - iend * (tb - ta)) * 1e-9  # C
             res[m['name']] = abs(q) / vdd * 1e12                  # pF
         elif typ == 'leak':
-            i = float(np.mean(ivp[t >= tb - 0.2 * (tb - ta)]))
+            # the samples of the window's last 20 %; up to its end (until the sequential cells'
+            # walk put one window per state into one run, every window ended at the run's end,
+            # and `t >= ...` alone took each state's mean over every later state too: lat_1 tt
+            # 37-474 nW where a tenth of the step gave 15-80)
+            sel = (t >= tb - 0.2 * (tb - ta)) & (t <= tb + 1e-6)
+            i = float(np.mean(ivp[sel]))
             res[m['name']] = -i * vdd * 1e9                        # nW
         elif typ == 'disable':
             vin = raw['v(n%d_%s)' % (k, m['pin'].lower())]
