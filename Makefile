@@ -132,13 +132,14 @@ $(BUILD)/cells/$(SD)__%.gds: $$(wildcard cells/*/rotlay_sc__%.stick) $(ROTLAY) $
 	@$(ROTLAY) cell $< --library $(SD) --rules min --with $(TAP) --out $(BUILD)/cells --reports reports/cuts
 
 # The library abstracts (committed; `make test` checks they equal fresh ones). The dense
-# library's cells sit on the kit's site (unithd), which its LEF does not define again; its
-# obstructions include the cells' mcon cuts, so that ORFS's pin access keeps its own mcon
-# clear of them (an access mcon half over a cell's own broke ct.1 in block/mixed).
+# library's cells sit on the kit's site (unithd), which its LEF does not define again. Both
+# list the cells' mcon cuts as obstructions, so that ORFS's pin access keeps its own mcon clear
+# of them (an access mcon half over a cell's own broke ct.1 in block/mixed; one 0.06 um from
+# nor3_1's broke mcon.2 in block/).
 lef: lib/rotlay_sc.lef lib/$(SD).lef
 lib/rotlay_sc.lef: STEP = lef
 lib/rotlay_sc.lef: $(STICKS) $(ROTLAY) $(TECH)
-	@$(ROTLAY) cell $(STICKS) --lef $@
+	@$(ROTLAY) cell $(STICKS) --lef $@ --lef-obs li1,mcon,met1,met2,met3
 lib/$(SD).lef: STEP = lef
 lib/$(SD).lef: $(STICKS) $(ROTLAY) $(TECH)
 	@$(ROTLAY) cell $(STICKS) --library $(SD) --rules min --lef $@ --lef-obs li1,mcon,met1,met2,met3

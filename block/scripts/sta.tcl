@@ -21,16 +21,22 @@ read_verilog $::env(NETLIST)
 link_design rotlay_blk
 read_sdc $::env(SDC)
 read_spef $::env(SPEF)
-report_parasitic_annotation -report_unannotated
-sta::with_output_to_variable ann { report_parasitic_annotation }
-# drivers without parasitics, the power ports (no SPEF nets for them) not counted
+# (the list needs -report_unannotated: without it the count below is always 0)
+sta::with_output_to_variable ann { report_parasitic_annotation -report_unannotated }
+puts $ann
+# drivers without parasitics, the power ports (no SPEF nets for them) not counted, nor a pin
+# without a net (a tie cell's unused output drives nothing, and so has no SPEF net)
 set nun 0
 set inlist 0
 foreach l [split $ann "\n"] {
     if {[regexp {^Found \d+ unannotated drivers} $l]} { set inlist 1; continue }
     if {[regexp {^Found} $l]} { set inlist 0; continue }
     set n [string trim $l]
-    if {$inlist && $n ne "" && $n ni {VPWR VGND}} { incr nun; puts "STA unannotated_driver $n" }
+    if {!$inlist || $n eq "" || $n in {VPWR VGND}} continue
+    set pin [get_pins -quiet $n]
+    if {$pin ne "" && [get_nets -quiet -of_objects $pin] in {"" NULL}} { puts "STA floating_output $n"; continue }
+    incr nun
+    puts "STA unannotated_driver $n"
 }
 puts "STA spef_unannotated_signal_drivers $nun"
 foreach corner $corners {
