@@ -104,6 +104,7 @@ class MacroBuilder {
   void doubleCuts();
   void addPins();
   std::string structuralVerilog() const;
+  PinDirection pinDirection(const std::string& net) const;
   std::string spiceNetlist() const;
 };
 

@@ -60,7 +60,8 @@ void MacroBuilder::planRows() {
   rowOfBit_.assign(width_, 0);
   int row = 0;
   for (int lo = 0; lo < width_; lo += per) {
-    driverRows_.push_back(row++);
+    driverRows_.push_back(row);   // the group's lowest driver row; row 0 of the slice is the top one
+    row += spec_.driverRows;
     for (int b = lo; b < std::min(width_, lo + per); ++b) rowOfBit_[b] = row++;
   }
   rows_ = row;
@@ -115,11 +116,11 @@ void MacroBuilder::placeRows() {
       x += c.boundary.width();
     }
   }
-  // The driver row (computed once, the same in every group): the slice's end caps and
-  // taps at the same places, so the row is tapped like every bit; the drivers go into
+  // The driver rows (computed once, the same in every group): the slice's end caps and
+  // taps at the same places, so each row is tapped like every bit; the drivers go into
   // the gaps (a spacer of the slice is a gap too).
-  std::vector<Placement> drow, spacers;
-  std::vector<std::pair<Coord, Coord>> used;
+  std::vector<Placement> drow;
+  std::vector<std::pair<Coord, Coord>> taps;
   {
     Coord x = x0_;
     for (const auto& l : spec_.leaves) {
@@ -127,80 +128,143 @@ void MacroBuilder::placeRows() {
       const std::string& cls = leaf(l.cell).properties.at("LEFclass");
       if (cls != "CORE" && cls != "CORE SPACER") {
         drow.push_back({"d_" + l.inst, l.cell, x, 0, false, 0, {}});
-        used.push_back({x, x + w});
+        taps.push_back({x, x + w});
       }
       x += w;
     }
   }
   Coord left = x0_, right = x0_ + rowWidth_;
-  struct Want { const SliceLeaf* l; Coord x; };
-  std::vector<Want> wants;
-  for (const auto& d : spec_.drivers) {
-    Coord want = left;
-    for (const auto& [pin, expr] : d.conns) {   // under the first bit-0 leaf that uses an output of it
-      std::string net = groupNet(expandNet(expr, 0, width_, spec_.file, d.line), 0);
-      for (const auto& p : placed_)
-        if (p.bit == 0)
-          for (const auto& [lp, ln] : p.netOf)
-            if (ln == net && (pin == "X" || pin == "X_B")) want = std::max(left, p.x);
-    }
-    wants.push_back({&d, snapDown(want - x0_, P_.siteWidth) + x0_});
-  }
-  std::stable_sort(wants.begin(), wants.end(), [](const Want& a, const Want& b) { return a.x < b.x; });
-  Coord x = left;
-  auto overlapsUsed = [&](Coord a, Coord b) {
-    for (const auto& [u0, u1] : used)
-      if (a < u1 && u0 < b) return u1;
-    return Coord(-1);
+  auto isOutput = [&](const std::string& cell, const std::string& pin) {
+    for (const auto& lp : leaf(cell).pins)
+      if (lp.name == pin)
+        return lp.direction == PinDirection::Output || lp.direction == PinDirection::Tristate;
+    return false;
   };
-  std::vector<std::pair<Placement, const SliceLeaf*>> drivers;
-  for (const auto& w : wants) {
-    const CellLayout& c = leaf(w.l->cell);
-    Coord at = std::max(x, w.x);
-    for (Coord bump; (bump = overlapsUsed(at, at + c.boundary.width())) >= 0;) at = bump;   // skip taps
-    Placement p{"d_" + w.l->inst, w.l->cell, at, 0, false, 0, {}};
-    for (const auto& pin : c.pins)
-      if (pin.use == "SIGNAL" && std::none_of(w.l->conns.begin(), w.l->conns.end(),
-                                              [&](const auto& pc) { return pc.first == pin.name; }))
-        throw InputError(spec_.file, w.l->line, "pin " + pin.name + " of " + w.l->cell + " is not connected");
-    x = p.x + c.boundary.width();
-    used.push_back({p.x, x});
-    drivers.push_back({p, w.l});
-  }
-  if (x > right)
-    throw LayoutError("the drivers need " + formatMicrons(x - left) + " um, the driver row has " +
-                      formatMicrons(right - left) + " um");
-  // Spacers fill the gaps (widest first), so wells and implants run the whole row.
-  Coord at = left;
-  used.push_back({right, right});
-  std::sort(used.begin(), used.end());
-  int fill = 0;
-  for (const auto& [a, b] : used) {
-    while (at < a) {
-      Coord gap = a - at;
-      int sites = gap >= 4 * P_.siteWidth ? 4 : gap >= 2 * P_.siteWidth ? 2 : 1;
-      std::string cell = P_.library + "__spacer_" + std::to_string(sites);
-      spacers.push_back({"d_fill" + std::to_string(fill++), cell, at, 0, false, 0, {}});
-      at += leaf(cell).boundary.width();
+  struct Want { const SliceLeaf* l; Coord x; bool found; };
+  struct DriverRow { std::vector<std::pair<Placement, const SliceLeaf*>> drivers; std::vector<Placement> spacers; };
+  std::vector<DriverRow> drows(spec_.driverRows);
+  for (int k = 0; k < spec_.driverRows; ++k) {
+    // Each driver goes under the bit-0 leaf that takes one of its outputs, so its lines go
+    // straight up the stack; a driver that feeds only drivers (a decoder gate) goes under
+    // the driver of a row above it that takes its output.
+    std::vector<Want> wants;
+    for (const auto& d : spec_.drivers) {
+      if (d.row != k) continue;
+      Coord want = left;
+      bool found = false;
+      for (const auto& [pin, expr] : d.conns) {
+        if (!isOutput(d.cell, pin)) continue;
+        std::string net = groupNet(expandNet(expr, 0, width_, spec_.file, d.line), 0);
+        for (const auto& p : placed_)
+          if (p.bit == 0)
+            for (const auto& [lp, ln] : p.netOf)
+              if (ln == net) want = std::max(left, p.x), found = true;
+      }
+      for (int above = k - 1; !found && above >= 0; --above)
+        for (const auto& [p, l] : drows[above].drivers)
+          for (const auto& [pin, expr] : d.conns)
+            if (!found && isOutput(d.cell, pin))
+              for (const auto& [lp, le] : l->conns)
+                if (le == expr && !isOutput(l->cell, lp)) want = std::max(left, p.x), found = true;
+      wants.push_back({&d, snapDown(want - x0_, P_.siteWidth) + x0_, found});
     }
-    at = std::max(at, b);
+    // ... or beside a driver of its own row that takes its output (an address inverter
+    // beside the decoder gates it feeds), in as many passes as the chain is long.
+    for (size_t pass = 0; pass < wants.size(); ++pass)
+      for (auto& w : wants)
+        if (!w.found)
+          for (const auto& v : wants)
+            if (v.found && !w.found)
+              for (const auto& [pin, expr] : w.l->conns)
+                if (!w.found && isOutput(w.l->cell, pin))
+                  for (const auto& [vp, ve] : v.l->conns)
+                    if (ve == expr && !isOutput(v.l->cell, vp)) w.x = v.x, w.found = true;
+    std::stable_sort(wants.begin(), wants.end(), [](const Want& a, const Want& b) { return a.x < b.x; });
+    std::vector<std::pair<Coord, Coord>> used = taps;
+    auto overlapsUsed = [&](Coord a, Coord b) {
+      for (const auto& [u0, u1] : used)
+        if (a < u1 && u0 < b) return u1;
+      return Coord(-1);
+    };
+    Coord x = left;
+    const std::string pre = k == 0 ? "d_" : "d" + std::to_string(k) + "_";
+    for (const auto& w : wants) {
+      const CellLayout& c = leaf(w.l->cell);
+      Coord at = std::max(x, w.x);
+      for (Coord bump; (bump = overlapsUsed(at, at + c.boundary.width())) >= 0;) at = bump;   // skip taps
+      Placement p{pre + w.l->inst, w.l->cell, at, 0, false, 0, {}};
+      for (const auto& pin : c.pins)
+        if (pin.use == "SIGNAL" && std::none_of(w.l->conns.begin(), w.l->conns.end(),
+                                                [&](const auto& pc) { return pc.first == pin.name; }))
+          throw InputError(spec_.file, w.l->line, "pin " + pin.name + " of " + w.l->cell + " is not connected");
+      x = p.x + c.boundary.width();
+      used.push_back({p.x, x});
+      drows[k].drivers.push_back({p, w.l});
+    }
+    // Drivers that overran the row's end (each wants to sit under its column, the last
+    // ones near the end) are pulled back left, in order, past the taps, as far as needed.
+    if (x > right) {
+      std::vector<std::pair<Coord, Coord>> fixed = taps;
+      fixed.push_back({right, right + P_.siteWidth});
+      Coord limit = right;
+      for (auto it = drows[k].drivers.rbegin(); it != drows[k].drivers.rend(); ++it) {
+        Coord w = leaf(it->first.cell).boundary.width();
+        Coord at = std::min(it->first.x, limit - w);
+        for (bool moved = true; moved;) {
+          moved = false;
+          for (const auto& [u0, u1] : fixed)
+            if (at < u1 && u0 < at + w) at = u0 - w, moved = true;
+        }
+        it->first.x = at;
+        limit = at;
+      }
+      x = right;
+      if (!drows[k].drivers.empty() && drows[k].drivers.front().first.x < left) x = right + (left - drows[k].drivers.front().first.x);
+      used = taps;
+      for (const auto& [p, l] : drows[k].drivers) used.push_back({p.x, p.x + leaf(p.cell).boundary.width()});
+    }
+    if (x > right)
+      throw LayoutError("the drivers" + (spec_.driverRows > 1 ? " of driver row " + std::to_string(k) : std::string()) +
+                        " need " + formatMicrons(x - left) + " um, the driver row has " + formatMicrons(right - left) +
+                        " um");
+    // Spacers fill the gaps (widest first), so wells and implants run the whole row.
+    Coord at = left;
+    used.push_back({right, right});
+    std::sort(used.begin(), used.end());
+    int fill = 0;
+    for (const auto& [a, b] : used) {
+      while (at < a) {
+        Coord gap = a - at;
+        int sites = gap >= 4 * P_.siteWidth ? 4 : gap >= 2 * P_.siteWidth ? 2 : 1;
+        std::string cell = P_.library + "__spacer_" + std::to_string(sites);
+        drows[k].spacers.push_back({pre + "fill" + std::to_string(fill++), cell, at, 0, false, 0, {}});
+        at += leaf(cell).boundary.width();
+      }
+      at = std::max(at, b);
+    }
   }
   for (size_t g = 0; g < driverRows_.size(); ++g) {
-    int row = driverRows_[g];
     std::string prefix = driverRows_.size() > 1 ? "g" + std::to_string(g) + "_" : "";
-    auto put = [&](Placement p, const SliceLeaf* l) {
-      p.inst = prefix + p.inst;
-      p.row = row;
-      p.mirror = row % 2 == 1;
-      p.driver = true;
-      if (l)
-        for (const auto& [pin, expr] : l->conns)
-          p.netOf[pin] = groupNet(expandNet(expr, 0, width_, spec_.file, l->line), static_cast<int>(g));
-      placed_.push_back(p);
-    };
-    for (const auto& p : drow) put(p, nullptr);
-    for (const auto& [p, l] : drivers) put(p, l);
-    for (const auto& p : spacers) put(p, nullptr);
+    for (int k = 0; k < spec_.driverRows; ++k) {
+      int row = driverRows_[g] + spec_.driverRows - 1 - k;
+      const std::string pre = k == 0 ? "d_" : "d" + std::to_string(k) + "_";
+      auto put = [&](Placement p, const SliceLeaf* l) {
+        p.inst = prefix + p.inst;
+        p.row = row;
+        p.mirror = row % 2 == 1;
+        p.driver = true;
+        if (l)
+          for (const auto& [pin, expr] : l->conns)
+            p.netOf[pin] = groupNet(expandNet(expr, 0, width_, spec_.file, l->line), static_cast<int>(g));
+        placed_.push_back(p);
+      };
+      for (auto p : drow) {
+        p.inst = pre + p.inst.substr(2);
+        put(p, nullptr);
+      }
+      for (const auto& [p, l] : drows[k].drivers) put(p, l);
+      for (const auto& p : drows[k].spacers) put(p, nullptr);
+    }
   }
   macroW_ = 2 * x0_ + rowWidth_;
   macroH_ = 2 * y0_ + rows_ * H_;
@@ -277,6 +341,7 @@ void MacroBuilder::route() {
   // pin, its pieces already joined inside the leaf), and the edge pins.
   std::map<std::string, route::NetRequest> nets;
   std::set<route::Cell> terminalCells;
+  std::vector<std::pair<route::Cell, std::string>> pinAccess;   // met1 over driver pins (pinaccess drivers)
   for (const auto& p : placed_) {
     const CellLayout& c = leaf(p.cell);
     for (const auto& pin : c.pins) {
@@ -307,6 +372,14 @@ void MacroBuilder::route() {
           }
       }
       if (t.cells.empty()) throw LayoutError(p.inst + " pin " + pin.name + ": no routing grid cell on its li1 shape");
+      // A small pin (a few li1 cells: a gate input) keeps the met1 around its cells, so
+      // that its mcon pad has room; a long pin (an output strip) is reached anywhere.
+      size_t liCells = std::count_if(t.cells.begin(), t.cells.end(), [](const route::Cell& c) { return c.layer == 0; });
+      if (p.driver && spec_.driverPinAccess && liCells <= 4)
+        for (const auto& c : t.cells)
+          if (c.layer == 0)
+            for (int dc = -1; dc <= 1; ++dc)
+              for (int dr = -1; dr <= 1; ++dr) pinAccess.push_back({route::Cell{1, c.col + dc, c.row + dr}, it->second});
       auto& rq = nets[it->second];
       rq.name = it->second;
       rq.terminals.push_back(t);
@@ -379,6 +452,9 @@ void MacroBuilder::route() {
     }
     for (const auto& cr : viaBlocked[v]) grid.blockVia(v, cr.first, cr.second);
   }
+  for (const auto& [cell, net] : pinAccess)
+    if (grid.inside(cell.col, cell.row) && !terminalCells.count(cell) && !grid.blocked(cell) && grid.reservedFor(cell).empty())
+      grid.reserve(cell, net);
   if (std::getenv("ROTLAY_DEBUG_CELL")) {
     int dc = 0, dr = 0;
     sscanf(std::getenv("ROTLAY_DEBUG_CELL"), "%d,%d", &dc, &dr);
@@ -520,7 +596,7 @@ void MacroBuilder::addPins() {
         // under the driver pin that takes this net, on the nearest free odd column
         Coord want = macroW_ / 2;
         for (const auto& p : placed_)
-          if (p.driver && p.row == driverRows_.front())
+          if (p.driver && p.row < rowOfBit_.front())   // the first group's driver rows
             for (const auto& [pin, n] : p.netOf)
               if (n == net)
                 for (const auto& lp : leaf(p.cell).pins)
@@ -558,6 +634,22 @@ void MacroBuilder::addPins() {
   }
 }
 
+// A macro pin's direction from the leaf pins on its net: driven by a tri-state output or
+// held by a keeper (inout) it is tri-state, by an output an output, else an input.
+PinDirection MacroBuilder::pinDirection(const std::string& net) const {
+  PinDirection d = PinDirection::Input;
+  for (const auto& p : placed_)
+    for (const auto& [pin, n] : p.netOf) {
+      if (n != net) continue;
+      for (const auto& lp : leaves_.at(p.cell).pins) {
+        if (lp.name != pin) continue;
+        if (lp.direction == PinDirection::Tristate || lp.direction == PinDirection::InOut) d = PinDirection::Tristate;
+        else if (lp.direction == PinDirection::Output && d == PinDirection::Input) d = PinDirection::Output;
+      }
+    }
+  return d;
+}
+
 void MacroBuilder::draw() {
   top_.name = name_;
   top_.boundary = Box(0, 0, macroW_, macroH_);
@@ -583,7 +675,7 @@ void MacroBuilder::draw() {
   for (const auto& mp : pins_) {
     top_.add(mp.layer, mp.shape, mp.net);
     Pin p{mp.net, PinDirection::Input, mp.layer, {mp.shape}, "SIGNAL"};
-    if (mp.edge == "east") p.direction = PinDirection::Tristate;
+    p.direction = pinDirection(mp.net);
     top_.pins.push_back(p);
   }
   top_.pins.push_back(vpwr);

@@ -72,6 +72,8 @@ SliceSpec parseSlice(const std::string& path, const StickLibrary& library) {
   std::map<std::string, std::string> folded;             // lower case -> net base (SPICE folds case)
   std::map<std::pair<std::string, std::string>, int> pinAt;
   int portsLine = 0;
+  int driverRow = 0, driverRowLine = 0;                  // the current `driverrow`
+  std::map<int, int> rowDrivers;                         // driver row -> its driver lines
   auto noCaseTwin = [&](const std::string& base, int line) {
     auto [it, fresh] = folded.emplace(lower(base), base);
     if (!fresh && it->second != base)
@@ -109,11 +111,27 @@ SliceSpec parseSlice(const std::string& path, const StickLibrary& library) {
         s.ports.push_back(w[i]);
       }
       portsLine = l.number;
+    } else if (w[0] == "pinaccess") {
+      // The met1 grid cells over the driver pins' li1 are kept for the pins' own nets, so
+      // that a bus routed first along a dense decoder row cannot cut a pin off.
+      if (w.size() != 2 || w[1] != "drivers") throw InputError(path, l.number, "expected: pinaccess drivers");
+      auto [it, fresh] = keyLine.emplace(w[0], l.number);
+      if (!fresh)
+        throw InputError(path, l.number, "second pinaccess line (first at line " + std::to_string(it->second) + ")");
+      s.driverPinAccess = true;
+    } else if (w[0] == "driverrow") {
+      // The driver lines that follow go into driver row K of every group (0: the row
+      // under the group's first bit, as without this statement; K + 1 under row K).
+      if (w.size() != 2) throw InputError(path, l.number, "expected: driverrow <row>");
+      driverRow = parseInt(w[1], 0, kMaxDriverRows - 1, "driverrow", path, l.number);
+      driverRowLine = l.number;
+      s.driverRows = std::max(s.driverRows, driverRow + 1);
     } else if (w[0] == "leaf" || w[0] == "driver") {
       if (w.size() < 3) throw InputError(path, l.number, "expected: " + w[0] + " <instance> <cell> [pin=net]...");
       if (static_cast<int>(s.leaves.size() + s.drivers.size()) >= kMaxSliceLeaves)
         throw InputError(path, l.number, "more than " + std::to_string(kMaxSliceLeaves) + " leaf and driver lines");
-      SliceLeaf leaf{w[1], w[2], {}, l.number};
+      SliceLeaf leaf{w[1], w[2], {}, l.number, w[0] == "driver" ? driverRow : 0};
+      if (w[0] == "driver") ++rowDrivers[driverRow];
       if (!identifier(leaf.inst)) throw InputError(path, l.number, "bad instance name '" + leaf.inst + "'");
       if (!insts.insert(leaf.inst).second) throw InputError(path, l.number, "instance " + leaf.inst + " given twice");
       auto sep = leaf.cell.find("__");
@@ -162,6 +180,11 @@ SliceSpec parseSlice(const std::string& path, const StickLibrary& library) {
   if (s.macro.empty()) throw InputError(path, 1, "no macro line");
   if (s.width == 0) throw InputError(path, 1, "no width line");
   if (s.leaves.empty()) throw InputError(path, 1, "no leaf lines");
+  // Every driver row up to the last one named holds a driver (no empty row of spacers).
+  for (int k = 0; driverRowLine > 0 && k < s.driverRows; ++k)
+    if (!rowDrivers.count(k))
+      throw InputError(path, driverRowLine, "driver row " + std::to_string(k) + " has no driver line (rows 0.." +
+                                                std::to_string(s.driverRows - 1) + " are used)");
   // Pins and ports name nets of the leaves, and every port is a pin.
   std::set<std::string> pinBases;
   for (const auto& p : s.pins) {

@@ -13,6 +13,7 @@ struct SliceLeaf {
   std::string inst, cell;
   std::vector<std::pair<std::string, std::string>> conns;   // leaf pin -> net expression
   int line = 0;
+  int row = 0;          // drivers: the driver row (0 under the bits, 1 under it, ...)
 };
 
 struct SlicePin {
@@ -29,7 +30,9 @@ struct SliceSpec {
   int group = 0;              // bits per driver row (0: one driver row for the whole width)
   int groupLine = 0;
   std::vector<SliceLeaf> leaves;    // one bit, left to right
-  std::vector<SliceLeaf> drivers;   // the driver row under bit 0
+  std::vector<SliceLeaf> drivers;   // the driver rows under bit 0
+  int driverRows = 1;
+  bool driverPinAccess = false;     // `pinaccess drivers`: met1 over driver pins kept for their nets               // driver rows per group (`driverrow K` sets K + 1)
   std::vector<SlicePin> pins;
   std::vector<std::string> ports;   // port buses in order: "A0", "S", ...
   int macroLine = 1;                // where a macro that cannot be built is reported
@@ -40,6 +43,7 @@ struct SliceSpec {
 constexpr int kMaxSliceLeaves = 256;
 constexpr int kMaxSlicePins = 256;
 constexpr int kMaxNetIndex = 1023;
+constexpr int kMaxDriverRows = 4;
 // Leaves are named <library>__<function>_<drive> with one of `library.known`; the spec
 // names the same cells of `library.name` (a slice is drawn in either library).
 SliceSpec parseSlice(const std::string& path, const StickLibrary& library);

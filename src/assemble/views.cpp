@@ -18,7 +18,8 @@ namespace fs = std::filesystem;
 std::string MacroBuilder::structuralVerilog() const {
   std::ostringstream v;
   v << "// " << name_ << ": structural netlist of " << P_.library << " leaves, written by `rotlay assemble` from\n"
-    << "// macro/slice.txt (width " << width_ << "). The behaviour it must have is macro/rotlay_dp_behav.v.\n";
+    << "// " << spec_.file << " (width " << width_ << "). The behaviour it must have is macro/"
+    << spec_.macro.substr(0, spec_.macro.find("{width}")) << "_behav.v.\n";
   v << "`timescale 1ns/1ps\n";
   v << "module " << name_ << " (";
   std::vector<std::string> ports = spec_.ports;
@@ -32,7 +33,7 @@ std::string MacroBuilder::structuralVerilog() const {
     std::string base = mp.net.substr(0, open);
     int idx = open == std::string::npos ? -1 : std::stoi(mp.net.substr(open + 1));
     busWidth[base] = std::max(busWidth[base], idx + 1);
-    if (mp.edge == "east") output[base] = true;
+    if (pinDirection(mp.net) != PinDirection::Input) output[base] = true;
   }
   for (const auto& p : ports) {
     int w = busWidth.count(p) ? busWidth.at(p) : 0;
