@@ -51,6 +51,11 @@ MACRO_GDS := $(BUILD)/macro/$(MACRO).gds
 # the dense macro: the same slice drawn from rotlay_sd (docs/pitch.md)
 MACRO_SD := rotlay_dp8_sd
 MACRO_SD_GDS := $(BUILD)/macro_sd/$(MACRO_SD).gds
+# rotlay_dprf<W> (issue 19): the datapath and a register file of 8 words on its bus, from
+# macro/slice_dprf.txt; its GDS in build/dprf (not build/macro: rotlay_dp% would match it).
+DPRF_WIDTHS := 8
+DPRF := $(DPRF_WIDTHS:%=rotlay_dprf%)
+DPRF_SLICE := macro/slice_dprf.txt
 KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 HDLL_GDS := $(firstword $(wildcard $(PDK_ROOT)/sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds))
 # Liberty files, one per corner of tech/sky130/corners.txt with the use liberty / macro-liberty
@@ -92,13 +97,14 @@ SHELL = $(if $(STEP_TIMES),$(CURDIR)/flow/step_time $(STEP_TIMES) $(or $(STEP),o
 AGAIN = { touch -d @0 $(1) 2>/dev/null; exit 1; }
 
 .PHONY: all tool cells lef signoff signoff-pairs func liberty validate vs-hd macro macro-signoff equiv \
-        macro-func macro-liberty macro-sd xor block mixed macro-use compare compare-orfs reports test unit \
+        macro-func macro-liberty macro-sd dprf dprf-build dprf-signoff dprf-equiv xor block mixed macro-use compare \
+        compare-orfs reports test unit \
         targets paths release clean widths
 .SECONDEXPANSION:
 
 # Everything.  Listed longest chain first: make starts ready steps in this order.
 all: compare-orfs tool validate cells lef signoff func liberty macro macro-signoff equiv macro-func \
-     macro-liberty macro-sd xor block mixed macro-use vs-hd compare reports
+     macro-liberty macro-sd dprf xor block mixed macro-use vs-hd compare reports
 
 $(SLOTS)/%: STEP = slots
 $(SLOTS)/%: flow/jobslot
@@ -239,6 +245,38 @@ $(STAMP)/macro-sd: $(MACRO_SD_GDS) lib/$(MACRO_SD).lef macro/$(MACRO_SD).v flow/
 	@vvp -n $(BUILD)/equiv/tb_sd > $(BUILD)/equiv/result_sd.txt
 	@grep 'checks' $(BUILD)/equiv/result_sd.txt | sed 's/^/equiv $(MACRO_SD): /'
 	@grep -q ', 0 mismatches' $(BUILD)/equiv/result_sd.txt
+	@touch $@
+
+# rotlay_dprf<W>: GDS and .mag in build/dprf, LEF and structural netlist committed, the
+# audit of single cuts (none between leaves where a second one fits), the sign-off and the
+# abstract as the macro's, and the structural netlist against macro/rotlay_dprf_behav.v
+# (write every word, read it back, shift, hand the bus over, a reported conflict).
+# (the views are named here, not only made by the pattern: make would delete them as intermediate)
+dprf: dprf-build dprf-signoff dprf-equiv
+dprf-build: $(DPRF:%=$(BUILD)/dprf/%.gds) $(DPRF:%=lib/%.lef) $(DPRF:%=macro/%.v)
+dprf-signoff: $(DPRF:%=$(STAMP)/dprf-signoff/%)
+dprf-equiv: $(DPRF:%=$(STAMP)/dprf-equiv/%)
+$(BUILD)/dprf/rotlay_dprf%.gds lib/rotlay_dprf%.lef macro/rotlay_dprf%.v: STEP = dprf
+$(BUILD)/dprf/rotlay_dprf%.gds lib/rotlay_dprf%.lef macro/rotlay_dprf%.v &: $(DPRF_SLICE) $(STICKS) $(ROTLAY) $(TECH)
+	@$(ROTLAY) assemble $(DPRF_SLICE) --width $* --out $(BUILD)/dprf --lef lib/rotlay_dprf$*.lef --verilog macro/rotlay_dprf$*.v \
+	  --stats $(BUILD)/dprf/rotlay_dprf$*.stats
+	@$(ROTLAY) audit $(BUILD)/dprf/rotlay_dprf$*.gds --top rotlay_dprf$* --list --fits --expect-fits 0 > $(BUILD)/dprf/rotlay_dprf$*.audit \
+	  || { tail -1 $(BUILD)/dprf/rotlay_dprf$*.audit; $(call AGAIN,$(BUILD)/dprf/rotlay_dprf$*.gds); }
+	@tail -1 $(BUILD)/dprf/rotlay_dprf$*.audit | sed 's/^/audit rotlay_dprf$*: /'
+$(STAMP)/dprf-signoff/%: STEP = dprf
+$(STAMP)/dprf-signoff/%: $(BUILD)/dprf/%.gds lib/%.lef flow/signoff_macro flow/lef_check.py $(SIGNOFF_TOOLS) | $(SLOT_WRAPPERS)
+	@mkdir -p $(@D)
+	@flow/signoff_macro $* $(BUILD)/dprf/$*.gds $(BUILD)/dprf/$*.spice --work $(BUILD)/signoff/$*
+	@$(PY) flow/lef_check.py lib/$*.lef $(BUILD)/dprf/$*.gds
+	@touch $@
+$(STAMP)/dprf-equiv/rotlay_dprf%: STEP = dprf
+$(STAMP)/dprf-equiv/rotlay_dprf%: macro/rotlay_dprf%.v macro/tb_dprf.v macro/rotlay_dprf_behav.v $(CELL_MODELS)
+	@mkdir -p $(BUILD)/equiv $(@D)
+	@iverilog -g2012 -DWIDTH=$* -DDUT=rotlay_dprf$* -o $(BUILD)/equiv/tb_dprf$* macro/tb_dprf.v macro/rotlay_dprf$*.v \
+	  macro/rotlay_dprf_behav.v $(CELL_MODELS) 2>&1 | grep -v 'Choosing typ' || true
+	@timeout 600 vvp -n $(BUILD)/equiv/tb_dprf$* > $(BUILD)/equiv/tb_dprf$*.log
+	@grep 'checks' $(BUILD)/equiv/tb_dprf$*.log | sed 's/^/equiv rotlay_dprf$*: /'
+	@grep -q ', 0 mismatches' $(BUILD)/equiv/tb_dprf$*.log
 	@touch $@
 
 # The structural netlists against the behavioural model, in Icarus.
