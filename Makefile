@@ -97,7 +97,7 @@ SHELL = $(if $(STEP_TIMES),$(CURDIR)/flow/step_time $(STEP_TIMES) $(or $(STEP),o
 AGAIN = { touch -d @0 $(1) 2>/dev/null; exit 1; }
 
 .PHONY: all tool cells lef signoff signoff-pairs func liberty validate vs-hd macro macro-signoff equiv \
-        macro-func macro-liberty macro-sd dprf dprf-build dprf-signoff dprf-equiv xor block mixed macro-use compare \
+        macro-func macro-liberty macro-sd dprf dprf-build dprf-signoff dprf-equiv dprf-widths xor block mixed macro-use compare \
         compare-orfs reports test unit \
         targets paths release clean widths
 .SECONDEXPANSION:
@@ -213,6 +213,8 @@ $(BUILD)/macro/rotlay_dp%.gds lib/rotlay_dp%.lef macro/rotlay_dp%.v &: macro/sli
 
 widths:
 	@echo $(WIDTHS)
+dprf-widths:
+	@echo $(DPRF_WIDTHS)
 
 # Each macro's RC extraction, once, for its function check and its Liberty.
 $(BUILD)/macro/rotlay_dp%_rc.spice: STEP = macro-rc
