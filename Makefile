@@ -53,7 +53,7 @@ MACRO_SD := rotlay_dp8_sd
 MACRO_SD_GDS := $(BUILD)/macro_sd/$(MACRO_SD).gds
 # rotlay_dprf<W> (issue 19): the datapath and a register file of 8 words on its bus, from
 # macro/slice_dprf.txt; its GDS in build/dprf (not build/macro: rotlay_dp% would match it).
-DPRF_WIDTHS := 8
+DPRF_WIDTHS := 8 16 32
 DPRF := $(DPRF_WIDTHS:%=rotlay_dprf%)
 DPRF_SLICE := macro/slice_dprf.txt
 KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
@@ -97,14 +97,14 @@ SHELL = $(if $(STEP_TIMES),$(CURDIR)/flow/step_time $(STEP_TIMES) $(or $(STEP),o
 AGAIN = { touch -d @0 $(1) 2>/dev/null; exit 1; }
 
 .PHONY: all tool cells lef signoff signoff-pairs func liberty validate vs-hd macro macro-signoff equiv \
-        macro-func macro-liberty macro-sd dprf dprf-build dprf-signoff dprf-equiv dprf-widths xor block mixed macro-use compare \
+        macro-func macro-liberty macro-sd dprf dprf-build dprf-signoff dprf-equiv dprf-widths dprf-func xor block mixed macro-use compare \
         compare-orfs reports test unit \
         targets paths release clean widths
 .SECONDEXPANSION:
 
 # Everything.  Listed longest chain first: make starts ready steps in this order.
 all: compare-orfs tool validate cells lef signoff func liberty macro macro-signoff equiv macro-func \
-     macro-liberty macro-sd dprf xor block mixed macro-use vs-hd compare reports
+     macro-liberty macro-sd dprf dprf-func xor block mixed macro-use vs-hd compare reports
 
 $(SLOTS)/%: STEP = slots
 $(SLOTS)/%: flow/jobslot
@@ -258,13 +258,17 @@ dprf: dprf-build dprf-signoff dprf-equiv
 dprf-build: $(DPRF:%=$(BUILD)/dprf/%.gds) $(DPRF:%=lib/%.lef) $(DPRF:%=macro/%.v)
 dprf-signoff: $(DPRF:%=$(STAMP)/dprf-signoff/%)
 dprf-equiv: $(DPRF:%=$(STAMP)/dprf-equiv/%)
-$(BUILD)/dprf/rotlay_dprf%.gds lib/rotlay_dprf%.lef macro/rotlay_dprf%.v: STEP = dprf
-$(BUILD)/dprf/rotlay_dprf%.gds lib/rotlay_dprf%.lef macro/rotlay_dprf%.v &: $(DPRF_SLICE) $(STICKS) $(ROTLAY) $(TECH)
-	@$(ROTLAY) assemble $(DPRF_SLICE) --width $* --out $(BUILD)/dprf --lef lib/rotlay_dprf$*.lef --verilog macro/rotlay_dprf$*.v \
-	  --stats $(BUILD)/dprf/rotlay_dprf$*.stats
-	@$(ROTLAY) audit $(BUILD)/dprf/rotlay_dprf$*.gds --top rotlay_dprf$* --list --fits --expect-fits 0 > $(BUILD)/dprf/rotlay_dprf$*.audit \
-	  || { tail -1 $(BUILD)/dprf/rotlay_dprf$*.audit; $(call AGAIN,$(BUILD)/dprf/rotlay_dprf$*.gds); }
-	@tail -1 $(BUILD)/dprf/rotlay_dprf$*.audit | sed 's/^/audit rotlay_dprf$*: /'
+# one rule a width (a pattern macro/rotlay_dprf%.v would also match the behaviour's file)
+define DPRF_RULE
+$(BUILD)/dprf/rotlay_dprf$(1).gds lib/rotlay_dprf$(1).lef macro/rotlay_dprf$(1).v: STEP = dprf
+$(BUILD)/dprf/rotlay_dprf$(1).gds lib/rotlay_dprf$(1).lef macro/rotlay_dprf$(1).v &: $(DPRF_SLICE) $(STICKS) $(ROTLAY) $(TECH)
+	@$(ROTLAY) assemble $(DPRF_SLICE) --width $(1) --out $(BUILD)/dprf --lef lib/rotlay_dprf$(1).lef --verilog macro/rotlay_dprf$(1).v \
+	  --stats $(BUILD)/dprf/rotlay_dprf$(1).stats
+	@$(ROTLAY) audit $(BUILD)/dprf/rotlay_dprf$(1).gds --top rotlay_dprf$(1) --list --fits --expect-fits 0 > $(BUILD)/dprf/rotlay_dprf$(1).audit \
+	  || { tail -1 $(BUILD)/dprf/rotlay_dprf$(1).audit; $$(call AGAIN,$(BUILD)/dprf/rotlay_dprf$(1).gds); }
+	@tail -1 $(BUILD)/dprf/rotlay_dprf$(1).audit | sed 's/^/audit rotlay_dprf$(1): /'
+endef
+$(foreach w,$(DPRF_WIDTHS),$(eval $(call DPRF_RULE,$(w))))
 $(STAMP)/dprf-signoff/%: STEP = dprf
 $(STAMP)/dprf-signoff/%: $(BUILD)/dprf/%.gds lib/%.lef flow/signoff_macro flow/lef_check.py $(SIGNOFF_TOOLS) | $(SLOT_WRAPPERS)
 	@mkdir -p $(@D)
@@ -280,6 +284,20 @@ $(STAMP)/dprf-equiv/rotlay_dprf%: macro/rotlay_dprf%.v macro/tb_dprf.v macro/rot
 	@grep 'checks' $(BUILD)/equiv/tb_dprf$*.log | sed 's/^/equiv rotlay_dprf$*: /'
 	@grep -q ', 0 mismatches' $(BUILD)/equiv/tb_dprf$*.log
 	@touch $@
+
+# rotlay_dprf8's RC extraction and its function in ngspice at every macro-func corner of
+# tech/sky130/corners.txt (macro/func/check_dprf: write every word, read it back, shift,
+# hand the bus over).
+dprf-func: $(BUILD)/dprf_func/summary_dprf8.txt
+$(BUILD)/dprf/rotlay_dprf8_rc.spice: STEP = dprf
+$(BUILD)/dprf/rotlay_dprf8_rc.spice: $(BUILD)/dprf/rotlay_dprf8.gds $(EXTRACT_TOOLS) | $(SLOT_WRAPPERS)
+	@flow/extract_rc rotlay_dprf8 $< $@ --work $(BUILD)/dprf/extract_rc_dprf8
+$(BUILD)/dprf_func/summary_dprf8.txt: STEP = dprf
+$(BUILD)/dprf_func/summary_dprf8.txt: $(BUILD)/dprf/rotlay_dprf8_rc.spice macro/func/check_dprf $(MACRO_TOOLS) \
+                                      macro/rotlay_dprf_behav.v $(CORNERS_TXT) | $(SLOT_WRAPPERS)
+	@mkdir -p $(@D)
+	@set -o pipefail; macro/func/check_dprf --width 8 --corner all --netlist $< | tee $(@D)/check_dprf8.log; rc=$$?; \
+	  grep -E '^(PASS|FAIL)' $(@D)/check_dprf8.log > $@; [ $$rc = 0 ] || $(call AGAIN,$@)
 
 # The structural netlists against the behavioural model, in Icarus.
 equiv: $(MACROS:%=$(STAMP)/equiv/%)

@@ -181,6 +181,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b0_f0 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b0_g0 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__tap_1 b0_tapa (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR)
@@ -196,6 +206,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b0_f1 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b0_g1 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b0_w2 (.D(wdl[0]), .G(wck2), .G_B(wckb2), .Q_N(q2_n[0])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -206,6 +226,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b0_f2 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b0_g2 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b0_w3 (.D(wdl[0]), .G(wck3), .G_B(wckb3), .Q_N(q3_n[0])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -214,6 +244,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
   rotlay_sc__einvd_1 b0_r3 (.A(q3_n[0]), .E(re3), .E_B(reb3), .Z(Y_0_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 b0_f3 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b0_g3 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__tap_1 b0_tapb (
@@ -231,6 +271,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b0_f4 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b0_g4 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b0_w5 (.D(wdl[0]), .G(wck5), .G_B(wckb5), .Q_N(q5_n[0])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -241,6 +291,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b0_f5 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b0_g5 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b0_w6 (.D(wdl[0]), .G(wck6), .G_B(wckb6), .Q_N(q6_n[0])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -249,6 +309,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
   rotlay_sc__einvd_1 b0_r6 (.A(q6_n[0]), .E(re6), .E_B(reb6), .Z(Y_0_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 b0_f6 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b0_g6 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__tap_1 b0_tapc (
@@ -264,6 +334,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
   rotlay_sc__einvd_1 b0_r7 (.A(q7_n[0]), .E(re7), .E_B(reb7), .Z(Y_0_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 b0_f7 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b0_g7 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__lat_1 b0_mst (.D(WD[0]), .G(ckmb), .G_B(ckm), .Q_N(mq_n[0])
@@ -331,6 +411,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b1_f0 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b1_g0 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__tap_1 b1_tapa (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR)
@@ -346,6 +436,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b1_f1 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b1_g1 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b1_w2 (.D(wdl[1]), .G(wck2), .G_B(wckb2), .Q_N(q2_n[1])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -356,6 +456,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b1_f2 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b1_g2 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b1_w3 (.D(wdl[1]), .G(wck3), .G_B(wckb3), .Q_N(q3_n[1])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -364,6 +474,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
   rotlay_sc__einvd_1 b1_r3 (.A(q3_n[1]), .E(re3), .E_B(reb3), .Z(Y_1_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 b1_f3 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b1_g3 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__tap_1 b1_tapb (
@@ -381,6 +501,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b1_f4 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b1_g4 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b1_w5 (.D(wdl[1]), .G(wck5), .G_B(wckb5), .Q_N(q5_n[1])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -391,6 +521,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b1_f5 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b1_g5 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b1_w6 (.D(wdl[1]), .G(wck6), .G_B(wckb6), .Q_N(q6_n[1])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -399,6 +539,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
   rotlay_sc__einvd_1 b1_r6 (.A(q6_n[1]), .E(re6), .E_B(reb6), .Z(Y_1_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 b1_f6 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b1_g6 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__tap_1 b1_tapc (
@@ -414,6 +564,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
   rotlay_sc__einvd_1 b1_r7 (.A(q7_n[1]), .E(re7), .E_B(reb7), .Z(Y_1_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 b1_f7 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b1_g7 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__lat_1 b1_mst (.D(WD[1]), .G(ckmb), .G_B(ckm), .Q_N(mq_n[1])
@@ -481,6 +641,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b2_f0 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b2_g0 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__tap_1 b2_tapa (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR)
@@ -496,6 +666,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b2_f1 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b2_g1 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b2_w2 (.D(wdl[2]), .G(wck2), .G_B(wckb2), .Q_N(q2_n[2])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -506,6 +686,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b2_f2 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b2_g2 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b2_w3 (.D(wdl[2]), .G(wck3), .G_B(wckb3), .Q_N(q3_n[2])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -514,6 +704,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
   rotlay_sc__einvd_1 b2_r3 (.A(q3_n[2]), .E(re3), .E_B(reb3), .Z(Y_2_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 b2_f3 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b2_g3 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__tap_1 b2_tapb (
@@ -531,6 +731,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b2_f4 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b2_g4 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b2_w5 (.D(wdl[2]), .G(wck5), .G_B(wckb5), .Q_N(q5_n[2])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -541,6 +751,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b2_f5 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b2_g5 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b2_w6 (.D(wdl[2]), .G(wck6), .G_B(wckb6), .Q_N(q6_n[2])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -549,6 +769,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
   rotlay_sc__einvd_1 b2_r6 (.A(q6_n[2]), .E(re6), .E_B(reb6), .Z(Y_2_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 b2_f6 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b2_g6 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__tap_1 b2_tapc (
@@ -564,6 +794,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
   rotlay_sc__einvd_1 b2_r7 (.A(q7_n[2]), .E(re7), .E_B(reb7), .Z(Y_2_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 b2_f7 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b2_g7 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__lat_1 b2_mst (.D(WD[2]), .G(ckmb), .G_B(ckm), .Q_N(mq_n[2])
@@ -631,6 +871,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b3_f0 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b3_g0 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__tap_1 b3_tapa (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR)
@@ -646,6 +896,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b3_f1 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b3_g1 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b3_w2 (.D(wdl[3]), .G(wck2), .G_B(wckb2), .Q_N(q2_n[3])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -656,6 +916,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b3_f2 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b3_g2 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b3_w3 (.D(wdl[3]), .G(wck3), .G_B(wckb3), .Q_N(q3_n[3])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -664,6 +934,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
   rotlay_sc__einvd_1 b3_r3 (.A(q3_n[3]), .E(re3), .E_B(reb3), .Z(Y_3_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 b3_f3 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b3_g3 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__tap_1 b3_tapb (
@@ -681,6 +961,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b3_f4 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b3_g4 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b3_w5 (.D(wdl[3]), .G(wck5), .G_B(wckb5), .Q_N(q5_n[3])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -691,6 +981,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b3_f5 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b3_g5 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b3_w6 (.D(wdl[3]), .G(wck6), .G_B(wckb6), .Q_N(q6_n[3])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -699,6 +999,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
   rotlay_sc__einvd_1 b3_r6 (.A(q6_n[3]), .E(re6), .E_B(reb6), .Z(Y_3_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 b3_f6 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b3_g6 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__tap_1 b3_tapc (
@@ -714,6 +1024,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
   rotlay_sc__einvd_1 b3_r7 (.A(q7_n[3]), .E(re7), .E_B(reb7), .Z(Y_3_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 b3_f7 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b3_g7 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__lat_1 b3_mst (.D(WD[3]), .G(ckmb), .G_B(ckm), .Q_N(mq_n[3])
@@ -781,6 +1101,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b4_f0 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b4_g0 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__tap_1 b4_tapa (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR)
@@ -796,6 +1126,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b4_f1 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b4_g1 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b4_w2 (.D(wdl[4]), .G(wck2), .G_B(wckb2), .Q_N(q2_n[4])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -806,6 +1146,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b4_f2 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b4_g2 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b4_w3 (.D(wdl[4]), .G(wck3), .G_B(wckb3), .Q_N(q3_n[4])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -814,6 +1164,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
   rotlay_sc__einvd_1 b4_r3 (.A(q3_n[4]), .E(re3), .E_B(reb3), .Z(Y_4_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 b4_f3 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b4_g3 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__tap_1 b4_tapb (
@@ -831,6 +1191,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b4_f4 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b4_g4 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b4_w5 (.D(wdl[4]), .G(wck5), .G_B(wckb5), .Q_N(q5_n[4])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -841,6 +1211,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b4_f5 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b4_g5 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b4_w6 (.D(wdl[4]), .G(wck6), .G_B(wckb6), .Q_N(q6_n[4])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -849,6 +1229,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
   rotlay_sc__einvd_1 b4_r6 (.A(q6_n[4]), .E(re6), .E_B(reb6), .Z(Y_4_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 b4_f6 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b4_g6 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__tap_1 b4_tapc (
@@ -864,6 +1254,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
   rotlay_sc__einvd_1 b4_r7 (.A(q7_n[4]), .E(re7), .E_B(reb7), .Z(Y_4_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 b4_f7 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b4_g7 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__lat_1 b4_mst (.D(WD[4]), .G(ckmb), .G_B(ckm), .Q_N(mq_n[4])
@@ -931,6 +1331,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b5_f0 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b5_g0 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__tap_1 b5_tapa (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR)
@@ -946,6 +1356,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b5_f1 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b5_g1 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b5_w2 (.D(wdl[5]), .G(wck2), .G_B(wckb2), .Q_N(q2_n[5])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -956,6 +1376,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b5_f2 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b5_g2 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b5_w3 (.D(wdl[5]), .G(wck3), .G_B(wckb3), .Q_N(q3_n[5])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -964,6 +1394,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
   rotlay_sc__einvd_1 b5_r3 (.A(q3_n[5]), .E(re3), .E_B(reb3), .Z(Y_5_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 b5_f3 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b5_g3 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__tap_1 b5_tapb (
@@ -981,6 +1421,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b5_f4 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b5_g4 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b5_w5 (.D(wdl[5]), .G(wck5), .G_B(wckb5), .Q_N(q5_n[5])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -991,6 +1441,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b5_f5 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b5_g5 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b5_w6 (.D(wdl[5]), .G(wck6), .G_B(wckb6), .Q_N(q6_n[5])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -999,6 +1459,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
   rotlay_sc__einvd_1 b5_r6 (.A(q6_n[5]), .E(re6), .E_B(reb6), .Z(Y_5_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 b5_f6 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b5_g6 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__tap_1 b5_tapc (
@@ -1014,6 +1484,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
   rotlay_sc__einvd_1 b5_r7 (.A(q7_n[5]), .E(re7), .E_B(reb7), .Z(Y_5_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 b5_f7 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b5_g7 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__lat_1 b5_mst (.D(WD[5]), .G(ckmb), .G_B(ckm), .Q_N(mq_n[5])
@@ -1081,6 +1561,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b6_f0 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b6_g0 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__tap_1 b6_tapa (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR)
@@ -1096,6 +1586,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b6_f1 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b6_g1 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b6_w2 (.D(wdl[6]), .G(wck2), .G_B(wckb2), .Q_N(q2_n[6])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -1106,6 +1606,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b6_f2 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b6_g2 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b6_w3 (.D(wdl[6]), .G(wck3), .G_B(wckb3), .Q_N(q3_n[6])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -1114,6 +1624,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
   rotlay_sc__einvd_1 b6_r3 (.A(q3_n[6]), .E(re3), .E_B(reb3), .Z(Y_6_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 b6_f3 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b6_g3 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__tap_1 b6_tapb (
@@ -1131,6 +1651,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b6_f4 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b6_g4 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b6_w5 (.D(wdl[6]), .G(wck5), .G_B(wckb5), .Q_N(q5_n[6])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -1141,6 +1671,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b6_f5 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b6_g5 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b6_w6 (.D(wdl[6]), .G(wck6), .G_B(wckb6), .Q_N(q6_n[6])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -1149,6 +1689,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
   rotlay_sc__einvd_1 b6_r6 (.A(q6_n[6]), .E(re6), .E_B(reb6), .Z(Y_6_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 b6_f6 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b6_g6 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__tap_1 b6_tapc (
@@ -1164,6 +1714,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
   rotlay_sc__einvd_1 b6_r7 (.A(q7_n[6]), .E(re7), .E_B(reb7), .Z(Y_6_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 b6_f7 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b6_g7 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__lat_1 b6_mst (.D(WD[6]), .G(ckmb), .G_B(ckm), .Q_N(mq_n[6])
@@ -1231,6 +1791,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b7_f0 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b7_g0 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__tap_1 b7_tapa (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR)
@@ -1246,6 +1816,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b7_f1 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b7_g1 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b7_w2 (.D(wdl[7]), .G(wck2), .G_B(wckb2), .Q_N(q2_n[7])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -1256,6 +1836,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b7_f2 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b7_g2 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b7_w3 (.D(wdl[7]), .G(wck3), .G_B(wckb3), .Q_N(q3_n[7])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -1264,6 +1854,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
   rotlay_sc__einvd_1 b7_r3 (.A(q3_n[7]), .E(re3), .E_B(reb3), .Z(Y_7_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 b7_f3 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b7_g3 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__tap_1 b7_tapb (
@@ -1281,6 +1881,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b7_f4 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b7_g4 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b7_w5 (.D(wdl[7]), .G(wck5), .G_B(wckb5), .Q_N(q5_n[7])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -1291,6 +1901,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__spacer_2 b7_f5 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b7_g5 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__lat_1 b7_w6 (.D(wdl[7]), .G(wck6), .G_B(wckb6), .Q_N(q6_n[7])
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
@@ -1299,6 +1919,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
   rotlay_sc__einvd_1 b7_r6 (.A(q6_n[7]), .E(re6), .E_B(reb6), .Z(Y_7_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 b7_f6 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b7_g6 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__tap_1 b7_tapc (
@@ -1314,6 +1944,16 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
   rotlay_sc__einvd_1 b7_r7 (.A(q7_n[7]), .E(re7), .E_B(reb7), .Z(Y_7_io)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 b7_f7 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 b7_g7 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__lat_1 b7_mst (.D(WD[7]), .G(ckmb), .G_B(ckm), .Q_N(mq_n[7])
@@ -1516,7 +2156,7 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_1 d_fill7 (
+  rotlay_sc__spacer_4 d_fill7 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -1526,27 +2166,27 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_2 d_fill9 (
+  rotlay_sc__spacer_4 d_fill9 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_4 d_fill10 (
+  rotlay_sc__spacer_1 d_fill10 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_2 d_fill11 (
+  rotlay_sc__spacer_4 d_fill11 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_1 d_fill12 (
+  rotlay_sc__spacer_4 d_fill12 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_4 d_fill13 (
+  rotlay_sc__spacer_1 d_fill13 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -1561,7 +2201,7 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_2 d_fill16 (
+  rotlay_sc__spacer_4 d_fill16 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -1571,7 +2211,7 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_2 d_fill18 (
+  rotlay_sc__spacer_4 d_fill18 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -1586,7 +2226,37 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_1 d_fill21 (
+  rotlay_sc__spacer_4 d_fill21 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 d_fill22 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 d_fill23 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_4 d_fill24 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_4 d_fill25 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 d_fill26 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 d_fill27 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -1671,7 +2341,7 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_1 d1_fill1 (
+  rotlay_sc__spacer_4 d1_fill1 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -1691,12 +2361,12 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_2 d1_fill5 (
+  rotlay_sc__spacer_1 d1_fill5 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_1 d1_fill6 (
+  rotlay_sc__spacer_4 d1_fill6 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -1716,7 +2386,7 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_1 d1_fill10 (
+  rotlay_sc__spacer_4 d1_fill10 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -1726,12 +2396,12 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_2 d1_fill12 (
+  rotlay_sc__spacer_4 d1_fill12 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_1 d1_fill13 (
+  rotlay_sc__spacer_4 d1_fill13 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -1741,22 +2411,42 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_2 d1_fill15 (
+  rotlay_sc__spacer_4 d1_fill15 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_1 d1_fill16 (
+  rotlay_sc__spacer_4 d1_fill16 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_4 d1_fill17 (
+  rotlay_sc__spacer_2 d1_fill17 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_4 d1_fill18 (
+  rotlay_sc__spacer_1 d1_fill18 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_4 d1_fill19 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_4 d1_fill20 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 d1_fill21 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 d1_fill22 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -1901,7 +2591,7 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_1 d2_fill1 (
+  rotlay_sc__spacer_4 d2_fill1 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -1916,22 +2606,22 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_2 d2_fill4 (
+  rotlay_sc__spacer_4 d2_fill4 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_4 d2_fill5 (
+  rotlay_sc__spacer_1 d2_fill5 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_2 d2_fill6 (
+  rotlay_sc__spacer_4 d2_fill6 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_1 d2_fill7 (
+  rotlay_sc__spacer_4 d2_fill7 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -1941,12 +2631,12 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_2 d2_fill9 (
+  rotlay_sc__spacer_4 d2_fill9 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_1 d2_fill10 (
+  rotlay_sc__spacer_4 d2_fill10 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -1966,7 +2656,7 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_1 d2_fill14 (
+  rotlay_sc__spacer_4 d2_fill14 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -1976,92 +2666,92 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_2 d2_fill16 (
+  rotlay_sc__spacer_4 d2_fill16 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_1 d2_fill17 (
+  rotlay_sc__spacer_2 d2_fill17 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_4 d2_fill18 (
+  rotlay_sc__spacer_1 d2_fill18 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_2 d2_fill19 (
+  rotlay_sc__spacer_4 d2_fill19 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_1 d2_fill20 (
+  rotlay_sc__spacer_4 d2_fill20 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_4 d2_fill21 (
+  rotlay_sc__spacer_1 d2_fill21 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_2 d2_fill22 (
+  rotlay_sc__spacer_4 d2_fill22 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_1 d2_fill23 (
+  rotlay_sc__spacer_2 d2_fill23 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_4 d2_fill24 (
+  rotlay_sc__spacer_1 d2_fill24 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_2 d2_fill25 (
+  rotlay_sc__spacer_4 d2_fill25 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_1 d2_fill26 (
+  rotlay_sc__spacer_2 d2_fill26 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_4 d2_fill27 (
+  rotlay_sc__spacer_1 d2_fill27 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_2 d2_fill28 (
+  rotlay_sc__spacer_4 d2_fill28 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_1 d2_fill29 (
+  rotlay_sc__spacer_2 d2_fill29 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_4 d2_fill30 (
+  rotlay_sc__spacer_1 d2_fill30 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_2 d2_fill31 (
+  rotlay_sc__spacer_4 d2_fill31 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_1 d2_fill32 (
+  rotlay_sc__spacer_2 d2_fill32 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_4 d2_fill33 (
+  rotlay_sc__spacer_1 d2_fill33 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -2076,12 +2766,17 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_2 d2_fill36 (
+  rotlay_sc__spacer_4 d2_fill36 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_1 d2_fill37 (
+  rotlay_sc__spacer_4 d2_fill37 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 d2_fill38 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -2291,17 +2986,17 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_1 d3_fill23 (
+  rotlay_sc__spacer_4 d3_fill23 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_4 d3_fill24 (
+  rotlay_sc__spacer_2 d3_fill24 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_4 d3_fill25 (
+  rotlay_sc__spacer_1 d3_fill25 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -2316,22 +3011,22 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_4 d3_fill28 (
+  rotlay_sc__spacer_2 d3_fill28 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_4 d3_fill29 (
+  rotlay_sc__spacer_1 d3_fill29 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_4 d3_fill30 (
+  rotlay_sc__spacer_2 d3_fill30 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_4 d3_fill31 (
+  rotlay_sc__spacer_1 d3_fill31 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -2362,6 +3057,66 @@ module rotlay_dprf8 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
 `endif
   );
   rotlay_sc__spacer_1 d3_fill37 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_4 d3_fill38 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_4 d3_fill39 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 d3_fill40 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 d3_fill41 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 d3_fill42 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_1 d3_fill43 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_4 d3_fill44 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_4 d3_fill45 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_4 d3_fill46 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_4 d3_fill47 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_4 d3_fill48 (
+`ifdef USE_POWER_PINS
+    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__spacer_2 d3_fill49 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
