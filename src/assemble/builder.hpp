@@ -47,6 +47,15 @@ class MacroBuilder {
   }
 
   void build();
+  // Placement only (every leaf generated, rows planned and placed; no routing): the unit
+  // tests of the driver rows read it.
+  void placeOnly() {
+    resolveLeaves();
+    placeRows();
+  }
+  const std::vector<Placement>& placements() const { return placed_; }
+  Coord cellWidth(const std::string& cell) { return leaf(cell).boundary.width(); }
+  Coord rowHeight() const { return H_; }
   // Adds every output to `batch` (nothing is written here).
   void write(OutputBatch& batch, const std::string& outDir, const std::string& lefPath,
              const std::string& verilogPath, const std::string& statsPath);
