@@ -36,6 +36,21 @@ module tb_dprf;
       end
     end
   endtask
+  // a released bus: the keeper holds it; a baseline without keeper (-DNO_KEEPER, the
+  // RTL of compare/dprf) leaves it floating
+  task released(input [WIDTH-1:0] want, input [8*40-1:0] what);
+    begin
+`ifdef NO_KEEPER
+      checks = checks + 1;
+      if (Ys !== {WIDTH{1'bz}} || Yb !== want) begin
+        errors = errors + 1;
+        if (errors < 10) $display("MISMATCH %0s: structural %h (not floating) behaviour %h expected %h", what, Ys, Yb, want);
+      end
+`else
+      check(want, what);
+`endif
+    end
+  endtask
   // one clock cycle: rising edge at +5, falling at +10; write inputs set in the low phase
   task cycle(input we, input [2:0] wa, input [WIDTH-1:0] wd);
     begin
@@ -64,13 +79,13 @@ module tb_dprf;
       // read every word back, then let the keeper hold it
       for (w = 0; w < 8; w = w + 1) begin
         RA = w; RE_N = 0; #5; check(mem[w], "read");
-        RE_N = 1; #5; check(mem[w], "released after read");
+        RE_N = 1; #5; released(mem[w], "released after read");
       end
       // the shifter: every select and shift, the bus handed to the read port and back
       for (s = 0; s < 4; s = s + 1)
         for (sh = 0; sh < 8; sh = sh + 1) begin
           random_operands; S = s; SH = sh; OE_N = 0; #5; check(ref_.shifted, "shift");
-          OE_N = 1; #5; check(ref_.shifted, "released after shift");
+          OE_N = 1; #5; released(ref_.shifted, "released after shift");
           RA = (s * 8 + sh) % 8; RE_N = 0; #5; check(mem[RA], "read after shift");
           RE_N = 1; OE_N = 0; #5; check(ref_.shifted, "shift after read");
           OE_N = 1; #5;
@@ -83,16 +98,18 @@ module tb_dprf;
       if (ref_.conflicts != seen + 1 || Yb !== {WIDTH{1'bx}}) begin
         errors = errors + 1; $display("MISMATCH conflict: behaviour reported %0d, Y %h", ref_.conflicts - seen, Yb);
       end
+`ifndef NO_KEEPER   // the baseline RTL resolves a conflict by priority: not checked there
       for (i = 0; i < WIDTH; i = i + 1) begin
         checks = checks + 1;
         if ((ref_.shifted[i] === mem[k][i]) ? Ys[i] !== mem[k][i] : Ys[i] !== 1'bx) begin
           errors = errors + 1; $display("MISMATCH conflict bit %0d: structural %b (shifter %b, word %b)", i, Ys[i], ref_.shifted[i], mem[k][i]);
         end
       end
+`endif
       // the read port lets go first: a bus released straight from a conflict holds an
       // unknown level, and Icarus does not settle a keeper holding X through a tran
       RE_N = 1; #5; check(ref_.shifted, "shift after conflict");
-      OE_N = 1; #5; check(ref_.shifted, "released after conflict");
+      OE_N = 1; #5; released(ref_.shifted, "released after conflict");
       RE_N = 0; #5; check(mem[k], "read after conflict");
       RE_N = 1; #5;
     end
