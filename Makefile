@@ -211,6 +211,11 @@ $(BUILD)/macro/rotlay_dp%.gds lib/rotlay_dp%.lef macro/rotlay_dp%.v &: macro/sli
 	@$(ROTLAY) audit $(BUILD)/macro/rotlay_dp$*.gds --top rotlay_dp$* --list --fits > $(BUILD)/macro/rotlay_dp$*.audit \
 	  || $(call AGAIN,$(BUILD)/macro/rotlay_dp$*.gds)
 
+# Hand-written sources that the pattern macro/rotlay_dp%.v would otherwise claim as outputs
+# (stem "_behav", "rf_behav"): without these rules a tool newer than them ran
+# `rotlay assemble --width _behav` and stopped `make equiv`.
+macro/rotlay_dp_behav.v macro/rotlay_dprf_behav.v: ;
+
 widths:
 	@echo $(WIDTHS)
 dprf-widths:
