@@ -97,14 +97,14 @@ SHELL = $(if $(STEP_TIMES),$(CURDIR)/flow/step_time $(STEP_TIMES) $(or $(STEP),o
 AGAIN = { touch -d @0 $(1) 2>/dev/null; exit 1; }
 
 .PHONY: all tool cells lef signoff signoff-pairs func liberty validate vs-hd macro macro-signoff equiv \
-        macro-func macro-liberty macro-sd dprf dprf-build dprf-signoff dprf-equiv dprf-widths dprf-func xor block mixed macro-use compare \
+        macro-func macro-liberty macro-sd dprf dprf-build dprf-signoff dprf-equiv dprf-widths dprf-func compare-dprf xor block mixed macro-use compare \
         compare-orfs reports test unit \
         targets paths release clean widths
 .SECONDEXPANSION:
 
 # Everything.  Listed longest chain first: make starts ready steps in this order.
 all: compare-orfs tool validate cells lef signoff func liberty macro macro-signoff equiv macro-func \
-     macro-liberty macro-sd dprf dprf-func xor block mixed macro-use vs-hd compare reports
+     macro-liberty macro-sd dprf dprf-func xor block mixed macro-use vs-hd compare compare-dprf reports
 
 $(SLOTS)/%: STEP = slots
 $(SLOTS)/%: flow/jobslot
@@ -356,6 +356,11 @@ compare-orfs: | $(SLOT_WRAPPERS)
 compare: STEP = compare
 compare: tool compare-orfs | $(SLOT_WRAPPERS)
 	@$(MAKE) -s --no-print-directory -C compare report NUM_CORES=$(ORFS_CORES)
+# rotlay_dprf8 against its Yosys + ORFS baseline (compare/dprf): the section `## rotlay_dprf8`
+# of reports/compare.md (after compare's own report, which keeps the section).
+compare-dprf: STEP = compare
+compare-dprf: compare $(BUILD)/dprf/rotlay_dprf8.gds | $(SLOT_WRAPPERS)
+	@$(MAKE) -s --no-print-directory -C compare/dprf report NUM_CORES=$(ORFS_CORES)
 
 xor: reports/xor.md
 reports/xor.md: STEP = xor

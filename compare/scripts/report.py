@@ -383,6 +383,9 @@ def main():
                   + (''.join(f', {v} failed' for v in b['failed'])) + ' |')
     B_.append('')
     L[ihead:ihead] = B_
+    # rotlay_dprf8 (issue 19): its section when compare/dprf has measured it
+    import report_dprf
+    L += report_dprf.section(os.path.join(os.path.dirname(os.path.abspath(a.build)), 'compare_dprf'))
     L += ['## Yield assumptions', '',
           f'* Killer-defect density D0 = {D0_PER_CM2} per cm^2 for each of li1, met1, met2 (shorts and opens of one '
           'layer share it). This is an assumed round value for a mature process, not a SkyWater figure (none is '
