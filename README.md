@@ -7,7 +7,8 @@ library `rotlay_sd` on the minimum rules in the kit's 2.72 um row, whose cells a
 `sky130_fd_sc_hd` cells), and the same router stacks them into pitch-matched datapath macros
 (`rotlay_dp8`, `rotlay_dp16`, `rotlay_dp32`: 4:1 operand select, a rotator by 0..7 and a
 tri-state result bus; the widths are `WIDTHS` in the Makefile; `rotlay_dp8_sd` from the
-dense library).
+dense library), and `rotlay_dprf8/16/32`: the datapath with a register file of 8 words
+whose read port drives the same bus (`docs/dprf.md`, `make dprf`).
 Besides the datapath leaves, the libraries hold the gates, clock buffers, tie and decap
 cells a synthesis tool needs, a D flip-flop, and the register file's latch, read port and
 word-clock driver (`docs/leaves.md`); sequential cells get setup, hold and clock-to-output
@@ -39,7 +40,9 @@ stage, its time, and `N passed, N failed` (the times of a 2-core run are in
 `make` runs: the tool; every cell (`cells`), its DRC/LVS sign-off between taps
 and in the abutment arrays (`signoff`), its function on the extracted netlist at every corner
 (`func`); the LEF (`lef`) and Liberty (`liberty`, ngspice on the extracted cells, the long
-step); the macros of every width (`macro`, `macro-signoff`, `equiv`, `macro-func`, `macro-liberty`); the
+step); the macros of every width (`macro`, `macro-signoff`, `equiv`, `macro-func`, `macro-liberty`);
+rotlay_dprf<W> (`dprf`: build, audit, sign-off, equivalence; `dprf-func`: ngspice on the
+extracted dprf8; `compare-dprf`: against Yosys + ORFS, `compare/dprf`); the
 XOR against the kit (`xor`); the routed block of every row cell (`block`,
 `reports/block.md`); the dense cells beside the kit's in an ORFS block (`mixed`,
 `reports/mixed.md`); each macro used as a hard macro in an ORFS block (`macro-use`,
@@ -79,7 +82,7 @@ path of the build machine in any committed text file.
 | `cells/<function>/` | per cell: the stick file (the source of the layout in every library, with the sizes each takes), the hand-written CDL of each library, the Verilog model (rotlay_sd's derived from rotlay_sc's by `flow/lib_verilog.py`) |
 | `flow/` | sign-off glue: Magic Tcl, netgen, KLayout Python, the gate (`flow/gate`) and the damage checks |
 | `char/` | characterisation: ngspice benches and Liberty writer (`char/README.md`) |
-| `macro/` | the slice description, the macro's netlists and behavioural model; `func/` (ngspice on the extracted macro), `char/` (its Liberty), `use/` (the macro placed as a hard macro by ORFS) |
+| `macro/` | the slice descriptions (`slice.txt`, `slice_dprf.txt`), the macros' netlists and behavioural models; `func/` (ngspice on the extracted macro; `check_dprf` for rotlay_dprf8), `char/` (its Liberty), `use/` (the macro placed as a hard macro by ORFS) |
 | `block/` | a block of every row cell, synthesised onto our Liberty and routed by OpenROAD (`block/README.md`); `block/mixed/`: the same block with its hand-written port in rotlay_sd cells beside the kit's cells in the rows of an ORFS block (`block/mixed/README.md`, `reports/mixed.md`) |
 | `compare/` | the baseline: the same function by Yosys + ORFS on sky130_fd_sc_hd, and the measurements of both sides (`compare/README.md`) |
 | `lib/` | committed Liberty and LEF |
