@@ -23,11 +23,15 @@ ifneq ($(filter __bad__,$(C_PAIRS) $(C_DELAY) $(C_IMPL)),)
 $(error tech/sky130/corners.txt is bad, see the message above)
 endif
 KITLIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__$(patsubst $(1):%,%,$(filter $(1):%,$(C_PAIRS))).lib
+# Two baselines (compare/'s nobuf and util70 settings): side `base` = no port buffers at
+# CORE_UTILIZATION 50 (ORFS run in w8/), side `util70` = the same at 70 % and placement
+# density 0.80 (w8_util70/); ratios are against the better of the two in each row.
 RES       := $(B)/w8/results/sky130hd/rotlay_dprf8/base
+RES70     := $(B)/w8_util70/results/sky130hd/rotlay_dprf8/base
 ORFS_ARGS  = -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(HERE)/config.mk ROTLAY_CMP_DIR=$(CMP) \
              ROTLAY_DPRF_DIR=$(HERE) NUM_CORES=$(NUM_CORES)
 LOG = @mkdir -p $(dir $(1)); echo '$(2)' > $(1).cmd; echo "== $(patsubst $(B)/%,%,$(1))"; $(2)
-SIDES := ours base
+SIDES := ours base util70
 MEAS  := layout.gds audit.json rc.spice geom.json $(C_DELAY:%=sim_%.json)
 
 .PHONY: all report fast orfs
@@ -35,20 +39,29 @@ MEAS  := layout.gds audit.json rc.spice geom.json $(C_DELAY:%=sim_%.json)
 .NOTINTERMEDIATE:
 all: report
 
-orfs: $(RES)/6_final.gds
-$(RES)/6_final.gds: $(HERE)/rotlay_dprf_cmp.v $(HERE)/config.mk $(HERE)/constraint.sdc $(wildcard $(CMP)/orfs/*)
-	@mkdir -p $(B)/w8
-	@echo "== ORFS rotlay_dprf8 baseline ($(NUM_CORES) cores) -> $(B)/w8/flow.log"
-	cd $(B)/w8 && rm -rf results logs reports objects && \
-	  /usr/bin/time -f 'ORFS wall %e s' -o time.txt $(MAKE) $(ORFS_ARGS) > flow.log 2>&1 || { tail -30 flow.log; exit 1; }
-	@cat $(B)/w8/time.txt
+orfs: $(RES)/6_final.gds $(RES70)/6_final.gds
+# $(1) = ORFS folder, $(2) = extra ORFS arguments
+define ORFS_RULE
+$(B)/$(1)/results/sky130hd/rotlay_dprf8/base/6_final.gds: $(HERE)/rotlay_dprf_cmp.v $(HERE)/config.mk $(HERE)/constraint.sdc $(wildcard $(CMP)/orfs/*)
+	@mkdir -p $(B)/$(1)
+	@echo "== ORFS rotlay_dprf8 baseline $(1) ($(NUM_CORES) cores) -> $(B)/$(1)/flow.log"
+	cd $(B)/$(1) && rm -rf results logs reports objects && \
+	  /usr/bin/time -f 'ORFS wall %e s' -o time.txt $$(MAKE) $$(ORFS_ARGS) $(2) > flow.log 2>&1 || { tail -30 flow.log; exit 1; }
+	@cat $(B)/$(1)/time.txt
+endef
+$(eval $(call ORFS_RULE,w8,))
+$(eval $(call ORFS_RULE,w8_util70,CORE_UTILIZATION=70 PLACE_DENSITY=0.80))
 
 $(B)/ours/layout.gds: $(ROOT)/build/dprf/rotlay_dprf8.gds
 	$(call LOG,$@,cp $< $@)
 $(B)/base/layout.gds: $(RES)/6_final.gds
 	$(call LOG,$@,$(PY) $(CMP)/scripts/normalize_gds.py $< $@)
+$(B)/util70/layout.gds: $(RES70)/6_final.gds
+	$(call LOG,$@,$(PY) $(CMP)/scripts/normalize_gds.py $< $@)
 $(B)/base/tribuf.txt: $(RES)/6_final.gds
 	$(call LOG,$@,$(PY) $(CMP)/scripts/check_tribuf.py $(RES)/6_final.v rotlay_dprf8 8 $(call KITLIB,$(C_IMPL)) | tee $@)
+$(B)/util70/tribuf.txt: $(RES70)/6_final.gds
+	$(call LOG,$@,$(PY) $(CMP)/scripts/check_tribuf.py $(RES70)/6_final.v rotlay_dprf8 8 $(call KITLIB,$(C_IMPL)) | tee $@)
 $(B)/%/audit.json: $(B)/%/layout.gds $(ROTLAY)
 	$(call LOG,$@,$(PY) $(CMP)/scripts/audit.py $(ROTLAY) $< rotlay_dprf8 $@)
 $(B)/%/rc.spice: $(B)/%/layout.gds $(CMP)/scripts/extract.sh $(CMP)/scripts/extract.tcl
@@ -62,7 +75,7 @@ endef
 $(foreach c,$(C_DELAY),$(eval $(call SIM_RULE,$(c))))
 
 report: $(ROOT)/reports/compare.md
-$(ROOT)/reports/compare.md: $(foreach s,$(SIDES),$(foreach f,$(MEAS),$(B)/$(s)/$(f))) $(B)/base/tribuf.txt \
+$(ROOT)/reports/compare.md: $(foreach s,$(SIDES),$(foreach f,$(MEAS),$(B)/$(s)/$(f))) $(B)/base/tribuf.txt $(B)/util70/tribuf.txt \
                             $(CMP)/scripts/report.py $(CMP)/scripts/report_dprf.py
 	$(PY) $(CMP)/scripts/report_dprf.py --build $(B) --out $@
 

@@ -64,43 +64,52 @@ def singles(s):
     return None if not a else sum(v['single'] for v in a['layers'].values())
 
 
+BASELINES = (('base', 'nobuf'), ('util70', 'util70'))   # (folder, name): compare/dprf/Makefile
+
+
 def section(build):
     """The section's lines, or [] when nothing of it has been measured."""
-    ours, base = side(os.path.join(build, 'ours')), side(os.path.join(build, 'base'))
-    if not any(ours.values()) and not any(base.values()):
+    ours = side(os.path.join(build, 'ours'))
+    bases = [(name, side(os.path.join(build, d))) for d, name in BASELINES]
+    if not any(ours.values()) and not any(any(b.values()) for _, b in bases):
         return []
     rows = []
 
-    def row(label, a, b, nd=1):
-        rows.append(f'| {label} | {fmt(a, nd)} | {fmt(b, nd)} | {ratio(a, b)} |')
-    g = lambda s, k: (s['geom'] or {}).get(k)
-    row('bounding box area (um^2)', g(ours, 'bbox_area_um2'), g(base, 'bbox_area_um2'))
+    def row(label, get, nd=1):
+        a = get(ours)
+        vals = [get(b) for _, b in bases]
+        have = [(v, n) for v, (n, _) in zip(vals, bases) if v is not None]
+        best = min(have) if have else (None, '-')
+        rows.append(f'| {label} | {fmt(a, nd)} | ' + ' | '.join(fmt(v, nd) for v in vals) +
+                    f' | {best[1]} | {ratio(a, best[0])} |')
+    sim_get = lambda c, k: (lambda s: (s['sim_' + c] or {}).get(k))
+    row('bounding box area (um^2)', lambda s: (s['geom'] or {}).get('bbox_area_um2'))
     for c in DELAY:
-        o, b = ours['sim_' + c.short] or {}, base['sim_' + c.short] or {}
-        row(f'ngspice {c.short}, read access RA -> Y (ps)', o.get('read_ps'), b.get('read_ps'))
+        row(f'ngspice {c.short}, read access RA -> Y (ps)', sim_get(c.short, 'read_ps'))
     for c in DELAY:
-        o, b = ours['sim_' + c.short] or {}, base['sim_' + c.short] or {}
-        row(f'ngspice {c.short}, write CLK -> stored -> Y (ps)', o.get('clk_to_y_ps'), b.get('clk_to_y_ps'))
+        row(f'ngspice {c.short}, write CLK -> stored -> Y (ps)', sim_get(c.short, 'clk_to_y_ps'))
     for c in ENERGY:
-        o, b = ours['sim_' + c.short] or {}, base['sim_' + c.short] or {}
-        row(f'energy per read, ngspice {c.short} (fJ)', o.get('e_read_fj'), b.get('e_read_fj'))
-        row(f'energy per write, ngspice {c.short} (fJ)', o.get('e_write_fj'), b.get('e_write_fj'))
-    row('single-cut nodes between leaves where a second cut fits', fits(ours), fits(base), 0)
-    row('single-cut contact/via nodes, all', singles(ours), singles(base), 0)
+        row(f'energy per read, ngspice {c.short} (fJ)', sim_get(c.short, 'e_read_fj'))
+        row(f'energy per write, ngspice {c.short} (fJ)', sim_get(c.short, 'e_write_fj'))
+    row('single-cut nodes between leaves where a second cut fits', fits, 0)
+    row('single-cut contact/via nodes, all', singles, 0)
     L = [TITLE, '',
          'Ours: `rotlay_dprf8` as `make dprf` builds it (`macro/slice_dprf.txt`, `docs/dprf.md`). '
-         'Baseline: `compare/dprf/rotlay_dprf_cmp.v` (flip-flops with write enable, a read multiplexer, '
+         'Baselines: `compare/dprf/rotlay_dprf_cmp.v` (flip-flops with write enable, a read multiplexer, '
          'one `ebufn_1` a bus bit shared by the shifter and the read port through a multiplexer) by Yosys + ORFS '
-         '(`compare/dprf/config.mk`: compare\'s tri-state hook, no port buffers, CLK a 2.0 ns clock). '
-         'Both sides: Magic RC extraction (`compare/scripts/extract.sh`), ngspice by `compare/dprf/sim_dprf.py` '
+         '(`compare/dprf/config.mk`: compare\'s tri-state hook, no port buffers, CLK a 2.0 ns clock), at '
+         'CORE_UTILIZATION 50 (nobuf) and 70 with placement density 0.80 (util70); each ratio is against the '
+         'smaller of the two in its row ("best of"). '
+         'All sides: Magic RC extraction (`compare/scripts/extract.sh`), ngspice by `compare/dprf/sim_dprf.py` '
          '(an hd buf_2 drives every input, 10 fF on every Y bit, a step of twice the corner\'s largest slew): '
          'read access = the worst of RA 0->1->0->2->0->4->0 with every Y bit changing, from the 50 % crossing '
          'of the driver\'s input to the last Y crossing; CLK -> stored -> Y = word 0 written while it is read; '
          'energy = the macro\'s supply energy per read step (14 reads) and per write (the three steps of a '
          'write cycle, 8 writes, the bus idle). A `-` is not measured.', '',
-         '| measure | ours | baseline | ours / baseline |', '|---|---:|---:|---:|'] + rows + ['']
+         '| measure | ours | ' + ' | '.join(f'baseline {n}' for n, _ in bases) + ' | best of | ours / best baseline |',
+         '|---|---:|' + '---:|' * len(bases) + '---|---:|'] + rows + ['']
     errs = []
-    for name, s in (('ours', ours), ('baseline', base)):
+    for name, s in [('ours', ours)] + bases:
         for c in DELAY:
             r = s['sim_' + c.short]
             if r and r.get('errors'):
@@ -108,7 +117,7 @@ def section(build):
     if errs:
         L += ['Functional failures in the benches (their figures are not valid):', ''] + [f'* {e}' for e in errs] + ['']
     cmds = []
-    for sd in ('ours', 'base'):
+    for sd in ['ours'] + [d for d, _ in BASELINES]:
         for f in sorted(os.listdir(os.path.join(build, sd))) if os.path.isdir(os.path.join(build, sd)) else []:
             if f.endswith('.cmd'):
                 cmds.append((f'{sd}/{f[:-4]}', open(os.path.join(build, sd, f)).read().strip()))
