@@ -8312,12 +8312,37 @@ module rotlay_dprf32 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__inv_1 g0_d2_ira0 (.A(RA[0]), .Y(ran0_g0)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__inv_1 g0_d2_ira1 (.A(RA[1]), .Y(ran1_g0)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__inv_1 g0_d2_ira2 (.A(RA[2]), .Y(ran2_g0)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__nand3_1 g0_d2_rd0 (.A(ran0_g0), .B(ran1_g0), .C(ran2_g0), .Y(rh_n0_g0)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__nand3_1 g0_d2_wd1 (.A(WA[0]), .B(wan1_g0), .C(wan2_g0), .Y(wh_n1_g0)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__nor2_1 g0_d2_ws1 (.A(wh_n1_g0), .B(wen_g0), .Y(wsel1_g0)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__nand3_1 g0_d2_rd1 (.A(RA[0]), .B(ran1_g0), .C(ran2_g0), .Y(rh_n1_g0)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -8332,12 +8357,22 @@ module rotlay_dprf32 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__nand3_1 g0_d2_rd2 (.A(ran0_g0), .B(RA[1]), .C(ran2_g0), .Y(rh_n2_g0)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__nand3_1 g0_d2_wd3 (.A(WA[0]), .B(WA[1]), .C(wan2_g0), .Y(wh_n3_g0)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__nor2_1 g0_d2_ws3 (.A(wh_n3_g0), .B(wen_g0), .Y(wsel3_g0)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__nand3_1 g0_d2_rd3 (.A(RA[0]), .B(RA[1]), .C(ran2_g0), .Y(rh_n3_g0)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -8352,12 +8387,22 @@ module rotlay_dprf32 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__nand3_1 g0_d2_rd4 (.A(ran0_g0), .B(ran1_g0), .C(RA[2]), .Y(rh_n4_g0)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__nand3_1 g0_d2_wd5 (.A(WA[0]), .B(wan1_g0), .C(WA[2]), .Y(wh_n5_g0)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__nor2_1 g0_d2_ws5 (.A(wh_n5_g0), .B(wen_g0), .Y(wsel5_g0)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__nand3_1 g0_d2_rd5 (.A(RA[0]), .B(ran1_g0), .C(RA[2]), .Y(rh_n5_g0)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -8372,12 +8417,22 @@ module rotlay_dprf32 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__nand3_1 g0_d2_rd6 (.A(ran0_g0), .B(RA[1]), .C(RA[2]), .Y(rh_n6_g0)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__nand3_1 g0_d2_wd7 (.A(WA[0]), .B(WA[1]), .C(WA[2]), .Y(wh_n7_g0)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__nor2_1 g0_d2_ws7 (.A(wh_n7_g0), .B(wen_g0), .Y(wsel7_g0)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__nand3_1 g0_d2_rd7 (.A(RA[0]), .B(RA[1]), .C(RA[2]), .Y(rh_n7_g0)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -8472,447 +8527,17 @@ module rotlay_dprf32 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_1 g0_d2_fill18 (
+  rotlay_sc__spacer_2 g0_d2_fill18 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_4 g0_d2_fill19 (
+  rotlay_sc__spacer_1 g0_d2_fill19 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__spacer_4 g0_d2_fill20 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g0_d2_fill21 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d2_fill22 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g0_d2_fill23 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g0_d2_fill24 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d2_fill25 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g0_d2_fill26 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g0_d2_fill27 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d2_fill28 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g0_d2_fill29 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g0_d2_fill30 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d2_fill31 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g0_d2_fill32 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g0_d2_fill33 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d2_fill34 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d2_fill35 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d2_fill36 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d2_fill37 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g0_d2_fill38 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__endcap_1 g0_d3_end0 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__tap_1 g0_d3_tap0 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sc__tap_1 g0_d3_tap2 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sc__tap_1 g0_d3_tapa (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sc__tap_1 g0_d3_tapb (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sc__tap_1 g0_d3_tapc (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sc__endcap_1 g0_d3_end1 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__inv_1 g0_d3_ira0 (.A(RA[0]), .Y(ran0_g0)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__inv_1 g0_d3_ira1 (.A(RA[1]), .Y(ran1_g0)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__inv_1 g0_d3_ira2 (.A(RA[2]), .Y(ran2_g0)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g0_d3_rd0 (.A(ran0_g0), .B(ran1_g0), .C(ran2_g0), .Y(rh_n0_g0)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g0_d3_rd1 (.A(RA[0]), .B(ran1_g0), .C(ran2_g0), .Y(rh_n1_g0)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g0_d3_rd2 (.A(ran0_g0), .B(RA[1]), .C(ran2_g0), .Y(rh_n2_g0)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g0_d3_rd3 (.A(RA[0]), .B(RA[1]), .C(ran2_g0), .Y(rh_n3_g0)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g0_d3_rd4 (.A(ran0_g0), .B(ran1_g0), .C(RA[2]), .Y(rh_n4_g0)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g0_d3_rd5 (.A(RA[0]), .B(ran1_g0), .C(RA[2]), .Y(rh_n5_g0)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g0_d3_rd6 (.A(ran0_g0), .B(RA[1]), .C(RA[2]), .Y(rh_n6_g0)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g0_d3_rd7 (.A(RA[0]), .B(RA[1]), .C(RA[2]), .Y(rh_n7_g0)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill0 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill1 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill2 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill3 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill4 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g0_d3_fill5 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill6 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill7 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill8 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill9 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill10 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill11 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill12 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill13 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill14 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill15 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill16 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g0_d3_fill17 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g0_d3_fill18 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill19 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill20 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g0_d3_fill21 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill22 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill23 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g0_d3_fill24 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g0_d3_fill25 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill26 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill27 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g0_d3_fill28 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g0_d3_fill29 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g0_d3_fill30 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g0_d3_fill31 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill32 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill33 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill34 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill35 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g0_d3_fill36 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g0_d3_fill37 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill38 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill39 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g0_d3_fill40 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g0_d3_fill41 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g0_d3_fill42 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g0_d3_fill43 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill44 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill45 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill46 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill47 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g0_d3_fill48 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g0_d3_fill49 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -9462,12 +9087,37 @@ module rotlay_dprf32 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__inv_1 g1_d2_ira0 (.A(RA[0]), .Y(ran0_g1)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__inv_1 g1_d2_ira1 (.A(RA[1]), .Y(ran1_g1)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__inv_1 g1_d2_ira2 (.A(RA[2]), .Y(ran2_g1)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__nand3_1 g1_d2_rd0 (.A(ran0_g1), .B(ran1_g1), .C(ran2_g1), .Y(rh_n0_g1)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__nand3_1 g1_d2_wd1 (.A(WA[0]), .B(wan1_g1), .C(wan2_g1), .Y(wh_n1_g1)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__nor2_1 g1_d2_ws1 (.A(wh_n1_g1), .B(wen_g1), .Y(wsel1_g1)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__nand3_1 g1_d2_rd1 (.A(RA[0]), .B(ran1_g1), .C(ran2_g1), .Y(rh_n1_g1)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -9482,12 +9132,22 @@ module rotlay_dprf32 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__nand3_1 g1_d2_rd2 (.A(ran0_g1), .B(RA[1]), .C(ran2_g1), .Y(rh_n2_g1)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__nand3_1 g1_d2_wd3 (.A(WA[0]), .B(WA[1]), .C(wan2_g1), .Y(wh_n3_g1)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__nor2_1 g1_d2_ws3 (.A(wh_n3_g1), .B(wen_g1), .Y(wsel3_g1)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__nand3_1 g1_d2_rd3 (.A(RA[0]), .B(RA[1]), .C(ran2_g1), .Y(rh_n3_g1)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -9502,12 +9162,22 @@ module rotlay_dprf32 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__nand3_1 g1_d2_rd4 (.A(ran0_g1), .B(ran1_g1), .C(RA[2]), .Y(rh_n4_g1)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__nand3_1 g1_d2_wd5 (.A(WA[0]), .B(wan1_g1), .C(WA[2]), .Y(wh_n5_g1)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__nor2_1 g1_d2_ws5 (.A(wh_n5_g1), .B(wen_g1), .Y(wsel5_g1)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__nand3_1 g1_d2_rd5 (.A(RA[0]), .B(ran1_g1), .C(RA[2]), .Y(rh_n5_g1)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -9522,12 +9192,22 @@ module rotlay_dprf32 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__nand3_1 g1_d2_rd6 (.A(ran0_g1), .B(RA[1]), .C(RA[2]), .Y(rh_n6_g1)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__nand3_1 g1_d2_wd7 (.A(WA[0]), .B(WA[1]), .C(WA[2]), .Y(wh_n7_g1)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__nor2_1 g1_d2_ws7 (.A(wh_n7_g1), .B(wen_g1), .Y(wsel7_g1)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__nand3_1 g1_d2_rd7 (.A(RA[0]), .B(RA[1]), .C(RA[2]), .Y(rh_n7_g1)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -9622,447 +9302,17 @@ module rotlay_dprf32 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_1 g1_d2_fill18 (
+  rotlay_sc__spacer_2 g1_d2_fill18 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_4 g1_d2_fill19 (
+  rotlay_sc__spacer_1 g1_d2_fill19 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__spacer_4 g1_d2_fill20 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g1_d2_fill21 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d2_fill22 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g1_d2_fill23 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g1_d2_fill24 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d2_fill25 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g1_d2_fill26 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g1_d2_fill27 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d2_fill28 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g1_d2_fill29 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g1_d2_fill30 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d2_fill31 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g1_d2_fill32 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g1_d2_fill33 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d2_fill34 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d2_fill35 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d2_fill36 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d2_fill37 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g1_d2_fill38 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__endcap_1 g1_d3_end0 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__tap_1 g1_d3_tap0 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sc__tap_1 g1_d3_tap2 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sc__tap_1 g1_d3_tapa (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sc__tap_1 g1_d3_tapb (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sc__tap_1 g1_d3_tapc (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sc__endcap_1 g1_d3_end1 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__inv_1 g1_d3_ira0 (.A(RA[0]), .Y(ran0_g1)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__inv_1 g1_d3_ira1 (.A(RA[1]), .Y(ran1_g1)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__inv_1 g1_d3_ira2 (.A(RA[2]), .Y(ran2_g1)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g1_d3_rd0 (.A(ran0_g1), .B(ran1_g1), .C(ran2_g1), .Y(rh_n0_g1)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g1_d3_rd1 (.A(RA[0]), .B(ran1_g1), .C(ran2_g1), .Y(rh_n1_g1)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g1_d3_rd2 (.A(ran0_g1), .B(RA[1]), .C(ran2_g1), .Y(rh_n2_g1)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g1_d3_rd3 (.A(RA[0]), .B(RA[1]), .C(ran2_g1), .Y(rh_n3_g1)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g1_d3_rd4 (.A(ran0_g1), .B(ran1_g1), .C(RA[2]), .Y(rh_n4_g1)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g1_d3_rd5 (.A(RA[0]), .B(ran1_g1), .C(RA[2]), .Y(rh_n5_g1)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g1_d3_rd6 (.A(ran0_g1), .B(RA[1]), .C(RA[2]), .Y(rh_n6_g1)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g1_d3_rd7 (.A(RA[0]), .B(RA[1]), .C(RA[2]), .Y(rh_n7_g1)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill0 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill1 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill2 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill3 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill4 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g1_d3_fill5 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill6 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill7 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill8 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill9 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill10 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill11 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill12 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill13 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill14 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill15 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill16 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g1_d3_fill17 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g1_d3_fill18 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill19 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill20 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g1_d3_fill21 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill22 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill23 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g1_d3_fill24 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g1_d3_fill25 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill26 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill27 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g1_d3_fill28 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g1_d3_fill29 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g1_d3_fill30 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g1_d3_fill31 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill32 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill33 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill34 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill35 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g1_d3_fill36 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g1_d3_fill37 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill38 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill39 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g1_d3_fill40 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g1_d3_fill41 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g1_d3_fill42 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g1_d3_fill43 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill44 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill45 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill46 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill47 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g1_d3_fill48 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g1_d3_fill49 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -10612,12 +9862,37 @@ module rotlay_dprf32 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__inv_1 g2_d2_ira0 (.A(RA[0]), .Y(ran0_g2)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__inv_1 g2_d2_ira1 (.A(RA[1]), .Y(ran1_g2)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__inv_1 g2_d2_ira2 (.A(RA[2]), .Y(ran2_g2)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__nand3_1 g2_d2_rd0 (.A(ran0_g2), .B(ran1_g2), .C(ran2_g2), .Y(rh_n0_g2)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__nand3_1 g2_d2_wd1 (.A(WA[0]), .B(wan1_g2), .C(wan2_g2), .Y(wh_n1_g2)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__nor2_1 g2_d2_ws1 (.A(wh_n1_g2), .B(wen_g2), .Y(wsel1_g2)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__nand3_1 g2_d2_rd1 (.A(RA[0]), .B(ran1_g2), .C(ran2_g2), .Y(rh_n1_g2)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -10632,12 +9907,22 @@ module rotlay_dprf32 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__nand3_1 g2_d2_rd2 (.A(ran0_g2), .B(RA[1]), .C(ran2_g2), .Y(rh_n2_g2)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__nand3_1 g2_d2_wd3 (.A(WA[0]), .B(WA[1]), .C(wan2_g2), .Y(wh_n3_g2)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__nor2_1 g2_d2_ws3 (.A(wh_n3_g2), .B(wen_g2), .Y(wsel3_g2)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__nand3_1 g2_d2_rd3 (.A(RA[0]), .B(RA[1]), .C(ran2_g2), .Y(rh_n3_g2)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -10652,12 +9937,22 @@ module rotlay_dprf32 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__nand3_1 g2_d2_rd4 (.A(ran0_g2), .B(ran1_g2), .C(RA[2]), .Y(rh_n4_g2)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__nand3_1 g2_d2_wd5 (.A(WA[0]), .B(wan1_g2), .C(WA[2]), .Y(wh_n5_g2)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__nor2_1 g2_d2_ws5 (.A(wh_n5_g2), .B(wen_g2), .Y(wsel5_g2)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__nand3_1 g2_d2_rd5 (.A(RA[0]), .B(ran1_g2), .C(RA[2]), .Y(rh_n5_g2)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -10672,12 +9967,22 @@ module rotlay_dprf32 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__nand3_1 g2_d2_rd6 (.A(ran0_g2), .B(RA[1]), .C(RA[2]), .Y(rh_n6_g2)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__nand3_1 g2_d2_wd7 (.A(WA[0]), .B(WA[1]), .C(WA[2]), .Y(wh_n7_g2)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__nor2_1 g2_d2_ws7 (.A(wh_n7_g2), .B(wen_g2), .Y(wsel7_g2)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__nand3_1 g2_d2_rd7 (.A(RA[0]), .B(RA[1]), .C(RA[2]), .Y(rh_n7_g2)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -10772,447 +10077,17 @@ module rotlay_dprf32 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_1 g2_d2_fill18 (
+  rotlay_sc__spacer_2 g2_d2_fill18 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_4 g2_d2_fill19 (
+  rotlay_sc__spacer_1 g2_d2_fill19 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__spacer_4 g2_d2_fill20 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g2_d2_fill21 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d2_fill22 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g2_d2_fill23 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g2_d2_fill24 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d2_fill25 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g2_d2_fill26 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g2_d2_fill27 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d2_fill28 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g2_d2_fill29 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g2_d2_fill30 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d2_fill31 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g2_d2_fill32 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g2_d2_fill33 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d2_fill34 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d2_fill35 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d2_fill36 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d2_fill37 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g2_d2_fill38 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__endcap_1 g2_d3_end0 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__tap_1 g2_d3_tap0 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sc__tap_1 g2_d3_tap2 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sc__tap_1 g2_d3_tapa (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sc__tap_1 g2_d3_tapb (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sc__tap_1 g2_d3_tapc (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sc__endcap_1 g2_d3_end1 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__inv_1 g2_d3_ira0 (.A(RA[0]), .Y(ran0_g2)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__inv_1 g2_d3_ira1 (.A(RA[1]), .Y(ran1_g2)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__inv_1 g2_d3_ira2 (.A(RA[2]), .Y(ran2_g2)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g2_d3_rd0 (.A(ran0_g2), .B(ran1_g2), .C(ran2_g2), .Y(rh_n0_g2)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g2_d3_rd1 (.A(RA[0]), .B(ran1_g2), .C(ran2_g2), .Y(rh_n1_g2)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g2_d3_rd2 (.A(ran0_g2), .B(RA[1]), .C(ran2_g2), .Y(rh_n2_g2)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g2_d3_rd3 (.A(RA[0]), .B(RA[1]), .C(ran2_g2), .Y(rh_n3_g2)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g2_d3_rd4 (.A(ran0_g2), .B(ran1_g2), .C(RA[2]), .Y(rh_n4_g2)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g2_d3_rd5 (.A(RA[0]), .B(ran1_g2), .C(RA[2]), .Y(rh_n5_g2)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g2_d3_rd6 (.A(ran0_g2), .B(RA[1]), .C(RA[2]), .Y(rh_n6_g2)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g2_d3_rd7 (.A(RA[0]), .B(RA[1]), .C(RA[2]), .Y(rh_n7_g2)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill0 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill1 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill2 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill3 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill4 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g2_d3_fill5 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill6 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill7 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill8 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill9 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill10 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill11 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill12 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill13 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill14 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill15 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill16 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g2_d3_fill17 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g2_d3_fill18 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill19 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill20 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g2_d3_fill21 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill22 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill23 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g2_d3_fill24 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g2_d3_fill25 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill26 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill27 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g2_d3_fill28 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g2_d3_fill29 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g2_d3_fill30 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g2_d3_fill31 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill32 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill33 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill34 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill35 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g2_d3_fill36 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g2_d3_fill37 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill38 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill39 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g2_d3_fill40 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g2_d3_fill41 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g2_d3_fill42 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g2_d3_fill43 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill44 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill45 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill46 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill47 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g2_d3_fill48 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g2_d3_fill49 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -11762,12 +10637,37 @@ module rotlay_dprf32 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__inv_1 g3_d2_ira0 (.A(RA[0]), .Y(ran0_g3)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__inv_1 g3_d2_ira1 (.A(RA[1]), .Y(ran1_g3)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__inv_1 g3_d2_ira2 (.A(RA[2]), .Y(ran2_g3)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__nand3_1 g3_d2_rd0 (.A(ran0_g3), .B(ran1_g3), .C(ran2_g3), .Y(rh_n0_g3)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__nand3_1 g3_d2_wd1 (.A(WA[0]), .B(wan1_g3), .C(wan2_g3), .Y(wh_n1_g3)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__nor2_1 g3_d2_ws1 (.A(wh_n1_g3), .B(wen_g3), .Y(wsel1_g3)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__nand3_1 g3_d2_rd1 (.A(RA[0]), .B(ran1_g3), .C(ran2_g3), .Y(rh_n1_g3)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -11782,12 +10682,22 @@ module rotlay_dprf32 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__nand3_1 g3_d2_rd2 (.A(ran0_g3), .B(RA[1]), .C(ran2_g3), .Y(rh_n2_g3)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__nand3_1 g3_d2_wd3 (.A(WA[0]), .B(WA[1]), .C(wan2_g3), .Y(wh_n3_g3)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__nor2_1 g3_d2_ws3 (.A(wh_n3_g3), .B(wen_g3), .Y(wsel3_g3)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__nand3_1 g3_d2_rd3 (.A(RA[0]), .B(RA[1]), .C(ran2_g3), .Y(rh_n3_g3)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -11802,12 +10712,22 @@ module rotlay_dprf32 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__nand3_1 g3_d2_rd4 (.A(ran0_g3), .B(ran1_g3), .C(RA[2]), .Y(rh_n4_g3)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__nand3_1 g3_d2_wd5 (.A(WA[0]), .B(wan1_g3), .C(WA[2]), .Y(wh_n5_g3)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__nor2_1 g3_d2_ws5 (.A(wh_n5_g3), .B(wen_g3), .Y(wsel5_g3)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__nand3_1 g3_d2_rd5 (.A(RA[0]), .B(ran1_g3), .C(RA[2]), .Y(rh_n5_g3)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -11822,12 +10742,22 @@ module rotlay_dprf32 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
+  rotlay_sc__nand3_1 g3_d2_rd6 (.A(ran0_g3), .B(RA[1]), .C(RA[2]), .Y(rh_n6_g3)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
   rotlay_sc__nand3_1 g3_d2_wd7 (.A(WA[0]), .B(WA[1]), .C(WA[2]), .Y(wh_n7_g3)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__nor2_1 g3_d2_ws7 (.A(wh_n7_g3), .B(wen_g3), .Y(wsel7_g3)
+`ifdef USE_POWER_PINS
+    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
+`endif
+  );
+  rotlay_sc__nand3_1 g3_d2_rd7 (.A(RA[0]), .B(RA[1]), .C(RA[2]), .Y(rh_n7_g3)
 `ifdef USE_POWER_PINS
     , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
@@ -11922,447 +10852,17 @@ module rotlay_dprf32 (A0, A1, A2, A3, S, SH, OE_N, CLK, WE, WA, WD, RA, RE_N, Y
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_1 g3_d2_fill18 (
+  rotlay_sc__spacer_2 g3_d2_fill18 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
-  rotlay_sc__spacer_4 g3_d2_fill19 (
+  rotlay_sc__spacer_1 g3_d2_fill19 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif
   );
   rotlay_sc__spacer_4 g3_d2_fill20 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g3_d2_fill21 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d2_fill22 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g3_d2_fill23 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g3_d2_fill24 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d2_fill25 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g3_d2_fill26 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g3_d2_fill27 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d2_fill28 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g3_d2_fill29 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g3_d2_fill30 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d2_fill31 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g3_d2_fill32 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g3_d2_fill33 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d2_fill34 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d2_fill35 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d2_fill36 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d2_fill37 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g3_d2_fill38 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__endcap_1 g3_d3_end0 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__tap_1 g3_d3_tap0 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sc__tap_1 g3_d3_tap2 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sc__tap_1 g3_d3_tapa (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sc__tap_1 g3_d3_tapb (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sc__tap_1 g3_d3_tapc (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR)
-`endif
-  );
-  rotlay_sc__endcap_1 g3_d3_end1 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__inv_1 g3_d3_ira0 (.A(RA[0]), .Y(ran0_g3)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__inv_1 g3_d3_ira1 (.A(RA[1]), .Y(ran1_g3)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__inv_1 g3_d3_ira2 (.A(RA[2]), .Y(ran2_g3)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g3_d3_rd0 (.A(ran0_g3), .B(ran1_g3), .C(ran2_g3), .Y(rh_n0_g3)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g3_d3_rd1 (.A(RA[0]), .B(ran1_g3), .C(ran2_g3), .Y(rh_n1_g3)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g3_d3_rd2 (.A(ran0_g3), .B(RA[1]), .C(ran2_g3), .Y(rh_n2_g3)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g3_d3_rd3 (.A(RA[0]), .B(RA[1]), .C(ran2_g3), .Y(rh_n3_g3)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g3_d3_rd4 (.A(ran0_g3), .B(ran1_g3), .C(RA[2]), .Y(rh_n4_g3)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g3_d3_rd5 (.A(RA[0]), .B(ran1_g3), .C(RA[2]), .Y(rh_n5_g3)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g3_d3_rd6 (.A(ran0_g3), .B(RA[1]), .C(RA[2]), .Y(rh_n6_g3)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__nand3_1 g3_d3_rd7 (.A(RA[0]), .B(RA[1]), .C(RA[2]), .Y(rh_n7_g3)
-`ifdef USE_POWER_PINS
-    , .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill0 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill1 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill2 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill3 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill4 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g3_d3_fill5 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill6 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill7 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill8 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill9 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill10 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill11 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill12 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill13 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill14 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill15 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill16 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g3_d3_fill17 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g3_d3_fill18 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill19 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill20 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g3_d3_fill21 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill22 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill23 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g3_d3_fill24 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g3_d3_fill25 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill26 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill27 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g3_d3_fill28 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g3_d3_fill29 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g3_d3_fill30 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g3_d3_fill31 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill32 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill33 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill34 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill35 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g3_d3_fill36 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g3_d3_fill37 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill38 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill39 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g3_d3_fill40 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g3_d3_fill41 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g3_d3_fill42 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_1 g3_d3_fill43 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill44 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill45 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill46 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill47 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_4 g3_d3_fill48 (
-`ifdef USE_POWER_PINS
-    .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
-`endif
-  );
-  rotlay_sc__spacer_2 g3_d3_fill49 (
 `ifdef USE_POWER_PINS
     .VGND(VGND), .VPWR(VPWR), .VPB(VPWR), .VNB(VGND)
 `endif

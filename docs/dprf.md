@@ -21,15 +21,21 @@ the write line wdl[i] from the column inverter to the eight latches, the bus Y[i
 eight read ports and the datapath's einvn_2 and keeper to the east pin.
 
 Under each group of eight bits (`group 8`; dprf16 and dprf32 repeat it, so every word
-line carries eight bits at every width), four driver rows (`driverrow`,
+line carries eight bits at every width), three driver rows (`driverrow`,
 `docs/slice-format.md`):
 
 | row | drivers |
 |---|---|
 | 0 (under bit 0) | the datapath's select drivers; seldrv_1 on CLK for the master latches' gate pair; per word the read enable re<w> = nor2(rh_n<w>, RE_N) and its complement (inv_1) |
 | 1 | per word a wckdrv_1: WCK = CLK & wsel<w>, with wsel<w> latched while CLK = 0 |
-| 2 | per word nand3_1 on WA or its complement (inv_1 on each WA bit) and nor2_1 with !WE: wsel<w> = (WA == w) & WE |
-| 3 | per word nand3_1 on RA or its complement: rh_n<w> = !(RA == w) |
+| 2 | per word nand3_1 on WA or its complement (inv_1 on each WA bit) and nor2_1 with !WE: wsel<w> = (WA == w) & WE, and nand3_1 on RA or its complement: rh_n<w> = !(RA == w); 6.44 um a word, under the word |
+
+Measured: with words of 5.98 um (no spacers) rotlay_dprf8 routed in four driver rows
+(92.46 x 49.98 um) but rotlay_dprf16 did not (the second group's ports pass through the
+first group's datapath columns, where the word clocks had spread), nor dprf32; with
+7.36 um words all three route, in four rows (103.50 x 49.98 um) and in three, with the
+read decoders beside the write decoders (103.50 x 45.90 um, dprf16 90.78, dprf32 180.54
+um tall).
 
 ## Storage: a latch per bit, the edge from the column and the word
 
@@ -37,7 +43,7 @@ The stored bit is a lat_1 (8 devices, 3.68 um of row), not a dff_1 (24 devices, 
 um): a flip-flop would also need a write-enable multiplexer per bit to hold the words not
 written (a mux2_1, 4.60 um), so a flip-flop word would be 10.12 + 4.60 + 2.30 (einvd_1) =
 17.02 um of row against 7.36 um for the latch word; eight words: 136.2 um against 58.9
-um, a bit row of 175 um against the 101.7 um drawn (rotlay_dprf8: 103.50 x 49.98 um with
+um, a bit row of 175 um against the 101.7 um drawn (rotlay_dprf8: 103.50 x 45.90 um with
 the latch; the driver rows would be as tall either way). The edge comes from the column
 and the word (`docs/leaves.md`): per bit one master latch transparent while CLK = 0 holds
 WD from the rising edge through the high phase; per word the wckdrv_1 opens the word's

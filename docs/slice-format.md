@@ -39,8 +39,7 @@ pinaccess drivers                 # keep the met1 around the driver pins' li1 fo
   gates it feeds). Drivers placed left to right in the order of these places that overrun
   the row's end are pulled back left, in order, past the taps, as far as needed; a row
   that still does not fit is an error at the `macro` line. `macro/slice_dprf.txt` uses
-  four rows: the read enables and the datapath's selects, the word clocks, the write
-  decoders, the read decoders.
+  three rows: the read enables and the datapath's selects, the word clocks, the decoders.
 * `pinaccess drivers`: before routing, the met1 grid cells over and around (one cell each
   way) every small driver pin (at most four li1 grid cells: a gate input) are reserved
   for the pin's net. Without it a bus routed first along a dense decoder row can pass
