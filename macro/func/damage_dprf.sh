@@ -4,7 +4,7 @@
 #   macro/func/damage_dprf.sh
 # Needs the RC netlist that `make dprf-func` extracts (build/dprf/rotlay_dprf8_rc.spice).
 # Case:
-#   cut-read  netlist: the read ports (einvd_1) of bit 3 cut from Y[3] (netcut.py cut-leaf):
+#   cut-read  netlist: the read ports (einvd_1) of bit 3 cut from Y[3] (netcut.py cut-leaves):
 #             the reads of bit 3 then see the keeper, not the word
 # Prints "CAUGHT <case>: <the FAIL line>" or "MISSED <case>: ..."; exit 0 only when caught.
 set -u -o pipefail
@@ -17,7 +17,7 @@ D=$ROOT/build/dprf_func/damage
 IMPL=$(/usr/bin/python3 "$ROOT/flow/corners.py" one impl --field short) || exit 2
 rm -rf "$D"; mkdir -p "$D"
 RD=$(awk '$1 == "leaf" && / Z=Y\[i\]/ && /einvd/ {sub(/^rotlay_sc__/, "", $3); print $3; exit}' "$ROOT/macro/slice_dprf.txt")
-"$HERE/netcut.py" "$NET" "$D/cut-read.spice" cut-leaf 'Y[3]' "$RD" > "$D/cut-read.what" || exit 1
+"$HERE/netcut.py" "$NET" "$D/cut-read.spice" cut-leaves 'Y[3]' "$RD" > "$D/cut-read.what" || exit 1
 t=$(date +%s)
 "$HERE/check_dprf" --corner "$IMPL" --netlist "$D/cut-read.spice" --work "$D/cut-read" > "$D/cut-read.out" 2> "$D/cut-read.err"
 rc=$?

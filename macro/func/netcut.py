@@ -6,6 +6,9 @@ to show that macro/func/check and macro/char/check fail.
         cut the leaf pin net of type LEAFTYPE (e.g. ebufn_1) that is wired to PORT
         (e.g. Y[3]) away from it: every resistor between a node of that leaf net
         (rotlay_sc__<LEAFTYPE>_<n>/<pin>[.x]) and a node of another net is deleted.
+  netcut.py IN OUT cut-leaves PORT LEAFTYPE
+        the same for every leaf of that type wired to PORT (the eight read ports of a
+        rotlay_dprf8 bit, macro/func/damage_dprf.sh).
   netcut.py IN OUT drop-keepers
         delete the keeper feedback devices (w = 0.42) of every bushold_1 instance whose
         drain/source is the held net (rotlay_sc__bushold_1_<n>/A): the bus then floats
@@ -29,7 +32,7 @@ def main():
     text = open(inp).read()
     lines = text.split('\n')
     res, done = [], []
-    if op == 'cut-leaf':
+    if op in ('cut-leaf', 'cut-leaves'):
         port, leaf = a[0], a[1]
         pat = re.compile(r'^rotlay_sc__%s_\d+/\w+$' % re.escape(leaf))
         nets = set()
@@ -41,17 +44,16 @@ def main():
                     nets.add(b2)
                 if b2 == port and pat.match(b1):
                     nets.add(b1)
-        if len(nets) != 1:
+        if len(nets) != 1 and not (op == 'cut-leaves' and nets):
             print('netcut: %d %s nets on %s: %s' % (len(nets), leaf, port, sorted(nets)), file=sys.stderr)
             sys.exit(1)
-        net = nets.pop()
         for l in lines:
             t = l.split()
-            if l[:1] == 'R' and len(t) >= 4 and ((base(t[1]) == net) != (base(t[2]) == net)):
+            if l[:1] == 'R' and len(t) >= 4 and ((base(t[1]) in nets) != (base(t[2]) in nets)):
                 done.append(t[0])
                 continue
             res.append(l)
-        msg = 'cut %s from %s: deleted %d resistors (%s)' % (net, port, len(done), ' '.join(done))
+        msg = 'cut %s from %s: deleted %d resistors (%s)' % (' '.join(sorted(nets)), port, len(done), ' '.join(done))
     elif op == 'drop-keepers':
         for l in lines:
             t = l.split()
