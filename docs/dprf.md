@@ -73,3 +73,16 @@ periods after the falling edge; the Liberty arcs of these constraints are not do
   (`macro/func/check_dprf`);
 * `flow/damages`: a write and a read address pin swapped in the GDS (LVS), the word lines
   of two words swapped in one bit of the netlist (the bench).
+* `make compare-dprf` (`compare/dprf/`): the same function as RTL
+  (`compare/dprf/rotlay_dprf_cmp.v`) by Yosys + ORFS on sky130_fd_sc_hd at two
+  utilisations, both sides extracted by Magic and simulated by the same bench
+  (`compare/dprf/sim_dprf.py`): the section `## rotlay_dprf8 ...` of `reports/compare.md`,
+  whose rows `targets.txt` reads (area, read access at tt and ss, energy per read); the
+  gate runs `make -C compare/dprf fast` (the RTL against the behaviour, a mutant that must
+  fail, synthesis with the tri-state hook).
+
+## Not done yet
+
+The Liberty of rotlay_dprf8 (setup/hold of WE, WA, WD against CLK, delay arcs on Y) and
+its use as a hard macro in an ORFS block (`macro/char`, `macro/use` handle rotlay_dp<W>
+only).
