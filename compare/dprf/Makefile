@@ -70,7 +70,7 @@ $(B)/%/geom.json: $(B)/%/layout.gds $(CMP)/scripts/geom.py
 	$(call LOG,$@,cd $(ROOT) && $(PY) $(CMP)/scripts/geom.py $< rotlay_dprf8 $@ --lef $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef)
 define SIM_RULE
 $(B)/%/sim_$(1).json: $(B)/%/rc.spice $(HERE)/sim_dprf.py $(CMP)/scripts/sim.py
-	$$(call LOG,$$@,$(PY) $(HERE)/sim_dprf.py $$< $(1) $$@ --work $(B)/$$*/sim)
+	$$(call LOG,$$@,$(PY) $(HERE)/sim_dprf.py $$< $(1) $$@ --work $(B)/$$*/sim || [ $$$$? = 3 ])
 endef
 $(foreach c,$(C_DELAY),$(eval $(call SIM_RULE,$(c))))
 

@@ -4,6 +4,7 @@ load and corners of compare/scripts/sim.py (an hd buf_2 on every input with its 
 supply, 10 fF on every Y bit, a step of twice the corner's largest slew).
 
 usage: sim_dprf.py RC.spice CORNER OUT.json [--work DIR]
+(exit 3: the bench ran but a read gave a wrong value; OUT.json records it)
 
 One run, a sequence of steps (every input changes only at a step's start):
 * writes: CLK low with WE, WA, WD set; CLK high (the rising edge at the step's start);
@@ -37,6 +38,11 @@ import sim  # noqa: E402  (compare/scripts/sim.py: corners, drive, load, raw rea
 import rcnet  # noqa: E402
 
 W = 8
+# A step lasts STEP_SLEWS times the corner's largest slew (compare/scripts/sim.py uses 2):
+# measured at tt with 2 (3 ns) rotlay_dprf8's read port pulled a bus bit from 0 to 1.43 V
+# only by the end of the step (its 50 % crossing at about 2 ns), so the levels at the step
+# ends were not settled; with 4 both sides settle, and the crossing times do not depend on it.
+STEP_SLEWS = 4
 
 
 def inputs():
@@ -155,7 +161,7 @@ def main():
         ap.error(f'corner {a.corner}: not in tech/sky130/corners.txt')
     work = os.path.abspath(a.work or os.path.dirname(os.path.abspath(a.out)))
     os.makedirs(work, exist_ok=True)
-    period = sim.CORNERS[a.corner]['period'] * 1e-9
+    period = sim.CORNERS[a.corner]['period'] / 2 * STEP_SLEWS * 1e-9
     vdd = sim.CORNERS[a.corner]['vdd']
     st, words = steps_of()
     raw = os.path.join(work, f'dprf_{a.corner}.raw')

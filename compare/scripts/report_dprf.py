@@ -101,7 +101,7 @@ def section(build):
          'CORE_UTILIZATION 50 (nobuf) and 70 with placement density 0.80 (util70); each ratio is against the '
          'smaller of the two in its row ("best of"). '
          'All sides: Magic RC extraction (`compare/scripts/extract.sh`), ngspice by `compare/dprf/sim_dprf.py` '
-         '(an hd buf_2 drives every input, 10 fF on every Y bit, a step of twice the corner\'s largest slew): '
+         '(an hd buf_2 drives every input, 10 fF on every Y bit, a step of four times the corner\'s largest slew): '
          'read access = the worst of RA 0->1->0->2->0->4->0 with every Y bit changing, from the 50 % crossing '
          'of the driver\'s input to the last Y crossing; CLK -> stored -> Y = word 0 written while it is read; '
          'energy = the macro\'s supply energy per read step (14 reads) and per write (the three steps of a '
