@@ -114,6 +114,46 @@ Layouts at one scale (KLayout, flow/klayout/render.py):
 
 Baseline cells (nobuf, logic only): 2 ebufn_2, 1 ebufn_4, 5 ebufn_8, 3 mux2_2, 5 mux2_4, 5 mux4_1, 19 mux4_2
 
+## rotlay_dprf8: register-file read port on the datapath bus, against Yosys + ORFS on hd
+
+Ours: `rotlay_dprf8` as `make dprf` builds it (`macro/slice_dprf.txt`, `docs/dprf.md`). Baselines: `compare/dprf/rotlay_dprf_cmp.v` (flip-flops with write enable, a read multiplexer, one `ebufn_1` a bus bit shared by the shifter and the read port through a multiplexer) by Yosys + ORFS (`compare/dprf/config.mk`: compare's tri-state hook, no port buffers, CLK a 2.0 ns clock), at CORE_UTILIZATION 50 (nobuf) and 70 with placement density 0.80 (util70); each ratio is against the smaller of the two in its row ("best of"). All sides: Magic RC extraction (`compare/scripts/extract.sh`), ngspice by `compare/dprf/sim_dprf.py` (an hd buf_2 drives every input, 10 fF on every Y bit, a step of four times the corner's largest slew): read access = the worst of RA 0->1->0->2->0->4->0 with every Y bit changing, from the 50 % crossing of the driver's input to the last Y crossing; CLK -> stored -> Y = word 0 written while it is read; energy = the macro's supply energy per read step (14 reads) and per write (the three steps of a write cycle, 8 writes, the bus idle). A `-` is not measured.
+
+| measure | ours | baseline nobuf | baseline util70 | best of | ours / best baseline |
+|---|---:|---:|---:|---|---:|
+| bounding box area (um^2) | 4,750.6 | 7,088.8 | 5,151.6 | util70 | 0.92 |
+| ngspice tt, read access RA -> Y (ps) | 2,477.4 | - | - | - | - |
+| ngspice ss, read access RA -> Y (ps) | - | - | - | - | - |
+| ngspice ff, read access RA -> Y (ps) | 2,491.9 | - | - | - | - |
+| ngspice tt, write CLK -> stored -> Y (ps) | 2,403.7 | - | - | - | - |
+| ngspice ss, write CLK -> stored -> Y (ps) | - | - | - | - | - |
+| ngspice ff, write CLK -> stored -> Y (ps) | 2,468.5 | - | - | - | - |
+| energy per read, ngspice tt (fJ) | 855.5 | - | - | - | - |
+| energy per write, ngspice tt (fJ) | 1,071.9 | - | - | - | - |
+| single-cut nodes between leaves where a second cut fits | 0 | 1,180 | 1,119 | util70 | 0.00 |
+| single-cut contact/via nodes, all | 1,934 | 6,804 | 6,845 | nobuf | 0.28 |
+
+Made by (in `build/compare_dprf/`):
+
+* `ours/audit.json`: `/usr/bin/python3 compare/scripts/audit.py build/cmake/rotlay build/compare_dprf/ours/layout.gds rotlay_dprf8 build/compare_dprf/ours/audit.json`
+* `ours/geom.json`: `/usr/bin/python3 compare/scripts/geom.py build/compare_dprf/ours/layout.gds rotlay_dprf8 build/compare_dprf/ours/geom.json --lef $FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef`
+* `ours/layout.gds`: `cp build/dprf/rotlay_dprf8.gds build/compare_dprf/ours/layout.gds`
+* `ours/rc.spice`: `compare/scripts/extract.sh build/compare_dprf/ours/layout.gds rotlay_dprf8 build/compare_dprf/ours/rc.spice build/compare_dprf/ours/ext 8`
+* `ours/sim_ff.json`: `/usr/bin/python3 compare/dprf/sim_dprf.py build/compare_dprf/ours/rc.spice ff build/compare_dprf/ours/sim_ff.json --work build/compare_dprf/ours/sim || [ $? = 3 ]`
+* `ours/sim_ss.json`: `/usr/bin/python3 compare/dprf/sim_dprf.py build/compare_dprf/ours/rc.spice ss build/compare_dprf/ours/sim_ss.json --work build/compare_dprf/ours/sim || [ $? = 3 ]`
+* `ours/sim_tt.json`: `/usr/bin/python3 compare/dprf/sim_dprf.py build/compare_dprf/ours/rc.spice tt build/compare_dprf/ours/sim_tt.json --work build/compare_dprf/ours/sim || [ $? = 3 ]`
+* `base/audit.json`: `/usr/bin/python3 compare/scripts/audit.py build/cmake/rotlay build/compare_dprf/base/layout.gds rotlay_dprf8 build/compare_dprf/base/audit.json`
+* `base/geom.json`: `/usr/bin/python3 compare/scripts/geom.py build/compare_dprf/base/layout.gds rotlay_dprf8 build/compare_dprf/base/geom.json --lef $FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef`
+* `base/layout.gds`: `/usr/bin/python3 compare/scripts/normalize_gds.py build/compare_dprf/w8/results/sky130hd/rotlay_dprf8/base/6_final.gds build/compare_dprf/base/layout.gds`
+* `base/rc.spice`: `compare/scripts/extract.sh build/compare_dprf/base/layout.gds rotlay_dprf8 build/compare_dprf/base/rc.spice build/compare_dprf/base/ext 8`
+* `base/sim_ss.json`: `/usr/bin/python3 compare/dprf/sim_dprf.py build/compare_dprf/base/rc.spice ss build/compare_dprf/base/sim_ss.json --work build/compare_dprf/base/sim || [ $? = 3 ]`
+* `base/sim_tt.json`: `/usr/bin/python3 compare/dprf/sim_dprf.py build/compare_dprf/base/rc.spice tt build/compare_dprf/base/sim_tt.json --work build/compare_dprf/base/sim || [ $? = 3 ]`
+* `base/tribuf.txt`: `/usr/bin/python3 compare/scripts/check_tribuf.py build/compare_dprf/w8/results/sky130hd/rotlay_dprf8/base/6_final.v rotlay_dprf8 8 $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib | tee build/compare_dprf/base/tribuf.txt`
+* `util70/audit.json`: `/usr/bin/python3 compare/scripts/audit.py build/cmake/rotlay build/compare_dprf/util70/layout.gds rotlay_dprf8 build/compare_dprf/util70/audit.json`
+* `util70/geom.json`: `/usr/bin/python3 compare/scripts/geom.py build/compare_dprf/util70/layout.gds rotlay_dprf8 build/compare_dprf/util70/geom.json --lef $FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef`
+* `util70/layout.gds`: `/usr/bin/python3 compare/scripts/normalize_gds.py build/compare_dprf/w8_util70/results/sky130hd/rotlay_dprf8/base/6_final.gds build/compare_dprf/util70/layout.gds`
+* `util70/rc.spice`: `compare/scripts/extract.sh build/compare_dprf/util70/layout.gds rotlay_dprf8 build/compare_dprf/util70/rc.spice build/compare_dprf/util70/ext 8`
+* `util70/tribuf.txt`: `/usr/bin/python3 compare/scripts/check_tribuf.py build/compare_dprf/w8_util70/results/sky130hd/rotlay_dprf8/base/6_final.v rotlay_dprf8 8 $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib | tee build/compare_dprf/util70/tribuf.txt`
+
 ## Yield assumptions
 
 * Killer-defect density D0 = 0.1 per cm^2 for each of li1, met1, met2 (shorts and opens of one layer share it). This is an assumed round value for a mature process, not a SkyWater figure (none is public); Poisson yield Y = exp(-A_crit * D0) as in Murphy/Stapper-type models.
