@@ -119,7 +119,7 @@ def section(build):
     cmds = []
     for sd in ['ours'] + [d for d, _ in BASELINES]:
         for f in sorted(os.listdir(os.path.join(build, sd))) if os.path.isdir(os.path.join(build, sd)) else []:
-            if f.endswith('.cmd'):
+            if f.endswith('.cmd') and os.path.exists(os.path.join(build, sd, f[:-4])):   # made, not only begun
                 cmds.append((f'{sd}/{f[:-4]}', open(os.path.join(build, sd, f)).read().strip()))
     if cmds:
         L += ['Made by (in `build/compare_dprf/`):', ''] + [f'* `{f}`: `{c}`' for f, c in cmds] + ['']
