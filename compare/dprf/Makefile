@@ -4,6 +4,8 @@
 # corner of tech/sky130/corners.txt), `rotlay audit --fits`, KLayout geometry (bbox). The
 # section `## rotlay_dprf8 ...` of reports/compare.md is written by scripts/report.py.
 #   make -C compare/dprf           the ORFS run, the measurements, the report section
+#                                  (-j1 on a shared machine: an ngspice run of an extracted
+#                                  baseline takes 3.5 GB; three side by side were OOM-killed)
 #   make -C compare/dprf fast      CI: the RTL against the behaviour, a mutant that must fail,
 #                                  ORFS synthesis with the tri-state hook (check_tribuf)
 SHELL      := /bin/bash

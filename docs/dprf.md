@@ -83,6 +83,11 @@ periods after the falling edge; the Liberty arcs of these constraints are not do
 
 ## Not done yet
 
+The baselines' ngspice runs at ss (and the nobuf baseline's at tt): one run of the
+extracted baseline takes 3.5 GB and 35 min at tt on a loaded machine, and side by side
+they were killed for memory; `reports/compare.md` shows `-` there, so the ss read-delay
+target reads "not measured". Run `make -C compare/dprf -j1 report` on a quiet machine.
+
 The Liberty of rotlay_dprf8 (setup/hold of WE, WA, WD against CLK, delay arcs on Y) and
 its use as a hard macro in an ORFS block (`macro/char`, `macro/use` handle rotlay_dp<W>
 only).
