@@ -360,7 +360,7 @@ compare: tool compare-orfs | $(SLOT_WRAPPERS)
 # of reports/compare.md (after compare's own report, which keeps the section).
 compare-dprf: STEP = compare
 compare-dprf: compare $(BUILD)/dprf/rotlay_dprf8.gds | $(SLOT_WRAPPERS)
-	@$(MAKE) -s --no-print-directory -C compare/dprf report NUM_CORES=$(ORFS_CORES)
+	@$(MAKE) -j1 -s --no-print-directory -C compare/dprf report NUM_CORES=$(ORFS_CORES)
 
 xor: reports/xor.md
 reports/xor.md: STEP = xor
