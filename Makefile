@@ -52,6 +52,11 @@ MACRO_GDS := $(BUILD)/macro/$(MACRO).gds
 # the dense macro: the same slice drawn from rotlay_sd (docs/pitch.md)
 MACRO_SD := rotlay_dp8_sd
 MACRO_SD_GDS := $(BUILD)/macro_sd/$(MACRO_SD).gds
+# rotlay_dprf<W> (issue 19): the datapath and a register file of 8 words on its bus, from
+# macro/slice_dprf.txt; its GDS in build/dprf (not build/macro: rotlay_dp% would match it).
+DPRF_WIDTHS := 8 16 32
+DPRF := $(DPRF_WIDTHS:%=rotlay_dprf%)
+DPRF_SLICE := macro/slice_dprf.txt
 KIT_GDS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 HDLL_GDS := $(firstword $(wildcard $(PDK_ROOT)/sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hdll/gds/sky130_fd_sc_hdll.gds))
 # Liberty files, one per corner of tech/sky130/corners.txt with the use liberty / macro-liberty
@@ -93,13 +98,14 @@ SHELL = $(if $(STEP_TIMES),$(CURDIR)/flow/step_time $(STEP_TIMES) $(or $(STEP),o
 AGAIN = { touch -d @0 $(1) 2>/dev/null; exit 1; }
 
 .PHONY: all tool cells lef signoff signoff-pairs func liberty validate vs-hd macro macro-signoff equiv \
-        macro-func macro-liberty macro-sd xor block mixed gcd macro-use compare compare-orfs reports test unit \
-        targets paths release clean widths macro-lib-widths
+        macro-func macro-liberty macro-sd dprf dprf-build dprf-signoff dprf-equiv dprf-widths dprf-func compare-dprf \
+        xor block mixed gcd macro-use compare compare-orfs reports test unit targets paths release clean widths \
+        macro-lib-widths
 .SECONDEXPANSION:
 
 # Everything.  Listed longest chain first: make starts ready steps in this order.
 all: compare-orfs tool validate cells lef signoff func liberty macro macro-signoff equiv macro-func \
-     macro-liberty macro-sd xor block mixed gcd macro-use vs-hd compare reports
+     macro-liberty macro-sd dprf dprf-func xor block mixed gcd macro-use vs-hd compare compare-dprf reports
 
 $(SLOTS)/%: STEP = slots
 $(SLOTS)/%: flow/jobslot
@@ -211,10 +217,17 @@ $(BUILD)/macro/rotlay_dp$(1).gds lib/rotlay_dp$(1).lef macro/rotlay_dp$(1).v &: 
 endef
 $(foreach w,$(WIDTHS),$(eval $(call MACRO_RULE,$(w))))
 
+# Hand-written sources that the pattern macro/rotlay_dp%.v would otherwise claim as outputs
+# (stem "_behav", "rf_behav"): without these rules a tool newer than them ran
+# `rotlay assemble --width _behav` and stopped `make equiv`.
+macro/rotlay_dp_behav.v macro/rotlay_dprf_behav.v: ;
+
 widths:
 	@echo $(WIDTHS)
 macro-lib-widths:
 	@echo $(MACRO_LIB_WIDTHS)
+dprf-widths:
+	@echo $(DPRF_WIDTHS)
 
 # Each macro's RC extraction, once, for its function check and its Liberty.
 $(BUILD)/macro/rotlay_dp%_rc.spice: STEP = macro-rc
@@ -248,6 +261,56 @@ $(STAMP)/macro-sd: $(MACRO_SD_GDS) lib/$(MACRO_SD).lef macro/$(MACRO_SD).v flow/
 	@grep 'checks' $(BUILD)/equiv/result_sd.txt | sed 's/^/equiv $(MACRO_SD): /'
 	@grep -q ', 0 mismatches' $(BUILD)/equiv/result_sd.txt
 	@touch $@
+
+# rotlay_dprf<W>: GDS and .mag in build/dprf, LEF and structural netlist committed, the
+# audit of single cuts (none between leaves where a second one fits), the sign-off and the
+# abstract as the macro's, and the structural netlist against macro/rotlay_dprf_behav.v
+# (write every word, read it back, shift, hand the bus over, a reported conflict).
+# (the views are named here, not only made by the pattern: make would delete them as intermediate)
+dprf: dprf-build dprf-signoff dprf-equiv
+dprf-build: $(DPRF:%=$(BUILD)/dprf/%.gds) $(DPRF:%=lib/%.lef) $(DPRF:%=macro/%.v)
+dprf-signoff: $(DPRF:%=$(STAMP)/dprf-signoff/%)
+dprf-equiv: $(DPRF:%=$(STAMP)/dprf-equiv/%)
+# one rule a width (a pattern macro/rotlay_dprf%.v would also match the behaviour's file)
+define DPRF_RULE
+$(BUILD)/dprf/rotlay_dprf$(1).gds lib/rotlay_dprf$(1).lef macro/rotlay_dprf$(1).v: STEP = dprf
+$(BUILD)/dprf/rotlay_dprf$(1).gds lib/rotlay_dprf$(1).lef macro/rotlay_dprf$(1).v &: $(DPRF_SLICE) $(STICKS) $(ROTLAY) $(TECH)
+	@$(ROTLAY) assemble $(DPRF_SLICE) --width $(1) --out $(BUILD)/dprf --lef lib/rotlay_dprf$(1).lef --verilog macro/rotlay_dprf$(1).v \
+	  --stats $(BUILD)/dprf/rotlay_dprf$(1).stats
+	@$(ROTLAY) audit $(BUILD)/dprf/rotlay_dprf$(1).gds --top rotlay_dprf$(1) --list --fits --expect-fits 0 > $(BUILD)/dprf/rotlay_dprf$(1).audit \
+	  || { tail -1 $(BUILD)/dprf/rotlay_dprf$(1).audit; $$(call AGAIN,$(BUILD)/dprf/rotlay_dprf$(1).gds); }
+	@tail -1 $(BUILD)/dprf/rotlay_dprf$(1).audit | sed 's/^/audit rotlay_dprf$(1): /'
+endef
+$(foreach w,$(DPRF_WIDTHS),$(eval $(call DPRF_RULE,$(w))))
+$(STAMP)/dprf-signoff/%: STEP = dprf
+$(STAMP)/dprf-signoff/%: $(BUILD)/dprf/%.gds lib/%.lef flow/signoff_macro flow/lef_check.py $(SIGNOFF_TOOLS) | $(SLOT_WRAPPERS)
+	@mkdir -p $(@D)
+	@flow/signoff_macro $* $(BUILD)/dprf/$*.gds $(BUILD)/dprf/$*.spice --work $(BUILD)/signoff/$*
+	@$(PY) flow/lef_check.py lib/$*.lef $(BUILD)/dprf/$*.gds
+	@touch $@
+$(STAMP)/dprf-equiv/rotlay_dprf%: STEP = dprf
+$(STAMP)/dprf-equiv/rotlay_dprf%: macro/rotlay_dprf%.v macro/tb_dprf.v macro/rotlay_dprf_behav.v $(CELL_MODELS)
+	@mkdir -p $(BUILD)/equiv $(@D)
+	@iverilog -g2012 -DWIDTH=$* -DDUT=rotlay_dprf$* -o $(BUILD)/equiv/tb_dprf$* macro/tb_dprf.v macro/rotlay_dprf$*.v \
+	  macro/rotlay_dprf_behav.v $(CELL_MODELS) 2>&1 | grep -v 'Choosing typ' || true
+	@timeout 600 vvp -n $(BUILD)/equiv/tb_dprf$* > $(BUILD)/equiv/tb_dprf$*.log
+	@grep 'checks' $(BUILD)/equiv/tb_dprf$*.log | sed 's/^/equiv rotlay_dprf$*: /'
+	@grep -q ', 0 mismatches' $(BUILD)/equiv/tb_dprf$*.log
+	@touch $@
+
+# rotlay_dprf8's RC extraction and its function in ngspice at every macro-func corner of
+# tech/sky130/corners.txt (macro/func/check_dprf: write every word, read it back, shift,
+# hand the bus over).
+dprf-func: $(BUILD)/dprf_func/summary_dprf8.txt
+$(BUILD)/dprf/rotlay_dprf8_rc.spice: STEP = dprf
+$(BUILD)/dprf/rotlay_dprf8_rc.spice: $(BUILD)/dprf/rotlay_dprf8.gds $(EXTRACT_TOOLS) | $(SLOT_WRAPPERS)
+	@flow/extract_rc rotlay_dprf8 $< $@ --work $(BUILD)/dprf/extract_rc_dprf8
+$(BUILD)/dprf_func/summary_dprf8.txt: STEP = dprf
+$(BUILD)/dprf_func/summary_dprf8.txt: $(BUILD)/dprf/rotlay_dprf8_rc.spice macro/func/check_dprf $(MACRO_TOOLS) \
+                                      macro/rotlay_dprf_behav.v $(CORNERS_TXT) | $(SLOT_WRAPPERS)
+	@mkdir -p $(@D)
+	@set -o pipefail; macro/func/check_dprf --width 8 --corner all --netlist $< | tee $(@D)/check_dprf8.log; rc=$$?; \
+	  grep -E '^(PASS|FAIL)' $(@D)/check_dprf8.log > $@; [ $$rc = 0 ] || $(call AGAIN,$@)
 
 # The structural netlists against the behavioural model, in Icarus.
 equiv: $(MACROS:%=$(STAMP)/equiv/%)
@@ -311,6 +374,11 @@ compare-orfs: | $(SLOT_WRAPPERS)
 compare: STEP = compare
 compare: tool compare-orfs | $(SLOT_WRAPPERS)
 	@$(MAKE) -s --no-print-directory -C compare report NUM_CORES=$(ORFS_CORES)
+# rotlay_dprf8 against its Yosys + ORFS baseline (compare/dprf): the section `## rotlay_dprf8`
+# of reports/compare.md (after compare's own report, which keeps the section).
+compare-dprf: STEP = compare
+compare-dprf: compare $(BUILD)/dprf/rotlay_dprf8.gds | $(SLOT_WRAPPERS)
+	@$(MAKE) -j1 -s --no-print-directory -C compare/dprf report NUM_CORES=$(ORFS_CORES)
 
 xor: reports/xor.md
 reports/xor.md: STEP = xor
