@@ -40,5 +40,5 @@ module rotlay_blk (
   assign bus = pe_n ? 8'bz : r3;
 
   rotlay_blk_q q (.A0(A0), .A1(A1), .A2(A2), .A3(A3), .T(T), .TH(TH), .qe_n(qe_n), .bus(bus), .RD(RD), .SGN_N(SGN_N));
-  rotlay_blk_r r (.CLK(CLK), .we(we), .rs(rs), .bus(bus), .RQ(RQ), .FQ(FQ));
+  rotlay_blk_r r (.CLK(CLK), .we(we), .rs(rs), .bus(bus), .rd(RD), .RQ(RQ), .FQ(FQ));
 endmodule

@@ -17,11 +17,15 @@
 //     K_N = !((bus[3] | bus[4]) & bus[5]) (o21ai), L_N = !((bus[5] & bus[6] & bus[7]) | bus[0])
 //     (a31oi), T_N = !(bus[6] & bus[7]) (nand2);
 //   registers (dff_1 on ck_a): RQ = bus, FQ = {T_N, L_N, K_N, M_N, Z_N, P} at the rising edge.
+//   Every reader here (master latches, flags, RQ) takes the bus through port Q's buf_2 (RD):
+//   eleven more loads on each bus bit gave it a 2.1 ns edge at tt (max_transition 1.5 ns) and
+//   the synthesised ebufn_1 0.06 pF (max_capacitance 0.05 at ss).
 module rotlay_blk_r (
   input        CLK,
   input  [1:0] we,          // write word w at the rising edge (decoded by rotlay_blk)
   input  [1:0] rs,          // word w drives the bus (decoded by rotlay_blk; at most one)
   inout  [7:0] bus,
+  input  [7:0] rd,          // the buffered bus (port Q's buf_2, RD): what the readers here take
   output [7:0] RQ,
   output [5:0] FQ
 );
@@ -48,7 +52,7 @@ module rotlay_blk_r (
   generate
     for (i = 0; i < 8; i = i + 1) begin : b
       // master: open while CLK = 0 (G = !CLK), holds bus[i] from the rising edge
-      rotlay_sc__lat_1   mst (.D(bus[i]), .G(ck_m_b), .G_B(ck_m), .Q_N(mq_n[i]));
+      rotlay_sc__lat_1   mst (.D(rd[i]), .G(ck_m_b), .G_B(ck_m), .Q_N(mq_n[i]));
       rotlay_sc__inv_1   col (.A(mq_n[i]), .Y(wd[i]));
       // words: open while WCK = 1 (the high phase of a written word's clock)
       rotlay_sc__lat_1   w0  (.D(wd[i]), .G(wck[0]), .G_B(wck_b[0]), .Q_N(q0_n[i]));
@@ -56,28 +60,28 @@ module rotlay_blk_r (
       rotlay_sc__einvd_1 rd0 (.A(q0_n[i]), .E(re[0]), .E_B(re_b[0]), .Z(bus[i]));
       rotlay_sc__einvd_1 rd1 (.A(q1_n[i]), .E(re[1]), .E_B(re_b[1]), .Z(bus[i]));
       // the bus register
-      rotlay_sc__dff_1   rq  (.D(bus[i]), .CLK(ck_a), .Q(RQ[i]));
+      rotlay_sc__dff_1   rq  (.D(rd[i]), .CLK(ck_a), .Q(RQ[i]));
     end
   endgenerate
 
   // flags
-  rotlay_sc__xor2_1  px01 (.A(bus[0]), .B(bus[1]), .X(x01));
-  rotlay_sc__xor2_1  px23 (.A(bus[2]), .B(bus[3]), .X(x23));
-  rotlay_sc__xnor2_1 px45 (.A(bus[4]), .B(bus[5]), .Y(n45));
-  rotlay_sc__xnor2_1 px67 (.A(bus[6]), .B(bus[7]), .Y(n67));
+  rotlay_sc__xor2_1  px01 (.A(rd[0]), .B(rd[1]), .X(x01));
+  rotlay_sc__xor2_1  px23 (.A(rd[2]), .B(rd[3]), .X(x23));
+  rotlay_sc__xnor2_1 px45 (.A(rd[4]), .B(rd[5]), .Y(n45));
+  rotlay_sc__xnor2_1 px67 (.A(rd[6]), .B(rd[7]), .Y(n67));
   rotlay_sc__xor2_1  px03 (.A(x01), .B(x23), .X(x03));
   rotlay_sc__xor2_1  px47 (.A(n45), .B(n67), .X(x47));   // !a ^ !b = a ^ b
   rotlay_sc__xor2_1  px07 (.A(x03), .B(x47), .X(p));
-  rotlay_sc__nor3_1  pz0  (.A(bus[0]), .B(bus[1]), .C(bus[2]), .Y(z0));
-  rotlay_sc__nor3_1  pz1  (.A(bus[3]), .B(bus[4]), .C(bus[5]), .Y(z1));
-  rotlay_sc__nor2_1  pz2  (.A(bus[6]), .B(bus[7]), .Y(z2));
+  rotlay_sc__nor3_1  pz0  (.A(rd[0]), .B(rd[1]), .C(rd[2]), .Y(z0));
+  rotlay_sc__nor3_1  pz1  (.A(rd[3]), .B(rd[4]), .C(rd[5]), .Y(z1));
+  rotlay_sc__nor2_1  pz2  (.A(rd[6]), .B(rd[7]), .Y(z2));
   rotlay_sc__nand3_1 pz   (.A(z0), .B(z1), .C(z2), .Y(z_n));
-  rotlay_sc__or2_1   pm0  (.A(bus[0]), .B(bus[1]), .X(o01));
-  rotlay_sc__and2_1  pm1  (.A(bus[2]), .B(o01), .X(a2));
-  rotlay_sc__a21oi_1 pm   (.A1(bus[0]), .A2(bus[1]), .B1(a2), .Y(m_n));
-  rotlay_sc__o21ai_1 pk   (.A1(bus[3]), .A2(bus[4]), .B1(bus[5]), .Y(k_n));
-  rotlay_sc__a31oi_1 pl   (.A1(bus[5]), .A2(bus[6]), .A3(bus[7]), .B1(bus[0]), .Y(l_n));
-  rotlay_sc__nand2_1 pt   (.A(bus[6]), .B(bus[7]), .Y(t_n));
+  rotlay_sc__or2_1   pm0  (.A(rd[0]), .B(rd[1]), .X(o01));
+  rotlay_sc__and2_1  pm1  (.A(rd[2]), .B(o01), .X(a2));
+  rotlay_sc__a21oi_1 pm   (.A1(rd[0]), .A2(rd[1]), .B1(a2), .Y(m_n));
+  rotlay_sc__o21ai_1 pk   (.A1(rd[3]), .A2(rd[4]), .B1(rd[5]), .Y(k_n));
+  rotlay_sc__a31oi_1 pl   (.A1(rd[5]), .A2(rd[6]), .A3(rd[7]), .B1(rd[0]), .Y(l_n));
+  rotlay_sc__nand2_1 pt   (.A(rd[6]), .B(rd[7]), .Y(t_n));
   rotlay_sc__dff_1   fq0  (.D(p),   .CLK(ck_a), .Q(FQ[0]));
   rotlay_sc__dff_1   fq1  (.D(z_n), .CLK(ck_a), .Q(FQ[1]));
   rotlay_sc__dff_1   fq2  (.D(m_n), .CLK(ck_a), .Q(FQ[2]));

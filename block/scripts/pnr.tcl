@@ -4,6 +4,8 @@
 #   TLEF     sky130hd technology LEF ($FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef)
 #   TRACKS   sky130hd make_tracks.tcl (sourced where it lies)
 #   LEF      our lib/rotlay_sc.lef     LIB  tt Liberty     NETLIST  synthesised Verilog
+#   LIBS     "short=liberty ..." of every corner (the hold repair sees each), else LIB alone
+#   SETRC    sky130hd setRC.tcl (layer RC for the placement estimate, sourced where it lies)
 #   SDC      constraints               RCX  sky130hd OpenRCX rules
 #   UTIL     core utilisation (%)      THREADS  worker threads
 #   DONT_USE cells no optimisation may create (the dual-rail cells and their drivers)
@@ -26,7 +28,14 @@ set_thread_count $::env(THREADS)
 step read
 read_lef $::env(TLEF)
 read_lef $::env(LEF)
-read_liberty $::env(LIB)
+if {[info exists ::env(LIBS)] && $::env(LIBS) ne ""} {
+    set cs {}
+    foreach kv $::env(LIBS) { lassign [split $kv =] c path; lappend cs $c; set libpath($c) $path }
+    define_corners {*}$cs
+    foreach c $cs { read_liberty -corner $c $libpath($c) }
+} else {
+    read_liberty $::env(LIB)
+}
 read_verilog $::env(NETLIST)
 link_design rotlay_blk
 read_sdc $::env(SDC)
@@ -80,6 +89,15 @@ global_placement -density 0.6
 step detailed_place
 detailed_placement
 optimize_mirroring
+check_placement -verbose
+# Hold: the inputs change at the clock's edge and the clock reaches the registers and the
+# register file's word clocks through its buffers, so some inputs need delay; the resizer
+# adds buffers (of the cells no DONT_USE excludes) at every corner read above.
+step repair_hold
+source $::env(SETRC)
+estimate_parasitics -placement
+repair_timing -hold -hold_margin 0.05
+detailed_placement
 check_placement -verbose
 
 # ---------------------------------------------------------------- routing

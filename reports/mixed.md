@@ -7,24 +7,22 @@ mux2_1, mux2i_1, mux2is_1, seldrv_1, einvn_1, einvp_1, bushold_1, buf/inv drives
 port P and arbiter synthesised by ORFS onto sky130_fd_sc_hd, placed and routed by ORFS in
 the sky130hd platform as it is: our cells through `ADDITIONAL_LEFS` (lib/rotlay_sd.lef, on
 the kit's site unithd), `ADDITIONAL_LIBS` (lib/rotlay_sd__<impl corner>.lib) and
-`ADDITIONAL_GDS`; the kit's taps and fillers around them. Run: git 7ada7f9, 1 core(s), 2026-12-16T20:40:51Z.
+`ADDITIONAL_GDS`; the kit's taps and fillers around them. Run: git 7d3edef, 1 core(s), 2026-12-17T00:03:24Z.
 
 ## Steps
 
 | result | step | time | detail |
 |---|---|---:|---|
-| PASS | rtl | 0.2 s | 65 rotlay_sd instances in port Q, port P and the arbiter behavioural |
-| PASS | gds | 0.4 s | lib_gds.py: 24 cells of rotlay_sd in build/mixed/rotlay_sd.gds |
-| PASS | synth | 2.8 s | 34 kit cells, 65 rotlay_sd cells; dont_use: 36 platform cells |
-| PASS | orfs | 230.5 s | 6_final.gds written; 131 s in ORFS stages |
+| PASS | rtl | 0.0 s | 65 rotlay_sd instances in port Q, port P and the arbiter behavioural |
+| PASS | gds | 0.1 s | lib_gds.py: 44 cells of rotlay_sd in build/mixed/rotlay_sd.gds |
+| PASS | synth | 1.2 s | 34 kit cells, 65 rotlay_sd cells; dont_use: 36 platform cells |
+| PASS | orfs | 87.6 s | 6_final.gds written; 60 s in ORFS stages |
 | PASS | route | 0.0 s | TritonRoute: 0 violations, DRC report 0 items, antenna 0 nets |
-| PASS | magic | 6.1 s | drc(full): 0 error boxes |
-| PASS | klayout | 18.5 s | sky130A_mr.drc: 0 items () |
-| PASS | lvs | 3.5 s | PASS lvs: circuits match uniquely; 106 cell instances, 141 nets, 55 ports (with VPWR, VGND); 23 circuit pairs compared |
-| PASS | sim | 0.7 s | PASS tb_blk: 2000 vectors (528 with the bus held by the keeper) |
-| PASS | mix | 0.2 s | PASS mix: 41 kit logic cells and 65 rotlay_sd cells; 17 of 22 rows hold both; rotlay_sd orientations MX,R0 |
-| PASS | report | 0.0 s |  |
-| PASS | mixed: | 0 s | step(s) not passing; report reports/mixed.md |
+| PASS | magic | 2.6 s | drc(full): 0 error boxes |
+| PASS | klayout | 5.5 s | sky130A_mr.drc: 0 items () |
+| PASS | lvs | 2.9 s | PASS lvs: circuits match uniquely; 106 cell instances, 141 nets, 55 ports (with VPWR, VGND); 23 circuit pairs compared |
+| PASS | sim | 0.3 s | PASS tb_blk: 2000 vectors (528 with the bus held by the keeper) |
+| PASS | mix | 0.1 s | PASS mix: 41 kit logic cells and 65 rotlay_sd cells; 17 of 22 rows hold both; rotlay_sd orientations MX,R0 |
 
 ## The rows
 
@@ -54,9 +52,9 @@ the kit's site unithd), `ADDITIONAL_LIBS` (lib/rotlay_sd__<impl corner>.lib) and
 | sky130_fd_sc_hd__clkdlybuf4s50_1 | 7 |
 | sky130_fd_sc_hd__ebufn_1 | 8 |
 | sky130_fd_sc_hd__fill_1 | 58 |
-| sky130_fd_sc_hd__fill_2 | 72 |
-| sky130_fd_sc_hd__fill_4 | 72 |
-| sky130_fd_sc_hd__fill_8 | 131 |
+| sky130_fd_sc_hd__fill_2 | 70 |
+| sky130_fd_sc_hd__fill_4 | 61 |
+| sky130_fd_sc_hd__fill_8 | 137 |
 | sky130_fd_sc_hd__mux2_1 | 8 |
 | sky130_fd_sc_hd__mux4_2 | 16 |
 | sky130_fd_sc_hd__nand2b_1 | 1 |
