@@ -202,6 +202,9 @@ def verilog_of(cell):
 
 def our_model(cell, workdir, verilog_dir=None):
     gds = gds_of(cell)
+    if gds is None:
+        raise FileNotFoundError('%s: no layout (build/cells/%s.gds, nor inside another cell\'s GDS): make cells'
+                                % (cell, cell))
     w, h = gds_cells(gds)[cell]
     area = round(w * h, 6)
     rc = extract(cell, os.path.join(workdir, 'rc'))

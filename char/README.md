@@ -262,4 +262,7 @@ is simulated.
   `tests/cases/models/` and `tests/cases/char/`.
 
 ## Timings
-TIMINGS
+Measured, never typed here: the speed of both methods, per arc and per cell, and their
+accuracy against a fine judge in `reports/char-bench.md` (`make -C char bench`); the time of
+every cell and corner of a run in the table `make -C char lib` prints (and
+`build/char/lib*/times.json`); the gate's Liberty stages in `reports/ci-times.md`.
