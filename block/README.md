@@ -25,7 +25,9 @@ result bus, held by bus keepers; one clock, CLK:
 * `bushold_1` on each bus bit; `RD = buf_2(bus)`, `SGN_N = inv_2(bus[7])`; `buf_4`/`inv_4`
   drive the Q enables, `buf_1` the single-rail select of the `mux2is_1`.
 * port R and the registers (`rtl/rotlay_blk_r.v`, hand-written gate level: the clocked
-  cells and the register file's leaves of issue 19, docs/leaves.md):
+  cells and the register file's leaves of issue 19, docs/leaves.md); its readers (master
+  latches, flags, RQ) take the bus through port Q's `buf_2` (RD), one load a bus bit instead
+  of eleven:
   * clock tree: `clkbuf_1` at the pin, then `clkbuf_4` for the 14 registers and `clkbuf_1`
     for the register file's three rail drivers;
   * a register file of two words x 8 bits: per bit a master `lat_1` (open while CLK = 0,
@@ -58,7 +60,7 @@ cells only the hand-written parts use were not made by synthesis.
 | liberty | `scripts/lib_check.tcl`: OpenSTA reads the Liberty of every corner of `tech/sky130/corners.txt`; every LEF macro is a Liberty cell and back; `dont_use` on exactly the dual-rail cells | sta |
 | synth | `abc -liberty` onto the impl corner's (tt) Liberty; `tribuf` then `$_TBUF_` -> `ebufn_1` (`scripts/tbuf_map.v`); constants onto `tie_1` (`hilomap`) | yosys |
 | sim-synth, sim-routed | `tb/tb_blk.v`: 3000 random clock cycles against the specification (the bus, then the registers and the written word after the rising edge), bus released first on a quarter of them to test the keepers, a written word read back on a quarter; cell models `cells/*/*.v` | iverilog |
-| pnr | `scripts/pnr.tcl`: rows of `rotlay_site`, sky130hd `make_tracks.tcl` (sourced where it lies), `tapcell` (our tap every 14 um, our end cap), PDN (our met1 rails as followpins, met4/met5 straps as sky130hd), placement, global and detailed routing (met1-met5), spacers (`filler_placement`), OpenRCX with the sky130hd rules | openroad |
+| pnr | `scripts/pnr.tcl`: rows of `rotlay_site`, sky130hd `make_tracks.tcl` (sourced where it lies), `tapcell` (our tap every 14 um, our end cap), PDN (our met1 rails as followpins, met4/met5 straps as sky130hd), placement, hold repair by the resizer at every corner (sky130hd `setRC.tcl` for the estimate; the inputs change at the clock's edge while the clock reaches the registers through its buffers), global and detailed routing (met1-met5), spacers (`filler_placement`), OpenRCX with the sky130hd rules | openroad |
 | merge | `scripts/merge_gds.py`: DEF + kit LEF/DEF layer map + our cells' GDS | klayout |
 | magic | `scripts/magic_block.tcl`: `drc(full)` on the block, LVS extraction | magic |
 | klayout-drc | the kit's `sky130A_mr.drc` (feol, beol, offgrid) | klayout |
