@@ -3,9 +3,10 @@
 assembler's statistics (build/macro/<m>.stats), the sign-off summary
 (build/signoff/<m>/summary.txt), the single-cut audit read back from the GDS (`rotlay
 audit --list --fits`, saved as build/macro/<m>.audit), the functional check of the
-extracted macro (build/macro_func/summary.txt, when it ran) and the pictures. Writes
+extracted macro (build/macro_func/summary_dp<W>.txt, when it ran) and the pictures. Writes
 reports/<m>-single-cuts.txt, every single-cut node of each macro with its position.
   flow/report_macro.py MACRO... > reports/macro.md"""
+import glob
 import os
 import re
 import sys
@@ -15,8 +16,10 @@ import corners as cornertab  # noqa: E402  (tech/sky130/corners.txt)
 
 macros = sys.argv[1:] or ["rotlay_dp8"]
 build = "build"
-fn = os.path.join(build, "macro_func", "summary.txt")
-func_all = open(fn).read().splitlines() if os.path.exists(fn) else []
+# the function checks of every width (one summary a width, `make macro-func`)
+func_all = []
+for fn in sorted(glob.glob(os.path.join(build, "macro_func", "summary*.txt"))):
+    func_all += open(fn).read().splitlines()
 
 print("# rotlay_dp8, dp16 and dp32, the assembled macros")
 print()
