@@ -40,8 +40,14 @@ def pick_arc(cell, choose=None):
             s, l, rise = liberty.table(tg.first('cell_rise'))
             _, _, fall = liberty.table(tg.first('cell_fall'))
             i, j = choose(len(s), len(l)) if choose else (min(POINT, len(s) - 1), min(POINT, len(l) - 1))
+            # the claimed output edge at this point: the bench waits that long (twice the
+            # delay and the transition) before the next clock edge, so that the output has
+            # settled (a large load's slow edge, caught half way, ends early at the next one)
+            trs = [liberty.table(tg.first(n))[2][i][j] for n in ('rise_transition', 'fall_transition')
+                   if tg.first(n) is not None and tg.first(n).cx('index_1') is not None]
             arc = dict(out=pin.name, rel=clock, type=tt, slew=s[i], load=l[j], point=(i, j),
                        rise=rise[i][j], fall=fall[i][j],
+                       settle=2 * (max(abs(rise[i][j]), abs(fall[i][j])) + max([abs(x) for x in trs] + [0.0])),
                        func=pin.attrs['function'].strip('"'), kind=kind, st=st)
             if tt != 'combinational':
                 return arc
@@ -59,7 +65,7 @@ def plan(cell, arc, tscale):
     # the clock's writing level: after a flip-flop's rising edge; where a latch's enable is 1
     on = 1 if kind == liberty.FF_GROUP else next(v for v in (0, 1) if evaluate(st['enable'], {ck: v}) == 1)
     ramp = arc['slew'] / 0.6
-    T, W = 1.0 * tscale, 1.2 * ramp + 1.5 * tscale
+    T, W = 1.0 * tscale, 1.2 * ramp + 1.5 * tscale + arc.get('settle', 0.0)
     lvl = {p: 0 for p in inputs}
     lvl[ck] = 1 - on
     for c, tp in comp.items():

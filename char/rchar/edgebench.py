@@ -54,6 +54,10 @@ QUIET_TAU = 3
 LTE_OPTIONS = '.option newtrunc trtol=0.03 klu'   # KLU: 15-20 % less factoring than Sparse 1.3
 LTE_STEPS = 20
 DIS_TRTOL = 0.005      # disable runs: 0.03 moved the crossing by up to 8 ps (ss, slow slew), 0.005 by 0.1 ps
+# disable runs: the maximum step (ps, times the corner's time scale), as the re-simulation's
+# own bench (check_resim.py); with the guard step alone einvd_1 E->Z at ss, the slowest
+# slew, ended 3.7 ps early against a 10x finer fixed step
+DIS_MAX_STEP_PS = 1.0
 EPS = 1e-9
 
 
@@ -167,6 +171,8 @@ def split(point, model, corner, i_quiet=QUIET_CURRENT, lte=True):
             run = Run(n, limit, W / LTE_STEPS if lte else point.tmax, sorted(set(stop)), t0 + r,
                       preset=dict(c.ic) if e == 0 else None, step=point.tmax)
             run.disable = any(m['type'] == 'disable' for m in meas)
+            if lte and run.disable:
+                run.tmax = min(run.tmax, DIS_MAX_STEP_PS * 1e-3 * CORNERS[corner]['tscale'])
             run.mid = t0 + 0.5 * r
             mine.append(len(runs))
             runs.append(run)

@@ -152,10 +152,13 @@ class Runner:
             L.append('alter cl0_%s %.6ge-12' % (o.lower(), copy.loads.get(o, 0.0005)))
         return L
 
-    def run(self, copy, tstop, tstep, leak=False, span=None):
+    def run(self, copy, tstop, tstep, leak=False, span=None, fixed=False):
         """One transient of copy up to tstop (ns) at the caller's step tstep (ns); span (ns):
         the part of the run that is measured, whose 1/LTE_STEPS is the fast method's guard
-        maximum step (default the whole run)."""
+        maximum step (default the whole run); fixed: the caller's step is the maximum step in
+        the fast method too (an energy that no output edge carries: with the guard step alone
+        the hidden-power tables of lat_1 and dff_1 zigzagged 1.1-1.25 % from slew to slew,
+        beyond power_smooth's 1 %)."""
         L = self._alters(copy)
         if leak:
             # gmin across every junction would dominate the leakage; trapezoidal integration
@@ -164,7 +167,7 @@ class Runner:
             if self.fast:
                 L.append('option trtol=7')
         tstep = tstep / self.divisor
-        if self.fast and not leak:
+        if self.fast and not leak and not fixed:
             tmax = max(tstep, (span or tstop) / edgebench.LTE_STEPS)
         else:
             tmax = tstep

@@ -368,7 +368,7 @@ def hidden(run, model):
                 sq = second if q == p else first
                 c.meas += [dict(type='charge', name=('q', q, fq), pin=q, t0=tb, t1=tb + W),
                            dict(type='charge', name=('q', q, sq), pin=q, t0=tb + W, t1=tb + 2 * W)]
-            res, raw = run.run(c, tb + 2 * W, min(max(r / 50, 0.0005), 0.01), span=2 * W)
+            res, raw = run.run(c, tb + 2 * W, min(max(r / 50, 0.0005), 0.01), span=2 * W, fixed=True)
             for o in model.outputs:
                 lvl = int(w[b][1][o])
                 if _max_dev(raw, o, tb, tb + 2 * W, lvl, run.vdd) > GLITCH:
