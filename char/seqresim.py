@@ -112,6 +112,20 @@ def plan(cell, arc, tscale):
     return waves, now[0], edges
 
 
+def smallest_loads(cell):
+    """{output: the smallest load of its timing tables (their first index_2 value)}."""
+    res = {}
+    for pin in cell.sub('pin'):
+        for tg in pin.sub('timing'):
+            t = tg.first('cell_rise')
+            if t is None or t.cx('index_2') is None:
+                continue
+            _, loads, _ = liberty.table(t)
+            if loads:
+                res[pin.name] = min(res.get(pin.name, loads[0]), loads[0])
+    return res
+
+
 def bench(k, name, cell, arc, ports, vdd, tscale):
     """Deck lines of one cell (its subckt renamed NAME__chks is included by the caller)."""
     waves, tstop, edges = plan(cell, arc, tscale)
@@ -122,6 +136,12 @@ def bench(k, name, cell, arc, ports, vdd, tscale):
         L.append('VS%d_%s s%d_%s 0 PWL(%s)' % (k, p.lower(), k, p.lower(),
                                               ' '.join('%.6gn %g' % (t, vdd * v) for t, v in w)))
     L.append('CS%d s%d_%s 0 %.7gp' % (k, k, arc['out'].lower(), arc['load']))
+    # the outputs the arc does not measure carry their smallest table load, as the
+    # characteriser's benches (and check_resim's combinational ones) load them (wckdrv_1's WCK
+    # unloaded beside a loaded WCK_B, or the reverse, moved CLK->WCK by 3-6 %)
+    for o, ld in sorted(smallest_loads(cell).items()):
+        if o != arc['out']:
+            L.append('CS%d_%s s%d_%s 0 %.7gp' % (k, o.lower(), k, o.lower(), ld))
     plan_ = []
     for n, (t0, ck_to, out_rise) in enumerate(edges):
         L.append('.meas tran s%d_%d TRIG v(s%d_%s) VAL=%g TD=%.6gn %s=1 TARG v(s%d_%s) VAL=%g TD=%.6gn %s=1' % (
