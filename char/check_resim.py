@@ -131,17 +131,6 @@ def pick(seed, corner, cell_name, g):
     return rng.randrange(len(i1)), rng.randrange(len(i2) if i2 else 1)
 
 
-def smallest_loads(cell):
-    """{output: its smallest table load}: the load of the outputs an arc does not measure
-    (the characteriser's convention: the first index_2 value)."""
-    res = {}
-    for g in groups(cell):
-        i2 = g['tables'].get('cell_rise', (None, None, None))[1]
-        if i2:
-            res[g['out']] = min(res.get(g['out'], i2[0]), i2[0])
-    return res
-
-
 def deck(cell_name, cell, corner, k, case, netlist, ports, work):
     """One transient for one (group, edge): its own DUT copy, window and step.  Returns
     (Job, (group, edge, names))."""
@@ -169,7 +158,7 @@ def deck(cell_name, cell, corner, k, case, netlist, ports, work):
             L.append('V_%s c_%s 0 %g' % (p.lower(), p.lower(), a))
         else:
             L.append('V_%s c_%s 0 PWL(0 %g %gn %g %.6gn %g)' % (p.lower(), p.lower(), a, T1, a, T1 + ramp, b))
-    for other, ld in sorted(smallest_loads(cell).items()):
+    for other, ld in sorted(seqresim.smallest_loads(cell).items()):
         if other != g['out']:
             L.append('Co_%s c_%s 0 %.7gp' % (other.lower(), other.lower(), ld))
     o = 'c_%s' % g['out'].lower()

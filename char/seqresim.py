@@ -113,7 +113,9 @@ def plan(cell, arc, tscale):
 
 
 def smallest_loads(cell):
-    """{output: the smallest load of its timing tables (their first index_2 value)}."""
+    """{output: the smallest load of its timing tables (their first index_2 value)}: the load
+    of the outputs an arc does not measure (the characteriser's convention), for the benches of
+    both check_resim.py and this file."""
     res = {}
     for pin in cell.sub('pin'):
         for tg in pin.sub('timing'):
