@@ -76,10 +76,11 @@ $(MLIB_CORNERS:%=lib/rotlay_dp$(1)__%.lib) &: $(BUILD)/macro/rotlay_dp$(1)_rc.sp
 	@touch $(MLIB_CORNERS:%=lib/rotlay_dp$(1)__%.lib)
 endef
 # the scripts each step runs (a change re-runs the step)
-EXTRACT_TOOLS := flow/extract_rc flow/canon_spice.py flow/magic/extract_rc.tcl flow/rc_conserve.py flow/rc_nets.py flow/cap_check.py
+EXTRACT_TOOLS := flow/extract_rc flow/detheap.c flow/canon_spice.py flow/magic/extract_rc.tcl flow/rc_conserve.py flow/rc_nets.py flow/cap_check.py
 SIGNOFF_TOOLS := flow/signoff flow/cdl2spice.py flow/lvs_check.py flow/magic/signoff.tcl flow/klayout/arrays.py flow/klayout/lyrdb_count.py
-FUNC_TOOLS := $(wildcard flow/func/*) $(EXTRACT_TOOLS) $(CORNERS_TXT)
-CHAR_TOOLS := $(shell find char -type f -name '*.py') char/Makefile $(EXTRACT_TOOLS) $(CORNERS_TXT)
+MODEL_TOOLS := flow/spice_models.py flow/modeltrim.py
+FUNC_TOOLS := $(wildcard flow/func/*) $(EXTRACT_TOOLS) $(MODEL_TOOLS) $(CORNERS_TXT)
+CHAR_TOOLS := $(shell find char -type f -name '*.py') char/Makefile $(EXTRACT_TOOLS) $(MODEL_TOOLS) $(CORNERS_TXT)
 MACRO_TOOLS := $(wildcard macro/func/*.py macro/func/check)
 CELL_MODELS := $(wildcard cells/*/*.v)
 CELL_CDL := $(wildcard cells/*/*.cdl)

@@ -146,7 +146,7 @@ def deck(cell_name, cell, corner, k, case, netlist, ports, work):
                tstop / MAX_POINTS)
     L = ['* check_resim: %s %s, %s %s->%s %s, %s edge' % (cell_name, corner, g['type'], g['rel'], g['out'],
                                                        g['sense'], edge),
-         spice.models_line(cn['section']), netlist, '.temp %g' % cn['temp'],
+         spice.models_line(cn['section'], netlist), netlist, '.temp %g' % cn['temp'],
          '.option nomod nopage', 'Vdd vdd 0 %g' % vdd]
     conn = []
     for p in ports:
@@ -219,7 +219,7 @@ def seq_job(name, cell, corner, args, rcdir):
     ports, net = spice.dut_netlist(rc, name, name + '__chks')
     L, tstop, mplan = seqresim.bench(0, name, cell, arc, ports, cn['vdd'], cn['tscale'])
     deck = ['* check_resim: %s %s, %s %s->%s' % (name, corner, arc['type'], arc['rel'], arc['out']),
-            spice.models_line(cn['section']), net, '.temp %g' % cn['temp'], '.option nomod nopage',
+            spice.models_line(cn['section'], net), net, '.temp %g' % cn['temp'], '.option nomod nopage',
             'Vdd vdd 0 %g' % cn['vdd']] + L + ['.tran 1p %.6gn' % tstop, '.end']
     job = spice.Job('check %s %s %s (seq)' % (corner[:2], name, arc['rel']),
                     os.path.join(args.work, corner, name, 'seq'), '\n'.join(deck) + '\n')

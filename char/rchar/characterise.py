@@ -215,7 +215,8 @@ def make_job(model, corner, decks, name, workroot, dutfile, method, leak_nw=0.0)
     tag, or None).  The reference writes the Deck as it is; the fast method splits its
     points into one run per edge (edgebench)."""
     wd = os.path.join(workroot, corner, model.name, name)
-    models_line = method.models_line(CORNERS[corner]['section'])
+    with open(dutfile) as f:
+        models_line = method.models_line(CORNERS[corner]['section'], f.read())
     npts = sum(len(d.points) for _, d in decks)
     for _, d in decks:
         for pt in d.points:

@@ -39,14 +39,15 @@ class Method:
         self.lte = lte                    # truncation-error step control (edgebench.LTE_OPTIONS)
         self.step_divisor = step_divisor  # every maximum time step divided by this
 
-    def models_line(self, section):
+    def models_line(self, section, netlist=None):
+        """netlist: the text of the bench's netlist, for the models cut to it (flat only)."""
         import os
         import sys
         sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(
             os.path.abspath(__file__)))), 'flow'))
         import spice_models
         if self.flat_models:
-            return spice_models.model_line(section)
+            return spice_models.model_line(section, netlist)
         return spice_models.lib_line(section)
 
 

@@ -25,7 +25,7 @@ GLITCH, RES); tests/sequential and `make -C char bench` compare them.
 """
 import os
 
-from . import bench, edgebench, modeltrim, spice
+from . import bench, edgebench, spice
 from .corners import CORNERS
 from .method import REFERENCE
 from .ngpipe import Session
@@ -52,9 +52,9 @@ class Runner:
         self.cross = edgebench._cross_cubic if self.fast else bench._cross
         deck = bench.Deck(model, corner)
         deck.add(bench.Point([copy_of(timeline(model, model.seq.walk[0][0]), {})], 1.0, 0.01))
-        models = spice.models_line(self.cn['section'])
-        if self.fast:
-            models = self._trimmed(workdir, dutfile)
+        # every state deck parses the models again: cut to the cell's devices (flow/modeltrim.py)
+        with open(dutfile) as f:
+            models = spice.models_line(self.cn['section'], f.read())
         text = deck.text(dutfile, models)
         head = text[:text.index('.control')]
         self.saves = ['time', 'i(vp0)'] + ['v(n0_%s)' % p.lower() for p in model.inputs] + \
@@ -68,21 +68,6 @@ class Runner:
             # ngspice starts a second OpenMP thread whatever OMP_NUM_THREADS says; on a cell
             # this small the two only wait on each other (edgebench.deck_text)
             self.session.command(['set num_threads=1'])
-
-    def _trimmed(self, workdir, dutfile):
-        """The `.include` of the corner's models cut to the cell's devices (rchar/modeltrim.py):
-        every state deck parses it again, and the whole file takes ~0.25 s of CPU each time."""
-        import spice_models   # flow/spice_models.py, on the path since spice.models_line
-        src = spice_models.flat(self.cn['section'])
-        with open(src) as f:
-            text = f.read()
-        with open(dutfile) as f:
-            dut = f.read()
-        os.makedirs(workdir, exist_ok=True)
-        path = os.path.join(workdir, 'models.spice')
-        with open(path, 'w') as f:
-            f.write(modeltrim.trim(text, dut, src))
-        return '.include "%s"' % path
 
     def prefix(self, model, upto, tscale, settle=0.0):
         """(timeline, time the state of walk step `upto` is reached): the reference writes it

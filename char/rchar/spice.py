@@ -15,13 +15,14 @@ SPINIT = os.path.join(PDK, 'sky130A/libs.tech/combined/spinit')
 KIT_SPICE = os.path.join(PDK, 'sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice')
 
 
-def models_line(section):
+def models_line(section, netlist=None):
     """The netlist line of the kit models of a corner section: the flattened file of
-    flow/spice_models.py (the same text as `.lib`, loaded in 0.2 s instead of 5.6 s)."""
+    flow/spice_models.py (the same text as `.lib`, loaded in 0.2 s instead of 5.6 s); given
+    the bench's netlist text, that file cut to the devices it uses (0.08 s, the same results)."""
     sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(
         os.path.abspath(__file__)))), 'flow'))
     import spice_models
-    return spice_models.model_line(section)
+    return spice_models.model_line(section, netlist)
 
 
 def read_subckt(path, name):

@@ -5,7 +5,8 @@
   (nested includes, relative paths, `.lib` calls, an include loop, an unclosed section);
 * char/power_smooth.py: the zigzag measure on smooth and noisy columns;
 * char/lib_compare.py: the per-quantity comparison on two small Liberty files;
-* char/rchar/modeltrim.py: a model file cut to the subcircuits a cell uses.
+* flow/modeltrim.py: a model file cut to the subcircuits, model cards, parameters and
+  gate-length bins a cell uses.
 
 pytest collects the test_* functions; without pytest, `python3 tests/models/test_char_tools.py`
 runs them all and exits non-zero on the first failure (the gate's `char-tools-tests` stage).
@@ -22,7 +23,7 @@ sys.path.insert(0, os.path.join(REPO, 'char'))
 import spice_models  # noqa: E402
 import power_smooth  # noqa: E402
 import lib_compare  # noqa: E402
-from rchar import modeltrim  # noqa: E402
+import modeltrim  # noqa: E402
 
 KIT = os.path.join(CASES, 'models', 'kit', 'top.lib.spice')
 
@@ -106,19 +107,42 @@ def test_lib_compare_quantities():
 def test_modeltrim_keeps_what_the_cell_uses():
     models = open(os.path.join(CASES, 'models', 'trim', 'models.spice')).read()
     cell = open(os.path.join(CASES, 'models', 'trim', 'cell.spice')).read()
-    out = modeltrim.trim(models, cell)
+    stats = {}
+    out = modeltrim.trim(models, cell, stats=stats)
     kept = [n for n, _ in modeltrim.blocks(out) if n]
     assert kept == ['nfet_a', 'pfet_b', 'pfet_b_base'], kept     # pfet_b calls pfet_b_base
-    # every line outside the dropped block is kept, in order, unchanged
-    dropped = models[models.index('.subckt unused_c'):models.index('.ends unused_c') + len('.ends unused_c\n')]
-    assert out == models.replace(dropped, ''), out
-    assert '+ vth0_shift' in out and '.param after = 1' in out and '+ tox={tox}' in out
+    # parameters: the ones a kept card names, through another parameter too; not the others
+    assert '.param tox_base' in out and '.param tox ' in out and '+ vth0_shift' in out, out
+    assert 'unused_p' not in out and '.param after' not in out, out
+    # top-level models: the one a kept block names
+    assert '.model dused' in out and '.model dz' not in out, out
+    # bins: the card at L = 0.15 um (l=0.15 and l=150000u, times scale 1e-6), not the 0.5 um one,
+    # with the commented line of the dropped card dropped with it
+    assert 'nfet_a__model.1' in out and 'nfet_a__model.2' not in out, out
+    assert 'a commented line' not in out and out.splitlines().count('+ tox={tox}') == 1, out
+    assert stats['lengths'] == [0.15] and stats['dropped_bins'] == 1, stats
+    # the options and every kept line are unchanged and in order
+    assert out.startswith(models[:models.index('.param tox_base')]), out
+    for line in out.splitlines():
+        assert line + '\n' in models, line
+    # a length that is not a plain number keeps every bin
+    out2 = modeltrim.trim(models, cell.replace('l=0.15', 'l={lx}'))
+    assert 'nfet_a__model.2' in out2, out2
     try:
         modeltrim.trim(models.replace('.ends pfet_b_base\n', ''), cell)
     except ValueError:
         pass
     else:
         raise AssertionError('an unclosed .subckt was accepted')
+
+
+def test_modeltrim_continuation_after_comment():
+    """A '+' line continues the last statement, across comments (as ngspice reads it): a
+    dropped card takes its continuation with it and leaves no stray '+' line behind."""
+    models = ('.option scale=1.0u\n.model keep d is=1\n.model drop d is=2\n* note\n'
+              '+ bv=12\n.param p = 1\n')
+    out = modeltrim.trim(models, 'D1 a 0 keep\n')
+    assert out == '.option scale=1.0u\n.model keep d is=1\n', repr(out)
 
 
 if __name__ == '__main__':

@@ -36,7 +36,11 @@ rule (`bench.estimate`: 1/12 of the expected output edge), selected by
     ngspice loads it in 0.2 s instead of 5.6 s for `.lib`; results are bit-identical (the
     gate stage `spice-models` shows it for every corner section, and that a damaged
     flattened file is caught). Every ngspice user of the repository includes it
-    (`char/`, `flow/func/check`, `macro/func`, `macro/char`, `compare/scripts/sim.py`).
+    (`char/`, `flow/func/check`, `macro/func`, `macro/char`, `compare/scripts/sim.py`);
+    the benches of cells (characterisation, re-simulation, function) include it cut to the
+    cell's devices, parameters and gate-length bins (`flow/modeltrim.py`, `spice_models.lean`):
+    0.08 s instead of 0.5 s per run, results identical to the bit (gate stage `spice-models`),
+    and a bin cut wrongly stops ngspice rather than picking another.
   * one ngspice run per cell and corner for all its arcs (plus one for the static
     quantities and, for three-state cells, one for the output capacitance);
   * one transient per input edge (`rchar/edgebench.py`), started from the DC operating
@@ -159,8 +163,8 @@ is simulated.
   deck with `.ic` (held in the operating point, then released): a run applies its events
   from 0.05 ns on instead of simulating the prefix (a dff_1 search transient: about 400
   time points with the prefix, 145 without); `seqsearch.search_fast` (below); the decks
-  include the corner's models cut to the cell's devices (`rchar/modeltrim.py`: a state deck
-  loads in about a quarter of the time; the Liberty is byte-identical). Leakage: each known
+  include the corner's models cut to the cell's devices (`flow/modeltrim.py`: a state deck
+  loads in about a sixth of the time; the Liberty is byte-identical). Leakage: each known
   state of the walk from its captured deck, held 0.1 s x the corner's time scale with no
   edge (Gear, gmin 1e-15), the supply current's time-weighted mean over the last 20 %: the
   state's DC leakage (floating internal nodes settle over ms; held 1 ms, 10 ms, 100 ms the

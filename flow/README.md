@@ -13,7 +13,11 @@ Python: scripts that `import klayout.db` must run with **`/usr/bin/python3`**. T
 |---|---|
 | `signoff` | the sign-off of one cell (bash). Arrays, Magic DRC, KLayout DRC, LVS |
 | `signoff_lib` | `signoff` over many cells, N in parallel |
-| `extract_rc` | flat RC netlist for ngspice, with a port check |
+| `extract_rc` | flat RC netlist for ngspice, with a port check; Magic runs on `detheap.c`'s fixed-address heap so that the netlist is the same on every machine |
+| `detheap.c` | a deterministic heap for Magic (LD_PRELOAD, built by `extract_rc` into `build/detheap/`): Magic's extresist visits nodes in pointer-hash order, so its subnode capacitances followed the machine's memory layout (a CI machine regenerated a Liberty differing in its 7th digit) |
+| `extract_repro` | gate stage `extract-repro`: the netlists of four cells under four memory layouts (ASLR on/off, stack limit) must be byte-identical; a changed capacitor must be caught |
+| `spice_models.py` | the kit's models of a corner as one flattened file, and (`lean`) cut to what a bench uses (`modeltrim.py`); `check` proves both give results identical to the bit |
+| `modeltrim.py` | cuts a model file to the subcircuits, cards, parameters and gate-length bins a netlist uses: ngspice parses 0.3 instead of 2.9 MB (0.08 s instead of 0.5 s per run) |
 | `rc_conserve.py` | puts the C-only extraction's capacitance on extresist's resistor network, once (called by `extract_rc` and `compare/scripts/extract.sh`) |
 | `cap_check.py` | per net, the RC netlist's total capacitance against the C-only extraction's |
 | `cap_check_all` | `cap_check.py` for every cell and the macro, each against an independent `extract_rc --mode c` run (gate stage `rc-caps`) |
