@@ -12,7 +12,8 @@ Python: scripts that `import klayout.db` must run with **`/usr/bin/python3`**. T
 | file | what it is |
 |---|---|
 | `signoff` | the sign-off of one cell (bash). Arrays, Magic DRC, KLayout DRC, LVS |
-| `signoff_lib` | `signoff` over many cells, N in parallel |
+| `signoff_lib` | `signoff` over many cells, N in parallel, then the KLayout deck once over all their test layouts (`klayout/batch_drc.py`) |
+| `klayout/batch_drc.py` | the kit's KLayout deck in one run over the test layouts of many cells (`signoff --klayout-later` work folders), each placed 10 um from the next under one top; every report item counted for the layout that holds it (the deck costs ~6 s per run whatever the size: 88 cells took 528 s of CPU one by one) |
 | `extract_rc` | flat RC netlist for ngspice, with a port check; Magic runs on `detheap.c`'s fixed-address heap so that the netlist is the same on every machine |
 | `detheap.c` | a deterministic heap for Magic (LD_PRELOAD, built by `extract_rc` into `build/detheap/`): Magic's extresist visits nodes in pointer-hash order, so its subnode capacitances followed the machine's memory layout (a CI machine regenerated a Liberty differing in its 7th digit) |
 | `extract_repro` | gate stage `extract-repro`: the netlists of four cells under four memory layouts (ASLR on/off, stack limit) must be byte-identical; a changed capacitor must be caught |
@@ -134,9 +135,12 @@ Work dir layout: `arrays.gds`, `arrays.log`, `magic/{magic.log,results.txt,drc_*
 ```
 flow/signoff_lib [--jobs N] [--libdir build/cells] [CELL ...]
 ```
-Runs `signoff` on `build/cells/<cell>.gds` for every cell (default: every `*.gds` there),
-N at a time (default 4). It prints the summary lines grouped by cell, then
-`PASS|FAIL signoff_lib: n/m cells clean`. Logs go to `build/signoff/_lib/`.
+Runs `signoff --klayout-later` on `build/cells/<cell>.gds` for every cell (default: every
+`*.gds` there), N at a time (default 4), then `klayout/batch_drc.py` once over every cell's
+taprow and array (with N threads). It prints the summary lines grouped by cell, then
+`PASS|FAIL signoff_lib: n/m cells clean`. Logs go to `build/signoff/_lib/`. `flow/damages`
+batches its damaged cells the same way and asks the batched deck to find every layout
+damage in its own cell (7 of 7 here), and no other.
 
 ## flow/extract_rc
 ```
