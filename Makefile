@@ -412,7 +412,7 @@ unit: tool
 	@cd $(BUILD)/cmake && ctest --output-on-failure -j $(NPROC)
 
 # The gate runs its own stages at --jobs (it wipes build/ first); no job-slot wrappers there.
-test: tool
+test:
 	@PATH='$(PATH_NO_SLOTS)' flow/gate --jobs $(NPROC)
 
 # The unmet list: every promised figure of targets.txt read from the reports (flow/targets.py);
