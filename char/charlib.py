@@ -12,11 +12,12 @@ import argparse
 import json
 import os
 import sys
+import threading
 import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from rchar import sources, characterise as ch, libwrite, sequential  # noqa: E402
+from rchar import sources, characterise as ch, libwrite, sequential, spice  # noqa: E402
 from rchar.corners import ORDER  # noqa: E402
 from rchar.cellmodel import library_of  # noqa: E402
 from rchar import method as methods  # noqa: E402
@@ -78,13 +79,32 @@ def main(argv=None):
     print('charlib: %d cells (%s), corners %s, method %s, %d jobs in parallel' % (
         len(models), ' '.join(m.name for m in models), ' '.join(corners), args.method, args.jobs),
           file=sys.stderr)
-    # combinational cells by rchar/characterise.py, sequential ones by rchar/sequential.py
-    res = ch.characterise([m for m in models if m.kind != 'seq'], corners, os.path.abspath(args.work), args.jobs,
-                          method=methods.by_name(args.method))
+    # combinational cells by rchar/characterise.py, sequential ones by rchar/sequential.py,
+    # side by side: both pools share --jobs ngspice places (spice.set_slots), so that no core
+    # waits for the end of one phase while the other has work
+    spice.set_slots(args.jobs)
     seq = [m for m in models if m.kind == 'seq']
+    seq_out = {}
+
+    def run_seq():
+        try:
+            seq_out['res'] = sequential.characterise(seq, corners, os.path.abspath(args.work), args.jobs,
+                                                     method=methods.by_name(args.method))
+        except Exception as e:  # noqa: re-raised in the main thread
+            seq_out['error'] = e
+    th = threading.Thread(target=run_seq)
     if seq:
-        res.update(sequential.characterise(seq, corners, os.path.abspath(args.work), args.jobs,
-                                           method=methods.by_name(args.method)))
+        th.start()
+    try:
+        res = ch.characterise([m for m in models if m.kind != 'seq'], corners, os.path.abspath(args.work),
+                              args.jobs, method=methods.by_name(args.method))
+    finally:
+        if seq:
+            th.join()
+        spice.set_slots(None)
+    if 'error' in seq_out:
+        raise seq_out['error']
+    res.update(seq_out.get('res', {}))
     write_libs(models, res, corners, args.outdir)
     times = {}
     print('\n| cell | corner | devices | arcs | static (s) | arcs (s, sum of runs) |')

@@ -234,13 +234,13 @@ def make_job(model, corner, decks, name, workroot, dutfile, method, leak_nw=0.0)
                     runs.append(r)
         text = edgebench.deck_text(model, corner, runs, models_line, dutfile, method.lte)
         label = '%d pts, %d runs' % (npts, len(runs))
-        meta = dict(runs=runs, corner=corner)
+        meta = dict(runs=runs, corner=corner, cost=len(runs) * os.path.getsize(dutfile))
     else:
         if len(decks) != 1:
             raise ValueError('the reference method runs one deck per ngspice process')
         text = decks[0][1].text(dutfile, models_line)
         label = '%d pts' % npts
-        meta = dict(deck=decks[0][1], group=decks[0][0], corner=corner)
+        meta = dict(deck=decks[0][1], group=decks[0][0], corner=corner, cost=npts * os.path.getsize(dutfile))
     return Job('%s %s %s (%s)' % (corner[:2], model.name, name, label), wd, text, meta=meta)
 
 
@@ -338,6 +338,8 @@ def characterise(models, corners, workroot, ncpu=None, grids=None, only_static=F
                     j = make_job(m, corner, [(None, dk)], 'ocap', workroot, duts[(m.name, corner)], method)
                     j.meta.update(cell=m.name)
                     jobs.append(j)
+    # longest first (transistors x points): the pool's last jobs are then short ones
+    jobs.sort(key=lambda j: -j.meta['cost'])
     run_jobs(jobs, ncpu, 'static ', _post)
     results = {}
     byname = {m.name: m for m in models}
@@ -409,6 +411,7 @@ def characterise(models, corners, workroot, ncpu=None, grids=None, only_static=F
             jobs.append(j)
         if not jobs:
             break
+        jobs.sort(key=lambda j: -j.meta['cost'])
         run_jobs(jobs, ncpu, 'arcs ' if rnd == 0 else 'retry%d ' % rnd, _post)
         todo = []
         for j in jobs:

@@ -457,8 +457,10 @@ def characterise(models, corners, workroot, jobs, method=REFERENCE):
 
     def work(mc):
         m, c = mc
-        t = time.time()
-        r = characterise_one(m, c, workroot, write_dut(m, workroot, c), method)
+        from .spice import slot
+        with slot():
+            t = time.time()
+            r = characterise_one(m, c, workroot, write_dut(m, workroot, c), method)
         with lock:
             done[0] += 1
             out[(m.name, c)] = r

@@ -151,6 +151,28 @@ def run_one(job):
                                                                   '\n'.join((bad or log.splitlines())[-20:])))
 
 
+_SLOTS = None   # at most this many ngspice processes at once, over every pool (set_slots)
+
+
+def set_slots(n):
+    """Limit the ngspice processes that run at once across every pool of this process (the
+    combinational and the sequential characterisation run side by side: charlib)."""
+    global _SLOTS
+    _SLOTS = threading.BoundedSemaphore(n) if n else None
+
+
+class slot:
+    """`with slot():` holds one of the set_slots places (nothing when none are set)."""
+
+    def __enter__(self):
+        if _SLOTS is not None:
+            _SLOTS.acquire()
+
+    def __exit__(self, *exc):
+        if _SLOTS is not None:
+            _SLOTS.release()
+
+
 def run_jobs(jobs, ncpu=None, label='', post=None):
     """Run jobs in parallel; prints one progress line per finished job to stderr.
 
@@ -163,7 +185,8 @@ def run_jobs(jobs, ncpu=None, label='', post=None):
     t0 = time.time()
 
     def work(job):
-        run_one(job)
+        with slot():
+            run_one(job)
         job.result = post(job) if post else None
         with lock:
             done[0] += 1
