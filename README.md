@@ -15,7 +15,10 @@ word-clock driver (`docs/leaves.md`); sequential cells get setup, hold and clock
 arcs from our own ngspice runs (`char/README.md`).
 Everything is checked with the open tools a foundry customer would use: Magic DRC
 (`drc(full)`), the kit's KLayout deck, netgen LVS against hand-written CDL, and ngspice
-on Magic-extracted netlists with parasitics.
+on Magic-extracted netlists with parasitics. The extraction runs Magic on a heap at fixed
+addresses (`flow/detheap.c`), so that a netlist, and the Liberty made from it, is the same
+to the byte on every machine (gate stage `extract-repro`; a CI machine had regenerated a
+Liberty differing in its 7th digit).
 
 ## On a fresh machine
 
@@ -35,7 +38,9 @@ fresh-clone `make` step by step and writes `reports/make-times.md` (the goal: 30
 eight cores, `make targets`). `make test` starts from an empty
 `build/`, rebuilds the tool and every cell from source, and ends with one line per
 stage, its wall and CPU time, and `N passed, N failed` (the times of a 2-core run are in
-`reports/ci-times.md`).
+`reports/ci-times.md`). The stages run one after another, but for the ORFS blocks (gcd,
+the block, the mixed block, the macro as a hard macro, and their damages), each an
+OpenROAD run on one thread, which run in two chains side by side.
 
 `make` runs: the tool; every cell (`cells`), its DRC/LVS sign-off between taps
 and in the abutment arrays (`signoff`), its function on the extracted netlist at every corner
@@ -154,7 +159,7 @@ compiles ten times faster than -O2 with the sanitizers and hides nothing from th
 
 ## Packages
 
-Everything the build needs comes from Debian: `cmake`, `g++`, `libboost-dev`
+Everything the build needs comes from Debian: `cmake`, `gcc`/`g++`, `libboost-dev`
 (Boost Polygon), `libboost-graph-dev` (Boost Graph), `liblemon-dev` (LEMON). The EDA
 tools (magic, netgen, klayout with its Python module for `/usr/bin/python3`, ngspice,
 yosys, openroad, OpenSTA, iverilog) and the sky130A kit under `$PDK_ROOT` are used
