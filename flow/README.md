@@ -14,7 +14,7 @@ Python: scripts that `import klayout.db` must run with **`/usr/bin/python3`**. T
 | `signoff` | the sign-off of one cell (bash). Arrays, Magic DRC, KLayout DRC, LVS |
 | `signoff_lib` | `signoff` over many cells, N in parallel, then the KLayout deck once over all their test layouts (`klayout/batch_drc.py`) |
 | `klayout/batch_drc.py` | the kit's KLayout deck in one run over the test layouts of many cells (`signoff --klayout-later` work folders), each placed 10 um from the next under one top; every report item counted for the layout that holds it (the deck costs ~6 s per run whatever the size: 88 cells took 528 s of CPU one by one) |
-| `extract_rc` | flat RC netlist for ngspice, with a port check; Magic runs on `detheap.c`'s fixed-address heap so that the netlist is the same on every machine |
+| `extract_rc` | flat RC netlist for ngspice, with a port check; Magic runs on `detheap.c`'s fixed-address heap so that the netlist is the same on every machine; a netlist already made from the same inputs in this build is copied from `build/extract_cache/` (`EXTRACT_NO_CACHE=1` extracts anyway) |
 | `detheap.c` | a deterministic heap for Magic (LD_PRELOAD, built by `extract_rc` into `build/detheap/`): Magic's extresist visits nodes in pointer-hash order, so its subnode capacitances followed the machine's memory layout (a CI machine regenerated a Liberty differing in its 7th digit) |
 | `extract_repro` | gate stage `extract-repro`: the netlists of four cells under four memory layouts (ASLR on/off, stack limit) must be byte-identical; a changed capacitor must be caught |
 | `spice_models.py` | the kit's models of a corner as one flattened file, and (`lean`) cut to what a bench uses (`modeltrim.py`); `check` proves both give results identical to the bit |
