@@ -42,9 +42,9 @@ WIDTHS := 8 16 32
 MACROS := $(WIDTHS:%=rotlay_dp%)
 # The widths whose timing model (macro/char) is made and used as a hard macro in an ORFS block
 # (macro/use): the macro characteriser (a simulation per arc and table point on the extracted
-# macro) is hours of CPU at 8 bits already, more at 16 and 32 (more arcs on larger netlists);
-# those wait for a faster one (targets.txt rows dp16-liberty, dp32-liberty).
-MACRO_LIB_WIDTHS := 8
+# macro) took 4230 s of CPU at 8 bits and about 6.5 h of CPU at 16 (68 min on six cores of a
+# shared machine); 32 bits, about twice that again, waits (targets.txt row dp32-liberty).
+MACRO_LIB_WIDTHS := 8 16
 MACRO_GDS_ALL := $(MACROS:%=$(BUILD)/macro/%.gds)
 # the first width's macro: the pictures of reports/macro.md
 MACRO := rotlay_dp8

@@ -1,4 +1,4 @@
-# Macro timing models of rotlay_dp<W>, W in WIDTHS (default 8).  Work files under build/mchar*/.
+# Macro timing models of rotlay_dp<W>, W in WIDTHS (the top Makefile's MACRO_LIB_WIDTHS).  Work files under build/mchar*/
 #   make -C macro/char lib         characterise every macro-liberty corner of tech/sky130/corners.txt
 #                                  -> lib/rotlay_dp<W>__<corner>.lib
 #   make -C macro/char check       every A arc (rise and fall source of every shift distance) at a
@@ -7,13 +7,16 @@
 #                                  that must be caught
 #   make -C macro/char sta         OpenSTA: read_liberty without warnings, link and time sta_top.v
 #   make -C macro/char sta-damage  a Liberty with a bad related_pin must FAIL sta_check.sh
-#   make -C macro/char test        check + sta + sta-damage (what CI should run; ~2-3 min on 2 cores a width)
+#   make -C macro/char test        check + sta + sta-damage (what CI runs; ~2-3 min on 2 cores a width)
+# WIDTHS: the top Makefile's MACRO_LIB_WIDTHS.  check re-simulates every A source arc of the
+# first width at every corner, and one drawn with the seed of each wider one (CHECK_ARCS_WIDE).
 # JOBS=N parallel ngspice runs for lib (default: all cores).  Every step prints its time.
 PY    ?= /usr/bin/python3
 JOBS  ?= $(shell nproc)
-WIDTHS ?= 8
 HERE  := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 ROOT  := $(abspath $(HERE)../..)
+WIDTHS ?= $(shell sed -n "s/^MACRO_LIB_WIDTHS := //p" $(ROOT)/Makefile)
+CHECK_ARCS_WIDE ?= 1
 STA_W := $(ROOT)/build/mchar_sta
 # the impl corner's Liberty (tech/sky130/corners.txt) is the one damaged for sta-damage
 IMPL   := $(shell $(PY) $(ROOT)/flow/corners.py one impl || echo __bad_corner_table__)
@@ -30,7 +33,8 @@ lib:
 
 SEED ?=
 check:
-	@for w in $(WIDTHS); do ( $(call TIME,$(HERE)check --width $$w --damage-demo $(if $(SEED),--seed $(SEED)),check rotlay_dp$$w) ) || exit 1; done
+	@first=$(firstword $(WIDTHS)); for w in $(WIDTHS); do a=""; [ $$w = $$first ] || a="--arcs $(CHECK_ARCS_WIDE)"; \
+	  ( $(call TIME,$(HERE)check --width $$w $$a --damage-demo $(if $(SEED),--seed $(SEED)),check rotlay_dp$$w) ) || exit 1; done
 
 sta:
 	@for w in $(WIDTHS); do ( $(call TIME,$(HERE)sta_check.sh --width $$w,sta rotlay_dp$$w) ) || exit 1; done

@@ -31,6 +31,7 @@ PIN_CAP_LOAD = 0.005  # pF on every Y while measuring input capacitance (as char
 PULL_R = 10e3         # ohm, three_state_disable bench (as char/)
 DIS_FRACTION = 0.10   # disable delay ends when the pin current falls to 10 % (as char/)
 SETTLE_TOL = 0.02     # of VDD at the end of every measured window
+DISTANCES = 8         # shift distances: SH[2:0] at every width
 
 
 def log(m):
@@ -517,7 +518,7 @@ def characterise(width, corners, work, jobs_n, netlist):
     p1 = []
     for c in corners:
         cd = conds[c]
-        for sh in range(8):
+        for sh in range(DISTANCES):
             p1 += survey_jobs(cd, sh)
         for which, nb in (('S', 2), ('SH', 3)):
             for b in range(nb):
@@ -534,12 +535,12 @@ def characterise(width, corners, work, jobs_n, netlist):
     p2 = []
     for c in corners:
         r = res[c]
-        for sh in range(8):
+        for sh in range(DISTANCES):
             for lv in (1, 0):
                 cands = [(r[(('sv', sh, k, i, lv), 1)]['delay'], k, i) for k in range(4) for i in range(width)]
                 cands.sort(key=lambda x: (-x[0], x[1], x[2]))
                 pick[c][(sh, lv)] = (cands[0][1], cands[0][2], cands[0][0], cands[-1][0])
-        arcs = sorted({(pick[c][(sh, lv)][0], pick[c][(sh, lv)][1], sh) for sh in range(8) for lv in (1, 0)})
+        arcs = sorted({(pick[c][(sh, lv)][0], pick[c][(sh, lv)][1], sh) for sh in range(DISTANCES) for lv in (1, 0)})
         for k, i, sh in arcs:
             p2 += arc_jobs(conds[c], k, i, sh)
     p2.sort(key=lambda j: (-j.stim.t / j.c.tmax(j.load), j.c.corner, j.name))
@@ -567,7 +568,7 @@ def lib_text(width, cond, r, pick, area, nmeas):
     a(' * Tables %dx%d: input slew (linear ramps) x Y load. No power, no leakage.' % (n, n))
     a(' * A arcs: one timing group per (Y[j], shift distance d = (j-i) mod %d) with related pins' % width)
     a(' * A0[i]..A3[i]; its rise (fall) tables are those of the arc with the largest rise (fall)')
-    a(' * delay among the 32 arcs of distance d in a survey (all bits of one operand switching')
+    a(' * delay among the %d arcs of distance d in a survey (all bits of one operand switching' % (4 * width))
     a(' * together, slew index 1, load index 1), re-measured alone (single input switching).')
     a(' * S/SH arcs: every Y switching (data alternating 0101..), worst of both select edges.')
     a(' * three_state_disable: time until the Y pin current (10 kOhm to the opposite rail)')
@@ -690,10 +691,10 @@ def lib_text(width, cond, r, pick, area, nmeas):
         a('            pin ("Y[%d]") {' % j)
         cap_at = len(L)
         del trans_rows[:]
-        for d in range(width):
+        for d in range(DISTANCES):
             i = (j - d) % width
-            kr, ir = pick[(d % 8, 1)][:2]
-            kf, if_ = pick[(d % 8, 0)][:2]
+            kr, ir = pick[(d, 1)][:2]
+            kf, if_ = pick[(d, 0)][:2]
             R = lambda si, li, key: r[(('arc', kr, ir, d, si, 1), li)][key]
             F = lambda si, li, key: r[(('arc', kf, if_, d, si, 0), li)][key]
             tgroup(' '.join('A%d[%d]' % (k, i) for k in range(4)), 'positive_unate', 'combinational',

@@ -45,9 +45,9 @@ statistics). No assignment of these nets to tracks can go below either bound (do
 - `PASS magic-drc(full) rotlay_dp8:flat: 0 errors`
 - `PASS lvs rotlay_dp8: match`
 - `PASS klayout-drc rotlay_dp8: 0`
-- `PASS macro-func rotlay_dp8 tt: 36 vectors (34 driven, 2 released 1 MOhm-pulled); levels: driven 1 >= 1.790 V, 0 <= 0.004 V; held 1 >= 1.741 V, 0 <= 0.022 V; ngspice 34 s`
-- `PASS macro-func rotlay_dp8 ss: 36 vectors (34 driven, 2 released 1 MOhm-pulled); levels: driven 1 >= 1.588 V, 0 <= 0.005 V; held 1 >= 1.522 V, 0 <= 0.032 V; ngspice 58 s`
-- `PASS macro-func rotlay_dp8 ff: 36 vectors (34 driven, 2 released 1 MOhm-pulled); levels: driven 1 >= 1.937 V, 0 <= 0.004 V; held 1 >= 1.899 V, 0 <= 0.017 V; ngspice 77 s`
+- `PASS macro-func rotlay_dp8 tt: 36 vectors (34 driven, 2 released 1 MOhm-pulled); levels: driven 1 >= 1.790 V, 0 <= 0.004 V; held 1 >= 1.741 V, 0 <= 0.022 V; ngspice 70 s`
+- `PASS macro-func rotlay_dp8 ss: 36 vectors (34 driven, 2 released 1 MOhm-pulled); levels: driven 1 >= 1.588 V, 0 <= 0.005 V; held 1 >= 1.522 V, 0 <= 0.032 V; ngspice 88 s`
+- `PASS macro-func rotlay_dp8 ff: 36 vectors (34 driven, 2 released 1 MOhm-pulled); levels: driven 1 >= 1.937 V, 0 <= 0.004 V; held 1 >= 1.899 V, 0 <= 0.017 V; ngspice 153 s`
 - `timing model rotlay_dp8: 3 of 3 macro-liberty corners in lib/, 0 missing`
 - `single-cut nodes between leaves where a second cut fits: 0`
 
@@ -89,10 +89,10 @@ Every single-cut node, with its position (um) and whether it lies between leaves
 - `PASS magic-drc(full) rotlay_dp16:flat: 0 errors`
 - `PASS lvs rotlay_dp16: match`
 - `PASS klayout-drc rotlay_dp16: 0`
-- `PASS macro-func rotlay_dp16 tt: 36 vectors (34 driven, 2 released 1 MOhm-pulled); levels: driven 1 >= 1.789 V, 0 <= 0.004 V; held 1 >= 1.741 V, 0 <= 0.022 V; ngspice 101 s`
-- `PASS macro-func rotlay_dp16 ss: 36 vectors (34 driven, 2 released 1 MOhm-pulled); levels: driven 1 >= 1.588 V, 0 <= 0.005 V; held 1 >= 1.522 V, 0 <= 0.033 V; ngspice 255 s`
-- `PASS macro-func rotlay_dp16 ff: 36 vectors (34 driven, 2 released 1 MOhm-pulled); levels: driven 1 >= 1.941 V, 0 <= 0.003 V; held 1 >= 1.899 V, 0 <= 0.017 V; ngspice 200 s`
-- `timing model rotlay_dp16: 0 of 3 macro-liberty corners in lib/, 3 missing`
+- `PASS macro-func rotlay_dp16 tt: 36 vectors (34 driven, 2 released 1 MOhm-pulled); levels: driven 1 >= 1.789 V, 0 <= 0.004 V; held 1 >= 1.741 V, 0 <= 0.022 V; ngspice 295 s`
+- `PASS macro-func rotlay_dp16 ss: 36 vectors (34 driven, 2 released 1 MOhm-pulled); levels: driven 1 >= 1.588 V, 0 <= 0.005 V; held 1 >= 1.522 V, 0 <= 0.033 V; ngspice 142 s`
+- `PASS macro-func rotlay_dp16 ff: 36 vectors (34 driven, 2 released 1 MOhm-pulled); levels: driven 1 >= 1.941 V, 0 <= 0.003 V; held 1 >= 1.899 V, 0 <= 0.017 V; ngspice 256 s`
+- `timing model rotlay_dp16: 3 of 3 macro-liberty corners in lib/, 0 missing`
 - `single-cut nodes between leaves where a second cut fits: 0`
 
 ### Cuts (read back from the GDS by `rotlay audit`)
@@ -133,9 +133,9 @@ Every single-cut node, with its position (um) and whether it lies between leaves
 - `PASS magic-drc(full) rotlay_dp32:flat: 0 errors`
 - `PASS lvs rotlay_dp32: match`
 - `PASS klayout-drc rotlay_dp32: 0`
-- `PASS macro-func rotlay_dp32 tt: 36 vectors (34 driven, 2 released 1 MOhm-pulled); levels: driven 1 >= 1.790 V, 0 <= 0.004 V; held 1 >= 1.741 V, 0 <= 0.022 V; ngspice 235 s`
-- `PASS macro-func rotlay_dp32 ss: 36 vectors (34 driven, 2 released 1 MOhm-pulled); levels: driven 1 >= 1.586 V, 0 <= 0.005 V; held 1 >= 1.522 V, 0 <= 0.033 V; ngspice 403 s`
-- `PASS macro-func rotlay_dp32 ff: 36 vectors (34 driven, 2 released 1 MOhm-pulled); levels: driven 1 >= 1.941 V, 0 <= 0.003 V; held 1 >= 1.899 V, 0 <= 0.017 V; ngspice 461 s`
+- `PASS macro-func rotlay_dp32 tt: 36 vectors (34 driven, 2 released 1 MOhm-pulled); levels: driven 1 >= 1.790 V, 0 <= 0.004 V; held 1 >= 1.741 V, 0 <= 0.022 V; ngspice 366 s`
+- `PASS macro-func rotlay_dp32 ss: 36 vectors (34 driven, 2 released 1 MOhm-pulled); levels: driven 1 >= 1.586 V, 0 <= 0.005 V; held 1 >= 1.522 V, 0 <= 0.033 V; ngspice 694 s`
+- `PASS macro-func rotlay_dp32 ff: 36 vectors (34 driven, 2 released 1 MOhm-pulled); levels: driven 1 >= 1.941 V, 0 <= 0.003 V; held 1 >= 1.899 V, 0 <= 0.017 V; ngspice 499 s`
 - `timing model rotlay_dp32: 0 of 3 macro-liberty corners in lib/, 3 missing`
 - `single-cut nodes between leaves where a second cut fits: 0`
 
