@@ -412,8 +412,10 @@ unit: tool
 	@cd $(BUILD)/cmake && ctest --output-on-failure -j $(NPROC)
 
 # The gate runs its own stages at --jobs (it wipes build/ first); no job-slot wrappers there.
+# The gate gives each stage its own -j: nothing of this make's flags or job server reaches it
+# (ORFS's Makefile fails under -j2: "No rule to make target ... 2_1_floorplan.sdc").
 test:
-	@PATH='$(PATH_NO_SLOTS)' flow/gate --jobs $(NPROC)
+	@PATH='$(PATH_NO_SLOTS)' MAKEFLAGS= MFLAGS= flow/gate --jobs $(NPROC)
 
 # The unmet list: every promised figure of targets.txt read from the reports (flow/targets.py);
 # unmet rows are printed, not an error.  `make release VERSION=x.y` tags only when none is left.
