@@ -10,7 +10,7 @@ Relative error denominator: max(|kit|, 0.05 x max |kit| of the table).
 * sky130_fd_sc_hd__ebufn_1__rc ss_100C_1v60: the kit's timing index_2 of Z is its power index_2 + 0.0022703 pF (the pin's own capacitance); we simulate the power-table loads and compare entry by entry.
 * sky130_fd_sc_hd__ebufn_1__rc ff_n40C_1v95: the kit's timing index_2 of Z is its power index_2 + 0.0022418 pF (the pin's own capacitance); we simulate the power-table loads and compare entry by entry.
 
-### sky130_fd_sc_hd__inv_1  tt_025C_1v80  (kit netlist: static 0.2 s, arcs 4.3 s; RC: static 5.8 s, arcs 2.5 s)
+### sky130_fd_sc_hd__inv_1  tt_025C_1v80  (kit netlist: static 0.1 s, arcs 0.4 s; RC: static 0.1 s, arcs 0.6 s)
 
 | table | kit netlist: mean abs / max abs / mean signed | layout RC: mean abs / max abs / mean signed | mid point: kit netlist | layout RC | kit Liberty |
 |---|---|---|---|---|---|
@@ -25,10 +25,10 @@ Relative error denominator: max(|kit|, 0.05 x max |kit| of the table).
 | Y grid max load (probe: transition = max slew at max slew) | -23.4 % | -29.4 % | 0.1389 pF | 0.1279 | 0.181284 |
 | Y max_capacitance (transition 1.5 ns, fastest slew) | -21.5 % | -27.2 % | 0.142325 pF | 0.131985 | 0.181284 |
 | leakage when A | -73.9 % | -74.1 % | 0.00272786 nW | 0.00271106 | 0.0104575 |
-| leakage when !A | +14.9 % | +6.5 % | 0.00022505 nW | 0.000208555 | 0.0001958 |
-| cell_leakage_power | -72.3 % | -72.6 % | 0.00147645 nW | 0.00145981 | 0.00532668 |
+| leakage when !A | +14.9 % | +6.4 % | 0.00022505 nW | 0.00020831 | 0.0001958 |
+| cell_leakage_power | -72.3 % | -72.6 % | 0.00147645 nW | 0.00145969 | 0.00532668 |
 
-### sky130_fd_sc_hd__inv_1  ss_100C_1v60  (kit netlist: static 7.1 s, arcs 2.1 s; RC: static 2.2 s, arcs 0.5 s)
+### sky130_fd_sc_hd__inv_1  ss_100C_1v60  (kit netlist: static 0.2 s, arcs 0.3 s; RC: static 0.2 s, arcs 0.6 s)
 
 | table | kit netlist: mean abs / max abs / mean signed | layout RC: mean abs / max abs / mean signed | mid point: kit netlist | layout RC | kit Liberty |
 |---|---|---|---|---|---|
@@ -42,11 +42,11 @@ Relative error denominator: max(|kit|, 0.05 x max |kit| of the table).
 | A fall_capacitance | -7.7 % | +9.1 % | 0.00200697 pF | 0.0023724 | 0.002174 |
 | Y grid max load (probe: transition = max slew at max slew) | -16.7 % | -21.9 % | 0.3413 pF | 0.32 | 0.409708 |
 | Y max_capacitance (transition 1.5 ns, fastest slew) | -9.9 % | -15.7 % | 0.103986 pF | 0.0972095 | 0.115366 |
-| leakage when A | -100.0 % | -100.0 % | 0.00110723 nW | 0.00379092 | 7.64473 |
-| leakage when !A | -98.9 % | -98.4 % | 0.00452558 nW | 0.00655453 | 0.40811 |
-| cell_leakage_power | -99.9 % | -99.9 % | 0.0028164 nW | 0.00517273 | 4.02642 |
+| leakage when A | -100.0 % | -100.0 % | 0.00110723 nW | 0.0037909 | 7.64473 |
+| leakage when !A | -98.9 % | -98.4 % | 0.00452558 nW | 0.00655436 | 0.40811 |
+| cell_leakage_power | -99.9 % | -99.9 % | 0.0028164 nW | 0.00517263 | 4.02642 |
 
-### sky130_fd_sc_hd__inv_1  ff_n40C_1v95  (kit netlist: static 0.6 s, arcs 3.0 s; RC: static 6.9 s, arcs 2.9 s)
+### sky130_fd_sc_hd__inv_1  ff_n40C_1v95  (kit netlist: static 0.2 s, arcs 0.3 s; RC: static 0.2 s, arcs 0.6 s)
 
 | table | kit netlist: mean abs / max abs / mean signed | layout RC: mean abs / max abs / mean signed | mid point: kit netlist | layout RC | kit Liberty |
 |---|---|---|---|---|---|
@@ -60,11 +60,11 @@ Relative error denominator: max(|kit|, 0.05 x max |kit| of the table).
 | A fall_capacitance | -5.2 % | +11.4 % | 0.00209792 pF | 0.00246546 | 0.002214 |
 | Y grid max load (probe: transition = max slew at max slew) | -34.4 % | -39.6 % | 0.1555 pF | 0.1433 | 0.237131 |
 | Y max_capacitance (transition 1.5 ns, fastest slew) | -33.1 % | -37.6 % | 0.158617 pF | 0.147932 | 0.237131 |
-| leakage when A | +50.9 % | +50.6 % | 0.00946716 nW | 0.0094476 | 0.0062739 |
-| leakage when !A | +71.0 % | -40.2 % | 2.95074e-05 nW | 1.03139e-05 | 1.72574e-05 |
-| cell_leakage_power | +51.0 % | +50.3 % | 0.00474833 nW | 0.00472896 | 0.00314559 |
+| leakage when A | +50.9 % | +50.6 % | 0.00946716 nW | 0.00944762 | 0.0062739 |
+| leakage when !A | +71.0 % | -41.5 % | 2.95074e-05 nW | 1.00923e-05 | 1.72574e-05 |
+| cell_leakage_power | +51.0 % | +50.3 % | 0.00474833 nW | 0.00472885 | 0.00314559 |
 
-### sky130_fd_sc_hd__mux2_1  tt_025C_1v80  (kit netlist: static 0.9 s, arcs 39.8 s; RC: static 7.9 s, arcs 49.2 s)
+### sky130_fd_sc_hd__mux2_1  tt_025C_1v80  (kit netlist: static 0.9 s, arcs 5.5 s; RC: static 1.4 s, arcs 10.3 s)
 
 | table | kit netlist: mean abs / max abs / mean signed | layout RC: mean abs / max abs / mean signed | mid point: kit netlist | layout RC | kit Liberty |
 |---|---|---|---|---|---|
@@ -73,7 +73,7 @@ Relative error denominator: max(|kit|, 0.05 x max |kit| of the table).
 | A0->X comb/positive rise_transition | 15.7 / 28.5 / +3.9 % | 20.9 / 32.0 / +20.3 % | 0.10625 ns | 0.12586 | 0.09648 |
 | A0->X comb/positive fall_transition | 14.3 / 36.8 / -14.3 % | 14.0 / 21.6 / +14.0 % | 0.07757 ns | 0.10530 | 0.08818 |
 | A1->X comb/positive cell_rise | 14.8 / 27.2 / -7.1 % | 21.4 / 29.7 / +21.4 % | 0.17140 ns | 0.22067 | 0.18749 |
-| A1->X comb/positive cell_fall | 27.1 / 43.5 / -27.1 % | 3.9 / 6.6 / -0.5 % | 0.25022 ns | 0.35629 | 0.35980 |
+| A1->X comb/positive cell_fall | 27.1 / 43.5 / -27.1 % | 3.9 / 6.6 / -0.5 % | 0.25022 ns | 0.35628 | 0.35980 |
 | A1->X comb/positive rise_transition | 15.9 / 30.0 / +3.5 % | 20.9 / 32.1 / +20.1 % | 0.10623 ns | 0.12603 | 0.09680 |
 | A1->X comb/positive fall_transition | 14.7 / 37.3 / -14.7 % | 14.1 / 22.1 / +14.1 % | 0.07756 ns | 0.10666 | 0.08864 |
 | S->X comb/positive cell_rise | 16.5 / 31.1 / -9.0 % | 19.5 / 29.8 / +19.5 % | 0.16833 ns | 0.22174 | 0.18827 |
@@ -103,7 +103,7 @@ Relative error denominator: max(|kit|, 0.05 x max |kit| of the table).
 | S rise_capacitance | -39.1 % | +17.0 % | 0.00214314 pF | 0.00411879 | 0.00352 |
 | S fall_capacitance | -35.1 % | +24.4 % | 0.00213217 pF | 0.00408811 | 0.003285 |
 | X grid max load (probe: transition = max slew at max slew) | -18.0 % | -24.0 % | 0.1419 pF | 0.1315 | 0.173045 |
-| X max_capacitance (transition 1.5 ns, fastest slew) | -17.9 % | -23.9 % | 0.142121 pF | 0.131671 | 0.173045 |
+| X max_capacitance (transition 1.5 ns, fastest slew) | -17.9 % | -23.9 % | 0.142121 pF | 0.131672 | 0.173045 |
 | leakage when !A0&!A1&S | +2.4 % | +1.1 % | 0.00691917 nW | 0.00683386 | 0.0067577 |
 | leakage when !A0&!A1&!S | -55.1 % | -56.4 % | 0.00292174 nW | 0.00283759 | 0.0065026 |
 | leakage when !A0&A1&S | +490.7 % | +483.8 % | 0.00857277 nW | 0.00847334 | 0.0014513 |
@@ -111,10 +111,10 @@ Relative error denominator: max(|kit|, 0.05 x max |kit| of the table).
 | leakage when A0&!A1&S | -2.7 % | -4.2 % | 0.00697872 nW | 0.00687518 | 0.007174 |
 | leakage when A0&!A1&!S | +286.0 % | +277.9 % | 0.00457527 nW | 0.00447955 | 0.0011854 |
 | leakage when A0&A1&S | +886.3 % | +880.7 % | 0.0124434 nW | 0.0123726 | 0.0012616 |
-| leakage when A0&A1&!S | +752.3 % | +745.2 % | 0.00844597 nW | 0.00837621 | 0.000991 |
+| leakage when A0&A1&!S | +752.3 % | +745.2 % | 0.00844597 nW | 0.0083762 | 0.000991 |
 | cell_leakage_power | +67.1 % | +64.9 % | 0.0067298 nW | 0.00664091 | 0.00402779 |
 
-### sky130_fd_sc_hd__mux2_1  ss_100C_1v60  (kit netlist: static 13.2 s, arcs 33.9 s; RC: static 7.0 s, arcs 75.2 s)
+### sky130_fd_sc_hd__mux2_1  ss_100C_1v60  (kit netlist: static 0.9 s, arcs 5.0 s; RC: static 1.3 s, arcs 9.1 s)
 
 | table | kit netlist: mean abs / max abs / mean signed | layout RC: mean abs / max abs / mean signed | mid point: kit netlist | layout RC | kit Liberty |
 |---|---|---|---|---|---|
@@ -153,18 +153,18 @@ Relative error denominator: max(|kit|, 0.05 x max |kit| of the table).
 | S rise_capacitance | -38.9 % | +20.0 % | 0.00205182 pF | 0.00402876 | 0.003356 |
 | S fall_capacitance | -35.7 % | +26.7 % | 0.00204121 pF | 0.00402301 | 0.003175 |
 | X grid max load (probe: transition = max slew at max slew) | -5.6 % | -11.1 % | 0.3477 pF | 0.3275 | 0.36851 |
-| X max_capacitance (transition 1.5 ns, fastest slew) | -4.0 % | -10.4 % | 0.103699 pF | 0.0967837 | 0.108042 |
+| X max_capacitance (transition 1.5 ns, fastest slew) | -4.0 % | -10.4 % | 0.103699 pF | 0.0967838 | 0.108042 |
 | leakage when !A0&!A1&S | -100.0 % | -99.9 % | 0.00240914 nW | 0.00884101 | 8.65061 |
 | leakage when !A0&!A1&!S | -100.0 % | -99.9 % | 0.00150281 nW | 0.0077092 | 6.52815 |
 | leakage when !A0&A1&S | -99.9 % | -99.7 % | 0.00687067 nW | 0.0150982 | 5.94628 |
-| leakage when !A0&A1&!S | -100.0 % | -99.9 % | 0.00162125 nW | 0.00905179 | 7.09215 |
-| leakage when A0&!A1&S | -100.0 % | -99.9 % | 0.00252751 nW | 0.0101835 | 9.23668 |
+| leakage when !A0&A1&!S | -100.0 % | -99.9 % | 0.00162125 nW | 0.00905177 | 7.09215 |
+| leakage when A0&!A1&S | -100.0 % | -99.9 % | 0.00252751 nW | 0.0101836 | 9.23668 |
 | leakage when A0&!A1&!S | -99.8 % | -99.6 % | 0.00596435 nW | 0.0134242 | 3.79847 |
 | leakage when A0&A1&S | -99.8 % | -99.7 % | 0.00769312 nW | 0.014735 | 4.96845 |
 | leakage when A0&A1&!S | -99.8 % | -99.5 % | 0.00678684 nW | 0.0136021 | 2.80157 |
 | cell_leakage_power | -99.9 % | -99.8 % | 0.00442196 nW | 0.0115806 | 6.12779 |
 
-### sky130_fd_sc_hd__mux2_1  ff_n40C_1v95  (kit netlist: static 2.0 s, arcs 28.6 s; RC: static 12.4 s, arcs 64.9 s)
+### sky130_fd_sc_hd__mux2_1  ff_n40C_1v95  (kit netlist: static 0.7 s, arcs 5.1 s; RC: static 1.6 s, arcs 8.0 s)
 
 | table | kit netlist: mean abs / max abs / mean signed | layout RC: mean abs / max abs / mean signed | mid point: kit netlist | layout RC | kit Liberty |
 |---|---|---|---|---|---|
@@ -214,7 +214,7 @@ Relative error denominator: max(|kit|, 0.05 x max |kit| of the table).
 | leakage when A0&A1&!S | +13340.1 % | +13282.3 % | 0.0186683 nW | 0.018588 | 0.0001389 |
 | cell_leakage_power | +399.1 % | +396.1 % | 0.0165147 nW | 0.0164169 | 0.00330921 |
 
-### sky130_fd_sc_hd__ebufn_1  tt_025C_1v80  (kit netlist: static 2.5 s, arcs 37.3 s; RC: static 7.3 s, arcs 37.5 s)
+### sky130_fd_sc_hd__ebufn_1  tt_025C_1v80  (kit netlist: static 0.6 s, arcs 13.0 s; RC: static 0.9 s, arcs 14.3 s)
 
 | table | kit netlist: mean abs / max abs / mean signed | layout RC: mean abs / max abs / mean signed | mid point: kit netlist | layout RC | kit Liberty |
 |---|---|---|---|---|---|
@@ -226,8 +226,8 @@ Relative error denominator: max(|kit|, 0.05 x max |kit| of the table).
 | TE_B->Z ts_enable/negative cell_fall | 18.6 / 42.5 / -18.6 % | 15.0 / 19.9 / +15.0 % | 0.12202 ns | 0.17243 | 0.15348 |
 | TE_B->Z ts_enable/negative rise_transition | 12.8 / 33.9 / -9.9 % | 17.3 / 21.8 / +17.3 % | 0.14629 ns | 0.19747 | 0.16217 |
 | TE_B->Z ts_enable/negative fall_transition | 18.5 / 42.9 / -17.3 % | 14.3 / 17.6 / +14.3 % | 0.05284 ns | 0.07147 | 0.06176 |
-| TE_B->Z ts_disable/positive cell_rise | 34.0 / 93.9 / -20.1 % | 74.1 / 215.0 / +73.1 % | 0.07012 ns | 0.13594 | 0.06797 |
-| TE_B->Z ts_disable/positive cell_fall | 92.6 / 437.2 / -59.9 % | 140.2 / 308.0 / +125.2 % | 0.02918 ns | 0.09849 | 0.02517 |
+| TE_B->Z ts_disable/positive cell_rise | 34.0 / 94.1 / -20.2 % | 74.0 / 214.9 / +73.0 % | 0.07011 ns | 0.13591 | 0.06797 |
+| TE_B->Z ts_disable/positive cell_fall | 93.1 / 439.7 / -60.2 % | 139.7 / 308.5 / +124.6 % | 0.02905 ns | 0.09836 | 0.02517 |
 | A hidden rise_power (1-D) | 70.6 / 80.9 / -70.6 % | 6.0 / 14.3 / -4.7 % | 0.00050 pJ | 0.00246 | 0.00260 |
 | A hidden fall_power (1-D) | 48.0 / 49.7 / -48.0 % | 1.7 / 3.7 / -1.6 % | 0.00493 pJ | 0.00965 | 0.00980 |
 | A->Z rise_power | 9.3 / 28.3 / -9.2 % | 21.2 / 50.5 / +21.2 % | 0.01391 pJ | 0.01802 | 0.01536 |
@@ -244,13 +244,13 @@ Relative error denominator: max(|kit|, 0.05 x max |kit| of the table).
 | Z fall_capacitance | -33.2 % | +44.2 % | 0.00151031 pF | 0.00325906 | 0.00226 |
 | Z grid max load (probe: transition = max slew at max slew) | -17.8 % | -18.1 % | 0.0625 pF | 0.06224 | 0.0759987 |
 | Z max_capacitance (transition 1.5 ns, fastest slew) | -6.2 % | -18.2 % | 0.0712999 pF | 0.0621449 | 0.075999 |
-| leakage when !A&TE_B | +9.1 % | +5.9 % | 0.00277374 nW | 0.00269252 | 0.0025423 |
+| leakage when !A&TE_B | +9.1 % | +5.9 % | 0.00277374 nW | 0.00269167 | 0.0025423 |
 | leakage when !A&!TE_B | +4.2 % | +2.4 % | 0.00287935 nW | 0.00282936 | 0.002764 |
 | leakage when A&TE_B | +23.1 % | +21.3 % | 0.00526324 nW | 0.00518787 | 0.0042767 |
 | leakage when A&!TE_B | +2.0 % | +0.3 % | 0.0029036 nW | 0.00285571 | 0.0028469 |
-| cell_leakage_power | +11.2 % | +9.1 % | 0.00345498 nW | 0.00339136 | 0.00310747 |
+| cell_leakage_power | +11.2 % | +9.1 % | 0.00345498 nW | 0.00339115 | 0.00310747 |
 
-### sky130_fd_sc_hd__ebufn_1  ss_100C_1v60  (kit netlist: static 5.8 s, arcs 23.4 s; RC: static 4.9 s, arcs 24.0 s)
+### sky130_fd_sc_hd__ebufn_1  ss_100C_1v60  (kit netlist: static 0.5 s, arcs 15.0 s; RC: static 0.8 s, arcs 16.5 s)
 
 | table | kit netlist: mean abs / max abs / mean signed | layout RC: mean abs / max abs / mean signed | mid point: kit netlist | layout RC | kit Liberty |
 |---|---|---|---|---|---|
@@ -262,8 +262,8 @@ Relative error denominator: max(|kit|, 0.05 x max |kit| of the table).
 | TE_B->Z ts_enable/negative cell_fall | 32.7 / 56.1 / -32.7 % | 9.1 / 16.8 / -7.4 % | 0.23466 ns | 0.31793 | 0.34689 |
 | TE_B->Z ts_enable/negative rise_transition | 13.0 / 22.2 / -13.0 % | 2.1 / 3.8 / +1.9 % | 0.28865 ns | 0.36552 | 0.35318 |
 | TE_B->Z ts_enable/negative fall_transition | 28.0 / 37.2 / -28.0 % | 12.6 / 17.6 / -12.6 % | 0.11813 ns | 0.14806 | 0.17655 |
-| TE_B->Z ts_disable/positive cell_rise | 39.4 / 76.3 / -39.4 % | 30.0 / 102.1 / +11.7 % | 0.10564 ns | 0.19278 | 0.15250 |
-| TE_B->Z ts_disable/positive cell_fall | 72.5 / 263.7 / -65.6 % | 69.9 / 177.9 / +37.4 % | 0.02797 ns | 0.07037 | 0.04834 |
+| TE_B->Z ts_disable/positive cell_rise | 39.5 / 76.4 / -39.5 % | 30.1 / 101.9 / +11.7 % | 0.10566 ns | 0.19283 | 0.15250 |
+| TE_B->Z ts_disable/positive cell_fall | 73.0 / 264.3 / -66.2 % | 69.9 / 177.7 / +36.9 % | 0.02788 ns | 0.07019 | 0.04834 |
 | A hidden rise_power (1-D) | 62.9 / 77.7 / -62.9 % | 8.1 / 28.8 / +7.2 % | 0.00049 pJ | 0.00223 | 0.00220 |
 | A hidden fall_power (1-D) | 49.2 / 52.3 / -49.2 % | 1.8 / 5.1 / -0.4 % | 0.00382 pJ | 0.00786 | 0.00801 |
 | A->Z rise_power | 6.6 / 17.5 / -6.4 % | 13.2 / 30.1 / +13.2 % | 0.01452 pJ | 0.01799 | 0.01605 |
@@ -283,10 +283,10 @@ Relative error denominator: max(|kit|, 0.05 x max |kit| of the table).
 | leakage when !A&TE_B | -100.0 % | -99.8 % | 0.00185663 nW | 0.00859507 | 4.76294 |
 | leakage when !A&!TE_B | -100.0 % | -99.8 % | 0.00144836 nW | 0.00879074 | 3.6795 |
 | leakage when A&TE_B | -100.0 % | -99.9 % | 0.00290887 nW | 0.0106915 | 8.24406 |
-| leakage when A&!TE_B | -99.9 % | -99.7 % | 0.00589608 nW | 0.0138751 | 5.3676 |
-| cell_leakage_power | -99.9 % | -99.8 % | 0.00302749 nW | 0.0104881 | 5.51353 |
+| leakage when A&!TE_B | -99.9 % | -99.7 % | 0.00589608 nW | 0.0138759 | 5.3676 |
+| cell_leakage_power | -99.9 % | -99.8 % | 0.00302749 nW | 0.0104883 | 5.51353 |
 
-### sky130_fd_sc_hd__ebufn_1  ff_n40C_1v95  (kit netlist: static 4.3 s, arcs 18.9 s; RC: static 5.9 s, arcs 50.8 s)
+### sky130_fd_sc_hd__ebufn_1  ff_n40C_1v95  (kit netlist: static 0.6 s, arcs 12.6 s; RC: static 0.8 s, arcs 17.4 s)
 
 | table | kit netlist: mean abs / max abs / mean signed | layout RC: mean abs / max abs / mean signed | mid point: kit netlist | layout RC | kit Liberty |
 |---|---|---|---|---|---|
@@ -298,8 +298,8 @@ Relative error denominator: max(|kit|, 0.05 x max |kit| of the table).
 | TE_B->Z ts_enable/negative cell_fall | 12.3 / 36.3 / -11.0 % | 23.2 / 27.6 / +23.2 % | 0.09618 ns | 0.13663 | 0.11234 |
 | TE_B->Z ts_enable/negative rise_transition | 13.2 / 23.2 / +4.3 % | 30.3 / 40.5 / +30.3 % | 0.14096 ns | 0.18435 | 0.13224 |
 | TE_B->Z ts_enable/negative fall_transition | 16.7 / 36.8 / -9.9 % | 21.5 / 27.7 / +21.5 % | 0.04097 ns | 0.05509 | 0.04411 |
-| TE_B->Z ts_disable/positive cell_rise | 56.1 / 153.4 / -7.9 % | 162.9 / 326.8 / +162.9 % | 0.06556 ns | 0.11724 | 0.04034 |
-| TE_B->Z ts_disable/positive cell_fall | 51.7 / 111.0 / +30.9 % | 208.8 / 466.1 / +204.3 % | 0.02326 ns | 0.07971 | 0.01408 |
+| TE_B->Z ts_disable/positive cell_rise | 56.1 / 153.8 / -8.0 % | 162.7 / 326.3 / +162.7 % | 0.06557 ns | 0.11720 | 0.04034 |
+| TE_B->Z ts_disable/positive cell_fall | 51.6 / 110.4 / +30.6 % | 208.1 / 465.7 / +203.5 % | 0.02327 ns | 0.07966 | 0.01408 |
 | A hidden rise_power (1-D) | 71.7 / 83.1 / -71.7 % | 19.1 / 40.5 / -18.9 % | 0.00053 pJ | 0.00262 | 0.00314 |
 | A hidden fall_power (1-D) | 46.8 / 48.4 / -46.8 % | 6.6 / 19.5 / -5.1 % | 0.00594 pJ | 0.01124 | 0.01144 |
 | A->Z rise_power | 8.1 / 37.4 / -0.2 % | 22.3 / 67.5 / +22.3 % | 0.01840 pJ | 0.02281 | 0.01934 |
@@ -332,17 +332,17 @@ benches and the model version it was made with), not parasitics.
 
 | corner | quantity | kit netlist | layout RC | parasitics (RC - netlist) |
 |---|---|---|---|---|
-| tt_025C_1v80 | delay | -17.6 % | +23.1 % | +40.7 % |
+| tt_025C_1v80 | delay | -17.6 % | +23.0 % | +40.7 % |
 | tt_025C_1v80 | transition | -7.2 % | +16.5 % | +23.7 % |
 | tt_025C_1v80 | power | -10.7 % | +10.0 % | +20.7 % |
 | tt_025C_1v80 | capacitance | -28.8 % | +16.7 % | +45.5 % |
 | tt_025C_1v80 | leakage | +2.0 % | +0.5 % | -1.5 % |
-| ss_100C_1v60 | delay | -28.3 % | -1.7 % | +26.6 % |
+| ss_100C_1v60 | delay | -28.4 % | -1.7 % | +26.6 % |
 | ss_100C_1v60 | transition | -15.2 % | -2.3 % | +12.9 % |
 | ss_100C_1v60 | power | -6.8 % | +8.8 % | +15.7 % |
 | ss_100C_1v60 | capacitance | -29.1 % | +18.7 % | +47.8 % |
 | ss_100C_1v60 | leakage | -99.9 % | -99.8 % | +0.1 % |
-| ff_n40C_1v95 | delay | +0.6 % | +49.4 % | +48.9 % |
+| ff_n40C_1v95 | delay | +0.6 % | +49.4 % | +48.8 % |
 | ff_n40C_1v95 | transition | +3.8 % | +26.5 % | +22.6 % |
 | ff_n40C_1v95 | power | -12.4 % | +0.2 % | +12.6 % |
 | ff_n40C_1v95 | capacitance | -29.1 % | +14.3 % | +43.5 % |
@@ -375,4 +375,4 @@ The kit's own files at the temperature of ff_n40C_1v95 (n40C): cell_leakage_powe
 | sky130_fd_sc_hd__mux2_1 | 0.0033092 | 0.00027805 | 0.00050102 | 0.00103 | 6.3843e-05 | 8.5374e-05 | 0.0001087 | 0.00013458 | 0.00036048 | 0.00103 |
 | sky130_fd_sc_hd__ebufn_1 | 0.0095667 | 0.00059664 | 0.0012272 | 0.0027696 | 5.6971e-05 | 9.9208e-05 | 0.00015174 | 0.00021455 | 0.00082694 | 0.0027696 |
 
-total wall time 469 s
+total wall time 102 s
