@@ -42,7 +42,10 @@ rule (`bench.estimate`: 1/12 of the expected output edge), selected by
     0.08 s instead of 0.5 s per run, results identical to the bit (gate stage `spice-models`),
     and a bin cut wrongly stops ngspice rather than picking another.
   * one ngspice run per cell and corner for all its arcs (plus one for the static
-    quantities and, for three-state cells, one for the output capacitance);
+    quantities and, for three-state cells, one for the output capacitance); the runs go
+    longest first (runs x netlist size), and the sequential cells' sessions run side by
+    side with them, every pool drawing on the same `--jobs` places (`spice.set_slots`), so
+    that no core waits at the end of a phase;
   * one transient per input edge (`rchar/edgebench.py`), started from the DC operating
     point before the edge, stopped (`stop when`) once every output that switches is
     within 0.1 % of its rail, the supply current (low-pass filtered, so that the
