@@ -122,6 +122,8 @@ void *realloc(void *p, size_t n)
     if (!p) return malloc(n);
     if (!n) { free(p); return NULL; }
     int c = class_of_ptr(p);
+    if (c < 0)          /* only the dynamic loader allocates before this heap: never reached */
+        die("detheap: realloc of a block this heap did not allocate\n");
     size_t have = (size_t)1 << c;
     if (n <= have) return p;
     void *q = malloc(n);
