@@ -15,9 +15,10 @@ index_1/index_2); the bench is a plain transient of its own (one ngspice run per
 edge; maximum step 1/20 of the output transition claimed at that point, at least 1 ps times
 the corner's time scale, ngspice's default step control below it) measured by ngspice's own
 `meas`, not by rchar's raw-file code.  Delay 50 %/50 %, transition
-20-80 % (as the Liberty header says); three_state_enable: the output preset (.ic) to the
-opposite rail; three_state_disable: 10 kOhm to the opposite rail, the delay ends when the
-output pin's current has last fallen below 10 % of its value before the edge.
+20-80 % (as the Liberty header says), at the output's last crossings; three_state_enable:
+the output preset (.ic) to the opposite rail; three_state_disable: 10 kOhm to the opposite
+rail and 1 nF on the pin (held where the driver keeps it), the delay ends when the output
+pin's current has last fallen below 10 % of its value before the edge.
 PASS when every delay and transition is within --tol (5 %) of its table entry, or within
 1 ps of it (ABS_TOL: a three-state disable delay can be a few ps, and 5 % of that is below
 the bench's own step).
@@ -45,6 +46,7 @@ import seqresim  # noqa: E402
 
 ROOT = os.path.dirname(HERE)
 PULL_R = 10e3
+HOLD_C = 1e3      # pF: a disabled output held where its driver keeps it against PULL_R
 ABS_TOL = 0.001   # ns: entries this small are judged against this absolute difference
 T1 = 0.1          # ns: the first edge
 MAX_POINTS = 10000  # a long window (slow slew, large load) takes a coarser step
@@ -169,9 +171,9 @@ def deck(cell_name, cell, corner, k, case, netlist, ports, work):
     if g['type'] == 'three_state_disable':
         L.append('Vs %s %sx 0' % (o, o))
         L.append('Rp %sx %s %g' % (o, 'vdd' if edge == 'rise' else '0', PULL_R))
-        L.append('Cl %sx 0 %.7gp' % (o, load))
-        # |i| last falls below 10 %: i falls through +th or rises through -th (the pin
-        # current can change sign while the enable ramps, through the gate capacitance)
+        L.append('Cl %sx 0 %.7gp' % (o, HOLD_C))
+        # |i| last falls below 10 %: i falls through +th or rises through -th, whichever
+        # comes last (the pin held: no current of its own capacitance through the pull)
         ctl += ['meas tran i0 FIND i(vs) AT=%gn' % (T1 * 0.5),
                 'let th = 0.1 * abs(i0)',
                 'meas tran tin WHEN %s=%g %s=1' % (rel, vdd / 2, in_edge),
@@ -182,9 +184,11 @@ def deck(cell_name, cell, corner, k, case, netlist, ports, work):
         L.append('Cl %s 0 %.7gp' % (o, load))
         if g['type'] == 'three_state_enable':
             L.append('.ic v(%s)=%g' % (o, 0.0 if edge == 'rise' else vdd))
-        ctl += ['meas tran d TRIG %s VAL=%g %s=1 TARG v(%s) VAL=%g %s=1' % (
+        # the output's last crossings (as rchar): a dip of the output that the enable couples
+        # in before the edge may just touch 80 % (rotlay_sd__einvn_1 at ff, 6 mV from it)
+        ctl += ['meas tran d TRIG %s VAL=%g %s=1 TARG v(%s) VAL=%g %s=LAST' % (
                     rel, vdd / 2, in_edge, o, vdd / 2, out_edge),
-                'meas tran t TRIG v(%s) VAL=%g %s=1 TARG v(%s) VAL=%g %s=1' % (
+                'meas tran t TRIG v(%s) VAL=%g %s=LAST TARG v(%s) VAL=%g %s=LAST' % (
                     o, vdd * (0.2 if edge == 'rise' else 0.8), out_edge, o,
                     vdd * (0.8 if edge == 'rise' else 0.2), out_edge)]
         names = 'edge'

@@ -17,7 +17,8 @@ last digit is noise of no consequence.)
 
 Energy is a smooth function of the slew that turns at most once (a minimum where the
 short-circuit energy starts to grow); a column that turns twice or more is noisy, and a
-table whose noisy columns zigzag by more than --bound is rough.  The bound,
+table whose noisy columns zigzag by more than --bound (leaving out each column's largest
+turn, which may be the one it is allowed) is rough.  The bound,
 1 %, is set from measured tables: the library made by the fast method stays below 0.25 %
 at every corner (0.22 % tt, 0.10 % ss, 0.19 % ff); the Liberty committed before it reached
 17-22 % (three-state enable power) and 2.7 % in buf_1's fall_power at 0.05 pF (0.0745,
@@ -47,7 +48,11 @@ def roughness(rows, floor=0.0):
     |v[i+1] - v[i]|), over the table's largest |v| (or `floor`, if larger).  A smooth energy turns at most once
     along the slew (a minimum where the short-circuit energy starts to grow): a column
     with one turn is smooth whatever its size; noise turns it again and again, and the
-    largest zigzag of such a column is its roughness."""
+    zigzags of such a column but its largest (which may be that one turn) are noise: the
+    largest of them is its roughness.  (Its largest alone made a smooth minimum of 2 %
+    count as noise where a flat start wiggled by 0.06 %: rotlay_sd__einvn_1 at ss, the
+    TE_B power at 0.16 pF.  Noise still turns the column at two or more points of its own:
+    a single spike turns it twice, by the spike's size each time.)"""
     scale = max([abs(v) for row in rows for v in row] + [floor]) or 1e-30
     worst = (0.0, None, None)
     for j in range(len(rows[0])):
@@ -58,7 +63,7 @@ def roughness(rows, floor=0.0):
             if a * b < 0:
                 turns.append((min(abs(a), abs(b)) / scale, i))
         if len(turns) > 1:
-            r, i = max(turns)
+            r, i = sorted(turns)[-2]
             if r > worst[0]:
                 worst = (r, i, j)
     return worst

@@ -14,9 +14,10 @@ slew, slew_derate_from_library 1.0):
   window / VDD, at slew index[3] with 5 fF on every output;
 * three_state_enable: output pre-set (.ic) to the opposite rail while disabled,
   delay/transition as for a normal edge;
-* three_state_disable: the output is pulled to the opposite rail by 10 kOhm;
-  the delay ends when the current out of the output pin has fallen to 10 % of
-  its value before the edge (load independent, as the kit's tables are).
+* three_state_disable: the output is pulled to the opposite rail by 10 kOhm and
+  held where the driver keeps it against the pull (HOLD_C on the pin); the delay
+  ends when the current out of the output pin has last fallen below 10 % of its
+  value before the edge (load independent by construction, as the kit's tables are).
 """
 import math
 
@@ -26,6 +27,16 @@ from .corners import CORNERS, slew_index, geom
 
 CAP_LOAD = 0.005      # pF on every output while measuring input capacitance
 PULL_R = 10e3         # ohm, three_state_disable bench
+# three_state_disable: the delay ends when the output pin's current has last fallen below
+# this fraction of its value before the edge, with the pin held (HOLD_C) at the level the
+# driver keeps it against the pull: the driver has let go, and the output stage's own gates
+# (their coupling into the pin) have finished their swing.  The pin held, because a pin that
+# moves draws its own capacitance's current through the pull after the driver is off: a
+# tail set by the pull and the load, not by the cell, that crossed 10 % or not depending on
+# the bench (rotlay_sd__einvn_2 at ss: 0.146 against 0.059 ns at its last fall;
+# rotlay_sc__ebufn_1 at tt: 8 against 32 ps at its first, where the current passed through
+# zero).  The table load does not enter: every load of a row has the same value.
+HOLD_C = 1e3          # pF on a disabled output: 100 uA for 1 ns moves it by 0.1 mV
 DIS_FRACTION = 0.10
 PROBE_LOADS = [0.01 * 2.5 ** k for k in range(7)]   # 0.01 .. 2.44 pF
 SETTLE_TOL = 0.02     # of VDD, checked at the end of each window

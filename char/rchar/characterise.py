@@ -192,7 +192,7 @@ def arc_points(model, corner, arc, i, j, slew, load, cmax, stretch=1.0):
             copies.append(c)
         for v, st in sorted(arc.states.items()):
             c = _copy(model, st, arc.pin, en, [(T0, r), (T0 + W, r)])
-            c.loads[arc.out] = load
+            c.loads[arc.out] = bench.HOLD_C   # the pin held: the table load does not enter
             c.pull[arc.out] = 1 - v
             c.meas.append(dict(type='disable', name=('dis', v, i, j), pin=arc.pin, out=arc.out,
                                in_rise=(en == 0), t0=T0, t1=T0 + W))

@@ -14,7 +14,8 @@ becomes a run of its own:
   with a longer limit);
 * a three-state output is preset (the reference's `.ic`) by a conductance to the
   preset level that is released during the first 0.1 ps, and pulled (three-state
-  disable) by the same 10 kOhm, so that one netlist serves every run of a cell;
+  disable) by the same 10 kOhm and held by bench.HOLD_C, so that one netlist serves
+  every run of a cell;
 * energies subtract the leakage of the DC state before the edge (the supply current at
   t = 0) up to the input's 50 % point and of the state after it (the supply current at
   t = 0 of the run of the opposite edge) from there on, instead of one current sample
@@ -53,6 +54,12 @@ QUIET_TAU = 3
 # expected output edge all through.
 LTE_OPTIONS = '.option newtrunc trtol=0.03 klu'   # KLU: 15-20 % less factoring than Sparse 1.3
 LTE_STEPS = 20
+# ... and at most this many reference steps (bench.estimate: 1/12 of the expected output
+# edge): where the window is long against the edge (a slow input slew, a small load) the
+# guard alone let 1.2 ns steps through, and the cubic through points that far apart put a
+# 0.6 ns output edge 4 ps early (rotlay_sd__einvp_1 TE->Z at ss, the slowest slew, 0.012 pF,
+# against a 1 ps fixed step; at 2 steps 0.3 ps)
+LTE_REF_STEPS = 2
 DIS_TRTOL = 0.005      # disable runs: 0.03 moved the crossing by up to 8 ps (ss, slow slew), 0.005 by 0.1 ps
 # disable runs: the maximum step (ps, times the corner's time scale), as the re-simulation's
 # own bench (check_resim.py); with the guard step alone einvd_1 E->Z at ss, the slowest
@@ -142,17 +149,13 @@ def split(point, model, corner, i_quiet=QUIET_CURRENT, lte=True):
                         stop += [('v(iq0)', '<', q), ('v(iq0)', '>', -q)]
                 elif m['type'] == 'disable':
                     # the delay ends when the pin current has last fallen below 10 % of its
-                    # value before the edge; after the driver is off the pull still moves the
-                    # pin's own capacitance through it (and a weak driver at ss holds only a
-                    # fraction of VDD against the pull), so the run waits for the output to
-                    # settle within 2 % of the pull level and the pin current to fall below
-                    # 0.5 % of VDD / PULL_R
-                    lvl = c.pull[m['out']]
-                    node = 'v(n0_%s)' % m['out'].lower()
-                    stop.append((node, '>', vdd * (1 - bench.SETTLE_TOL)) if lvl else
-                                (node, '<', vdd * bench.SETTLE_TOL))
-                    q = DIS_QUIET * vdd / PULL_R
-                    stop += [('i(vs0_%s)' % m['out'].lower(), '<', q), ('i(vs0_%s)' % m['out'].lower(), '>', -q)]
+                    # value before the edge, the pin held (rchar/bench.py): the run waits for
+                    # the pin current to fall below 0.5 % of VDD / PULL_R (the held output does
+                    # not move), as the stop rule sees it: |i| low-pass filtered, because the
+                    # current itself can pass through zero and turn back (einvp_1: from -28 to
+                    # +18 uA in 0.5 ps as the enable ramp ends), which stopped the run there
+                    q = DIS_QUIET * vdd / PULL_R * QUIET_R
+                    stop.append(('v(da0_%s)' % m['out'].lower(), '<', q))
                 else:
                     fixed = True    # energy/charge windows: the reference's own window
             if fixed:
@@ -168,7 +171,8 @@ def split(point, model, corner, i_quiet=QUIET_CURRENT, lte=True):
                 lvl = n.waves[pin][-1][1]
                 stop.append(('v(n0_%s)' % pin.lower(), '>' if lvl else '<',
                              vdd * (1 - INPUT_DONE) if lvl else vdd * INPUT_DONE))
-            run = Run(n, limit, W / LTE_STEPS if lte else point.tmax, sorted(set(stop)), t0 + r,
+            run = Run(n, limit, min(W / LTE_STEPS, LTE_REF_STEPS * point.tmax) if lte else point.tmax,
+                      sorted(set(stop)), t0 + r,
                       preset=dict(c.ic) if e == 0 else None, step=point.tmax)
             run.disable = any(m['type'] == 'disable' for m in meas)
             if lte and run.disable:
@@ -234,6 +238,11 @@ def deck_text(model, corner, runs, models_line, dutfile, lte=True):
                 o.lower(), ld, o.lower(), ld, o.lower()))
             L.append('Vgpr0_%s gpr0_%s 0 PWL(0 0)' % (o.lower(), o.lower()))
             L.append('Vlpr0_%s lpr0_%s 0 0' % (o.lower(), o.lower()))
+            # |i| of the pin, filtered as the supply current is (the stop rule of a disable run)
+            L.append('Bda0_%s 0 da0_%s I = abs(i(vs0_%s))' % (o.lower(), o.lower(), o.lower()))
+            L.append('Rda0_%s da0_%s 0 %g' % (o.lower(), o.lower(), QUIET_R))
+            L.append('Cda0_%s da0_%s 0 1f' % (o.lower(), o.lower()))
+            saves.append('v(da0_%s)' % o.lower())
             saves.append('i(vs0_%s)' % o.lower())
             alters.append(('tri', o.lower(), o))
         L.append('Cl0_%s %s 0 0.0005p' % (o.lower(), ld))
@@ -246,6 +255,8 @@ def deck_text(model, corner, runs, models_line, dutfile, lte=True):
     for n, run in enumerate(runs):
         c = run.copies[0]
         L.append('alter cq0 %.6g' % (QUIET_TAU * run.step * 1e-9 / QUIET_R))
+        for o in tri:
+            L.append('alter cda0_%s %.6g' % (o.lower(), QUIET_TAU * run.step * 1e-9 / QUIET_R))
         for kind, name, p in alters:
             if kind == 'wave':
                 L.append('alter @%s[pwl] = [ %s ]' % (name, _pwl_vec(c.waves.get(p, 0), vdd)))

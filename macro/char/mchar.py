@@ -29,7 +29,9 @@ NPTS = 3              # slew x load points per table
 LOAD_MIN = 0.0005     # pF
 PIN_CAP_LOAD = 0.005  # pF on every Y while measuring input capacitance (as char/)
 PULL_R = 10e3         # ohm, three_state_disable bench (as char/)
-DIS_FRACTION = 0.10   # disable delay ends when the pin current falls to 10 % (as char/)
+DIS_FRACTION = 0.10   # disable delay ends when the pin current first falls to 10 % (the pin not
+                      # held; char/ now holds it and takes the last fall: the macro Liberty keeps
+                      # this until it is regenerated)
 SETTLE_TOL = 0.02     # of VDD at the end of every measured window
 DISTANCES = 8         # shift distances: SH[2:0] at every width
 

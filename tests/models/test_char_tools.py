@@ -84,9 +84,17 @@ def test_zigzag_smooth_and_noisy():
     assert r < 0.01, r
     noisy = [[-0.07445], [-0.06570], [-0.07114], [-0.06876], [-0.06880], [-0.06851], [-0.06722]]
     r, i, _ = power_smooth.roughness(noisy)
-    assert r > 0.05 and i == 1, (r, i)
+    assert r > 0.03 and i == 2, (r, i)
     monotone = [[1.0], [2.0], [4.0], [8.0], [16.0]]
     assert power_smooth.roughness(monotone)[0] == 0.0
+    # one smooth turn of 23 % and a flat start that wiggles by 0.1 %: smooth
+    one_turn = [[-1.1044], [-1.1031], [-1.1934], [-1.3490], [-1.4788], [-1.5255], [-1.1806]]
+    r, _, _ = power_smooth.roughness(one_turn)
+    assert r < 0.001, r
+    # a single spike in a monotone column turns it twice, by the spike's size: rough
+    spike = [[10.0], [9.0], [8.0], [8.6], [6.0], [5.0]]
+    r, i, _ = power_smooth.roughness(spike)
+    assert r > 0.05 and i in (2, 3), (r, i)
 
 
 def test_lib_compare_quantities():

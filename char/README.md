@@ -50,11 +50,13 @@ rule (`bench.estimate`: 1/12 of the expected output edge), selected by
     point before the edge, stopped (`stop when`) once every output that switches is
     within 0.1 % of its rail, the supply current (low-pass filtered, so that the
     trapezoidal rule's ringing does not count) is below 50 nA plus the cell's leakage,
-    and, for a three-state disable, the pin current is below 0.5 % of VDD/10 kΩ; a limit
+    and, for a three-state disable, the (held) pin's current is below 0.5 % of VDD/10 kΩ; a limit
     of 4 reference windows guards a run that never settles;
   * time steps by ngspice's own truncation-error control (`.option newtrunc
     trtol=0.03`, 0.005 for a three-state disable run; the maximum step only a guard of
-    1/20 of the reference window), output
+    1/20 of the reference window and of two reference steps: with the window's guard
+    alone a slow input ramp let 1.2 ns steps through and put a 0.6 ns output edge 4 ps
+    early), output
     crossings refined by the cubic through four points; the KLU solver (15-20 % less
     factoring time than Sparse 1.3 on the extracted cells);
   * one OpenMP thread (`set num_threads=1`: ngspice starts a second one whatever
@@ -85,9 +87,14 @@ rule (`bench.estimate`: 1/12 of the expected output edge), selected by
   0.1 %, 4 % of a small-load fall_power that the reference's windows cut off).
   `power_smooth.py` (in `make -C char check`) bounds the roughness of every power table.
 * three_state_disable: the pin current can change sign while the enable ramps (the
-  gate capacitance couples the ramp in); "the current has fallen to 10 %" is now the
-  last time it falls below 10 % of its value before the edge (the first crossing was
-  that sign change at a fine step and something else at a coarse one).
+  gate capacitance couples the ramp in), and a pin that moves draws its own
+  capacitance's current through the pull after the driver is off.  The pin is now held
+  (1 nF) where the driver keeps it against the pull, and "the current has fallen to
+  10 %" is the last time it falls below 10 % of its value before the edge.  Unheld,
+  the first crossing was a pass through zero that a fine step saw and a coarse one did
+  not (rotlay_sc__ebufn_1 at tt: 8 against 32 ps), and the last one a tail of the pin's
+  own capacitance that a weak driver's small current made count in one bench and not
+  in another (rotlay_sd__einvn_2 at ss: 0.146 against 0.059 ns).
 
 ## Inputs
 * **Netlist**: `flow/extract_rc <cell> <gds> build/char/<target>/rc/<cell>.spice` (Magic, R and C).
@@ -126,9 +133,11 @@ rule (`bench.estimate`: 1/12 of the expected output edge), selected by
   (the same to 0.1 %).
 * three_state_enable: the output is preset to the opposite rail while disabled
   (reference: `.ic`; fast: a conductance to the preset level released in the first
-  0.1 ps). three_state_disable: 10 kΩ to the opposite rail; the delay ends when the
-  output-pin current has last fallen below 10 % of its value before the edge (load
-  independent, as hd's tables are); transitions are scalar 0 as in hd.
+  0.1 ps). three_state_disable: 10 kΩ to the opposite rail and 1 nF holding the pin
+  where the driver keeps it; the delay ends when the output-pin current has last fallen
+  below 10 % of its value before the edge (the driver and the output stage's own gates
+  have let go; load independent by construction, as hd's tables nearly are);
+  transitions are scalar 0 as in hd.
 * Dual rail: arcs from `S` and from `S_B` come from the same bench, `S_B` driven by
   the exact opposite ramp (coincident 50 % points); stated in the Liberty
   (`rotlay_complement_of` pin attribute and comments).
@@ -238,7 +247,8 @@ is simulated.
   plain transient with a fixed 1 ps step (times the corner's time scale), a copy per
   group and edge, the outputs an arc does not measure loaded with their smallest table
   load, measured by ngspice `meas` (three_state_enable: `.ic` preset;
-  three_state_disable: 10 kΩ and the pin current's last fall below 10 %). Delay and
+  three_state_disable: 10 kΩ, 1 nF and the pin current's last fall below 10 %; the
+  output's last crossings). Delay and
   transition within 5 % (or 1 ps: a disable delay can be a few ps). It re-extracts the
   cells, so a stale Liberty (a layout changed after `make lib`) shows up here.
 * `power_smooth.py` (`make -C char check`): every internal-power table, every load's
