@@ -54,12 +54,15 @@ QUIET_TAU = 3
 # expected output edge all through.
 LTE_OPTIONS = '.option newtrunc trtol=0.03 klu'   # KLU: 15-20 % less factoring than Sparse 1.3
 LTE_STEPS = 20
-# ... and at most this many reference steps (bench.estimate: 1/12 of the expected output
-# edge): where the window is long against the edge (a slow input slew, a small load) the
-# guard alone let 1.2 ns steps through, and the cubic through points that far apart put a
-# 0.6 ns output edge 4 ps early (rotlay_sd__einvp_1 TE->Z at ss, the slowest slew, 0.012 pF,
-# against a 1 ps fixed step; at 2 steps 0.3 ps)
-LTE_REF_STEPS = 2
+# ... and, where the input ramp is longer than the expected output edge (bench.estimate:
+# 12 reference steps), at most this many reference steps: there the window's guard alone let
+# 1.2 ns steps through, and the cubic through points that far apart put a 0.6 ns output edge
+# 4 ps early (rotlay_sd__einvp_1 TE->Z at ss, the slowest slew, 0.012 pF, against a 1 ps fixed
+# step; at 4 steps 0.5 ps).  Not on the faster ramps: there truncation-error control resolves
+# the edge.  A cap of 2 steps on every run cost 28 % more CPU for the bench's cells; 4 steps
+# on the slow ramps 19 % more time points, 6 % more CPU.
+LTE_REF_STEPS = 4
+LTE_SLOW_RAMP = 12   # reference steps: a ramp longer than this is slow
 DIS_TRTOL = 0.005      # disable runs: 0.03 moved the crossing by up to 8 ps (ss, slow slew), 0.005 by 0.1 ps
 # disable runs: the maximum step (ps, times the corner's time scale), as the re-simulation's
 # own bench (check_resim.py); with the guard step alone einvd_1 E->Z at ss, the slowest
@@ -171,8 +174,10 @@ def split(point, model, corner, i_quiet=QUIET_CURRENT, lte=True):
                 lvl = n.waves[pin][-1][1]
                 stop.append(('v(n0_%s)' % pin.lower(), '>' if lvl else '<',
                              vdd * (1 - INPUT_DONE) if lvl else vdd * INPUT_DONE))
-            run = Run(n, limit, min(W / LTE_STEPS, LTE_REF_STEPS * point.tmax) if lte else point.tmax,
-                      sorted(set(stop)), t0 + r,
+            guard = W / LTE_STEPS
+            if r > LTE_SLOW_RAMP * point.tmax:
+                guard = min(guard, LTE_REF_STEPS * point.tmax)
+            run = Run(n, limit, guard if lte else point.tmax, sorted(set(stop)), t0 + r,
                       preset=dict(c.ic) if e == 0 else None, step=point.tmax)
             run.disable = any(m['type'] == 'disable' for m in meas)
             if lte and run.disable:

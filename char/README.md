@@ -54,9 +54,9 @@ rule (`bench.estimate`: 1/12 of the expected output edge), selected by
     of 4 reference windows guards a run that never settles;
   * time steps by ngspice's own truncation-error control (`.option newtrunc
     trtol=0.03`, 0.005 for a three-state disable run; the maximum step only a guard of
-    1/20 of the reference window and of two reference steps: with the window's guard
-    alone a slow input ramp let 1.2 ns steps through and put a 0.6 ns output edge 4 ps
-    early), output
+    1/20 of the reference window, and of four reference steps where the input ramp is
+    longer than the expected output edge: with the window's guard alone a slow ramp let
+    1.2 ns steps through and put a 0.6 ns output edge 4 ps early), output
     crossings refined by the cubic through four points; the KLU solver (15-20 % less
     factoring time than Sparse 1.3 on the extracted cells);
   * one OpenMP thread (`set num_threads=1`: ngspice starts a second one whatever

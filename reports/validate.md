@@ -10,100 +10,100 @@ Relative error denominator: max(|kit|, 0.05 x max |kit| of the table).
 * sky130_fd_sc_hd__ebufn_1__rc ss_100C_1v60: the kit's timing index_2 of Z is its power index_2 + 0.0022703 pF (the pin's own capacitance); we simulate the power-table loads and compare entry by entry.
 * sky130_fd_sc_hd__ebufn_1__rc ff_n40C_1v95: the kit's timing index_2 of Z is its power index_2 + 0.0022418 pF (the pin's own capacitance); we simulate the power-table loads and compare entry by entry.
 
-### sky130_fd_sc_hd__inv_1  tt_025C_1v80  (kit netlist: static 0.2 s, arcs 0.8 s; RC: static 0.3 s, arcs 0.6 s)
+### sky130_fd_sc_hd__inv_1  tt_025C_1v80  (kit netlist: static 0.3 s, arcs 0.3 s; RC: static 0.2 s, arcs 0.5 s)
 
 | table | kit netlist: mean abs / max abs / mean signed | layout RC: mean abs / max abs / mean signed | mid point: kit netlist | layout RC | kit Liberty |
 |---|---|---|---|---|---|
 | A->Y comb/negative cell_rise | 17.5 / 34.9 / +17.0 % | 29.2 / 62.5 / +29.2 % | 0.13691 ns | 0.14977 | 0.12112 |
-| A->Y comb/negative cell_fall | 18.9 / 157.4 / -18.9 % | 7.3 / 83.2 / -5.0 % | 0.08037 ns | 0.08779 | 0.08726 |
-| A->Y comb/negative rise_transition | 14.7 / 30.0 / +10.9 % | 23.9 / 40.5 / +23.9 % | 0.10750 ns | 0.12372 | 0.09168 |
-| A->Y comb/negative fall_transition | 6.6 / 16.9 / -6.6 % | 3.8 / 7.5 / +3.8 % | 0.05715 ns | 0.06248 | 0.05986 |
-| A->Y rise_power | 8.9 / 28.1 / -8.7 % | 2.1 / 17.5 / -1.4 % | 0.02026 pJ | 0.02215 | 0.02207 |
-| A->Y fall_power | 3.7 / 15.6 / -3.7 % | 2.5 / 11.3 / +0.7 % | -0.01717 pJ | -0.01612 | -0.01672 |
-| A rise_capacitance | -13.9 % | +1.4 % | 0.00205712 pF | 0.00242336 | 0.00239 |
-| A fall_capacitance | -7.1 % | +9.5 % | 0.00205699 pF | 0.00242328 | 0.002214 |
-| Y grid max load (probe: transition = max slew at max slew) | -23.3 % | -29.4 % | 0.1391 pF | 0.128 | 0.181284 |
-| Y max_capacitance (transition 1.5 ns, fastest slew) | -21.5 % | -27.2 % | 0.142368 pF | 0.13202 | 0.181284 |
+| A->Y comb/negative cell_fall | 18.9 / 157.4 / -18.9 % | 7.3 / 83.2 / -5.0 % | 0.08039 ns | 0.08778 | 0.08726 |
+| A->Y comb/negative rise_transition | 14.6 / 30.0 / +10.9 % | 24.0 / 40.5 / +24.0 % | 0.10749 ns | 0.12372 | 0.09168 |
+| A->Y comb/negative fall_transition | 6.6 / 16.6 / -6.6 % | 3.9 / 7.5 / +3.9 % | 0.05711 ns | 0.06249 | 0.05986 |
+| A->Y rise_power | 8.8 / 28.1 / -8.7 % | 2.1 / 17.4 / -1.4 % | 0.02025 pJ | 0.02215 | 0.02207 |
+| A->Y fall_power | 3.7 / 15.6 / -3.7 % | 2.6 / 11.3 / +0.7 % | -0.01717 pJ | -0.01611 | -0.01672 |
+| A rise_capacitance | -13.9 % | +1.4 % | 0.00205786 pF | 0.00242392 | 0.00239 |
+| A fall_capacitance | -7.1 % | +9.4 % | 0.00205778 pF | 0.00242303 | 0.002214 |
+| Y grid max load (probe: transition = max slew at max slew) | -23.3 % | -29.4 % | 0.139 pF | 0.128 | 0.181284 |
+| Y max_capacitance (transition 1.5 ns, fastest slew) | -21.5 % | -27.2 % | 0.142325 pF | 0.131985 | 0.181284 |
 | leakage when A | -73.9 % | -74.1 % | 0.00272786 nW | 0.00271106 | 0.0104575 |
 | leakage when !A | +14.9 % | +6.4 % | 0.00022505 nW | 0.00020831 | 0.0001958 |
 | cell_leakage_power | -72.3 % | -72.6 % | 0.00147645 nW | 0.00145969 | 0.00532668 |
 
-### sky130_fd_sc_hd__inv_1  ss_100C_1v60  (kit netlist: static 0.5 s, arcs 0.4 s; RC: static 0.3 s, arcs 0.9 s)
+### sky130_fd_sc_hd__inv_1  ss_100C_1v60  (kit netlist: static 0.2 s, arcs 0.5 s; RC: static 0.3 s, arcs 0.7 s)
 
 | table | kit netlist: mean abs / max abs / mean signed | layout RC: mean abs / max abs / mean signed | mid point: kit netlist | layout RC | kit Liberty |
 |---|---|---|---|---|---|
-| A->Y comb/negative cell_rise | 17.8 / 120.4 / +17.3 % | 26.0 / 169.4 / +26.0 % | 0.27204 ns | 0.29165 | 0.24742 |
-| A->Y comb/negative cell_fall | 27.4 / 123.6 / -27.4 % | 21.6 / 100.5 / -21.6 % | 0.17385 ns | 0.18397 | 0.21488 |
-| A->Y comb/negative rise_transition | 10.6 / 23.3 / +4.0 % | 12.6 / 26.5 / +11.9 % | 0.21437 ns | 0.24031 | 0.19337 |
-| A->Y comb/negative fall_transition | 14.6 / 24.8 / -14.6 % | 8.7 / 18.3 / -8.7 % | 0.11437 ns | 0.12431 | 0.13917 |
+| A->Y comb/negative cell_rise | 17.8 / 120.5 / +17.3 % | 26.0 / 169.4 / +26.0 % | 0.27204 ns | 0.29165 | 0.24742 |
+| A->Y comb/negative cell_fall | 27.4 / 123.6 / -27.4 % | 21.6 / 100.5 / -21.6 % | 0.17385 ns | 0.18404 | 0.21488 |
+| A->Y comb/negative rise_transition | 10.6 / 23.1 / +4.0 % | 12.6 / 26.5 / +12.0 % | 0.21437 ns | 0.24031 | 0.19337 |
+| A->Y comb/negative fall_transition | 14.6 / 24.8 / -14.6 % | 8.7 / 18.3 / -8.7 % | 0.11448 ns | 0.12431 | 0.13917 |
 | A->Y rise_power | 4.5 / 8.6 / -4.3 % | 1.0 / 2.1 / -0.4 % | 0.02220 pJ | 0.02380 | 0.02402 |
 | A->Y fall_power | 0.9 / 2.5 / -0.8 % | 1.4 / 3.9 / +1.4 % | -0.01959 pJ | -0.01870 | -0.01926 |
-| A rise_capacitance | -13.0 % | +2.9 % | 0.00200551 pF | 0.0023719 | 0.002306 |
-| A fall_capacitance | -7.8 % | +9.1 % | 0.00200525 pF | 0.00237185 | 0.002174 |
+| A rise_capacitance | -13.0 % | +2.9 % | 0.00200583 pF | 0.00237224 | 0.002306 |
+| A fall_capacitance | -7.7 % | +9.1 % | 0.00200574 pF | 0.00237215 | 0.002174 |
 | Y grid max load (probe: transition = max slew at max slew) | -16.6 % | -21.8 % | 0.3415 pF | 0.3202 | 0.409708 |
-| Y max_capacitance (transition 1.5 ns, fastest slew) | -9.8 % | -15.7 % | 0.104017 pF | 0.0972248 | 0.115366 |
+| Y max_capacitance (transition 1.5 ns, fastest slew) | -9.9 % | -15.7 % | 0.103986 pF | 0.0972095 | 0.115366 |
 | leakage when A | -100.0 % | -100.0 % | 0.00110723 nW | 0.0037909 | 7.64473 |
 | leakage when !A | -98.9 % | -98.4 % | 0.00452558 nW | 0.00655436 | 0.40811 |
 | cell_leakage_power | -99.9 % | -99.9 % | 0.0028164 nW | 0.00517263 | 4.02642 |
 
-### sky130_fd_sc_hd__inv_1  ff_n40C_1v95  (kit netlist: static 0.3 s, arcs 0.5 s; RC: static 0.3 s, arcs 0.9 s)
+### sky130_fd_sc_hd__inv_1  ff_n40C_1v95  (kit netlist: static 0.2 s, arcs 0.4 s; RC: static 0.3 s, arcs 0.8 s)
 
 | table | kit netlist: mean abs / max abs / mean signed | layout RC: mean abs / max abs / mean signed | mid point: kit netlist | layout RC | kit Liberty |
 |---|---|---|---|---|---|
-| A->Y comb/negative cell_rise | 25.0 / 54.9 / +24.9 % | 36.0 / 64.6 / +36.0 % | 0.13052 ns | 0.14180 | 0.10628 |
-| A->Y comb/negative cell_fall | 6.3 / 43.9 / +0.6 % | 15.5 / 86.3 / +15.5 % | 0.06276 ns | 0.06989 | 0.06107 |
-| A->Y comb/negative rise_transition | 27.2 / 53.9 / +26.6 % | 39.2 / 65.2 / +39.2 % | 0.11077 ns | 0.12469 | 0.08197 |
-| A->Y comb/negative fall_transition | 4.3 / 13.4 / -4.3 % | 5.4 / 10.9 / +5.4 % | 0.05432 ns | 0.05893 | 0.05742 |
+| A->Y comb/negative cell_rise | 25.0 / 55.0 / +24.9 % | 36.0 / 64.6 / +36.0 % | 0.13052 ns | 0.14180 | 0.10628 |
+| A->Y comb/negative cell_fall | 6.3 / 43.9 / +0.6 % | 15.5 / 86.3 / +15.5 % | 0.06273 ns | 0.06987 | 0.06107 |
+| A->Y comb/negative rise_transition | 27.2 / 53.9 / +26.7 % | 39.2 / 65.2 / +39.2 % | 0.11077 ns | 0.12469 | 0.08197 |
+| A->Y comb/negative fall_transition | 4.3 / 13.1 / -4.3 % | 5.5 / 10.9 / +5.5 % | 0.05434 ns | 0.05895 | 0.05742 |
 | A->Y rise_power | 9.4 / 45.1 / -9.2 % | 5.4 / 41.6 / -4.1 % | 0.02634 pJ | 0.02839 | 0.02821 |
-| A->Y fall_power | 8.8 / 58.8 / -8.8 % | 7.2 / 57.1 / -6.0 % | -0.02282 pJ | -0.02169 | -0.02206 |
-| A rise_capacitance | -12.3 % | +3.0 % | 0.00209708 pF | 0.00246333 | 0.002392 |
-| A fall_capacitance | -5.3 % | +11.3 % | 0.00209697 pF | 0.00246326 | 0.002214 |
-| Y grid max load (probe: transition = max slew at max slew) | -34.3 % | -39.5 % | 0.1557 pF | 0.1435 | 0.237131 |
-| Y max_capacitance (transition 1.5 ns, fastest slew) | -33.1 % | -37.6 % | 0.158653 pF | 0.147955 | 0.237131 |
+| A->Y fall_power | 8.8 / 58.8 / -8.8 % | 7.2 / 57.0 / -6.0 % | -0.02281 pJ | -0.02169 | -0.02206 |
+| A rise_capacitance | -12.3 % | +3.0 % | 0.00209774 pF | 0.00246393 | 0.002392 |
+| A fall_capacitance | -5.2 % | +11.3 % | 0.00209778 pF | 0.00246349 | 0.002214 |
+| Y grid max load (probe: transition = max slew at max slew) | -34.4 % | -39.5 % | 0.1556 pF | 0.1435 | 0.237131 |
+| Y max_capacitance (transition 1.5 ns, fastest slew) | -33.1 % | -37.6 % | 0.158617 pF | 0.147932 | 0.237131 |
 | leakage when A | +50.9 % | +50.6 % | 0.00946716 nW | 0.00944762 | 0.0062739 |
 | leakage when !A | +71.0 % | -41.5 % | 2.95074e-05 nW | 1.00923e-05 | 1.72574e-05 |
 | cell_leakage_power | +51.0 % | +50.3 % | 0.00474833 nW | 0.00472885 | 0.00314559 |
 
-### sky130_fd_sc_hd__mux2_1  tt_025C_1v80  (kit netlist: static 2.0 s, arcs 7.4 s; RC: static 2.3 s, arcs 13.7 s)
+### sky130_fd_sc_hd__mux2_1  tt_025C_1v80  (kit netlist: static 2.6 s, arcs 5.2 s; RC: static 1.6 s, arcs 12.7 s)
 
 | table | kit netlist: mean abs / max abs / mean signed | layout RC: mean abs / max abs / mean signed | mid point: kit netlist | layout RC | kit Liberty |
 |---|---|---|---|---|---|
-| A0->X comb/positive cell_rise | 13.9 / 24.9 / -6.0 % | 21.6 / 29.7 / +21.6 % | 0.17132 ns | 0.21843 | 0.18518 |
-| A0->X comb/positive cell_fall | 25.4 / 40.7 / -25.4 % | 3.8 / 6.4 / -0.5 % | 0.25027 ns | 0.34668 | 0.34984 |
-| A0->X comb/positive rise_transition | 15.7 / 28.6 / +3.9 % | 20.9 / 31.9 / +20.2 % | 0.10625 ns | 0.12586 | 0.09648 |
-| A0->X comb/positive fall_transition | 14.4 / 36.9 / -14.3 % | 13.8 / 21.5 / +13.8 % | 0.07756 ns | 0.10528 | 0.08818 |
-| A1->X comb/positive cell_rise | 14.8 / 27.2 / -7.1 % | 21.4 / 29.7 / +21.4 % | 0.17137 ns | 0.22070 | 0.18749 |
-| A1->X comb/positive cell_fall | 27.1 / 43.5 / -27.1 % | 3.8 / 6.6 / -0.4 % | 0.25024 ns | 0.35651 | 0.35980 |
-| A1->X comb/positive rise_transition | 15.9 / 30.1 / +3.5 % | 20.9 / 32.1 / +20.0 % | 0.10623 ns | 0.12603 | 0.09680 |
-| A1->X comb/positive fall_transition | 14.8 / 37.6 / -14.8 % | 14.0 / 22.1 / +14.0 % | 0.07756 ns | 0.10666 | 0.08864 |
-| S->X comb/positive cell_rise | 16.4 / 30.9 / -9.0 % | 19.5 / 29.8 / +19.5 % | 0.16836 ns | 0.22171 | 0.18827 |
-| S->X comb/positive cell_fall | 22.0 / 33.2 / -22.0 % | 6.7 / 9.4 / +6.7 % | 0.28289 ns | 0.40485 | 0.37646 |
-| S->X comb/positive rise_transition | 13.5 / 22.3 / +7.0 % | 23.6 / 32.5 / +23.6 % | 0.10625 ns | 0.12608 | 0.09518 |
-| S->X comb/positive fall_transition | 19.0 / 34.7 / -19.0 % | 10.0 / 15.6 / +10.0 % | 0.06912 ns | 0.09690 | 0.08807 |
-| S->X comb/negative cell_rise | 15.0 / 30.4 / -9.7 % | 19.3 / 29.2 / +19.3 % | 0.23097 ns | 0.31414 | 0.26793 |
-| S->X comb/negative cell_fall | 26.4 / 45.3 / -26.4 % | 6.2 / 7.9 / +6.2 % | 0.27792 ns | 0.40030 | 0.37514 |
-| S->X comb/negative rise_transition | 13.3 / 22.3 / +7.8 % | 24.4 / 32.8 / +24.4 % | 0.10621 ns | 0.12597 | 0.09511 |
-| S->X comb/negative fall_transition | 20.4 / 34.8 / -20.4 % | 10.3 / 15.7 / +10.3 % | 0.06915 ns | 0.09753 | 0.08922 |
-| A0 hidden rise_power (1-D) | 13.5 / 15.8 / +13.5 % | 1.2 / 3.5 / -0.9 % | -0.00131 pJ | -0.00154 | -0.00154 |
-| A0 hidden fall_power (1-D) | 23.5 / 23.9 / -23.5 % | 0.6 / 0.9 / +0.6 % | 0.00172 pJ | 0.00227 | 0.00225 |
+| A0->X comb/positive cell_rise | 13.9 / 24.8 / -6.0 % | 21.6 / 29.7 / +21.6 % | 0.17140 ns | 0.21840 | 0.18518 |
+| A0->X comb/positive cell_fall | 25.4 / 40.7 / -25.4 % | 3.8 / 6.4 / -0.5 % | 0.25024 ns | 0.34642 | 0.34984 |
+| A0->X comb/positive rise_transition | 15.7 / 28.5 / +3.9 % | 20.9 / 32.0 / +20.3 % | 0.10625 ns | 0.12586 | 0.09648 |
+| A0->X comb/positive fall_transition | 14.3 / 36.7 / -14.3 % | 13.9 / 21.5 / +13.9 % | 0.07757 ns | 0.10529 | 0.08818 |
+| A1->X comb/positive cell_rise | 14.8 / 27.2 / -7.1 % | 21.4 / 29.7 / +21.4 % | 0.17140 ns | 0.22067 | 0.18749 |
+| A1->X comb/positive cell_fall | 27.1 / 43.5 / -27.1 % | 3.8 / 6.6 / -0.4 % | 0.25021 ns | 0.35629 | 0.35980 |
+| A1->X comb/positive rise_transition | 15.9 / 30.0 / +3.5 % | 20.9 / 32.1 / +20.1 % | 0.10623 ns | 0.12603 | 0.09680 |
+| A1->X comb/positive fall_transition | 14.7 / 37.3 / -14.7 % | 14.1 / 22.1 / +14.1 % | 0.07756 ns | 0.10666 | 0.08864 |
+| S->X comb/positive cell_rise | 16.4 / 31.0 / -9.0 % | 19.5 / 29.8 / +19.5 % | 0.16833 ns | 0.22174 | 0.18827 |
+| S->X comb/positive cell_fall | 22.0 / 33.2 / -22.0 % | 6.7 / 9.4 / +6.7 % | 0.28286 ns | 0.40491 | 0.37646 |
+| S->X comb/positive rise_transition | 13.4 / 22.3 / +7.0 % | 23.7 / 32.5 / +23.7 % | 0.10625 ns | 0.12607 | 0.09518 |
+| S->X comb/positive fall_transition | 18.9 / 34.4 / -18.9 % | 10.1 / 15.8 / +10.1 % | 0.06913 ns | 0.09692 | 0.08807 |
+| S->X comb/negative cell_rise | 15.0 / 30.4 / -9.7 % | 19.3 / 29.2 / +19.3 % | 0.23082 ns | 0.31416 | 0.26793 |
+| S->X comb/negative cell_fall | 26.4 / 45.4 / -26.4 % | 6.2 / 7.9 / +6.2 % | 0.27797 ns | 0.40036 | 0.37514 |
+| S->X comb/negative rise_transition | 13.3 / 22.3 / +7.8 % | 24.5 / 32.8 / +24.5 % | 0.10621 ns | 0.12596 | 0.09511 |
+| S->X comb/negative fall_transition | 20.4 / 34.5 / -20.4 % | 10.4 / 16.2 / +10.4 % | 0.06914 ns | 0.09751 | 0.08922 |
+| A0 hidden rise_power (1-D) | 13.5 / 15.9 / +13.5 % | 1.2 / 3.6 / -1.0 % | -0.00131 pJ | -0.00154 | -0.00154 |
+| A0 hidden fall_power (1-D) | 23.5 / 23.9 / -23.5 % | 0.7 / 0.8 / +0.7 % | 0.00172 pJ | 0.00227 | 0.00225 |
 | A1 hidden rise_power (1-D) | 41.8 / 42.5 / +41.8 % | 4.5 / 5.3 / +4.5 % | -0.00134 pJ | -0.00221 | -0.00233 |
 | A1 hidden fall_power (1-D) | 42.9 / 43.1 / -42.9 % | 3.0 / 3.4 / -3.0 % | 0.00172 pJ | 0.00293 | 0.00302 |
-| S hidden rise_power (1-D) | 74.6 / 107.1 / +74.6 % | 12.5 / 22.5 / -12.5 % | -0.00092 pJ | -0.00294 | -0.00260 |
-| S hidden fall_power (1-D) | 51.1 / 52.1 / -51.1 % | 1.2 / 2.6 / +1.1 % | 0.00532 pJ | 0.01124 | 0.01110 |
-| A0->X rise_power | 13.9 / 26.7 / -13.9 % | 2.9 / 8.4 / -2.6 % | 0.02026 pJ | 0.02314 | 0.02363 |
-| A0->X fall_power | 12.8 / 27.9 / -12.8 % | 16.2 / 33.2 / +16.2 % | -0.00640 pJ | -0.00065 | -0.00334 |
-| A1->X rise_power | 17.0 / 32.5 / -17.0 % | 5.5 / 13.3 / -5.4 % | 0.02020 pJ | 0.02310 | 0.02434 |
-| A1->X fall_power | 9.9 / 27.4 / -9.9 % | 19.6 / 38.9 / +19.6 % | -0.00632 pJ | -0.00044 | -0.00393 |
-| S->X rise_power | 1.7 / 4.3 / -0.6 % | 20.8 / 39.1 / +20.8 % | 0.02394 pJ | 0.02925 | 0.02444 |
-| S->X fall_power | 8.2 / 18.4 / -8.2 % | 30.1 / 56.8 / +30.1 % | -0.00384 pJ | 0.00366 | -0.00171 |
-| A0 rise_capacitance | -32.3 % | +11.8 % | 0.00109042 pF | 0.00180162 | 0.001611 |
-| A0 fall_capacitance | -27.7 % | +18.0 % | 0.00108842 pF | 0.00177619 | 0.001505 |
-| A1 rise_capacitance | -44.5 % | +11.4 % | 0.00109042 pF | 0.00218776 | 0.001964 |
-| A1 fall_capacitance | -39.7 % | +19.2 % | 0.00108846 pF | 0.00215117 | 0.001805 |
-| S rise_capacitance | -39.2 % | +17.0 % | 0.00214174 pF | 0.00411809 | 0.00352 |
-| S fall_capacitance | -35.1 % | +24.4 % | 0.0021308 pF | 0.00408521 | 0.003285 |
+| S hidden rise_power (1-D) | 74.8 / 107.2 / +74.8 % | 12.3 / 22.4 / -12.3 % | -0.00091 pJ | -0.00293 | -0.00260 |
+| S hidden fall_power (1-D) | 51.0 / 52.0 / -51.0 % | 1.2 / 2.6 / +1.1 % | 0.00532 pJ | 0.01124 | 0.01110 |
+| A0->X rise_power | 13.9 / 26.6 / -13.8 % | 2.9 / 8.4 / -2.5 % | 0.02026 pJ | 0.02314 | 0.02363 |
+| A0->X fall_power | 12.8 / 27.8 / -12.8 % | 16.2 / 33.4 / +16.2 % | -0.00638 pJ | -0.00065 | -0.00334 |
+| A1->X rise_power | 16.9 / 32.4 / -16.9 % | 5.5 / 13.2 / -5.4 % | 0.02021 pJ | 0.02310 | 0.02434 |
+| A1->X fall_power | 9.8 / 27.4 / -9.8 % | 19.7 / 39.1 / +19.7 % | -0.00631 pJ | -0.00044 | -0.00393 |
+| S->X rise_power | 1.7 / 4.3 / -0.5 % | 20.8 / 39.1 / +20.8 % | 0.02394 pJ | 0.02925 | 0.02444 |
+| S->X fall_power | 8.2 / 18.3 / -8.2 % | 30.1 / 57.0 / +30.1 % | -0.00384 pJ | 0.00366 | -0.00171 |
+| A0 rise_capacitance | -32.3 % | +11.9 % | 0.00109077 pF | 0.00180218 | 0.001611 |
+| A0 fall_capacitance | -27.7 % | +18.1 % | 0.0010888 pF | 0.00177677 | 0.001505 |
+| A1 rise_capacitance | -44.5 % | +11.4 % | 0.00109078 pF | 0.00218843 | 0.001964 |
+| A1 fall_capacitance | -39.7 % | +19.2 % | 0.0010888 pF | 0.00215182 | 0.001805 |
+| S rise_capacitance | -39.1 % | +17.0 % | 0.00214254 pF | 0.00411917 | 0.00352 |
+| S fall_capacitance | -35.1 % | +24.4 % | 0.00213157 pF | 0.00408613 | 0.003285 |
 | X grid max load (probe: transition = max slew at max slew) | -17.9 % | -24.0 % | 0.142 pF | 0.1316 | 0.173045 |
-| X max_capacitance (transition 1.5 ns, fastest slew) | -17.9 % | -23.9 % | 0.142149 pF | 0.131703 | 0.173045 |
+| X max_capacitance (transition 1.5 ns, fastest slew) | -17.9 % | -23.9 % | 0.142121 pF | 0.131672 | 0.173045 |
 | leakage when !A0&!A1&S | +2.4 % | +1.1 % | 0.00691917 nW | 0.00683386 | 0.0067577 |
 | leakage when !A0&!A1&!S | -55.1 % | -56.4 % | 0.00292174 nW | 0.00283759 | 0.0065026 |
 | leakage when !A0&A1&S | +490.7 % | +483.8 % | 0.00857277 nW | 0.00847334 | 0.0014513 |
@@ -114,46 +114,46 @@ Relative error denominator: max(|kit|, 0.05 x max |kit| of the table).
 | leakage when A0&A1&!S | +752.3 % | +745.2 % | 0.00844597 nW | 0.0083762 | 0.000991 |
 | cell_leakage_power | +67.1 % | +64.9 % | 0.0067298 nW | 0.00664091 | 0.00402779 |
 
-### sky130_fd_sc_hd__mux2_1  ss_100C_1v60  (kit netlist: static 4.7 s, arcs 5.8 s; RC: static 7.3 s, arcs 10.4 s)
+### sky130_fd_sc_hd__mux2_1  ss_100C_1v60  (kit netlist: static 2.8 s, arcs 7.1 s; RC: static 4.4 s, arcs 11.9 s)
 
 | table | kit netlist: mean abs / max abs / mean signed | layout RC: mean abs / max abs / mean signed | mid point: kit netlist | layout RC | kit Liberty |
 |---|---|---|---|---|---|
-| A0->X comb/positive cell_rise | 18.4 / 39.6 / -17.7 % | 5.4 / 11.4 / +2.6 % | 0.33511 ns | 0.41657 | 0.40817 |
-| A0->X comb/positive cell_fall | 38.1 / 55.8 / -38.1 % | 19.2 / 28.6 / -19.2 % | 0.47024 ns | 0.64841 | 0.82168 |
-| A0->X comb/positive rise_transition | 8.6 / 30.4 / -4.6 % | 8.1 / 17.9 / +4.5 % | 0.20794 ns | 0.23786 | 0.21488 |
-| A0->X comb/positive fall_transition | 23.8 / 31.1 / -23.8 % | 9.2 / 16.1 / -7.6 % | 0.15032 ns | 0.19778 | 0.21282 |
-| A1->X comb/positive cell_rise | 19.4 / 40.3 / -18.8 % | 5.2 / 11.3 / +2.4 % | 0.33511 ns | 0.42088 | 0.41343 |
-| A1->X comb/positive cell_fall | 39.1 / 57.6 / -39.1 % | 19.0 / 28.2 / -19.0 % | 0.47019 ns | 0.66478 | 0.84369 |
-| A1->X comb/positive rise_transition | 8.7 / 31.5 / -4.8 % | 8.2 / 18.9 / +4.4 % | 0.20791 ns | 0.23805 | 0.21560 |
-| A1->X comb/positive fall_transition | 23.8 / 30.7 / -23.8 % | 8.9 / 16.1 / -7.2 % | 0.15035 ns | 0.20051 | 0.21410 |
-| S->X comb/positive cell_rise | 20.2 / 41.5 / -19.6 % | 5.9 / 13.9 / +1.8 % | 0.33234 ns | 0.42621 | 0.41541 |
-| S->X comb/positive cell_fall | 35.9 / 50.5 / -35.9 % | 14.3 / 17.3 / -14.3 % | 0.51975 ns | 0.74439 | 0.88297 |
-| S->X comb/positive rise_transition | 5.6 / 10.8 / -1.6 % | 7.5 / 12.6 / +7.5 % | 0.20793 ns | 0.23805 | 0.21230 |
-| S->X comb/positive fall_transition | 28.2 / 37.3 / -28.2 % | 11.9 / 15.7 / -11.9 % | 0.13344 ns | 0.17952 | 0.21273 |
-| S->X comb/negative cell_rise | 20.1 / 42.6 / -19.8 % | 4.2 / 11.0 / +4.0 % | 0.43424 ns | 0.57917 | 0.56831 |
-| S->X comb/negative cell_fall | 42.1 / 60.1 / -42.1 % | 18.3 / 28.3 / -18.3 % | 0.51604 ns | 0.74026 | 0.88925 |
-| S->X comb/negative rise_transition | 5.3 / 8.3 / -1.2 % | 7.8 / 12.7 / +7.8 % | 0.20792 ns | 0.23794 | 0.21209 |
-| S->X comb/negative fall_transition | 29.5 / 37.7 / -29.5 % | 12.6 / 16.1 / -12.6 % | 0.13348 ns | 0.18028 | 0.21428 |
-| A0 hidden rise_power (1-D) | 22.6 / 24.7 / +22.6 % | 12.8 / 15.3 / +12.8 % | -0.00096 pJ | -0.00109 | -0.00128 |
-| A0 hidden fall_power (1-D) | 16.4 / 20.9 / -16.4 % | 11.2 / 14.8 / +11.2 % | 0.00131 pJ | 0.00174 | 0.00153 |
-| A1 hidden rise_power (1-D) | 46.2 / 47.0 / +46.2 % | 12.0 / 13.5 / +12.0 % | -0.00099 pJ | -0.00162 | -0.00187 |
-| A1 hidden fall_power (1-D) | 40.2 / 42.0 / -40.2 % | 3.4 / 5.6 / +3.4 % | 0.00131 pJ | 0.00226 | 0.00215 |
-| S hidden rise_power (1-D) | 75.2 / 106.4 / +75.2 % | 12.2 / 18.6 / -8.5 % | -0.00070 pJ | -0.00226 | -0.00197 |
-| S hidden fall_power (1-D) | 51.6 / 53.0 / -51.6 % | 2.7 / 4.8 / +2.7 % | 0.00407 pJ | 0.00885 | 0.00866 |
-| A0->X rise_power | 8.3 / 13.9 / -8.2 % | 2.0 / 3.9 / -1.5 % | 0.02157 pJ | 0.02407 | 0.02471 |
-| A0->X fall_power | 7.6 / 13.7 / -7.6 % | 6.4 / 13.9 / +6.4 % | -0.01059 pJ | -0.00585 | -0.00746 |
-| A1->X rise_power | 10.0 / 16.6 / -9.9 % | 3.3 / 5.9 / -3.0 % | 0.02153 pJ | 0.02410 | 0.02529 |
+| A0->X comb/positive cell_rise | 18.4 / 39.6 / -17.7 % | 5.4 / 11.4 / +2.5 % | 0.33526 ns | 0.41662 | 0.40817 |
+| A0->X comb/positive cell_fall | 38.1 / 55.8 / -38.1 % | 19.2 / 28.6 / -19.2 % | 0.47027 ns | 0.64827 | 0.82168 |
+| A0->X comb/positive rise_transition | 8.6 / 30.4 / -4.6 % | 8.1 / 18.0 / +4.6 % | 0.20794 ns | 0.23786 | 0.21488 |
+| A0->X comb/positive fall_transition | 23.7 / 31.1 / -23.7 % | 9.2 / 16.1 / -7.5 % | 0.15030 ns | 0.19777 | 0.21282 |
+| A1->X comb/positive cell_rise | 19.4 / 40.3 / -18.8 % | 5.2 / 11.3 / +2.4 % | 0.33520 ns | 0.42092 | 0.41343 |
+| A1->X comb/positive cell_fall | 39.2 / 57.6 / -39.2 % | 19.0 / 28.2 / -19.0 % | 0.47018 ns | 0.66457 | 0.84369 |
+| A1->X comb/positive rise_transition | 8.8 / 31.5 / -4.8 % | 8.2 / 18.9 / +4.4 % | 0.20791 ns | 0.23802 | 0.21560 |
+| A1->X comb/positive fall_transition | 23.8 / 30.7 / -23.8 % | 8.9 / 16.1 / -7.1 % | 0.15032 ns | 0.20049 | 0.21410 |
+| S->X comb/positive cell_rise | 20.3 / 41.6 / -19.6 % | 5.9 / 13.9 / +1.8 % | 0.33220 ns | 0.42623 | 0.41541 |
+| S->X comb/positive cell_fall | 35.9 / 50.5 / -35.9 % | 14.3 / 17.3 / -14.3 % | 0.51982 ns | 0.74439 | 0.88297 |
+| S->X comb/positive rise_transition | 5.6 / 10.8 / -1.6 % | 7.5 / 12.6 / +7.5 % | 0.20792 ns | 0.23805 | 0.21230 |
+| S->X comb/positive fall_transition | 28.2 / 37.3 / -28.2 % | 11.9 / 15.7 / -11.9 % | 0.13343 ns | 0.17949 | 0.21273 |
+| S->X comb/negative cell_rise | 20.2 / 42.6 / -19.8 % | 4.1 / 11.0 / +4.0 % | 0.43428 ns | 0.57917 | 0.56831 |
+| S->X comb/negative cell_fall | 42.1 / 60.1 / -42.1 % | 18.3 / 28.3 / -18.3 % | 0.51610 ns | 0.74029 | 0.88925 |
+| S->X comb/negative rise_transition | 5.3 / 8.2 / -1.2 % | 7.8 / 12.7 / +7.8 % | 0.20792 ns | 0.23794 | 0.21209 |
+| S->X comb/negative fall_transition | 29.5 / 37.7 / -29.5 % | 12.5 / 16.0 / -12.5 % | 0.13350 ns | 0.18024 | 0.21428 |
+| A0 hidden rise_power (1-D) | 22.6 / 24.7 / +22.6 % | 12.7 / 15.3 / +12.7 % | -0.00096 pJ | -0.00109 | -0.00128 |
+| A0 hidden fall_power (1-D) | 16.4 / 20.9 / -16.4 % | 11.2 / 14.9 / +11.2 % | 0.00131 pJ | 0.00174 | 0.00153 |
+| A1 hidden rise_power (1-D) | 46.2 / 47.0 / +46.2 % | 12.0 / 13.4 / +12.0 % | -0.00099 pJ | -0.00162 | -0.00187 |
+| A1 hidden fall_power (1-D) | 40.2 / 42.1 / -40.2 % | 3.4 / 5.7 / +3.4 % | 0.00131 pJ | 0.00226 | 0.00215 |
+| S hidden rise_power (1-D) | 75.3 / 106.4 / +75.3 % | 12.2 / 18.7 / -8.5 % | -0.00070 pJ | -0.00225 | -0.00197 |
+| S hidden fall_power (1-D) | 51.5 / 53.0 / -51.5 % | 2.7 / 4.8 / +2.7 % | 0.00407 pJ | 0.00884 | 0.00866 |
+| A0->X rise_power | 8.2 / 13.8 / -8.2 % | 2.0 / 3.9 / -1.5 % | 0.02157 pJ | 0.02407 | 0.02471 |
+| A0->X fall_power | 7.6 / 13.7 / -7.6 % | 6.5 / 14.0 / +6.5 % | -0.01059 pJ | -0.00585 | -0.00746 |
+| A1->X rise_power | 9.9 / 16.6 / -9.9 % | 3.3 / 5.9 / -3.0 % | 0.02153 pJ | 0.02411 | 0.02529 |
 | A1->X fall_power | 6.1 / 11.7 / -6.1 % | 8.2 / 16.7 / +8.2 % | -0.01053 pJ | -0.00569 | -0.00784 |
-| S->X rise_power | 1.9 / 4.6 / -1.6 % | 10.7 / 17.7 / +10.7 % | 0.02441 pJ | 0.02895 | 0.02527 |
-| S->X fall_power | 5.2 / 10.1 / -5.2 % | 13.4 / 26.1 / +13.4 % | -0.00864 pJ | -0.00240 | -0.00635 |
-| A0 rise_capacitance | -32.6 % | +13.3 % | 0.0010442 pF | 0.00175544 | 0.001549 |
-| A0 fall_capacitance | -28.5 % | +20.2 % | 0.00104412 pF | 0.00175503 | 0.00146 |
-| A1 rise_capacitance | -44.8 % | +13.2 % | 0.00104419 pF | 0.00214155 | 0.001892 |
-| A1 fall_capacitance | -40.8 % | +21.4 % | 0.00104416 pF | 0.00214089 | 0.001763 |
-| S rise_capacitance | -38.9 % | +20.0 % | 0.00205046 pF | 0.0040262 | 0.003356 |
-| S fall_capacitance | -35.8 % | +26.5 % | 0.0020391 pF | 0.00401623 | 0.003175 |
-| X grid max load (probe: transition = max slew at max slew) | -5.6 % | -11.1 % | 0.3479 pF | 0.3276 | 0.36851 |
-| X max_capacitance (transition 1.5 ns, fastest slew) | -4.0 % | -10.4 % | 0.10372 pF | 0.0968068 | 0.108042 |
+| S->X rise_power | 1.9 / 4.5 / -1.6 % | 10.7 / 17.7 / +10.7 % | 0.02441 pJ | 0.02896 | 0.02527 |
+| S->X fall_power | 5.1 / 10.1 / -5.1 % | 13.5 / 26.2 / +13.5 % | -0.00864 pJ | -0.00240 | -0.00635 |
+| A0 rise_capacitance | -32.6 % | +13.3 % | 0.00104437 pF | 0.00175565 | 0.001549 |
+| A0 fall_capacitance | -28.5 % | +20.2 % | 0.00104434 pF | 0.00175528 | 0.00146 |
+| A1 rise_capacitance | -44.8 % | +13.2 % | 0.00104438 pF | 0.00214183 | 0.001892 |
+| A1 fall_capacitance | -40.8 % | +21.5 % | 0.00104433 pF | 0.00214127 | 0.001763 |
+| S rise_capacitance | -38.9 % | +20.0 % | 0.00205082 pF | 0.00402663 | 0.003356 |
+| S fall_capacitance | -35.8 % | +26.5 % | 0.00203951 pF | 0.00401702 | 0.003175 |
+| X grid max load (probe: transition = max slew at max slew) | -5.6 % | -11.1 % | 0.3478 pF | 0.3276 | 0.36851 |
+| X max_capacitance (transition 1.5 ns, fastest slew) | -4.0 % | -10.4 % | 0.103699 pF | 0.0967838 | 0.108042 |
 | leakage when !A0&!A1&S | -100.0 % | -99.9 % | 0.00240914 nW | 0.00884101 | 8.65061 |
 | leakage when !A0&!A1&!S | -100.0 % | -99.9 % | 0.00150281 nW | 0.0077092 | 6.52815 |
 | leakage when !A0&A1&S | -99.9 % | -99.7 % | 0.00687067 nW | 0.0150982 | 5.94628 |
@@ -164,46 +164,46 @@ Relative error denominator: max(|kit|, 0.05 x max |kit| of the table).
 | leakage when A0&A1&!S | -99.8 % | -99.5 % | 0.00678684 nW | 0.0136021 | 2.80157 |
 | cell_leakage_power | -99.9 % | -99.8 % | 0.00442196 nW | 0.0115806 | 6.12779 |
 
-### sky130_fd_sc_hd__mux2_1  ff_n40C_1v95  (kit netlist: static 3.3 s, arcs 8.3 s; RC: static 2.4 s, arcs 12.6 s)
+### sky130_fd_sc_hd__mux2_1  ff_n40C_1v95  (kit netlist: static 1.1 s, arcs 8.5 s; RC: static 1.5 s, arcs 8.8 s)
 
 | table | kit netlist: mean abs / max abs / mean signed | layout RC: mean abs / max abs / mean signed | mid point: kit netlist | layout RC | kit Liberty |
 |---|---|---|---|---|---|
-| A0->X comb/positive cell_rise | 22.3 / 46.1 / +17.1 % | 56.4 / 183.6 / +56.4 % | 0.14220 ns | 0.17897 | 0.13000 |
-| A0->X comb/positive cell_fall | 10.8 / 19.6 / -10.8 % | 17.5 / 26.6 / +17.5 % | 0.18902 ns | 0.25307 | 0.21191 |
-| A0->X comb/positive rise_transition | 25.3 / 45.7 / +23.9 % | 38.8 / 57.1 / +38.8 % | 0.10778 ns | 0.12375 | 0.07931 |
-| A0->X comb/positive fall_transition | 11.4 / 19.9 / -11.4 % | 15.2 / 21.5 / +15.2 % | 0.06033 ns | 0.08159 | 0.06969 |
-| A1->X comb/positive cell_rise | 22.1 / 45.6 / +15.3 % | 55.7 / 181.6 / +55.7 % | 0.14219 ns | 0.18027 | 0.13122 |
-| A1->X comb/positive cell_fall | 12.8 / 23.8 / -12.8 % | 17.6 / 26.4 / +17.6 % | 0.18900 ns | 0.25987 | 0.21713 |
+| A0->X comb/positive cell_rise | 22.3 / 46.1 / +17.0 % | 56.4 / 183.5 / +56.4 % | 0.14227 ns | 0.17906 | 0.13000 |
+| A0->X comb/positive cell_fall | 10.8 / 19.6 / -10.8 % | 17.5 / 26.7 / +17.5 % | 0.18906 ns | 0.25302 | 0.21191 |
+| A0->X comb/positive rise_transition | 25.3 / 45.7 / +23.9 % | 38.9 / 57.1 / +38.9 % | 0.10778 ns | 0.12375 | 0.07931 |
+| A0->X comb/positive fall_transition | 11.4 / 19.8 / -11.4 % | 15.2 / 21.5 / +15.2 % | 0.06033 ns | 0.08158 | 0.06969 |
+| A1->X comb/positive cell_rise | 22.1 / 45.6 / +15.3 % | 55.7 / 181.5 / +55.7 % | 0.14224 ns | 0.18032 | 0.13122 |
+| A1->X comb/positive cell_fall | 12.8 / 23.8 / -12.8 % | 17.6 / 26.4 / +17.6 % | 0.18904 ns | 0.25990 | 0.21713 |
 | A1->X comb/positive rise_transition | 25.2 / 46.0 / +23.5 % | 38.7 / 56.7 / +38.7 % | 0.10777 ns | 0.12388 | 0.07952 |
-| A1->X comb/positive fall_transition | 11.8 / 20.6 / -11.8 % | 15.4 / 21.8 / +15.4 % | 0.06034 ns | 0.08265 | 0.07045 |
-| S->X comb/positive cell_rise | 21.3 / 43.8 / +10.2 % | 48.8 / 141.1 / +48.8 % | 0.13992 ns | 0.17881 | 0.13396 |
+| A1->X comb/positive fall_transition | 11.8 / 20.5 / -11.8 % | 15.5 / 21.8 / +15.5 % | 0.06034 ns | 0.08265 | 0.07045 |
+| S->X comb/positive cell_rise | 21.3 / 43.8 / +10.2 % | 48.8 / 141.1 / +48.8 % | 0.13997 ns | 0.17881 | 0.13396 |
 | S->X comb/positive cell_fall | 13.1 / 22.9 / -13.1 % | 16.5 / 24.2 / +16.5 % | 0.20841 ns | 0.28913 | 0.24332 |
-| S->X comb/positive rise_transition | 25.3 / 45.9 / +23.7 % | 38.7 / 56.9 / +38.7 % | 0.10763 ns | 0.12391 | 0.07927 |
-| S->X comb/positive fall_transition | 13.6 / 22.1 / -13.6 % | 14.5 / 18.9 / +14.5 % | 0.05480 ns | 0.07638 | 0.06675 |
-| S->X comb/negative cell_rise | 17.3 / 40.2 / +4.2 % | 32.7 / 52.9 / +32.7 % | 0.19322 ns | 0.25435 | 0.19691 |
-| S->X comb/negative cell_fall | 18.8 / 56.7 / -18.8 % | 23.8 / 65.3 / +23.8 % | 0.19059 ns | 0.27438 | 0.22819 |
-| S->X comb/negative rise_transition | 26.0 / 45.4 / +24.8 % | 39.7 / 57.0 / +39.7 % | 0.10747 ns | 0.12372 | 0.07894 |
-| S->X comb/negative fall_transition | 14.5 / 22.4 / -14.5 % | 15.5 / 19.3 / +15.5 % | 0.05478 ns | 0.07692 | 0.06682 |
-| A0 hidden rise_power (1-D) | 10.5 / 11.6 / +10.5 % | 4.6 / 6.8 / -4.6 % | -0.00165 pJ | -0.00195 | -0.00187 |
+| S->X comb/positive rise_transition | 25.3 / 45.9 / +23.7 % | 38.8 / 56.9 / +38.8 % | 0.10762 ns | 0.12393 | 0.07927 |
+| S->X comb/positive fall_transition | 13.6 / 22.1 / -13.6 % | 14.5 / 19.2 / +14.5 % | 0.05479 ns | 0.07638 | 0.06675 |
+| S->X comb/negative cell_rise | 17.3 / 40.2 / +4.1 % | 32.7 / 52.9 / +32.7 % | 0.19320 ns | 0.25435 | 0.19691 |
+| S->X comb/negative cell_fall | 18.8 / 56.7 / -18.8 % | 23.8 / 65.3 / +23.8 % | 0.19055 ns | 0.27438 | 0.22819 |
+| S->X comb/negative rise_transition | 26.0 / 45.5 / +24.8 % | 39.7 / 57.0 / +39.7 % | 0.10746 ns | 0.12372 | 0.07894 |
+| S->X comb/negative fall_transition | 14.5 / 22.4 / -14.5 % | 15.5 / 19.7 / +15.5 % | 0.05478 ns | 0.07692 | 0.06682 |
+| A0 hidden rise_power (1-D) | 10.5 / 11.6 / +10.5 % | 4.7 / 6.9 / -4.7 % | -0.00165 pJ | -0.00195 | -0.00187 |
 | A0 hidden fall_power (1-D) | 22.7 / 22.9 / -22.7 % | 0.9 / 1.0 / +0.9 % | 0.00210 pJ | 0.00274 | 0.00271 |
 | A1 hidden rise_power (1-D) | 39.6 / 39.9 / +39.6 % | 1.7 / 2.4 / +1.7 % | -0.00168 pJ | -0.00274 | -0.00279 |
-| A1 hidden fall_power (1-D) | 42.0 / 42.1 / -42.0 % | 2.9 / 3.2 / -2.9 % | 0.00210 pJ | 0.00351 | 0.00361 |
-| S hidden rise_power (1-D) | 70.4 / 150.7 / +70.0 % | 73.4 / 319.8 / -73.4 % | -0.00104 pJ | -0.00354 | -0.00296 |
-| S hidden fall_power (1-D) | 50.4 / 51.4 / -50.4 % | 4.6 / 14.4 / -3.0 % | 0.00648 pJ | 0.01324 | 0.01328 |
-| A0->X rise_power | 12.9 / 30.0 / -12.9 % | 5.3 / 19.2 / -5.0 % | 0.02639 pJ | 0.02944 | 0.03078 |
-| A0->X fall_power | 6.3 / 30.8 / -5.1 % | 15.4 / 35.5 / +15.3 % | -0.01004 pJ | -0.00364 | -0.00852 |
-| A1->X rise_power | 15.1 / 34.6 / -15.1 % | 7.4 / 23.1 / -7.3 % | 0.02632 pJ | 0.02926 | 0.03134 |
-| A1->X fall_power | 5.9 / 26.7 / -2.6 % | 18.2 / 39.8 / +18.2 % | -0.00995 pJ | -0.00338 | -0.00918 |
-| S->X rise_power | 3.7 / 23.1 / +3.7 % | 19.0 / 45.0 / +19.0 % | 0.03089 pJ | 0.03656 | 0.03066 |
-| S->X fall_power | 4.7 / 12.5 / -3.3 % | 23.0 / 41.6 / +23.0 % | -0.00694 pJ | 0.00132 | -0.00474 |
-| A0 rise_capacitance | -33.4 % | +8.5 % | 0.00112863 pF | 0.00183986 | 0.001695 |
-| A0 fall_capacitance | -28.4 % | +16.3 % | 0.00112843 pF | 0.00183475 | 0.001577 |
-| A1 rise_capacitance | -45.5 % | +7.6 % | 0.00112864 pF | 0.00222602 | 0.002069 |
-| A1 fall_capacitance | -40.5 % | +17.0 % | 0.00112843 pF | 0.00221835 | 0.001896 |
-| S rise_capacitance | -39.9 % | +13.8 % | 0.00221706 pF | 0.00419374 | 0.003686 |
-| S fall_capacitance | -35.8 % | +21.6 % | 0.00220943 pF | 0.00418428 | 0.00344 |
+| A1 hidden fall_power (1-D) | 42.0 / 42.2 / -42.0 % | 2.9 / 3.2 / -2.9 % | 0.00209 pJ | 0.00351 | 0.00361 |
+| S hidden rise_power (1-D) | 71.4 / 155.6 / +71.0 % | 72.5 / 315.1 / -72.5 % | -0.00103 pJ | -0.00352 | -0.00296 |
+| S hidden fall_power (1-D) | 50.3 / 51.2 / -50.3 % | 4.5 / 14.4 / -3.0 % | 0.00648 pJ | 0.01325 | 0.01328 |
+| A0->X rise_power | 12.8 / 29.9 / -12.8 % | 5.2 / 19.1 / -5.0 % | 0.02639 pJ | 0.02944 | 0.03078 |
+| A0->X fall_power | 6.3 / 30.7 / -5.0 % | 15.4 / 35.7 / +15.3 % | -0.01004 pJ | -0.00364 | -0.00852 |
+| A1->X rise_power | 15.1 / 34.5 / -15.1 % | 7.3 / 23.0 / -7.3 % | 0.02633 pJ | 0.02926 | 0.03134 |
+| A1->X fall_power | 5.9 / 26.6 / -2.5 % | 18.3 / 40.0 / +18.3 % | -0.00995 pJ | -0.00337 | -0.00918 |
+| S->X rise_power | 3.7 / 23.1 / +3.7 % | 19.0 / 45.0 / +19.0 % | 0.03088 pJ | 0.03656 | 0.03066 |
+| S->X fall_power | 4.7 / 12.5 / -3.3 % | 23.1 / 41.7 / +23.1 % | -0.00694 pJ | 0.00132 | -0.00474 |
+| A0 rise_capacitance | -33.4 % | +8.6 % | 0.001129 pF | 0.00184042 | 0.001695 |
+| A0 fall_capacitance | -28.4 % | +16.4 % | 0.00112874 pF | 0.00183538 | 0.001577 |
+| A1 rise_capacitance | -45.4 % | +7.6 % | 0.001129 pF | 0.0022267 | 0.002069 |
+| A1 fall_capacitance | -40.5 % | +17.0 % | 0.00112874 pF | 0.00221909 | 0.001896 |
+| S rise_capacitance | -39.8 % | +13.8 % | 0.00221768 pF | 0.00419482 | 0.003686 |
+| S fall_capacitance | -35.8 % | +21.7 % | 0.00221018 pF | 0.00418533 | 0.00344 |
 | X grid max load (probe: transition = max slew at max slew) | -32.3 % | -35.9 % | 0.1562 pF | 0.1478 | 0.230723 |
-| X max_capacitance (transition 1.5 ns, fastest slew) | -31.3 % | -36.0 % | 0.158516 pF | 0.147751 | 0.230723 |
+| X max_capacitance (transition 1.5 ns, fastest slew) | -31.3 % | -36.0 % | 0.158488 pF | 0.14773 | 0.230723 |
 | leakage when !A0&!A1&S | +193.3 % | +192.1 % | 0.018825 nW | 0.0187454 | 0.0064184 |
 | leakage when !A0&!A1&!S | +46.5 % | +45.3 % | 0.0095443 nW | 0.00946436 | 0.0065147 |
 | leakage when !A0&A1&S | +35830.5 % | +35616.8 % | 0.0189768 nW | 0.0188638 | 5.28151e-05 |
@@ -214,108 +214,108 @@ Relative error denominator: max(|kit|, 0.05 x max |kit| of the table).
 | leakage when A0&A1&!S | +13340.1 % | +13282.3 % | 0.0186683 nW | 0.018588 | 0.0001389 |
 | cell_leakage_power | +399.1 % | +396.1 % | 0.0165147 nW | 0.0164169 | 0.00330921 |
 
-### sky130_fd_sc_hd__ebufn_1  tt_025C_1v80  (kit netlist: static 1.2 s, arcs 11.8 s; RC: static 1.6 s, arcs 14.4 s)
+### sky130_fd_sc_hd__ebufn_1  tt_025C_1v80  (kit netlist: static 0.8 s, arcs 13.1 s; RC: static 1.8 s, arcs 18.6 s)
 
 | table | kit netlist: mean abs / max abs / mean signed | layout RC: mean abs / max abs / mean signed | mid point: kit netlist | layout RC | kit Liberty |
 |---|---|---|---|---|---|
-| A->Z comb/positive cell_rise | 23.3 / 58.5 / -22.5 % | 10.4 / 19.7 / +8.4 % | 0.17177 ns | 0.23511 | 0.21308 |
+| A->Z comb/positive cell_rise | 23.3 / 58.5 / -22.5 % | 10.4 / 19.7 / +8.4 % | 0.17178 ns | 0.23518 | 0.21308 |
 | A->Z comb/positive cell_fall | 16.5 / 37.4 / -16.5 % | 14.5 / 17.8 / +14.5 % | 0.14557 ns | 0.20029 | 0.17789 |
-| A->Z comb/positive rise_transition | 16.0 / 37.8 / -13.0 % | 19.5 / 22.1 / +19.5 % | 0.14609 ns | 0.19748 | 0.16240 |
-| A->Z comb/positive fall_transition | 19.9 / 49.8 / -18.6 % | 14.3 / 18.3 / +14.3 % | 0.05267 ns | 0.07404 | 0.06359 |
-| TE_B->Z ts_enable/negative cell_rise | 12.0 / 31.8 / -9.7 % | 15.0 / 21.6 / +15.0 % | 0.17061 ns | 0.21650 | 0.18994 |
+| A->Z comb/positive rise_transition | 16.0 / 37.7 / -13.0 % | 19.5 / 22.1 / +19.5 % | 0.14607 ns | 0.19747 | 0.16240 |
+| A->Z comb/positive fall_transition | 19.9 / 50.0 / -18.6 % | 14.4 / 18.2 / +14.4 % | 0.05267 ns | 0.07404 | 0.06359 |
+| TE_B->Z ts_enable/negative cell_rise | 12.0 / 31.9 / -9.7 % | 15.0 / 21.6 / +15.0 % | 0.17061 ns | 0.21650 | 0.18994 |
 | TE_B->Z ts_enable/negative cell_fall | 18.6 / 42.5 / -18.6 % | 15.0 / 19.9 / +15.0 % | 0.12202 ns | 0.17240 | 0.15348 |
-| TE_B->Z ts_enable/negative rise_transition | 12.9 / 33.9 / -10.0 % | 17.2 / 21.8 / +17.2 % | 0.14628 ns | 0.19748 | 0.16217 |
-| TE_B->Z ts_enable/negative fall_transition | 18.5 / 42.9 / -17.3 % | 14.2 / 17.7 / +14.2 % | 0.05284 ns | 0.07146 | 0.06176 |
+| TE_B->Z ts_enable/negative rise_transition | 12.8 / 33.9 / -10.0 % | 17.3 / 21.8 / +17.3 % | 0.14628 ns | 0.19748 | 0.16217 |
+| TE_B->Z ts_enable/negative fall_transition | 18.5 / 42.9 / -17.3 % | 14.3 / 17.7 / +14.3 % | 0.05284 ns | 0.07146 | 0.06176 |
 | TE_B->Z ts_disable/positive cell_rise | 49.2 / 98.0 / -49.2 % | 8.1 / 28.7 / -3.4 % | 0.04420 ns | 0.07112 | 0.06797 |
 | TE_B->Z ts_disable/positive cell_fall | 109.9 / 511.8 / -105.9 % | 103.9 / 336.7 / -31.3 % | 0.01559 ns | 0.02106 | 0.02517 |
-| A hidden rise_power (1-D) | 71.3 / 81.4 / -71.3 % | 6.6 / 15.4 / -5.4 % | 0.00048 pJ | 0.00245 | 0.00260 |
-| A hidden fall_power (1-D) | 48.2 / 49.8 / -48.2 % | 2.0 / 4.2 / -1.8 % | 0.00492 pJ | 0.00964 | 0.00980 |
-| A->Z rise_power | 9.4 / 28.6 / -9.4 % | 21.0 / 48.9 / +21.0 % | 0.01391 pJ | 0.01803 | 0.01536 |
-| A->Z fall_power | 34.2 / 69.5 / +34.2 % | 108.4 / 178.7 / +108.4 % | -0.00164 pJ | 0.00509 | -0.00439 |
-| TE_B->Z rise_power when A | 20.3 / 34.3 / -20.3 % | 2.4 / 4.4 / -2.3 % | 0.02199 pJ | 0.02768 | 0.02838 |
-| TE_B->Z fall_power when A | 2.9 / 7.1 / +0.7 % | 17.4 / 20.1 / +17.4 % | -0.00389 pJ | -0.00323 | -0.00400 |
-| TE_B->Z rise_power when !A | 11.9 / 17.7 / -11.9 % | 16.8 / 19.7 / +16.8 % | -0.00447 pJ | -0.00331 | -0.00407 |
-| TE_B->Z fall_power when !A | 51.2 / 139.6 / -51.2 % | 5.9 / 19.6 / -5.9 % | 0.00207 pJ | 0.00821 | 0.00900 |
-| A rise_capacitance | -29.4 % | +4.0 % | 0.00133154 pF | 0.00195989 | 0.001885 |
-| A fall_capacitance | -23.0 % | +13.3 % | 0.00133157 pF | 0.00196007 | 0.00173 |
-| TE_B rise_capacitance | -30.1 % | -5.1 % | 0.00233232 pF | 0.00316943 | 0.003338 |
-| TE_B fall_capacitance | -19.6 % | +9.0 % | 0.00235447 pF | 0.00319259 | 0.00293 |
-| Z rise_capacitance | -29.2 % | +53.7 % | 0.00159967 pF | 0.00347443 | 0.00226 |
-| Z fall_capacitance | -33.2 % | +44.0 % | 0.00150952 pF | 0.00325427 | 0.00226 |
+| A hidden rise_power (1-D) | 71.0 / 81.0 / -71.0 % | 6.4 / 15.2 / -5.2 % | 0.00050 pJ | 0.00246 | 0.00260 |
+| A hidden fall_power (1-D) | 48.2 / 49.8 / -48.2 % | 2.0 / 4.1 / -1.8 % | 0.00492 pJ | 0.00964 | 0.00980 |
+| A->Z rise_power | 9.4 / 28.4 / -9.3 % | 21.0 / 49.1 / +21.0 % | 0.01391 pJ | 0.01802 | 0.01536 |
+| A->Z fall_power | 34.3 / 69.9 / +34.3 % | 108.4 / 178.9 / +108.4 % | -0.00164 pJ | 0.00509 | -0.00439 |
+| TE_B->Z rise_power when A | 20.3 / 34.3 / -20.3 % | 2.3 / 4.4 / -2.3 % | 0.02199 pJ | 0.02768 | 0.02838 |
+| TE_B->Z fall_power when A | 3.3 / 11.7 / +0.6 % | 17.4 / 20.0 / +17.4 % | -0.00389 pJ | -0.00323 | -0.00400 |
+| TE_B->Z rise_power when !A | 11.8 / 17.7 / -11.8 % | 16.9 / 19.7 / +16.9 % | -0.00447 pJ | -0.00331 | -0.00407 |
+| TE_B->Z fall_power when !A | 51.2 / 139.6 / -51.2 % | 5.8 / 19.5 / -5.8 % | 0.00207 pJ | 0.00821 | 0.00900 |
+| A rise_capacitance | -29.3 % | +4.0 % | 0.00133204 pF | 0.00196042 | 0.001885 |
+| A fall_capacitance | -23.0 % | +13.3 % | 0.00133206 pF | 0.0019606 | 0.00173 |
+| TE_B rise_capacitance | -30.1 % | -5.0 % | 0.00233307 pF | 0.00317017 | 0.003338 |
+| TE_B fall_capacitance | -19.6 % | +9.0 % | 0.00235547 pF | 0.00319332 | 0.00293 |
+| Z rise_capacitance | -29.2 % | +53.8 % | 0.00160007 pF | 0.00347517 | 0.00226 |
+| Z fall_capacitance | -33.2 % | +44.0 % | 0.00150976 pF | 0.00325491 | 0.00226 |
 | Z grid max load (probe: transition = max slew at max slew) | -17.8 % | -18.0 % | 0.0625 pF | 0.0623 | 0.0759987 |
-| Z max_capacitance (transition 1.5 ns, fastest slew) | -6.2 % | -18.2 % | 0.0713129 pF | 0.0621581 | 0.075999 |
+| Z max_capacitance (transition 1.5 ns, fastest slew) | -6.2 % | -18.2 % | 0.0713018 pF | 0.0621503 | 0.075999 |
 | leakage when !A&TE_B | +9.1 % | +5.9 % | 0.00277374 nW | 0.00269167 | 0.0025423 |
 | leakage when !A&!TE_B | +4.2 % | +2.4 % | 0.00287935 nW | 0.00282936 | 0.002764 |
 | leakage when A&TE_B | +23.1 % | +21.3 % | 0.00526324 nW | 0.00518787 | 0.0042767 |
 | leakage when A&!TE_B | +2.0 % | +0.3 % | 0.0029036 nW | 0.00285571 | 0.0028469 |
 | cell_leakage_power | +11.2 % | +9.1 % | 0.00345498 nW | 0.00339115 | 0.00310747 |
 
-### sky130_fd_sc_hd__ebufn_1  ss_100C_1v60  (kit netlist: static 1.6 s, arcs 11.2 s; RC: static 2.1 s, arcs 19.4 s)
+### sky130_fd_sc_hd__ebufn_1  ss_100C_1v60  (kit netlist: static 1.1 s, arcs 12.5 s; RC: static 2.2 s, arcs 19.0 s)
 
 | table | kit netlist: mean abs / max abs / mean signed | layout RC: mean abs / max abs / mean signed | mid point: kit netlist | layout RC | kit Liberty |
 |---|---|---|---|---|---|
-| A->Z comb/positive cell_rise | 29.3 / 60.9 / -29.3 % | 8.8 / 32.9 / -7.8 % | 0.34533 ns | 0.44614 | 0.46542 |
-| A->Z comb/positive cell_fall | 31.1 / 53.1 / -31.1 % | 9.6 / 17.1 / -8.8 % | 0.27210 ns | 0.35740 | 0.39460 |
-| A->Z comb/positive rise_transition | 15.6 / 27.1 / -15.6 % | 2.5 / 3.7 / +2.3 % | 0.28861 ns | 0.36550 | 0.35454 |
-| A->Z comb/positive fall_transition | 28.8 / 37.1 / -28.8 % | 12.3 / 18.0 / -12.3 % | 0.11762 ns | 0.15018 | 0.17774 |
-| TE_B->Z ts_enable/negative cell_rise | 13.5 / 34.3 / -13.5 % | 3.8 / 20.3 / +3.6 % | 0.33234 ns | 0.40439 | 0.39717 |
-| TE_B->Z ts_enable/negative cell_fall | 32.6 / 56.1 / -32.6 % | 9.1 / 16.8 / -7.4 % | 0.23465 ns | 0.31792 | 0.34689 |
-| TE_B->Z ts_enable/negative rise_transition | 13.1 / 22.2 / -13.1 % | 2.1 / 3.7 / +1.8 % | 0.28866 ns | 0.36554 | 0.35318 |
-| TE_B->Z ts_enable/negative fall_transition | 28.0 / 37.4 / -28.0 % | 12.6 / 17.6 / -12.6 % | 0.11813 ns | 0.14806 | 0.17655 |
+| A->Z comb/positive cell_rise | 29.3 / 60.9 / -29.3 % | 8.8 / 33.0 / -7.9 % | 0.34532 ns | 0.44616 | 0.46542 |
+| A->Z comb/positive cell_fall | 31.2 / 53.1 / -31.2 % | 9.6 / 17.1 / -8.9 % | 0.27210 ns | 0.35740 | 0.39460 |
+| A->Z comb/positive rise_transition | 15.6 / 27.1 / -15.6 % | 2.5 / 3.8 / +2.3 % | 0.28862 ns | 0.36550 | 0.35454 |
+| A->Z comb/positive fall_transition | 28.7 / 37.2 / -28.7 % | 12.3 / 18.0 / -12.3 % | 0.11762 ns | 0.15018 | 0.17774 |
+| TE_B->Z ts_enable/negative cell_rise | 13.5 / 34.5 / -13.5 % | 3.8 / 20.2 / +3.6 % | 0.33234 ns | 0.40439 | 0.39717 |
+| TE_B->Z ts_enable/negative cell_fall | 32.7 / 56.1 / -32.7 % | 9.1 / 16.8 / -7.4 % | 0.23465 ns | 0.31792 | 0.34689 |
+| TE_B->Z ts_enable/negative rise_transition | 13.1 / 22.2 / -13.1 % | 2.1 / 3.8 / +1.8 % | 0.28866 ns | 0.36554 | 0.35318 |
+| TE_B->Z ts_enable/negative fall_transition | 28.0 / 37.3 / -28.0 % | 12.6 / 17.6 / -12.6 % | 0.11813 ns | 0.14806 | 0.17655 |
 | TE_B->Z ts_disable/positive cell_rise | 47.4 / 77.0 / -47.4 % | 16.1 / 43.5 / -16.1 % | 0.09305 ns | 0.13720 | 0.15250 |
 | TE_B->Z ts_disable/positive cell_fall | 85.3 / 301.1 / -85.3 % | 67.6 / 169.4 / -31.5 % | 0.01446 ns | 0.03133 | 0.04834 |
-| A hidden rise_power (1-D) | 64.6 / 78.4 / -64.6 % | 7.2 / 24.3 / +5.8 % | 0.00048 pJ | 0.00222 | 0.00220 |
-| A hidden fall_power (1-D) | 49.5 / 52.5 / -49.5 % | 1.8 / 4.1 / -0.7 % | 0.00381 pJ | 0.00785 | 0.00801 |
-| A->Z rise_power | 6.7 / 17.6 / -6.5 % | 13.1 / 29.2 / +13.1 % | 0.01452 pJ | 0.01799 | 0.01605 |
-| A->Z fall_power | 16.4 / 38.9 / +16.4 % | 52.9 / 91.3 / +52.9 % | -0.00481 pJ | 0.00068 | -0.00685 |
+| A hidden rise_power (1-D) | 64.5 / 78.1 / -64.5 % | 7.2 / 24.3 / +5.8 % | 0.00048 pJ | 0.00222 | 0.00220 |
+| A hidden fall_power (1-D) | 49.5 / 52.4 / -49.5 % | 1.8 / 4.1 / -0.7 % | 0.00381 pJ | 0.00786 | 0.00801 |
+| A->Z rise_power | 6.6 / 17.5 / -6.4 % | 13.1 / 29.4 / +13.1 % | 0.01452 pJ | 0.01798 | 0.01605 |
+| A->Z fall_power | 16.5 / 39.1 / +16.5 % | 53.0 / 91.4 / +53.0 % | -0.00481 pJ | 0.00068 | -0.00685 |
 | TE_B->Z rise_power when A | 19.7 / 37.5 / -19.7 % | 2.8 / 6.3 / -2.6 % | 0.02068 pJ | 0.02554 | 0.02639 |
-| TE_B->Z fall_power when A | 11.0 / 41.2 / +10.7 % | 28.1 / 48.7 / +28.1 % | -0.00300 pJ | -0.00246 | -0.00322 |
-| TE_B->Z rise_power when !A | 7.6 / 25.1 / +1.7 % | 28.9 / 49.0 / +28.9 % | -0.00350 pJ | -0.00256 | -0.00339 |
-| TE_B->Z fall_power when !A | 35.9 / 66.9 / -35.9 % | 4.5 / 10.0 / -4.5 % | -0.00199 pJ | 0.00314 | 0.00402 |
-| A rise_capacitance | -29.4 % | +5.0 % | 0.00128758 pF | 0.00191621 | 0.001825 |
-| A fall_capacitance | -24.7 % | +12.1 % | 0.00128755 pF | 0.00191611 | 0.001709 |
-| TE_B rise_capacitance | -31.7 % | -6.5 % | 0.0022749 pF | 0.00311252 | 0.003329 |
-| TE_B fall_capacitance | -22.6 % | +5.0 % | 0.00229888 pF | 0.00311988 | 0.00297 |
-| Z rise_capacitance | -26.9 % | +63.8 % | 0.00165886 pF | 0.00371726 | 0.00227 |
-| Z fall_capacitance | -31.2 % | +53.4 % | 0.00156206 pF | 0.00348105 | 0.00227 |
+| TE_B->Z fall_power when A | 11.4 / 41.9 / +10.4 % | 28.1 / 49.2 / +28.1 % | -0.00300 pJ | -0.00246 | -0.00322 |
+| TE_B->Z rise_power when !A | 7.7 / 25.6 / +1.7 % | 29.0 / 49.0 / +29.0 % | -0.00350 pJ | -0.00256 | -0.00339 |
+| TE_B->Z fall_power when !A | 35.8 / 66.9 / -35.8 % | 4.5 / 9.9 / -4.5 % | -0.00199 pJ | 0.00314 | 0.00402 |
+| A rise_capacitance | -29.4 % | +5.0 % | 0.00128778 pF | 0.00191639 | 0.001825 |
+| A fall_capacitance | -24.6 % | +12.1 % | 0.00128783 pF | 0.00191637 | 0.001709 |
+| TE_B rise_capacitance | -31.7 % | -6.5 % | 0.00227531 pF | 0.00311269 | 0.003329 |
+| TE_B fall_capacitance | -22.6 % | +5.1 % | 0.00229943 pF | 0.00312031 | 0.00297 |
+| Z rise_capacitance | -26.9 % | +63.8 % | 0.00165907 pF | 0.00371769 | 0.00227 |
+| Z fall_capacitance | -31.2 % | +53.4 % | 0.00156219 pF | 0.0034814 | 0.00227 |
 | Z grid max load (probe: transition = max slew at max slew) | -0.6 % | -3.1 % | 0.1562 pF | 0.1523 | 0.157175 |
-| Z max_capacitance (transition 1.5 ns, fastest slew) | +10.7 % | -2.6 % | 0.0496762 pF | 0.0437163 | 0.044871 |
+| Z max_capacitance (transition 1.5 ns, fastest slew) | +10.7 % | -2.6 % | 0.0496618 pF | 0.0437034 | 0.044871 |
 | leakage when !A&TE_B | -100.0 % | -99.8 % | 0.00185663 nW | 0.00859507 | 4.76294 |
 | leakage when !A&!TE_B | -100.0 % | -99.8 % | 0.00144836 nW | 0.00879074 | 3.6795 |
 | leakage when A&TE_B | -100.0 % | -99.9 % | 0.00290887 nW | 0.0106915 | 8.24406 |
 | leakage when A&!TE_B | -99.9 % | -99.7 % | 0.00589608 nW | 0.0138759 | 5.3676 |
 | cell_leakage_power | -99.9 % | -99.8 % | 0.00302749 nW | 0.0104883 | 5.51353 |
 
-### sky130_fd_sc_hd__ebufn_1  ff_n40C_1v95  (kit netlist: static 1.3 s, arcs 9.3 s; RC: static 1.8 s, arcs 13.9 s)
+### sky130_fd_sc_hd__ebufn_1  ff_n40C_1v95  (kit netlist: static 1.0 s, arcs 11.7 s; RC: static 1.0 s, arcs 16.2 s)
 
 | table | kit netlist: mean abs / max abs / mean signed | layout RC: mean abs / max abs / mean signed | mid point: kit netlist | layout RC | kit Liberty |
 |---|---|---|---|---|---|
-| A->Z comb/positive cell_rise | 25.2 / 120.8 / -14.3 % | 27.2 / 38.1 / +27.2 % | 0.14294 ns | 0.19569 | 0.15463 |
+| A->Z comb/positive cell_rise | 25.2 / 120.8 / -14.3 % | 27.2 / 38.1 / +27.2 % | 0.14295 ns | 0.19569 | 0.15463 |
 | A->Z comb/positive cell_fall | 8.9 / 28.6 / -7.2 % | 26.0 / 33.1 / +26.0 % | 0.11686 ns | 0.15946 | 0.12948 |
-| A->Z comb/positive rise_transition | 15.9 / 24.1 / +2.8 % | 33.6 / 40.4 / +33.6 % | 0.14021 ns | 0.18417 | 0.13164 |
-| A->Z comb/positive fall_transition | 17.2 / 34.4 / -10.6 % | 23.3 / 28.9 / +23.3 % | 0.04129 ns | 0.05735 | 0.04531 |
-| TE_B->Z ts_enable/negative cell_rise | 12.8 / 22.7 / +2.3 % | 27.4 / 39.1 / +27.4 % | 0.15702 ns | 0.19369 | 0.15346 |
-| TE_B->Z ts_enable/negative cell_fall | 12.3 / 36.3 / -11.0 % | 23.2 / 27.6 / +23.2 % | 0.09618 ns | 0.13663 | 0.11234 |
-| TE_B->Z ts_enable/negative rise_transition | 13.2 / 23.2 / +4.2 % | 30.2 / 40.5 / +30.2 % | 0.14095 ns | 0.18436 | 0.13224 |
+| A->Z comb/positive rise_transition | 15.9 / 24.1 / +2.8 % | 33.6 / 40.4 / +33.6 % | 0.14020 ns | 0.18417 | 0.13164 |
+| A->Z comb/positive fall_transition | 17.2 / 34.3 / -10.6 % | 23.3 / 28.9 / +23.3 % | 0.04129 ns | 0.05735 | 0.04531 |
+| TE_B->Z ts_enable/negative cell_rise | 12.9 / 22.7 / +2.2 % | 27.4 / 39.1 / +27.4 % | 0.15702 ns | 0.19369 | 0.15346 |
+| TE_B->Z ts_enable/negative cell_fall | 12.3 / 36.3 / -11.0 % | 23.1 / 27.6 / +23.1 % | 0.09618 ns | 0.13663 | 0.11234 |
+| TE_B->Z ts_enable/negative rise_transition | 13.2 / 23.2 / +4.2 % | 30.3 / 40.5 / +30.3 % | 0.14095 ns | 0.18436 | 0.13224 |
 | TE_B->Z ts_enable/negative fall_transition | 16.7 / 36.9 / -9.9 % | 21.5 / 27.7 / +21.5 % | 0.04096 ns | 0.05509 | 0.04411 |
 | TE_B->Z ts_disable/positive cell_rise | 69.2 / 161.1 / -69.2 % | 15.1 / 27.3 / +14.1 % | 0.02580 ns | 0.04948 | 0.04034 |
 | TE_B->Z ts_disable/positive cell_fall | 46.2 / 107.2 / -21.4 % | 69.2 / 126.5 / +4.8 % | 0.01315 ns | 0.01447 | 0.01408 |
-| A hidden rise_power (1-D) | 72.1 / 83.5 / -72.1 % | 19.4 / 41.5 / -19.3 % | 0.00052 pJ | 0.00259 | 0.00314 |
-| A hidden fall_power (1-D) | 47.0 / 48.6 / -47.0 % | 6.8 / 20.0 / -5.3 % | 0.00591 pJ | 0.01122 | 0.01144 |
-| A->Z rise_power | 8.0 / 35.4 / -0.4 % | 22.1 / 66.2 / +22.1 % | 0.01840 pJ | 0.02281 | 0.01934 |
-| A->Z fall_power | 30.4 / 80.4 / +30.4 % | 80.3 / 149.7 / +80.3 % | -0.00384 pJ | 0.00374 | -0.00747 |
-| TE_B->Z rise_power when A | 17.9 / 32.0 / -17.9 % | 2.9 / 15.2 / -2.6 % | 0.02822 pJ | 0.03432 | 0.03473 |
-| TE_B->Z fall_power when A | 32.4 / 128.2 / -32.4 % | 33.6 / 123.4 / -19.9 % | -0.00457 pJ | -0.00393 | -0.00437 |
-| TE_B->Z rise_power when !A | 47.4 / 133.7 / -47.4 % | 32.2 / 96.3 / -19.6 % | -0.00526 pJ | -0.00402 | -0.00442 |
-| TE_B->Z fall_power when !A | 41.8 / 117.4 / -41.8 % | 6.8 / 53.6 / -6.8 % | 0.00060 pJ | 0.00735 | 0.00818 |
-| A rise_capacitance | -30.1 % | +2.1 % | 0.00136616 pF | 0.00199464 | 0.001954 |
-| A fall_capacitance | -24.1 % | +10.9 % | 0.00136616 pF | 0.00199465 | 0.001799 |
-| TE_B rise_capacitance | -29.1 % | -4.2 % | 0.00237353 pF | 0.00321046 | 0.00335 |
-| TE_B fall_capacitance | -18.9 % | +9.5 % | 0.00239559 pF | 0.00323379 | 0.002954 |
-| Z rise_capacitance | -31.1 % | +44.6 % | 0.00154504 pF | 0.00324287 | 0.002242 |
-| Z fall_capacitance | -34.1 % | +37.6 % | 0.00147714 pF | 0.00308414 | 0.002242 |
-| Z grid max load (probe: transition = max slew at max slew) | -18.9 % | -41.2 % | 0.08619 pF | 0.0625 | 0.106211 |
-| Z max_capacitance (transition 1.5 ns, fastest slew) | -18.8 % | -29.3 % | 0.0862049 pF | 0.0751209 | 0.106211 |
+| A hidden rise_power (1-D) | 71.8 / 82.7 / -71.8 % | 19.2 / 41.1 / -19.1 % | 0.00054 pJ | 0.00261 | 0.00314 |
+| A hidden fall_power (1-D) | 46.9 / 48.4 / -46.9 % | 6.7 / 20.0 / -5.2 % | 0.00593 pJ | 0.01122 | 0.01144 |
+| A->Z rise_power | 8.0 / 35.6 / -0.3 % | 22.2 / 66.4 / +22.2 % | 0.01840 pJ | 0.02281 | 0.01934 |
+| A->Z fall_power | 30.4 / 80.5 / +30.4 % | 80.3 / 149.9 / +80.3 % | -0.00384 pJ | 0.00374 | -0.00747 |
+| TE_B->Z rise_power when A | 17.9 / 32.0 / -17.9 % | 2.8 / 15.2 / -2.6 % | 0.02822 pJ | 0.03432 | 0.03473 |
+| TE_B->Z fall_power when A | 32.3 / 127.9 / -32.3 % | 33.5 / 123.3 / -19.8 % | -0.00457 pJ | -0.00393 | -0.00437 |
+| TE_B->Z rise_power when !A | 47.3 / 133.4 / -47.3 % | 32.1 / 96.6 / -19.5 % | -0.00525 pJ | -0.00401 | -0.00442 |
+| TE_B->Z fall_power when !A | 41.7 / 117.1 / -41.7 % | 6.8 / 53.5 / -6.8 % | 0.00060 pJ | 0.00735 | 0.00818 |
+| A rise_capacitance | -30.1 % | +2.1 % | 0.00136667 pF | 0.00199518 | 0.001954 |
+| A fall_capacitance | -24.0 % | +10.9 % | 0.00136666 pF | 0.00199518 | 0.001799 |
+| TE_B rise_capacitance | -29.1 % | -4.1 % | 0.00237412 pF | 0.00321123 | 0.00335 |
+| TE_B fall_capacitance | -18.9 % | +9.5 % | 0.00239506 pF | 0.00323455 | 0.002954 |
+| Z rise_capacitance | -31.1 % | +44.7 % | 0.00154539 pF | 0.00324357 | 0.002242 |
+| Z fall_capacitance | -34.1 % | +37.6 % | 0.00147736 pF | 0.00308477 | 0.002242 |
+| Z grid max load (probe: transition = max slew at max slew) | -18.9 % | -41.2 % | 0.08618 pF | 0.0625 | 0.106211 |
+| Z max_capacitance (transition 1.5 ns, fastest slew) | -18.8 % | -29.3 % | 0.0861964 pF | 0.0751094 | 0.106211 |
 | leakage when !A&TE_B | -6.8 % | -8.0 % | 0.00745761 nW | 0.00736222 | 0.0080012 |
 | leakage when !A&!TE_B | +49.2 % | +48.3 % | 0.00951908 nW | 0.00946059 | 0.0063786 |
 | leakage when A&TE_B | -6.8 % | -7.2 % | 0.0147646 nW | 0.0147014 | 0.0158417 |
@@ -333,18 +333,18 @@ benches and the model version it was made with), not parasitics.
 | corner | quantity | kit netlist | layout RC | parasitics (RC - netlist) |
 |---|---|---|---|---|
 | tt_025C_1v80 | delay | -22.3 % | +8.5 % | +30.8 % |
-| tt_025C_1v80 | transition | -7.2 % | +16.4 % | +23.6 % |
-| tt_025C_1v80 | power | -10.9 % | +9.8 % | +20.7 % |
-| tt_025C_1v80 | capacitance | -28.9 % | +16.5 % | +45.4 % |
+| tt_025C_1v80 | transition | -7.2 % | +16.5 % | +23.6 % |
+| tt_025C_1v80 | power | -10.9 % | +9.9 % | +20.7 % |
+| tt_025C_1v80 | capacitance | -28.8 % | +16.6 % | +45.4 % |
 | tt_025C_1v80 | leakage | +2.0 % | +0.5 % | -1.5 % |
 | ss_100C_1v60 | delay | -30.0 % | -7.7 % | +22.3 % |
-| ss_100C_1v60 | transition | -15.3 % | -2.3 % | +12.9 % |
+| ss_100C_1v60 | transition | -15.2 % | -2.3 % | +12.9 % |
 | ss_100C_1v60 | power | -7.1 % | +8.6 % | +15.7 % |
 | ss_100C_1v60 | capacitance | -29.2 % | +18.5 % | +47.7 % |
 | ss_100C_1v60 | leakage | -99.9 % | -99.8 % | +0.1 % |
 | ff_n40C_1v95 | delay | -6.5 % | +27.7 % | +34.2 % |
 | ff_n40C_1v95 | transition | +3.8 % | +26.4 % | +22.6 % |
-| ff_n40C_1v95 | power | -12.6 % | +0.0 % | +12.6 % |
+| ff_n40C_1v95 | power | -12.5 % | +0.1 % | +12.6 % |
 | ff_n40C_1v95 | capacitance | -29.2 % | +14.3 % | +43.4 % |
 | ff_n40C_1v95 | leakage | +150.8 % | +149.4 % | -1.4 % |
 
@@ -375,4 +375,4 @@ The kit's own files at the temperature of ff_n40C_1v95 (n40C): cell_leakage_powe
 | sky130_fd_sc_hd__mux2_1 | 0.0033092 | 0.00027805 | 0.00050102 | 0.00103 | 6.3843e-05 | 8.5374e-05 | 0.0001087 | 0.00013458 | 0.00036048 | 0.00103 |
 | sky130_fd_sc_hd__ebufn_1 | 0.0095667 | 0.00059664 | 0.0012272 | 0.0027696 | 5.6971e-05 | 9.9208e-05 | 0.00015174 | 0.00021455 | 0.00082694 | 0.0027696 |
 
-total wall time 68 s
+total wall time 47 s
