@@ -38,16 +38,19 @@ fresh-clone `make` step by step and writes `reports/make-times.md` (the goal: 30
 eight cores, `make targets`). `make test` starts from an empty
 `build/`, rebuilds the tool and every cell from source, and ends with one line per
 stage, its wall and CPU time, and `N passed, N failed` (the times of a 2-core run are in
-`reports/ci-times.md`). The stages run one after another, but for the ORFS blocks (gcd,
-the block, the mixed block, the macro as a hard macro, and their damages), each an
-OpenROAD run on one thread, which run in two chains side by side.
+`reports/ci-times.md`). The stages run one after another, but for three groups that run
+in the background beside them, filling the cores a serial stage leaves idle: the sanitizer
+build and runs (from the start), the ORFS blocks (gcd, the block, the mixed block, the
+macro as a hard macro, and their damages; each an OpenROAD run on one thread, in two
+chains, once the cells and their LEF exist) and the register file's ngspice function and
+its damage; they are counted where the blocks stand.
 
 `make` runs: the tool; every cell (`cells`), its DRC/LVS sign-off between taps
 and in the abutment arrays (`signoff`), its function on the extracted netlist at every corner
 (`func`); the LEF (`lef`) and Liberty (`liberty`, ngspice on the extracted cells, the long
 step); the macros of every width (`macro`, `macro-signoff`, `equiv`, `macro-func`) and the timing
-model of the widths in `MACRO_LIB_WIDTHS` (`macro-liberty`: 8 bits today; 16 and 32 are unmet
-rows of `make targets`);
+model of the widths in `MACRO_LIB_WIDTHS` (`macro-liberty`: 8 and 16 bits today; 32 is an unmet
+row of `make targets`);
 rotlay_dprf<W> (`dprf`: build, audit, sign-off, equivalence; `dprf-func`: ngspice on the
 extracted dprf8; `compare-dprf`: against Yosys + ORFS, `compare/dprf`); the
 XOR against the kit (`xor`); the routed block of every row cell (`block`,
