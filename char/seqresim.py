@@ -65,7 +65,10 @@ def plan(cell, arc, tscale):
     # the clock's writing level: after a flip-flop's rising edge; where a latch's enable is 1
     on = 1 if kind == liberty.FF_GROUP else next(v for v in (0, 1) if evaluate(st['enable'], {ck: v}) == 1)
     ramp = arc['slew'] / 0.6
-    T, W = 1.0 * tscale, 1.2 * ramp + 1.5 * tscale + arc.get('settle', 0.0)
+    # every writing step waits for the loaded output as the measured edge does: a step of
+    # 1 ns left lat_1's Q_N at 0.93 V when its enable closed (0.139 pF at ff), and at 1.877 V
+    # at the measured edge, whose fall then came 6 % early
+    T, W = 1.0 * tscale + arc.get('settle', 0.0), 1.2 * ramp + 1.5 * tscale + arc.get('settle', 0.0)
     lvl = {p: 0 for p in inputs}
     lvl[ck] = 1 - on
     for c, tp in comp.items():

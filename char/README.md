@@ -254,12 +254,14 @@ is simulated.
 * `power_smooth.py` (`make -C char check`): every internal-power table, every load's
   column along the slew; a smooth energy turns at most once (a minimum where the
   short-circuit energy starts to grow), a column that turns twice or more is noisy and
-  its zigzag (the smaller step at a turn, over the table's largest value) must stay
-  below 1 %.
+  its zigzag (the smaller step at a turn, over the table's largest value; its largest
+  turn left out, as it may be the one allowed) must stay below 1 %.
   A cell with an ff/latch group gets `seqresim.py`'s bench instead: its clock arc (an edge
   arc, else the combinational arc from the clock) at the random point, the state written
   first from the Liberty's own ff/latch group and output function (dff_1 CLK->Q, lat_1
-  G->Q_N, wckdrv_1 CLK->WCK); its setup and hold constraints are searched when the tables
+  G->Q_N, wckdrv_1 CLK->WCK), every writing step as long as the measured edge's wait (the
+  claimed delay and transition, twice: a 1 ns step left a 0.139 pF output short of its rail
+  and the edge 6 % early); its setup and hold constraints are searched when the tables
   are made (`rchar/seqsearch.py`) and not re-simulated here.
 * `sta_check.sh`: `read_liberty` must print no warning/error line and load > 0 cells.
 * `lib_diff.py`: `--mode fast` (default cells inv_1, tap_1) or `--mode full`;
