@@ -61,7 +61,7 @@ def halve_and_check(lib_path, cell_name, work, seed):
     # the timing group of that arc inside the output pin (its related pin and its sense, or
     # its timing type for a clock arc), then its cell_rise values
     pm = re.search(r'pin \("%s"\) \{' % re.escape(g['out']), ctext)
-    key = ('timing_type : "%s"' % g['type']) if 'kind' in g else ('timing_sense : "%s";\s*timing_type : "%s"' % (
+    key = ('timing_type : "%s"' % g['type']) if 'kind' in g else (r'timing_sense : "%s";\s*timing_type : "%s"' % (
         g['sense'], g['type']))
     tm = re.search(r'timing \(\) \{(?:(?!timing \(\)).)*?related_pin : "%s";(?:(?!timing \(\)).)*?%s;' % (
         re.escape(g['rel']), key), ctext[pm.start():], re.S)
