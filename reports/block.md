@@ -5,29 +5,29 @@ run's output files in `build/block`.
 
 | run | |
 |---|---|
-| date (UTC) | 2026-12-17T00:04:20Z |
-| git HEAD | deac0d9 (plus the working tree) |
+| date (UTC) | 2026-12-17T12:32:31Z |
+| git HEAD | 52c93e2 (plus the working tree) |
 | cell LEF | `lib/rotlay_sc.lef` (sha1 326e662896b0) |
-| jobs / cores visible / CPU affinity | 3 / 6 / 2-7 |
-| total wall time | 53.4 s |
+| jobs / cores visible / CPU affinity | 1 / 1 / 0 |
+| total wall time | 135.9 s |
 
 ## Steps
 
 | result | step | wall time | detail |
 |---|---|---|---|
-| PASS | cells | 0.1 s |  |
-| PASS | liberty | 0.1 s | tt, ss, ff read by OpenSTA: 44 cells, every LEF macro present, dont_use exactly on rotlay_sc__einvd_1 rotlay_sc__lat_1 rotlay_sc__mux2_1 rotlay_sc__mux2i_1 rotlay_sc__mux4_1 rotlay_sc__mux4i_2 |
-| PASS | synth | 0.3 s | mapper abc -liberty, 198 instances: a21oi_1 x1, a31oi_1 x1, and2_1 x2, buf_1 x1, buf_2 x8, buf_4 x1, bushold_1 x8, clkbuf_1 x2, clkbuf_4 x1, decap_7 x1, dff_1 x14, ebufn_1 x8, einvd_1 x16, einvn_1 x3, einvn_2 x1, einvp_1 x4, inv_1 x13, inv_2 x1, inv_4 x1, lat_1 x24, mux2_1 x16, mux2i_1 x4, mux2is_1 x4, mux2s_1 x8, mux4_1 x7, mux4i_2 x1, mux4s_1 x16, nand2_1 x1, nand3_1 x3, nor2_1 x4, nor3_1 x2, o21ai_1 x1, or2_1 x1, seldrv_1 x7, seldrv_2 x1, tie_1 x2, wckdrv_1 x2, xnor2_1 x2, xor2_1 x5 |
-| PASS | sim-synth | 0.2 s | PASS tb_blk: 3000 cycles (758 with the bus held by the keeper, 1511 words written, 528 read back) |
-| PASS | pnr | 22.8 s | route DRC 0, unrouted nets 0, wire 6491.6 um |
-| PASS | sim-routed | 0.2 s | PASS tb_blk: 3000 cycles (758 with the bus held by the keeper, 1511 words written, 528 read back) |
-| PASS | merge | 1.7 s | merge_gds: build/block/rotlay_blk.gds: 44 cell types, 2827 instances |
-| PASS | magic | 4.2 s | drc(full): 0 error boxes |
-| PASS | klayout-drc | 6.2 s | sky130A_mr.drc: 0 items, deck exit 0, 236 rule categories ran |
-| PASS | lvs | 14.7 s | PASS lvs: circuits match uniquely; 216 cell instances, 246 nets, 76 ports (with VPWR, VGND); 42 circuit pairs compared |
-| PASS | sta | 0.3 s | tt max slack 0.539 ns (arrival 2.504); tt min slack 0.100 ns (arrival 0.572); ss max slack 0.000 ns (arrival 3.823); ss min slack 0.156 ns (arrival 0.856); ff min slack 0.047 ns (arrival 0.438); max_slew_violations 0; max_cap_violations 0; unannotated signal drivers 0 |
+| PASS | cells | 0.2 s |  |
+| PASS | liberty | 0.3 s | tt, ss, ff read by OpenSTA: 44 cells, every LEF macro present, dont_use exactly on rotlay_sc__einvd_1 rotlay_sc__lat_1 rotlay_sc__mux2_1 rotlay_sc__mux2i_1 rotlay_sc__mux4_1 rotlay_sc__mux4i_2 |
+| PASS | synth | 0.8 s | mapper abc -liberty, 198 instances: a21oi_1 x1, a31oi_1 x1, and2_1 x2, buf_1 x1, buf_2 x8, buf_4 x1, bushold_1 x8, clkbuf_1 x2, clkbuf_4 x1, decap_7 x1, dff_1 x14, ebufn_1 x8, einvd_1 x16, einvn_1 x3, einvn_2 x1, einvp_1 x4, inv_1 x13, inv_2 x1, inv_4 x1, lat_1 x24, mux2_1 x16, mux2i_1 x4, mux2is_1 x4, mux2s_1 x8, mux4_1 x7, mux4i_2 x1, mux4s_1 x16, nand2_1 x1, nand3_1 x3, nor2_1 x4, nor3_1 x2, o21ai_1 x1, or2_1 x1, seldrv_1 x7, seldrv_2 x1, tie_1 x2, wckdrv_1 x2, xnor2_1 x2, xor2_1 x5 |
+| PASS | sim-synth | 0.4 s | PASS tb_blk: 3000 cycles (758 with the bus held by the keeper, 1511 words written, 528 read back) |
+| PASS | pnr | 70.6 s | route DRC 0, unrouted nets 0, wire 6491.6 um |
+| PASS | sim-routed | 0.5 s | PASS tb_blk: 3000 cycles (758 with the bus held by the keeper, 1511 words written, 528 read back) |
+| PASS | merge | 4.6 s | merge_gds: build/block/rotlay_blk.gds: 44 cell types, 2827 instances |
+| PASS | magic | 10.3 s | drc(full): 0 error boxes |
+| PASS | klayout-drc | 16.9 s | sky130A_mr.drc: 0 items, deck exit 0, 236 rule categories ran |
+| PASS | lvs | 24.9 s | PASS lvs: circuits match uniquely; 216 cell instances, 246 nets, 76 ports (with VPWR, VGND); 42 circuit pairs compared |
+| PASS | sta | 0.5 s | tt max slack 0.539 ns (arrival 2.504); tt min slack 0.099 ns (arrival 0.568); ss max slack 0.000 ns (arrival 3.824); ss min slack 0.148 ns (arrival 0.847); ff min slack 0.047 ns (arrival 0.437); max_slew_violations 0; max_cap_violations 0; unannotated signal drivers 0 |
 | PASS | coverage | 0.1 s | PASS coverage: 44 of 44 library cells used, 947 instances; 76 dual-rail pairs each from one seldrv/wckdrv |
-| PASS | render | 1.9 s |  |
+| PASS | render | 5.2 s |  |
 
 ## Block
 
@@ -136,10 +136,10 @@ inputs 0.0 ns after the clock edge (driven by `buf_2`), outputs required 0.0 ns 
 | corner | check | worst slack (ns) | arrival (ns) | from | to |
 |---|---|---|---|---|---|
 | tt | max | 0.539 | 2.504 | S[0] | r.b[7].mst/D |
-| tt | min | 0.100 | 0.572 | TH[2] | r.b[0].mst/D |
-| ss | max | 0.000 | 3.823 | S[0] | r.b[7].mst/D |
-| ss | min | 0.156 | 0.856 | RE_N | r.b[2].mst/D |
-| ff | min | 0.047 | 0.438 | TH[2] | r.b[2].mst/D |
+| tt | min | 0.099 | 0.568 | RE_N | r.b[3].mst/D |
+| ss | max | 0.000 | 3.824 | S[0] | r.b[7].mst/D |
+| ss | min | 0.148 | 0.847 | RE_N | r.b[2].mst/D |
+| ff | min | 0.047 | 0.437 | TH[2] | r.b[2].mst/D |
 
 * max slew violations (all corners): 0
 * max capacitance violations (all corners): 0
@@ -214,7 +214,7 @@ merge_gds: build/block/rotlay_blk.gds: 44 cell types, 2827 instances
 | KLayout, kit deck (feol, beol, offgrid) | sky130A_mr.drc: 0 items, deck exit 0, 236 rule categories ran |
 | netgen LVS (Magic extraction vs routed Verilog + hand CDL) | PASS lvs: circuits match uniquely; 216 cell instances, 246 nets, 76 ports (with VPWR, VGND); 42 circuit pairs compared |
 
-OpenROAD sub-steps (s): read 0.1, floorplan 0.0, tapcell 0.0, pdn 0.0, global_place_skip_io 0.0, place_pins 0.0, global_place 0.0, detailed_place 0.0, repair_hold 0.2, global_route 0.1, detailed_route 22.2, fill 0.0, write 0.0, rcx 0.0
+OpenROAD sub-steps (s): read 0.2, floorplan 0.0, tapcell 0.0, pdn 0.0, global_place_skip_io 0.1, place_pins 0.0, global_place 0.1, detailed_place 0.0, repair_hold 0.4, global_route 0.2, detailed_route 68.9, fill 0.1, write 0.1, rcx 0.1
 
 ## Layout
 

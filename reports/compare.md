@@ -473,14 +473,14 @@ Ours: `rotlay_dprf8` as `make dprf` builds it (`macro/slice_dprf.txt`, `docs/dpr
 | measure | ours | baseline nobuf | baseline util70 | best of | ours / best baseline |
 |---|---:|---:|---:|---|---:|
 | bounding box area (um^2) | 4,750.6 | 7,088.8 | 5,151.6 | util70 | 0.92 |
-| ngspice tt, read access RA -> Y (ps) | 2,477.4 | - | 1,990.4 | util70 | 1.24 |
-| ngspice ss, read access RA -> Y (ps) | 3,261.9 | - | - | - | - |
-| ngspice ff, read access RA -> Y (ps) | 2,491.9 | - | - | - | - |
-| ngspice tt, write CLK -> stored -> Y (ps) | 2,403.7 | - | 2,436.2 | util70 | 0.99 |
-| ngspice ss, write CLK -> stored -> Y (ps) | 3,144.7 | - | - | - | - |
-| ngspice ff, write CLK -> stored -> Y (ps) | 2,468.5 | - | - | - | - |
-| energy per read, ngspice tt (fJ) | 855.5 | - | 886.9 | util70 | 0.96 |
-| energy per write, ngspice tt (fJ) | 1,071.9 | - | 5,851.4 | util70 | 0.18 |
+| ngspice tt, read access RA -> Y (ps) | 2,477.4 | 1,914.4 | 1,990.6 | nobuf | 1.29 |
+| ngspice ss, read access RA -> Y (ps) | 3,261.9 | 3,013.6 | 3,152.2 | nobuf | 1.08 |
+| ngspice ff, read access RA -> Y (ps) | 2,491.9 | 1,437.5 | 1,487.3 | nobuf | 1.73 |
+| ngspice tt, write CLK -> stored -> Y (ps) | 2,403.6 | 2,203.2 | 2,436.2 | nobuf | 1.09 |
+| ngspice ss, write CLK -> stored -> Y (ps) | 3,144.7 | 3,450.3 | 3,745.2 | nobuf | 0.91 |
+| ngspice ff, write CLK -> stored -> Y (ps) | 2,468.5 | 1,593.2 | 1,802.7 | nobuf | 1.55 |
+| energy per read, ngspice tt (fJ) | 855.8 | 777.5 | 886.9 | nobuf | 1.10 |
+| energy per write, ngspice tt (fJ) | 1,144.0 | 5,934.0 | 5,848.3 | util70 | 0.20 |
 | single-cut nodes between leaves where a second cut fits | 0 | 1,180 | 1,119 | util70 | 0.00 |
 | single-cut contact/via nodes, all | 1,934 | 6,804 | 6,845 | nobuf | 0.28 |
 
@@ -497,11 +497,16 @@ Made by (in `build/compare_dprf/`):
 * `base/geom.json`: `/usr/bin/python3 compare/scripts/geom.py build/compare_dprf/base/layout.gds rotlay_dprf8 build/compare_dprf/base/geom.json --lef $FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef`
 * `base/layout.gds`: `/usr/bin/python3 compare/scripts/normalize_gds.py build/compare_dprf/w8/results/sky130hd/rotlay_dprf8/base/6_final.gds build/compare_dprf/base/layout.gds`
 * `base/rc.spice`: `compare/scripts/extract.sh build/compare_dprf/base/layout.gds rotlay_dprf8 build/compare_dprf/base/rc.spice build/compare_dprf/base/ext 8`
+* `base/sim_ff.json`: `/usr/bin/python3 compare/dprf/sim_dprf.py build/compare_dprf/base/rc.spice ff build/compare_dprf/base/sim_ff.json --work build/compare_dprf/base/sim || [ $? = 3 ]`
+* `base/sim_ss.json`: `/usr/bin/python3 compare/dprf/sim_dprf.py build/compare_dprf/base/rc.spice ss build/compare_dprf/base/sim_ss.json --work build/compare_dprf/base/sim || [ $? = 3 ]`
+* `base/sim_tt.json`: `/usr/bin/python3 compare/dprf/sim_dprf.py build/compare_dprf/base/rc.spice tt build/compare_dprf/base/sim_tt.json --work build/compare_dprf/base/sim || [ $? = 3 ]`
 * `base/tribuf.txt`: `/usr/bin/python3 compare/scripts/check_tribuf.py build/compare_dprf/w8/results/sky130hd/rotlay_dprf8/base/6_final.v rotlay_dprf8 8 $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib | tee build/compare_dprf/base/tribuf.txt`
 * `util70/audit.json`: `/usr/bin/python3 compare/scripts/audit.py build/cmake/rotlay build/compare_dprf/util70/layout.gds rotlay_dprf8 build/compare_dprf/util70/audit.json`
 * `util70/geom.json`: `/usr/bin/python3 compare/scripts/geom.py build/compare_dprf/util70/layout.gds rotlay_dprf8 build/compare_dprf/util70/geom.json --lef $FLOW_HOME/platforms/sky130hd/lef/sky130_fd_sc_hd_merged.lef`
 * `util70/layout.gds`: `/usr/bin/python3 compare/scripts/normalize_gds.py build/compare_dprf/w8_util70/results/sky130hd/rotlay_dprf8/base/6_final.gds build/compare_dprf/util70/layout.gds`
 * `util70/rc.spice`: `compare/scripts/extract.sh build/compare_dprf/util70/layout.gds rotlay_dprf8 build/compare_dprf/util70/rc.spice build/compare_dprf/util70/ext 8`
+* `util70/sim_ff.json`: `/usr/bin/python3 compare/dprf/sim_dprf.py build/compare_dprf/util70/rc.spice ff build/compare_dprf/util70/sim_ff.json --work build/compare_dprf/util70/sim || [ $? = 3 ]`
+* `util70/sim_ss.json`: `/usr/bin/python3 compare/dprf/sim_dprf.py build/compare_dprf/util70/rc.spice ss build/compare_dprf/util70/sim_ss.json --work build/compare_dprf/util70/sim || [ $? = 3 ]`
 * `util70/sim_tt.json`: `/usr/bin/python3 compare/dprf/sim_dprf.py build/compare_dprf/util70/rc.spice tt build/compare_dprf/util70/sim_tt.json --work build/compare_dprf/util70/sim || [ $? = 3 ]`
 * `util70/tribuf.txt`: `/usr/bin/python3 compare/scripts/check_tribuf.py build/compare_dprf/w8_util70/results/sky130hd/rotlay_dprf8/base/6_final.v rotlay_dprf8 8 $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib | tee build/compare_dprf/util70/tribuf.txt`
 

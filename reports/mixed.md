@@ -7,22 +7,22 @@ mux2_1, mux2i_1, mux2is_1, seldrv_1, einvn_1, einvp_1, bushold_1, buf/inv drives
 port P and arbiter synthesised by ORFS onto sky130_fd_sc_hd, placed and routed by ORFS in
 the sky130hd platform as it is: our cells through `ADDITIONAL_LEFS` (lib/rotlay_sd.lef, on
 the kit's site unithd), `ADDITIONAL_LIBS` (lib/rotlay_sd__<impl corner>.lib) and
-`ADDITIONAL_GDS`; the kit's taps and fillers around them. Run: git 7d3edef, 1 core(s), 2026-12-17T00:03:24Z.
+`ADDITIONAL_GDS`; the kit's taps and fillers around them. Run: git 52c93e2, 1 core(s), 2026-12-17T12:32:30Z.
 
 ## Steps
 
 | result | step | time | detail |
 |---|---|---:|---|
 | PASS | rtl | 0.0 s | 65 rotlay_sd instances in port Q, port P and the arbiter behavioural |
-| PASS | gds | 0.1 s | lib_gds.py: 44 cells of rotlay_sd in build/mixed/rotlay_sd.gds |
-| PASS | synth | 1.2 s | 34 kit cells, 65 rotlay_sd cells; dont_use: 36 platform cells |
-| PASS | orfs | 87.6 s | 6_final.gds written; 60 s in ORFS stages |
+| PASS | gds | 0.4 s | lib_gds.py: 44 cells of rotlay_sd in build/mixed/rotlay_sd.gds |
+| PASS | synth | 3.2 s | 34 kit cells, 65 rotlay_sd cells; dont_use: 36 platform cells |
+| PASS | orfs | 215.6 s | 6_final.gds written; 154 s in ORFS stages |
 | PASS | route | 0.0 s | TritonRoute: 0 violations, DRC report 0 items, antenna 0 nets |
-| PASS | magic | 2.6 s | drc(full): 0 error boxes |
-| PASS | klayout | 5.5 s | sky130A_mr.drc: 0 items () |
-| PASS | lvs | 2.9 s | PASS lvs: circuits match uniquely; 106 cell instances, 141 nets, 55 ports (with VPWR, VGND); 23 circuit pairs compared |
-| PASS | sim | 0.3 s | PASS tb_blk: 2000 vectors (528 with the bus held by the keeper) |
-| PASS | mix | 0.1 s | PASS mix: 41 kit logic cells and 65 rotlay_sd cells; 17 of 22 rows hold both; rotlay_sd orientations MX,R0 |
+| PASS | magic | 9.1 s | drc(full): 0 error boxes |
+| PASS | klayout | 20.2 s | sky130A_mr.drc: 0 items () |
+| PASS | lvs | 6.5 s | PASS lvs: circuits match uniquely; 106 cell instances, 141 nets, 55 ports (with VPWR, VGND); 23 circuit pairs compared |
+| PASS | sim | 0.7 s | PASS tb_blk: 2000 vectors (528 with the bus held by the keeper) |
+| PASS | mix | 0.6 s | PASS mix: 41 kit logic cells and 65 rotlay_sd cells; 17 of 22 rows hold both; rotlay_sd orientations MX,R0 |
 
 ## The rows
 
