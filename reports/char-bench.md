@@ -1,8 +1,8 @@
 # Characteriser benchmark: the fast method against the reference (generated)
 
-Written by `make -C char bench` (char/char_bench.py); do not edit.  2026-12-16.
+Written by `make -C char bench` (char/char_bench.py); do not edit.  2026-12-17.
 
-Cells: rotlay_sc__inv_1, rotlay_sc__buf_1, rotlay_sc__mux2_1, rotlay_sc__ebufn_1, rotlay_sc__seldrv_1; corners: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95; 30 arcs, 15 cell-corners; 3 parallel ngspice runs; 3 runs of each method, interleaved.  Machine load average 13.8 at the start, 15.9 at the end (8 cores visible, shared with other work).
+Cells: rotlay_sc__inv_1, rotlay_sc__buf_1, rotlay_sc__mux2_1, rotlay_sc__ebufn_1, rotlay_sc__seldrv_1; corners: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95; 30 arcs, 15 cell-corners; 3 parallel ngspice runs; 3 runs of each method, interleaved.  Machine load average 10.6 at the start, 11.0 at the end (8 cores visible, shared with other work).
 
 Methods (char/rchar/method.py): **reference** = the characteriser as it was (kit models
 through `.lib`, one ngspice run per arc, two input edges per transient in windows
@@ -19,47 +19,47 @@ the wall time of the whole characterisation; CPU = the runs' own CPU time.
 
 | measure | run 1 | run 2 | run 3 | median | min | max |
 |---|---|---|---|---|---|---|
-| speed-up per arc (reference / fast, wall) | 5.90 | 6.19 | 6.26 | 6.19 | 5.90 | 6.26 |
-| speed-up per arc (reference / fast, CPU) | 7.44 | 7.42 | 7.07 | 7.42 | 7.07 | 7.44 |
-| speed-up per cell (reference / fast, wall) | 7.72 | 7.42 | 8.07 | 7.72 | 7.42 | 8.07 |
-| speed-up of the whole run (wall) | 7.09 | 6.87 | 7.21 | 7.09 | 6.87 | 7.21 |
-| reference: s per arc | 18.21 | 19.75 | 20.32 | 19.75 | 18.21 | 20.32 |
-| fast: s per arc | 3.08 | 3.19 | 3.25 | 3.19 | 3.08 | 3.25 |
-| reference: CPU s per arc | 10.79 | 11.48 | 12.82 | 11.48 | 10.79 | 12.82 |
-| fast: CPU s per arc | 1.45 | 1.55 | 1.81 | 1.55 | 1.45 | 1.81 |
-| reference: s per cell and corner | 56.80 | 56.43 | 64.06 | 56.80 | 56.43 | 64.06 |
-| fast: s per cell and corner | 7.36 | 7.61 | 7.94 | 7.61 | 7.36 | 7.94 |
-| reference: whole run, s | 298 | 296 | 333 | 298 | 296 | 333 |
-| fast: whole run, s | 42 | 43 | 46 | 43 | 42 | 46 |
+| speed-up per arc (reference / fast, wall) | 4.59 | 4.44 | 4.83 | 4.59 | 4.44 | 4.83 |
+| speed-up per arc (reference / fast, CPU) | 4.64 | 4.46 | 4.85 | 4.64 | 4.46 | 4.85 |
+| speed-up per cell (reference / fast, wall) | 5.60 | 5.73 | 5.87 | 5.73 | 5.60 | 5.87 |
+| speed-up of the whole run (wall) | 4.65 | 5.22 | 5.18 | 5.18 | 4.65 | 5.22 |
+| reference: s per arc | 12.78 | 10.84 | 11.41 | 11.41 | 10.84 | 12.78 |
+| fast: s per arc | 2.79 | 2.44 | 2.36 | 2.44 | 2.36 | 2.79 |
+| reference: CPU s per arc | 12.65 | 10.78 | 11.35 | 11.35 | 10.78 | 12.65 |
+| fast: CPU s per arc | 2.73 | 2.42 | 2.34 | 2.42 | 2.34 | 2.73 |
+| reference: s per cell and corner | 37.02 | 32.98 | 33.55 | 33.55 | 32.98 | 37.02 |
+| fast: s per cell and corner | 6.61 | 5.76 | 5.71 | 5.76 | 5.71 | 6.61 |
+| reference: whole run, s | 191 | 173 | 175 | 175 | 173 | 191 |
+| fast: whole run, s | 41 | 33 | 34 | 34 | 33 | 41 |
 
 ### Per cell (median over the runs, s of wall time)
 
 | cell | corner | arcs | reference: arcs | fast: arcs | reference: all | fast: all | speed-up, all |
 |---|---|---|---|---|---|---|---|
-| rotlay_sc__inv_1 | tt | 1 | 15.8 | 0.9 | 29.7 | 1.7 | 17.8 |
-| rotlay_sc__inv_1 | ss | 1 | 14.6 | 1.0 | 29.6 | 1.6 | 18.7 |
-| rotlay_sc__inv_1 | ff | 1 | 16.3 | 1.2 | 29.5 | 1.6 | 18.1 |
-| rotlay_sc__buf_1 | tt | 1 | 13.7 | 1.1 | 28.3 | 2.1 | 13.4 |
-| rotlay_sc__buf_1 | ss | 1 | 17.4 | 1.8 | 32.2 | 3.3 | 9.6 |
-| rotlay_sc__buf_1 | ff | 1 | 15.1 | 1.6 | 28.8 | 2.4 | 12.1 |
-| rotlay_sc__mux2_1 | tt | 4 | 65.1 | 9.9 | 82.9 | 12.2 | 6.8 |
-| rotlay_sc__mux2_1 | ss | 4 | 79.2 | 10.7 | 107.0 | 11.6 | 9.2 |
-| rotlay_sc__mux2_1 | ff | 4 | 75.8 | 11.5 | 93.7 | 13.0 | 7.2 |
-| rotlay_sc__ebufn_1 | tt | 2 | 39.4 | 7.5 | 69.0 | 8.8 | 7.9 |
-| rotlay_sc__ebufn_1 | ss | 2 | 48.7 | 9.1 | 84.8 | 10.8 | 7.9 |
-| rotlay_sc__ebufn_1 | ff | 2 | 37.9 | 7.6 | 73.1 | 9.4 | 7.8 |
-| rotlay_sc__seldrv_1 | tt | 2 | 41.9 | 9.2 | 61.1 | 10.8 | 5.7 |
-| rotlay_sc__seldrv_1 | ss | 2 | 53.6 | 9.5 | 73.2 | 11.8 | 6.2 |
-| rotlay_sc__seldrv_1 | ff | 2 | 37.2 | 10.6 | 53.2 | 11.5 | 4.6 |
+| rotlay_sc__inv_1 | tt | 1 | 7.5 | 0.5 | 14.0 | 0.7 | 20.2 |
+| rotlay_sc__inv_1 | ss | 1 | 8.2 | 0.4 | 14.2 | 0.7 | 20.8 |
+| rotlay_sc__inv_1 | ff | 1 | 9.0 | 0.3 | 15.1 | 0.5 | 28.5 |
+| rotlay_sc__buf_1 | tt | 1 | 8.6 | 0.7 | 14.3 | 0.9 | 15.7 |
+| rotlay_sc__buf_1 | ss | 1 | 8.7 | 0.8 | 16.4 | 1.1 | 14.4 |
+| rotlay_sc__buf_1 | ff | 1 | 8.3 | 0.6 | 15.6 | 0.8 | 19.1 |
+| rotlay_sc__mux2_1 | tt | 4 | 37.7 | 6.9 | 50.2 | 8.2 | 6.1 |
+| rotlay_sc__mux2_1 | ss | 4 | 43.4 | 6.2 | 62.6 | 8.4 | 7.4 |
+| rotlay_sc__mux2_1 | ff | 4 | 41.0 | 7.1 | 52.3 | 8.8 | 5.9 |
+| rotlay_sc__ebufn_1 | tt | 2 | 28.8 | 10.1 | 43.1 | 11.2 | 3.8 |
+| rotlay_sc__ebufn_1 | ss | 2 | 34.4 | 12.8 | 52.1 | 14.1 | 3.7 |
+| rotlay_sc__ebufn_1 | ff | 2 | 28.9 | 9.9 | 42.1 | 10.9 | 3.8 |
+| rotlay_sc__seldrv_1 | tt | 2 | 27.4 | 6.1 | 38.7 | 7.3 | 5.3 |
+| rotlay_sc__seldrv_1 | ss | 2 | 33.8 | 6.3 | 45.8 | 7.7 | 6.0 |
+| rotlay_sc__seldrv_1 | ff | 2 | 25.3 | 6.2 | 35.6 | 7.7 | 4.6 |
 
 ### The levers one by one (one run each, wall time)
 
 | method | what it adds | s per arc | CPU s per arc | speed-up per arc against the reference (median run) |
 |---|---|---|---|---|
-| reference | the characteriser as it was | 19.75 | 11.48 | 1.00 |
-| flat | the kit models flattened into one file (5.6 s to 0.2 s per ngspice start) | 5.16 | 4.31 | 3.82 |
-| edge | one run per cell and corner, one transient per edge from DC, stopped when settled (the reference's fixed step), one OpenMP thread, only the measured vectors kept | 3.93 | 2.19 | 5.03 |
-| fast | time steps by truncation-error control (newtrunc), crossings refined by a cubic, the KLU solver | 3.19 | 1.55 | 6.19 |
+| reference | the characteriser as it was | 11.41 | 11.35 | 1.00 |
+| flat | the kit models flattened into one file (5.6 s to 0.2 s per ngspice start) | 5.51 | 5.46 | 2.07 |
+| edge | one run per cell and corner, one transient per edge from DC, stopped when settled (the reference's fixed step), one OpenMP thread, only the measured vectors kept | 2.93 | 2.92 | 3.90 |
+| fast | time steps by truncation-error control (newtrunc), crossings refined by a cubic, the KLU solver | 2.44 | 2.42 | 4.67 |
 
 ## Accuracy
 
@@ -70,57 +70,60 @@ is read at the first one's loads when their grids differ).  The judge of both is
 fine run: the fast method's one-transient-per-edge runs, each to a settled supply, at
 the reference's fixed step divided by 10 and without truncation-error control.
 
-| compared | corner | delay | disable | transition | power | capacitance | leakage |
-|---|---|---|---|---|---|---|---|
-| fast against reference | tt | 1.79 % | 50.46 % | 2.29 % | 24.54 % | 2.23 % | 0.39 % |
-| fast against reference | ss | 2.12 % | 52.55 % | 2.54 % | 5.55 % | 2.33 % | 0.44 % |
-| fast against reference | ff | 2.20 % | 142.42 % | 4.34 % | 29.08 % | 2.24 % | 1.62 % |
-| reference against fine | tt | 1.80 % | 50.34 % | 2.57 % | 24.37 % | 2.17 % | 0.63 % |
-| reference against fine | ss | 2.20 % | 53.14 % | 3.02 % | 5.33 % | 2.23 % | 0.44 % |
-| reference against fine | ff | 2.26 % | 150.71 % | 4.47 % | 28.42 % | 2.14 % | 1.70 % |
-| fast against fine | tt | 0.82 % | 4.50 % | 1.52 % | 10.43 % | 0.20 % | 0.66 % |
-| fast against fine | ss | 1.19 % | 4.64 % | 1.93 % | 5.97 % | 0.16 % | 0.07 % |
-| fast against fine | ff | 1.38 % | 16.36 % | 1.41 % | 5.86 % | 0.19 % | 0.12 % |
+| compared | corner | delay | disable | transition | constraint | power | capacitance | leakage |
+|---|---|---|---|---|---|---|---|---|
+| fast against reference | tt | 1.78 % | 55.68 % | 2.33 % | 0.00 % | 24.48 % | 2.20 % | 0.39 % |
+| fast against reference | ss | 2.12 % | 28.67 % | 2.52 % | 0.00 % | 4.57 % | 2.27 % | 0.44 % |
+| fast against reference | ff | 2.22 % | 58.44 % | 4.35 % | 0.00 % | 29.21 % | 2.18 % | 1.93 % |
+| reference against fine | tt | 1.80 % | 56.43 % | 2.57 % | 0.00 % | 24.37 % | 2.17 % | 0.63 % |
+| reference against fine | ss | 2.20 % | 28.50 % | 3.02 % | 0.00 % | 5.33 % | 2.23 % | 0.44 % |
+| reference against fine | ff | 2.26 % | 58.22 % | 4.47 % | 0.00 % | 28.42 % | 2.14 % | 2.01 % |
+| fast against fine | tt | 0.37 % | 1.70 % | 1.49 % | 0.00 % | 3.64 % | 0.13 % | 0.66 % |
+| fast against fine | ss | 0.48 % | 0.26 % | 2.08 % | 0.00 % | 1.29 % | 0.07 % | 0.07 % |
+| fast against fine | ff | 1.15 % | 1.34 % | 1.24 % | 0.00 % | 3.47 % | 0.13 % | 0.12 % |
 
 Worst entries, fast against reference (all corners):
 
-* delay: 2.20 % (rotlay_sc__ff_n40C_1v95.lib: rotlay_sc__ebufn_1 pin Z timing A combinational positive_unate cell_fall[0][5]: 0.1974235 against 0.1930886)
-* disable: 142.42 % (rotlay_sc__ff_n40C_1v95.lib: rotlay_sc__ebufn_1 pin Z timing TE_B three_state_disable positive_unate cell_rise[6][5]: 0.0144695 against -0.0061376)
-* transition: 4.34 % (rotlay_sc__ff_n40C_1v95.lib: rotlay_sc__ebufn_1 pin Z timing A combinational positive_unate fall_transition[6][4]: 0.1039861 against 0.0994694)
-* power: 29.08 % (rotlay_sc__ff_n40C_1v95.lib: rotlay_sc__ebufn_1 pin Z internal_power A  fall_power[1][4]: 0.0009481 against 0.0013754)
-* capacitance: 2.33 % (rotlay_sc__ss_100C_1v60.lib: rotlay_sc__ebufn_1 pin TE_B fall_capacitance: 0.0043296 against 0.0044329)
-* leakage: 1.62 % (rotlay_sc__ff_n40C_1v95.lib: rotlay_sc__ebufn_1 leakage when "!A&!TE_B": 0.00025835 against 0.00025417)
+* delay: 2.22 % (rotlay_sc__ff_n40C_1v95.lib: rotlay_sc__ebufn_1 pin Z timing A combinational positive_unate cell_fall[0][5]: 0.1974235 against 0.1930458)
+* disable: 58.44 % (rotlay_sc__ff_n40C_1v95.lib: rotlay_sc__ebufn_1 pin Z timing TE_B three_state_disable positive_unate cell_fall[0][5]: 0.0729722 against 0.0303301)
+* transition: 4.35 % (rotlay_sc__ff_n40C_1v95.lib: rotlay_sc__ebufn_1 pin Z timing A combinational positive_unate fall_transition[6][4]: 0.1039861 against 0.0994676)
+* constraint: 0.00 % (rotlay_sc__tt_025C_1v80.lib: )
+* power: 29.21 % (rotlay_sc__ff_n40C_1v95.lib: rotlay_sc__ebufn_1 pin Z internal_power A  fall_power[1][4]: 0.0009481 against 0.0013773)
+* capacitance: 2.27 % (rotlay_sc__ss_100C_1v60.lib: rotlay_sc__ebufn_1 pin TE_B fall_capacitance: 0.0043296 against 0.0044301)
+* leakage: 1.93 % (rotlay_sc__ff_n40C_1v95.lib: rotlay_sc__ebufn_1 leakage when "!A&!TE_B": 0.00025918 against 0.00025417)
 
 Worst entries, reference against fine (all corners):
 
 * delay: 2.26 % (rotlay_sc__ff_n40C_1v95.lib: rotlay_sc__ebufn_1 pin Z timing A combinational positive_unate cell_fall[0][5]: 0.1929524 against 0.1974235)
-* disable: 150.71 % (rotlay_sc__ff_n40C_1v95.lib: rotlay_sc__ebufn_1 pin Z timing TE_B three_state_disable positive_unate cell_rise[6][5]: -0.0073379 against 0.0144695)
+* disable: 58.22 % (rotlay_sc__ff_n40C_1v95.lib: rotlay_sc__ebufn_1 pin Z timing TE_B three_state_disable positive_unate cell_fall[0][5]: 0.0304847 against 0.0729722)
 * transition: 4.47 % (rotlay_sc__ff_n40C_1v95.lib: rotlay_sc__ebufn_1 pin Z timing A combinational positive_unate fall_transition[6][4]: 0.0993384 against 0.1039861)
+* constraint: 0.00 % (rotlay_sc__tt_025C_1v80.lib: )
 * power: 28.42 % (rotlay_sc__ff_n40C_1v95.lib: rotlay_sc__ebufn_1 pin Z internal_power A  fall_power[1][4]: 0.0013655 against 0.0009481)
 * capacitance: 2.23 % (rotlay_sc__ss_100C_1v60.lib: rotlay_sc__ebufn_1 pin TE_B fall_capacitance: 0.0044283 against 0.0043296)
-* leakage: 1.70 % (rotlay_sc__ff_n40C_1v95.lib: rotlay_sc__ebufn_1 leakage when "!A&!TE_B": 0.00025396 against 0.00025835)
+* leakage: 2.01 % (rotlay_sc__ff_n40C_1v95.lib: rotlay_sc__ebufn_1 leakage when "!A&!TE_B": 0.00025396 against 0.00025918)
 
 Worst entries, fast against fine (all corners):
 
-* delay: 1.38 % (rotlay_sc__ff_n40C_1v95.lib: rotlay_sc__buf_1 pin X timing A combinational positive_unate cell_rise[6][0]: 0.0057838 against 0.0059355)
-* disable: 16.36 % (rotlay_sc__ff_n40C_1v95.lib: rotlay_sc__ebufn_1 pin Z timing TE_B three_state_disable positive_unate cell_rise[6][5]: -0.0073379 against -0.0061376)
-* transition: 1.93 % (rotlay_sc__ss_100C_1v60.lib: rotlay_sc__ebufn_1 pin Z timing TE_B three_state_enable negative_unate rise_transition[6][0]: 0.6891564 against 0.7026858)
-* power: 10.43 % (rotlay_sc__tt_025C_1v80.lib: rotlay_sc__ebufn_1 pin Z internal_power TE_B !A rise_power[6][1]: -0.0006624 against -0.0005354)
-* capacitance: 0.20 % (rotlay_sc__tt_025C_1v80.lib: rotlay_sc__mux2_1 pin S_B rise_capacitance: 0.0016544 against 0.0016577)
+* delay: 1.15 % (rotlay_sc__ff_n40C_1v95.lib: rotlay_sc__buf_1 pin X timing A combinational positive_unate cell_rise[6][0]: 0.0057838 against 0.0059105)
+* disable: 1.70 % (rotlay_sc__tt_025C_1v80.lib: rotlay_sc__ebufn_1 pin Z timing TE_B three_state_disable positive_unate cell_fall[0][5]: 0.0402277 against 0.0409243)
+* transition: 2.08 % (rotlay_sc__ss_100C_1v60.lib: rotlay_sc__ebufn_1 pin Z timing TE_B three_state_enable negative_unate fall_transition[5][0]: 0.0954269 against 0.0974514)
+* constraint: 0.00 % (rotlay_sc__tt_025C_1v80.lib: )
+* power: 3.64 % (rotlay_sc__tt_025C_1v80.lib: rotlay_sc__ebufn_1 pin Z internal_power TE_B !A rise_power[6][4]: -0.0007836 against -0.0007393)
+* capacitance: 0.13 % (rotlay_sc__tt_025C_1v80.lib: rotlay_sc__mux2_1 pin S_B fall_capacitance: 0.0016536 against 0.0016557)
 * leakage: 0.66 % (rotlay_sc__tt_025C_1v80.lib: rotlay_sc__ebufn_1 leakage when "!A&!TE_B": 0.00054625 against 0.00054986)
 
 Within the re-simulation tolerance (5 %, or 1 ps / 0.5 fJ for entries near zero:
 lib_compare.ABS_TOL), worst ratio among the entries beyond the absolute tolerance:
 
-| compared | delay | disable | transition | power | capacitance | leakage | verdict |
-|---|---|---|---|---|---|---|---|
-| fast against reference | 2.20 % | 142.42 % | 4.34 % | 4.13 % | 2.33 % | 1.62 % | beyond in disable |
-| reference against fine | 2.26 % | 150.71 % | 4.47 % | 4.13 % | 2.23 % | 1.70 % | beyond in disable |
-| fast against fine | 1.19 % | 16.36 % | 1.93 % | 0.00 % | 0.20 % | 0.66 % | beyond in disable |
+| compared | delay | disable | transition | constraint | power | capacitance | leakage | verdict |
+|---|---|---|---|---|---|---|---|---|
+| fast against reference | 2.22 % | 58.44 % | 4.35 % | 0.00 % | 4.13 % | 2.27 % | 1.93 % | beyond in disable |
+| reference against fine | 2.26 % | 58.22 % | 4.47 % | 0.00 % | 4.13 % | 2.23 % | 2.01 % | beyond in disable |
+| fast against fine | 0.20 % | 0.00 % | 2.08 % | 0.00 % | 0.00 % | 0.13 % | 0.66 % | within |
 
-The fine judge took 541 s.
+The fine judge took 329 s.
 
-Total bench time 1745 s.
+Total bench time 1105 s (measured 2026-12-17, commit 53ce60e modified).
 
 ## Sequential cells
 
@@ -139,24 +142,24 @@ user + system time.
 
 | measure | run 1 | run 2 | median | min | max |
 |---|---|---|---|---|---|
-| CPU speed-up, all cell-corners (reference / fast) | 7.71 | 7.51 | 7.61 | 7.51 | 7.71 |
-| CPU speed-up, the slowest cell-corner's | 3.46 | 4.84 | 4.15 | 3.46 | 4.84 |
-| wall speed-up of the whole run | 7.39 | 6.56 | 6.98 | 6.56 | 7.39 |
-| reference: CPU s per cell-corner | 91.4 | 95.5 | 93.5 | 91.4 | 95.5 |
-| fast: CPU s per cell-corner | 11.9 | 12.7 | 12.3 | 11.9 | 12.7 |
-| reference: transients | 3017 | 3017 | 3017 | 3017 | 3017 |
-| fast: transients | 3065 | 3065 | 3065 | 3065 | 3065 |
+| CPU speed-up, all cell-corners (reference / fast) | 5.58 | 5.55 | 5.56 | 5.55 | 5.58 |
+| CPU speed-up, the slowest cell-corner's | 3.18 | 3.07 | 3.13 | 3.07 | 3.18 |
+| wall speed-up of the whole run | 4.59 | 4.65 | 4.62 | 4.59 | 4.65 |
+| reference: CPU s per cell-corner | 144.3 | 135.8 | 140.0 | 135.8 | 144.3 |
+| fast: CPU s per cell-corner | 25.9 | 24.5 | 25.2 | 24.5 | 25.9 |
+| reference: transients | 3018 | 3018 | 3018 | 3018 | 3018 |
+| fast: transients | 3073 | 3073 | 3073 | 3073 | 3073 |
 
 ### Per cell-corner (median over the runs)
 
 | cell | corner | reference: transients | fast: transients | reference: CPU s | fast: CPU s | CPU speed-up |
 |---|---|---|---|---|---|---|
-| rotlay_sc__dff_1 | tt | 429 | 412 | 137.6 | 17.5 | 7.85 |
-| rotlay_sc__dff_1 | ss | 445 | 446 | 194.5 | 19.5 | 9.98 |
-| rotlay_sc__dff_1 | ff | 426 | 423 | 141.7 | 19.6 | 7.28 |
-| rotlay_sc__lat_1 | tt | 564 | 586 | 26.8 | 5.3 | 5.00 |
-| rotlay_sc__lat_1 | ss | 582 | 608 | 35.2 | 5.7 | 6.24 |
-| rotlay_sc__lat_1 | ff | 571 | 590 | 25.0 | 6.1 | 4.15 |
+| rotlay_sc__dff_1 | tt | 429 | 418 | 208.8 | 35.2 | 5.93 |
+| rotlay_sc__dff_1 | ss | 446 | 446 | 288.1 | 43.1 | 6.69 |
+| rotlay_sc__dff_1 | ff | 426 | 426 | 211.0 | 34.1 | 6.18 |
+| rotlay_sc__lat_1 | tt | 564 | 585 | 39.3 | 11.6 | 3.37 |
+| rotlay_sc__lat_1 | ss | 582 | 613 | 52.8 | 14.6 | 3.66 |
+| rotlay_sc__lat_1 | ff | 571 | 585 | 40.3 | 12.4 | 3.24 |
 
 ### Accuracy of the sequential cells
 
@@ -165,18 +168,18 @@ above; `constraint` = setup and hold), worst relative difference per corner:
 
 | compared | corner | delay | disable | transition | constraint | power | capacitance | leakage |
 |---|---|---|---|---|---|---|---|---|
-| fast against reference | tt | 0.78 % | 0.00 % | 1.48 % | 39.41 % | 6.19 % | 0.84 % | 100.10 % |
-| fast against reference | ss | 1.10 % | 0.00 % | 8.39 % | 19.91 % | 3.52 % | 4.26 % | 100.97 % |
-| fast against reference | ff | 1.78 % | 0.00 % | 3.07 % | 10.01 % | 4.80 % | 1.64 % | 100.49 % |
-| reference against fine | tt | 0.79 % | 0.00 % | 1.87 % | 19.00 % | 0.42 % | 0.06 % | 120.22 % |
-| reference against fine | ss | 0.89 % | 0.00 % | 9.32 % | 10.58 % | 0.79 % | 0.04 % | 73.45 % |
-| reference against fine | ff | 0.62 % | 0.00 % | 3.21 % | 9.01 % | 0.51 % | 0.05 % | 122.06 % |
-| fast against fine | tt | 0.78 % | 0.00 % | 1.57 % | 36.20 % | 6.46 % | 0.85 % | 100.08 % |
-| fast against fine | ss | 1.13 % | 0.00 % | 2.07 % | 9.34 % | 3.62 % | 4.25 % | 100.89 % |
-| fast against fine | ff | 1.98 % | 0.00 % | 0.89 % | 10.72 % | 5.10 % | 1.65 % | 101.18 % |
+| fast against reference | tt | 0.78 % | 0.00 % | 1.48 % | 39.89 % | 6.19 % | 0.08 % | 100.10 % |
+| fast against reference | ss | 1.10 % | 0.00 % | 8.39 % | 20.45 % | 3.52 % | 0.10 % | 100.97 % |
+| fast against reference | ff | 1.78 % | 0.00 % | 3.07 % | 10.74 % | 4.80 % | 0.14 % | 100.49 % |
+| reference against fine | tt | 0.79 % | 0.00 % | 1.87 % | 18.96 % | 0.42 % | 0.06 % | 119.47 % |
+| reference against fine | ss | 0.89 % | 0.00 % | 9.32 % | 10.52 % | 0.78 % | 0.04 % | 86.55 % |
+| reference against fine | ff | 0.62 % | 0.00 % | 3.21 % | 8.94 % | 0.51 % | 0.05 % | 122.12 % |
+| fast against fine | tt | 0.78 % | 0.00 % | 1.57 % | 36.22 % | 6.45 % | 0.08 % | 100.08 % |
+| fast against fine | ss | 1.13 % | 0.00 % | 2.07 % | 9.92 % | 3.62 % | 0.10 % | 100.70 % |
+| fast against fine | ff | 1.98 % | 0.00 % | 0.90 % | 5.85 % | 5.10 % | 0.14 % | 101.17 % |
 
 Against the fine judge, entry by entry (within = 5 %, or lib_compare.ABS_TOL); the fast
-method must be within wherever the reference is.  The fine judge took 2622 s wall, 4327 s CPU.
+method must be within wherever the reference is.  The fine judge took 2170 s wall, 5933 s CPU.
 Leakage is not the same measurement: the reference's (and so the judge's) is the mean of
 the supply-current samples of one fixed-step run through every state, which moves with the
 step; the fast method's is each state's DC leakage from its captured deck (char/README.md,
@@ -186,13 +189,13 @@ step; the fast method's is each state's DC leakage from its captured deck (char/
 |---|---|---|---|---|
 | delay | 1176 | 1176 | 1176 | 0 |
 | transition | 1176 | 1173 | 1176 | 0 |
-| constraint | 324 | 316 | 318 | 2 |
+| constraint | 324 | 316 | 319 | 3 |
 | power | 1050 | 1050 | 1050 | 0 |
 | capacitance | 51 | 51 | 51 | 0 |
-| leakage | 48 | 3 | 0 | 3 |
+| leakage | 48 | 4 | 0 | 4 |
 
-* constraint: 2 entries, the worst rotlay_sc__tt_025C_1v80.lib: rotlay_sc__dff_1 pin D timing CLK hold_rising  fall_constraint[0][0]: judge 0.0001292, reference 0, fast 0.001562 (|fast - judge| 1.433 ps; setup and hold are searched to 2 ps x the corner's time scale, the judge's own resolution too)
-* leakage: 3 entries, the worst rotlay_sc__ss_100C_1v60.lib: rotlay_sc__dff_1 cell_leakage_power: judge 59.664, reference 59.299, fast 0.050515 (|fast - judge| 59.61 nW)
+* constraint: 3 entries, the worst rotlay_sc__tt_025C_1v80.lib: rotlay_sc__dff_1 pin D timing CLK hold_rising  rise_constraint[2][0]: judge 0.0291681, reference 0.0287609, fast 0.0276177 (|fast - judge| 1.55 ps; setup and hold are searched to 2 ps x the corner's time scale, the judge's own resolution too)
+* leakage: 4 entries, the worst rotlay_sc__ff_n40C_1v95.lib: rotlay_sc__dff_1 leakage when "!CLK&!D&Q": judge 208.88, reference 200.06, fast 0.037899 (|fast - judge| 208.8 nW)
 
-Sequential part: 1391 s, finished 2026-12-16 23:49 (commit 4bdcb60), 1 parallel sessions, machine load average 17.6 at the start, 13.5 at the end.
-Its fine judge: finished 2026-12-16 23:24 (the commit at its end: 4bdcb60), kept while the reference writes the same Liberty, byte for byte, as the reference run beside it.
+Sequential part: 2907 s, finished 2026-12-17 12:46 (commit c6b4512), 3 parallel sessions, machine load average 11.0 at the start, 3.3 at the end.
+Its fine judge: finished 2026-12-17 12:46 (started on commit db83958), kept while the reference writes the same Liberty, byte for byte, as the reference run beside it.
