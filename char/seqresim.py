@@ -68,7 +68,8 @@ def plan(cell, arc, tscale):
     # every writing step waits for the loaded output as the measured edge does: a step of
     # 1 ns left lat_1's Q_N at 0.93 V when its enable closed (0.139 pF at ff), and at 1.877 V
     # at the measured edge, whose fall then came 6 % early
-    T, W = 1.0 * tscale + arc.get('settle', 0.0), 1.2 * ramp + 1.5 * tscale + arc.get('settle', 0.0)
+    settle = arc.get('settle', 0.0)
+    T, W = 1.0 * tscale + settle, 1.2 * ramp + 1.5 * tscale + settle
     lvl = {p: 0 for p in inputs}
     lvl[ck] = 1 - on
     for c, tp in comp.items():

@@ -259,9 +259,10 @@ def deck_text(model, corner, runs, models_line, dutfile, lte=True):
     L.append('set num_threads=1')
     for n, run in enumerate(runs):
         c = run.copies[0]
-        L.append('alter cq0 %.6g' % (QUIET_TAU * run.step * 1e-9 / QUIET_R))
+        cq = QUIET_TAU * run.step * 1e-9 / QUIET_R     # the stop rule's filters
+        L.append('alter cq0 %.6g' % cq)
         for o in tri:
-            L.append('alter cda0_%s %.6g' % (o.lower(), QUIET_TAU * run.step * 1e-9 / QUIET_R))
+            L.append('alter cda0_%s %.6g' % (o.lower(), cq))
         for kind, name, p in alters:
             if kind == 'wave':
                 L.append('alter @%s[pwl] = [ %s ]' % (name, _pwl_vec(c.waves.get(p, 0), vdd)))
