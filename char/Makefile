@@ -7,7 +7,7 @@
 #                           printed; SEED=... repeats one), and every power table smooth
 #   make -C char bench      the fast method against the slow reference (reports/char-bench.md)
 #   make -C char sta        OpenSTA read_liberty of both files, no warnings allowed
-#   make -C char diff-fast  regenerate inv_1 + tap, compare with the committed Liberty
+#   make -C char diff-fast  regenerate inv_1 + tap + lat_1, compare with the committed Liberty
 #   make -C char diff-full  regenerate everything, compare whole files
 #   make -C char damage     show that check / sta / diff / smoothness fail on damaged copies
 #   make -C char vs_hd      reports/vs_hd.md (our leaves beside their nearest hd cells)

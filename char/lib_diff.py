@@ -3,8 +3,11 @@
 
   lib_diff.py --mode full            regenerate every cell at every Liberty corner; compare whole files
   lib_diff.py --mode fast [--cells]  regenerate a few cells (default rotlay_sc__inv_1,
-                                     rotlay_sc__tap_1); compare the library header and
-                                     those cells' groups with the committed files
+                                     rotlay_sc__tap_1, rotlay_sc__lat_1); compare the library
+                                     header and those cells' groups with the committed files
+                                     (a sequential cell among them: the header holds the
+                                     setup/hold template only where the run has one, and
+                                     without lat_1 the header never matched)
   lib_diff.py --mode fast --sample N [--seed S]
                                      the --cells plus N more cells drawn from the library
                                      with the seed S (default: the git HEAD commit), so
@@ -88,7 +91,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument('--mode', choices=['full', 'fast'], default='fast')
     ap.add_argument('--library', default='rotlay_sc')
-    ap.add_argument('--cells', help='fast mode (default <library>__inv_1,<library>__tap_1)')
+    ap.add_argument('--cells', help='fast mode (default <library>__inv_1,<library>__tap_1,<library>__lat_1)')
     ap.add_argument('--compare', nargs=2)
     ap.add_argument('--sample', type=int, default=0, help='N more cells drawn with --seed (fast mode)')
     ap.add_argument('--seed', help='seed of the draw (default: git HEAD)')
@@ -99,7 +102,7 @@ def main():
         return 0 if compare_text(open(a).read(), open(b).read(), a, b) else 1
     import charlib
     if not args.cells:
-        args.cells = '%s__inv_1,%s__tap_1' % (args.library, args.library)
+        args.cells = '%s__inv_1,%s__tap_1,%s__lat_1' % (args.library, args.library, args.library)
     committed = {c: os.path.join(ROOT, 'lib', '%s__%s.lib' % (args.library, c)) for c in ORDER}
     for c, p in committed.items():
         if not os.path.exists(p):

@@ -14,7 +14,7 @@ corner, `lib/<library>__<corner>.lib`.
 | `check` | every timing arc of every cell (both edges, combinational of both senses, three-state enable and disable), every Liberty corner, re-simulated at a random table point by a separate bench, delay and transition within 5 % (`check_resim.py`; the seed is printed, `SEED=…` repeats a run); and every power table smooth (`power_smooth.py`) |
 | `bench` | the fast method against the slow reference: speed (several interleaved runs) and every table compared, for the combinational cells and (`seq_bench.py`) dff_1 and lat_1, each against its fine judge, `reports/char-bench.md` (`char_bench.py`; `--part` measures one part and keeps the other) |
 | `sta` | `sta` `read_liberty` of every file; any warning/error line fails |
-| `diff-fast` | regenerate `inv_1` + `tap_1`, compare the header and those cells with the committed files |
+| `diff-fast` | regenerate `inv_1` + `tap_1` + `lat_1` (a sequential cell: the header's setup/hold template comes with one), compare the header and those cells with the committed files |
 | `diff-full` | regenerate everything, compare whole files |
 | `damage` | halved delay → `check` fails; misspelt attribute → `sta` fails; one digit → `lib_diff` fails; a noisy power table → `power_smooth` fails |
 | `validate` | kit `inv_1`, `mux2_1`, `ebufn_1` with our benches, on the kit SPICE netlist **and** on the kit layout extracted by `flow/extract_rc`, vs the kit's own Liberty, every Liberty corner, `reports/validate.md` |
