@@ -70,7 +70,7 @@ MACRO_LIBERTY := $(foreach w,$(MACRO_LIB_WIDTHS),$(MLIB_CORNERS:%=lib/rotlay_dp$
 # the Liberty files of one width, made together (grouped target): $(1) = the width
 define MACRO_LIB_RULE
 $(MLIB_CORNERS:%=lib/rotlay_dp$(1)__%.lib): STEP = macro-liberty
-$(MLIB_CORNERS:%=lib/rotlay_dp$(1)__%.lib) &: $(BUILD)/macro/rotlay_dp$(1)_rc.spice lib/rotlay_dp$(1).lef $(wildcard macro/char/*) \
+$(MLIB_CORNERS:%=lib/rotlay_dp$(1)__%.lib) &: $(BUILD)/macro/rotlay_dp$(1)_rc.spice lib/rotlay_dp$(1).lef macro/char/mchar.py char/rchar/corners.py \
                                             $(MACRO_TOOLS) $(CORNERS_TXT) | $(SLOT_WRAPPERS)
 	@$(PY) macro/char/mchar.py lib --width $(1) --jobs $(NPROC) --netlist $$< || $$(call AGAIN,$(MLIB_CORNERS:%=lib/rotlay_dp$(1)__%.lib))
 	@touch $(MLIB_CORNERS:%=lib/rotlay_dp$(1)__%.lib)
@@ -81,6 +81,9 @@ SIGNOFF_TOOLS := flow/signoff flow/cdl2spice.py flow/lvs_check.py flow/magic/sig
 MODEL_TOOLS := flow/spice_models.py flow/modeltrim.py
 FUNC_TOOLS := $(wildcard flow/func/*) $(EXTRACT_TOOLS) $(MODEL_TOOLS) $(CORNERS_TXT)
 CHAR_TOOLS := $(shell find char -type f -name '*.py') char/Makefile $(EXTRACT_TOOLS) $(MODEL_TOOLS) $(CORNERS_TXT)
+# what the Liberty is made with (char/charlib.py and rchar; the checks beside it, check_resim,
+# points, damage, lib_diff, make no table)
+LIB_TOOLS := char/charlib.py char/cellcfg.py $(wildcard char/rchar/*.py) char/Makefile $(EXTRACT_TOOLS) $(MODEL_TOOLS) $(CORNERS_TXT)
 MACRO_TOOLS := $(wildcard macro/func/*.py macro/func/check)
 CELL_MODELS := $(wildcard cells/*/*.v)
 CELL_CDL := $(wildcard cells/*/*.cdl)
@@ -187,7 +190,7 @@ $(STAMP)/func/%: $(BUILD)/cells/%.gds $$(wildcard cells/*/%.v) $$(wildcard cells
 # Liberty of every cell at every Liberty corner of tech/sky130/corners.txt (committed in lib/).
 liberty: $(LIBERTY)
 $(LIBERTY): STEP = liberty
-$(LIBERTY) &: $(GDS) $(SD_GDS) $(CELL_MODELS) $(CELL_CDL) $(CHAR_TOOLS) | $(SLOT_WRAPPERS)
+$(LIBERTY) &: $(GDS) $(SD_GDS) $(CELL_MODELS) $(CELL_CDL) $(LIB_TOOLS) | $(SLOT_WRAPPERS)
 	@$(MAKE) -s --no-print-directory -C char lib JOBS=$(NPROC) || $(call AGAIN,$(LIBERTY))
 	@touch $(LIBERTY)
 

@@ -8,10 +8,10 @@
                                      (a sequential cell among them: the header holds the
                                      setup/hold template only where the run has one, and
                                      without lat_1 the header never matched)
-  lib_diff.py --mode fast --sample N [--seed S]
+  lib_diff.py --mode fast --sample N --seed S
                                      the --cells plus N more cells drawn from the library
-                                     with the seed S (default: the git HEAD commit), so
-                                     that successive commits cover every cell in turn
+                                     with the seed S (a score run by hand, not in the gate;
+                                     nothing draws a seed from the commit or the date)
   lib_diff.py --compare A B          compare two files
 Prints a unified diff (first lines) when they differ; exit 0 only when equal.
 """
@@ -69,10 +69,6 @@ def draw_cells(fixed, n, seed, budget=30):
     characterising is roughly linear in the transistor count)."""
     import glob
     import random
-    import subprocess
-    if seed is None:
-        r = subprocess.run(['git', '-C', ROOT, 'rev-parse', 'HEAD'], capture_output=True, text=True)
-        seed = r.stdout.strip() or '0'
     names = sorted(os.path.basename(p)[:-len('.stick')] for p in glob.glob(os.path.join(ROOT, 'cells', '*', '*.stick')))
     rest = [c for c in names if c not in fixed]
     random.Random(seed).shuffle(rest)
@@ -94,9 +90,11 @@ def main():
     ap.add_argument('--cells', help='fast mode (default <library>__inv_1,<library>__tap_1,<library>__lat_1)')
     ap.add_argument('--compare', nargs=2)
     ap.add_argument('--sample', type=int, default=0, help='N more cells drawn with --seed (fast mode)')
-    ap.add_argument('--seed', help='seed of the draw (default: git HEAD)')
+    ap.add_argument('--seed', help='seed of the draw (required with --sample)')
     ap.add_argument('--jobs', type=int, default=os.cpu_count())
     args = ap.parse_args()
+    if args.sample and args.seed is None:
+        ap.error('--sample draws its cells with --seed S: give the seed')
     if args.compare:
         a, b = args.compare
         return 0 if compare_text(open(a).read(), open(b).read(), a, b) else 1

@@ -1,17 +1,19 @@
-"""check_resim.py for sequential cells: one clock arc of each ff/latch cell re-simulated by a
-plain ngspice bench built from the Liberty file alone (its ff/latch group, the output's
-function, the arc's timing_type), measured by ngspice's .meas (no rchar bench code).
+"""check_resim.py for cells with state: every delay timing group of an ff/latch cell
+re-simulated at a table point by a plain ngspice bench built from the Liberty file alone (its
+ff/latch group, the output's function, the arc's timing_type), measured by ngspice's .meas
+(no rchar bench code).
 
 The bench writes the state first (data to its value, the clock through its writing level,
-fast edges), then applies the arc's clock edge with the table's slew (index_1[3]) into the
-table's load (index_2[3]): for an edge arc (rising_edge/falling_edge: a flip-flop's
-capture, a latch opening) the data is changed before the edge so that the output changes
-at it, once each way; for a combinational arc from the clock (a clock gate, CLK&IQ) the
-state is written so that the output follows the clock, which then toggles twice."""
+fast edges), then applies the arc's related edge with the table's slew into the table's load:
+for an edge arc (rising_edge/falling_edge: a flip-flop's capture, a latch opening) the data
+is changed before the edge so that the output changes at it, once each way; for a
+combinational arc from the clock (a clock gate, CLK&IQ) the state is written so that the
+output follows the clock, which then toggles twice; for a latch's transparent arc (its data
+pin to its output) the latch is opened and the data toggled twice.  Each output edge gives
+its delay (50 %/50 %) and its 20-80 % transition."""
 from rchar import liberty
 from rchar.boolexpr import evaluate, names
 
-POINT = 3
 FAST = 0.01 / 0.6     # ns: the writing edges' ramp
 
 
@@ -23,45 +25,53 @@ def state_group(cell):
     return None, None
 
 
-def pick_arc(cell, choose=None):
-    """The clock arc to re-simulate (an edge arc first), or None for a cell without state;
-    its table point (i, j) from choose(len(index_1), len(index_2)) (default index 3, 3)."""
+def arc_at(cell, g, point):
+    """The bench of one delay timing group g of a cell with state (a dict with pin, related,
+    type as char/points.py gives it) at table point (i, j): a clock arc (rising_edge or
+    falling_edge: a flip-flop's capture, a latch opening; combinational from the clock: a
+    clock gate's CLK&IQ) or a latch's transparent arc from its data pin.  A related pin that is
+    the complement of a clock (rotlay_complement_of: G_B of G) is driven through its true pin,
+    its own edge the opposite one.  None for a cell without state or a group it cannot take."""
     kind, st = state_group(cell)
     if kind is None:
         return None
+    comp = {p.name: p.attrs['rotlay_complement_of'].strip('"') for p in cell.sub('pin')
+            if 'rotlay_complement_of' in p.attrs}
     clock = st['clocked_on'] if kind == liberty.FF_GROUP else names(st['enable'])[0]
-    best = None
-    for pin in sorted(cell.sub('pin'), key=lambda p: p.name):
-        for tg in pin.sub('timing'):
-            tt = tg.attrs.get('timing_type', '').strip('"')
-            if tg.attrs['related_pin'].strip('"') != clock or tt not in ('rising_edge', 'falling_edge',
-                                                                         'combinational'):
-                continue
-            s, l, rise = liberty.table(tg.first('cell_rise'))
-            _, _, fall = liberty.table(tg.first('cell_fall'))
-            i, j = choose(len(s), len(l)) if choose else (min(POINT, len(s) - 1), min(POINT, len(l) - 1))
-            # the claimed output edge at this point: the bench waits that long (twice the
-            # delay and the transition) before the next clock edge, so that the output has
-            # settled (a large load's slow edge, caught half way, ends early at the next one)
-            trs = [liberty.table(tg.first(n))[2][i][j] for n in ('rise_transition', 'fall_transition')
-                   if tg.first(n) is not None and tg.first(n).cx('index_1') is not None]
-            arc = dict(out=pin.name, rel=clock, type=tt, slew=s[i], load=l[j], point=(i, j),
-                       rise=rise[i][j], fall=fall[i][j],
-                       settle=2 * (max(abs(rise[i][j]), abs(fall[i][j])) + max([abs(x) for x in trs] + [0.0])),
-                       func=pin.attrs['function'].strip('"'), kind=kind, st=st)
-            if tt != 'combinational':
-                return arc
-            best = best or arc
-    return best
+    data = st['next_state'] if kind == liberty.FF_GROUP else st['data_in']
+    rel = g['related']
+    true_rel = comp.get(rel, rel)
+    if true_rel == clock:
+        bench = 'clock'
+    elif kind == liberty.LATCH_GROUP and true_rel == data and g['type'] == 'combinational':
+        bench = 'transparent'
+    else:
+        return None
+    pin = next(p for p in cell.sub('pin') if p.name == g['pin'])
+    tg = next(t for t in pin.sub('timing') if t.attrs['related_pin'].strip('"') == rel and
+              t.attrs.get('timing_type', 'combinational').strip('"') == g['type'] and
+              t.attrs.get('timing_sense', '-').strip('"') == g.get('sense', t.attrs.get('timing_sense', '-').strip('"')))
+    s, l, rise = liberty.table(tg.first('cell_rise'))
+    _, _, fall = liberty.table(tg.first('cell_fall'))
+    i, j = point
+    trans = {n: liberty.table(tg.first(n))[2][i][j] for n in ('rise_transition', 'fall_transition')
+             if tg.first(n) is not None and tg.first(n).cx('index_1') is not None}
+    # the claimed output edge at this point: the bench waits that long (twice the delay and
+    # the transition) before the next clock edge, so that the output has settled (a large
+    # load's slow edge, caught half way, ends early at the next one)
+    return dict(out=pin.name, rel=rel, drive=true_rel, inverted=rel != true_rel, type=g['type'],
+                bench=bench, slew=s[i], load=l[j], point=(i, j), rise=rise[i][j], fall=fall[i][j],
+                trans=trans, settle=2 * (max(abs(rise[i][j]), abs(fall[i][j])) +
+                                         max([abs(x) for x in trans.values()] + [0.0])),
+                func=pin.attrs['function'].strip('"'), kind=kind, st=st, clock=clock, data=data)
 
 
 def plan(cell, arc, tscale):
-    """({pin: PWL [(t_ns, level01)]}, tstop, [(t_start, clock level after, output rises)])."""
+    """({pin: PWL [(t_ns, level01)]}, tstop, [(t_start, related pin rises, output rises)])."""
     inputs = [p.name for p in cell.sub('pin') if p.attrs.get('direction', '').strip('"') == 'input']
     comp = {p.name: p.attrs['rotlay_complement_of'].strip('"') for p in cell.sub('pin')
             if 'rotlay_complement_of' in p.attrs}
-    st, ck, kind = arc['st'], arc['rel'], arc['kind']
-    data = st['next_state'] if kind == liberty.FF_GROUP else st['data_in']
+    st, ck, kind, data = arc['st'], arc['clock'], arc['kind'], arc['data']
     # the clock's writing level: after a flip-flop's rising edge; where a latch's enable is 1
     on = 1 if kind == liberty.FF_GROUP else next(v for v in (0, 1) if evaluate(st['enable'], {ck: v}) == 1)
     ramp = arc['slew'] / 0.6
@@ -85,8 +95,23 @@ def plan(cell, arc, tscale):
 
     def out(iq):
         return evaluate(arc['func'], dict(lvl, IQ=iq, IQ_N=1 - iq))
+
+    def rel_rises(drive_level):
+        return bool(drive_level) != arc['inverted']
     edges = []
-    if arc['type'] == 'combinational':
+    if arc['bench'] == 'transparent':
+        # the latch open, its data pin toggled both ways; the output follows it
+        change(data, 0)
+        change(ck, on)
+        now[0] += T
+        for v in (1, 0):
+            before = out(lvl[data])
+            change(data, v, ramp)
+            edges.append((now[0], rel_rises(v), out(v) > before))
+            now[0] += W
+    elif arc['type'] == 'combinational':
+        # a clock arc without a state change (a clock gate): the state written so that the
+        # output follows the clock, which then toggles twice
         iq = next(x for x in (0, 1) if evaluate(arc['func'], dict(lvl, IQ=x, IQ_N=1 - x, **{ck: 0})) !=
                   evaluate(arc['func'], dict(lvl, IQ=x, IQ_N=1 - x, **{ck: 1})))
         change(data, iq)
@@ -95,7 +120,7 @@ def plan(cell, arc, tscale):
         for _ in range(2):
             before = out(iq)
             change(ck, 1 - lvl[ck], ramp)
-            edges.append((now[0], lvl[ck], out(iq) > before))
+            edges.append((now[0], rel_rises(lvl[ck]), out(iq) > before))
             now[0] += W
     else:
         for v in (1, 0):
@@ -109,7 +134,7 @@ def plan(cell, arc, tscale):
             now[0] += T
             before = out(1 - v)
             change(ck, on, ramp)
-            edges.append((now[0], on, out(v) > before))
+            edges.append((now[0], rel_rises(on), out(v) > before))
             now[0] += W
             change(ck, 1 - on)
             now[0] += T
@@ -133,7 +158,8 @@ def smallest_loads(cell):
 
 
 def bench(k, name, cell, arc, ports, vdd, tscale):
-    """Deck lines of one cell (its subckt renamed NAME__chks is included by the caller)."""
+    """Deck lines of one cell (its subckt renamed NAME__chks is included by the caller), its
+    stop time and [(measurement, output rises, 'delay' or 'tran')]."""
     waves, tstop, edges = plan(cell, arc, tscale)
     conn = ['vdd' if p in ('VPWR', 'VPB') else '0' if p in ('VGND', 'VNB') else 's%d_%s' % (k, p.lower())
             for p in ports]
@@ -149,9 +175,15 @@ def bench(k, name, cell, arc, ports, vdd, tscale):
         if o != arc['out']:
             L.append('CS%d_%s s%d_%s 0 %.7gp' % (k, o.lower(), k, o.lower(), ld))
     plan_ = []
-    for n, (t0, ck_to, out_rise) in enumerate(edges):
-        L.append('.meas tran s%d_%d TRIG v(s%d_%s) VAL=%g TD=%.6gn %s=1 TARG v(s%d_%s) VAL=%g TD=%.6gn %s=1' % (
-            k, n, k, arc['rel'].lower(), vdd / 2, t0, 'RISE' if ck_to else 'FALL',
-            k, arc['out'].lower(), vdd / 2, t0, 'RISE' if out_rise else 'FALL'))
-        plan_.append(('s%d_%d' % (k, n), out_rise))
+    o = 's%d_%s' % (k, arc['out'].lower())
+    for n, (t0, rel_rise, out_rise) in enumerate(edges):
+        oe = 'RISE' if out_rise else 'FALL'
+        L.append('.meas tran s%d_%d TRIG v(s%d_%s) VAL=%g TD=%.6gn %s=1 TARG v(%s) VAL=%g TD=%.6gn %s=1' % (
+            k, n, k, arc['rel'].lower(), vdd / 2, t0, 'RISE' if rel_rise else 'FALL', o, vdd / 2, t0, oe))
+        plan_.append(('s%d_%d' % (k, n), out_rise, 'delay'))
+        # the 20-80 % transition of the same output edge (the Liberty header's thresholds)
+        lo, hi = (0.2, 0.8) if out_rise else (0.8, 0.2)
+        L.append('.meas tran s%dt_%d TRIG v(%s) VAL=%g TD=%.6gn %s=1 TARG v(%s) VAL=%g TD=%.6gn %s=1' % (
+            k, n, o, vdd * lo, t0, oe, o, vdd * hi, t0, oe))
+        plan_.append(('s%dt_%d' % (k, n), out_rise, 'tran'))
     return L, tstop, plan_

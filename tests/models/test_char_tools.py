@@ -6,7 +6,10 @@
 * char/power_smooth.py: the zigzag measure on smooth and noisy columns;
 * char/lib_compare.py: the per-quantity comparison on two small Liberty files;
 * flow/modeltrim.py: a model file cut to the subcircuits, model cards, parameters and
-  gate-length bins a cell uses.
+  gate-length bins a cell uses;
+* char/points.py and char/check_resim.py: the fixed point list read and checked against the
+  committed Liberty (garbled, missing and uncovered lists refused, before any simulation), and
+  the re-simulation's verdict just inside and just past its limits on each side.
 
 pytest collects the test_* functions; without pytest, `python3 tests/models/test_char_tools.py`
 runs them all and exits non-zero on the first failure (the gate's `char-tools-tests` stage).
@@ -24,6 +27,8 @@ import spice_models  # noqa: E402
 import power_smooth  # noqa: E402
 import lib_compare  # noqa: E402
 import modeltrim  # noqa: E402
+import points  # noqa: E402
+import check_resim  # noqa: E402
 
 KIT = os.path.join(CASES, 'models', 'kit', 'top.lib.spice')
 
@@ -151,6 +156,120 @@ def test_modeltrim_continuation_after_comment():
               '+ bv=12\n.param p = 1\n')
     out = modeltrim.trim(models, 'D1 a 0 keep\n')
     assert out == '.option scale=1.0u\n.model keep d is=1\n', repr(out)
+
+
+# ---------------------------------------------------------------- the fixed points (issue 24)
+def _list_copy(name, edit):
+    """A copy of char/points.txt with edit(lines) applied; its path."""
+    os.makedirs(SCRATCH, exist_ok=True)
+    lines = open(points.POINTS).read().splitlines()
+    out = os.path.join(SCRATCH, name)
+    with open(out, 'w') as f:
+        f.write('\n'.join(edit(lines)) + '\n')
+    return out
+
+
+def _bad(text):
+    os.makedirs(SCRATCH, exist_ok=True)
+    p = os.path.join(SCRATCH, 'bad_points.txt')
+    with open(p, 'w') as f:
+        f.write(text)
+    try:
+        points.load(p)
+    except points.Bad as e:
+        return str(e)
+    return None
+
+
+def _msgs(path):
+    return points.check(points.load(path), points.groups_of(points.lib_files()))
+
+
+def test_points_committed_list_covers_the_liberty():
+    assert _msgs(points.POINTS) == []
+
+
+def test_points_garbled_lists_are_refused():
+    good = 'tt_025C_1v80 rotlay_sc__inv_1 Y A combinational negative_unate 0 0\n'
+    assert _bad(good) is None
+    assert 'fields' in _bad('tt_025C_1v80 rotlay_sc__inv_1 Y A combinational 0 0\n')
+    assert 'whole numbers' in _bad(good.replace(' 0 0', ' 0 x'))
+    assert 'negative' in _bad(good.replace(' 0 0', ' 0 -1'))
+    assert 'unknown corner' in _bad(good.replace('tt_025C_1v80', 'nokit_025C_1v80'))
+    assert 'twice' in _bad(good + good)
+    try:
+        points.load(os.path.join(SCRATCH, 'no_such_points.txt'))
+        assert False, 'a missing list was read'
+    except points.Bad as e:
+        assert 'no such file' in str(e)
+
+
+def test_points_gaps_are_found():
+    first = next(l for l in open(points.POINTS) if l.startswith('tt_025C_1v80 rotlay_sc__a21oi_1 Y A1 '))
+    # a group without a point (the other groups keep theirs)
+    m = _msgs(_list_copy('gap.txt', lambda ls: [l for l in ls if l != first.rstrip('\n')]))
+    assert len(m) == 1 and 'no point for tt_025C_1v80 rotlay_sc__a21oi_1 A1->Y' in m[0], m
+    # a cell with one group and so one point
+    inv = [l for l in open(points.POINTS).read().splitlines() if l.startswith('ss_100C_1v60 rotlay_sd__inv_1 ')]
+    m = _msgs(_list_copy('one.txt', lambda ls: [l for l in ls if l != inv[0]]))
+    assert len(m) == 1 and 'ss_100C_1v60 rotlay_sd__inv_1: one table point' in m[0], m
+    # one library and corner without its [6][6] points, the others whole
+    m = _msgs(_list_copy('corner.txt', lambda ls: [l[:-4] + ' 3 3' if l.startswith('ff_n40C_1v95 rotlay_sc__') and
+                                                   l.endswith(' 6 6') else l for l in ls]))
+    lacks = [x for x in m if 'lacks' in x]
+    assert len(lacks) == 1 and lacks[0] == 'rotlay_sc ff_n40C_1v95: the list lacks the table points [6][6]', m
+    # a point outside its table, a point of no group
+    m = _msgs(_list_copy('range.txt', lambda ls: ls + ['tt_025C_1v80 rotlay_sc__inv_1 Y A combinational negative_unate 7 0']))
+    assert len(m) == 1 and 'outside the 7x7 table' in m[0], m
+    m = _msgs(_list_copy('nogroup.txt', lambda ls: ls + ['tt_025C_1v80 rotlay_sc__inv_1 Y B combinational negative_unate 0 0']))
+    assert len(m) == 1 and 'no such timing group' in m[0], m
+
+
+def test_points_add_keeps_every_line_and_covers():
+    gone = 'rotlay_sc__mux2_1 '
+    path = _list_copy('add.txt', lambda ls: [l for l in ls if gone not in l])
+    before = open(path).read()
+    assert points.main(['add', '--points', path]) == 0
+    after = open(path).read()
+    assert after.startswith(before) and gone in after[len(before):]
+    assert _msgs(path) == []
+
+
+def test_check_resim_refuses_a_bad_list_before_simulating():
+    garbled = _list_copy('garbled.txt', lambda ls: ls + ['tt_025C_1v80 rotlay_sc__inv_1 Y A'])
+    assert check_resim.main(['--points', garbled, '--work', os.path.join(SCRATCH, 'resim')]) == 2
+    assert check_resim.main(['--points', os.path.join(SCRATCH, 'no_such.txt'), '--work', os.path.join(SCRATCH, 'resim')]) == 2
+    gap = _list_copy('gap2.txt', lambda ls: [l for l in ls if 'rotlay_sd__nand2_1 Y B ' not in l])
+    assert check_resim.main(['--points', gap, '--work', os.path.join(SCRATCH, 'resim')]) == 2
+    # the score needs its seed, the check refuses one
+    for argv in (['--score'], ['--seed', '1']):
+        try:
+            check_resim.main(argv)
+            assert False, argv
+        except SystemExit as e:
+            assert e.code == 2, argv
+
+
+def test_resim_verdict_at_its_limits():
+    sim, tol = 0.200, 0.05
+    for tab, want in ((sim * 1.0499, 'PASS'), (sim * 0.9501, 'PASS'), (sim * 1.0551, 'MISS'), (sim * 0.9449, 'MISS'),
+                      (sim + 0.0009, 'PASS'), (sim - 0.0009, 'PASS')):
+        v, _, n = check_resim.judge([('cell_rise', tab, sim)], tol)
+        assert (v, n) == (want, 1), (tab, v)
+    # the 1 ps absolute limit on a small entry, both sides
+    for tab, want in ((0.0109, "PASS"), (0.0091, "PASS"), (0.0111, "MISS"), (0.0089, "MISS")):
+        assert check_resim.judge([('cell_fall', tab, 0.010)], tol)[0] == want, tab
+    # one number of a point missed, the others within: the point misses; a missing number is undecided
+    assert check_resim.judge([('cell_rise', 0.2, 0.2), ('rise_transition', 0.3, 0.2)], tol)[0] == 'MISS'
+    assert check_resim.judge([('cell_rise', 0.3, 0.2), ('rise_transition', 0.2, None)], tol)[0] == 'FAIL'
+    assert check_resim.judge([('cell_rise', 0.2, None), ('rise_transition', 0.3, 0.2)], tol)[0] == 'FAIL'
+
+
+def test_resim_disable_end_is_the_later_crossing():
+    assert check_resim.last_fall(1.0, 2.0) == 2.0
+    assert check_resim.last_fall(2.0, 1.0) == 2.0
+    assert check_resim.last_fall(None, 1.5) == 1.5 and check_resim.last_fall(1.5, None) == 1.5
+    assert check_resim.last_fall(None, None) is None
 
 
 if __name__ == '__main__':

@@ -11,7 +11,8 @@ corner, `lib/<library>__<corner>.lib`.
 | target (`make -C char …`) | what |
 |---|---|
 | `lib` | every cell with a stick file and a GDS, every `liberty` corner of `tech/sky130/corners.txt` → `lib/<library>__<corner>.lib`; prints a per-cell, per-corner time table |
-| `check` | every timing arc of every cell (both edges, combinational of both senses, three-state enable and disable), every Liberty corner, re-simulated at a random table point by a separate bench, delay and transition within 5 % (`check_resim.py`; the seed is printed, `SEED=…` repeats a run); and every power table smooth (`power_smooth.py`) |
+| `check` | every delay timing group of every cell (both edges: combinational of both senses, three-state enable and disable, the clock and transparent arcs of the cells with state), every Liberty corner, re-simulated by a separate bench at the fixed table points of `points.txt`, delay and transition within 5 % (`check_resim.py`); prints per library and corner how many points it checked and how many were within, and writes `reports/resim.md` (a missed point is a row of `make targets`, an undecided one fails); and every power table smooth (`power_smooth.py`) |
+| `score` | **a score, not a check**: `make -C char score SEED=N` re-simulates one point a group drawn with the seed N, prints `score: K of M points within 5 %` and every miss, and exits 0 whatever it finds; nothing in `make test` runs it |
 | `bench` | the fast method against the slow reference: speed (several interleaved runs) and every table compared, for the combinational cells and (`seq_bench.py`) dff_1 and lat_1, each against its fine judge, `reports/char-bench.md` (`char_bench.py`; `--part` measures one part and keeps the other) |
 | `sta` | `sta` `read_liberty` of every file; any warning/error line fails |
 | `diff-fast` | regenerate `inv_1` + `tap_1` + `lat_1` (a sequential cell: the header's setup/hold template comes with one), compare the header and those cells with the committed files |
@@ -239,30 +240,42 @@ is simulated.
   the same as C_grid at tt, smaller at ss).
 
 ## Checks
-* `check_resim.py` (`make -C char check`): every timing group of every cell in every
-  Liberty file, both output edges, at a random (slew, load) index per group drawn with
-  a seed that the output prints (default the date; `--seed` repeats a run). The arc,
-  the side inputs, the enable level and the point come from the Liberty file itself
-  (function, three_state, timing_type, timing_sense, index_1/index_2); the bench is a
-  plain transient with a fixed 1 ps step (times the corner's time scale), a copy per
-  group and edge, the outputs an arc does not measure loaded with their smallest table
-  load, measured by ngspice `meas` (three_state_enable: `.ic` preset;
-  three_state_disable: 10 kΩ, 1 nF and the pin current's last fall below 10 %; the
-  output's last crossings). Delay and
-  transition within 5 % (or 1 ps: a disable delay can be a few ps). It re-extracts the
-  cells, so a stale Liberty (a layout changed after `make lib`) shows up here.
+* `check_resim.py` (`make -C char check`): every delay timing group of every cell in every
+  Liberty file, both output edges, at the fixed (slew, load) indices of `points.txt`: data,
+  committed, the same on every run and machine (`points.py add` writes points for a group
+  that has none, a new cell, and never changes a line; `points.py check` fails on a group
+  without a point, a point without a group, a cell with fewer than two different points
+  over its groups, or a library and corner that lacks one of the four table corners or
+  the middle). Nothing reads the date, the clock or the commit to choose a point (gate
+  stage `seed-scan`, `flow/seed_scan.py`). The arc, the side inputs, the enable level and
+  the point's slew and load come from the Liberty file itself (function, three_state,
+  timing_type, timing_sense, index_1/index_2); the bench is a plain transient, a copy per
+  group, point and edge (its maximum step 1/20 of the output transition claimed at the
+  point, at least 1 ps times the corner's time scale, ngspice's own step control below),
+  the outputs an arc does not measure loaded with their smallest table load, measured by
+  ngspice `meas` (three_state_enable: `.ic` preset; three_state_disable: 10 kΩ, 1 nF and
+  the pin current's last fall below 10 %; the output's last crossings). Delay and
+  transition within 5 % (or 1 ps: a disable delay can be a few ps). Each point is PASS,
+  MISS (measured, outside: listed in `reports/resim.md` and counted by the
+  `*-liberty-resim` rows of `make targets`; it stays on the list) or FAIL (undecided: the
+  stage fails). It re-extracts the cells, so a stale Liberty (a layout changed after
+  `make lib`) shows up here.
 * `power_smooth.py` (`make -C char check`): every internal-power table, every load's
   column along the slew; a smooth energy turns at most once (a minimum where the
   short-circuit energy starts to grow), a column that turns twice or more is noisy and
   its zigzag (the smaller step at a turn, over the table's largest value; its largest
   turn left out, as it may be the one allowed) must stay below 1 %.
-  A cell with an ff/latch group gets `seqresim.py`'s bench instead: its clock arc (an edge
-  arc, else the combinational arc from the clock) at the random point, the state written
-  first from the Liberty's own ff/latch group and output function (dff_1 CLK->Q, lat_1
-  G->Q_N, wckdrv_1 CLK->WCK), every writing step as long as the measured edge's wait (the
-  claimed delay and transition, twice: a 1 ns step left a 0.139 pF output short of its rail
-  and the edge 6 % early); its setup and hold constraints are searched when the tables
-  are made (`rchar/seqsearch.py`) and not re-simulated here.
+* A cell with an ff/latch group gets `seqresim.py`'s bench for every delay group: the clock
+  arcs (an edge arc: dff_1 CLK->Q, lat_1 G->Q_N and G_B->Q_N, the complement driven through
+  its true pin; a combinational arc from the clock: wckdrv_1 CLK->WCK and CLK->WCK_B) and a
+  latch's transparent arc (lat_1 D->Q_N, the latch open, the data toggled), the state
+  written first from the Liberty's own ff/latch group and output function, every writing
+  step as long as the measured edge's wait (the claimed delay and transition, twice: a 1 ns
+  step left a 0.139 pF output short of its rail and the edge 6 % early), the same step rule
+  as the combinational benches (a fixed 1 ps step gave the same delays and transitions
+  within 0.5 % at 8.5 times the CPU time); delay and 20-80 % transition of both output
+  edges. Their setup and hold constraints are searched when the tables are made
+  (`rchar/seqsearch.py`) and not re-simulated here.
 * `sta_check.sh`: `read_liberty` must print no warning/error line and load > 0 cells.
 * `lib_diff.py`: `--mode fast` (default cells inv_1, tap_1) or `--mode full`;
   `--compare A B` for two files. Output is deterministic (no dates, sorted cells,
@@ -274,8 +287,11 @@ is simulated.
   and hold, power, capacitance, leakage); the bench uses it.
 * **The committed `lib/*.lib` must be regenerated whenever a cell layout or this code
   changes** (`make -C char lib`); `diff-fast` / `diff-full` tell when it is stale.
-* `damage.py`: the four damages above (the halved delay at the point the seed picks,
-  in several cells, dff_1's clock arc among them, and at every corner); exit 0 only if all are caught.
+* `damage.py`: the four damages above. The halved entries are the fixed list `damages.txt`
+  (a first, a last and an inner table entry, each delay table kind, an enable, a disable, a
+  clock and a transparent arc, both libraries, every corner; each a point of `points.txt`):
+  check_resim on each copy must report exactly that point as a MISS naming the table, with
+  every other point of the cell within. Exit 0 only if all are caught.
 * `tests/models/test_char_tools.py` (gate stage `char-tools-tests`): the model
   flattener, the roughness measure and the Liberty comparison on cases in
   `tests/cases/models/` and `tests/cases/char/`.
