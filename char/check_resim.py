@@ -486,8 +486,9 @@ def main(argv=None):
         print('%s check %s: %s' % (pt.verdict, pt.label(), '; '.join(pt.msgs)))
     sm = summary(pts)
     for (library, corner), r in sorted(sm.items(), key=lambda x: (x[0][0], ORDER.index(x[0][1]))):
-        print('liberty-resim %s %s: %d fixed points checked, %d within %.0f %%%s' % (
-            library, corner, r[0], r[1], 100 * args.tol,
+        print('%s %s %s: %d %s points checked, %d within %.0f %%%s' % (
+            'score' if args.score else 'liberty-resim', library, corner, r[0], 'drawn' if args.score else 'fixed',
+            r[1], 100 * args.tol,
             '' if r[0] == r[1] else ' (%d missed, %d undecided)' % (r[2], r[3])))
     if args.report and not args.score:
         write_report(args.report, pts, args.tol, 'make -C char check')

@@ -42,6 +42,10 @@ def load_damages(path=DAMAGES):
                 raise ValueError('%s:%d: %d fields, expected %d (%s)' % (os.path.relpath(path, ROOT), n, len(w),
                                                                         len(DFIELDS), ' '.join(DFIELDS)))
             d = dict(zip(DFIELDS, w))
+            if d['corner'] not in points.FULL:
+                raise ValueError('%s:%d: unknown corner %r (tech/sky130/corners.txt: %s)' % (
+                    os.path.relpath(path, ROOT), n, d['corner'], ' '.join(points.FULL)))
+            d['corner'] = points.FULL[d['corner']]
             d['i'], d['j'] = int(d['i']), int(d['j'])
             d['line'] = '%s:%d' % (os.path.relpath(path, ROOT), n)
             out.append(d)

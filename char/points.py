@@ -31,14 +31,18 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 from rchar import liberty, sources  # noqa: E402
-from rchar.corners import ORDER  # noqa: E402
+from rchar.corners import CORNERS, ORDER  # noqa: E402
 
 ROOT = os.path.dirname(HERE)
 POINTS = os.path.join(HERE, 'points.txt')
 FIELDS = ('corner', 'cell', 'pin', 'related', 'type', 'sense', 'i', 'j')
+# the list names a corner by its short name, the table's key (tech/sky130/corners.txt)
+FULL = {c['short']: name for name, c in CORNERS.items()}
+SHORT = {name: c['short'] for name, c in CORNERS.items()}
 HEADER = """\
 # char/points.txt: the fixed table points of `make -C char check` (char/check_resim.py).
-# One point a line: corner cell pin related_pin timing_type timing_sense i j
+# One point a line: corner (its short name in tech/sky130/corners.txt) cell pin related_pin
+# timing_type timing_sense i j
 # (i: index_1, the input slew; j: index_2, the output load; both edges are simulated there).
 # Data, the same on every run: written by `char/points.py add` for groups that had none, never
 # redrawn; a point that misses stays here (a row of `make targets`).  `char/points.py check`
@@ -91,8 +95,9 @@ def load(path=POINTS):
                 raise Bad('%s: the indices %r %r are not whole numbers' % (where, line[6], line[7]))
             if d['i'] < 0 or d['j'] < 0:
                 raise Bad('%s: a negative index' % where)
-            if d['corner'] not in ORDER:
-                raise Bad('%s: unknown corner %r (tech/sky130/corners.txt: %s)' % (where, d['corner'], ' '.join(ORDER)))
+            if d['corner'] not in FULL:
+                raise Bad('%s: unknown corner %r (tech/sky130/corners.txt: %s)' % (where, d['corner'], ' '.join(FULL)))
+            d['corner'] = FULL[d['corner']]
             if (key(d), d['i'], d['j']) in seen:
                 raise Bad('%s: the same point twice' % where)
             seen.add((key(d), d['i'], d['j']))
@@ -183,7 +188,8 @@ def additions(points, groups):
             if key(g) in have:
                 continue
             for i, j in take:
-                new.append('%s %s %s %s %s %s %d %d' % (corner, cell, g['pin'], g['related'], g['type'], g['sense'], i, j))
+                new.append('%s %s %s %s %s %s %d %d' % (SHORT[corner], cell, g['pin'], g['related'], g['type'], g['sense'],
+                                                        i, j))
         count[lk] = h
     return new
 

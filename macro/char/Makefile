@@ -1,22 +1,27 @@
 # Macro timing models of rotlay_dp<W>, W in WIDTHS (the top Makefile's MACRO_LIB_WIDTHS).  Work files under build/mchar*/
 #   make -C macro/char lib         characterise every macro-liberty corner of tech/sky130/corners.txt
 #                                  -> lib/rotlay_dp<W>__<corner>.lib
-#   make -C macro/char check       every A arc (rise and fall source of every shift distance) at a
-#                                  random point re-simulated by its own bench (<= 5 %, seed
-#                                  printed; SEED=... repeats one), plus the halved-delay Liberty
-#                                  that must be caught
+#   make -C macro/char check       the fixed list macro/char/arcs.txt (committed data: A source arcs,
+#                                  the slowest S, SH, OE_N enable and disable arcs of every width and
+#                                  corner, each at a fixed table point) re-simulated by check's own
+#                                  benches; PASS / MISS (outside 5 %, a listed miss: reports/macro-resim.md,
+#                                  `make targets`) / FAIL (undecided: fails); plus the halved-delay
+#                                  Liberty whose passing points must all MISS
+#   make -C macro/char list        write arcs.txt from the committed Liberty, once (then commit it; it
+#                                  refuses an existing list: a point that misses stays on it)
+#   make -C macro/char score SEED=N  a score, not a check: points drawn with the seed N (required) re-simulated,
+#                                  `score: K of M points within 5 %` and every miss; exit 0 whatever it finds;
+#                                  nothing in test (or the gate) runs it
 #   make -C macro/char sta         OpenSTA: read_liberty without warnings, link and time sta_top.v
 #   make -C macro/char sta-damage  a Liberty with a bad related_pin must FAIL sta_check.sh
-#   make -C macro/char test        check + sta + sta-damage (what CI runs; ~2-3 min on 2 cores a width)
-# WIDTHS: the top Makefile's MACRO_LIB_WIDTHS.  check re-simulates every A source arc of the
-# first width at every corner, and one drawn with the seed of each wider one (CHECK_ARCS_WIDE).
-# JOBS=N parallel ngspice runs for lib (default: all cores).  Every step prints its time.
+#   make -C macro/char test        check + sta + sta-damage (what CI runs)
+# JOBS=N parallel ngspice runs (and extractions) for lib, check and score (default: all cores).
+# Every step prints its time.
 PY    ?= /usr/bin/python3
 JOBS  ?= $(shell nproc)
 HERE  := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
 ROOT  := $(abspath $(HERE)../..)
 WIDTHS ?= $(shell sed -n "s/^MACRO_LIB_WIDTHS := //p" $(ROOT)/Makefile)
-CHECK_ARCS_WIDE ?= 1
 STA_W := $(ROOT)/build/mchar_sta
 # the impl corner's Liberty (tech/sky130/corners.txt) is the one damaged for sta-damage
 IMPL   := $(shell $(PY) $(ROOT)/flow/corners.py one impl || echo __bad_corner_table__)
@@ -26,15 +31,21 @@ endif
 IMPL_LIB := $(ROOT)/lib/rotlay_dp8__$(IMPL).lib
 TIME   = t0=$$(date +%s); $(1); rc=$$?; echo "[macro/char $(2): $$(( $$(date +%s) - t0 )) s]"; exit $$rc
 
-.PHONY: lib check sta sta-damage test
+.PHONY: lib check list score sta sta-damage test
 
 lib:
 	@for w in $(WIDTHS); do ( $(call TIME,$(PY) $(HERE)mchar.py lib --width $$w --jobs $(JOBS),lib rotlay_dp$$w) ) || exit 1; done
 
-SEED ?=
 check:
-	@first=$(firstword $(WIDTHS)); for w in $(WIDTHS); do a=""; [ $$w = $$first ] || a="--arcs $(CHECK_ARCS_WIDE)"; \
-	  ( $(call TIME,$(HERE)check --width $$w $$a --damage-demo $(if $(SEED),--seed $(SEED)),check rotlay_dp$$w) ) || exit 1; done
+	@( $(call TIME,$(HERE)check --widths "$(WIDTHS)" --jobs $(JOBS) --damage-demo,check $(WIDTHS:%=rotlay_dp%)) )
+
+list:
+	@$(HERE)check --write-list --widths "$(WIDTHS)"
+
+# a score, not a check: exit 0 whatever it finds (SEED has no default: nothing draws one)
+score:
+	@[ -n "$(SEED)" ] || { echo "make -C macro/char score: SEED=N is required"; exit 2; }
+	@( $(call TIME,$(HERE)check --score "$(SEED)" --widths "$(WIDTHS)" --jobs $(JOBS),score seed $(SEED)) )
 
 sta:
 	@for w in $(WIDTHS); do ( $(call TIME,$(HERE)sta_check.sh --width $$w,sta rotlay_dp$$w) ) || exit 1; done

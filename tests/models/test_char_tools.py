@@ -181,6 +181,11 @@ def _bad(text):
     return None
 
 
+# the corners by the table's order (tech/sky130/corners.txt), never spelt here
+C1, C2, C3 = points.ORDER[:3]
+S1, S2, S3 = (points.SHORT[c] for c in (C1, C2, C3))
+
+
 def _msgs(path):
     return points.check(points.load(path), points.groups_of(points.lib_files()))
 
@@ -190,12 +195,12 @@ def test_points_committed_list_covers_the_liberty():
 
 
 def test_points_garbled_lists_are_refused():
-    good = 'tt_025C_1v80 rotlay_sc__inv_1 Y A combinational negative_unate 0 0\n'
+    good = S1 + ' rotlay_sc__inv_1 Y A combinational negative_unate 0 0\n'
     assert _bad(good) is None
-    assert 'fields' in _bad('tt_025C_1v80 rotlay_sc__inv_1 Y A combinational 0 0\n')
+    assert 'fields' in _bad(S1 + ' rotlay_sc__inv_1 Y A combinational 0 0\n')
     assert 'whole numbers' in _bad(good.replace(' 0 0', ' 0 x'))
     assert 'negative' in _bad(good.replace(' 0 0', ' 0 -1'))
-    assert 'unknown corner' in _bad(good.replace('tt_025C_1v80', 'nokit_025C_1v80'))
+    assert 'unknown corner' in _bad('nokit' + good[len(S1):])
     assert 'twice' in _bad(good + good)
     try:
         points.load(os.path.join(SCRATCH, 'no_such_points.txt'))
@@ -205,23 +210,23 @@ def test_points_garbled_lists_are_refused():
 
 
 def test_points_gaps_are_found():
-    first = next(l for l in open(points.POINTS) if l.startswith('tt_025C_1v80 rotlay_sc__a21oi_1 Y A1 '))
+    first = next(l for l in open(points.POINTS) if l.startswith(S1 + ' rotlay_sc__a21oi_1 Y A1 '))
     # a group without a point (the other groups keep theirs)
     m = _msgs(_list_copy('gap.txt', lambda ls: [l for l in ls if l != first.rstrip('\n')]))
-    assert len(m) == 1 and 'no point for tt_025C_1v80 rotlay_sc__a21oi_1 A1->Y' in m[0], m
+    assert len(m) == 1 and 'no point for %s rotlay_sc__a21oi_1 A1->Y' % C1 in m[0], m
     # a cell with one group and so one point
-    inv = [l for l in open(points.POINTS).read().splitlines() if l.startswith('ss_100C_1v60 rotlay_sd__inv_1 ')]
+    inv = [l for l in open(points.POINTS).read().splitlines() if l.startswith(S2 + ' rotlay_sd__inv_1 ')]
     m = _msgs(_list_copy('one.txt', lambda ls: [l for l in ls if l != inv[0]]))
-    assert len(m) == 1 and 'ss_100C_1v60 rotlay_sd__inv_1: one table point' in m[0], m
+    assert len(m) == 1 and '%s rotlay_sd__inv_1: one table point' % C2 in m[0], m
     # one library and corner without its [6][6] points, the others whole
-    m = _msgs(_list_copy('corner.txt', lambda ls: [l[:-4] + ' 3 3' if l.startswith('ff_n40C_1v95 rotlay_sc__') and
+    m = _msgs(_list_copy('corner.txt', lambda ls: [l[:-4] + ' 3 3' if l.startswith(S3 + ' rotlay_sc__') and
                                                    l.endswith(' 6 6') else l for l in ls]))
     lacks = [x for x in m if 'lacks' in x]
-    assert len(lacks) == 1 and lacks[0] == 'rotlay_sc ff_n40C_1v95: the list lacks the table points [6][6]', m
+    assert len(lacks) == 1 and lacks[0] == 'rotlay_sc %s: the list lacks the table points [6][6]' % C3, m
     # a point outside its table, a point of no group
-    m = _msgs(_list_copy('range.txt', lambda ls: ls + ['tt_025C_1v80 rotlay_sc__inv_1 Y A combinational negative_unate 7 0']))
+    m = _msgs(_list_copy('range.txt', lambda ls: ls + [S1 + ' rotlay_sc__inv_1 Y A combinational negative_unate 7 0']))
     assert len(m) == 1 and 'outside the 7x7 table' in m[0], m
-    m = _msgs(_list_copy('nogroup.txt', lambda ls: ls + ['tt_025C_1v80 rotlay_sc__inv_1 Y B combinational negative_unate 0 0']))
+    m = _msgs(_list_copy('nogroup.txt', lambda ls: ls + [S1 + ' rotlay_sc__inv_1 Y B combinational negative_unate 0 0']))
     assert len(m) == 1 and 'no such timing group' in m[0], m
 
 
@@ -236,7 +241,7 @@ def test_points_add_keeps_every_line_and_covers():
 
 
 def test_check_resim_refuses_a_bad_list_before_simulating():
-    garbled = _list_copy('garbled.txt', lambda ls: ls + ['tt_025C_1v80 rotlay_sc__inv_1 Y A'])
+    garbled = _list_copy('garbled.txt', lambda ls: ls + [S1 + ' rotlay_sc__inv_1 Y A'])
     assert check_resim.main(['--points', garbled, '--work', os.path.join(SCRATCH, 'resim')]) == 2
     assert check_resim.main(['--points', os.path.join(SCRATCH, 'no_such.txt'), '--work', os.path.join(SCRATCH, 'resim')]) == 2
     gap = _list_copy('gap2.txt', lambda ls: [l for l in ls if 'rotlay_sd__nand2_1 Y B ' not in l])
