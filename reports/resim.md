@@ -1,6 +1,6 @@
 # Liberty re-simulated at fixed table points (generated)
 
-Written by `make -C char check` (char/check_resim.py) at git 0b32bee (with uncommitted changes), from the fixed list `char/points.txt`; do not edit.
+Written by `make -C char check` (char/check_resim.py) at git 2c3c6e0, from the fixed list `char/points.txt`; do not edit.
 Each point is one delay timing group of one cell at one table index, both output edges
 re-simulated by a bench of its own; a point is within when every delay and transition there is
 within 5 % (or 1 ps) of its table entry. A missed point stays on the list: it is a row of
