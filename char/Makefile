@@ -4,8 +4,10 @@
 #   make -C char lib        all our cells with a GDS, every Liberty corner of tech/sky130/corners.txt
 #                           -> lib/<library>__<corner>.lib
 #   make -C char check      every delay timing group of every cell re-simulated at the fixed table
-#                           points of char/points.txt (<= 5 %; reports/resim.md), and every power
-#                           table smooth
+#                           points of char/points.txt (<= 5 %; reports/resim.md), every constraint
+#                           group of the cells with state at those of char/constraint_points.txt
+#                           (check_constraints.py: passes at the entry + M, fails at - M), and every
+#                           power table smooth
 #   make -C char score SEED=N  a score, not a check: points drawn with the seed, exit 0 whatever
 #   make -C char bench      the fast method against the slow reference (reports/char-bench.md)
 #   make -C char sta        OpenSTA read_liberty of both files, no warnings allowed
@@ -36,10 +38,13 @@ lib:
 comma := ,
 empty :=
 space := $(empty) $(empty)
-# the fixed points of char/points.txt; a missed point is listed (reports/resim.md, a row of
-# `make targets`), an undecided one or a gap in the list fails
+# the fixed points of char/points.txt (delay groups) and char/constraint_points.txt (setup, hold,
+# recovery, removal, min_pulse_width); a missed point is listed (reports/resim.md, a row of
+# `make targets`), an undecided one or a gap in either list fails
 check:
 	@$(PY) $(HERE)check_resim.py --library $(subst $(space),$(comma),$(strip $(LIBRARIES))) --jobs $(JOBS) \
+	  --report $(ROOT)reports/resim.md --listed
+	@$(PY) $(HERE)check_constraints.py --library $(subst $(space),$(comma),$(strip $(LIBRARIES))) --jobs $(JOBS) \
 	  --report $(ROOT)reports/resim.md --listed
 	$(PY) $(HERE)power_smooth.py
 
@@ -65,7 +70,7 @@ diff-full:
 # the fixed entries of char/damages.txt halved (both libraries, every corner); the other damages
 # in the impl corner's file of every library
 damage:
-	$(PY) $(HERE)damage.py
+	$(PY) $(HERE)damage.py --jobs $(JOBS)
 
 vs_hd:
 	$(PY) $(HERE)vs_hd.py --jobs $(JOBS)

@@ -31,6 +31,11 @@ NOLOGIC = {'tap', 'endcap', 'spacer', 'decap'}
 # along the walk of flow/func/sequence.py before it is written.
 SEQUENTIAL = {
     'dff': {'group': (FF_GROUP, {'clocked_on': 'CLK', 'next_state': 'D'}), 'functions': {'Q': 'IQ'}},
+    # the asynchronous reset and set (the kit's dfrtp/dfstp groups): rchar/seqasync.py
+    'dfrtp': {'group': (FF_GROUP, {'clear': '!RESET_B', 'clocked_on': 'CLK', 'next_state': 'D'}),
+              'functions': {'Q': 'IQ'}},
+    'dfstp': {'group': (FF_GROUP, {'preset': '!SET_B', 'clocked_on': 'CLK', 'next_state': 'D'}),
+              'functions': {'Q': 'IQ'}},
     'lat': {'group': (LATCH_GROUP, {'enable': 'G', 'data_in': 'D'}), 'functions': {'Q_N': 'IQ_N'}},
     'wckdrv': {'group': (LATCH_GROUP, {'enable': '!CLK', 'data_in': 'WE'}),
                'functions': {'WCK': '(CLK&IQ)', 'WCK_B': '!(CLK&IQ)'}},

@@ -9,7 +9,7 @@ every cell at every Liberty corner, the four table corners and the middle over e
 at least two points a cell), the same on every run; `char/points.py check` runs first and a
 gap in the list fails the check.  Both output edges at each point: combinational (both
 senses), three_state_enable, three_state_disable, and every delay group of the cells with
-state (clock arcs, a latch's transparent arc).
+state (clock arcs, a latch's transparent arc, a flip-flop's clear or preset arc).
 
 Independent of the table runs: the arc, its side inputs, the enable level and the point's
 slew and load come from the Liberty file itself (function, three_state, timing_type,
@@ -21,8 +21,11 @@ the Liberty header says), at the output's last crossings; three_state_enable: th
 (.ic) to the opposite rail; three_state_disable: 10 kOhm to the opposite rail and 1 nF on the
 pin (held where the driver keeps it), the delay ends when the output pin's current has last
 fallen below 10 % of its value before the edge.  Cells with state: seqresim.py's bench (the
-state written first, then the related edge).  Their setup and hold constraints are searched by
-rchar/seqsearch.py when the tables are made and are not re-simulated here.
+state written first, then the related edge).  Their constraint groups (setup, hold, recovery,
+removal, min_pulse_width) are re-simulated by char/check_constraints.py at the fixed points of
+char/constraint_points.txt (a bench of its own, the tables' criterion: pass at the entry plus a
+margin, fail at the entry minus it), the next step of `make -C char check`; --report keeps that
+check's section of the report.
 
 A number is within when it is within --tol (5 %) of its table entry, or within 1 ps of it
 (ABS_TOL: a three-state disable delay can be a few ps, and 5 % of that is below the bench's own
@@ -58,6 +61,7 @@ ROOT = os.path.dirname(HERE)
 PULL_R = 10e3
 HOLD_C = 1e3      # pF: a disabled output held where its driver keeps it against PULL_R
 ABS_TOL = 0.001   # ns: entries this small are judged against this absolute difference
+CONSTRAINTS = '## Constraints re-simulated at fixed points'   # check_constraints.py's section of the report
 T1 = 0.1          # ns: the first edge
 MAX_POINTS = 10000  # a long window (slow slew, large load) takes a coarser step
 
@@ -343,6 +347,7 @@ def verdict_of(pt, tol):
             vals = {}
         if how[0] == 'seq':
             _, arc, mplan = how
+            sims = {}
             for mname, rise, what in mplan:
                 v = vals.get(mname.lower())
                 tname = ('cell_' if what == 'delay' else '') + ('rise' if rise else 'fall') + \
@@ -350,7 +355,11 @@ def verdict_of(pt, tol):
                 if what == 'tran' and tname not in arc['trans']:
                     continue
                 tab = arc['rise' if rise else 'fall'] if what == 'delay' else arc['trans'][tname]
-                checks.append((tname, tab, None if v is None else v * 1e9))
+                sims.setdefault((tname, tab), []).append(None if v is None else v * 1e9)
+            for (tname, tab), vs in sims.items():
+                if arc['bench'] == 'async' and None not in vs:
+                    vs = [max(vs)]    # a clear/preset table holds the slower clock level (seqresim.py)
+                checks += [(tname, tab, v) for v in vs]
             continue
         _, g, (_, edge, kind) = how
         if kind == 'dis':
@@ -403,9 +412,14 @@ def write_report(path, pts, tol, command):
     bad = [pt for pt in pts if pt.verdict != 'PASS']
     L += ['## Points not within', '']
     L += ['- %s %s: %s' % (pt.verdict, pt.label(), '; '.join(pt.msgs)) for pt in bad] or ['none']
+    # the constraint section (char/check_constraints.py writes it) is kept as it stands
+    text = '\n'.join(L) + '\n'
+    old = open(path).read() if os.path.exists(path) else ''
+    if '\n' + CONSTRAINTS in old:
+        text += '\n' + CONSTRAINTS + old.split('\n' + CONSTRAINTS, 1)[1]
     tmp = path + '.tmp'
     with open(tmp, 'w') as f:
-        f.write('\n'.join(L) + '\n')
+        f.write(text)
     os.replace(tmp, path)
 
 

@@ -2,10 +2,12 @@
 """Show that the checks can fail (make -C char damage).
 
 1. For every entry of the fixed list char/damages.txt (a first, a last and an inner table
-   entry, each delay table kind, both libraries, every Liberty corner, a clock arc and a
-   latch's transparent arc; each a point of char/points.txt), halve that entry in a copy of
+   entry, each delay table kind, both libraries, every Liberty corner, a clock arc, a
+   latch's transparent arc and a clear arc; each a point of char/points.txt), halve that entry in a copy of
    its Liberty file; check_resim on the copy (that cell) must report exactly that point as a
-   MISS naming the table, every other point of the cell within, nothing undecided.
+   MISS naming the table, every other point of the cell within, nothing undecided.  A
+   constraint entry (rise_constraint / fall_constraint, timing_sense `-`; a point of
+   char/constraint_points.txt): check_constraints.py on the copy, the same demand.
 2. In a copy, break one attribute (a misspelt timing_sense); sta_check.sh must FAIL.
 3. In a copy, change one number in the last digit; lib_diff (file comparison) must FAIL.
 4. In a copy, make one fall_power table noisy; power_smooth must FAIL.
@@ -22,6 +24,7 @@ sys.path.insert(0, HERE)
 from rchar import liberty, sources  # noqa: E402
 from rchar.corners import _table  # noqa: E402
 import points  # noqa: E402
+import check_constraints  # noqa: E402
 import power_smooth  # noqa: E402
 
 ROOT = os.path.dirname(HERE)
@@ -90,7 +93,7 @@ def entry_span(text, d):
     return a, a + len(num.group(0)), float(num.group(0))
 
 
-def halve_and_check(d, work):
+def halve_and_check(d, work, jobs=None):
     """Halve entry d in a copy of its Liberty file; check_resim on the copy must report that
     point, and only it, as a MISS naming the table (not undecided, not a pass)."""
     lib_path = sources.lib_file(d['library'], d['corner'])
@@ -110,8 +113,11 @@ def halve_and_check(d, work):
     what = '%s %s %s %s->%s %s %s[%d][%d] %.7f -> %.7f' % (d['corner'], d['cell'], d['type'], d['related'], d['pin'],
                                                            d['sense'], d['table'], d['i'], d['j'], old, old / 2)
     print('damage 1: %s in %s' % (what, os.path.relpath(p1, ROOT)))
+    if d['table'] in CONSTRAINT_TABLES:
+        return constraint_caught(d, p1, name, what, old / 2, work, jobs)
     r = subprocess.run([sys.executable, os.path.join(HERE, 'check_resim.py'), p1, '--cells', d['cell'],
-                        '--work', os.path.join(work, 'check_' + name[:-4])], capture_output=True, text=True)
+                        '--work', os.path.join(work, 'check_' + name[:-4])] + (['--jobs', str(jobs)] if jobs else []),
+                       capture_output=True, text=True)
     lines = [l for l in r.stdout.splitlines() if re.match(r'(PASS|MISS|FAIL) check ', l)]
     label = '%s %s %s %s->%s %s [%d][%d]:' % (d['corner'], d['cell'], d['type'], d['related'], d['pin'],
                                               d['sense'], d['i'], d['j'])
@@ -130,6 +136,36 @@ def halve_and_check(d, work):
         print('\n'.join(r.stdout.splitlines()[-6:]))
     print('%s damage 1 (%s) %s' % ('PASS' if not why else 'FAIL', what,
                                    'caught: that point MISS, %d other points within' % len(others) if not why
+                                   else 'NOT caught: ' + why))
+    return not why
+
+
+CONSTRAINT_TABLES = ('rise_constraint', 'fall_constraint')
+
+
+def constraint_caught(d, path, name, what, new, work, jobs=None):
+    """check_constraints.py on the damaged copy (that cell): the point must be a MISS naming the
+    table at its damaged value, every other point of the cell passed, nothing undecided."""
+    r = subprocess.run([sys.executable, os.path.join(HERE, 'check_constraints.py'), path, '--cells', d['cell'],
+                        '--work', os.path.join(work, 'cons_' + name[:-4])] + (['--jobs', str(jobs)] if jobs else []),
+                       capture_output=True, text=True)
+    lines = [l for l in r.stdout.splitlines() if re.match(r'(PASS|MISS|FAIL) constraint ', l)]
+    label = ' %s %s %s %s->%s [%d][%d]:' % (d['corner'], d['cell'], d['type'], d['related'], d['pin'], d['i'], d['j'])
+    mine = [l for l in lines if label in l]
+    others = [l for l in lines if l not in mine]
+    why = None
+    if r.returncode != 1:
+        why = 'check_constraints exited %d (1: a miss, every point decided)' % r.returncode
+    elif len(mine) != 1 or not mine[0].startswith('MISS') or not re.search(
+            r'%s %.5f \(M [0-9.]+\) outside' % (d['table'], new), mine[0]):
+        why = 'the damaged point is not a MISS naming %s at %.5f: %s' % (d['table'], new,
+                                                                      mine[0] if mine else 'no line')
+    elif any(not l.startswith('PASS') for l in others):
+        why = 'another point did not pass: %s' % next(l for l in others if not l.startswith('PASS'))
+    if why:
+        print('\n'.join(r.stdout.splitlines()[-6:]))
+    print('%s damage 1 (%s) %s' % ('PASS' if not why else 'FAIL', what,
+                                   'caught: that point MISS, %d other points passed' % len(others) if not why
                                    else 'NOT caught: ' + why))
     return not why
 
@@ -178,6 +214,7 @@ def main():
                     'corner of every library), may be repeated')
     ap.add_argument('--damages', default=DAMAGES, help='the fixed entries of damage 1 (char/damages.txt)')
     ap.add_argument('--work', default=os.path.join(ROOT, 'build', 'char', 'damage'))
+    ap.add_argument('--jobs', type=int, help='parallel ngspice runs of each re-simulation (default: every core)')
     args = ap.parse_args()
     os.makedirs(args.work, exist_ok=True)
     libs = args.lib or [sources.lib_file(lib, _table.impl().name) for lib in sources.libraries()]
@@ -187,7 +224,10 @@ def main():
     try:
         damages = load_damages(args.damages)
         listed = {(points.key(p), p['i'], p['j']) for p in points.load()}
-    except (ValueError, OSError, points.Bad) as e:
+        # a constraint entry (timing_sense '-'): a point of char/constraint_points.txt
+        listed |= {((p['corner'], p['cell'], p['pin'], p['related'], p['type'], '-'), p['i'], p['j'])
+                   for p in check_constraints.load()}
+    except (ValueError, OSError, points.Bad, check_constraints.Bad) as e:
         print('FAIL damage 1: %s' % e)
         return 1
     if not damages:
@@ -196,10 +236,11 @@ def main():
     for d in damages:
         k = (d['corner'], d['cell'], d['pin'], d['related'], d['type'], d['sense'])
         if (k, d['i'], d['j']) not in listed:
-            print('FAIL damage 1 %s: not a point of char/points.txt (the check would not look there)' % d['line'])
+            print('FAIL damage 1 %s: not a point of char/%s (the check would not look there)' % (
+                d['line'], 'constraint_points.txt' if d['table'] in CONSTRAINT_TABLES else 'points.txt'))
             ok = False
             continue
-        ok &= halve_and_check(d, args.work)
+        ok &= halve_and_check(d, args.work, args.jobs)
 
     for lib_path in libs:
         ok &= damages_2_to_4(lib_path, args.work)

@@ -15,7 +15,7 @@ j: index_2, the output load); the check simulates both output edges there.  The 
 data, committed, the same on every run and machine: nothing draws it from a date, a clock or
 a commit.  A point whose re-simulation misses stays on the list (a row of `make targets`).
 
-Coverage (`check`): every delay timing group (one with a cell_rise table) of every cell at
+Coverage (`check`): every delay timing group (one with a cell_rise or cell_fall table) of every cell at
 every corner has a point; every cell with such a group has at least two different points
 over its groups; every library and corner holds the four table corners (smallest and
 largest slew, smallest and largest load) and the middle.
@@ -56,11 +56,12 @@ class Bad(Exception):
 
 def delay_groups(cell):
     """Every timing group with delay tables: [dict(pin, related, type, sense, n1, n2)], in the
-    Liberty's order (pins by name, groups as written)."""
+    Liberty's order (pins by name, groups as written).  A clear or preset group has one delay
+    table (cell_fall or cell_rise: the edge the pin forces)."""
     res = []
     for pin in sorted(cell.sub('pin'), key=lambda p: p.name):
         for tg in pin.sub('timing'):
-            t = tg.first('cell_rise')
+            t = tg.first('cell_rise') or tg.first('cell_fall')
             if t is None or t.cx('index_1') is None:
                 continue
             i1, i2, _ = liberty.table(t)

@@ -9,8 +9,13 @@ for an edge arc (rising_edge/falling_edge: a flip-flop's capture, a latch openin
 is changed before the edge so that the output changes at it, once each way; for a
 combinational arc from the clock (a clock gate, CLK&IQ) the state is written so that the
 output follows the clock, which then toggles twice; for a latch's transparent arc (its data
-pin to its output) the latch is opened and the data toggled twice.  Each output edge gives
-its delay (50 %/50 %) and its 20-80 % transition."""
+pin to its output) the latch is opened and the data toggled twice; for a flip-flop's clear or
+preset arc (its asynchronous pin) the state opposite to the forced one is written by the
+clock, then the pin asserted with the table's slew, once with the clock at rest and once at
+its other level (the table holds the slower of the two, rchar/seqasync.py: the larger delay
+and the larger transition are compared).  Every asynchronous pin stays released (the level
+where the ff group's clear/preset is 0) but while its own arc is measured.  Each output edge
+gives its delay (50 %/50 %) and its 20-80 % transition."""
 from rchar import liberty
 from rchar.boolexpr import evaluate, names
 
@@ -23,6 +28,16 @@ def state_group(cell):
         if g:
             return kind, {k: v.strip('"') for k, v in g[0].attrs.items()}
     return None, None
+
+
+def released(st):
+    """{pin: its released level} of the ff group's clear and preset pins."""
+    res = {}
+    for k in ('clear', 'preset'):
+        if k in st:
+            p = names(st[k])[0]
+            res[p] = next(v for v in (0, 1) if evaluate(st[k], {p: v}) == 0)
+    return res
 
 
 def arc_at(cell, g, point):
@@ -41,28 +56,34 @@ def arc_at(cell, g, point):
     data = st['next_state'] if kind == liberty.FF_GROUP else st['data_in']
     rel = g['related']
     true_rel = comp.get(rel, rel)
+    forcing = {names(st[k])[0]: k for k in ('clear', 'preset') if k in st}
     if true_rel == clock:
         bench = 'clock'
     elif kind == liberty.LATCH_GROUP and true_rel == data and g['type'] == 'combinational':
         bench = 'transparent'
+    elif kind == liberty.FF_GROUP and forcing.get(true_rel) == g['type']:
+        bench = 'async'
     else:
         return None
     pin = next(p for p in cell.sub('pin') if p.name == g['pin'])
     tg = next(t for t in pin.sub('timing') if t.attrs['related_pin'].strip('"') == rel and
               t.attrs.get('timing_type', 'combinational').strip('"') == g['type'] and
               t.attrs.get('timing_sense', '-').strip('"') == g.get('sense', t.attrs.get('timing_sense', '-').strip('"')))
-    s, l, rise = liberty.table(tg.first('cell_rise'))
-    _, _, fall = liberty.table(tg.first('cell_fall'))
+    # a clear or preset group has the forced edge's tables only
+    delays = {e: liberty.table(tg.first('cell_' + e)) for e in ('rise', 'fall') if tg.first('cell_' + e) is not None}
+    s, l, _ = next(iter(delays.values()))
+    rise, fall = (delays[e][2] if e in delays else None for e in ('rise', 'fall'))
     i, j = point
     trans = {n: liberty.table(tg.first(n))[2][i][j] for n in ('rise_transition', 'fall_transition')
              if tg.first(n) is not None and tg.first(n).cx('index_1') is not None}
     # the claimed output edge at this point: the bench waits that long (twice the delay and
     # the transition) before the next clock edge, so that the output has settled (a large
     # load's slow edge, caught half way, ends early at the next one)
+    claimed = [abs(x[i][j]) for x in (rise, fall) if x is not None]
     return dict(out=pin.name, rel=rel, drive=true_rel, inverted=rel != true_rel, type=g['type'],
-                bench=bench, slew=s[i], load=l[j], point=(i, j), rise=rise[i][j], fall=fall[i][j],
-                trans=trans, settle=2 * (max(abs(rise[i][j]), abs(fall[i][j])) +
-                                         max([abs(x) for x in trans.values()] + [0.0])),
+                bench=bench, slew=s[i], load=l[j], point=(i, j), rise=rise[i][j] if rise else None,
+                fall=fall[i][j] if fall else None, trans=trans,
+                settle=2 * (max(claimed) + max([abs(x) for x in trans.values()] + [0.0])),
                 func=pin.attrs['function'].strip('"'), kind=kind, st=st, clock=clock, data=data)
 
 
@@ -82,6 +103,7 @@ def plan(cell, arc, tscale):
     T, W = 1.0 * tscale + settle, 1.2 * ramp + 1.5 * tscale + settle
     lvl = {p: 0 for p in inputs}
     lvl[ck] = 1 - on
+    lvl.update(released(st) if kind == liberty.FF_GROUP else {})
     for c, tp in comp.items():
         lvl[c] = 1 - lvl[tp]
     waves = {p: [(0.0, lvl[p])] for p in inputs}
@@ -122,6 +144,27 @@ def plan(cell, arc, tscale):
             change(ck, 1 - lvl[ck], ramp)
             edges.append((now[0], rel_rises(lvl[ck]), out(iq) > before))
             now[0] += W
+    elif arc['bench'] == 'async':
+        # the opposite of the forced state written by the clock, then the pin asserted: with
+        # the clock at rest, and (written again) with the clock at its other level
+        pin, off = arc['drive'], released(st)[arc['drive']]
+        forced = 0 if arc['type'] == 'clear' else 1
+        for at_rest in (True, False):
+            change(data, 1 - forced)
+            now[0] += T
+            change(ck, on)
+            now[0] += T
+            if at_rest:
+                change(ck, 1 - on)
+                now[0] += T
+            before = out(1 - forced)
+            change(pin, 1 - off, ramp)
+            edges.append((now[0], rel_rises(1 - off), out(forced) > before))
+            now[0] += W
+            change(pin, off)
+            now[0] += T
+        change(ck, 1 - on)
+        now[0] += T
     else:
         for v in (1, 0):
             change(data, 1 - v)

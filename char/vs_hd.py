@@ -285,9 +285,11 @@ def main():
         if not rows:
             continue
         L += summary_section(library, impl[0], rows)
-    ourlib = {c: os.path.join(ROOT, 'lib', 'rotlay_sc__%s.lib' % c) for c in corners}
-    if all(os.path.exists(p) for p in ourlib.values()):
-        L += vs_hd_seq.section(corners, ourlib, {c: KITLIB % c for c in corners}, LOAD, fmt, interp2)
+    # every library whose Liberty exists at every corner
+    ourlibs = {lib: {c: sources.lib_file(lib, c) for c in corners} for lib in libraries}
+    ourlibs = {lib: ps for lib, ps in ourlibs.items() if all(os.path.exists(p) for p in ps.values())}
+    if ourlibs:
+        L += vs_hd_seq.section(corners, ourlibs, {c: KITLIB % c for c in corners}, LOAD, fmt, interp2)
     L.append('Simulation wall time: %.0f s.' % (time.time() - t0))
     os.makedirs(os.path.dirname(args.out), exist_ok=True)
     with open(args.out, 'w') as f:

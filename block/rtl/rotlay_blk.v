@@ -10,13 +10,15 @@
 //   arbiter (here, synthesised): the read port wins; P and Q never drive together
 //   RD = bus, SGN_N = !bus[7] (combinational); at every rising edge of CLK: RQ = bus and
 //   FQ = {T_N, L_N, K_N, M_N, Z_N, P} of the bus (rotlay_blk_r); ID = 2'b10 (constants: tie cells)
+//   RST_N = 0 sets RQ to 8'hf0 at once, whatever CLK does (asynchronous clear of RQ[3:0], set
+//   of RQ[7:4]: the flip-flops with a reset and a set, rotlay_blk_r)
 // rotl(x,k)[i] = x[(i-k) mod 8].
 module rotlay_blk (
   input  [7:0] A0, A1, A2, A3,
   input  [1:0] S,  T,
   input  [2:0] SH, TH,
   input        GNT, OE_N,
-  input        CLK, WE, WA, RA, RE_N,
+  input        CLK, WE, WA, RA, RE_N, RST_N,
   output [7:0] RD,
   output       SGN_N,
   output [7:0] RQ,
@@ -40,5 +42,5 @@ module rotlay_blk (
   assign bus = pe_n ? 8'bz : r3;
 
   rotlay_blk_q q (.A0(A0), .A1(A1), .A2(A2), .A3(A3), .T(T), .TH(TH), .qe_n(qe_n), .bus(bus), .RD(RD), .SGN_N(SGN_N));
-  rotlay_blk_r r (.CLK(CLK), .we(we), .rs(rs), .bus(bus), .rd(RD), .RQ(RQ), .FQ(FQ));
+  rotlay_blk_r r (.CLK(CLK), .RST_N(RST_N), .we(we), .rs(rs), .bus(bus), .rd(RD), .RQ(RQ), .FQ(FQ));
 endmodule

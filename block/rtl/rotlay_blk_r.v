@@ -16,12 +16,14 @@
 //     (nor3, nor3, nor2, nand3), M_N = !maj(bus[0], bus[1], bus[2]) (or2, and2, a21oi),
 //     K_N = !((bus[3] | bus[4]) & bus[5]) (o21ai), L_N = !((bus[5] & bus[6] & bus[7]) | bus[0])
 //     (a31oi), T_N = !(bus[6] & bus[7]) (nand2);
-//   registers (dff_1 on ck_a): RQ = bus, FQ = {T_N, L_N, K_N, M_N, Z_N, P} at the rising edge.
+//   registers on ck_a: RQ = bus, FQ = {T_N, L_N, K_N, M_N, Z_N, P} at the rising edge (FQ:
+//   dff_1); RST_N = 0 clears RQ[3:0] (dfrtp_1) and sets RQ[7:4] (dfstp_1) at once.
 //   Every reader here (master latches, flags, RQ) takes the bus through port Q's buf_2 (RD):
 //   eleven more loads on each bus bit gave it a 2.1 ns edge at tt (max_transition 1.5 ns) and
 //   the synthesised ebufn_1 0.06 pF (max_capacitance 0.05 at ss).
 module rotlay_blk_r (
   input        CLK,
+  input        RST_N,       // asynchronous: RQ = 8'hf0 while low
   input  [1:0] we,          // write word w at the rising edge (decoded by rotlay_blk)
   input  [1:0] rs,          // word w drives the bus (decoded by rotlay_blk; at most one)
   inout  [7:0] bus,
@@ -59,8 +61,13 @@ module rotlay_blk_r (
       rotlay_sc__lat_1   w1  (.D(wd[i]), .G(wck[1]), .G_B(wck_b[1]), .Q_N(q1_n[i]));
       rotlay_sc__einvd_1 rd0 (.A(q0_n[i]), .E(re[0]), .E_B(re_b[0]), .Z(bus[i]));
       rotlay_sc__einvd_1 rd1 (.A(q1_n[i]), .E(re[1]), .E_B(re_b[1]), .Z(bus[i]));
-      // the bus register
-      rotlay_sc__dff_1   rq  (.D(rd[i]), .CLK(ck_a), .Q(RQ[i]));
+    end
+    // the bus register: its low half cleared, its high half set by RST_N
+    for (i = 0; i < 4; i = i + 1) begin : rl
+      rotlay_sc__dfrtp_1 rq  (.D(rd[i]), .CLK(ck_a), .RESET_B(RST_N), .Q(RQ[i]));
+    end
+    for (i = 4; i < 8; i = i + 1) begin : rh
+      rotlay_sc__dfstp_1 rq  (.D(rd[i]), .CLK(ck_a), .SET_B(RST_N), .Q(RQ[i]));
     end
   endgenerate
 

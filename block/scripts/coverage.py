@@ -27,7 +27,7 @@ PAIR_DRIVERS = [("seldrv", "X", "X_B"), ("wckdrv", "WCK", "WCK_B")]
 # rails that may be crossed (the true pin on the driver's complement): a latch gate
 CROSSED = {("lat", "G")}
 # functions that only the hand-written parts instantiate (q.*: port Q, r.*: the register file)
-HAND_ONLY = set(DUAL_FUNCS) | {"seldrv", "bushold", "wckdrv", "dff", "decap"}
+HAND_ONLY = set(DUAL_FUNCS) | {"seldrv", "bushold", "wckdrv", "dff", "dfrtp", "dfstp", "decap"}
 
 
 def func_of(cell):

@@ -145,7 +145,9 @@ def max_capacitance(r, out):
     best = None
     lim = max_tran_limit(r['corner'])
     for g in r['tables']:
-        if g['out'] != out or g['type'] == 'three_state_disable' or 'rise_transition' not in g:
+        # a clear or preset arc carries one edge's tables; a disable none
+        if g['out'] != out or g['type'] == 'three_state_disable' or 'rise_transition' not in g or \
+                'fall_transition' not in g:
             continue
         loads = g['index'][1]
         tr = [max(a, b) for a, b in zip(g['rise_transition'][0], g['fall_transition'][0])]

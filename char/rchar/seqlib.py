@@ -1,7 +1,9 @@
 """Liberty text of a sequential cell (results of rchar/sequential.py), in the layout of the
 combinational cells (libwrite.py) and of the kit's flip-flops and latches: the ff/latch
 group, clock pins, setup/hold tables (`vio_3_3_1`: index_1 clock slew, index_2 data slew),
-edge and transparent arcs, internal power, leakage per state."""
+edge and transparent arcs, internal power, leakage per state; an asynchronous pin's clear or
+preset arc, its recovery/removal tables (`vio_3_3_1`) and its min_pulse_width
+(`constraint_3_0_1`: index_1 the pin's slew), as the kit's dfrtp/dfstp (rchar/seqasync.py)."""
 from . import libwrite as lw
 from .cellmodel import function_of
 from .corners import slew_index
@@ -18,7 +20,11 @@ FLIP = {'rising_edge': 'falling_edge', 'falling_edge': 'rising_edge', 'setup_ris
 
 
 def templates():
-    return ['    lu_table_template ("vio_3_3_1") {',
+    return ['    lu_table_template ("constraint_3_0_1") {',
+            '        variable_1 : "related_pin_transition";',
+            '        index_1("1, 2, 3");',
+            '    }',
+            '    lu_table_template ("vio_3_3_1") {',
             '        variable_1 : "related_pin_transition";',
             '        variable_2 : "constrained_pin_transition";',
             '        index_1("1, 2, 3");',
@@ -44,7 +50,19 @@ def tables(m, r):
         for c, t in sorted(m.comps.items()):
             if t == p:
                 out.append(dict(g, related=c, type=FLIP[kind], sense=FLIP[sense] if kind == 'combinational' else sense,
-                                complement_of=p, rise_power=None))
+                                complement_of=p, rise_power=None, fall_power=None))
+    forcing = r.get('forcing') or {}
+    for p, o, kind, sense, base in forcing.get('arcs', []):
+        # clear/preset: the one output edge the pin forces (the kit writes that edge's tables only)
+        slews, loads = r['grids'][o]
+        (rise, _), = base.items()
+        e = 'rise' if rise else 'fall'
+        res = forcing['arc_res']
+
+        def grid(field):
+            return [[res[(p, o, rise, i, j)][field] for j in range(len(loads))] for i in range(len(slews))]
+        out.append({'out': o, 'related': p, 'type': kind, 'sense': sense, 'index': (slews, loads),
+                    'cell_' + e: grid('delay'), e + '_transition': grid('tran'), e + '_power': grid('energy')})
     return out
 
 
@@ -52,9 +70,11 @@ def _timing(L, g, ind):
     L.append(ind + 'timing () {')
     i2 = ind + '    '
     for name in ('cell_fall', 'cell_rise', 'fall_transition'):
-        lw._table(L, i2, name, 'del_1_7_7', g['index'], g[name])
+        if name in g:
+            lw._table(L, i2, name, 'del_1_7_7', g['index'], g[name])
     L.append(i2 + 'related_pin : "%s";' % g['related'])
-    lw._table(L, i2, 'rise_transition', 'del_1_7_7', g['index'], g['rise_transition'])
+    if 'rise_transition' in g:
+        lw._table(L, i2, 'rise_transition', 'del_1_7_7', g['index'], g['rise_transition'])
     if g.get('complement_of'):
         L.append(i2 + '/* measured with %s driven as !%s */' % (g['related'], g['complement_of']))
     L.append(i2 + 'timing_sense : "%s";' % g['sense'])
@@ -81,6 +101,36 @@ def _constraints(L, m, r, pin, ind):
                 L.append(i2 + '/* measured with %s driven as !%s */' % (rel, ck))
             L.append(i2 + 'timing_type : "%s";' % typ)
             L.append(ind + '}')
+
+
+def _forcing(L, m, r, pin, corner, ind):
+    """An asynchronous pin's recovery and removal against the clock (the constraint of its
+    release edge) and its min_pulse_width (the pulse of its asserted level)."""
+    from . import seqasync
+    forcing = r.get('forcing') or {}
+    for p, off, _, _ in seqasync.pins(m):
+        if p != pin:
+            continue
+        vio, ref = r['vio'], 'rising' if m.seq.edge == 'posedge' else 'falling'
+        release = 'rise_constraint' if off else 'fall_constraint'
+        for what in ('recovery', 'removal'):
+            L.append(ind + 'timing () {')
+            i2 = ind + '    '
+            L.append(i2 + 'related_pin : "%s";' % m.seq.clock)
+            lw._table(L, i2, release, 'vio_3_3_1', (vio, vio), forcing['constraints'][(p, what)])
+            L.append(i2 + 'timing_type : "%s_%s";' % (what, ref))
+            L.append(ind + '}')
+        L.append(ind + 'timing () {')
+        i2 = ind + '    '
+        L.append(i2 + '/* the shortest %s pulse (50 %% to 50 %%, both edges of the index slew) that forces %s as a '
+                      'long one does (10 %% pushout) and leaves it forced, at either clock level */'
+                 % ('low' if off else 'high', ' '.join(m.outputs)))
+        lw._table(L, i2, 'rise_constraint' if not off else 'fall_constraint', 'constraint_3_0_1', (vio, None),
+                  [forcing['pulse'][p]])
+        L.append(i2 + 'related_output_pin : "%s";' % m.outputs[0])
+        L.append(i2 + 'related_pin : "%s";' % p)
+        L.append(i2 + 'timing_type : "min_pulse_width";')
+        L.append(ind + '}')
 
 
 def cell_text(m, r, corner):
@@ -120,15 +170,18 @@ def cell_text(m, r, corner):
                 L.append('            rotlay_complement_of : "%s";' % m.comps[p])
             if p in m.seq.constrained:
                 _constraints(L, m, r, p, '            ')
+            _forcing(L, m, r, p, corner, '            ')
         else:
             L.append('            direction : "output";')
             L.append('            function : "%s";' % desc['functions'][p])
             for g in r['tables']:
-                if g['out'] == p and g.get('rise_power') is not None:
+                if g['out'] == p and (g.get('rise_power') is not None or g.get('fall_power') is not None):
                     L.append('            internal_power () {')
-                    lw._table(L, '                ', 'fall_power', 'power_outputs_1', g['index'], g['fall_power'])
+                    if g.get('fall_power') is not None:
+                        lw._table(L, '                ', 'fall_power', 'power_outputs_1', g['index'], g['fall_power'])
                     L.append('                related_pin : "%s";' % g['related'])
-                    lw._table(L, '                ', 'rise_power', 'power_outputs_1', g['index'], g['rise_power'])
+                    if g.get('rise_power') is not None:
+                        lw._table(L, '                ', 'rise_power', 'power_outputs_1', g['index'], g['rise_power'])
                     L.append('            }')
             mc = lw.max_capacitance(r, p)
             if mc is not None:

@@ -55,6 +55,11 @@ def bench(run, prefix, case, sc, sd, x):
     return c, td, tc, tend, span
 
 
+def _bench(case):
+    """The case's own bench (a pulse of one pin: rchar/seqasync.py) or the data/clock pair's."""
+    return getattr(case, 'bench', None) or bench
+
+
 def margin(run, case, raw, td, tc, tend, nominal):
     """(margin, delays): margin <= 0 passes; +inf when an output ends at the wrong level
     or never crosses.  delays: {out: delay from its moving event} for the nominal run."""
@@ -88,11 +93,11 @@ def search(run, prefix, case, sc, sd, guess=None):
     """The smallest passing offset (ns) of one point; guess: a nearby point's result."""
     def evaluate(x, nominal):
         run.evaluations = getattr(run, 'evaluations', 0) + 1
-        c, td, tc, tend, _ = bench(run, prefix, case, sc, sd, x)
+        c, td, tc, tend, _ = _bench(case)(run, prefix, case, sc, sd, x)
         _, raw = run.run(c, tend, STEP * run.ts, span=tend - min(td, tc))
         return margin(run, case, raw, td, tc, tend, nominal)[0]
-    _, _, _, _, span = bench(run, prefix, case, sc, sd, 0.0)
-    c, td, tc, tend, _ = bench(run, prefix, case, sc, sd, span)
+    _, _, _, _, span = _bench(case)(run, prefix, case, sc, sd, 0.0)
+    c, td, tc, tend, _ = _bench(case)(run, prefix, case, sc, sd, span)
     _, raw = run.run(c, tend, STEP * run.ts, span=tend - min(td, tc))
     mhi, nominal = margin(run, case, raw, td, tc, tend, None)
     if mhi == math.inf or mhi > 0:
@@ -175,11 +180,11 @@ def search_fast(run, prefix, case, sc, sd, guess=None, slope=None, scale=0.0):
 
     def evaluate(x):
         run.evaluations = getattr(run, 'evaluations', 0) + 1
-        c, td, tc, tend, _ = bench(run, prefix, case, sc, sd, x)
+        c, td, tc, tend, _ = _bench(case)(run, prefix, case, sc, sd, x)
         _, raw = run.run(c, tend, STEP * run.ts, span=tend - min(td, tc))
         return margin(run, case, raw, td, tc, tend, nominal)[0]
-    _, _, _, _, span = bench(run, prefix, case, sc, sd, 0.0)
-    c, td, tc, tend, _ = bench(run, prefix, case, sc, sd, span)
+    _, _, _, _, span = _bench(case)(run, prefix, case, sc, sd, 0.0)
+    c, td, tc, tend, _ = _bench(case)(run, prefix, case, sc, sd, span)
     _, raw = run.run(c, tend, STEP * run.ts, span=tend - min(td, tc))
     mspan, nominal = margin(run, case, raw, td, tc, tend, None)
     if mspan == math.inf or mspan > 0:

@@ -26,7 +26,9 @@ then applies the measured events:
   that margin (bisection while a side has no crossing) to RES x the corner's time scale;
   the table holds the passing side;
 * input capacitance and internal power of each input where it changes no output;
-* leakage in every state of the walk (inputs and outputs), `when` as the kit writes it.
+* leakage in every state of the walk (inputs and outputs), `when` as the kit writes it;
+* an asynchronous reset or set pin (a `$recrem` in the model): its clear/preset arc, recovery,
+  removal and min_pulse_width, by rchar/seqasync.py on the same session and walk.
 
 All the benches of one cell at one corner run in one ngspice process (ngpipe.Session):
 the searches need the last transient before the next, and a fresh process per round
@@ -36,7 +38,7 @@ import math
 import os
 import sys
 
-from . import bench, liberty, logic, seqsearch, spice
+from . import bench, liberty, logic, seqasync, seqsearch, spice
 from .seqleak import leak_states, leakage, leakage_captured
 from .bench import Copy, ramp_time
 from .corners import CORNERS, slew_index, load_index
@@ -56,10 +58,12 @@ INTRINSIC = 0.5       # ns x tscale added to bench.estimate's window: a clock-to
 
 # ------------------------------------------------------------------ the model
 class SeqSpec:
-    """The clock, the constrained pins and the walk (states and expected outputs)."""
+    """The clock, the constrained pins, the walk (states and expected outputs) and the
+    asynchronous pins [(pin, released level)] (rchar/seqasync.py)."""
 
-    def __init__(self, clock, edge, constrained, walk):
+    def __init__(self, clock, edge, constrained, walk, asyncs=()):
         self.clock, self.edge, self.constrained, self.walk = clock, edge, constrained, walk
+        self.asyncs = list(asyncs)
 
 
 def constrained_pins(vfile, cell):
@@ -67,7 +71,9 @@ def constrained_pins(vfile, cell):
     t = re.sub(r"//[^\n]*", "", open(vfile).read())
     body = re.search(r"\bmodule\s+%s\b(.*?)\bendmodule\b" % re.escape(cell), t, re.S).group(1)
     pins = []
-    for m in re.finditer(r"\$setuphold\s*\(\s*(posedge|negedge)\s+(\w+)\s*,\s*(?:posedge|negedge)?\s*(\w+)", body):
+    # the reference may carry a condition (`posedge CLK &&& RESET_B`: checked while released)
+    for m in re.finditer(r"\$setuphold\s*\(\s*(posedge|negedge)\s+(\w+)\s*(?:&&&[^,]*)?,\s*(?:posedge|negedge)?\s*(\w+)",
+                         body):
         if m.group(3) not in pins:
             pins.append(m.group(3))
     return pins
@@ -87,7 +93,7 @@ def seq_spec(name, vfile, inputs, outputs, comps, workdir):
         return [l.split()[1:] for l in rows if l.startswith('V ')]
     os.makedirs(workdir, exist_ok=True)
     _, _, table = sequence.walk_table(workdir, vfile, name, inputs, outputs, ck[0], ck[1], comps, run, Fail)
-    return SeqSpec(ck[0], ck[1], constrained_pins(vfile, name), table)
+    return SeqSpec(ck[0], ck[1], constrained_pins(vfile, name), table, sequence.model_async(vfile, name))
 
 
 # ------------------------------------------------------------------ walk analysis
@@ -104,10 +110,11 @@ def arcs_of(model):
     """[(pin, out, kind, sense, {out_rise: base step index})] from the walk."""
     w = model.seq.walk
     found = {}
+    forcing = {p for p, _ in model.seq.asyncs}     # their one-way arcs: rchar/seqasync.py
     for i in range(1, len(w)):
         (sa, oa), (sb, ob) = w[i - 1], w[i]
         p = changed_input(model, sa, sb)
-        if p is None or not known(oa) or not known(ob):
+        if p is None or p in forcing or not known(oa) or not known(ob):
             continue
         for o in model.outputs:
             if oa[o] != ob[o]:
@@ -394,6 +401,11 @@ def check_state(model, desc):
         if group == liberty.FF_GROUP:
             if prev is not None and evaluate(attrs['clocked_on'], prev) == 0 and evaluate(attrs['clocked_on'], s) == 1:
                 iq = evaluate(attrs['next_state'], prev)
+            forced = [v for k, v in (('clear', 0), ('preset', 1)) if k in attrs and evaluate(attrs[k], s) == 1]
+            if len(forced) > 1:
+                raise ValueError('%s: clear and preset at once (inputs %s): no clear_preset_var in char/cellcfg.py'
+                                 % (model.name, s))
+            iq = forced[0] if forced else iq
         elif evaluate(attrs['enable'], s) == 1:
             iq = evaluate(attrs['data_in'], s)
         prev = s
@@ -424,7 +436,7 @@ def characterise_one(model, corner, workroot, dutfile, method=REFERENCE):
             # captured once (rchar/seqrun.py)
             run.capture([b for a in arcs for b in a[4].values()] +
                         [quiet_toggle(model, p) for p in model.true_inputs] + [c.i - 1 for c in cases] +
-                        [idx[0] for idx in leak_states(model).values()])
+                        [idx[0] for idx in leak_states(model).values()] + seqasync.capture_steps(model))
             leak = leakage_captured(run, model)
         cmax = cmax_probe(run, model, arcs)
         grids = {o: (slew_index(corner), load_index(cmax[o])) for o in model.outputs}
@@ -435,11 +447,12 @@ def characterise_one(model, corner, workroot, dutfile, method=REFERENCE):
         si = slew_index(corner)
         vio = [si[k] for k in VIO_SLEWS]
         cons = seqsearch.tables(run, run.prefix, cases, vio)
+        forcing = seqasync.measure(run, model, grids, vio) if model.seq.asyncs else None
     finally:
         run.close()
     from . import seqlib
     r = dict(cell=model.name, corner=corner, arcs=arcs, cmax=cmax, grids=grids, arc_res=at, caps=caps,
-             hidden=energy, leak=leak, vio=vio, constraints=cons, seconds=run.session.seconds,
+             hidden=energy, leak=leak, vio=vio, constraints=cons, forcing=forcing, seconds=run.session.seconds,
              cpu=run.session.cpu, runs=run.session.runs)
     r['tables'] = seqlib.tables(model, r)
     return r

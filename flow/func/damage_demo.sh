@@ -144,7 +144,8 @@ restick() {
   local name=$1 c=$2 expr=$3 f=${2#rotlay_sc__}; f=${f%_*}
   local w=$D/$name/stick o
   mkdir -p "$w"
-  sed -e "$expr" -e '/^order /d' "$REPO/cells/$f/$c.stick" > "$w/$c.stick"
+  # every order goes (a library's own order, rotlay_sd:order, names the devices the edit changes)
+  sed -e "$expr" -e '/^order /d' -e '/^rotlay_[a-z]*:order /d' "$REPO/cells/$f/$c.stick" > "$w/$c.stick"
   o=$("$REPO/build/cmake/rotlay" cell "$w/$c.stick" --out "$w" --reports "$w" 2>&1 | sed -n "s/.*gives '\(order [^']*\)'.*/\1/p")
   sed -i "/^cell /a $o" "$w/$c.stick"
   "$REPO/build/cmake/rotlay" cell "$w/$c.stick" --out "$w" --reports "$w" > "$w/rotlay.log" 2>&1 || { echo "BAD  $name: damaged stick does not build"; bad=1; return 1; }
@@ -157,6 +158,23 @@ if have rotlay_sc__dff_1 dff-clocks-swapped; then
   fi
   if prep dff-cut-master; then
     run_case dff-cut-master fail all "master node m cut (its diffusion contacts removed)" -- rotlay_sc__dff_1 --gds "$(cuts dff-cut-master rotlay_sc__dff_1 m)"
+  fi
+fi
+# the reset (set) of only one latch: its NAND in the other latch made an inverter again
+if have rotlay_sc__dfrtp_1 dfrtp-reset-slave-only; then
+  if prep dfrtp-reset-slave-only && g=$(restick dfrtp-reset-slave-only rotlay_sc__dfrtp_1 \
+       '/^device M[NP]12 /d; s/^device MN6 n mb fn0 fn2 /device MN6 n mb fn0 VGND /'); then
+    run_case dfrtp-reset-slave-only fail all "the master keeper without RESET_B: the reset reaches the slave only" -- rotlay_sc__dfrtp_1 --gds "$g"
+  fi
+  if prep dfrtp-reset-master-only && g=$(restick dfrtp-reset-master-only rotlay_sc__dfrtp_1 \
+       '/^device M[NP]13 /d; s/^device MN8 n s sb nn /device MN8 n s sb VGND /'); then
+    run_case dfrtp-reset-master-only fail all "the slave's NAND without RESET_B: the reset reaches the master only" -- rotlay_sc__dfrtp_1 --gds "$g"
+  fi
+fi
+if have rotlay_sc__dfstp_1 dfstp-set-master-only; then
+  if prep dfstp-set-master-only && g=$(restick dfstp-set-master-only rotlay_sc__dfstp_1 \
+       '/^device MN13 /d; /^device MP1[34] /d; s/^device MN10 n sb fn1 fn2 /device MN10 n sb s fn2 /'); then
+    run_case dfstp-set-master-only fail all "the slave keeper without SET_B: the set reaches the master only" -- rotlay_sc__dfstp_1 --gds "$g"
   fi
 fi
 if have rotlay_sc__lat_1 lat-cut-store; then

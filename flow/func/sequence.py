@@ -12,6 +12,17 @@ through both and ignore the return edge, a latch must follow in its transparent 
 in its opaque one, and take the new value when it opens again.  The expected outputs at every step come
 from simulating the same walk on the model (iverilog); steps before the first write give
 'x and are not checked, and every output must take both 0 and 1 in the checked steps.
+
+An asynchronous pin (a reset or set: the model's `$recrem (posedge|negedge PIN, ...)`, the edge
+its release) is held released through the data walk; then, for each such pin and each value v
+of the first data input, the walk writes v by the clock and forces the pin against it: a pulse
+with the clock at rest and one at its other level (the forced value must hold after each
+release), the pin asserted at rest with a reference edge during it and released after that
+edge (the edge ignored: the removal order), a capture of v, the pin asserted at the clock's
+other level and released at rest just before the next reference edge (the recovery order),
+which captures v again.  With v opposite to the forced value a reset that misses a latch
+shows: one that misses the slave leaves Q alone with the clock at rest, one that misses the
+master lets the slave take the master's old value when the pin is released at the other level.
 """
 import re
 
@@ -30,12 +41,30 @@ def model_clock(vfile, cell):
     return (c.group(2), c.group(1)) if c else None
 
 
-def walk(clock, edge, free):
-    """Input states over the independent inputs `free`, one input changed per step."""
-    data = [p for p in free if p != clock]
+def model_async(vfile, cell):
+    """[(pin, its released level)] of the model's $recrem checks (a reset or set pin, released
+    at the check's edge: posedge, released at 1), in the model's order."""
+    t = open(vfile).read()
+    t = re.sub(r"//[^\n]*", "", t)
+    t = re.sub(r"/\*.*?\*/", "", t, flags=re.S)
+    m = re.search(r"\bmodule\s+%s\b(.*?)\bendmodule\b" % re.escape(cell), t, re.S)
+    res = []
+    for e, p in re.findall(r"\$recrem\s*\(\s*(posedge|negedge)\s+([A-Za-z_]\w*)", m.group(1) if m else ""):
+        if p not in [q for q, _ in res]:
+            res.append((p, 1 if e == "posedge" else 0))
+    return res
+
+
+def walk(clock, edge, free, asyncs=()):
+    """Input states over the independent inputs `free`, one input changed per step; asyncs:
+    [(pin, released level)] of the asynchronous pins (see the module's docstring)."""
+    released = dict(asyncs)
+    data = [p for p in free if p != clock and p not in released]
     rest = 0 if edge == "posedge" else 1     # the clock's level before its reference edge
+    on = 1 - rest
     cur = {p: 0 for p in free}
     cur[clock] = rest
+    cur.update(released)
     steps = [dict(cur)]
 
     def change(p, v):
@@ -52,6 +81,28 @@ def walk(clock, edge, free):
             change(d, nxt)           # data activity at the clock's other level, ending at the next value
             change(clock, rest)      # back (a latch opens onto the next value)
         change(d, 0)
+    for r, off in asyncs:
+        d = data[0]
+        for v in (1, 0):
+            change(d, v)
+            change(clock, on)
+            change(clock, rest)      # v written
+            change(r, 1 - off)
+            change(r, off)           # a pulse with the clock at rest: forced, held after it
+            change(clock, on)        # captures v
+            change(r, 1 - off)
+            change(r, off)           # a pulse at the clock's other level: forced, held after it
+            change(clock, rest)
+            change(r, 1 - off)       # asserted at rest
+            change(clock, on)        # a reference edge while asserted: ignored
+            change(r, off)           # released after it (removal order)
+            change(clock, rest)
+            change(clock, on)        # captures v
+            change(r, 1 - off)       # asserted at the clock's other level
+            change(clock, rest)
+            change(r, off)           # released just before the next edge (recovery order)
+            change(clock, on)        # captures v
+            change(clock, rest)
     return steps
 
 
@@ -64,7 +115,7 @@ def walk_table(work, vfile, cell, ins, outs, clock, edge, comp, iverilog_run, Fa
         raise Fail("clock %s of the model's $setuphold is not an independent input (%s)" % (
             clock, " ".join(free)))
     steps = []
-    for s in walk(clock, edge, free):
+    for s in walk(clock, edge, free, model_async(vfile, cell)):
         v = dict(s)
         for p, q in comp.items():
             v[p] = 1 - v[q]

@@ -9,7 +9,13 @@
   gate-length bins a cell uses;
 * char/points.py and char/check_resim.py: the fixed point list read and checked against the
   committed Liberty (garbled, missing and uncovered lists refused, before any simulation), and
-  the re-simulation's verdict just inside and just past its limits on each side.
+  the re-simulation's verdict just inside and just past its limits on each side;
+* char/check_constraints.py: its fixed list (char/constraint_points.txt) read and checked the
+  same way, a Liberty lacking a constraint table refused, and planted damages on a copy of a
+  Liberty file (one entry halved, one doubled, rise_constraint and fall_constraint swapped, setup
+  and hold swapped, recovery given removal's table), each a MISS of its point with every other
+  point of the cell passed (ngspice, about 40 s of CPU; runs whose deck did not change are
+  reused, --reuse).
 
 pytest collects the test_* functions; without pytest, `python3 tests/models/test_char_tools.py`
 runs them all and exits non-zero on the first failure (the gate's `char-tools-tests` stage).
@@ -29,6 +35,8 @@ import lib_compare  # noqa: E402
 import modeltrim  # noqa: E402
 import points  # noqa: E402
 import check_resim  # noqa: E402
+import check_constraints as cons  # noqa: E402
+import damage  # noqa: E402
 
 KIT = os.path.join(CASES, 'models', 'kit', 'top.lib.spice')
 
@@ -275,6 +283,204 @@ def test_resim_disable_end_is_the_later_crossing():
     assert check_resim.last_fall(2.0, 1.0) == 2.0
     assert check_resim.last_fall(None, 1.5) == 1.5 and check_resim.last_fall(1.5, None) == 1.5
     assert check_resim.last_fall(None, None) is None
+
+
+# ---------------------------------------------------------------- the constraint points
+def _cons_copy(name, edit, src=None):
+    """A copy of char/constraint_points.txt (or of src) with edit(lines) applied; its path."""
+    os.makedirs(SCRATCH, exist_ok=True)
+    lines = open(src or cons.POINTS).read().splitlines()
+    out = os.path.join(SCRATCH, name)
+    with open(out, 'w') as f:
+        f.write('\n'.join(edit(lines)) + '\n')
+    return out
+
+
+def _cons_bad(text):
+    p = _cons_copy('bad_cons.txt', lambda ls: text.splitlines())
+    try:
+        cons.load(p)
+    except cons.Bad as e:
+        return str(e)
+    return None
+
+
+def _cons_msgs(path):
+    return cons.check(cons.load(path), cons.groups_of(points.lib_files()))
+
+
+def test_constraint_points_committed_list_covers_the_liberty():
+    assert _cons_msgs(cons.POINTS) == []
+
+
+def test_constraint_points_garbled_lists_are_refused():
+    good = S1 + ' rotlay_sc__dff_1 D CLK setup_rising 0 0\n'
+    assert _cons_bad(good) is None
+    assert 'fields' in _cons_bad(S1 + ' rotlay_sc__dff_1 D CLK setup_rising 0\n')
+    assert 'whole numbers' in _cons_bad(good.replace(' 0 0', ' 0 x'))
+    assert 'negative' in _cons_bad(good.replace(' 0 0', ' -1 0'))
+    assert 'unknown corner' in _cons_bad('nokit' + good[len(S1):])
+    assert 'not a constraint timing_type' in _cons_bad(good.replace('setup_rising', 'rising_edge'))
+    assert 'twice' in _cons_bad(good + good)
+    try:
+        cons.load(os.path.join(SCRATCH, 'no_such_cons.txt'))
+        assert False, 'a missing list was read'
+    except cons.Bad as e:
+        assert 'no such file' in str(e)
+
+
+def test_constraint_points_gaps_are_found():
+    first = next(l for l in open(cons.POINTS) if l.startswith(S2 + ' rotlay_sd__dfstp_1 SET_B CLK recovery_rising '))
+    m = _cons_msgs(_cons_copy('cgap.txt', lambda ls: [l for l in ls if l != first.rstrip('\n')]))
+    assert len(m) == 1 and 'no constraint point for %s rotlay_sd__dfstp_1 recovery_rising CLK->SET_B' % C2 in m[0], m
+    # a point outside its table, a point of no group (a delay group is none)
+    m = _cons_msgs(_cons_copy('crange.txt', lambda ls: ls + [S1 + ' rotlay_sc__dff_1 D CLK setup_rising 3 0']))
+    assert len(m) == 1 and 'outside the 3x3 table' in m[0], m
+    m = _cons_msgs(_cons_copy('cnogroup.txt', lambda ls: ls + [S1 + ' rotlay_sc__dff_1 D CLK setup_falling 0 0']))
+    assert len(m) == 1 and 'no such constraint group' in m[0], m
+    # one library and corner without its [2][2] points, the others whole
+    m = _cons_msgs(_cons_copy('ccorner.txt', lambda ls: [l[:-4] + ' 1 1' if l.startswith(S3 + ' rotlay_sd__') and
+                                                         l.endswith(' 2 2') else l for l in ls]))
+    lacks = [x for x in m if 'lacks' in x]
+    assert len(lacks) == 1 and lacks[0] == 'rotlay_sd %s: the constraint list lacks the table points [2][2]' % C3, m
+
+
+def _timing_span(text, cell, pin, typ):
+    """(start, end) of the timing group of `pin` with timing_type `typ` in `cell`."""
+    c = damage.span(text, r'^\s*cell\s*\(\s*"%s"\s*\)' % cell)
+    p = damage.span(text, r'pin\s*\(\s*"%s"\s*\)\s*\{' % pin, c[0], c[1])
+    pos = p[0] + 1
+    while True:
+        t = damage.span(text, r'timing\s*\(\s*\)\s*\{', pos, p[1])
+        assert t, (cell, pin, typ)
+        if 'timing_type : "%s";' % typ in text[t[0]:t[1]]:
+            return t
+        pos = t[1]
+
+
+def _values(text, t, table):
+    """(start, end) of the values(...) argument of `table` in the group spanning t."""
+    import re
+    tab = damage.span(text, r'\b%s\s*\(\s*"[^"]*"\s*\)\s*\{' % table, t[0], t[1])
+    v = re.compile(r'values\s*\((.*?)\)\s*;', re.S).search(text, tab[0], tab[1])
+    return v.start(1), v.end(1)
+
+
+def _swap(text, a, b):
+    """text with the spans a and b (a before b, disjoint) exchanged."""
+    (a0, a1), (b0, b1) = sorted([a, b])
+    return text[:a0] + text[b0:b1] + text[a1:b0] + text[a0:a1] + text[b1:]
+
+
+CELL = 'rotlay_sc__dfrtp_1'
+# one point a group of dfrtp_1 at tt, each where the planted damage is larger than the margin
+CONS_POINTS = [('D', 'CLK', 'setup_rising', 0, 2), ('D', 'CLK', 'hold_rising', 1, 1),
+               ('RESET_B', 'CLK', 'recovery_rising', 0, 0), ('RESET_B', 'CLK', 'removal_rising', 2, 2),
+               ('RESET_B', 'RESET_B', 'min_pulse_width', 2, 0)]
+
+
+def _cons_run(name, edit):
+    """check_constraints on a copy of the tt rotlay_sc Liberty with edit(text) applied, dfrtp_1
+    at CONS_POINTS: (exit status, {type: verdict})."""
+    os.makedirs(SCRATCH, exist_ok=True)
+    src = points.sources.lib_file('rotlay_sc', C1)
+    lib = os.path.join(SCRATCH, '%s_%s' % (name, os.path.basename(src)))
+    text = open(src).read()
+    new = edit(text)
+    assert name == 'clean' or new != text, name
+    with open(lib, 'w') as f:
+        f.write(new)
+    pts = os.path.join(SCRATCH, 'cons_dfrtp.txt')
+    with open(pts, 'w') as f:
+        f.write(''.join('%s %s %s %s %s %d %d\n' % ((S1, CELL) + p) for p in CONS_POINTS))
+    rc = cons.main([lib, '--cells', CELL, '--points', pts, '--jobs', '3', '--reuse',
+                    '--work', os.path.join(SCRATCH, 'cons')])
+    return rc, {pt.g['type']: pt.verdict for pt in cons.LAST}
+
+
+def test_constraint_check_refuses_a_bad_list_or_liberty_before_simulating():
+    work = os.path.join(SCRATCH, 'cons_refuse')
+    garbled = _cons_copy('cgarbled.txt', lambda ls: ls + [S1 + ' rotlay_sc__dff_1 D CLK'])
+    assert cons.main(['--points', garbled, '--work', work]) == 2
+    assert cons.main(['--points', os.path.join(SCRATCH, 'no_such.txt'), '--work', work]) == 2
+    gap = _cons_copy('cgap2.txt', lambda ls: [l for l in ls if ' rotlay_sc__lat_1 D G_B hold_rising ' not in l])
+    assert cons.main(['--points', gap, '--work', work]) == 2
+    # the Liberty lacking a table: the group's rise_constraint gone (undecided, nothing simulated)
+    src = points.sources.lib_file('rotlay_sc', C1)
+    text = open(src).read()
+    t = _timing_span(text, CELL, 'D', 'hold_rising')
+    tab = damage.span(text, r'\brise_constraint\s*\(\s*"[^"]*"\s*\)\s*\{', t[0], t[1])
+    lib = os.path.join(SCRATCH, 'notable_' + os.path.basename(src))
+    with open(lib, 'w') as f:
+        f.write(text[:tab[0]] + text[tab[1]:])
+    pts = _cons_copy('cone.txt', lambda ls: ['%s %s %s %s %s %d %d' % ((S1, CELL) + p) for p in CONS_POINTS])
+    assert cons.main([lib, '--cells', CELL, '--points', pts, '--work', work]) == 2
+    bad = [p for p in cons.LAST if p.verdict == 'FAIL']
+    assert len(bad) == 1 and bad[0].g['type'] == 'hold_rising' and 'lacks the rise_constraint' in bad[0].msgs[0], \
+        [p.msgs for p in cons.LAST]
+    assert not any(os.path.exists(os.path.join(work, C1, CELL)) for _ in [0]), 'a run was started'
+    # the Liberty lacking the whole group: a point without a group
+    t = _timing_span(text, CELL, 'RESET_B', 'removal_rising')
+    with open(lib, 'w') as f:
+        f.write(text[:t[0]] + text[t[1]:])
+    assert cons.main([lib, '--cells', CELL, '--points', pts, '--work', work]) == 2
+    assert cons.LAST == []
+
+
+def test_constraint_planted_damages_miss_their_point_only():
+    rc, v = _cons_run('clean', lambda t: t)
+    assert rc == 0 and set(v.values()) == {'PASS'} and len(v) == 5, v
+
+    def entry(typ, table, i, j, f):
+        def edit(text):
+            pin = 'D' if typ in ('setup_rising', 'hold_rising') else 'RESET_B'
+            rel = 'RESET_B' if typ == 'min_pulse_width' else 'CLK'
+            d = dict(cell=CELL, pin=pin, related=rel, type=typ, sense='-', table=table, i=i, j=j)
+            a, b, old = damage.entry_span(text, d)
+            return text[:a] + '%.7f' % f(old) + text[b:]
+        return edit
+
+    def swap_tables(text):
+        t = _timing_span(text, CELL, 'D', 'setup_rising')
+        return _swap(text, _values(text, t, 'rise_constraint'), _values(text, t, 'fall_constraint'))
+
+    def swap_setup_hold(text):
+        ts, th = _timing_span(text, CELL, 'D', 'setup_rising'), _timing_span(text, CELL, 'D', 'hold_rising')
+        text = _swap(text, _values(text, ts, 'rise_constraint'), _values(text, th, 'rise_constraint'))
+        ts, th = _timing_span(text, CELL, 'D', 'setup_rising'), _timing_span(text, CELL, 'D', 'hold_rising')
+        return _swap(text, _values(text, ts, 'fall_constraint'), _values(text, th, 'fall_constraint'))
+
+    def recovery_as_removal(text):
+        tr, tm = _timing_span(text, CELL, 'RESET_B', 'recovery_rising'), _timing_span(text, CELL, 'RESET_B',
+                                                                                        'removal_rising')
+        a, (b0, b1) = _values(text, tr, 'rise_constraint'), _values(text, tm, 'rise_constraint')
+        return text[:a[0]] + text[b0:b1] + text[a[1]:]
+    cases = [('halved', entry('removal_rising', 'rise_constraint', 2, 2, lambda x: x / 2), {'removal_rising'}),
+             ('doubled', entry('min_pulse_width', 'fall_constraint', 0, 2, lambda x: 2 * x), {'min_pulse_width'}),
+             ('halved_setup', entry('setup_rising', 'fall_constraint', 0, 2, lambda x: x / 2), {'setup_rising'}),
+             ('risefall', swap_tables, {'setup_rising'}),
+             ('setuphold', swap_setup_hold, {'setup_rising', 'hold_rising'}),
+             ('recovery', recovery_as_removal, {'recovery_rising'})]
+    for name, edit, missed in cases:
+        rc, v = _cons_run(name, edit)
+        want = {t: ('MISS' if t in missed else 'PASS') for t in v}
+        assert rc == 1 and v == want and len(v) == 5, (name, rc, v)
+
+
+def test_resim_report_keeps_the_constraint_section_and_the_reverse():
+    path = os.path.join(SCRATCH, 'resim_report.md')
+    os.makedirs(SCRATCH, exist_ok=True)
+    with open(path, 'w') as f:
+        f.write('# old delay part\n\nold\n\n' + cons.SECTION + '\n\nconstraints of an earlier run\n')
+    check_resim.write_report(path, [], 0.05, 'delay check')
+    text = open(path).read()
+    assert 'old delay part' not in text and '`delay check`' in text, text
+    assert text.endswith(cons.SECTION + '\n\nconstraints of an earlier run\n'), text
+    delay = text.split('\n' + cons.SECTION)[0]
+    cons.write_report(path, [], 'constraint check')
+    text = open(path).read()
+    assert text.startswith(delay) and 'earlier run' not in text and '`constraint check`' in text, text
+    assert text.count(cons.SECTION) == 1 and check_resim.CONSTRAINTS == cons.SECTION
 
 
 if __name__ == '__main__':

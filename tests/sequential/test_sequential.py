@@ -2,7 +2,8 @@
 """Tests of the sequential cells' machinery on cases we wrote: the walk and the clock of
 flow/func/sequence.py, and the shortest prefix, the state-description check and the
 setup/hold search of char/rchar (sequential.py, seqsearch.py), the search against a cell
-whose response is a formula (no ngspice).
+whose response is a formula (no ngspice); the asynchronous reset's walk and the arcs,
+recovery/removal pairs and pulses rchar/seqasync.py takes from it.
 
 pytest collects the test_* functions; without pytest, `python3 tests/sequential/test_sequential.py`
 runs them all and exits non-zero on the first failure (the gate's `sequential-tests` stage).
@@ -19,7 +20,7 @@ sys.path.insert(0, os.path.join(REPO, "flow", "func"))
 sys.path.insert(0, os.path.join(REPO, "char"))
 os.environ.setdefault("PDK_ROOT", "/nonexistent")   # rchar.spice reads it at import
 import sequence  # noqa: E402
-from rchar import liberty, sequential, seqsearch  # noqa: E402
+from rchar import liberty, sequential, seqasync, seqsearch  # noqa: E402
 
 
 # ---- a flip-flop and a latch in Python: the walk's expected outputs without iverilog
@@ -28,6 +29,19 @@ def dff_outputs(steps, clock="CLK", data="D"):
     for s in steps:
         if prev is not None and prev[clock] == 0 and s[clock] == 1:
             q = prev[data]
+        prev = s
+        outs.append({"Q": "x" if q is None else str(q)})
+    return outs
+
+
+def dfr_outputs(steps, clock="CLK", data="D", reset="RESET_B"):
+    """A flip-flop with an active-low asynchronous reset (the kit's dfrtp)."""
+    q, prev, outs = None, None, []
+    for s in steps:
+        if prev is not None and prev[clock] == 0 and s[clock] == 1:
+            q = prev[data]
+        if s[reset] == 0:
+            q = 0
         prev = s
         outs.append({"Q": "x" if q is None else str(q)})
     return outs
@@ -45,15 +59,24 @@ def latch_outputs(steps, gate="G", data="D"):
 class Model:
     """The part of rchar's CellModel the sequential code reads."""
 
-    def __init__(self, name, inputs, outputs, comps, clock, edge, walk):
+    def __init__(self, name, inputs, outputs, comps, clock, edge, walk, asyncs=()):
         self.name, self.inputs, self.outputs, self.comps = name, inputs, outputs, comps
         self.true_inputs = [p for p in inputs if p not in comps]
-        self.seq = sequential.SeqSpec(clock, edge, [p for p in self.true_inputs if p != clock], walk)
+        self.seq = sequential.SeqSpec(clock, edge, [p for p in self.true_inputs if p != clock and
+                                                    p not in dict(asyncs)], walk, asyncs)
 
 
 def dff_model():
     steps = sequence.walk("CLK", "posedge", ["D", "CLK"])
     return Model("dff", ["D", "CLK"], ["Q"], {}, "CLK", "posedge", list(zip(steps, dff_outputs(steps))))
+
+
+def dfr_model():
+    # named as our cell: seqasync reads its ff group (clear : "!RESET_B") from char/cellcfg.py
+    asyncs = [("RESET_B", 1)]
+    steps = sequence.walk("CLK", "posedge", ["D", "CLK", "RESET_B"], asyncs)
+    return Model("rotlay_sc__dfrtp_1", ["D", "CLK", "RESET_B"], ["Q"], {}, "CLK", "posedge",
+                 list(zip(steps, dfr_outputs(steps))), asyncs)
 
 
 def latch_model():
@@ -89,6 +112,82 @@ def test_walk_opens_a_latch_onto_a_new_value_both_ways():
         if sa["G"] == 0 and sb["G"] == 1 and oa["Q_N"] != "x" and oa["Q_N"] != ob["Q_N"]:
             opened.add(ob["Q_N"])
     assert opened == {"0", "1"}, opened
+
+
+def test_walk_holds_the_reset_released_through_the_data_walk_then_forces_it():
+    m = dfr_model()
+    w = m.seq.walk
+    dff = dff_model().seq.walk
+    for a, b in zip(w, w[1:]):
+        assert sum(a[0][p] != b[0][p] for p in a[0]) == 1, (a, b)
+    # the data walk is dff_1's, the reset released
+    assert [dict(s, RESET_B=1) for s, _ in dff] == [s for s, _ in w[:len(dff)]]
+    assert [o for _, o in dff] == [o for _, o in w[:len(dff)]]
+    # then: asserted with Q = 1 at both clock levels, released at both levels with Q held 0
+    forced, released = set(), set()
+    for (sa, oa), (sb, ob) in zip(w, w[1:]):
+        if sa["RESET_B"] == 1 and sb["RESET_B"] == 0 and oa["Q"] == "1":
+            assert ob["Q"] == "0"
+            forced.add(sb["CLK"])
+        if sa["RESET_B"] == 0 and sb["RESET_B"] == 1:
+            assert ob["Q"] == "0"
+            released.add(sb["CLK"])
+    assert forced == {0, 1} and released == {0, 1}, (forced, released)
+
+
+def test_async_arcs_recovery_removal_and_pulses_come_from_the_walk():
+    m = dfr_model()
+    w = m.seq.walk
+    for level in (0, 1):
+        (arc,) = seqasync.arcs(m, level)
+        p, o, kind, sense, base = arc
+        (rise, b), = base.items()
+        assert (p, o, kind, sense, rise) == ("RESET_B", "Q", "clear", "positive_unate", False), arc
+        assert w[b][1]["Q"] == "1" and w[b + 1][0]["RESET_B"] == 0 and w[b + 1][0]["CLK"] == level
+    got = {what: c for _, what, c in seqasync.cases(m)}
+    rec, rem = got["recovery"], got["removal"]
+    assert (rec.kind, rec.rise, rem.kind, rem.rise) == ("setup", 1, "hold", 1)
+    # recovery: the release, then the rising edge that captures D = 1 (Q moves)
+    assert sequential.changed_input(m, w[rec.i - 1][0], w[rec.i][0]) == "RESET_B"
+    assert sequential.changed_input(m, w[rec.i][0], w[rec.i + 1][0]) == "CLK" and w[rec.i + 1][0]["CLK"] == 1
+    assert w[rec.i + 1][0]["D"] == 1 and w[rec.i + 1][1]["Q"] == "1" and rec.moving == {"Q": False}
+    # removal: the rising edge during the reset with D = 1, then the release (nothing moves)
+    assert sequential.changed_input(m, w[rem.i - 1][0], w[rem.i][0]) == "CLK" and w[rem.i][0]["CLK"] == 1
+    assert sequential.changed_input(m, w[rem.i][0], w[rem.i + 1][0]) == "RESET_B"
+    assert w[rem.i][0]["D"] == 1 and w[rem.i + 1][1]["Q"] == "0" and rem.moving == {}
+    pulses = seqasync.pulse_cases(m)["RESET_B"]
+    assert [w[c.i][0]["CLK"] for c in pulses] == [0, 1]
+    for c in pulses:
+        assert w[c.i - 1][1]["Q"] == "1" and w[c.i][1]["Q"] == "0" and w[c.i + 1][1]["Q"] == "0"
+        assert w[c.i + 1][0]["RESET_B"] == 1 and c.moving == {"Q": True}
+
+
+def test_pulse_bench_width_between_the_50_percent_points():
+    """seqasync.pulse_bench: the pin's wave starts after the state, its times rise, and the
+    pulse is x wide between its 50 % points (a triangle when x is below the ramp)."""
+    m = dfr_model()
+    run = FormulaRun()
+    for case in seqasync.pulse_cases(m)["RESET_B"]:
+        _, tb = sequential.prefix(m, case.i - 1, run.ts)
+        for s in (0.01, 0.65, 1.5):
+            r = s / 0.6
+            for x in (-2 * r, -0.5 * r, 0.0, 0.3 * r, r, 2 * r + 0.1):
+                c, td, tc, tend, span = seqasync.pulse_bench(run, sequential.prefix, case, s, s, x)
+                wv = [(t, v) for t, v in c.waves["RESET_B"] if t > tb]
+                times = [t for t, _ in c.waves["RESET_B"]]
+                assert times == sorted(times) and len(set(times)) == len(times), times
+                assert abs((tc - td) - x) < 1e-12 and tend > max(td, tc)
+                if x <= -r:
+                    assert not wv
+                    continue
+                tt = np.array([t for t, _ in wv])
+                vv = np.array([v for _, v in wv])
+                low = vv.min()
+                assert abs(low - max(0.0, 0.5 - x / (2 * r))) < 1e-9, (x, r, low)
+                if x > 0:
+                    fall = np.interp(0.5, vv[:np.argmin(vv) + 1][::-1], tt[:np.argmin(vv) + 1][::-1])
+                    rise = np.interp(0.5, vv[np.argmin(vv):], tt[np.argmin(vv):])
+                    assert abs((rise - fall) - x) < 1e-9 and abs(fall - td) < 1e-9, (x, fall, rise, td)
 
 
 def test_model_clock():
@@ -153,6 +252,16 @@ def test_check_state_accepts_the_right_description_and_refuses_a_wrong_one():
                                          "functions": {"Q": "IQ"}})
     sequential.check_state(latch_model(), {"group": (liberty.LATCH_GROUP, {"enable": "G", "data_in": "D"}),
                                            "functions": {"Q_N": "IQ_N"}})
+    sequential.check_state(dfr_model(), {"group": (liberty.FF_GROUP, {"clear": "!RESET_B", "clocked_on": "CLK",
+                                                                      "next_state": "D"}), "functions": {"Q": "IQ"}})
+    for bad in ({"group": (liberty.FF_GROUP, {"clocked_on": "CLK", "next_state": "D"}), "functions": {"Q": "IQ"}},
+                {"group": (liberty.FF_GROUP, {"preset": "!RESET_B", "clocked_on": "CLK", "next_state": "D"}),
+                 "functions": {"Q": "IQ"}}):
+        try:
+            sequential.check_state(dfr_model(), bad)
+        except ValueError:
+            continue
+        raise AssertionError("wrong description of dfrtp accepted: %r" % bad)
     for bad in ({"group": (liberty.FF_GROUP, {"clocked_on": "CLK", "next_state": "D"}), "functions": {"Q": "IQ_N"}},
                 {"group": (liberty.FF_GROUP, {"clocked_on": "!CLK", "next_state": "D"}), "functions": {"Q": "IQ"}}):
         try:

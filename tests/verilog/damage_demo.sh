@@ -27,6 +27,8 @@ CASES=(
 "wckdrv-no-latch|rotlay_sc__wckdrv_1|s/and  and0  (WCK, CLK, en);/and  and0  (WCK, CLK, WE);/|WCK follows WE during the pulse"
 "tie-hi-low|rotlay_sc__tie_1|s/assign HI = 1'b1;/assign HI = 1'b0;/|HI gives 0"
 "einvd-pol|rotlay_sc__einvd_1|s/and  and0 (pull_down, E, A);/and  and0 (pull_down, E, ~A);/|read port does not invert"
+"dfrtp-sync|rotlay_sc__dfrtp_1|s/^        ?   ?    0   ?  : ? : 0;/        ?  (01)  0   ?  : ? : 0;/|reset only at a rising edge (synchronous)"
+"dfstp-release|rotlay_sc__dfstp_1|s/^        ?   b  (?1)  ?  : ? : -;/        ?   b  (?1)  ?  : ? : 0;/|the release of SET_B clears Q"
 )
 all=0
 for row in "${CASES[@]}"; do

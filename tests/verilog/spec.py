@@ -54,7 +54,8 @@ FUNCS = {
 NOLOGIC_FUNCS = ("tap", "endcap", "spacer", "decap")
 # cells with a hand-written bench: the keeper, and the sequential cells (a sequence of
 # single-input changes with the value written from the cell's description at every step)
-OWN_BENCH_FUNCS = {"bushold": "tb_bushold.v", "dff": "tb_dff.v", "lat": "tb_lat.v", "wckdrv": "tb_wckdrv.v"}
+OWN_BENCH_FUNCS = {"bushold": "tb_bushold.v", "dff": "tb_dff.v", "lat": "tb_lat.v", "wckdrv": "tb_wckdrv.v",
+                   "dfrtp": "tb_dfrtp.v", "dfstp": "tb_dfstp.v"}
 
 REPO = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 

@@ -39,10 +39,13 @@ result bus, held by bus keepers; one clock, CLK:
   * flags of the bus: parity (`xor2_1`, `xnor2_1`), non-zero (`nor3_1`, `nor2_1`,
     `nand3_1`), inverted majority of bits 0-2 (`or2_1`, `and2_1`, `a21oi_1`), `o21ai_1`,
     `a31oi_1` and `nand2_1` terms; at every rising edge `RQ = bus` and `FQ` = the flags
-    (`dff_1`);
+    (`FQ`: `dff_1`; `RQ[3:0]`: `dfrtp_1`, `RQ[7:4]`: `dfstp_1`, so that `RST_N = 0` makes
+    `RQ = 8'hf0` at once, whatever the clock);
   * one `decap_7` beside the clock tree.
 * `rotlay_blk.sdc`: the clock `clk` on CLK, 5 ns, propagated through the clock buffers and
-  the register file's rail drivers; inputs at the start of the cycle, outputs at its end.
+  the register file's rail drivers; inputs at the start of the cycle (the asynchronous
+  `RST_N` 2 ns into it: the bench releases it mid-cycle, and its recovery and removal against
+  CLK then have room on both sides), outputs at its end.
 
 The dual-rail cells (S_B = !S assumed: every drive of a function with rail complements in
 char/cellcfg.py: mux2, mux2i, mux4, mux4i, lat, einvd) are `dont_use` in the Liberty (checked

@@ -11,7 +11,7 @@ corner, `lib/<library>__<corner>.lib`.
 | target (`make -C char …`) | what |
 |---|---|
 | `lib` | every cell with a stick file and a GDS, every `liberty` corner of `tech/sky130/corners.txt` → `lib/<library>__<corner>.lib`; prints a per-cell, per-corner time table |
-| `check` | every delay timing group of every cell (both edges: combinational of both senses, three-state enable and disable, the clock and transparent arcs of the cells with state), every Liberty corner, re-simulated by a separate bench at the fixed table points of `points.txt`, delay and transition within 5 % (`check_resim.py`); prints per library and corner how many points it checked and how many were within, and writes `reports/resim.md` (a missed point is a row of `make targets`, an undecided one fails); and every power table smooth (`power_smooth.py`) |
+| `check` | every delay timing group of every cell (both edges: combinational of both senses, three-state enable and disable, the clock and transparent arcs of the cells with state, a flip-flop's clear or preset arc: its one edge), every Liberty corner, re-simulated by a separate bench at the fixed table points of `points.txt`, delay and transition within 5 % (`check_resim.py`); prints per library and corner how many points it checked and how many were within, and writes `reports/resim.md` (a missed point is a row of `make targets`, an undecided one fails); every constraint group of the cells with state (setup, hold, recovery, removal, min_pulse_width) at the fixed points of `constraint_points.txt`, by a bench of its own: passes at the entry + M, fails at the entry - M (`check_constraints.py`; its section of `reports/resim.md`, rows `*-liberty-constraints`); and every power table smooth (`power_smooth.py`) |
 | `score` | **a score, not a check**: `make -C char score SEED=N` re-simulates one point a group drawn with the seed N, prints `score: K of M points within 5 %` and every miss, and exits 0 whatever it finds; nothing in `make test` runs it |
 | `bench` | the fast method against the slow reference: speed (several interleaved runs) and every table compared, for the combinational cells and (`seq_bench.py`) dff_1 and lat_1, each against its fine judge, `reports/char-bench.md` (`char_bench.py`; `--part` measures one part and keeps the other) |
 | `sta` | `sta` `read_liberty` of every file; any warning/error line fails |
@@ -148,8 +148,8 @@ rule (`bench.estimate`: 1/12 of the expected output edge), selected by
 * No-logic cells (tap, endcap, spacers): as hd's decap cells (area, footprint,
   leakage, pg pins). hd leaves its tap and fill cells out of its Liberty.
 
-## Sequential cells (`rchar/sequential.py`, `seqrun.py`, `seqsearch.py`, `seqlib.py`, `ngpipe.py`)
-A cell whose Verilog model has a `$setuphold` (dff_1, lat_1, wckdrv_1) is characterised by
+## Sequential cells (`rchar/sequential.py`, `seqrun.py`, `seqsearch.py`, `seqasync.py`, `seqlib.py`, `ngpipe.py`)
+A cell whose Verilog model has a `$setuphold` (dff_1, lat_1, wckdrv_1, dfrtp_1, dfstp_1) is characterised by
 its own module; charlib.py hands it the sequential models and the combinational code never
 sees them. What the model says: the clock and its reference edge (the first
 `$setuphold (posedge|negedge PIN, ...)`), the constrained pins (every `$setuphold`), and,
@@ -221,8 +221,30 @@ is simulated.
   walk names such a step: D of a flip-flop with the clock at rest, a clock edge with D equal
   to Q, a latch opening onto its own value, WE while CLK is low); leakage in every state of
   the walk (inputs and outputs, `when` as the kit writes it).
-* Liberty: `seqlib.py`, in the order and style of the kit's dfxtp_1/dlxtp_1 (clock pins
-  `clock : "true"`, constraints `related_pin` the clock, `vio_3_3_1` template in the header).
+* **Asynchronous reset and set** (`rchar/seqasync.py`; a `$recrem (posedge|negedge PIN, ...)` in
+  the model, the pin the ff group's `clear` or `preset` in `cellcfg.py`: dfrtp_1's RESET_B,
+  dfstp_1's SET_B). The walk holds the pin released through the data walk and then forces it
+  against a written value at both clock levels and in both orders against the clock
+  (flow/func/README.md). The **clear/preset arc**: the one output edge the pin forces (dfrtp Q
+  cell_fall/fall_transition, `timing_type : clear`, positive_unate; dfstp Q
+  cell_rise/rise_transition, `preset`, negative_unate), 7 x 7 as the clock arc, measured from
+  the walk's assertion with the clock low and with it high, each entry the larger of the two
+  (delay, transition, energy: the path runs through the latch the clock leaves open;
+  rotlay_sc__dfstp_1 tt at slew 1.5 ns: 0.833 ns low, 0.930 ns high); its energy the output's
+  internal power related to the pin (that edge's table only). **Recovery** (the release before
+  the rising clock edge, which must still capture) and **removal** (the release after it, which
+  must be ignored): searched as setup and hold are (the same criterion, range, resolution and
+  3 x 3 `vio_3_3_1` tables, `recovery_rising`/`removal_rising`, the release's
+  `rise_constraint`), at the walk's pair where the captured D differs from the forced value.
+  **min_pulse_width** of the asserted (low) level: the shortest pulse, 50 % to 50 %, both edges
+  of the index slew (narrower than its ramp: a triangle that turns before the rail), that forces
+  the output as a long pulse does (10 % pushout) and leaves it forced, the wider of the pulses
+  with the clock low and high; `constraint_3_0_1` (index_1 the pin's slew, the vio slews), its
+  `fall_constraint`, as the kit's. The pin's input capacitance and internal power where it
+  changes no output, as every input.
+* Liberty: `seqlib.py`, in the order and style of the kit's dfxtp_1/dlxtp_1/dfrtp_1/dfstp_1 (clock pins
+  `clock : "true"`, constraints `related_pin` the clock, `vio_3_3_1` and `constraint_3_0_1`
+  templates in the header).
   Time (reference): about 5 minutes per sequential cell and corner on 2 cores of a loaded
   machine, most of it the 36 searches (8-10 transients each); the fast method's CPU time per
   cell-corner against it: `reports/char-bench.md`.
@@ -268,14 +290,58 @@ is simulated.
 * A cell with an ff/latch group gets `seqresim.py`'s bench for every delay group: the clock
   arcs (an edge arc: dff_1 CLK->Q, lat_1 G->Q_N and G_B->Q_N, the complement driven through
   its true pin; a combinational arc from the clock: wckdrv_1 CLK->WCK and CLK->WCK_B) and a
-  latch's transparent arc (lat_1 D->Q_N, the latch open, the data toggled), the state
+  latch's transparent arc (lat_1 D->Q_N, the latch open, the data toggled) and a flip-flop's
+  clear/preset arc (dfrtp_1 RESET_B->Q, dfstp_1 SET_B->Q: the opposite value written by the
+  clock, the pin asserted once with the clock low and once high, the larger delay and the
+  larger transition compared with the table, which holds the slower level; every clear/preset
+  pin released while another arc is measured), the state
   written first from the Liberty's own ff/latch group and output function, every writing
   step as long as the measured edge's wait (the claimed delay and transition, twice: a 1 ns
   step left a 0.139 pF output short of its rail and the edge 6 % early), the same step rule
   as the combinational benches (a fixed 1 ps step gave the same delays and transitions
   within 0.5 % at 8.5 times the CPU time); delay and 20-80 % transition of both output
-  edges. Their setup and hold constraints are searched when the tables are made
-  (`rchar/seqsearch.py`) and not re-simulated here.
+  edges (a clear/preset arc: the forced edge). Their setup, hold, recovery, removal and
+  min_pulse_width constraints are searched when the tables are made (`rchar/seqsearch.py`,
+  `seqasync.py`) and re-simulated by `check_constraints.py` (next).
+* `check_constraints.py` (`make -C char check`, after `check_resim.py`): every constraint
+  timing group (a `rise_constraint` / `fall_constraint` table: setup_rising|falling and
+  hold_rising|falling against the clock or its complement pin, recovery_rising and
+  removal_rising of a clear or preset pin, its min_pulse_width) of every cell, both libraries,
+  every Liberty corner, at the fixed points of `constraint_points.txt` (data, committed, one
+  point a line `corner cell pin related_pin timing_type i j`; its own coverage check, also
+  `check_constraints.py coverage`: every constraint group at every corner has a point, no point
+  without a group or outside its table, every library and corner the four table corners and
+  the middle of its 3 x 3 tables; 108 points, lat_1's G_B groups at their G group's point: the
+  same bench, run once). Every table of a point is checked there. The bench comes from the
+  Liberty alone and the extracted netlist check_resim uses: the ff/latch group and the output
+  functions give the state to write and what each output must do, `timing_type` and
+  `related_pin` the reference edge (a `rotlay_complement_of` pin driven through its true pin),
+  `rise_`/`fall_constraint` the constrained pin's edge (min_pulse_width: the pulse that starts
+  with it, which must assert the pin), the table's `lu_table_template` which index is whose
+  slew, the header's thresholds the ramps and the 50 % points; no code of rchar's benches or
+  searches. The criterion is the tables' own (rchar's docstrings above): the nominal case at
+  the range's end (1 ns x time scale + both ramps); a case passes when every output that moves
+  crosses 50 % by 1.10 x its nominal delay after the event that moves it (the test as rchar
+  writes it, delay / nominal <= 1.10), every output ends within 10 % of VDD of its level, and one
+  that must not move stays within 10 % of VDD; outputs loaded with 5 fF, the constraint benches'
+  load (the Liberty does not record it; the smallest table load, 0.5 fF, let a clock edge couple
+  11-17 % of VDD into wckdrv_1's WCK_B and lat_1's Q_N). Decidable form: at the entry + M the case
+  must pass and at the entry - M fail (min_pulse_width: + M passes at both clock levels, - M
+  fails at one), M = max(5 % of |entry|, 10 ps x the corner's time scale): 5 times the tables'
+  search resolution (2 ps x time scale), room for this bench's own differences (its 20 ps x time
+  scale step moves a threshold by less than 5 ps against a 5 ps step; 40 ps moved three by 5-15 ps;
+  a `--scan` of the whole list put the bench's threshold within M/2 of the entry at 174 of the 180
+  tables, within M at 178),
+  small enough that a halved or doubled entry above 20 ps x time scale, a rise/fall swap, setup
+  for hold and recovery given removal's table are caught wherever the two entries differ by more
+  than M (tests/models/test_char_tools.py plants each on a copy). Three copies of the cell a run
+  (the nominal case, + M, - M; the nominal case of a hold, removal or pulse without its second
+  event, which comes too late to matter), their reference edges together. Each point PASS, MISS
+  (listed in `reports/resim.md`, rows `sc-`/`sd-liberty-constraints` of `make targets`, it stays
+  on the list) or FAIL (undecided: a measurement missing, ngspice failed, the nominal case not
+  doing what the state group says, a table the Liberty lacks or the bench cannot take: the
+  stage fails, before any simulation for the last). `--scan K` (a diagnosis, not in the gate)
+  runs offsets entry + k M/2, k = -K..K, and prints where the bench's own threshold lies.
 * `sta_check.sh`: `read_liberty` must print no warning/error line and load > 0 cells.
 * `lib_diff.py`: `--mode fast` (default cells inv_1, tap_1) or `--mode full`;
   `--compare A B` for two files. Output is deterministic (no dates, sorted cells,
@@ -289,12 +355,18 @@ is simulated.
   changes** (`make -C char lib`); `diff-fast` / `diff-full` tell when it is stale.
 * `damage.py`: the four damages above. The halved entries are the fixed list `damages.txt`
   (a first, a last and an inner table entry, each delay table kind, an enable, a disable, a
-  clock and a transparent arc, both libraries, every corner; each a point of `points.txt`):
+  clock and a transparent arc, a clear arc, both libraries, every corner; each a point of `points.txt`):
   check_resim on each copy must report exactly that point as a MISS naming the table, with
-  every other point of the cell within. Exit 0 only if all are caught.
+  every other point of the cell within; and a constraint entry (a point of
+  `constraint_points.txt`), where check_constraints.py must do the same. Exit 0 only if all are
+  caught.
 * `tests/models/test_char_tools.py` (gate stage `char-tools-tests`): the model
   flattener, the roughness measure and the Liberty comparison on cases in
-  `tests/cases/models/` and `tests/cases/char/`.
+  `tests/cases/models/` and `tests/cases/char/`; both point lists and their checks (garbled,
+  missing and uncovered lists, a Liberty lacking a constraint table: refused); and planted
+  damages on a copy of the tt rotlay_sc Liberty (a constraint entry halved, one doubled,
+  rise_constraint and fall_constraint swapped, setup and hold swapped, recovery given
+  removal's table), each a MISS of its point with dfrtp_1's other points passed.
 
 ## Timings
 Measured, never typed here: the speed of both methods, per arc and per cell, and their

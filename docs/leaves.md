@@ -93,6 +93,8 @@ kit (Y inverting, X not).
 | cell | pins | function | topology |
 |---|---|---|---|
 | dff_1 | D CLK -> Q | Q = D at the rising edge of CLK (the kit's dfxtp function) | inv(CLK->ckb), inv(ckb->ck); inv(D->db); master TG(db->m; n ckb, p ck), inv(m->mb), clocked keeper mb->m (n ck, p ckb); slave TG(mb->s; n ck, p ckb), inv(s->sb), clocked keeper sb->s (n ckb, p ck); inv(sb->Q). Every device 0.65/1.00 |
+| dfrtp_1 | D CLK RESET_B -> Q | Q = D at the rising edge of CLK while RESET_B = 1; Q = 0 at once while RESET_B = 0, whatever CLK (the kit's dfrtp function) | dff_1 with two gates changed: master keeper a clocked NAND(mb, RESET_B) -> m (n: m-[ck]-[mb]-[RESET_B]-VGND; p: m-[ckb]-fp0-(mb \|\| RESET_B)-VPWR), so that a reset with CLK high writes m = 1; slave forward gate NAND(s, RESET_B) -> sb (n: sb-[s]-[RESET_B]-VGND), so that sb = 1, Q = 0 at once; slave keeper sb->s with its pull-up s-[sb]-[ck]-VPWR (the clock pfet next to VPWR: the dense row routes it). No reset inverter. 28 devices, every one 0.65/1.00 |
+| dfstp_1 | D CLK SET_B -> Q | Q = D at the rising edge of CLK while SET_B = 1; Q = 1 at once while SET_B = 0, whatever CLK (the kit's dfstp function) | dff_1 with two gates changed: master forward gate NAND(m, SET_B) -> mb (n: mb-[m]-[SET_B]-VGND), so that mb = 1 whatever the clock; master keeper mb->m with its pull-up m-[mb]-[ckb]-VPWR; slave keeper a clocked NAND(sb, SET_B) -> s (n: s-[SET_B]-[sb]-[ckb]-VGND; p: two branches s-[ck]-[sb]-VPWR and s-[ck]-[SET_B]-VPWR, a clock pfet each), so that a set with CLK low writes s = 1. No set inverter. 29 devices, every one 0.65/1.00 |
 
 gcd's registers reset synchronously (`if (reset) out <= reset_value` under `posedge clk`),
 so no reset form is needed: Yosys maps the reset into the logic in front of dff_1.
@@ -172,6 +174,7 @@ site, the stage keeps the wider size.
 | clkbuf_1, clkbuf_4 | first stage n 0.42 against p 0.65 fingers; output stage n 0.65 against p 1.00 fingers (the p strip; 2.00/0.65 per stage instead of 2.51/0.65) |
 | decap_7 | n capacitor 0.65; p capacitor and the tie pfet 0.42 (the split hi_g/lo_g columns need the upper gate row, which takes p strips up to 0.465) |
 | dff_1 | every device 0.42 but the output inverter (0.65 / 1.00): the split clock columns need the upper gate row |
+| dfrtp_1, dfstp_1 | as dff_1: every device 0.42 but the output inverter (0.65 / 1.00) and dfrtp_1's input nfet (0.65: at 0.42 internal met1 on both neighbouring tracks left D no clean via1 on a met2 track, and OpenROAD left met1 spacing violations at D in tests/cases/areset_ctr); each its own order (`rotlay_sd:order`, with as few breaks as the solver's): the solver's does not route in the dense row (dfrtp_1) or only at 16.56 um (dfstp_1); 12.88 / 12.88 um (rotlay_sc 11.50 / 11.04 um; the kit's hd dfrtp_1 / dfstp_1 9.20 / 9.66 um) |
 | lat_1 | transmission gate and keeper 0.42 (split G/G_B columns); inverter m -> Q_N 0.65 / 1.00 |
 | wckdrv_1 | clock inverter, enable latch and keeper 0.42 (split CLK/ckb columns); NAND nfets 0.65 (the strip), pfets 1.00; WCK inverter as rotlay_sc |
 | seldrv_2 | as rotlay_sc (as seldrv_1) |

@@ -55,7 +55,8 @@ reserve met1 <row>...                        # met1 tracks left free for wires o
   number of breaks and no more columns, with `|` where the strips really break): the
   generator checks it against the solver's optimum and stops with an error naming
   this line otherwise, so the header can never claim more than it has. Cells choose
-  another order only where the solver's does not route; their header says so.
+  another order only where the solver's does not route, or routes only wider; their header
+  says so and gives both widths.
 * `<library>:order` and `<library>:pair`: hold in that library only (a `<library>:order`
   replaces `order` there). For a row that cannot draw the others' columns: in rotlay_sd
   the two pads of a split column sit one met1 track apart, where no two vias fit, so a

@@ -4664,90 +4664,282 @@ Per cell with a kit counterpart, ours / kit (the kit's own Liberty at the point 
 
 ## Sequential cells: our Liberty beside the kit's
 
-Our values are our Liberty's (char/rchar/sequential.py on the extracted cells); the hd values are the kit's own Liberty: the kit cells are not re-simulated here. Clock-to-output at index_1[3] and 0.01 pF; setup/hold (50 %/50 %, our criterion: 10 % delay pushout, the kit's `violation_delay_degrade_pct` 10) at clock and data slew index_1[3].
+Our values are our Liberty's (char/rchar/sequential.py on the extracted cells); the hd values are the kit's own Liberty: the kit cells are not re-simulated here. Clock-to-output and its energy ((rise_power + fall_power)/2 of the output's internal power) at index_1[3] and 0.01 pF; setup/hold and recovery/removal (50 %/50 %, our criterion: 10 % delay pushout, the kit's `violation_delay_degrade_pct` 10) at clock and data slew index_1[3]. The flip-flops with an asynchronous reset or set: the clear/preset arc (ours: the slower of the clock's two levels) and its energy at the same point; min_pulse_width of the reset/set pin's low pulse at slew index_1[3] (ours: 50 % to 50 %, both edges of that slew, the output forced as by a long pulse and left forced; the kit's table reaches the full ramp, slew/0.6, at its slower slews).
 
-**tt_025C_1v80**
+**rotlay_sc, tt_025C_1v80**
 
-| quantity | rotlay_sc__dff_1 | sky130_fd_sc_hd__dfxtp_1 | rotlay_sc__lat_1 | sky130_fd_sc_hd__dlxtp_1 | rotlay_sc__wckdrv_1 | sky130_fd_sc_hd__dlclkp_1 |
-|---|---|---|---|---|---|---|
-| area | 41.290 µm² | 20.019 µm² | 15.014 µm² | 15.014 µm² | 30.029 µm² | 17.517 µm² |
-| CLK->Q cell_rise | 411.9 ps | 376.1 ps | — | — | — | — |
-| CLK->Q cell_fall | 443.3 ps | 349.0 ps | — | — | — | — |
-| D hold fall | -13.2 ps | -68.4 ps | -88.4 ps | -23.0 ps | — | — |
-| D hold rise | -54.5 ps | -37.1 ps | -85.4 ps | -180.7 ps | — | — |
-| D setup fall | 106.3 ps | 126.3 ps | 186.1 ps | 34.0 ps | — | — |
-| D setup rise | 119.4 ps | 60.6 ps | 179.3 ps | 194.0 ps | — | — |
-| input cap CLK | 2.65 fF | 1.79 fF | — | — | 9.18 fF | 4.15 fF |
-| input cap D | 2.61 fF | 1.68 fF | 1.52 fF | 1.77 fF | — | — |
-| leakage | 13.1 pW | 8.44 pW | 3.85 pW | 7.93 pW | 11.4 pW | 8.81 pW |
-| G->Q_N cell_rise | — | — | 204.2 ps | 377.8 ps | — | — |
-| G->Q_N cell_fall | — | — | 181.4 ps | 322.8 ps | — | — |
-| input cap G | — | — | 2.19 fF | 1.75 fF | — | — |
-| input cap G_B | — | — | 2.48 fF | — | — | — |
-| CLK->WCK cell_rise | — | — | — | — | 155.2 ps | 192.7 ps |
-| CLK->WCK cell_fall | — | — | — | — | 185.5 ps | 188.3 ps |
-| CLK->WCK_B cell_rise | — | — | — | — | 204.8 ps | — |
-| CLK->WCK_B cell_fall | — | — | — | — | 110.2 ps | — |
-| WE hold fall | — | — | — | — | 55.4 ps | -130.8 ps |
-| WE hold rise | — | — | — | — | -60.9 ps | -71.0 ps |
-| WE setup fall | — | — | — | — | 69.1 ps | 135.7 ps |
-| WE setup rise | — | — | — | — | 228.8 ps | 114.2 ps |
-| input cap WE | — | — | — | — | 11.68 fF | 1.78 fF |
+| quantity | rotlay_sc__dff_1 | sky130_fd_sc_hd__dfxtp_1 | rotlay_sc__lat_1 | sky130_fd_sc_hd__dlxtp_1 | rotlay_sc__wckdrv_1 | sky130_fd_sc_hd__dlclkp_1 | rotlay_sc__dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | rotlay_sc__dfstp_1 | sky130_fd_sc_hd__dfstp_1 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| area | 41.290 µm² | 20.019 µm² | 15.014 µm² | 15.014 µm² | 30.029 µm² | 17.517 µm² | 46.920 µm² | 25.024 µm² | 45.043 µm² | 26.275 µm² |
+| CLK->Q cell_rise | 411.9 ps | 376.1 ps | — | — | — | — | 469.9 ps | 392.1 ps | 483.8 ps | 567.6 ps |
+| CLK->Q cell_fall | 443.3 ps | 349.0 ps | — | — | — | — | 465.8 ps | 420.5 ps | 524.1 ps | 405.5 ps |
+| CLK->Q energy | 61.10 fJ | 19.42 fJ | — | — | — | — | 63.09 fJ | 18.73 fJ | 66.17 fJ | 25.73 fJ |
+| D hold fall | -13.2 ps | -68.4 ps | -88.4 ps | -23.0 ps | — | — | -21.3 ps | -59.6 ps | -13.4 ps | -21.3 ps |
+| D hold rise | -54.5 ps | -37.1 ps | -85.4 ps | -180.7 ps | — | — | -57.6 ps | -40.3 ps | -52.2 ps | -40.6 ps |
+| D setup fall | 106.3 ps | 126.3 ps | 186.1 ps | 34.0 ps | — | — | 129.6 ps | 130.2 ps | 87.1 ps | 79.2 ps |
+| D setup rise | 119.4 ps | 60.6 ps | 179.3 ps | 194.0 ps | — | — | 124.1 ps | 65.8 ps | 126.1 ps | 60.3 ps |
+| input cap CLK | 2.65 fF | 1.79 fF | — | — | 9.18 fF | 4.15 fF | 2.62 fF | 1.79 fF | 2.65 fF | 1.78 fF |
+| input cap D | 2.61 fF | 1.68 fF | 1.52 fF | 1.77 fF | — | — | 2.60 fF | 1.98 fF | 2.64 fF | 2.36 fF |
+| leakage | 13.1 pW | 8.44 pW | 3.85 pW | 7.93 pW | 11.4 pW | 8.81 pW | 15.3 pW | 11.7 pW | 14.5 pW | 9.96 pW |
+| G->Q_N cell_rise | — | — | 204.2 ps | 377.8 ps | — | — | — | — | — | — |
+| G->Q_N cell_fall | — | — | 181.4 ps | 322.8 ps | — | — | — | — | — | — |
+| G->Q_N energy | — | — | 7.18 fJ | 19.27 fJ | — | — | — | — | — | — |
+| input cap G | — | — | 2.19 fF | 1.75 fF | — | — | — | — | — | — |
+| input cap G_B | — | — | 2.48 fF | — | — | — | — | — | — | — |
+| CLK->WCK cell_rise | — | — | — | — | 155.2 ps | 192.7 ps | — | — | — | — |
+| CLK->WCK cell_fall | — | — | — | — | 185.5 ps | 188.3 ps | — | — | — | — |
+| CLK->WCK energy | — | — | — | — | 33.22 fJ | 9.63 fJ | — | — | — | — |
+| CLK->WCK_B cell_rise | — | — | — | — | 204.8 ps | — | — | — | — | — |
+| CLK->WCK_B cell_fall | — | — | — | — | 110.2 ps | — | — | — | — | — |
+| CLK->WCK_B energy | — | — | — | — | 32.97 fJ | — | — | — | — | — |
+| WE hold fall | — | — | — | — | 55.4 ps | -130.8 ps | — | — | — | — |
+| WE hold rise | — | — | — | — | -60.9 ps | -71.0 ps | — | — | — | — |
+| WE setup fall | — | — | — | — | 69.1 ps | 135.7 ps | — | — | — | — |
+| WE setup rise | — | — | — | — | 228.8 ps | 114.2 ps | — | — | — | — |
+| input cap WE | — | — | — | — | 11.68 fF | 1.78 fF | — | — | — | — |
+| RESET_B recovery rise | — | — | — | — | — | — | -202.4 ps | -234.3 ps | — | — |
+| RESET_B removal rise | — | — | — | — | — | — | 316.6 ps | 362.7 ps | — | — |
+| RESET_B->Q cell_fall (clear) | — | — | — | — | — | — | 233.4 ps | 271.6 ps | — | — |
+| RESET_B->Q fall_transition | — | — | — | — | — | — | 76.3 ps | 79.4 ps | — | — |
+| RESET_B->Q energy | — | — | — | — | — | — | 53.74 fJ | 5.98 fJ | — | — |
+| RESET_B min_pulse_width (low) | — | — | — | — | — | — | 334.4 ps | 330.6 ps | — | — |
+| input cap RESET_B | — | — | — | — | — | — | 4.48 fF | 3.60 fF | — | — |
+| SET_B recovery rise | — | — | — | — | — | — | — | — | -117.9 ps | -151.7 ps |
+| SET_B removal rise | — | — | — | — | — | — | — | — | 143.9 ps | 169.4 ps |
+| SET_B->Q cell_rise (preset) | — | — | — | — | — | — | — | — | 475.4 ps | 425.3 ps |
+| SET_B->Q rise_transition | — | — | — | — | — | — | — | — | 136.3 ps | 102.0 ps |
+| SET_B->Q energy | — | — | — | — | — | — | — | — | 81.24 fJ | 69.63 fJ |
+| SET_B min_pulse_width (low) | — | — | — | — | — | — | — | — | 324.8 ps | 356.8 ps |
+| input cap SET_B | — | — | — | — | — | — | — | — | 5.36 fF | 3.40 fF |
 
-**ss_100C_1v60**
+**rotlay_sc, ss_100C_1v60**
 
-| quantity | rotlay_sc__dff_1 | sky130_fd_sc_hd__dfxtp_1 | rotlay_sc__lat_1 | sky130_fd_sc_hd__dlxtp_1 | rotlay_sc__wckdrv_1 | sky130_fd_sc_hd__dlclkp_1 |
-|---|---|---|---|---|---|---|
-| area | 41.290 µm² | 20.019 µm² | 15.014 µm² | 15.014 µm² | 30.029 µm² | 17.517 µm² |
-| CLK->Q cell_rise | 651.8 ps | 773.1 ps | — | — | — | — |
-| CLK->Q cell_fall | 701.4 ps | 697.4 ps | — | — | — | — |
-| D hold fall | -7.5 ps | -126.3 ps | -149.6 ps | -52.9 ps | — | — |
-| D hold rise | -93.1 ps | -83.2 ps | -159.4 ps | -414.0 ps | — | — |
-| D setup fall | 171.5 ps | 291.3 ps | 333.9 ps | 76.9 ps | — | — |
-| D setup rise | 199.7 ps | 142.1 ps | 328.9 ps | 450.9 ps | — | — |
-| input cap CLK | 2.60 fF | 1.66 fF | — | — | 9.08 fF | 3.84 fF |
-| input cap D | 2.56 fF | 1.58 fF | 1.63 fF | 1.66 fF | — | — |
-| leakage | 50.5 pW | 1.47e+04 pW | 14.4 pW | 1.27e+04 pW | 30.7 pW | 1.33e+04 pW |
-| G->Q_N cell_rise | — | — | 319.4 ps | 782.4 ps | — | — |
-| G->Q_N cell_fall | — | — | 301.9 ps | 654.8 ps | — | — |
-| input cap G | — | — | 2.16 fF | 1.64 fF | — | — |
-| input cap G_B | — | — | 2.46 fF | — | — | — |
-| CLK->WCK cell_rise | — | — | — | — | 258.2 ps | 377.2 ps |
-| CLK->WCK cell_fall | — | — | — | — | 298.5 ps | 367.2 ps |
-| CLK->WCK_B cell_rise | — | — | — | — | 312.2 ps | — |
-| CLK->WCK_B cell_fall | — | — | — | — | 195.1 ps | — |
-| WE hold fall | — | — | — | — | 135.6 ps | -282.0 ps |
-| WE hold rise | — | — | — | — | 16.3 ps | -150.2 ps |
-| WE setup fall | — | — | — | — | 116.0 ps | 290.3 ps |
-| WE setup rise | — | — | — | — | 396.7 ps | 244.5 ps |
-| input cap WE | — | — | — | — | 11.88 fF | 1.69 fF |
+| quantity | rotlay_sc__dff_1 | sky130_fd_sc_hd__dfxtp_1 | rotlay_sc__lat_1 | sky130_fd_sc_hd__dlxtp_1 | rotlay_sc__wckdrv_1 | sky130_fd_sc_hd__dlclkp_1 | rotlay_sc__dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | rotlay_sc__dfstp_1 | sky130_fd_sc_hd__dfstp_1 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| area | 41.290 µm² | 20.019 µm² | 15.014 µm² | 15.014 µm² | 30.029 µm² | 17.517 µm² | 46.920 µm² | 25.024 µm² | 45.043 µm² | 26.275 µm² |
+| CLK->Q cell_rise | 651.8 ps | 773.1 ps | — | — | — | — | 752.2 ps | 788.2 ps | 763.6 ps | 1212.1 ps |
+| CLK->Q cell_fall | 701.4 ps | 697.4 ps | — | — | — | — | 737.7 ps | 874.0 ps | 835.9 ps | 827.6 ps |
+| CLK->Q energy | 49.14 fJ | 16.12 fJ | — | — | — | — | 50.87 fJ | 15.13 fJ | 53.16 fJ | 20.76 fJ |
+| D hold fall | -7.5 ps | -126.3 ps | -149.6 ps | -52.9 ps | — | — | -21.0 ps | -116.9 ps | -8.4 ps | -3.6 ps |
+| D hold rise | -93.1 ps | -83.2 ps | -159.4 ps | -414.0 ps | — | — | -98.8 ps | -86.7 ps | -88.3 ps | -77.4 ps |
+| D setup fall | 171.5 ps | 291.3 ps | 333.9 ps | 76.9 ps | — | — | 210.7 ps | 299.5 ps | 141.5 ps | 150.8 ps |
+| D setup rise | 199.7 ps | 142.1 ps | 328.9 ps | 450.9 ps | — | — | 204.6 ps | 144.7 ps | 204.4 ps | 131.0 ps |
+| input cap CLK | 2.60 fF | 1.66 fF | — | — | 9.08 fF | 3.84 fF | 2.57 fF | 1.69 fF | 2.60 fF | 1.69 fF |
+| input cap D | 2.56 fF | 1.58 fF | 1.63 fF | 1.66 fF | — | — | 2.55 fF | 1.85 fF | 2.59 fF | 2.32 fF |
+| leakage | 50.5 pW | 1.47e+04 pW | 14.4 pW | 1.27e+04 pW | 30.7 pW | 1.33e+04 pW | 49.9 pW | 1.88e+04 pW | 49.3 pW | 2.09e+04 pW |
+| G->Q_N cell_rise | — | — | 319.4 ps | 782.4 ps | — | — | — | — | — | — |
+| G->Q_N cell_fall | — | — | 301.9 ps | 654.8 ps | — | — | — | — | — | — |
+| G->Q_N energy | — | — | 5.73 fJ | 15.78 fJ | — | — | — | — | — | — |
+| input cap G | — | — | 2.16 fF | 1.64 fF | — | — | — | — | — | — |
+| input cap G_B | — | — | 2.46 fF | — | — | — | — | — | — | — |
+| CLK->WCK cell_rise | — | — | — | — | 258.2 ps | 377.2 ps | — | — | — | — |
+| CLK->WCK cell_fall | — | — | — | — | 298.5 ps | 367.2 ps | — | — | — | — |
+| CLK->WCK energy | — | — | — | — | 26.66 fJ | 8.36 fJ | — | — | — | — |
+| CLK->WCK_B cell_rise | — | — | — | — | 312.2 ps | — | — | — | — | — |
+| CLK->WCK_B cell_fall | — | — | — | — | 195.1 ps | — | — | — | — | — |
+| CLK->WCK_B energy | — | — | — | — | 26.39 fJ | — | — | — | — | — |
+| WE hold fall | — | — | — | — | 135.6 ps | -282.0 ps | — | — | — | — |
+| WE hold rise | — | — | — | — | 16.3 ps | -150.2 ps | — | — | — | — |
+| WE setup fall | — | — | — | — | 116.0 ps | 290.3 ps | — | — | — | — |
+| WE setup rise | — | — | — | — | 396.7 ps | 244.5 ps | — | — | — | — |
+| input cap WE | — | — | — | — | 11.88 fF | 1.69 fF | — | — | — | — |
+| RESET_B recovery rise | — | — | — | — | — | — | -285.5 ps | -457.4 ps | — | — |
+| RESET_B removal rise | — | — | — | — | — | — | 513.5 ps | 750.9 ps | — | — |
+| RESET_B->Q cell_fall (clear) | — | — | — | — | — | — | 369.1 ps | 563.3 ps | — | — |
+| RESET_B->Q fall_transition | — | — | — | — | — | — | 111.6 ps | 152.7 ps | — | — |
+| RESET_B->Q energy | — | — | — | — | — | — | 43.38 fJ | 4.65 fJ | — | — |
+| RESET_B min_pulse_width (low) | — | — | — | — | — | — | 522.0 ps | 697.5 ps | — | — |
+| input cap RESET_B | — | — | — | — | — | — | 4.40 fF | 3.25 fF | — | — |
+| SET_B recovery rise | — | — | — | — | — | — | — | — | -157.7 ps | -294.9 ps |
+| SET_B removal rise | — | — | — | — | — | — | — | — | 213.6 ps | 329.4 ps |
+| SET_B->Q cell_rise (preset) | — | — | — | — | — | — | — | — | 742.8 ps | 839.8 ps |
+| SET_B->Q rise_transition | — | — | — | — | — | — | — | — | 186.4 ps | 163.3 ps |
+| SET_B->Q energy | — | — | — | — | — | — | — | — | 65.01 fJ | 55.62 fJ |
+| SET_B min_pulse_width (low) | — | — | — | — | — | — | — | — | 514.6 ps | 671.9 ps |
+| input cap SET_B | — | — | — | — | — | — | — | — | 5.30 fF | 3.15 fF |
 
-**ff_n40C_1v95**
+**rotlay_sc, ff_n40C_1v95**
 
-| quantity | rotlay_sc__dff_1 | sky130_fd_sc_hd__dfxtp_1 | rotlay_sc__lat_1 | sky130_fd_sc_hd__dlxtp_1 | rotlay_sc__wckdrv_1 | sky130_fd_sc_hd__dlclkp_1 |
-|---|---|---|---|---|---|---|
-| area | 41.290 µm² | 20.019 µm² | 15.014 µm² | 15.014 µm² | 30.029 µm² | 17.517 µm² |
-| CLK->Q cell_rise | 315.2 ps | 243.9 ps | — | — | — | — |
-| CLK->Q cell_fall | 335.2 ps | 229.0 ps | — | — | — | — |
-| D hold fall | -28.1 ps | -61.7 ps | -61.9 ps | -13.3 ps | — | — |
-| D hold rise | -36.9 ps | -21.5 ps | -52.5 ps | -96.9 ps | — | — |
-| D setup fall | 93.0 ps | 93.5 ps | 154.2 ps | 20.7 ps | — | — |
-| D setup rise | 89.1 ps | 34.2 ps | 141.0 ps | 103.7 ps | — | — |
-| input cap CLK | 2.69 fF | 1.86 fF | — | — | 9.24 fF | 4.25 fF |
-| input cap D | 2.65 fF | 1.77 fF | 1.42 fF | 1.86 fF | — | — |
-| leakage | 42.7 pW | 14.5 pW | 12.7 pW | 18.4 pW | 37.9 pW | 20.8 pW |
-| G->Q_N cell_rise | — | — | 165.5 ps | 239.5 ps | — | — |
-| G->Q_N cell_fall | — | — | 145.2 ps | 207.1 ps | — | — |
-| input cap G | — | — | 2.20 fF | 1.82 fF | — | — |
-| input cap G_B | — | — | 2.50 fF | — | — | — |
-| CLK->WCK cell_rise | — | — | — | — | 119.2 ps | 129.9 ps |
-| CLK->WCK cell_fall | — | — | — | — | 152.7 ps | 137.8 ps |
-| CLK->WCK_B cell_rise | — | — | — | — | 183.0 ps | — |
-| CLK->WCK_B cell_fall | — | — | — | — | 83.4 ps | — |
-| WE hold fall | — | — | — | — | 43.7 ps | -91.0 ps |
-| WE hold rise | — | — | — | — | -31.0 ps | -46.3 ps |
-| WE setup fall | — | — | — | — | 61.4 ps | 95.1 ps |
-| WE setup rise | — | — | — | — | 189.7 ps | 74.4 ps |
-| input cap WE | — | — | — | — | 11.44 fF | 1.81 fF |
+| quantity | rotlay_sc__dff_1 | sky130_fd_sc_hd__dfxtp_1 | rotlay_sc__lat_1 | sky130_fd_sc_hd__dlxtp_1 | rotlay_sc__wckdrv_1 | sky130_fd_sc_hd__dlclkp_1 | rotlay_sc__dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | rotlay_sc__dfstp_1 | sky130_fd_sc_hd__dfstp_1 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| area | 41.290 µm² | 20.019 µm² | 15.014 µm² | 15.014 µm² | 30.029 µm² | 17.517 µm² | 46.920 µm² | 25.024 µm² | 45.043 µm² | 26.275 µm² |
+| CLK->Q cell_rise | 315.2 ps | 243.9 ps | — | — | — | — | 351.9 ps | 257.1 ps | 366.5 ps | 356.0 ps |
+| CLK->Q cell_fall | 335.2 ps | 229.0 ps | — | — | — | — | 351.1 ps | 272.5 ps | 390.9 ps | 260.6 ps |
+| CLK->Q energy | 70.17 fJ | 21.70 fJ | — | — | — | — | 72.36 fJ | 21.19 fJ | 76.19 fJ | 29.87 fJ |
+| D hold fall | -28.1 ps | -61.7 ps | -61.9 ps | -13.3 ps | — | — | -32.7 ps | -52.8 ps | -25.8 ps | -30.5 ps |
+| D hold rise | -36.9 ps | -21.5 ps | -52.5 ps | -96.9 ps | — | — | -39.4 ps | -24.2 ps | -36.4 ps | -25.6 ps |
+| D setup fall | 93.0 ps | 93.5 ps | 154.2 ps | 20.7 ps | — | — | 108.4 ps | 95.9 ps | 76.7 ps | 64.8 ps |
+| D setup rise | 89.1 ps | 34.2 ps | 141.0 ps | 103.7 ps | — | — | 93.5 ps | 38.9 ps | 97.7 ps | 38.2 ps |
+| input cap CLK | 2.69 fF | 1.86 fF | — | — | 9.24 fF | 4.25 fF | 2.66 fF | 1.88 fF | 2.69 fF | 1.85 fF |
+| input cap D | 2.65 fF | 1.77 fF | 1.42 fF | 1.86 fF | — | — | 2.64 fF | 2.07 fF | 2.68 fF | 2.39 fF |
+| leakage | 42.7 pW | 14.5 pW | 12.7 pW | 18.4 pW | 37.9 pW | 20.8 pW | 50.6 pW | 14 pW | 47.5 pW | 18.3 pW |
+| G->Q_N cell_rise | — | — | 165.5 ps | 239.5 ps | — | — | — | — | — | — |
+| G->Q_N cell_fall | — | — | 145.2 ps | 207.1 ps | — | — | — | — | — | — |
+| G->Q_N energy | — | — | 8.21 fJ | 21.53 fJ | — | — | — | — | — | — |
+| input cap G | — | — | 2.20 fF | 1.82 fF | — | — | — | — | — | — |
+| input cap G_B | — | — | 2.50 fF | — | — | — | — | — | — | — |
+| CLK->WCK cell_rise | — | — | — | — | 119.2 ps | 129.9 ps | — | — | — | — |
+| CLK->WCK cell_fall | — | — | — | — | 152.7 ps | 137.8 ps | — | — | — | — |
+| CLK->WCK energy | — | — | — | — | 37.99 fJ | 13.71 fJ | — | — | — | — |
+| CLK->WCK_B cell_rise | — | — | — | — | 183.0 ps | — | — | — | — | — |
+| CLK->WCK_B cell_fall | — | — | — | — | 83.4 ps | — | — | — | — | — |
+| CLK->WCK_B energy | — | — | — | — | 38.14 fJ | — | — | — | — | — |
+| WE hold fall | — | — | — | — | 43.7 ps | -91.0 ps | — | — | — | — |
+| WE hold rise | — | — | — | — | -31.0 ps | -46.3 ps | — | — | — | — |
+| WE setup fall | — | — | — | — | 61.4 ps | 95.1 ps | — | — | — | — |
+| WE setup rise | — | — | — | — | 189.7 ps | 74.4 ps | — | — | — | — |
+| input cap WE | — | — | — | — | 11.44 fF | 1.81 fF | — | — | — | — |
+| RESET_B recovery rise | — | — | — | — | — | — | -141.7 ps | -140.6 ps | — | — |
+| RESET_B removal rise | — | — | — | — | — | — | 234.7 ps | 233.4 ps | — | — |
+| RESET_B->Q cell_fall (clear) | — | — | — | — | — | — | 190.7 ps | 189.1 ps | — | — |
+| RESET_B->Q fall_transition | — | — | — | — | — | — | 59.6 ps | 56.0 ps | — | — |
+| RESET_B->Q energy | — | — | — | — | — | — | 61.67 fJ | 6.20 fJ | — | — |
+| RESET_B min_pulse_width (low) | — | — | — | — | — | — | 263.4 ps | 346.6 ps | — | — |
+| input cap RESET_B | — | — | — | — | — | — | 4.55 fF | 3.61 fF | — | — |
+| SET_B recovery rise | — | — | — | — | — | — | — | — | -95.1 ps | -99.2 ps |
+| SET_B removal rise | — | — | — | — | — | — | — | — | 111.9 ps | 113.0 ps |
+| SET_B->Q cell_rise (preset) | — | — | — | — | — | — | — | — | 375.4 ps | 251.1 ps |
+| SET_B->Q rise_transition | — | — | — | — | — | — | — | — | 119.4 ps | 76.6 ps |
+| SET_B->Q energy | — | — | — | — | — | — | — | — | 94.39 fJ | 49.62 fJ |
+| SET_B min_pulse_width (low) | — | — | — | — | — | — | — | — | 255.8 ps | 276.4 ps |
+| input cap SET_B | — | — | — | — | — | — | — | — | 5.40 fF | 3.50 fF |
 
-Simulation wall time: 191 s.
+**rotlay_sd, tt_025C_1v80**
+
+| quantity | rotlay_sd__dff_1 | sky130_fd_sc_hd__dfxtp_1 | rotlay_sd__lat_1 | sky130_fd_sc_hd__dlxtp_1 | rotlay_sd__wckdrv_1 | sky130_fd_sc_hd__dlclkp_1 | rotlay_sd__dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | rotlay_sd__dfstp_1 | sky130_fd_sc_hd__dfstp_1 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| area | 27.526 µm² | 20.019 µm² | 11.261 µm² | 15.014 µm² | 25.024 µm² | 17.517 µm² | 35.034 µm² | 25.024 µm² | 35.034 µm² | 26.275 µm² |
+| CLK->Q cell_rise | 494.4 ps | 376.1 ps | — | — | — | — | 571.0 ps | 392.1 ps | 579.1 ps | 567.6 ps |
+| CLK->Q cell_fall | 612.7 ps | 349.0 ps | — | — | — | — | 645.1 ps | 420.5 ps | 682.3 ps | 405.5 ps |
+| CLK->Q energy | 45.46 fJ | 19.42 fJ | — | — | — | — | 47.99 fJ | 18.73 fJ | 45.24 fJ | 25.73 fJ |
+| D hold fall | -40.2 ps | -68.4 ps | -87.9 ps | -23.0 ps | — | — | -4.7 ps | -59.6 ps | -57.4 ps | -21.3 ps |
+| D hold rise | -61.7 ps | -37.1 ps | -103.1 ps | -180.7 ps | — | — | -47.1 ps | -40.3 ps | -65.2 ps | -40.6 ps |
+| D setup fall | 156.0 ps | 126.3 ps | 181.5 ps | 34.0 ps | — | — | 122.1 ps | 130.2 ps | 199.6 ps | 79.2 ps |
+| D setup rise | 159.1 ps | 60.6 ps | 200.9 ps | 194.0 ps | — | — | 157.1 ps | 65.8 ps | 298.9 ps | 60.3 ps |
+| input cap CLK | 1.53 fF | 1.79 fF | — | — | 6.69 fF | 4.15 fF | 1.55 fF | 1.79 fF | 1.64 fF | 1.78 fF |
+| input cap D | 1.56 fF | 1.68 fF | 2.06 fF | 1.77 fF | — | — | 1.86 fF | 1.98 fF | 1.55 fF | 2.36 fF |
+| leakage | 18 pW | 8.44 pW | 4.9 pW | 7.93 pW | 13.9 pW | 8.81 pW | 21.3 pW | 11.7 pW | 20.3 pW | 9.96 pW |
+| G->Q_N cell_rise | — | — | 204.2 ps | 377.8 ps | — | — | — | — | — | — |
+| G->Q_N cell_fall | — | — | 212.1 ps | 322.8 ps | — | — | — | — | — | — |
+| G->Q_N energy | — | — | 6.21 fJ | 19.27 fJ | — | — | — | — | — | — |
+| input cap G | — | — | 1.58 fF | 1.75 fF | — | — | — | — | — | — |
+| input cap G_B | — | — | 1.81 fF | — | — | — | — | — | — | — |
+| CLK->WCK cell_rise | — | — | — | — | 180.0 ps | 192.7 ps | — | — | — | — |
+| CLK->WCK cell_fall | — | — | — | — | 181.8 ps | 188.3 ps | — | — | — | — |
+| CLK->WCK energy | — | — | — | — | 28.12 fJ | 9.63 fJ | — | — | — | — |
+| CLK->WCK_B cell_rise | — | — | — | — | 198.7 ps | — | — | — | — | — |
+| CLK->WCK_B cell_fall | — | — | — | — | 139.0 ps | — | — | — | — | — |
+| CLK->WCK_B energy | — | — | — | — | 27.73 fJ | — | — | — | — | — |
+| WE hold fall | — | — | — | — | 44.8 ps | -130.8 ps | — | — | — | — |
+| WE hold rise | — | — | — | — | -67.8 ps | -71.0 ps | — | — | — | — |
+| WE setup fall | — | — | — | — | 84.1 ps | 135.7 ps | — | — | — | — |
+| WE setup rise | — | — | — | — | 298.9 ps | 114.2 ps | — | — | — | — |
+| input cap WE | — | — | — | — | 8.72 fF | 1.78 fF | — | — | — | — |
+| RESET_B recovery rise | — | — | — | — | — | — | -222.2 ps | -234.3 ps | — | — |
+| RESET_B removal rise | — | — | — | — | — | — | 323.5 ps | 362.7 ps | — | — |
+| RESET_B->Q cell_fall (clear) | — | — | — | — | — | — | 297.3 ps | 271.6 ps | — | — |
+| RESET_B->Q fall_transition | — | — | — | — | — | — | 95.1 ps | 79.4 ps | — | — |
+| RESET_B->Q energy | — | — | — | — | — | — | 30.51 fJ | 5.98 fJ | — | — |
+| RESET_B min_pulse_width (low) | — | — | — | — | — | — | 454.3 ps | 330.6 ps | — | — |
+| input cap RESET_B | — | — | — | — | — | — | 5.20 fF | 3.60 fF | — | — |
+| SET_B recovery rise | — | — | — | — | — | — | — | — | -141.3 ps | -151.7 ps |
+| SET_B removal rise | — | — | — | — | — | — | — | — | 204.0 ps | 169.4 ps |
+| SET_B->Q cell_rise (preset) | — | — | — | — | — | — | — | — | 675.8 ps | 425.3 ps |
+| SET_B->Q rise_transition | — | — | — | — | — | — | — | — | 134.7 ps | 102.0 ps |
+| SET_B->Q energy | — | — | — | — | — | — | — | — | 65.20 fJ | 69.63 fJ |
+| SET_B min_pulse_width (low) | — | — | — | — | — | — | — | — | 519.1 ps | 356.8 ps |
+| input cap SET_B | — | — | — | — | — | — | — | — | 3.38 fF | 3.40 fF |
+
+**rotlay_sd, ss_100C_1v60**
+
+| quantity | rotlay_sd__dff_1 | sky130_fd_sc_hd__dfxtp_1 | rotlay_sd__lat_1 | sky130_fd_sc_hd__dlxtp_1 | rotlay_sd__wckdrv_1 | sky130_fd_sc_hd__dlclkp_1 | rotlay_sd__dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | rotlay_sd__dfstp_1 | sky130_fd_sc_hd__dfstp_1 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| area | 27.526 µm² | 20.019 µm² | 11.261 µm² | 15.014 µm² | 25.024 µm² | 17.517 µm² | 35.034 µm² | 25.024 µm² | 35.034 µm² | 26.275 µm² |
+| CLK->Q cell_rise | 852.0 ps | 773.1 ps | — | — | — | — | 1004.6 ps | 788.2 ps | 983.5 ps | 1212.1 ps |
+| CLK->Q cell_fall | 1059.6 ps | 697.4 ps | — | — | — | — | 1113.4 ps | 874.0 ps | 1182.2 ps | 827.6 ps |
+| CLK->Q energy | 36.36 fJ | 16.12 fJ | — | — | — | — | 38.44 fJ | 15.13 fJ | 36.18 fJ | 20.76 fJ |
+| D hold fall | -46.1 ps | -126.3 ps | -163.1 ps | -52.9 ps | — | — | 3.8 ps | -116.9 ps | -72.1 ps | -3.6 ps |
+| D hold rise | -114.9 ps | -83.2 ps | -224.4 ps | -414.0 ps | — | — | -80.5 ps | -86.7 ps | -122.4 ps | -77.4 ps |
+| D setup fall | 291.8 ps | 291.3 ps | 336.7 ps | 76.9 ps | — | — | 227.1 ps | 299.5 ps | 388.1 ps | 150.8 ps |
+| D setup rise | 290.2 ps | 142.1 ps | 394.3 ps | 450.9 ps | — | — | 264.1 ps | 144.7 ps | 519.1 ps | 131.0 ps |
+| input cap CLK | 1.48 fF | 1.66 fF | — | — | 6.60 fF | 3.84 fF | 1.51 fF | 1.69 fF | 1.60 fF | 1.69 fF |
+| input cap D | 1.51 fF | 1.58 fF | 2.12 fF | 1.66 fF | — | — | 1.81 fF | 1.85 fF | 1.50 fF | 2.32 fF |
+| leakage | 30.2 pW | 1.47e+04 pW | 11.6 pW | 1.27e+04 pW | 22.1 pW | 1.33e+04 pW | 32.8 pW | 1.88e+04 pW | 33.4 pW | 2.09e+04 pW |
+| G->Q_N cell_rise | — | — | 331.8 ps | 782.4 ps | — | — | — | — | — | — |
+| G->Q_N cell_fall | — | — | 376.6 ps | 654.8 ps | — | — | — | — | — | — |
+| G->Q_N energy | — | — | 4.96 fJ | 15.78 fJ | — | — | — | — | — | — |
+| input cap G | — | — | 1.56 fF | 1.64 fF | — | — | — | — | — | — |
+| input cap G_B | — | — | 1.79 fF | — | — | — | — | — | — | — |
+| CLK->WCK cell_rise | — | — | — | — | 300.2 ps | 377.2 ps | — | — | — | — |
+| CLK->WCK cell_fall | — | — | — | — | 293.7 ps | 367.2 ps | — | — | — | — |
+| CLK->WCK energy | — | — | — | — | 22.52 fJ | 8.36 fJ | — | — | — | — |
+| CLK->WCK_B cell_rise | — | — | — | — | 304.6 ps | — | — | — | — | — |
+| CLK->WCK_B cell_fall | — | — | — | — | 244.1 ps | — | — | — | — | — |
+| CLK->WCK_B energy | — | — | — | — | 22.16 fJ | — | — | — | — | — |
+| WE hold fall | — | — | — | — | 122.2 ps | -282.0 ps | — | — | — | — |
+| WE hold rise | — | — | — | — | -164.7 ps | -150.2 ps | — | — | — | — |
+| WE setup fall | — | — | — | — | 156.6 ps | 290.3 ps | — | — | — | — |
+| WE setup rise | — | — | — | — | 569.4 ps | 244.5 ps | — | — | — | — |
+| input cap WE | — | — | — | — | 8.81 fF | 1.69 fF | — | — | — | — |
+| RESET_B recovery rise | — | — | — | — | — | — | -349.9 ps | -457.4 ps | — | — |
+| RESET_B removal rise | — | — | — | — | — | — | 599.8 ps | 750.9 ps | — | — |
+| RESET_B->Q cell_fall (clear) | — | — | — | — | — | — | 501.2 ps | 563.3 ps | — | — |
+| RESET_B->Q fall_transition | — | — | — | — | — | — | 143.5 ps | 152.7 ps | — | — |
+| RESET_B->Q energy | — | — | — | — | — | — | 24.43 fJ | 4.65 fJ | — | — |
+| RESET_B min_pulse_width (low) | — | — | — | — | — | — | 809.9 ps | 697.5 ps | — | — |
+| input cap RESET_B | — | — | — | — | — | — | 5.12 fF | 3.25 fF | — | — |
+| SET_B recovery rise | — | — | — | — | — | — | — | — | -213.5 ps | -294.9 ps |
+| SET_B removal rise | — | — | — | — | — | — | — | — | 354.2 ps | 329.4 ps |
+| SET_B->Q cell_rise (preset) | — | — | — | — | — | — | — | — | 1171.3 ps | 839.8 ps |
+| SET_B->Q rise_transition | — | — | — | — | — | — | — | — | 185.8 ps | 163.3 ps |
+| SET_B->Q energy | — | — | — | — | — | — | — | — | 51.77 fJ | 55.62 fJ |
+| SET_B min_pulse_width (low) | — | — | — | — | — | — | — | — | 927.6 ps | 671.9 ps |
+| input cap SET_B | — | — | — | — | — | — | — | — | 3.32 fF | 3.15 fF |
+
+**rotlay_sd, ff_n40C_1v95**
+
+| quantity | rotlay_sd__dff_1 | sky130_fd_sc_hd__dfxtp_1 | rotlay_sd__lat_1 | sky130_fd_sc_hd__dlxtp_1 | rotlay_sd__wckdrv_1 | sky130_fd_sc_hd__dlclkp_1 | rotlay_sd__dfrtp_1 | sky130_fd_sc_hd__dfrtp_1 | rotlay_sd__dfstp_1 | sky130_fd_sc_hd__dfstp_1 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| area | 27.526 µm² | 20.019 µm² | 11.261 µm² | 15.014 µm² | 25.024 µm² | 17.517 µm² | 35.034 µm² | 25.024 µm² | 35.034 µm² | 26.275 µm² |
+| CLK->Q cell_rise | 355.9 ps | 243.9 ps | — | — | — | — | 402.1 ps | 257.1 ps | 415.7 ps | 356.0 ps |
+| CLK->Q cell_fall | 426.6 ps | 229.0 ps | — | — | — | — | 450.3 ps | 272.5 ps | 475.8 ps | 260.6 ps |
+| CLK->Q energy | 52.53 fJ | 21.70 fJ | — | — | — | — | 55.57 fJ | 21.19 fJ | 52.64 fJ | 29.87 fJ |
+| D hold fall | -44.6 ps | -61.7 ps | -60.7 ps | -13.3 ps | — | — | -13.0 ps | -52.8 ps | -57.5 ps | -30.5 ps |
+| D hold rise | -40.5 ps | -21.5 ps | -60.7 ps | -96.9 ps | — | — | -31.8 ps | -24.2 ps | -43.6 ps | -25.6 ps |
+| D setup fall | 115.8 ps | 93.5 ps | 149.5 ps | 20.7 ps | — | — | 92.8 ps | 95.9 ps | 137.9 ps | 64.8 ps |
+| D setup rise | 109.1 ps | 34.2 ps | 149.5 ps | 103.7 ps | — | — | 110.7 ps | 38.9 ps | 208.7 ps | 38.2 ps |
+| input cap CLK | 1.57 fF | 1.86 fF | — | — | 6.76 fF | 4.25 fF | 1.60 fF | 1.88 fF | 1.68 fF | 1.85 fF |
+| input cap D | 1.60 fF | 1.77 fF | 2.00 fF | 1.86 fF | — | — | 1.91 fF | 2.07 fF | 1.59 fF | 2.39 fF |
+| leakage | 42.1 pW | 14.5 pW | 12.6 pW | 18.4 pW | 37.6 pW | 20.8 pW | 50 pW | 14 pW | 46.7 pW | 18.3 pW |
+| G->Q_N cell_rise | — | — | 163.6 ps | 239.5 ps | — | — | — | — | — | — |
+| G->Q_N cell_fall | — | — | 160.8 ps | 207.1 ps | — | — | — | — | — | — |
+| G->Q_N energy | — | — | 7.09 fJ | 21.53 fJ | — | — | — | — | — | — |
+| input cap G | — | — | 1.60 fF | 1.82 fF | — | — | — | — | — | — |
+| input cap G_B | — | — | 1.83 fF | — | — | — | — | — | — | — |
+| CLK->WCK cell_rise | — | — | — | — | 136.6 ps | 129.9 ps | — | — | — | — |
+| CLK->WCK cell_fall | — | — | — | — | 149.3 ps | 137.8 ps | — | — | — | — |
+| CLK->WCK energy | — | — | — | — | 32.26 fJ | 13.71 fJ | — | — | — | — |
+| CLK->WCK_B cell_rise | — | — | — | — | 177.2 ps | — | — | — | — | — |
+| CLK->WCK_B cell_fall | — | — | — | — | 103.1 ps | — | — | — | — | — |
+| CLK->WCK_B energy | — | — | — | — | 32.27 fJ | — | — | — | — | — |
+| WE hold fall | — | — | — | — | 35.5 ps | -91.0 ps | — | — | — | — |
+| WE hold rise | — | — | — | — | -63.9 ps | -46.3 ps | — | — | — | — |
+| WE setup fall | — | — | — | — | 71.2 ps | 95.1 ps | — | — | — | — |
+| WE setup rise | — | — | — | — | 222.6 ps | 74.4 ps | — | — | — | — |
+| input cap WE | — | — | — | — | 8.64 fF | 1.81 fF | — | — | — | — |
+| RESET_B recovery rise | — | — | — | — | — | — | -145.5 ps | -140.6 ps | — | — |
+| RESET_B removal rise | — | — | — | — | — | — | 220.3 ps | 233.4 ps | — | — |
+| RESET_B->Q cell_fall (clear) | — | — | — | — | — | — | 222.2 ps | 189.1 ps | — | — |
+| RESET_B->Q fall_transition | — | — | — | — | — | — | 70.9 ps | 56.0 ps | — | — |
+| RESET_B->Q energy | — | — | — | — | — | — | 35.19 fJ | 6.20 fJ | — | — |
+| RESET_B min_pulse_width (low) | — | — | — | — | — | — | 320.9 ps | 346.6 ps | — | — |
+| input cap RESET_B | — | — | — | — | — | — | 5.27 fF | 3.61 fF | — | — |
+| SET_B recovery rise | — | — | — | — | — | — | — | — | -101.6 ps | -99.2 ps |
+| SET_B removal rise | — | — | — | — | — | — | — | — | 139.8 ps | 113.0 ps |
+| SET_B->Q cell_rise (preset) | — | — | — | — | — | — | — | — | 478.8 ps | 251.1 ps |
+| SET_B->Q rise_transition | — | — | — | — | — | — | — | — | 118.3 ps | 76.6 ps |
+| SET_B->Q energy | — | — | — | — | — | — | — | — | 76.19 fJ | 49.62 fJ |
+| SET_B min_pulse_width (low) | — | — | — | — | — | — | — | — | 368.0 ps | 276.4 ps |
+| input cap SET_B | — | — | — | — | — | — | — | — | 3.43 fF | 3.50 fF |
+
+Simulation wall time: 422 s.

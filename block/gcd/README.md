@@ -23,6 +23,26 @@ Everything a run writes goes to `build/gcd/` (never committed).
 | `scripts/damage_netlist.py` | pin swaps in a routed netlist (selftest) |
 | `scripts/lvs_verilog.tcl` | the flat routed netlist with supplies for LVS, from the DEF |
 | `tb/tb_gcd.v` | the bench: the routed netlist beside the RTL in one simulation |
+| `scripts/expect_cells.py` | step `cells` of a design of our own: the routed netlist holds at least the instances its `expect.txt` names |
+
+## A design of our own on the same platform (`run --design DIR`)
+
+`block/gcd/run --side ours --design DIR [--checks]` takes a design we wrote in place of
+ORFS's gcd through the same platform and steps: `DIR/<top>.v` (top = the folder's name),
+`DIR/config.mk` (its ORFS design config on the platform `rotlay_sd`), `DIR/constraint.sdc`
+(one `set clk_period` line), `DIR/tb_<top>.v` (step sim: the routed netlist as `<top>_routed`
+beside the RTL) and `DIR/expect.txt` (step `cells`, after route: `CELL N`, the routed netlist
+holds at least N instances of CELL, `scripts/expect_cells.py`, tested by
+`tests/flow/test_expect_cells.py`). Outputs go to `build/<top>/ours` unless `--out` says
+otherwise.
+
+The gate runs `tests/cases/areset_ctr` this way with `--checks` (stage `areset`): an 8-bit
+counter with load whose registers are cleared asynchronously and an 8-bit shift register
+set asynchronously, so that synthesis must map them onto `dfrtp_1` and `dfstp_1` (Yosys's
+`dfflibmap` from the Liberty's `clear` and `preset`; the design fails synthesis on a library
+without them); its bench asserts and releases the reset and the set at random with the clock
+high and low, held within a cycle or across rising edges, and compares every output with the
+RTL 1 ns after every change.
 
 ## The steps of a run (`block/gcd/run`)
 

@@ -92,6 +92,18 @@ expected outputs at every step are the model's (iverilog on the same walk,
 the walk must read every output as both 0 and 1, or the check fails. dff_1, lat_1 and
 wckdrv_1: 29 steps.
 
+**Asynchronous reset and set** (a `$recrem (posedge|negedge PIN, ...)` in the model: dfrtp_1's
+RESET_B, dfstp_1's SET_B; the check's edge is the pin's release): the pin is held released
+through the data walk; then, for each value v of the data input, the walk writes v by the clock
+and forces the pin against it: a pulse with the clock low and one with it high (the forced
+value must hold after each release), the pin asserted with the clock low with a rising edge
+during it and released after that edge (the edge ignored), a capture of v, the pin asserted
+with the clock high and released with it low just before the next rising edge, which captures
+v again. With v opposite to the forced value a reset that misses a latch shows: one that
+misses the slave leaves Q alone while the clock is low, one that misses the master lets the
+slave take the master's old value when the pin is released with the clock high (damages
+below). dfrtp_1 and dfstp_1: 67 steps.
+
 ### The decap (no signal port, devices): DC and capacitance
 `flow/func/decap.py`. VPWR = VPB at VDD, VGND = VNB = 0, the corner's models. `op`: every
 supply current below 1 nA. AC at 1 MHz on VPWR: C(VPWR-VGND) at VDD and with the supplies at
@@ -194,6 +206,9 @@ the fall case reverses (−18…−25 ps). "Matched delay" holds only near a loa
 | dff-cut-master | every diffusion contact of the master node m removed (flow/damage_cuts.py) | FAIL: `CLK=1 D=1: Q=0.000 V, expected 1` |
 | lat-cut-store | lat_1's storage node m cut the same way | FAIL: `D=0 G=1 G_B=0: Q_N=0.673 V, expected 1` |
 | wckdrv-cut-enable | wckdrv_1's latched enable e cut | FAIL: `CLK=1 WE=0: WCK=1.799 V, expected 0` |
+| dfrtp-reset-slave-only | dfrtp_1 rebuilt by rotlay from a stick whose master keeper is dff_1's inverter (no RESET_B): the reset reaches the slave only | FAIL: `CLK=1 D=1 RESET_B=1: Q=1.800 V, expected 0` (released with the clock high) |
+| dfrtp-reset-master-only | dfrtp_1's slave NAND made an inverter (no RESET_B): the reset reaches the master only | FAIL: `CLK=0 D=1 RESET_B=0: Q=1.800 V, expected 0` |
+| dfstp-set-master-only | dfstp_1's slave keeper NAND made dff_1's inverter (no SET_B) | FAIL: `CLK=0 D=0 SET_B=0: Q=-0.000 V, expected 1` |
 | decap-tie-cut | decap_7's hi_g cut from the pfet that drives it | FAIL: supply currents 43-83 nA and `C(VDD) = 2.36 fF is 1.08x C(0.1 V)` |
 
 The verilog model side has its own damage test (`tests/verilog/damage_demo.sh`).

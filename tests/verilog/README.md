@@ -19,11 +19,14 @@
   release, A holds the value **at weak strength** (`%v` = We0/We1). A bufif1 (the
   strength of an enabled ebufn) then overrides the held value in both directions, and
   the new value is held after release.
-* `tb_dff.v`, `tb_lat.v`, `tb_wckdrv.v` (the sequential cells): a sequence of single-input
-  changes with the expected outputs written from docs/leaves.md at every step (not from the
-  model): 'x before the first write, each value written after each value, data activity in
-  both clock phases, the latch's transparent and opaque phases and its gate pair equal, the
-  clock gate's pulse or none and WE changing during the pulse.
+* `tb_dff.v`, `tb_lat.v`, `tb_wckdrv.v`, `tb_dfrtp.v`, `tb_dfstp.v` (the sequential cells): a
+  sequence of single-input changes with the expected outputs written from docs/leaves.md (the
+  flip-flops with an asynchronous reset or set: from the kit's dfrtp/dfstp function) at every
+  step (not from the model): 'x before the first write, each value written after each value,
+  data activity in both clock phases, the latch's transparent and opaque phases and its gate
+  pair equal, the clock gate's pulse or none and WE changing during the pulse; the reset (set)
+  asserted and released with the clock low and high, clock edges during it ignored, and the
+  reset pin and the clock to and from 'x.
 * Cells without logic (tap, endcap, spacer, decap): compile and instantiate, with and without
   power pins.
 
@@ -50,5 +53,7 @@ Result:
 | wckdrv-no-latch | WCK follows WE during the pulse | `WE rises during the (empty) pulse: held 0: ... WCK=1 WCK_B=1, expected 0 1` |
 | tie-hi-low | HI gives 0 | `-> HI=0, expected 1` |
 | einvd-pol | read port does not invert | `A=0 E=1 E_B=0 -> Z=0, expected 1` |
+| dfrtp-sync | the reset acts only at a rising edge | `reset with CLK high clears Q: D=1 CLK=1 RESET_B=0 -> Q=x, expected 0` |
+| dfstp-release | the release of SET_B clears Q | `no edge, no set yet: D=1 CLK=0 SET_B=1 -> Q=0, expected x` (SET_B from x to 1) |
 
 Timing: `run.sh` takes about 3 s for the 22 cells, and `damage_demo.sh` about 3 s.
