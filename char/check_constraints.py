@@ -645,6 +645,8 @@ def plan_points(listed, groups, args, scan=0):
             extra = [t for t in g['tables'] if t not in want]
             if extra:
                 raise RuntimeError('a %s table the bench cannot take (its edge is not this constraint\'s)' % extra[0])
+            if not sources.gds_of(p['cell']):
+                raise RuntimeError('no GDS of %s: build the cells first (make cells)' % p['cell'])
             rc = sources.extract(p['cell'], rcdir)
             ports, net = spice.dut_netlist(rc, p['cell'], p['cell'] + '__chkc')
             for tname in want:
