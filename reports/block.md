@@ -5,29 +5,29 @@ run's output files in `build/block`.
 
 | run | |
 |---|---|
-| date (UTC) | 2026-12-17T22:26:01Z |
-| git HEAD | 608ba5b (plus the working tree) |
+| date (UTC) | 2026-12-17T23:00:17Z |
+| git HEAD | 038fdf4 (plus the working tree) |
 | cell LEF | `lib/rotlay_sc.lef` (sha1 baf8f9920641) |
-| jobs / cores visible / CPU affinity | 1 / 1 / 7 |
-| total wall time | 221.8 s |
+| jobs / cores visible / CPU affinity | 1 / 3 / 5-7 |
+| total wall time | 170.3 s |
 
 ## Steps
 
 | result | step | wall time | detail |
 |---|---|---|---|
 | PASS | cells | 0.3 s |  |
-| PASS | liberty | 0.3 s | tt, ss, ff read by OpenSTA: 46 cells, every LEF macro present, dont_use exactly on rotlay_sc__einvd_1 rotlay_sc__lat_1 rotlay_sc__mux2_1 rotlay_sc__mux2i_1 rotlay_sc__mux4_1 rotlay_sc__mux4i_2 |
+| PASS | liberty | 0.2 s | tt, ss, ff read by OpenSTA: 46 cells, every LEF macro present, dont_use exactly on rotlay_sc__einvd_1 rotlay_sc__lat_1 rotlay_sc__mux2_1 rotlay_sc__mux2i_1 rotlay_sc__mux4_1 rotlay_sc__mux4i_2 |
 | PASS | synth | 0.6 s | mapper abc -liberty, 198 instances: a21oi_1 x1, a31oi_1 x1, and2_1 x2, buf_1 x1, buf_2 x8, buf_4 x1, bushold_1 x8, clkbuf_1 x2, clkbuf_4 x1, decap_7 x1, dff_1 x6, dfrtp_1 x4, dfstp_1 x4, ebufn_1 x8, einvd_1 x16, einvn_1 x3, einvn_2 x1, einvp_1 x4, inv_1 x13, inv_2 x1, inv_4 x1, lat_1 x24, mux2_1 x16, mux2i_1 x4, mux2is_1 x4, mux2s_1 x8, mux4_1 x7, mux4i_2 x1, mux4s_1 x16, nand2_1 x1, nand3_1 x3, nor2_1 x4, nor3_1 x2, o21ai_1 x1, or2_1 x1, seldrv_1 x7, seldrv_2 x1, tie_1 x2, wckdrv_1 x2, xnor2_1 x2, xor2_1 x5 |
-| PASS | sim-synth | 0.5 s | PASS tb_blk: 3000 cycles (824 with the bus held by the keeper, 1515 words written, 563 read back, RQ reset 356 times, 356 held across a rising edge) |
-| PASS | pnr | 154.7 s | route DRC 0, unrouted nets 0, wire 6428.3 um |
-| PASS | sim-routed | 0.7 s | PASS tb_blk: 3000 cycles (824 with the bus held by the keeper, 1515 words written, 563 read back, RQ reset 356 times, 356 held across a rising edge) |
-| PASS | merge | 5.3 s | merge_gds: build/block/rotlay_blk.gds: 46 cell types, 2838 instances |
-| PASS | magic | 10.1 s | drc(full): 0 error boxes |
-| PASS | klayout-drc | 18.5 s | sky130A_mr.drc: 0 items, deck exit 0, 236 rule categories ran |
-| PASS | lvs | 23.1 s | PASS lvs: circuits match uniquely; 217 cell instances, 248 nets, 77 ports (with VPWR, VGND); 44 circuit pairs compared |
-| PASS | sta | 0.8 s | tt max slack 0.515 ns (arrival 2.519); tt min slack 0.098 ns (arrival 0.488); ss max slack 0.000 ns (arrival 3.852); ss min slack 0.141 ns (arrival 0.837); ff min slack 0.050 ns (arrival 0.439); max_slew_violations 0; max_cap_violations 0; unannotated signal drivers 0 |
-| PASS | coverage | 0.3 s | PASS coverage: 46 of 46 library cells used, 945 instances; 76 dual-rail pairs each from one seldrv/wckdrv |
-| PASS | render | 5.9 s |  |
+| PASS | sim-synth | 0.4 s | PASS tb_blk: 3000 cycles (824 with the bus held by the keeper, 1515 words written, 563 read back, RQ reset 356 times, 356 held across a rising edge) |
+| PASS | pnr | 121.8 s | route DRC 0, unrouted nets 0, wire 6428.3 um |
+| PASS | sim-routed | 0.3 s | PASS tb_blk: 3000 cycles (824 with the bus held by the keeper, 1515 words written, 563 read back, RQ reset 356 times, 356 held across a rising edge) |
+| PASS | merge | 3.2 s | merge_gds: build/block/rotlay_blk.gds: 46 cell types, 2838 instances |
+| PASS | magic | 6.6 s | drc(full): 0 error boxes |
+| PASS | klayout-drc | 9.3 s | sky130A_mr.drc: 0 items, deck exit 0, 236 rule categories ran |
+| PASS | lvs | 23.2 s | PASS lvs: circuits match uniquely; 217 cell instances, 248 nets, 77 ports (with VPWR, VGND); 44 circuit pairs compared |
+| PASS | sta | 0.5 s | tt max slack 0.515 ns (arrival 2.519); tt min slack 0.098 ns (arrival 0.488); ss max slack 0.000 ns (arrival 3.852); ss min slack 0.141 ns (arrival 0.837); ff min slack 0.050 ns (arrival 0.439); max_slew_violations 0; max_cap_violations 0; unannotated signal drivers 0 |
+| PASS | coverage | 0.1 s | PASS coverage: 46 of 46 library cells used, 945 instances; 76 dual-rail pairs each from one seldrv/wckdrv |
+| PASS | render | 3.1 s |  |
 
 ## Block
 
@@ -199,7 +199,7 @@ merge_gds: build/block/rotlay_blk.gds: 46 cell types, 2838 instances
 | KLayout, kit deck (feol, beol, offgrid) | sky130A_mr.drc: 0 items, deck exit 0, 236 rule categories ran |
 | netgen LVS (Magic extraction vs routed Verilog + hand CDL) | PASS lvs: circuits match uniquely; 217 cell instances, 248 nets, 77 ports (with VPWR, VGND); 44 circuit pairs compared |
 
-OpenROAD sub-steps (s): read 0.2, floorplan 0.0, tapcell 0.0, pdn 0.0, global_place_skip_io 0.1, place_pins 0.0, global_place 0.1, detailed_place 0.0, repair_hold 0.6, global_route 0.1, detailed_route 152.9, fill 0.0, write 0.1, rcx 0.1
+OpenROAD sub-steps (s): read 0.2, floorplan 0.0, tapcell 0.0, pdn 0.0, global_place_skip_io 0.1, place_pins 0.0, global_place 0.1, detailed_place 0.0, repair_hold 0.4, global_route 0.1, detailed_route 120.7, fill 0.0, write 0.0, rcx 0.1
 
 ## Layout
 
