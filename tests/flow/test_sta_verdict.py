@@ -11,7 +11,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 sys.path.insert(0, os.path.join(ROOT, "block", "scripts"))
 import sta_verdict  # noqa: E402
 
-LIBS = "tt=a.lib ss=b.lib ff=c.lib"
+# three made-up corners (the corner table's names are read, never spelled, in scripts): A and B
+# setup and hold, C hold only
+LIBS = "cA=a.lib cB=b.lib cC=c.lib"
 TAIL = ["STA spef_unannotated_signal_drivers 0", "STA max_slew_violations 0", "STA max_cap_violations 0"]
 
 
@@ -20,11 +22,11 @@ def line(corner, kind, slack, to="r/D"):
 
 
 def clean():
-    return [line(c, k, "0.500") for c, k in (("tt", "max"), ("ss", "max"), ("tt", "min"), ("ss", "min"), ("ff", "min"))]
+    return [line(c, k, "0.500") for c, k in (("cA", "max"), ("cB", "max"), ("cA", "min"), ("cB", "min"), ("cC", "min"))]
 
 
 def run(lines):
-    return sta_verdict.verdict(lines + TAIL, ["tt", "ss"], ["tt", "ss", "ff"], ["tt", "ss", "ff"])
+    return sta_verdict.verdict(lines + TAIL, ["cA", "cB"], ["cA", "cB", "cC"], ["cA", "cB", "cC"])
 
 
 def test_clean_passes():
@@ -33,7 +35,7 @@ def test_clean_passes():
 
 
 def test_a_failing_group_first_or_last_fails_every_corner_and_kind():
-    for c, k in (("tt", "max"), ("ss", "max"), ("tt", "min"), ("ss", "min"), ("ff", "min")):
+    for c, k in (("cA", "max"), ("cB", "max"), ("cA", "min"), ("cB", "min"), ("cC", "min")):
         bad = line(c, k, "-0.010", "r/RESET_B")
         good = line(c, k, "1.200", "r/D")
         for pair in ([bad, good], [good, bad]):
@@ -43,26 +45,26 @@ def test_a_failing_group_first_or_last_fails_every_corner_and_kind():
 
 
 def test_worst_is_the_least_in_both_orders():
-    a, b = line("tt", "max", "0.300", "x/D"), line("tt", "max", "0.200", "y/D")
+    a, b = line("cA", "max", "0.300", "x/D"), line("cA", "max", "0.200", "y/D")
     for ls in ([a, b], [b, a]):
-        w = sta_verdict.worst_lines(ls)[("tt", "max")]
+        w = sta_verdict.worst_lines(ls)[("cA", "max")]
         assert w[4] == "0.200" and w[7] == "y/D", w
 
 
 def test_zero_slack_passes_and_just_below_fails():
     ok, _ = run([l.replace("0.500", "0.000") for l in clean()])
     assert ok
-    ok, _ = run(clean() + [line("ff", "min", "-0.001")])
+    ok, _ = run(clean() + [line("cC", "min", "-0.001")])
     assert not ok
 
 
 def test_missing_or_garbled_input_fails():
-    ok, parts = run(clean()[1:])                     # no tt max line
-    assert not ok and "tt max: no path" in "; ".join(parts), parts
-    ok, parts = sta_verdict.verdict(clean() + TAIL[1:], ["tt", "ss"], ["tt", "ss", "ff"], ["tt", "ss", "ff"])
+    ok, parts = run(clean()[1:])                     # no cA max line
+    assert not ok and "cA max: no path" in "; ".join(parts), parts
+    ok, parts = sta_verdict.verdict(clean() + TAIL[1:], ["cA", "cB"], ["cA", "cB", "cC"], ["cA", "cB", "cC"])
     assert not ok and "unannotated signal drivers None" in "; ".join(parts), parts   # no annotation line
     try:
-        run(clean() + [line("tt", "max", "n/a")])
+        run(clean() + [line("cA", "max", "n/a")])
     except SystemExit as e:
         assert "unparsed slack" in str(e)
     else:
@@ -72,13 +74,13 @@ def test_missing_or_garbled_input_fails():
         with open(p, "w") as f:
             f.write("\n".join(clean()[1:] + TAIL) + "\n")
         r = subprocess.run([sys.executable, os.path.join(ROOT, "block", "scripts", "sta_verdict.py"),
-                            "verdict", p, "tt ss", "tt ss ff", LIBS], capture_output=True, text=True)
-        assert r.returncode == 1 and "tt max: no path" in r.stdout, r
+                            "verdict", p, "cA cB", "cA cB cC", LIBS], capture_output=True, text=True)
+        assert r.returncode == 1 and "cA max: no path" in r.stdout, r
         r = subprocess.run([sys.executable, os.path.join(ROOT, "block", "scripts", "sta_verdict.py"),
-                            "worst", p, "tt", "max"], capture_output=True, text=True)
+                            "worst", p, "cA", "max"], capture_output=True, text=True)
         assert r.returncode == 2, r
         r = subprocess.run([sys.executable, os.path.join(ROOT, "block", "scripts", "sta_verdict.py"),
-                            "verdict", os.path.join(d, "none.txt"), "tt", "tt", LIBS], capture_output=True, text=True)
+                            "verdict", os.path.join(d, "none.txt"), "cA", "cA", LIBS], capture_output=True, text=True)
         assert r.returncode != 0, r
 
 
