@@ -19,6 +19,8 @@ mcons) with its number of cuts, and the reason where only one fits.
 | rotlay_sc__clkbuf_4 | 36 | 2 |
 | rotlay_sc__decap_7 | 16 | 5 |
 | rotlay_sc__dff_1 | 63 | 23 |
+| rotlay_sc__dfrtp_1 | 73 | 29 |
+| rotlay_sc__dfstp_1 | 74 | 27 |
 | rotlay_sc__ebufn_1 | 27 | 8 |
 | rotlay_sc__einvd_1 | 9 | 2 |
 | rotlay_sc__einvn_1 | 14 | 4 |
@@ -52,15 +54,15 @@ mcons) with its number of cuts, and the reason where only one fits.
 | rotlay_sc__wckdrv_1 | 51 | 19 |
 | rotlay_sc__xnor2_1 | 27 | 2 |
 | rotlay_sc__xor2_1 | 27 | 3 |
-| **library** | **1002** | **264** |
+| **library** | **1149** | **320** |
 
 | node kind | nodes | single-cut |
 |---|---:|---:|
-| licon1 diff | 430 | 19 |
-| licon1 poly | 190 | 149 |
+| licon1 diff | 484 | 19 |
+| licon1 poly | 226 | 184 |
 | licon1 tap | 2 | 0 |
-| mcon | 292 | 94 |
-| mcon rail | 88 | 2 |
+| mcon | 345 | 115 |
+| mcon rail | 92 | 2 |
 
 ## rotlay_sd
 
@@ -77,6 +79,8 @@ mcons) with its number of cuts, and the reason where only one fits.
 | rotlay_sd__clkbuf_4 | 41 | 13 |
 | rotlay_sd__decap_7 | 13 | 8 |
 | rotlay_sd__dff_1 | 65 | 53 |
+| rotlay_sd__dfrtp_1 | 78 | 62 |
+| rotlay_sd__dfstp_1 | 72 | 59 |
 | rotlay_sd__ebufn_1 | 24 | 7 |
 | rotlay_sd__einvd_1 | 11 | 0 |
 | rotlay_sd__einvn_1 | 16 | 9 |
@@ -110,12 +114,12 @@ mcons) with its number of cuts, and the reason where only one fits.
 | rotlay_sd__wckdrv_1 | 51 | 29 |
 | rotlay_sd__xnor2_1 | 27 | 14 |
 | rotlay_sd__xor2_1 | 27 | 13 |
-| **library** | **1025** | **515** |
+| **library** | **1175** | **636** |
 
 | node kind | nodes | single-cut |
 |---|---:|---:|
-| licon1 diff | 430 | 165 |
-| licon1 poly | 197 | 141 |
+| licon1 diff | 484 | 209 |
+| licon1 poly | 234 | 177 |
 | licon1 tap | 2 | 1 |
-| mcon | 316 | 208 |
-| mcon rail | 80 | 0 |
+| mcon | 371 | 249 |
+| mcon rail | 84 | 0 |

@@ -21,6 +21,8 @@ minimum rules in the kit's 2.72 um row (docs/pitch.md).
 | rotlay_sc__clkbuf_4 | 6.44 | 4.08 | 26.28 | 18 | 36 | 2 | PASS | PASS | PASS | PASS | PASS | PASS |
 | rotlay_sc__decap_7 | 3.22 | 4.08 | 13.14 | 6 | 16 | 5 | PASS | PASS | PASS | PASS | PASS | PASS |
 | rotlay_sc__dff_1 | 10.12 | 4.08 | 41.29 | 24 | 63 | 23 | PASS | PASS | PASS | PASS | PASS | PASS |
+| rotlay_sc__dfrtp_1 | 11.50 | 4.08 | 46.92 | 28 | 73 | 29 | PASS | PASS | PASS | PASS | PASS | PASS |
+| rotlay_sc__dfstp_1 | 11.04 | 4.08 | 45.04 | 29 | 74 | 27 | PASS | PASS | PASS | PASS | PASS | PASS |
 | rotlay_sc__ebufn_1 | 4.14 | 4.08 | 16.89 | 8 | 27 | 8 | PASS | PASS | PASS | PASS | PASS | PASS |
 | rotlay_sc__einvd_1 | 2.30 | 4.08 | 9.38 | 4 | 9 | 2 | PASS | PASS | PASS | PASS | PASS | PASS |
 | rotlay_sc__einvn_1 | 2.76 | 4.08 | 11.26 | 6 | 14 | 4 | PASS | PASS | PASS | PASS | PASS | PASS |
@@ -65,6 +67,8 @@ minimum rules in the kit's 2.72 um row (docs/pitch.md).
 | rotlay_sd__clkbuf_4 | 7.36 | 2.72 | 20.02 | 18 | 41 | 13 | PASS | PASS | PASS | PASS | PASS | PASS |
 | rotlay_sd__decap_7 | 3.22 | 2.72 | 8.76 | 6 | 13 | 8 | PASS | PASS | PASS | PASS | PASS | PASS |
 | rotlay_sd__dff_1 | 10.12 | 2.72 | 27.53 | 24 | 65 | 53 | PASS | PASS | PASS | PASS | PASS | PASS |
+| rotlay_sd__dfrtp_1 | 12.88 | 2.72 | 35.03 | 28 | 78 | 62 | PASS | PASS | PASS | PASS | PASS | PASS |
+| rotlay_sd__dfstp_1 | 12.88 | 2.72 | 35.03 | 29 | 72 | 59 | PASS | PASS | PASS | PASS | PASS | PASS |
 | rotlay_sd__ebufn_1 | 4.14 | 2.72 | 11.26 | 8 | 24 | 7 | PASS | PASS | PASS | PASS | PASS | PASS |
 | rotlay_sd__einvd_1 | 3.22 | 2.72 | 8.76 | 4 | 11 | 0 | PASS | PASS | PASS | PASS | PASS | PASS |
 | rotlay_sd__einvn_1 | 3.22 | 2.72 | 8.76 | 6 | 16 | 9 | PASS | PASS | PASS | PASS | PASS | PASS |
@@ -99,7 +103,7 @@ minimum rules in the kit's 2.72 um row (docs/pitch.md).
 | rotlay_sd__xnor2_1 | 4.14 | 2.72 | 11.26 | 10 | 27 | 14 | PASS | PASS | PASS | PASS | PASS | PASS |
 | rotlay_sd__xor2_1 | 4.14 | 2.72 | 11.26 | 10 | 27 | 13 | PASS | PASS | PASS | PASS | PASS | PASS |
 
-rotlay_sc: 44 cells; 369 transistors; 264 single-cut contact nodes over 1002 nodes; 679.40 um2 in all.
+rotlay_sc: 46 cells; 426 transistors; 320 single-cut contact nodes over 1149 nodes; 771.36 um2 in all.
 
-rotlay_sd: 44 cells; 369 transistors; 515 single-cut contact nodes over 1025 nodes; 516.75 um2 in all.
+rotlay_sd: 46 cells; 426 transistors; 636 single-cut contact nodes over 1175 nodes; 586.81 um2 in all.
 

@@ -1,6 +1,6 @@
 # Liberty re-simulated at fixed table points (generated)
 
-Written by `make -C char check` (char/check_resim.py) at git 608ba5b (with uncommitted changes), from the fixed list `char/points.txt`; do not edit.
+Written by `make -C char check` (char/check_resim.py) at git 114bcf3, from the fixed list `char/points.txt`; do not edit.
 Each point is one delay timing group of one cell at one table index, both output edges
 re-simulated by a bench of its own; a point is within when every delay and transition there is
 within 5 % (or 1 ps) of its table entry. A missed point stays on the list: it is a row of
@@ -28,7 +28,7 @@ none
 
 ## Constraints re-simulated at fixed points
 
-Written by `make -C char check` (char/check_constraints.py) at git 608ba5b (with uncommitted changes), from the fixed list
+Written by `make -C char check` (char/check_constraints.py) at git 114bcf3 (with uncommitted changes), from the fixed list
 `char/constraint_points.txt`; do not edit.
 Each point is one constraint timing group (setup, hold, recovery, removal, min_pulse_width) of
 one cell with state at one table index, every constraint table of it re-simulated by a bench of its
