@@ -91,7 +91,6 @@ table corners and the middle.
 import argparse
 import os
 import re
-import subprocess
 import sys
 import time
 
@@ -101,12 +100,13 @@ from rchar import liberty, sources, spice  # noqa: E402
 from rchar.boolexpr import evaluate, names  # noqa: E402
 from rchar.corners import CORNERS, ORDER  # noqa: E402
 import seqresim  # noqa: E402  (state_group, released: the Liberty readers of check_resim)
+import points  # noqa: E402
+import check_resim  # noqa: E402  (the report's run label, the summary, its section's heading)
 
 ROOT = os.path.dirname(HERE)
 POINTS = os.path.join(HERE, 'constraint_points.txt')
 RC = os.path.join(ROOT, 'build', 'char', 'check', 'rc')   # check_resim.py's extracted netlists
 FIELDS = ('corner', 'cell', 'pin', 'related', 'type', 'i', 'j')
-FULL = {c['short']: name for name, c in CORNERS.items()}
 SHORT = {name: c['short'] for name, c in CORNERS.items()}
 TABLES = ('rise_constraint', 'fall_constraint')
 PUSHOUT = 1.10        # x the nominal delay
@@ -124,43 +124,17 @@ T0 = 0.1              # ns: the first writing edge
 LOAD = 0.005          # pF on every output: the tables' constraint benches' (see the docstring)
 
 
-class Bad(Exception):
-    pass
+Bad = points.Bad     # a malformed list, as char/points.py's
 
 
 # ------------------------------------------------------------------ the list
 def load(path=POINTS):
-    """[dict(FIELDS..., line)]; Bad('file:line: message') on a malformed line."""
-    if not os.path.exists(path):
-        raise Bad('%s: no such file (the fixed constraint point list)' % os.path.relpath(path, ROOT))
-    out, seen = [], set()
-    with open(path) as f:
-        for n, raw in enumerate(f, 1):
-            w = raw.split('#', 1)[0].split()
-            if not w:
-                continue
-            where = '%s:%d' % (os.path.relpath(path, ROOT), n)
-            if len(w) != len(FIELDS):
-                raise Bad('%s: %d fields, expected %d (%s)' % (where, len(w), len(FIELDS), ' '.join(FIELDS)))
-            d = dict(zip(FIELDS, w))
-            try:
-                d['i'], d['j'] = int(d['i']), int(d['j'])
-            except ValueError:
-                raise Bad('%s: the indices %r %r are not whole numbers' % (where, w[5], w[6]))
-            if d['i'] < 0 or d['j'] < 0:
-                raise Bad('%s: a negative index' % where)
-            if d['corner'] not in FULL:
-                raise Bad('%s: unknown corner %r (tech/sky130/corners.txt: %s)' % (where, d['corner'], ' '.join(FULL)))
-            if kind_of(d['type']) is None:
-                raise Bad('%s: %r is not a constraint timing_type' % (where, d['type']))
-            d['corner'] = FULL[d['corner']]
-            k = (key(d), d['i'], d['j'])
-            if k in seen:
-                raise Bad('%s: the same point twice' % where)
-            seen.add(k)
-            d['line'] = where
-            out.append(d)
-    return out
+    """[dict(FIELDS..., line)]; Bad('file:line: message') on a malformed line (points.load's
+    reading, with a constraint timing_type required)."""
+    def constraint_type(d, where):
+        if kind_of(d['type']) is None:
+            raise Bad('%s: %r is not a constraint timing_type' % (where, d['type']))
+    return points.load(path, FIELDS, 'the fixed constraint point list', key, constraint_type)
 
 
 def key(d):
@@ -731,16 +705,10 @@ def verdict_of(pt):
 
 
 def summary(pts):
-    res = {}
-    for pt in pts:
-        r = res.setdefault((pt.library, pt.corner), [0, 0, 0, 0, 0])
-        r[0] += 1
-        r[1 + ('PASS', 'MISS', 'FAIL').index(pt.verdict)] += 1
-        r[4] += pt.tables
-    return res
+    return check_resim.summary(pts, 'tables')
 
 
-SECTION = '## Constraints re-simulated at fixed points'
+SECTION = check_resim.CONSTRAINTS
 
 
 def write_report(path, pts, command):
@@ -750,11 +718,7 @@ def write_report(path, pts, command):
     if old.startswith(SECTION):
         keep = ''
     sm = summary(pts)
-    head = subprocess.run(['git', '-C', ROOT, 'rev-parse', '--short', 'HEAD'], capture_output=True, text=True)
-    dirty = subprocess.run(['git', '-C', ROOT, 'status', '--porcelain', '--untracked-files=no'],
-                           capture_output=True, text=True)
-    run = 'git %s%s' % (head.stdout.strip() or '(no commit)',
-                        ' (with uncommitted changes)' if dirty.stdout.strip() else '')
+    run = check_resim.run_label()
     L = [SECTION, '',
          'Written by `%s` (char/check_constraints.py) at %s, from the fixed list' % (command, run),
          '`char/constraint_points.txt`; do not edit.',

@@ -376,24 +376,30 @@ def verdict_of(pt, tol):
     pt.verdict, pt.msgs, pt.numbers = judge(checks, tol)
 
 
-def summary(pts):
-    """{(library, corner): [points, within, missed, undecided, numbers]} in the list's order."""
+def summary(pts, count='numbers'):
+    """{(library, corner): [points, within, missed, undecided, the sum of each point's `count`]}
+    in the list's order (check_constraints.py counts its tables)."""
     res = {}
     for pt in pts:
         r = res.setdefault((pt.library, pt.corner), [0, 0, 0, 0, 0])
         r[0] += 1
         r[1 + ('PASS', 'MISS', 'FAIL').index(pt.verdict)] += 1
-        r[4] += pt.numbers
+        r[4] += getattr(pt, count)
     return res
+
+
+def run_label():
+    """The run a report names: `git <short hash>`, and whether tracked files had changes."""
+    head = subprocess.run(['git', '-C', ROOT, 'rev-parse', '--short', 'HEAD'], capture_output=True, text=True)
+    dirty = subprocess.run(['git', '-C', ROOT, 'status', '--porcelain', '--untracked-files=no'],
+                           capture_output=True, text=True)
+    return 'git %s%s' % (head.stdout.strip() or '(no commit)', ' (with uncommitted changes)' if dirty.stdout.strip() else '')
 
 
 def write_report(path, pts, tol, command):
     """The measured table per library and corner, and every point that was not within."""
     sm = summary(pts)
-    head = subprocess.run(['git', '-C', ROOT, 'rev-parse', '--short', 'HEAD'], capture_output=True, text=True)
-    dirty = subprocess.run(['git', '-C', ROOT, 'status', '--porcelain', '--untracked-files=no'],
-                           capture_output=True, text=True)
-    run = 'git %s%s' % (head.stdout.strip() or '(no commit)', ' (with uncommitted changes)' if dirty.stdout.strip() else '')
+    run = run_label()
     L = ['# Liberty re-simulated at fixed table points (generated)', '',
          'Written by `%s` (char/check_resim.py) at %s, from the fixed list `char/points.txt`; do not edit.' % (
              command, run),

@@ -76,10 +76,14 @@ def key(d):
     return (d['corner'], d['cell'], d['pin'], d['related'], d['type'], d['sense'])
 
 
-def load(path=POINTS):
-    """[dict(FIELDS..., line)] of the list; Bad('file:line: message') on a malformed line."""
+def load(path=POINTS, fields=FIELDS, what='the fixed point list', key_of=key, check=None):
+    """[dict(fields..., line)] of a fixed list; Bad('file:line: message') on a malformed line.
+    fields: the columns (corner first, the table indices i and j among them); key_of(d): what
+    makes two lines the same point with (i, j); check(d, where): a further test of a line (raises
+    Bad), before its corner becomes the full name.  char/check_constraints.py reads its list here."""
     if not os.path.exists(path):
-        raise Bad('%s: no such file (the fixed point list)' % os.path.relpath(path, ROOT))
+        raise Bad('%s: no such file (%s)' % (os.path.relpath(path, ROOT), what))
+    ii, jj = fields.index('i'), fields.index('j')
     out, seen = [], set()
     with open(path) as f:
         for n, raw in enumerate(f, 1):
@@ -87,21 +91,24 @@ def load(path=POINTS):
             if not line:
                 continue
             where = '%s:%d' % (os.path.relpath(path, ROOT), n)
-            if len(line) != len(FIELDS):
-                raise Bad('%s: %d fields, expected %d (%s)' % (where, len(line), len(FIELDS), ' '.join(FIELDS)))
-            d = dict(zip(FIELDS, line))
+            if len(line) != len(fields):
+                raise Bad('%s: %d fields, expected %d (%s)' % (where, len(line), len(fields), ' '.join(fields)))
+            d = dict(zip(fields, line))
             try:
                 d['i'], d['j'] = int(d['i']), int(d['j'])
             except ValueError:
-                raise Bad('%s: the indices %r %r are not whole numbers' % (where, line[6], line[7]))
+                raise Bad('%s: the indices %r %r are not whole numbers' % (where, line[ii], line[jj]))
             if d['i'] < 0 or d['j'] < 0:
                 raise Bad('%s: a negative index' % where)
             if d['corner'] not in FULL:
                 raise Bad('%s: unknown corner %r (tech/sky130/corners.txt: %s)' % (where, d['corner'], ' '.join(FULL)))
+            if check:
+                check(d, where)
             d['corner'] = FULL[d['corner']]
-            if (key(d), d['i'], d['j']) in seen:
+            k = (key_of(d), d['i'], d['j'])
+            if k in seen:
                 raise Bad('%s: the same point twice' % where)
-            seen.add((key(d), d['i'], d['j']))
+            seen.add(k)
             d['line'] = where
             out.append(d)
     return out

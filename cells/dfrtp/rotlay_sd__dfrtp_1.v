@@ -3,7 +3,7 @@
 // D at the rising edge of CLK while RESET_B = 1; RESET_B = 0 clears Q at once, whatever CLK
 // does, and Q stays 0 until the first rising edge after the release (the kit's dfrtp function).
 // Q is 'x until the first edge or reset.
-// Functional model, written by hand from the cell's description (library rotlay_sd).
+// Functional model, written from the cell's description, not derived from its layout (library rotlay_sd).
 // A timing violation (the specify block's checks toggle `notifier`) makes Q 'x, unless the
 // reset holds it at 0.
 // Power pins are ports only under `ifdef USE_POWER_PINS (as in the kit's models).

@@ -2,7 +2,7 @@
 // at the rising edge of CLK while SET_B = 1; SET_B = 0 sets Q at once, whatever CLK does, and
 // Q stays 1 until the first rising edge after the release (the kit's dfstp function).
 // Q is 'x until the first edge or set.
-// Functional model, written by hand from the cell's description (library rotlay_sc).
+// Functional model, written from the cell's description, not derived from its layout (library rotlay_sc).
 // A timing violation (the specify block's checks toggle `notifier`) makes Q 'x, unless the
 // set holds it at 1.
 // Power pins are ports only under `ifdef USE_POWER_PINS (as in the kit's models).
